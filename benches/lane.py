@@ -1,0 +1,328 @@
+"""Lane bench"""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import numpy as np  # noqa: E402
+
+from measure.eye import EyeError, find_latency, measure_eye  # noqa: E402
+from measure.prbs import gray_planes, prbs7_symbols, symbol_levels  # noqa: E402
+from measure.raw import RawError, read_transient  # noqa: E402
+from measure.stress import HBT, Netlist, StressError, check, flatten, largest_vce, saved_vectors  # noqa: E402
+
+UI = 62.5e-12
+SYMBOLS = 200
+SETTLE_SYMBOLS = 60
+ISI_SYMBOLS = 10
+COMPARED = 127
+TIME_STEP = 1e-12
+MAX_STEP = 2e-12
+
+# Pin timing, all as 50 % crossings in seconds
+CK4_0_RISE = 100e-12
+CK2_AFTER_CK4_0 = -50e-12
+DATA_AFTER_CK2 = 375e-12
+
+# Source edges, 20-80 % times stretched to full linear ramps
+CML_RAMP = 25e-12 / 0.6
+CMOS_RAMP = 50e-12 / 0.6
+SOURCE_OHMS = 50
+
+# Long-channel preset as (units on, fine code) per tap, chosen by hand at tt until the
+# training logic finds it; LSB main holds fine 16 in place of a unit so the trim can move both ways
+LONG_PRESET = {
+    "msb": {"pre": (0, 0), "main": (12, 0), "post": (4, 0)},
+    "lsb": {"pre": (0, 0), "main": (11, 16), "post": (4, 0)},
+}
+TERMINATION_CODE = 8
+SEGMENTS = {"pre": 3, "main": 16, "post": 6}
+
+PARENTS = ["circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_driver.spice",
+           "circuits/tx_lane.spice"]
+CHANNEL = "build/channels/ch_long.spice"
+DRIVER_OUTPUT_CELL = "drv_out"
+SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
+
+# Starting guesses for the bias nodes. iref is a current into a diode-connected NMOS that Newton
+# starts off, and without these the operating point failed at slow and cold.
+BIAS_GUESS = {"iref": 0.9, "xlane.vbn": 0.62, "xlane.vbq": 0.95, "xlane.vcas": 1.75, "xlane.vmid": 0.6,
+              "xlane.xbias.pmos_gate": 1.6, "xlane.xbias.vbq_collector": 1.8}
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"lane: {message}", flush=True)
+
+
+def code_levels(preset=LONG_PRESET, termination=TERMINATION_CODE):
+    """Static code pins, each on or off."""
+    levels = {}
+    for plane, prefix in (("msb", "m"), ("lsb", "l")):
+        for tap, count in SEGMENTS.items():
+            units, fine = preset[plane][tap]
+            for i in range(count):
+                levels[f"{prefix}{tap}_t{i}"] = i < units
+            for i in range(5):
+                levels[f"{prefix}{tap}_f{i}"] = bool(fine >> i & 1)
+    for i in range(4):
+        levels[f"term{i}"] = bool(termination >> i & 1)
+    return levels
+
+
+def check_preset(preset=LONG_PRESET):
+    for plane, taps in preset.items():
+        total = sum(units + fine / 16 for units, fine in taps.values())
+        if total > 16:
+            raise BenchError(f"{plane} preset turns on {total} units, more than 16")
+        for tap, (units, fine) in taps.items():
+            if not (0 <= units <= SEGMENTS[tap] and 0 <= fine < 32):
+                raise BenchError(f"{plane} {tap} code out of range")
+
+
+def sent_symbols():
+    """PRBS7 symbols for every word the lines carry."""
+    words = math.ceil(SYMBOLS / 8) + 1
+    return prbs7_symbols(8 * words)
+
+
+def _wrapped(head, words, width=100):
+    lines, line = [], head
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    lines.append(line)
+    return "\n".join(lines)
+
+
+def data_source(name, node, bits, first_edge, low="0", high="{vdd}"):
+    """CMOS line holding one bit per 500 ps word, edges centred on first_edge + k * 500 ps."""
+    values = [low if bit == 0 else high for bit in bits]
+    points = [f"0 {values[0]}"]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            edge = first_edge + k * 8 * UI
+            points.append(f"{(edge - CMOS_RAMP / 2) * 1e12:.2f}p {values[k - 1]}")
+            points.append(f"{(edge + CMOS_RAMP / 2) * 1e12:.2f}p {values[k]}")
+    return _wrapped(f"{name} {node} 0 pwl(", points) + " )"
+
+
+def clock_source(name, node, period, rise, ramp, low, high):
+    delay = (rise - ramp / 2) % period
+    width = period / 2 - ramp
+    return (f"{name} {node} 0 pulse({low} {high} {delay * 1e12:.3f}p {ramp * 1e12:.3f}p "
+            f"{ramp * 1e12:.3f}p {width * 1e12:.3f}p {period * 1e12:.3f}p)")
+
+
+def lane_pins():
+    """Lane ports as bench nets."""
+    with open(os.path.join(ROOT, "circuits/tx_lane.spice")) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    match = re.search(r"^\.subckt\s+tx_lane\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError("tx_lane subcircuit not found")
+    return [SUPPLY_NETS.get(pin, pin) for pin in match.group(1).split()]
+
+
+def deck_text(header, netlists, channel, stop, vectors, codes):
+    symbols = sent_symbols()
+    msb, lsb = gray_planes(symbols)
+    ck2_rise = CK4_0_RISE + CK2_AFTER_CK4_0
+    data_edge = ck2_rise + DATA_AFTER_CK2
+    pins = lane_pins()
+    lines = ["* transmitter lane bench", f".include {header}"]
+    lines += [f".include {path}" for path in netlists]
+    lines += [f".include {channel}", ".option warn=1 maxwarns=20", ""]
+
+    # Supplies, on nets named apart from the corner parameters vcc and vdd, which numparam
+    # otherwise writes into some subcircuit lines in their place
+    lines += [f"vvcc {SUPPLY_NETS['vcc']} 0 {{vcc}}", f"vvdd {SUPPLY_NETS['vdd']} 0 {{vdd}}", "vvss vss 0 0", ""]
+
+    # Data lines, symbol 8k + j on line j
+    for plane_name, plane in (("dm", msb), ("dl", lsb)):
+        for j in range(8):
+            lines.append(data_source(f"v{plane_name}{j}", f"{plane_name}{j}_source", plane[j::8], data_edge))
+            lines.append(f"r{plane_name}{j} {plane_name}{j}_source {plane_name}{j} {SOURCE_OHMS}")
+    lines.append("")
+
+    # Clocks
+    lines.append(clock_source("vck2", "ck2_source", 8 * UI, ck2_rise, CMOS_RAMP, "0", "{vdd}"))
+    lines.append(f"rck2 ck2_source ck2 {SOURCE_OHMS}")
+    for phase in (0, 90, 180, 270):
+        rise = CK4_0_RISE + phase / 90 * UI
+        lines.append(clock_source(f"vck4_{phase}", f"ck4_{phase}_source", 4 * UI, rise, CML_RAMP,
+                                  "{vcc-0.45}", "{vcc-0.05}"))
+        lines.append(f"rck4_{phase} ck4_{phase}_source ck4_{phase} {SOURCE_OHMS}")
+    lines.append("")
+
+    # Reference current and static codes
+    lines += ["iiref 0 iref_source 100u", f"riref iref_source iref {SOURCE_OHMS}",
+              "vcode_on code_on 0 {vdd}", "vcode_off code_off 0 0"]
+    for pin, on in codes.items():
+        lines.append(f"rcode_{pin} {'code_on' if on else 'code_off'} {pin} {SOURCE_OHMS}")
+    lines.append("")
+
+    # Lane, channel and far end
+    lines.append(_wrapped("xlane", pins + ["tx_lane"]))
+    lines += ["xchannel txp txn farp farn ch_long", "rfar farp farn 100",
+              "cfarp farp 0 200f", "cfarn farn 0 200f", ""]
+
+    lines.append(".nodeset " + " ".join(f"v({node})={value}" for node, value in BIAS_GUESS.items()))
+    lines += ["", ".control", "set num_threads=1"]
+    for start in range(0, len(vectors), 40):
+        lines.append("save " + " ".join(vectors[start:start + 40]))
+    lines += [f"tran {TIME_STEP * 1e12:g}p {stop * 1e12:g}p 0 {MAX_STEP * 1e12:g}p",
+              "write lane.raw", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def write_spiceinit(folder):
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    source = os.path.join(kit, "libs.tech/ngspice/.spiceinit")
+    lines = []
+    with open(source) as handle:
+        for line in handle:
+            if line.strip().startswith("osdi"):
+                path = line.split(None, 1)[1].strip().strip("'\"")
+                path = path.replace("$PDK_ROOT/$PDK", kit)
+                lines.append(f"osdi '{path}'")
+    if not lines:
+        raise BenchError(f"no osdi lines in {source}")
+    lines.append("set num_threads=1")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_ngspice(folder, deck="lane.sp"):
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.time()
+    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=env)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    progress(f"ngspice finished in {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
+    with open(os.path.join(folder, "ngspice.log")) as log:
+        text = log.read()
+    # Gmin and source stepping print singular-matrix warnings on the way to a good operating
+    # point, so only errors, aborts and a collapsed time step count as failures.
+    failures = [line for line in text.splitlines()
+                if re.search(r"^\s*error\b|aborted|timestep too small", line, re.IGNORECASE)]
+    if result.returncode != 0 or failures:
+        raise BenchError(f"ngspice failed (exit {result.returncode}): {' | '.join(failures[:5])}")
+    return cpu
+
+
+def devices_of(netlists, pins):
+    netlist = Netlist()
+    for path in netlists:
+        netlist.add_file(path)
+    netlist.add_text(_wrapped("xlane", pins + ["tx_lane"]))
+    return flatten(netlist)
+
+
+def compared_window(time_axis, voltage, levels):
+    """First compared symbol, so the window starts 60 UI into the run and fits before its end."""
+    latency = find_latency(time_axis, voltage, UI, levels, ISI_SYMBOLS)
+    first = max(ISI_SYMBOLS, math.ceil(SETTLE_SYMBOLS - latency / UI))
+    if (first + COMPARED) * UI + latency > time_axis[-1]:
+        raise BenchError(f"latency {latency * 1e12:.0f} ps leaves no room for {COMPARED} symbols")
+    return first
+
+
+def write_far_end(folder, time_axis, voltage, result, corner):
+    path = os.path.join(folder, "far_end.csv")
+    with open(path, "w") as handle:
+        handle.write(f"# corner {corner}\n# unit_interval_ps {UI * 1e12}\n")
+        handle.write(f"# latency_ps {result.latency_ps:.3f}\n# first_symbol {result.first_symbol}\n")
+        handle.write(f"# thresholds_mv {' '.join(f'{t:.3f}' for t in result.thresholds_mv)}\n")
+        handle.write("time_ps,far_end_mv\n")
+        for t, v in zip(time_axis, voltage):
+            handle.write(f"{t * 1e12:.3f},{v * 1e3:.4f}\n")
+    return path
+
+
+def analyse(folder, devices, corner):
+    """Eye, bit compare and stress from lane.raw."""
+    plot = read_transient(os.path.join(folder, "lane.raw"))
+    time_axis = np.real(plot["time"])
+    voltage = np.real(plot["v(farp)"] - plot["v(farn)"])
+    levels = symbol_levels(sent_symbols())
+    if time_axis[-1] < 0.99 * SYMBOLS * UI:
+        raise BenchError(f"run ended at {time_axis[-1] * 1e9:.2f} ns")
+
+    progress("slicing the far-end waveform")
+    first = compared_window(time_axis, voltage, levels)
+    result = measure_eye(time_axis, voltage, UI, levels, first)
+    write_far_end(folder, time_axis, voltage, result, corner)
+
+    progress(f"checking {len(devices)} devices for overstress")
+    vectors = {name: plot[name] for name in plot.names}
+    report = check(devices, vectors)
+    return result, report
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    parents = [os.path.join(ROOT, path) for path in PARENTS]
+    channel = os.path.join(ROOT, CHANNEL)
+    for path in [header, netlist, channel] + parents:
+        if not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+
+    progress(f"flattening the lane for corner {corner}")
+    check_preset()
+    pins = lane_pins()
+    devices = devices_of([netlist] + parents, pins)
+    drivers = [d.path for d in devices if d.model == HBT and DRIVER_OUTPUT_CELL in d.cells]
+    if not drivers:
+        raise BenchError(f"no npn13G2 inside {DRIVER_OUTPUT_CELL}")
+    vectors = ["v(farp)", "v(farn)"] + saved_vectors(devices)
+    progress(f"{len(devices)} kit devices, {len(vectors)} saved vectors")
+
+    progress("writing the deck")
+    write_spiceinit(folder)
+    with open(os.path.join(folder, "lane.sp"), "w") as handle:
+        handle.write(deck_text(header, [netlist] + parents, channel, SYMBOLS * UI, vectors, code_levels()))
+
+    progress(f"running ngspice on {SYMBOLS} symbols")
+    cpu = run_ngspice(folder)
+    result, report = analyse(folder, devices, corner)
+    worst = sorted(report.overstressed)[:10]
+    if worst:
+        progress(f"overstressed devices include {' '.join(worst)}")
+    progress(f"eye heights {' '.join(f'{h:.1f}' for h in result.heights_mv)} mV, "
+             f"widths {' '.join(f'{w:.3f}' for w in result.widths_ui)} UI, CPU {cpu:.0f} s")
+
+    print(f"bit_errors = {result.bit_errors}")
+    print(f"bits_compared = {result.bits_compared}")
+    print(f"latency_ps = {result.latency_ps:.2f}")
+    print(f"first_symbol = {result.first_symbol}")
+    print(f"eye_height_mv = {result.eye_height_mv:.2f}")
+    print(f"eye_width_ui = {result.eye_width_ui:.4f}")
+    print(f"overstress_devices = {report.count}")
+    print(f"driver_vce_max_v = {largest_vce(report, drivers):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, EyeError, RawError, StressError, OSError, KeyError) as error:
+        print(f"lane: failed: {error}", file=sys.stderr)
+        sys.exit(1)

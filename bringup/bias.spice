@@ -1,0 +1,8 @@
+* bias, behavioural
+.subckt bias iref vbn vbq vcas vmid vcc vdd vss
+riref iref vss 6k
+bvbn vbn vss v = 0.595
+bvbq vbq vss v = 0.98
+bvcas vcas vss v = 1.9
+bvmid vmid vss v = V(vdd, vss) / 2
+.ends bias

@@ -1,0 +1,33 @@
+* bias
+.subckt bias iref vbn vbq vcas vmid vcc vdd vss
+
+* nmos reference
+XRdrop iref ref_drain vss rppd w=1u l=11u                         $ 0.3 V drop puts the reference at a tail's VDS
+XMref ref_drain vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2         $ unit tail, 100 uA
+XRfilter iref vbn vss rppd w=1u l=20u                             $ carries no DC, filters tail kicks with Cvbn
+XCvbn vbn vss cap_cmim w=20u l=20u                                $ about 0.6 pF
+
+* pmos mirror from vcc
+XMmirror mirror_drain vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4   $ two units, 200 uA
+XMcascode pmos_gate vdd mirror_drain vss sg13_hv_nmos w=60u l=0.45u ng=10  $ keeps 0.25 to 0.5 V on XMmirror at every corner
+XMpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8        $ wide, so 0.37 V is enough headroom at cold
+XMpsink vbq_collector pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8      $ 200 uA into the sink replica
+XMpcas vcas pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4      $ 100 uA into the cascode reference
+
+* sink replica with a beta helper
+XQsink vbq_collector vbq sink_emitter vss npn13G2 Nx=1 selft=0      $ unit sink, its collector sensed by the helper
+XRsink sink_emitter vss vss rppd w=1u l=3u                        $ unit degeneration
+XQhelper helper_collector vbq_collector vbq vss npn13G2 Nx=1 selft=0  $ supplies the base current of about 190 sink units
+XRhelper vcc helper_collector vss rppd w=1u l=7u                  $ 2 kohm keeps the helper VCE under 1.6 V at fast
+XRbleed vbq vss vss rppd w=1u l=30u                               $ about 100 uA, so the helper never starves
+XCvbq vbq vss cap_cmim w=20u l=20u
+
+* cascode reference
+XRcas vcas cascode_diode vss rppd w=1u l=38u                      $ 0.98 V at 100 uA, lv drains under the cascode near 0.95 V
+XQcas cascode_diode cascode_diode vss vss npn13G2 Nx=1 selft=0            $ tracks the cascode VBE
+XCvcas vcas vss cap_cmim w=20u l=20u
+
+* cmos reference
+XRmid1 vdd vmid vss rppd w=1u l=25u                               $ 90 uA divider
+XRmid2 vmid vss vss rppd w=1u l=25u
+.ends bias

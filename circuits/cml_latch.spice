@@ -1,0 +1,22 @@
+* cml latch
+.subckt cml_latch dp dn ckp ckn qp qn vbn vcc vss
+
+* loads
+xrp vcc qp vss rppd w=1u l=1.2u     ; 380 ohm, 0.8 mA gives 0.3 V
+xrn vcc qn vss rppd w=1u l=1.2u
+
+* track pair
+xq1 qn dp track vss npn13G2 Nx=1 selft=0    ; one emitter carries the whole 0.8 mA, under ikf
+xq2 qp dn track vss npn13G2 Nx=1 selft=0
+
+* hold pair
+xq3 qn qp hold vss npn13G2 Nx=1 selft=0     ; same size as the track pair, so loop gain is above 1
+xq4 qp qn hold vss npn13G2 Nx=1 selft=0
+
+* clock pair
+xq5 track ckp tail vss npn13G2 Nx=1 selft=0 ; L-level bases keep VBC below 0.1 V at cold
+xq6 hold ckn tail vss npn13G2 Nx=1 selft=0
+
+* tail
+xtail tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=16   ; eight vbn units, 0.8 mA
+.ends cml_latch

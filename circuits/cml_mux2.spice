@@ -1,0 +1,20 @@
+* cml mux2
+.subckt cml_mux2 ap an bp bn selp seln outp outn vbn vcc vss
+
+* loads
+xrp vcc outp vss rppd w=1u l=1.2u   ; 380 ohm, 0.8 mA gives 0.3 V
+xrn vcc outn vss rppd w=1u l=1.2u
+
+* data pairs
+xqa1 outn ap ea vss npn13G2 Nx=1 selft=0    ; one emitter carries the whole 0.8 mA, under ikf
+xqa2 outp an ea vss npn13G2 Nx=1 selft=0
+xqb1 outn bp eb vss npn13G2 Nx=1 selft=0
+xqb2 outp bn eb vss npn13G2 Nx=1 selft=0
+
+* select pair
+xqs1 ea selp tail vss npn13G2 Nx=1 selft=0  ; L-level bases keep VBC below 0.1 V at cold
+xqs2 eb seln tail vss npn13G2 Nx=1 selft=0
+
+* tail
+xtail tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=16   ; eight vbn units, 0.8 mA
+.ends cml_mux2

@@ -1,0 +1,122 @@
+Design notes
+============
+
+Each note records a failure met while the lane was brought up, with its cause and the fix now in the
+design. Figures come from schematic simulations unless a note says otherwise.
+
+Bias
+----
+
+Tails short of their current
+   With the reference NMOS diode-connected at VDS = VGS, tails held at 0.3 V received 90 uA for 100 uA.
+   An rppd drop of 0.3 V now places the reference at a tail's drain voltage. Two-level gates keep their
+   tails at 0.6 to 1.1 V, where the l = 0.5 um device gives 14 to 20 % more current, so mux4 and
+   clk_pulse are sized by their own drain voltage (22 and 5 units).
+
+Starved sink mirror
+   A 4 um thick-oxide cascode ran the 200 uA mirror dry (80 to 150 uA, mirror drain at 0.07 to 0.16 V)
+   and pulled vcas down to 1.43 V. A 60 um cascode and wide sg13_hv PMOS devices fixed both.
+
+cml_in drains above 1.32 V
+   On a falling data edge both thin-oxide pair devices are off for the inverter's delay, so their drains
+   follow the cascode emitters up. The cascode base vcas was lowered from 1.92 V to 1.77 V at tt.
+
+Clocks and retimer
+------------------
+
+cml_in against a fixed reference
+   Compared with vmid (0.57 V at cold), the conducting device left its tail 27 mV of VDS, so the low
+   swing fell to 110 mV and the falling delay grew by 93 ps. The pair now compares the line with its own
+   CMOS complement.
+
+Floating off-side drain in cml_in
+   The off cascode let its emitter, and the thin-oxide drain below it, rise to 1.67 V. A 2.7 kohm rppd
+   between the two drains keeps a few microamperes in the off cascode.
+
+clk2_buf driven at H level
+   An H-level input straight into the pair forward-biased the conducting base-collector junction by
+   1.25 V, and an NMOS tail at vcc - VBE passed 1.32 V. Emitter followers on vbq sinks now shift the input
+   down first.
+
+Sink VCE at the hot corner
+   Follower outputs and clock tails sit near vcc - VBE (about 1.85 V at hot), so their npn13G2 sinks saw
+   1.7 V of VCE. An rppd drop of 0.3 to 0.5 V above each sink brings the worst to about 1.43 V. The same
+   node ruled out an NMOS tail for clk_buf, whose tail is an npn13G2 sink.
+
+Retimer bench time step
+   The retimer bench stopped with "timestep too small" on the first rising data edge, where one step of
+   5 ps diverged and the HBT thermal node kept the NaN. The bench now steps at 2 ps at most.
+
+FFE
+---
+
+Lower-pair VCE in clk_pulse
+   At turn-on a lower device took its current while its collector still sat near vcc, reaching 1.64 V
+   (hot) and 1.82 V (cold). A 0.1 V shift and a cascode on the lower collector bring the worst to 1.43 V.
+
+Follower sink VCE in clk_pulse
+   The output follower's sink reached 1.71 V at hot. A 500 ohm rppd in series with its collector brings
+   it to 1.43 V.
+
+False slot start in the mux4 bench
+   A glitch between two low pulses crossed the search level. The search now starts half a UI after the
+   previous slot start.
+
+Pulse edge read from ringing
+   At fast the pulse top rang across the 90 % level taken from its peak, and the edge read 55 ps. The
+   bench now averages the top level and searches the falling edge only after it.
+
+Driver
+------
+
+MSB units with m = 2
+   The subcircuit multiplier did not double the MSB tail segments, so both planes carried LSB current
+   (11.3 mA in all at tt). Each MSB unit is now two explicit tail_seg instances.
+
+Tail segment switch
+   A 6 um switch dropped 0.38 V because its source sits 0.4 V above ground. It is now 12 um in four
+   fingers.
+
+drv_pre high level
+   The tail carries about 1.7 mA, so the first shift resistor put the high level 0.82 V below vcc. The
+   shift resistor was shortened to about 400 ohm.
+
+drv_pre input
+   A pair driven straight from H level saturates, so input followers were added. Their sinks would see
+   1.73 V at hot, so a 1.5 kohm collector rppd takes 0.3 V off them.
+
+Bleed in a switched-off tap
+   With 0.25 % of the plane current, a tap that is switched off still let its emitters reach 1.322 V at
+   hot. The bleed is now 1 % of the plane, which gives 1.279 V.
+
+Lane
+----
+
+Supply nets named like the corner parameters
+   On an instance line of more than about 100 nodes, ngspice replaced a net called vcc or vdd with the
+   parameter's text, which floated the driver (and set vmid to 0 in the bring-up deck). Top-level decks
+   name their supply nets supply_vcc and supply_vdd.
+
+HBT self-heating
+   The operating point of the whole lane failed, with NaN on every node, because the npn13G2 thermal node
+   received NaN in the first iterations ("temperature limiting function received NaN"), and gmin and
+   source stepping could not recover it. Every npn13G2 instance now has selft=0. At the largest driver
+   pair (Nx = 6, 8 mA, VCE 1.45 V, tt) self-heating moves VBE by less than 10 mV at a fixed base current,
+   and every current in the lane is set by a tail, so the error is well inside the corner spread. With
+   self-heating off the lane's operating point converges in about 30 s.
+
+Behavioural channel in the bring-up deck
+   An XSPICE s_xfer channel stalled the time step at 8.1 ns, and .option interp with XSPICE in the deck
+   gave nonsense source values. The bring-up deck uses the project's channel models and no interp.
+
+Sink bias loaded by its own sinks
+   About 190 npn13G2 sink units share vbq, and their base current took a large part of the 200 uA
+   reference, so at slow a unit sank 123 uA in place of 200 uA (172 uA at tt), and the lane's operating
+   point failed at slow and cold. A beta helper now senses the replica's collector and supplies every
+   base current from vcc. A unit then sinks 188 to 223 uA over the five corners with 190 units loaded.
+
+Lane operating point
+   The bench drives iref with a current into a diode-connected NMOS that Newton iteration starts off,
+   and at slow the operating point failed through gmin and source stepping. The lane deck now gives
+   .nodeset guesses for the bias nodes, and with them the operating point at slow converges through gmin
+   stepping in about 90 s.
