@@ -49,11 +49,12 @@ PARENTS = ["circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_dr
            "circuits/tx_lane.spice"]
 CHANNEL = "build/channels/ch_long.spice"
 DRIVER_OUTPUT_CELL = "drv_out"
+PROBES = ["v(farp)", "v(farn)", "i(vvcc)", "i(vvdd)"]
 SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
 
 # Starting guesses for the bias nodes. iref is a current into a diode-connected NMOS that Newton
 # starts off, and without these the operating point failed at slow and cold.
-BIAS_GUESS = {"iref": 0.9, "xlane.vbn": 0.62, "xlane.vbq": 0.95, "xlane.vcas": 1.75, "xlane.vmid": 0.6,
+BIAS_GUESS = {"iref": 0.9, "xlane.vbn": 0.62, "xlane.vbq": 0.95, "xlane.vcas": 1.9, "xlane.vmid": 0.6,
               "xlane.xbias.pmos_gate": 1.6, "xlane.xbias.vbq_collector": 1.8}
 
 
@@ -255,7 +256,7 @@ def write_far_end(folder, time_axis, voltage, result, corner):
     return path
 
 
-def analyse(folder, devices, corner):
+def analyse(folder, devices, corner, supplies):
     """Eye, bit compare and stress from lane.raw."""
     plot = read_transient(os.path.join(folder, "lane.raw"))
     time_axis = np.real(plot["time"])
@@ -269,10 +270,27 @@ def analyse(folder, devices, corner):
     result = measure_eye(time_axis, voltage, UI, levels, first)
     write_far_end(folder, time_axis, voltage, result, corner)
 
+    progress("averaging the supply power over the compared symbols")
+    power = supply_power(plot, time_axis, result, supplies)
+
     progress(f"checking {len(devices)} devices for overstress")
     vectors = {name: plot[name] for name in plot.names}
     report = check(devices, vectors)
-    return result, report
+    return result, report, power
+
+
+def supply_power(plot, time_axis, result, supplies):
+    """Mean power from both supplies while the compared symbols leave the lane."""
+    start = result.first_symbol * UI
+    stop = start + COMPARED * UI
+    inside = (time_axis >= start) & (time_axis <= stop)
+    if inside.sum() < 2:
+        raise BenchError("no samples inside the compared symbols")
+    vcc, vdd = supplies
+    current = {name: np.real(plot[f"i({name})"])[inside] for name in ("vvcc", "vvdd")}
+    times = time_axis[inside]
+    drawn = -(vcc * current["vvcc"] + vdd * current["vvdd"])
+    return float(np.trapezoid(drawn, times) / (times[-1] - times[0]))
 
 
 def main():
@@ -293,7 +311,7 @@ def main():
     drivers = [d.path for d in devices if d.model == HBT and DRIVER_OUTPUT_CELL in d.cells]
     if not drivers:
         raise BenchError(f"no npn13G2 inside {DRIVER_OUTPUT_CELL}")
-    vectors = ["v(farp)", "v(farn)"] + saved_vectors(devices)
+    vectors = PROBES + saved_vectors(devices)
     progress(f"{len(devices)} kit devices, {len(vectors)} saved vectors")
 
     progress("writing the deck")
@@ -303,7 +321,8 @@ def main():
 
     progress(f"running ngspice on {SYMBOLS} symbols")
     cpu = run_ngspice(folder)
-    result, report = analyse(folder, devices, corner)
+    supplies = (float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"]))
+    result, report, power = analyse(folder, devices, corner, supplies)
     worst = sorted(report.overstressed)[:10]
     if worst:
         progress(f"overstressed devices include {' '.join(worst)}")
@@ -318,6 +337,7 @@ def main():
     print(f"eye_width_ui = {result.eye_width_ui:.4f}")
     print(f"overstress_devices = {report.count}")
     print(f"driver_vce_max_v = {largest_vce(report, drivers):.4f}")
+    print(f"power_mw = {power * 1e3:.2f}")
 
 
 if __name__ == "__main__":

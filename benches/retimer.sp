@@ -67,16 +67,13 @@ vd7 source_d7 0 pwl(0 0
 + 4958.33p {vdd} 5041.67p 0) td={data_start}
 rd7 source_d7 d7 50
 
-* ck2 through its own receiver
+* ck2, with the wire and the other plane's receiver as its load
 vck2 source_ck2 0 pulse(0 {vdd} {ck2_start} 83.33p 83.33p 166.67p 500p)
 rck2 source_ck2 ck2 50
-xck2in ck2 ck2p ck2n vbn vcas vmid vcc vdd 0 cml_in
-cck2p ck2p 0 30f   ; wire, est.
-cck2n ck2n 0 30f   ; wire, est.
-* The other plane's clk2_buf loads the shared receiver too.
-xck2other ck2p ck2n other_p other_n vbn vbq vcc 0 clk2_buf
-cotherp other_p 0 150f
-cothern other_n 0 150f
+cck2 ck2 0 30f   ; wire, est.
+xck2other ck2 other_p other_n vbn vcas vmid vcc vdd 0 cml_in
+cotherp other_p 0 20f
+cothern other_n 0 20f
 
 * ck4 phases, ck4_0 rising at 450 ps
 v0 source_0 0 pulse({ck4_low} {ck4_high} 429.17p 41.67p 41.67p 83.33p 250p)
@@ -92,7 +89,7 @@ cck4_180 ck4_180 0 40f   ; wire, est.
 cck4_90 ck4_90 0 40f   ; wire, est.
 cck4_270 ck4_270 0 40f   ; wire, est.
 
-xretimer d0 d1 d2 d3 d4 d5 d6 d7 ck2p ck2n ck4_0 ck4_90 ck4_180 ck4_270
+xretimer d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
 + l0p l0n l1p l1n l2p l2n l3p l3n vbn vbq vcas vmid vcc vdd 0 tx_retimer
 
 * line loads
@@ -150,7 +147,8 @@ let runs = 0
 * guess both edges from the capture timing at 50 ps
 * Word 1 raises select0 on ck2 rising and drops it on ck2 falling, with one capture between.
 echo retimer: timing run at 50 ps
-tran 2p 1.3n 0 5p
+* Keep steps at 2 ps, because 5 ps steps stall in the HBTs at the hot corner.
+tran 2p 1.3n 0 2p
 let select0 = v(xretimer.select0p) - v(xretimer.select0n)
 let capture_clock = v(xretimer.low0) - v(xretimer.low180)
 meas tran select_rise when select0=0 rise=1 from=800p > /dev/null
@@ -176,7 +174,7 @@ while side lt 4
   reset
   let stop = 1.3e-9 + 500e-12*words
   set stop_text = "$&stop"
-  tran 2p $stop_text 0 5p
+  tran 2p $stop_text 0 2p
 
   * compare every symbol
   let line0 = v(l0p) - v(l0n)
@@ -196,6 +194,11 @@ while side lt 4
       let m = m + 1
     end
     let s = s + 1
+  end
+  let reached = time[length(time) - 1]
+  if reached lt 0.999*$stop_text
+    echo retimer: run stopped early and counts as failing
+    let failures = failures + 1
   end
   echo retimer: symbol errors on l0 to l3 $&failures
   let runs = runs + 1
@@ -239,9 +242,6 @@ while side lt 4
         let candidate = bottom_pass[s] - 5
         if bottom_fail[s] gt -1000
           let candidate = bottom_fail[s] + 5
-          if gap gt 40
-            let candidate = bottom_pass[s] - 5*floor(gap/10)
-          end
         end
         if candidate gt next
           let next = candidate
@@ -266,9 +266,6 @@ while side lt 4
         let candidate = top_pass[s] + 5
         if top_fail[s] lt 1000
           let candidate = top_fail[s] - 5
-          if gap gt 40
-            let candidate = top_pass[s] + 5*floor(gap/10)
-          end
         end
         if candidate lt next
           let next = candidate
@@ -356,9 +353,10 @@ let data_setup_ps = (clock_rise - data_rise)*1e12
 let data_hold_ps = (data_fall - clock_fall)*1e12
 
 * highest sg13_lv node
-* Every sg13_lv body sits at vss and no terminal goes below it, so the highest node is the largest pair voltage.
+* Every sg13_lv NMOS body sits at vss, so its highest node gives its largest pair voltage. The PMOS
+* inverters in cml_in see vdd at most.
 let lv_peak_v = 0
-foreach node xck2in.drainp xck2in.drainn xck2other.tail xretimer.xck2.tail
+foreach node xretimer.xck2in.drainp xretimer.xck2in.drainn xretimer.xck2in.source xck2other.drainp xck2other.drainn xretimer.xck2.tail
 + xretimer.xin0.drainp xretimer.xin0.drainn xretimer.xin1.drainp xretimer.xin1.drainn
 + xretimer.xin2.drainp xretimer.xin2.drainn xretimer.xin3.drainp xretimer.xin3.drainn
 + xretimer.xin4.drainp xretimer.xin4.drainn xretimer.xin5.drainp xretimer.xin5.drainn

@@ -74,18 +74,19 @@ def run_step(name, transistors, corner, channel, base):
     header = write_header(folder, corner)
     files = netlist_files(transistors)
     devices = lane.devices_of(files, lane.lane_pins())
-    vectors = ["v(farp)", "v(farn)"] + saved_vectors(devices)
+    vectors = lane.PROBES + saved_vectors(devices)
     lane.write_spiceinit(folder)
     with open(os.path.join(folder, "lane.sp"), "w") as handle:
         handle.write(lane.deck_text(header, files, channel, lane.SYMBOLS * lane.UI, vectors, lane.code_levels()))
     cpu = lane.run_ngspice(folder)
-    result, report = lane.analyse(folder, devices, corner)
+    _, vdd, vcc, _, _ = CORNERS[corner]
+    result, report, power = lane.analyse(folder, devices, corner, (vcc, vdd))
     drivers = [d.path for d in devices if d.model == HBT and lane.DRIVER_OUTPUT_CELL in d.cells]
     vce = f"{largest_vce(report, drivers):.3f} V" if drivers else "no driver HBT"
     print(f"bringup: {name}: {result.bit_errors} errors in {result.bits_compared} bits, "
           f"eye {result.eye_height_mv:.1f} mV by {result.eye_width_ui:.3f} UI, latency {result.latency_ps:.0f} ps, "
           f"first symbol {result.first_symbol}, {report.count} of {len(devices)} devices overstressed, "
-          f"driver VCE {vce}, {cpu:.0f} s CPU", flush=True)
+          f"driver VCE {vce}, {power * 1e3:.0f} mW, {cpu:.0f} s CPU", flush=True)
     return result.bit_errors
 
 

@@ -1,40 +1,40 @@
 * retimer, behavioural
-.subckt tx_retimer d0 d1 d2 d3 d4 d5 d6 d7 ck2p ck2n ck4_0 ck4_90 ck4_180 ck4_270
+.subckt tx_retimer d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
 + l0p l0n l1p l1n l2p l2n l3p l3n vbn vbq vcas vmid vcc vdd vss
 
-* Digital clocks from the differential inputs
-bck2 ck2_diff vss v = V(ck2p, ck2n)
+* Digital clocks from the CMOS ck2d and the differential ck4 phases
+bck2 ck2_diff vss v = V(ck2) - V(vmid)
 bck4a ck4a_diff vss v = V(ck4_0, ck4_180)
 bck4b ck4b_diff vss v = V(ck4_90, ck4_270)
-aclocks [ck2_diff ck4a_diff ck4b_diff] [ck2 ck4_0d ck4_90d] clock_bridge
+aclocks [ck2_diff ck4a_diff ck4b_diff] [ck2d ck4_0d ck4_90d] clock_bridge
 ainvert_a ck4_0d ck4_180d inverter
 ainvert_b ck4_90d ck4_270d inverter
 
 * Data lines at half vdd
 adata [d0 d1 d2 d3 d4 d5 d6 d7] [r0 r1 r2 r3 r4 r5 r6 r7] data_bridge
 
-* Capture the word on ck2
-aw0 r0 ck2 null null w0 nw0 flop
-aw1 r1 ck2 null null w1 nw1 flop
-aw2 r2 ck2 null null w2 nw2 flop
-aw3 r3 ck2 null null w3 nw3 flop
-aw4 r4 ck2 null null w4 nw4 flop
-aw5 r5 ck2 null null w5 nw5 flop
-aw6 r6 ck2 null null w6 nw6 flop
-aw7 r7 ck2 null null w7 nw7 flop
+* Capture the word on ck2d
+aw0 r0 ck2d null null w0 nw0 flop
+aw1 r1 ck2d null null w1 nw1 flop
+aw2 r2 ck2d null null w2 nw2 flop
+aw3 r3 ck2d null null w3 nw3 flop
+aw4 r4 ck2d null null w4 nw4 flop
+aw5 r5 ck2d null null w5 nw5 flop
+aw6 r6 ck2d null null w6 nw6 flop
+aw7 r7 ck2d null null w7 nw7 flop
 
-* Select the half word with ck2
-ainvert_c ck2 ck2b inverter
-as0a [w0 ck2] s0a and
+* Select the half word with ck2d
+ainvert_c ck2d ck2b inverter
+as0a [w0 ck2d] s0a and
 as0b [w4 ck2b] s0b and
 as0 [s0a s0b] m0 or
-as1a [w1 ck2] s1a and
+as1a [w1 ck2d] s1a and
 as1b [w5 ck2b] s1b and
 as1 [s1a s1b] m1 or
-as2a [w2 ck2] s2a and
+as2a [w2 ck2d] s2a and
 as2b [w6 ck2b] s2b and
 as2 [s2a s2b] m2 or
-as3a [w3 ck2] s3a and
+as3a [w3 ck2d] s3a and
 as3b [w7 ck2b] s3b and
 as3 [s3a s3b] m3 or
 

@@ -15,7 +15,8 @@ XMpsink vbq_collector pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8      $ 20
 XMpcas vcas pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4      $ 100 uA into the cascode reference
 
 * sink replica with a beta helper
-XQsink vbq_collector vbq sink_emitter vss npn13G2 Nx=1 selft=0      $ unit sink, its collector sensed by the helper
+XRreplica vbq_collector replica_collector vss rppd w=1u l=7u          $ 2 kohm keeps the replica VCE under 1.6 V at cold
+XQsink replica_collector vbq sink_emitter vss npn13G2 Nx=1 selft=0  $ unit sink, its collector sensed by the helper
 XRsink sink_emitter vss vss rppd w=1u l=3u                        $ unit degeneration
 XQhelper helper_collector vbq_collector vbq vss npn13G2 Nx=1 selft=0  $ supplies the base current of about 190 sink units
 XRhelper vcc helper_collector vss rppd w=1u l=7u                  $ 2 kohm keeps the helper VCE under 1.6 V at fast
@@ -23,9 +24,12 @@ XRbleed vbq vss vss rppd w=1u l=30u                               $ about 100 uA
 XCvbq vbq vss cap_cmim w=20u l=20u
 
 * cascode reference
-XRcas vcas cascode_diode vss rppd w=1u l=38u                      $ 0.98 V at 100 uA, lv drains under the cascode near 0.95 V
-XQcas cascode_diode cascode_diode vss vss npn13G2 Nx=1 selft=0            $ tracks the cascode VBE
-XCvcas vcas vss cap_cmim w=20u l=20u
+* Divide vcc and add back one VBE, so the cascode emitters sit near 0.4 vcc at every temperature.
+* A vcas referenced to ground puts more than 1.6 V across the idle cascode at vcc 2.625 V.
+XRupper vcc cascode_tap vss rppd w=1u l=36u                       $ 9.4 kohm, about 0.15 mA of divider current
+XRlower cascode_tap vss vss rppd w=1u l=16.7u                     $ 4.4 kohm, tap near 0.42 vcc with the diode current added
+XQcas vcas vcas cascode_tap vss npn13G2 Nx=1 selft=0               $ fed by XMpcas, its VBE cancels the cascode VBE
+XCvcas vcas vss cap_cmim w=20u l=20u                              $ about 0.6 pF, holds vcas within 35 mV when 17 converters switch
 
 * cmos reference
 XRmid1 vdd vmid vss rppd w=1u l=25u                               $ 90 uA divider

@@ -12,11 +12,12 @@ xrp vcc outp vss rppd w=1u l=3.6u    ; 1 kohm, 0.3 mA gives 0.3 V
 xrn vcc outn vss rppd w=1u l=3.6u
 
 * cascode
-xqcp outn vcas drainp vss npn13G2 Nx=1 selft=0   ; holds the lv drains near vcas - VBE, about 0.95 V
+xqcp outn vcas drainp vss npn13G2 Nx=1 selft=0   ; holds the lv drains near vcas - VBE, about 1.1 V at tt
 xqcn outp vcas drainn vss npn13G2 Nx=1 selft=0
-* Keep a few uA in the off cascode, so its emitter, and the lv drain, never float up to vcas - 0.5 V.
-xrbleed drainp drainn vss rppd w=1u l=10u   ; 2.7 kohm, about 30 uA, costs 15 % of the swing
 
+* drain bleed
+* Keep a few tens of uA in the idle cascode, so its emitter, and the lv drain, never float up.
+xrbleed drainp drainn vss rppd w=1u l=10u   ; 2.7 kohm, a current sink per drain broke the lane's operating point
 * input pair
 xmp drainp d source vss sg13_lv_nmos w=6u l=0.13u ng=2       ; 50 uA/um, VGS 0.65 V (nmos_lv_tt), small Cgd limits the drain kick at turn-on
 xmn drainn dbar source vss sg13_lv_nmos w=6u l=0.13u ng=2

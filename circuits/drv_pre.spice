@@ -19,7 +19,7 @@ XQpairn outp follown tail vss npn13G2 Nx=2 selft=0
 XMtail tail vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=30        $ 15 unit tails, 1.5 mA
 
 * fixed-drop loads
-XRshift vcc top vss rppd w=4u l=5.9u                            $ about 0.7 V, sets the high level
+XRshift vcc top vss rppd w=4u l=5.5u                            $ about 0.65 V, sets the high level
 XRloadp top outp vss rppd w=2u l=1.0u                           $ 250 mV swing
 XRloadn top outn vss rppd w=2u l=1.0u
 .ends drv_pre

@@ -14,10 +14,8 @@
 * bias
 xbias iref vbn vbq vcas vmid vcc vdd vss bias
 
-* ck2 into CML, one converter for both planes
-xck2 ck2 ck2p ck2n vbn vcas vmid vcc vdd vss cml_in
-cck2p ck2p vss 30f $ wire, est. (to both retimers, about 150 um)
-cck2n ck2n vss 30f $ wire, est.
+* ck2 to both retimers, each with its own receiver
+cck2 ck2 vss 30f $ wire, est. (to both retimers, about 150 um)
 
 * ck4 phases to both retimers and six mux4
 cck4_0 ck4_0 vss 40f $ wire, est. (about 200 um)
@@ -26,9 +24,9 @@ cck4_180 ck4_180 vss 40f $ wire, est.
 cck4_270 ck4_270 vss 40f $ wire, est.
 
 * retimers
-xretimer_msb dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 ck2p ck2n ck4_0 ck4_90 ck4_180 ck4_270
+xretimer_msb dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
 + ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n vbn vbq vcas vmid vcc vdd vss tx_retimer
-xretimer_lsb dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 ck2p ck2n ck4_0 ck4_90 ck4_180 ck4_270
+xretimer_lsb dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
 + ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n vbn vbq vcas vmid vcc vdd vss tx_retimer
 
 * retimer lines to three mux4 each

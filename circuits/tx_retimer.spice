@@ -1,5 +1,5 @@
 * tx retimer
-.subckt tx_retimer d0 d1 d2 d3 d4 d5 d6 d7 ck2p ck2n ck4_0 ck4_90 ck4_180 ck4_270
+.subckt tx_retimer d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
 + l0p l0n l1p l1n l2p l2n l3p l3n vbn vbq vcas vmid vcc vdd vss
 
 * line receivers
@@ -13,7 +13,12 @@ xin6 d6 received6p received6n vbn vcas vmid vcc vdd vss cml_in
 xin7 d7 received7p received7n vbn vcas vmid vcc vdd vss cml_in
 
 * ck2 for this plane
-xck2 ck2p ck2n clock2p clock2n vbn vbq vcc vss clk2_buf
+* Each plane receives ck2 itself, so the 1 kohm receiver drives only its own clk2_buf and no wire.
+* Shared, it gave a 65 ps ck2 edge at slow.
+xck2in ck2 received_ck2p received_ck2n vbn vcas vmid vcc vdd vss cml_in
+cwreceived_ck2p received_ck2p vss 5f   ; wire, est.
+cwreceived_ck2n received_ck2n vss 5f   ; wire, est.
+xck2 received_ck2p received_ck2n clock2p clock2n vbn vbq vcc vss clk2_buf
 cwclock2p clock2p vss 30f   ; wire, est.
 cwclock2n clock2n vss 30f   ; wire, est.
 

@@ -17,9 +17,15 @@ Starved sink mirror
    A 4 um thick-oxide cascode ran the 200 uA mirror dry (80 to 150 uA, mirror drain at 0.07 to 0.16 V)
    and pulled vcas down to 1.43 V. A 60 um cascode and wide sg13_hv PMOS devices fixed both.
 
-cml_in drains above 1.32 V
-   On a falling data edge both thin-oxide pair devices are off for the inverter's delay, so their drains
-   follow the cascode emitters up. The cascode base vcas was lowered from 1.92 V to 1.77 V at tt.
+Cascode reference against ground
+   vcas was a diode and an rppd referred to ground, so at vcc = 2.625 V (fast and hot) the cascode waiting
+   to switch in a cml_in saw 1.65 to 1.69 V of VCE, and raising vcas pushed the thin-oxide drains under the
+   cascodes past 1.32 V at cold and slow. vcas is now a divider tap near 0.42 vcc plus one VBE, so the
+   cascode emitters sit near 0.4 vcc at every temperature.
+
+Replica sink VCE
+   With the beta helper the replica's collector sits one VBE above vbq, and its VCE reached 1.62 to 1.72 V
+   at tt, fast and cold. A 2 kohm rppd in its collector brings it to 1.07 to 1.33 V.
 
 Clocks and retimer
 ------------------
@@ -31,7 +37,11 @@ cml_in against a fixed reference
 
 Floating off-side drain in cml_in
    The off cascode let its emitter, and the thin-oxide drain below it, rise to 1.67 V. A 2.7 kohm rppd
-   between the two drains keeps a few microamperes in the off cascode.
+   between the drains keeps a few tens of microamperes in the idle cascode. A current sink of 100 uA
+   from each drain held the drain's turn-on kick lower still (about 60 mV in place of 0.10 to 0.15 V),
+   but with it the lane's operating point at tt failed through every stepping method, so the resistor
+   stayed. With the cascode reference below, the drains peak at 1.30 V and the cascodes at 1.51 V of
+   VCE at hot and fast.
 
 clk2_buf driven at H level
    An H-level input straight into the pair forward-biased the conducting base-collector junction by
@@ -42,6 +52,22 @@ Sink VCE at the hot corner
    Follower outputs and clock tails sit near vcc - VBE (about 1.85 V at hot), so their npn13G2 sinks saw
    1.7 V of VCE. An rppd drop of 0.3 to 0.5 V above each sink brings the worst to about 1.43 V. The same
    node ruled out an NMOS tail for clk_buf, whose tail is an npn13G2 sink.
+
+ck2 edge from a shared receiver
+   One cml_in (1 kohm loads) received ck2 for both planes and drove 30 fF of wire and two clk2_buf
+   inputs, so its output edge was 133 to 164 ps and the edge at the latches 65 ps at slow. Each retimer
+   now has its own ck2 receiver beside its clk2_buf, and the wire hangs on the CMOS ck2 net.
+
+Retimer bench pattern
+   With four symbols a line the bench could not tell a capture one cycle off from the right one, and it
+   printed one window for all lines. Each line now carries eleven words, every retimer output is
+   compared symbol by symbol, and each line's window is searched on its own. An aborted run could also
+   pass the compare, because it read samples after the data ended, so every run must now reach its stop
+   time.
+
+Retimer bench operating point
+   At slow the bench's operating point failed from zero volts. The deck gives .nodeset guesses for vbn,
+   vbq and vcas.
 
 Retimer bench time step
    The retimer bench stopped with "timestep too small" on the first rising data edge, where one step of
@@ -84,6 +110,14 @@ drv_pre high level
 drv_pre input
    A pair driven straight from H level saturates, so input followers were added. Their sinks would see
    1.73 V at hot, so a 1.5 kohm collector rppd takes 0.3 V off them.
+
+Driver VCE at cold in the lane
+   With the pre-driver high level at vcc - 0.7 V, the MSB main device reached 1.608 V of VCE at cold
+   during the PRBS run, where the driver bench's patterns gave 1.51 V. A conducting device's VCE is the
+   pad level less its emitter, which sits one VBE under its base, so a lower base raises it: a high level
+   50 mV lower gave 1.665 V. The level-shift resistor of drv_pre is now 7 % shorter than the first cut,
+   which raises the high level to about vcc - 0.65 V. The base-collector junction of a device at the low
+   pad then stays within a few millivolts of zero.
 
 Bleed in a switched-off tap
    With 0.25 % of the plane current, a tap that is switched off still let its emitters reach 1.322 V at
