@@ -19,7 +19,7 @@ XRreplica vbq_collector replica_collector vss rppd w=1u l=7u          $ 2 kohm k
 XQsink replica_collector vbq sink_emitter vss npn13G2 Nx=1 selft=0  $ unit sink, its collector sensed by the helper
 XRsink sink_emitter vss vss rppd w=1u l=3u                        $ unit degeneration
 XQhelper helper_collector vbq_collector vbq vss npn13G2 Nx=1 selft=0  $ supplies the base current of about 190 sink units
-XRhelper vcc helper_collector vss rppd w=1u l=7u                  $ 2 kohm keeps the helper VCE under 1.6 V at fast
+XRhelper vcc helper_collector vss rppd w=1u l=11.5u               $ 3.3 kohm keeps the helper VCE under 1.6 V at hot, when the sinks switch
 XRbleed vbq vss vss rppd w=1u l=30u                               $ about 100 uA, so the helper never starves
 XCvbq vbq vss cap_cmim w=20u l=20u
 

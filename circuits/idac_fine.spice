@@ -15,8 +15,8 @@ XMswitch2 out b2 mid2 vss sg13_lv_nmos w=3u l=0.13u ng=1
 XMswitch3 out b3 mid3 vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMswitch4 out b4 mid4 vss sg13_lv_nmos w=12u l=0.13u ng=4     $ as in tail_seg
 
-* Keep 1 % of the plane flowing in every pair, so that the emitters of a tap that
+* Keep 2.5 % of the plane flowing in every pair, so that the emitters of a tap that
 * is switched off stay under 1.32 V for the lv tails at the hot corner. With 0.25 % the driver
-* bench read 1.322 V there (schematic).
-XMbleed out vbn vss vss sg13_lv_nmos w=2.2u l=0.5u ng=1         $ 55 uA
+* bench read 1.322 V there, and with 1 % 1.323 V once the pre-driver high level was raised.
+XMbleed out vbn vss vss sg13_lv_nmos w=5.5u l=0.5u ng=2         $ about 140 uA
 .ends idac_fine

@@ -121,7 +121,13 @@ Driver VCE at cold in the lane
 
 Bleed in a switched-off tap
    With 0.25 % of the plane current, a tap that is switched off still let its emitters reach 1.322 V at
-   hot. The bleed is now 1 % of the plane, which gives 1.279 V.
+   hot. A bleed of 1 % gave 1.279 V, until the pre-driver high level was raised for the VCE at cold, which
+   lifted the emitters to 1.323 V in the sign-off run. The bleed is now 2.5 % of the plane.
+
+Beta helper VCE at hot
+   The lane's overstress count at hot flagged the beta helper of the sink bias, whose 2 kohm collector
+   resistor left it too little drop while the sinks switched. The resistor is now 3.3 kohm, and the
+   helper's static VCE is 0.68 to 1.26 V over the corners.
 
 Lane
 ----
