@@ -19,9 +19,11 @@ XRreplica vbq_collector replica_collector vss rppd w=1u l=7u          $ 2 kohm k
 XQsink replica_collector vbq sink_emitter vss npn13G2 Nx=1 selft=0  $ unit sink, its collector sensed by the helper
 XRsink sink_emitter vss vss rppd w=1u l=3u                        $ unit degeneration
 XQhelper helper_collector vbq_collector vbq vss npn13G2 Nx=1 selft=0  $ supplies the base current of about 190 sink units
-XRhelper vcc helper_collector vss rppd w=1u l=11.5u               $ 3.3 kohm keeps the helper VCE under 1.6 V at hot, when the sinks switch
+* A diode drop, not a resistor, above the helper: when the clocks start, the sinks kick vbq and the
+* helper current falls to about 20 uA, where a resistor drops nothing and VCE reached 1.66 V at hot.
+XQhelper_drop vcc vcc helper_collector vss npn13G2 Nx=1 selft=0     $ one VBE at any current, helper VCE 0.4 V at cold
 XRbleed vbq vss vss rppd w=1u l=30u                               $ about 100 uA, so the helper never starves
-XCvbq vbq vss cap_cmim w=20u l=20u
+XCvbq vbq vss cap_cmim w=30u l=30u                                $ about 1.3 pF against the sinks' kicks
 
 * cascode reference
 * Divide vcc and add back one VBE, so the cascode emitters sit near 0.4 vcc at every temperature.

@@ -125,9 +125,11 @@ Bleed in a switched-off tap
    lifted the emitters to 1.323 V in the sign-off run. The bleed is now 2.5 % of the plane.
 
 Beta helper VCE at hot
-   The lane's overstress count at hot flagged the beta helper of the sink bias, whose 2 kohm collector
-   resistor left it too little drop while the sinks switched. The resistor is now 3.3 kohm, and the
-   helper's static VCE is 0.68 to 1.26 V over the corners.
+   The lane's overstress count at hot flagged the beta helper of the sink bias. When the clocks start,
+   the sinks kick vbq and the helper current falls to about 20 uA for a few hundred picoseconds, so a
+   collector resistor (2 kohm, then 3.3 kohm) dropped almost nothing and VCE reached 1.66 V. A
+   diode-connected npn13G2 now sits above the helper, which drops one VBE at any current, and vbq has
+   1.3 pF in place of 0.6 pF. The helper's static VCE is 0.48 to 1.0 V over the corners.
 
 Lane
 ----
