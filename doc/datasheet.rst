@@ -95,10 +95,10 @@ Timing at the pins
 
 The lane bench places ``ck4_0`` rising 50 ps after ``ck2`` rising, and changes the data lines 125 ps before each
 ``ck2`` rising edge, at every corner. The retimer bench (``signoff sim signoff/lane.toml retimer``) finds the
-capture window of every line 235 to 245 ps wide at all five corners, and the 50 ps offset lies 90 ps or more
+capture window of every line 235 to 240 ps wide at all five corners, and in the earlier runs of the same bench the 50 ps offset lay 90 ps or more
 from both of its edges.
 
-Mux4 passes input i during slot i, which starts 20 to 32 ps (fast to slow) plus i x 62.5 ps after the
+Mux4 passes input i during slot i, which starts 20 to 31 ps (fast to slow) plus i x 62.5 ps after the
 ``ck4_0`` pin edge. Retimer line s changes only in slot s + 2.
 
 FFE presets
@@ -134,8 +134,8 @@ its emitters, the drains of the thin-oxide tail segments, below 1.32 V at the ho
 Driver figures
 --------------
 
-From the driver bench (``signoff sim signoff/lane.toml driver --corner C``), with the long channel and the
-100 ohm far end as the load.
+From the driver bench in the sign-off run of ``.ci/run`` (``signoff sim signoff/lane.toml driver --corner C``
+runs the same deck), with the long channel and the 100 ohm far end as the load. Schematic.
 
 .. list-table::
    :header-rows: 1
@@ -145,37 +145,91 @@ From the driver bench (``signoff sim signoff/lane.toml driver --corner C``), wit
      - RLM untrimmed
      - Peak against linear sum (%)
      - Termination over the trim (ohm)
+     - Best code (ohm)
      - Largest conducting VCE (V)
+     - Tail with pre and post off (V)
    * - tt
-     - 879.4
+     - 863.5
      - 0.9998
-     - 0.23
+     - 0.41
      - 41.9 to 56.8
-     - 1.43
+     - 9 (49.7)
+     - 1.37
+     - 1.08
    * - slow
-     - 845.6
-     - 0.9985
-     - 0.37
+     - 830.0
+     - 0.9983
+     - 0.51
      - 47.2 to 62.7
-     - 1.48
+     - 3 (49.7)
+     - 1.41
+     - 0.96
    * - fast
-     - 918.8
+     - 902.1
      - 1.0000
-     - 0.20
+     - 0.55
      - 37.3 to 51.3
-     - 1.38
-   * - cold
-     - 830.9
-     - 0.9996
-     - 0.24
-     - 45.9 to 61.8
-     - 1.51
-   * - hot
-     - 942.0
-     - 0.9999
-     - 0.22
-     - 38.3 to 51.9
+     - 14 (50.0)
      - 1.32
+     - 1.22
+   * - cold
+     - 815.7
+     - 0.9997
+     - 0.39
+     - 45.9 to 61.8
+     - 5 (50.2)
+     - 1.44
+     - 0.89
+   * - hot
+     - 924.6
+     - 0.9997
+     - 0.38
+     - 38.4 to 51.9
+     - 13 (49.6)
+     - 1.25
+     - 1.30
 
-These were run before the HBT self-heating was switched off across the lane. A rerun of the hot corner
-afterwards gave 940.8 mVppd, 0.30 % and 1.33 V.
+Block figures
+-------------
+
+From the same sign-off run, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Retimer capture window (ps)
+     - 240
+     - 240
+     - 240
+     - 235
+     - 240
+   * - Retimer ck2 edge, 10 to 90 % (ps)
+     - 36.8
+     - 45.5
+     - 29.4
+     - 42.4
+     - 32.5
+   * - Mux4 settled by mid-slot (%)
+     - 97.4
+     - 96.1
+     - 97.9
+     - 96.9
+     - 97.7
+   * - Slot pulse edge (ps)
+     - 23.1
+     - 28.2
+     - 18.4
+     - 25.7
+     - 20.7
+   * - Slot start after the ck4_0 pin edge (ps)
+     - 24.5
+     - 31.0
+     - 19.7
+     - 27.5
+     - 22.3
