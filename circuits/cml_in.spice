@@ -18,6 +18,7 @@ xqcn outp vcas drainn vss npn13G2 Nx=1 selft=0
 * drain bleed
 * Keep a few tens of uA in the idle cascode, so its emitter, and the lv drain, never float up.
 xrbleed drainp drainn vss rppd w=1u l=10u   ; 2.7 kohm, a current sink per drain broke the lane's operating point
+
 * input pair
 xmp drainp d source vss sg13_lv_nmos w=6u l=0.13u ng=2       ; 50 uA/um, VGS 0.65 V (nmos_lv_tt), small Cgd limits the drain kick at turn-on
 xmn drainn dbar source vss sg13_lv_nmos w=6u l=0.13u ng=2

@@ -82,7 +82,7 @@ Bias
      - ``sg13_lv_nmos w=4u l=0.5u ng=2`` carries 100 uA with its drain at 0.3 V
    * - ``vbq``
      - bases of the npn13G2 sinks, driven by a beta helper
-     - ``npn13G2 Nx=1`` over ``rppd w=1u l=3u`` sinks 188 to 223 uA over the five corners with 190 units loaded
+     - ``npn13G2 Nx=1`` over ``rppd w=1u l=3u`` sinks 188 to 223 uA over the five corners with 190 units loaded (scratch deck of bias alone, not kept)
    * - ``vcas``
      - cascode bases of the CMOS-to-CML receivers
      - see ``circuits/bias.spice``

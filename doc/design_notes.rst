@@ -2,7 +2,9 @@ Design notes
 ============
 
 Each note records a failure met while the lane was brought up, with its cause and the fix now in the
-design. Figures come from schematic simulations unless a note says otherwise.
+design. Every figure comes from a schematic simulation at the corner the note names: the lane, retimer,
+mux4 or driver bench run through ``signoff sim``, or a scratch deck of the block alone with the real bias,
+which is not kept in the repository. No figure here comes from the model or an extracted layout.
 
 Bias
 ----

@@ -44,7 +44,7 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - high
      - A CML pre-driver whose high level is vcc - 0.7 V.
      - The lane prints the largest conducting VCE of the driver devices and counts overstress at all
-       five corners (rows ``overstress`` and ``driver_vce``).
+       five corners (rows ``overstress`` and ``lane_driver_vce``, and ``driver_vce`` in the driver bench).
    * - DR5
      - sg13_lv sinks on vcc - VBE nodes, a trim PMOS at vcc that a 1.2 V gate cannot turn off, and test sinks
        on the pad all exceeded the thin-oxide limit.

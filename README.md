@@ -19,7 +19,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), on the project's own channel models. The lane figures come from the sign-off run of `.ci/run` on a clean clone, bench `lane`, in which the five corners and the retimer, mux4 and driver benches shared eight cores. The lane's power is the mean drawn from vcc and vdd by the transistor lane alone (no tree, no calibration blocks), so it is not the specification's energy figure, which stays open.
+Every figure below is from the schematic (no layout is drawn yet), on the project's own channel models. The lane figures come from the sign-off run of `.ci/run` on a clean clone, bench `lane`, in which the five corners and the retimer, mux4 and driver benches shared eight cores. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, written with plain R, L, C and a lossless T line, and the bench drives every input from a source through 50 ohm. The lane's power is the mean drawn from vcc and vdd by the transistor lane alone (no tree, no calibration blocks), so it is not the specification's energy figure, which stays open.
 
 | Figure | tt | slow | fast | cold | hot | Run |
 |---|---|---|---|---|---|---|
