@@ -1,0 +1,1 @@
+"""Transmitter lane model"""
