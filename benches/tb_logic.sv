@@ -70,4 +70,27 @@ module tb_logic;
                    lpre_t, lmain_t, lpost_t, ldump_t, lpre_f, lmain_f, lpost_f,
                    term_code, cal_en, cal_isink, cal_side, cal_coarse, cal_fine, cmp_clk};
 
+    // Comparator decisions, loaded from Python sixteen at a time on a request and played out on
+    // cmp_clk. A pin that moves before the sixteen are used marks the queue stale.
+    localparam int MAJORITY = 16;
+
+    logic [15:0]  decision_queue = '0;
+    logic [4:0]   decision_count = '0;
+    logic         decision_request = 1'b0;
+    logic [276:0] decision_pins = '0;
+    logic         decision_stale = 1'b0;
+
+    always @(posedge cmp_clk) begin
+        if (decision_count == 5'd0) begin
+            decision_pins    <= pins[277:1];
+            decision_request <= ~decision_request;
+        end else begin
+            if (pins[277:1] != decision_pins)
+                decision_stale <= 1'b1;
+            cmp_out        <= decision_queue[0];
+            decision_queue <= decision_queue >> 1;
+            decision_count <= decision_count - 5'd1;
+        end
+    end
+
 endmodule

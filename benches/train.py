@@ -41,7 +41,7 @@ MODE_BITS = {"long": 0, "short": 1}
 CLOCK_WORD_NS = 8
 POLL_CYCLES = 512
 TRAINING_CYCLES = 400_000
-COMPARATOR_DELAY_NS = 2
+MAJORITY = 16
 WALK_STEPS = 256
 
 PLANE_PINS = {"msb": "m", "lsb": "l"}
@@ -88,6 +88,7 @@ class Lane:
         self.decisions = 0
         self.errors = []
         self.decoded = {}
+        self.comparator_task = None
 
     # Pins
     def pins(self, text=None):
@@ -138,24 +139,28 @@ class Lane:
         return self.decoded[text]
 
     async def comparator(self):
-        from cocotb.triggers import RisingEdge, Timer
+        from cocotb.triggers import ValueChange
         dut = self.dut
         while True:
-            await RisingEdge(dut.cmp_clk)
+            await ValueChange(dut.decision_request)
             try:
+                if str(dut.decision_stale.value) != "0":
+                    raise BenchError("a pin moved while the comparator's sixteen decisions were pending")
                 codes, symbol, isink, side, coarse, fine = self.comparator_inputs()
-                decision = self.readout.decide(codes, symbol, isink, side, coarse, fine)
+                decisions = [self.readout.decide(codes, symbol, isink, side, coarse, fine)
+                             for _ in range(MAJORITY)]
             except Exception as error:
                 self.errors.append(str(error))
-                decision = 0
+                decisions = [0] * MAJORITY
             self.decisions += 1
             if self.trace is not None and not self.errors:
                 row = (codes["term_code"], isink, side, coarse * 32 + fine, codes["lsb"]["main"][1], symbol)
                 if row != self.last_row:
                     self.trace.append((self.time_ns(),) + row)
                     self.last_row = row
-            await Timer(COMPARATOR_DELAY_NS, unit="ns")
-            dut.cmp_out.value = decision
+            dut.cmp_out.value = decisions[0]
+            dut.decision_queue.value = sum(bit << index for index, bit in enumerate(decisions[1:]))
+            dut.decision_count.value = MAJORITY - 1
 
     def time_ns(self):
         from cocotb.utils import get_sim_time
@@ -203,11 +208,16 @@ class Lane:
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
         dut.cmp_out.value = 0
+        dut.decision_count.value = 0
+        dut.decision_stale.value = 0
         dut.clock_run.value = 1
         await self.cycles(4)
         dut.reset_n.value = 1
         await self.cycles(4)
-        cocotb.start_soon(self.comparator())
+        self.comparator_task = cocotb.start_soon(self.comparator())
+
+    def stop(self):
+        self.comparator_task.cancel()
 
     async def control(self, mode, source=SOURCE_STATIC, side=0):
         await self.write(CONTROL, MODE_BITS[mode] | source << 1 | side << 3)
@@ -284,7 +294,7 @@ try:
         result["mode"] = settings["mode"]
         result["case"] = readout.case["name"]
         result["seed"] = settings["seed"]
-        result["decisions"] = lane.decisions
+        result["comparisons"] = lane.decisions * MAJORITY
         Path(settings["out"]).write_text(json.dumps(result, indent=1) + "\n")
         if trace is not None:
             write_trace(settings["trace"], trace)
@@ -305,6 +315,8 @@ def simulate(test_module, settings, folder, testcase=None):
                  build_dir=str(folder), timescale=("1ns", "1ps"), always=True,
                  log_file=str(folder / "build.log"))
     environment = {"TRAIN_SETTINGS": json.dumps(settings), "COCOTB_LOG_LEVEL": "WARNING"}
+    if "results" in settings:
+        environment["LOGIC_RESULTS"] = settings["results"]
     results = runner.test(test_module=test_module, hdl_toplevel=TOPLEVEL, build_dir=str(folder),
                           test_dir=str(folder), extra_env=environment, testcase=testcase,
                           seed=settings.get("seed", 1))

@@ -191,3 +191,25 @@ def _plane_matches(codes, preset, plane):
     except (KeyError, TypeError, IndexError) as error:
         raise CaseError(f"codes are not in the codes format: {error}") from error
     return True
+
+
+def settled_levels(readout, codes):
+    """Differential levels (vp - vn) of symbols 0 to 3 at the codes, test sinks off."""
+    levels = []
+    for symbol in range(SYMBOLS):
+        vp, vn = readout.pad_voltages(codes, symbol, 0)
+        levels.append(vp - vn)
+    return levels
+
+
+def level_mismatch_ratio(levels):
+    """RLM = min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) of four settled levels."""
+    if len(levels) != SYMBOLS:
+        raise CaseError(f"RLM needs {SYMBOLS} levels, not {len(levels)}")
+    v0, v1, v2, v3 = (float(level) for level in levels)
+    middle = (v0 + v3) / 2
+    if v0 == middle:
+        raise CaseError("levels 0 and 3 are equal, so RLM is undefined")
+    es1 = (v1 - middle) / (v0 - middle)
+    es2 = (v2 - middle) / (v3 - middle)
+    return min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)

@@ -195,3 +195,32 @@ def test_presets_garbled_rtl_fails(tmp_path, progress):
         presets(broken)
     with pytest.raises(PresetError):
         presets(tmp_path / "absent.sv")
+
+
+def test_level_mismatch_ratio(progress):
+    progress("checking RLM on even, skewed and collapsed levels")
+    from model.readout import level_mismatch_ratio
+    assert level_mismatch_ratio([0.0, 1.0, 2.0, 3.0]) == pytest.approx(1.0)
+    assert level_mismatch_ratio([3.0, 2.0, 1.0, 0.0]) == pytest.approx(1.0)
+    # One inner level 0.2 off, either one, gives 0.6
+    assert level_mismatch_ratio([0.0, 1.2, 2.0, 3.0]) == pytest.approx(0.6)
+    assert level_mismatch_ratio([0.0, 1.0, 2.2, 3.0]) == pytest.approx(0.6)
+    assert level_mismatch_ratio([0.0, 0.9, 2.0, 3.0]) == pytest.approx(0.8)
+    assert level_mismatch_ratio([0.0, 1.0, 2.1, 3.0]) == pytest.approx(0.8)
+    # LSB at half its weight puts the inner levels at the thirds of the MSB step
+    assert level_mismatch_ratio([0.0, 0.5, 2.5, 3.0]) == pytest.approx(0.0)
+    with pytest.raises(CaseError):
+        level_mismatch_ratio([1.0, 1.0, 1.0, 1.0])
+    with pytest.raises(CaseError):
+        level_mismatch_ratio([0.0, 1.0, 2.0])
+
+
+def test_settled_levels_of_nominal_case(progress):
+    progress("checking that the nominal case's preset levels are even and rise with the symbol")
+    from model.readout import level_mismatch_ratio, settled_levels
+    readout = Readout(CASES / "nominal.json", seed=1)
+    levels = settled_levels(readout, long_codes())
+    assert levels == sorted(levels)
+    assert level_mismatch_ratio(levels) == pytest.approx(1.0, abs=1e-6)
+    weak = Readout(CASES / "lsb_weak.json", seed=1)
+    assert level_mismatch_ratio(settled_levels(weak, long_codes())) < 0.95

@@ -1,0 +1,372 @@
+#!/usr/bin/env python3
+"""Logic bench"""
+
+import json
+import os
+import sys
+import time
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+for folder in (str(ROOT), str(BENCHES)):
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+
+import numpy as np  # noqa: E402
+
+from train import (CONTROL, MODE_BITS, PIN_LAYOUT, SOURCE_PRBS7, SOURCE_WORD, BenchError, Lane,  # noqa: E402
+                   simulate)
+
+CASES = ROOT / "tests" / "cases"
+RLM_MIN = 0.95
+RTERM_MIN = 46.0
+RTERM_MAX = 54.0
+DEEMPHASIS_MIN_DB = 8.0
+NEAR_END_FINE = 8
+FINE_TOP = 31
+SEED = 7
+GEARBOX_WORDS = 6
+PRBS_SYMBOLS = 3 * 127
+SERIAL_GROUP = 64
+BRANCHES = 8
+
+# Training cases: name, case file, modes in order, expected outcome
+TRAINING = [
+    ("nominal_long", "nominal", ["long"], "trimmed"),
+    ("nominal_short", "nominal", ["short"], "trimmed"),
+    ("dr9_long_short_long", "lsb_strong", ["long", "short", "long"], "trimmed"),
+    ("rppd_low", "rppd_low", ["long", "short"], "trimmed"),
+    ("rppd_high", "rppd_high", ["long", "short"], "trimmed"),
+    ("lsb_weak", "lsb_weak", ["long", "short"], "trimmed"),
+    ("r4_near_zero", "lsb_strong_near_end", ["long", "short", "long"], "near_zero"),
+    ("r4_near_full", "lsb_weak_near_end", ["long", "short", "long"], "near_full"),
+    ("r4_past_zero", "lsb_strong_past_end", ["long", "short"], "trim_low"),
+    ("r4_past_full", "lsb_weak_past_end", ["long", "short"], "trim_high"),
+    ("ladder_timeout", "ladder_out_of_range", ["long"], "term_timeout"),
+]
+OTHER = ["gearbox_order", "prbs7_order", "walk_long", "walk_short"]
+
+
+def progress(message):
+    print(f"logic: {message}", flush=True)
+
+
+# Checks of one training result
+def check_training(readout, preset, codes, flags, expected, first_fine):
+    from model.readout import level_mismatch_ratio, settled_levels
+    misses = []
+    fine = codes["lsb"]["main"][1]
+
+    if expected == "term_timeout":
+        if not flags["term_timeout"]:
+            misses.append("no termination time-out flag")
+        if flags["done"] or flags["term_valid"]:
+            misses.append("training reported success")
+        return misses, None
+
+    for name in ("term_timeout", "preset_timeout", "trim_timeout"):
+        if flags[name]:
+            misses.append(f"{name} flagged")
+    if not flags["done"]:
+        misses.append("training did not finish")
+    for plane in ("msb", "lsb"):
+        for field in ("pre", "main", "post", "dump"):
+            wanted = preset[plane][field]
+            given = codes[plane][field]
+            if plane == "lsb" and field == "main":
+                given, wanted = given[0], wanted[0]
+            if given != wanted:
+                misses.append(f"{plane} {field} is {given}, the preset holds {wanted}")
+    if first_fine != preset["lsb"]["main"][1]:
+        misses.append(f"trim started at fine {first_fine}, not the preset's {preset['lsb']['main'][1]}")
+
+    for side in ("p", "n"):
+        rterm = readout.case["rterm_ohm"][side][codes["term_code"]]
+        if not RTERM_MIN <= rterm <= RTERM_MAX:
+            misses.append(f"rterm {side} {rterm:.2f} ohm at term_code {codes['term_code']}")
+
+    saturated = {"trim_low": flags["trim_low"], "trim_high": flags["trim_high"]}
+    rlm = level_mismatch_ratio(settled_levels(readout, codes))
+    if expected in ("trim_low", "trim_high"):
+        end = 0 if expected == "trim_low" else FINE_TOP
+        if not saturated[expected] or fine != end:
+            misses.append(f"expected {expected} at fine {end}, found fine {fine} and flags {saturated}")
+        return misses, rlm
+
+    if any(saturated.values()):
+        misses.append(f"trim saturated: {saturated}")
+    if rlm < RLM_MIN:
+        misses.append(f"RLM {rlm:.4f} below {RLM_MIN}")
+    if expected == "near_zero" and fine > NEAR_END_FINE:
+        misses.append(f"fine {fine} is not near 0")
+    if expected == "near_full" and fine < FINE_TOP - NEAR_END_FINE:
+        misses.append(f"fine {fine} is not near {FINE_TOP}")
+    return misses, rlm
+
+
+async def training_case(dut, name, case_name, modes, expected, seed):
+    from model.presets import presets
+    from model.readout import Readout
+    readout = Readout(CASES / f"{case_name}.json", seed)
+    preset = presets()
+    trace = []
+    lane = Lane(dut, readout, trace)
+    await lane.start()
+    misses = []
+    term_code = None
+    try:
+        for index, mode in enumerate(modes):
+            start = lane.time_ns()
+            codes, flags = await lane.train(mode, full=index == 0)
+            first = next((row for row in trace if row[0] > start), None)
+            first_fine = first[5] if first else None
+            found, rlm = check_training(readout, preset[mode], codes, flags, expected, first_fine)
+            if index > 0 and codes["term_code"] != term_code:
+                found.append(f"term_code moved from {term_code} to {codes['term_code']} on a mode change")
+            term_code = codes["term_code"]
+            rlm_text = f", RLM {rlm:.4f}" if rlm is not None else ""
+            progress(f"  {name} {mode}: term_code {codes['term_code']}, fine {codes['lsb']['main'][1]}{rlm_text}"
+                     + (f", miss: {'; '.join(found)}" if found else ""))
+            misses += [f"{mode}: {miss}" for miss in found]
+    finally:
+        lane.stop()
+    return misses, lane
+
+
+# Data path in serial order
+def serial_levels(captures):
+    """PAM4 levels in the order sent: line 8m + j is input m of branch j, which sends it m-th."""
+    levels = []
+    for msb, lsb in captures:
+        group = [0] * SERIAL_GROUP
+        for branch in range(BRANCHES):
+            for slot in range(SERIAL_GROUP // BRANCHES):
+                line = BRANCHES * slot + branch
+                group[BRANCHES * slot + branch] = 2 * (msb >> line & 1) + (lsb >> line & 1)
+        levels.extend(group)
+    return levels
+
+
+def find_run(stream, reference):
+    """Group-aligned index where the reference starts in the stream, or None."""
+    length = len(reference)
+    for start in range(0, len(stream) - length + 1, SERIAL_GROUP):
+        if stream[start:start + length] == reference:
+            return start
+    return None
+
+
+async def capture(lane, cycles):
+    from cocotb.triggers import FallingEdge
+    captures = []
+    for _ in range(cycles):
+        await FallingEdge(lane.dut.clk_ser)
+        pins = lane.pins()
+        captures.append((pins["msb"], pins["lsb"]))
+    return captures
+
+
+async def gearbox_case(dut):
+    from cocotb.triggers import FallingEdge
+    from measure.prbs import symbol_levels
+    lane = Lane(dut, None)
+    await lane.start()
+    lane.stop()
+    await lane.write(CONTROL, MODE_BITS["long"] | SOURCE_WORD << 1)
+    generator = np.random.default_rng(SEED)
+    words = [int.from_bytes(generator.bytes(32), "little") for _ in range(GEARBOX_WORDS)]
+
+    async def drive():
+        for word in words:
+            await FallingEdge(dut.clk_word)
+            dut.word.value = word
+        await FallingEdge(dut.clk_word)
+        dut.word.value = 0
+
+    import cocotb
+    cocotb.start_soon(drive())
+    captures = await capture(lane, 2 * GEARBOX_WORDS + 8)
+
+    reference = []
+    for word in words:
+        pairs = [[word >> (2 * k + 1) & 1, word >> (2 * k) & 1] for k in range(128)]
+        reference.extend(int(level) for level in symbol_levels(np.array(pairs)))
+    stream = serial_levels(captures)
+    start = find_run(stream, reference)
+    if start is None:
+        return [f"the {len(reference)} symbols of {GEARBOX_WORDS} words are not sent in order"]
+    progress(f"  gearbox: {len(reference)} symbols of {GEARBOX_WORDS} words in order from serial symbol {start}")
+    return []
+
+
+async def prbs_case(dut):
+    from measure.prbs import prbs7_symbols, symbol_levels
+    lane = Lane(dut, None)
+    await lane.start()
+    lane.stop()
+    await lane.write(CONTROL, MODE_BITS["long"] | SOURCE_PRBS7 << 1)
+    captures = await capture(lane, PRBS_SYMBOLS // SERIAL_GROUP + 8)
+    stream = serial_levels(captures)
+    reference = [int(level) for level in symbol_levels(prbs7_symbols(PRBS_SYMBOLS))]
+    start = find_run(stream, reference)
+    if start is None:
+        return [f"{PRBS_SYMBOLS} PRBS7 symbols from the seed are not sent in order"]
+    progress(f"  prbs7: {PRBS_SYMBOLS} symbols match measure/prbs.py from serial symbol {start}")
+    return []
+
+
+# De-emphasis walk
+def amount(tap):
+    return 16 * tap[0] + tap[1]
+
+
+def walk_misses(walk, codes, preset):
+    misses = []
+    offset = codes["lsb"]["main"][1] - preset["lsb"]["main"][1]
+    first = walk[0]
+    for plane in ("msb", "lsb"):
+        if first[plane]["post"] != [0, 0] or first[plane]["pre"] != [0, 0]:
+            misses.append(f"{plane} walk does not start with pre and post off")
+    for index, step in enumerate(walk):
+        for plane in ("msb", "lsb"):
+            on = 256 - 16 * preset[plane]["dump"] + (offset if plane == "lsb" else 0)
+            total = amount(step[plane]["main"]) + amount(step[plane]["post"]) + amount(step[plane]["pre"])
+            if total != on or step[plane]["dump"] != preset[plane]["dump"]:
+                misses.append(f"step {index} {plane} holds {total} fine steps, not {on}")
+            if amount(step[plane]["post"]) != index:
+                misses.append(f"step {index} {plane} post is {step[plane]['post']}")
+            if max(step[plane]["main"][1], step[plane]["post"][1]) > 15:
+                misses.append(f"step {index} {plane} leaves 16 fine steps in place of a unit")
+        if step["term_code"] != codes["term_code"]:
+            misses.append(f"step {index} moved term_code")
+    last = walk[-1]["msb"]
+    main, post = amount(last["main"]), amount(last["post"])
+    deemphasis = 20 * np.log10((main + post) / (main - post))
+    if deemphasis < DEEMPHASIS_MIN_DB:
+        misses.append(f"walk ends at {deemphasis:.2f} dB")
+    return misses[:6], deemphasis
+
+
+async def walk_case(dut, mode, seed):
+    from model.presets import presets
+    from model.readout import Readout
+    readout = Readout(CASES / "lsb_strong.json", seed)
+    lane = Lane(dut, readout)
+    await lane.start()
+    try:
+        codes, flags = await lane.train(mode)
+        walk = await lane.walk()
+    finally:
+        lane.stop()
+    misses, deemphasis = walk_misses(walk, codes, presets()[mode])
+    progress(f"  walk {mode}: {len(walk)} codes to {deemphasis:.2f} dB (ideal weights)")
+    return misses
+
+
+# Reset with every input unknown
+async def reset_case(dut):
+    from cocotb.triggers import Timer
+    for name in ("reset_n", "word", "reg_write", "reg_read", "reg_address", "reg_write_data", "cmp_out"):
+        handle = dut[name]
+        handle.value = "x" * len(handle)
+    await Timer(40, unit="ns")
+    dut.reset_n.value = 0
+    dut.clock_run.value = 1
+    await Timer(80, unit="ns")
+    dut.reset_n.value = 1
+    await Timer(200, unit="ns")
+    text = str(dut.pins.value) + str(dut.reg_read_data.value)
+    unknown = sum(1 for bit in text if bit not in "01")
+    names = [name for name, width in PIN_LAYOUT]
+    progress(f"  reset: {len(text)} output bits ({', '.join(names)}, reg_read_data), {unknown} unknown")
+    return unknown
+
+
+# Simulation entry
+try:
+    import cocotb
+
+    @cocotb.test()
+    async def logic_bench(dut):
+        results_path = Path(os.environ["LOGIC_RESULTS"])
+        results = {"cases": []}
+
+        def record(name, misses):
+            results["cases"].append({"name": name, "misses": misses})
+            results_path.write_text(json.dumps(results, indent=1) + "\n")
+
+        results["reset_unknown_outputs"] = await reset_case(dut)
+        record("reset", [])
+
+        for index, (name, case_name, modes, expected) in enumerate(TRAINING):
+            progress(f"case {name} on {case_name}, modes {', '.join(modes)}")
+            try:
+                misses, lane = await training_case(dut, name, case_name, modes, expected, SEED + index)
+                if name == "ladder_timeout":
+                    results["timeout_flagged"] = int(not misses)
+            except Exception as error:
+                misses = [f"bench error: {error}"]
+                traceback.print_exc()
+            record(name, misses)
+
+        for name, runner in (("gearbox_order", lambda: gearbox_case(dut)),
+                             ("prbs7_order", lambda: prbs_case(dut)),
+                             ("walk_long", lambda: walk_case(dut, "long", SEED + 100)),
+                             ("walk_short", lambda: walk_case(dut, "short", SEED + 101))):
+            progress(f"case {name}")
+            try:
+                misses = await runner()
+            except Exception as error:
+                misses = [f"bench error: {error}"]
+                traceback.print_exc()
+            record(name, misses)
+except ImportError:
+    cocotb = None
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    results_path = folder / "logic_results.json"
+    if results_path.exists():
+        results_path.unlink()
+    started = time.process_time()
+    progress(f"building tx_logic with the testbench in {folder}")
+    try:
+        simulate("logic", {"seed": SEED, "results": str(results_path)}, folder / "sim")
+    except Exception as error:
+        print(f"logic: simulation failed: {error}", file=sys.stderr)
+        return 1
+    try:
+        results = json.loads(results_path.read_text())
+    except (OSError, ValueError) as error:
+        print(f"logic: no results from the simulation: {error}", file=sys.stderr)
+        return 1
+
+    expected = ["reset"] + [name for name, *_ in TRAINING] + OTHER
+    found = {case["name"]: case["misses"] for case in results["cases"]}
+    failures = 0
+    for name in expected:
+        if name not in found:
+            progress(f"FAIL {name}: the case did not run")
+            failures += 1
+        elif found[name]:
+            progress(f"FAIL {name}: {'; '.join(found[name])}")
+            failures += 1
+        else:
+            progress(f"pass {name}")
+    if "timeout_flagged" not in results or "reset_unknown_outputs" not in results:
+        print("logic: the time-out or reset case left no figure", file=sys.stderr)
+        return 1
+    children = os.times()
+    progress(f"CPU {time.process_time() - started + children.children_user + children.children_system:.1f} s")
+    print(f"failures = {failures}")
+    print(f"timeout_flagged = {results['timeout_flagged']}")
+    print(f"reset_unknown_outputs = {results['reset_unknown_outputs']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
