@@ -208,13 +208,17 @@ class Lane:
         dut.reg_address.value = 0
         dut.reg_write_data.value = 0
         dut.cmp_out.value = 0
-        dut.decision_count.value = 0
-        dut.decision_stale.value = 0
+        self.clear_decisions()
         dut.clock_run.value = 1
         await self.cycles(4)
         dut.reset_n.value = 1
         await self.cycles(4)
         self.comparator_task = cocotb.start_soon(self.comparator())
+
+    def clear_decisions(self):
+        """Drop decisions left over from a reading that a time-out cut short."""
+        self.dut.decision_count.value = 0
+        self.dut.decision_stale.value = 0
 
     def stop(self):
         self.comparator_task.cancel()
@@ -244,6 +248,7 @@ class Lane:
         if full:
             await self.write(COMMAND, TRAIN)
         flags = await self.wait_idle()
+        self.clear_decisions()
         codes = self.codes()
         elapsed = (self.time_ns() - start) / 1000
         progress(f"{mode}: term_code {codes['term_code']}, LSB main fine {codes['lsb']['main'][1]}, "
