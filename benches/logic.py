@@ -53,6 +53,14 @@ def progress(message):
     print(f"logic: {message}", flush=True)
 
 
+def first_trim_fine(trace, start):
+    """LSB main fine code of the first level reading after start, which follows the last test-current reading."""
+    rows = [row for row in trace if row[0] > start]
+    sink_rows = [index for index, row in enumerate(rows) if row[2] != 0]
+    first = sink_rows[-1] + 1 if sink_rows else 0
+    return rows[first][5] if first < len(rows) else None
+
+
 # Checks of one training result
 def check_training(readout, preset, codes, flags, expected, first_fine):
     from model.readout import level_mismatch_ratio, settled_levels
@@ -120,8 +128,7 @@ async def training_case(dut, name, case_name, modes, expected, seed):
         for index, mode in enumerate(modes):
             start = lane.time_ns()
             codes, flags = await lane.train(mode, full=index == 0)
-            first = next((row for row in trace if row[0] > start), None)
-            first_fine = first[5] if first else None
+            first_fine = first_trim_fine(trace, start)
             found, rlm = check_training(readout, preset[mode], codes, flags, expected, first_fine)
             if index > 0 and codes["term_code"] != term_code:
                 found.append(f"term_code moved from {term_code} to {codes['term_code']} on a mode change")
