@@ -96,7 +96,13 @@ class Lane:
         # Read as text, because a LogicArray builds one object a bit for is_resolvable
         text = text or str(self.dut.pins.value)
         if set(text) - {"0", "1"}:
-            raise BenchError(f"an output pin is unknown: {text}")
+            unknown = []
+            position = 0
+            for name, width in PIN_LAYOUT:
+                if set(text[position:position + width]) - {"0", "1"}:
+                    unknown.append(name)
+                position += width
+            raise BenchError(f"output pins unknown: {', '.join(unknown)}")
         bits = int(text, 2)
         pins = {}
         for name, width in reversed(PIN_LAYOUT):
