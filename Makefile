@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sizing channels lane bringup test plots-channel plots-eye channel-check clean
+.PHONY: all sizing channels lane bringup test plots-channel plots-eye plots-training logic cases channel-check clean
 
 all: sizing channels
 
@@ -32,6 +32,16 @@ plots-channel: channels
 
 plots-eye:
 	$(PYTHON) scripts/plot_eye.py --corner $(CORNER) --csv build/signoff/lane_$(CORNER)/spec/lane/$(CORNER)/far_end.csv
+
+# Logic bench and its cases, no corners
+logic:
+	signoff sim signoff/lane.toml logic --corner tt --out build/signoff/logic
+
+cases:
+	$(PYTHON) scripts/make_cases.py
+
+plots-training:
+	$(PYTHON) scripts/plot_training.py
 
 clean:
 	rm -rf build
