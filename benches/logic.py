@@ -32,7 +32,8 @@ PRBS_SYMBOLS = 3 * 127
 SERIAL_GROUP = 64
 BRANCHES = 8
 
-# Training cases: name, case file, modes in order, expected outcome
+# Training cases: name, case file, modes in order, expected outcome. A name ending in _pad_n reads
+# the levels on pad n.
 TRAINING = [
     ("nominal_long", "nominal", ["long"], "trimmed"),
     ("nominal_short", "nominal", ["short"], "trimmed"),
@@ -40,6 +41,7 @@ TRAINING = [
     ("rppd_low", "rppd_low", ["long", "short"], "trimmed"),
     ("rppd_high", "rppd_high", ["long", "short"], "trimmed"),
     ("lsb_weak", "lsb_weak", ["long", "short"], "trimmed"),
+    ("lsb_strong_pad_n", "lsb_strong", ["short", "long"], "trimmed"),
     ("r4_near_zero", "lsb_strong_near_end", ["long", "short", "long"], "near_zero"),
     ("r4_near_full", "lsb_weak_near_end", ["long", "short", "long"], "near_full"),
     ("r4_past_zero", "lsb_strong_past_end", ["long", "short"], "trim_low"),
@@ -127,7 +129,7 @@ async def training_case(dut, name, case_name, modes, expected, seed):
     try:
         for index, mode in enumerate(modes):
             start = lane.time_ns()
-            codes, flags = await lane.train(mode, full=index == 0)
+            codes, flags = await lane.train(mode, full=index == 0, side=int(name.endswith("_pad_n")))
             first_fine = first_trim_fine(trace, start)
             found, rlm = check_training(readout, preset[mode], codes, flags, expected, first_fine)
             if index > 0 and codes["term_code"] != term_code:

@@ -247,10 +247,10 @@ class Lane:
             await self.cycles(POLL_CYCLES)
             waited += POLL_CYCLES
 
-    async def train(self, mode, full=True):
+    async def train(self, mode, full=True, side=0):
         """Full training (termination, preset, trim), or a mode change that reloads and trims."""
         start = self.time_ns()
-        await self.control(mode)
+        await self.control(mode, side=side)
         if full:
             await self.write(COMMAND, TRAIN)
         flags = await self.wait_idle()
@@ -317,6 +317,17 @@ except ImportError:
     cocotb = None
 
 
+def check_outputs(settings):
+    """Fail unless every file asked for was written and reads back."""
+    result = json.loads(Path(settings["out"]).read_text())
+    if not all(key in result for key in ("msb", "lsb", "term_code", "flags")):
+        raise BenchError(f"{settings['out']} lacks codes or flags")
+    if settings["walk"] and not json.loads(Path(settings["walk"]).read_text()):
+        raise BenchError(f"{settings['walk']} holds no walk")
+    if settings["trace"] and len(Path(settings["trace"]).read_text().splitlines()) < 2:
+        raise BenchError(f"{settings['trace']} holds no trace")
+
+
 def simulate(test_module, settings, folder, testcase=None):
     """Build the RTL with the testbench and run one cocotb module on Icarus."""
     from cocotb_tools.runner import get_results, get_runner
@@ -367,9 +378,7 @@ def main():
     try:
         progress(f"case {args.case}, mode {args.mode}, seed {args.seed}")
         simulate("train", settings, folder)
-        for path in (settings["out"], settings["trace"], settings["walk"]):
-            if path:
-                json.loads(Path(path).read_text()) if path.endswith(".json") else Path(path).read_text()
+        check_outputs(settings)
     except Exception as error:
         print(f"train: failed: {error}", file=sys.stderr)
         return 1
