@@ -164,3 +164,33 @@ Lane operating point
    and at slow the operating point failed through gmin and source stepping. The lane deck now gives
    .nodeset guesses for the bias nodes, and with them the operating point at slow converges through gmin
    stepping in about 90 s.
+
+Logic
+-----
+
+The figures in this section come from Icarus runs of the RTL in the logic bench or in ``benches/train.py``
+around the readout of a project-written case, not from a transistor simulation.
+
+Gray map on every serial clock
+   The first gearbox mapped the held word into MSB and LSB lines inside its clk_ser process, so Icarus ran
+   a 64-step loop on every edge of both halves. 456 us of a training took 40 s of Icarus alone. The Gray
+   map is now a set of continuous assignments in the word domain, and the clk_ser process only picks a
+   half of the held planes, so 1 ms of simulation takes about 2 s.
+
+Termination sweep
+   Trying all 16 values of term_code took 64 readings of 11 decisions each, and one long-mode training
+   took 456 us of simulated time (57 s for the whole bench). The sequencer now searches term_code by
+   successive approximation on the summed drop and reads the neighbour of the result, 5 codes and 20
+   readings, so the same training takes 181 us. The drop rises with the code at every corner (row
+   ``driver_term_monotonic``), which the search needs.
+
+Comparator callbacks
+   A Python callback for each of the 16 comparisons of a decision, with the 278 output bits read as a
+   LogicArray each time, cost about 1 ms a comparison, and one training took 13 s of CPU. The testbench
+   now asks for the 16 decisions of a ladder code at once and plays them out on cmp_clk, marking them
+   stale if any output pin moves first. The logic bench takes about 28 s of CPU for 17 cases.
+
+Decisions left by a time-out
+   A trim that a time-out stopped in the middle of a decision left queued decisions in the testbench, and
+   the next training in the same case reported a pin that moved while they were pending. The bench now
+   drops queued decisions when a training ends.

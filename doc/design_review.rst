@@ -136,3 +136,32 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        bench use this one map.
      - Not built yet: tree and logic benches (pending ``r5-line-order``). The lane bench already drives
        line j with symbols 8k+j.
+   * - DR9
+     - The RTL sequencer, trained on a case whose LSB plane is 5 % strong, in long, short and long mode
+       again. Each mode change must reload that mode's preset, start the trim from its LSB main fine code
+       (16) and trim again, and no trim may wrap.
+     - high
+     - tx_train runs termination, preset and trim in that order, reloads the preset and trims again on
+       every mode change, and saturates the trim at fine code 0 or 31 with the flag ``trim_low`` or
+       ``trim_high``.
+     - Logic bench (row ``logic_bench``), case ``dr9_long_short_long``, which checks the trim's starting
+       code, the termination and RLM from the codes on the driver pins after each mode. The fault
+       ``trim_wraps`` lets the trim wrap and must fail that row.
+   * - R4
+     - The trim must move both ways from every mode's preset and end near either end of its range: LSB
+       planes 11 % strong and 10 % weak land near fine code 0 and 31, and 25 % strong and 15 % weak lie
+       past the range.
+     - medium
+     - Both presets hold LSB main fine 16 in place of a unit, and the trim steps up or down from it.
+     - Logic bench cases ``r4_near_zero`` and ``r4_near_full`` (long, short, long, RLM at least 0.95 and
+       no flag), and ``r4_past_zero`` and ``r4_past_full`` (saturation flag and fine code 0 or 31 in
+       both modes).
+   * - R5
+     - The logic's 64 lines a plane must reach the tree in the order that the tree sends, line 8m + j
+       being input m of branch j.
+     - medium
+     - tx_gearbox drives line i with the i-th symbol of each half word, so line 8m + j is the symbol
+       sent at 8m + j.
+     - Logic bench cases ``gearbox_order`` (six random words) and ``prbs7_order`` (three periods against
+       the PRBS7 reference), which rebuild the serial order through that map. The tree bench is not
+       built yet (pending ``r5-line-order`` for its part).
