@@ -173,7 +173,8 @@ around the readout of a project-written case, not from a transistor simulation.
 
 Gray map on every serial clock
    The first gearbox mapped the held word into MSB and LSB lines inside its clk_ser process, so Icarus ran
-   a 64-step loop on every edge of both halves. 456 us of a training took 40 s of Icarus alone. The Gray
+   a 64-step loop on every edge of both halves. 456 us of a training took 40 s of Icarus alone, in a
+   scratch testbench with a random comparator. The Gray
    map is now a set of continuous assignments in the word domain, and the clk_ser process only picks a
    half of the held planes, so 1 ms of simulation takes about 2 s.
 
@@ -191,6 +192,7 @@ Comparator callbacks
    stale if any output pin moves first. The logic bench takes about 28 s of CPU for 17 cases.
 
 Decisions left by a time-out
-   A trim that a time-out stopped in the middle of a decision left queued decisions in the testbench, and
-   the next training in the same case reported a pin that moved while they were pending. The bench now
+   With the ``trim_wraps`` fault applied to a copy, a trim that its time-out stopped in the middle of a
+   decision left queued decisions in the testbench, and the next training in the same case reported a
+   pin that moved while they were pending, which hid the real miss. The bench now
    drops queued decisions when a training ends.
