@@ -514,24 +514,14 @@ module tx_train (
                                + 11'(trim_offset));
     assign walk_last = {1'b0, msb_units_on, 2'd0} + {3'd0, msb_units_on};
 
-    always_comb begin
-        walk_codes = base_preset;
-        walk_codes[PRE_UNITS +: 5]      = 5'd0;
-        walk_codes[PRE_FINE +: 5]       = 5'd0;
-        walk_codes[MAIN_UNITS +: 5]     = msb_main_amount[8:4];
-        walk_codes[MAIN_FINE +: 5]      = {1'b0, msb_main_amount[3:0]};
-        walk_codes[POST_UNITS +: 5]     = {1'b0, walk_position[7:4]};
-        walk_codes[POST_FINE +: 5]      = {1'b0, walk_position[3:0]};
-        walk_codes[LSB+PRE_UNITS +: 5]  = 5'd0;
-        walk_codes[LSB+PRE_FINE +: 5]   = 5'd0;
-        walk_codes[LSB+MAIN_UNITS +: 5] = lsb_main_amount[8:4];
-        walk_codes[LSB+MAIN_FINE +: 5]  = {1'b0, lsb_main_amount[3:0]};
-        walk_codes[LSB+POST_UNITS +: 5] = {1'b0, walk_position[7:4]};
-        walk_codes[LSB+POST_FINE +: 5]  = {1'b0, walk_position[3:0]};
-
-        trained_codes = base_preset;
-        trained_codes[LSB+MAIN_FINE +: 5] = base_fine;
-    end
+    // Plane fields from the top: dump, post fine and units, main fine and units, pre fine and units
+    assign walk_codes = {base_preset[LSB+DUMP_UNITS +: 4],
+                         1'b0, walk_position[3:0], 1'b0, walk_position[7:4],
+                         1'b0, lsb_main_amount[3:0], lsb_main_amount[8:4], 10'd0,
+                         base_preset[DUMP_UNITS +: 4],
+                         1'b0, walk_position[3:0], 1'b0, walk_position[7:4],
+                         1'b0, msb_main_amount[3:0], msb_main_amount[8:4], 10'd0};
+    assign trained_codes = {base_preset[67:LSB+MAIN_FINE+5], base_fine, base_preset[LSB+MAIN_FINE-1:0]};
 
     assign codes = walk_active ? walk_codes : trained_codes;
 
