@@ -40,6 +40,8 @@ TRAINING = [
     ("dr9_long_short_long", "lsb_strong", ["long", "short", "long"], "trimmed"),
     ("rppd_low", "rppd_low", ["long", "short"], "trimmed"),
     ("rppd_high", "rppd_high", ["long", "short"], "trimmed"),
+    ("rppd_42_ohm", "rppd_42_ohm", ["long"], "trimmed"),
+    ("rppd_58_ohm", "rppd_58_ohm", ["long"], "trimmed"),
     ("lsb_weak", "lsb_weak", ["long", "short"], "trimmed"),
     ("lsb_strong_pad_n", "lsb_strong", ["short", "long"], "trimmed"),
     ("r4_near_zero", "lsb_strong_near_end", ["long", "short", "long"], "near_zero"),

@@ -149,7 +149,7 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        ``trim_wraps`` lets the trim wrap and must fail that row.
    * - R4
      - The trim must move both ways from every mode's preset and end near either end of its range: LSB
-       planes 11 % strong and 10 % weak land near fine code 0 and 31, and 25 % strong and 15 % weak lie
+       planes 11 % strong and 9.5 % weak land near fine code 0 and 31, and 25 % strong and 15 % weak lie
        past the range.
      - medium
      - Both presets hold LSB main fine 16 in place of a unit, and the trim steps up or down from it.
@@ -165,3 +165,13 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - Logic bench cases ``gearbox_order`` (six random words) and ``prbs7_order`` (three periods against
        the PRBS7 reference), which rebuild the serial order through that map. The tree bench is not
        built yet (pending ``r5-line-order`` for its part).
+   * - DR6
+     - The logic's part of the calibration case: readings quantised to the real 0.2 mV ladder step with
+       5 mV of comparator offset and 0.3 mV rms of noise, termination from 42 to 58 ohm at the middle
+       code, and the LSB plane 5 % strong and weak.
+     - high
+     - A two-step search of 11 decisions, each the majority of 16 comparisons, and readings of the same
+       pad subtracted so that the offset cancels.
+     - Logic bench cases ``rppd_42_ohm``, ``rppd_low``, ``nominal_long``, ``rppd_high``, ``rppd_58_ohm``,
+       ``dr9_long_short_long`` and ``lsb_weak`` (termination 46 to 54 ohm on both sides and RLM at least
+       0.95). The cal bench on transistors is not built yet (pending ``dr6-cal-bench``).
