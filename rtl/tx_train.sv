@@ -35,12 +35,7 @@ module tx_train (
 );
 
     // Field offsets in a 34-bit plane, LSB plane above MSB plane
-    localparam int PRE_UNITS  = 0;
-    localparam int PRE_FINE   = 5;
-    localparam int MAIN_UNITS = 10;
     localparam int MAIN_FINE  = 15;
-    localparam int POST_UNITS = 20;
-    localparam int POST_FINE  = 25;
     localparam int DUMP_UNITS = 30;
     localparam int LSB        = 34;
 
