@@ -7,6 +7,7 @@
 .param static=1 level=3 pattern=1 run_pre=1 run_main=1 run_post=1 rfar=100 term_code=8
 .param mpre_units=0 mmain_units=16 mpost_units=0 lpre_units=0 lmain_units=15 lpost_units=0
 .param mpre_fine=0 mmain_fine=0 mpost_fine=0 lpre_fine=0 lmain_fine=16 lpost_fine=0
+.param mdump_units=0 ldump_units=0
 .param msign={2*floor(level/2) - 1} lsign={2*(level - 2*floor(level/2)) - 1}
 
 * supplies and bias
@@ -16,6 +17,10 @@ Vcc supply_vcc 0 {vcc}
 Vdd supply_vdd 0 {vdd}
 Iref supply_vdd iref 100u
 Xbias iref vbn vbq vcas vmid supply_vcc supply_vdd 0 bias
+
+* hv tail reference until the bias block carries vbh
+Iref_hv supply_vdd vbh 100u
+XMref_hv vbh vbh 0 0 sg13_hv_nmos w=20u l=0.5u ng=4
 
 * data patterns, +1 or -1 per tap
 * Pattern 1 is a lone level 3 among level 0, pattern 2 walks every transition.
@@ -220,6 +225,38 @@ Vcode_lpost_f3 code_lpost_f3 0 {vdd*(floor(lpost_fine/8) - 2*floor(lpost_fine/16
 Rcode_lpost_f3 code_lpost_f3 lpost_f3 50
 Vcode_lpost_f4 code_lpost_f4 0 {vdd*(floor(lpost_fine/16) - 2*floor(lpost_fine/32))}
 Rcode_lpost_f4 code_lpost_f4 lpost_f4 50
+Vcode_mdump_t0 code_mdump_t0 0 {vdd*min(max(mdump_units-0,0),1)}
+Rcode_mdump_t0 code_mdump_t0 mdump_t0 50
+Vcode_mdump_t1 code_mdump_t1 0 {vdd*min(max(mdump_units-1,0),1)}
+Rcode_mdump_t1 code_mdump_t1 mdump_t1 50
+Vcode_mdump_t2 code_mdump_t2 0 {vdd*min(max(mdump_units-2,0),1)}
+Rcode_mdump_t2 code_mdump_t2 mdump_t2 50
+Vcode_mdump_t3 code_mdump_t3 0 {vdd*min(max(mdump_units-3,0),1)}
+Rcode_mdump_t3 code_mdump_t3 mdump_t3 50
+Vcode_mdump_t4 code_mdump_t4 0 {vdd*min(max(mdump_units-4,0),1)}
+Rcode_mdump_t4 code_mdump_t4 mdump_t4 50
+Vcode_mdump_t5 code_mdump_t5 0 {vdd*min(max(mdump_units-5,0),1)}
+Rcode_mdump_t5 code_mdump_t5 mdump_t5 50
+Vcode_mdump_t6 code_mdump_t6 0 {vdd*min(max(mdump_units-6,0),1)}
+Rcode_mdump_t6 code_mdump_t6 mdump_t6 50
+Vcode_mdump_t7 code_mdump_t7 0 {vdd*min(max(mdump_units-7,0),1)}
+Rcode_mdump_t7 code_mdump_t7 mdump_t7 50
+Vcode_ldump_t0 code_ldump_t0 0 {vdd*min(max(ldump_units-0,0),1)}
+Rcode_ldump_t0 code_ldump_t0 ldump_t0 50
+Vcode_ldump_t1 code_ldump_t1 0 {vdd*min(max(ldump_units-1,0),1)}
+Rcode_ldump_t1 code_ldump_t1 ldump_t1 50
+Vcode_ldump_t2 code_ldump_t2 0 {vdd*min(max(ldump_units-2,0),1)}
+Rcode_ldump_t2 code_ldump_t2 ldump_t2 50
+Vcode_ldump_t3 code_ldump_t3 0 {vdd*min(max(ldump_units-3,0),1)}
+Rcode_ldump_t3 code_ldump_t3 ldump_t3 50
+Vcode_ldump_t4 code_ldump_t4 0 {vdd*min(max(ldump_units-4,0),1)}
+Rcode_ldump_t4 code_ldump_t4 ldump_t4 50
+Vcode_ldump_t5 code_ldump_t5 0 {vdd*min(max(ldump_units-5,0),1)}
+Rcode_ldump_t5 code_ldump_t5 ldump_t5 50
+Vcode_ldump_t6 code_ldump_t6 0 {vdd*min(max(ldump_units-6,0),1)}
+Rcode_ldump_t6 code_ldump_t6 ldump_t6 50
+Vcode_ldump_t7 code_ldump_t7 0 {vdd*min(max(ldump_units-7,0),1)}
+Rcode_ldump_t7 code_ldump_t7 ldump_t7 50
 Vcode_term0 code_term0 0 {vdd*(floor(term_code/1) - 2*floor(term_code/2))}
 Rcode_term0 code_term0 term0 50
 Vcode_term1 code_term1 0 {vdd*(floor(term_code/2) - 2*floor(term_code/4))}
@@ -243,7 +280,9 @@ Xdriver mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp
 + lpre_f0 lpre_f1 lpre_f2 lpre_f3 lpre_f4
 + lmain_f0 lmain_f1 lmain_f2 lmain_f3 lmain_f4
 + lpost_f0 lpost_f1 lpost_f2 lpost_f3 lpost_f4
-+ term0 term1 term2 term3 txp txn vbn vbq supply_vcc supply_vdd 0 tx_driver
++ mdump_t0 mdump_t1 mdump_t2 mdump_t3 mdump_t4 mdump_t5 mdump_t6 mdump_t7
++ ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
++ term0 term1 term2 term3 txp txn vbn vbh vbq vcas vmid supply_vcc supply_vdd 0 tx_driver
 
 * long channel and far end, 100 ohm differential and 200 fF per side
 Xchannel txp txn farp farn ch_long

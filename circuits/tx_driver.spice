@@ -13,7 +13,9 @@
 + lpre_f0 lpre_f1 lpre_f2 lpre_f3 lpre_f4
 + lmain_f0 lmain_f1 lmain_f2 lmain_f3 lmain_f4
 + lpost_f0 lpost_f1 lpost_f2 lpost_f3 lpost_f4
-+ term0 term1 term2 term3 txp txn vbn vbq vcc vdd vss
++ mdump_t0 mdump_t1 mdump_t2 mdump_t3 mdump_t4 mdump_t5 mdump_t6 mdump_t7
++ ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
++ term0 term1 term2 term3 txp txn vbn vbh vbq vcas vmid vcc vdd vss
 
 * pre-drivers
 Xpre_mpre mprep mpren mpre_basep mpre_basen vbn vbq vcc vss drv_pre

@@ -8,7 +8,10 @@
 + lmain_t13 lmain_t14 lmain_t15 lpost_t0 lpost_t1 lpost_t2 lpost_t3 lpost_t4 lpost_t5 mpre_f0
 + mpre_f1 mpre_f2 mpre_f3 mpre_f4 mmain_f0 mmain_f1 mmain_f2 mmain_f3 mmain_f4 mpost_f0 mpost_f1
 + mpost_f2 mpost_f3 mpost_f4 lpre_f0 lpre_f1 lpre_f2 lpre_f3 lpre_f4 lmain_f0 lmain_f1 lmain_f2
-+ lmain_f3 lmain_f4 lpost_f0 lpost_f1 lpost_f2 lpost_f3 lpost_f4 term0 term1 term2 term3 txp txn
++ lmain_f3 lmain_f4 lpost_f0 lpost_f1 lpost_f2 lpost_f3 lpost_f4
++ mdump_t0 mdump_t1 mdump_t2 mdump_t3 mdump_t4 mdump_t5 mdump_t6 mdump_t7
++ ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
++ term0 term1 term2 term3 txp txn
 + vcc vdd vss
 
 * bias
@@ -76,6 +79,9 @@ xdriver mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp
 + lmain_t13 lmain_t14 lmain_t15 lpost_t0 lpost_t1 lpost_t2 lpost_t3 lpost_t4 lpost_t5 mpre_f0
 + mpre_f1 mpre_f2 mpre_f3 mpre_f4 mmain_f0 mmain_f1 mmain_f2 mmain_f3 mmain_f4 mpost_f0 mpost_f1
 + mpost_f2 mpost_f3 mpost_f4 lpre_f0 lpre_f1 lpre_f2 lpre_f3 lpre_f4 lmain_f0 lmain_f1 lmain_f2
-+ lmain_f3 lmain_f4 lpost_f0 lpost_f1 lpost_f2 lpost_f3 lpost_f4 term0 term1 term2 term3 txp txn
-+ vbn vbq vcc vdd vss tx_driver
++ lmain_f3 lmain_f4 lpost_f0 lpost_f1 lpost_f2 lpost_f3 lpost_f4
++ mdump_t0 mdump_t1 mdump_t2 mdump_t3 mdump_t4 mdump_t5 mdump_t6 mdump_t7
++ ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
++ term0 term1 term2 term3 txp txn
++ vbn vbh vbq vcas vmid vcc vdd vss tx_driver
 .ends tx_lane
