@@ -10,7 +10,7 @@
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iref 0 iref 100u
-xbias iref vbn vbq vcas vmid vcc vdd 0 bias
+xbias iref vbn vbh vbq vcas vmid vcc vdd 0 bias
 * Start the bias near its tt point, because from zero the operating point at slow does not converge.
 .nodeset v(vbn)=0.6 v(vbq)=0.98 v(vcas)=1.9
 
@@ -90,7 +90,7 @@ cck4_90 ck4_90 0 40f   ; wire, est.
 cck4_270 ck4_270 0 40f   ; wire, est.
 
 xretimer d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
-+ l0p l0n l1p l1n l2p l2n l3p l3n vbn vbq vcas vmid vcc vdd 0 tx_retimer
++ l0p l0n l1p l1n l2p l2n l3p l3n vbn vbh vbq vcas vmid vcc vdd 0 tx_retimer
 
 * line loads
 * Each line feeds one data pair in each of the pre, main and post mux4, at its average 0.6 mA.

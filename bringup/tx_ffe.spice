@@ -1,7 +1,8 @@
 * FFE muxes, behavioural
 .subckt tx_ffe ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n
 + ck4_0 ck4_90 ck4_180 ck4_270
-+ mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp lpostn vbn vbq vcc vss
++ mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp lpostn
++ vbn vbh vbq vcas vmid vcc vdd vss
 
 * Slot windows from the two clock pairs
 ba a vss v = tanh(V(ck4_0, ck4_180) / 0.05)

@@ -1,6 +1,6 @@
 * retimer, behavioural
 .subckt tx_retimer d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
-+ l0p l0n l1p l1n l2p l2n l3p l3n vbn vbq vcas vmid vcc vdd vss
++ l0p l0n l1p l1n l2p l2n l3p l3n vbn vbh vbq vcas vmid vcc vdd vss
 
 * Digital clocks from the CMOS ck2d and the differential ck4 phases
 bck2 ck2_diff vss v = V(ck2) - V(vmid)

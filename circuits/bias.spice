@@ -1,18 +1,26 @@
 * bias
-.subckt bias iref vbn vbq vcas vmid vcc vdd vss
+.subckt bias iref vbn vbh vbq vcas vmid vcc vdd vss
 
-* nmos reference
-XRdrop iref ref_drain vss rppd w=1u l=11u                         $ 0.3 V drop puts the reference at a tail's VDS
-XMref ref_drain vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2         $ unit tail, 100 uA
-XRfilter iref vbn vss rppd w=1u l=20u                             $ carries no DC, filters tail kicks with Cvbn
-XCvbn vbn vss cap_cmim w=20u l=20u                                $ about 0.6 pF
+* hv reference
+XRhdrop iref href_drain vss rppd w=1u l=15u                       $ 0.4 V drop puts the reference near a tail's VDS
+XMhref href_drain vbh vss vss sg13_hv_nmos w=20u l=0.5u ng=4      $ the hv unit, carries iref
+XRhfilter iref vbh vss rppd w=1u l=20u                            $ carries no DC, filters tail kicks with Cvbh
+XCvbh vbh vss cap_cmim w=30u l=30u                                $ about 1.3 pF against 190 hv tail gates
 
 * pmos mirror from vcc
-XMmirror mirror_drain vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=4   $ two units, 200 uA
-XMcascode pmos_gate vdd mirror_drain vss sg13_hv_nmos w=60u l=0.45u ng=10  $ keeps 0.25 to 0.5 V on XMmirror at every corner
+* The hv mirror and its cascode need no vdd, so vbn, vbq and vcas come up with vcc and iref alone.
+XMmirror mirror_drain vbh vss vss sg13_hv_nmos w=40u l=0.5u ng=8  $ two hv units, 200 uA
+XMcascode pmos_gate cascode_gate mirror_drain vss sg13_hv_nmos w=60u l=0.45u ng=10  $ holds XMmirror near the reference's VDS
 XMpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8        $ wide, so 0.37 V is enough headroom at cold
-XMpsink vbq_collector pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8      $ 200 uA into the sink replica
+XMpsink vbq_collector pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8    $ 200 uA into the sink replica
 XMpcas vcas pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4      $ 100 uA into the cascode reference
+XMpvbn vbn_feed pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4  $ 100 uA into the lv reference
+
+* lv reference
+XRdrop vbn_feed ref_drain vss rppd w=1u l=11u                     $ 0.3 V drop puts the reference at a tail's VDS
+XMref ref_drain vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=2         $ lv unit, 100 uA
+XRfilter vbn_feed vbn vss rppd w=1u l=20u                         $ carries no DC, filters tail kicks with Cvbn
+XCvbn vbn vss cap_cmim w=20u l=20u                                $ about 0.6 pF
 
 * sink replica with a beta helper
 XRreplica vbq_collector replica_collector vss rppd w=1u l=7u          $ 2 kohm keeps the replica VCE under 1.6 V at cold
@@ -28,7 +36,8 @@ XCvbq vbq vss cap_cmim w=30u l=30u                                $ about 1.3 pF
 * cascode reference
 * Divide vcc and add back one VBE, so the cascode emitters sit near 0.4 vcc at every temperature.
 * A vcas referenced to ground puts more than 1.6 V across the idle cascode at vcc 2.625 V.
-XRupper vcc cascode_tap vss rppd w=1u l=36u                       $ 9.4 kohm, about 0.15 mA of divider current
+XRupper vcc cascode_gate vss rppd w=1u l=31u                      $ 8.1 kohm, about 0.15 mA of divider current
+XRgate cascode_gate cascode_tap vss rppd w=1u l=5u                $ 1.3 kohm, mirror cascode gate 0.2 V above the tap
 XRlower cascode_tap vss vss rppd w=1u l=16.7u                     $ 4.4 kohm, tap near 0.42 vcc with the diode current added
 XQcas vcas vcas cascode_tap vss npn13G2 Nx=1 selft=0               $ fed by XMpcas, its VBE cancels the cascode VBE
 XCvcas vcas vss cap_cmim w=20u l=20u                              $ about 0.6 pF, holds vcas within 35 mV when 17 converters switch

@@ -1,7 +1,7 @@
 * ffe data path
 .subckt tx_ffe ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n
 + ck4_0 ck4_90 ck4_180 ck4_270 mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn
-+ lpostp lpostn vbn vbq vcc vss
++ lpostp lpostn vbn vbh vbq vcas vmid vcc vdd vss
 
 * phase buffers
 Xbuffer0 ck4_0 ck4_180 h0p h0n l0p l0n vbn vbq vcc vss clk_buf

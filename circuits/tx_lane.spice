@@ -12,7 +12,7 @@
 + vcc vdd vss
 
 * bias
-xbias iref vbn vbq vcas vmid vcc vdd vss bias
+xbias iref vbn vbh vbq vcas vmid vcc vdd vss bias
 
 * ck2 to both retimers, each with its own receiver
 cck2 ck2 vss 30f $ wire, est. (to both retimers, about 150 um)
@@ -25,9 +25,9 @@ cck4_270 ck4_270 vss 40f $ wire, est.
 
 * retimers
 xretimer_msb dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
-+ ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n vbn vbq vcas vmid vcc vdd vss tx_retimer
++ ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n vbn vbh vbq vcas vmid vcc vdd vss tx_retimer
 xretimer_lsb dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
-+ ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n vbn vbq vcas vmid vcc vdd vss tx_retimer
++ ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n vbn vbh vbq vcas vmid vcc vdd vss tx_retimer
 
 * retimer lines to three mux4 each
 cml0p ml0p vss 20f $ wire, est. (about 100 um)
@@ -51,7 +51,7 @@ cll3n ll3n vss 20f $ wire, est.
 xffe ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n
 + ck4_0 ck4_90 ck4_180 ck4_270
 + mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp lpostn
-+ vbn vbq vcc vss tx_ffe
++ vbn vbh vbq vcas vmid vcc vdd vss tx_ffe
 
 * mux4 outputs to the pre-drivers
 cmprep mprep vss 15f $ wire, est. (about 75 um)
