@@ -43,5 +43,12 @@ cases:
 plots-training:
 	$(PYTHON) scripts/plot_training.py
 
+# Model bathtub at the slow corner, from a model bench run there. signoff sim exits non-zero while
+# the rows that wait for the extracted driver stay unprinted, so its status is ignored here and the
+# plot script fails on its own when the run left no pulse responses.
+plots-bathtub: channels
+	-signoff sim signoff/lane.toml model --corner slow --out build/signoff/model_slow
+	$(PYTHON) scripts/plot_bathtub.py --corner slow
+
 clean:
 	rm -rf build

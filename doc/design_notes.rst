@@ -196,3 +196,38 @@ Decisions left by a time-out
    decision left queued decisions in the testbench, and the next training in the same case reported a
    pin that moved while they were pending, which hid the real miss. The bench now
    drops queued decisions when a training ends.
+
+Model
+-----
+
+The figures in this section come from the model bench (``benches/model.py``) run through ``signoff sim`` at
+the corner each note names: transistor runs of the driver and its tails, and the model built on them.
+
+Every operating point of the whole driver needs gmin stepping
+   A DC sweep of the whole driver (pre-drivers, output stage, tails, bias, pads and channel) fell back to
+   dynamic gmin stepping at nearly every point, even for a 1 mV step of a knob that moves nothing, so a
+   point cost about 400 Newton iterations (2.5 s at tt) and the first case run, 768 points, took 665 s of
+   CPU at tt. Raising itl1 and itl2 to 400 made it slower (84 s for 36 points), an rshunt of 10 Gohm made
+   gmin stepping fail, and a start from a full .nodeset with gmin stepping off converged for small supply
+   steps but not for a change of code. The bias, a pre-driver, drv_out and the tails each continue from
+   point to point on their own. The bench therefore keeps the whole driver to the states that need it
+   (termination against code, the four static symbols of each preset, the trained levels and both ends of
+   the de-emphasis walk), and runs the fine DAC sweep and every step of the walk on the tails alone, with
+   their emitters held at the voltages the whole driver gives them.
+
+Termination from a transient
+   Stepping term_code in a transient, 0.4 ns a code, left the termination between 41.8 and 43.2 ohm at tt
+   against 42.2 to 56.8 ohm from the DC sweep: a trim switch turns off only as the level shifter's weak
+   PMOS latch charges its gate, which takes far longer than a nanosecond. The termination stays a DC
+   sweep, and the static codes need no faster shifter.
+
+DC sweep after a transient
+   A DC sweep of the static symbols that ran after a transient with the channel's links altered open and
+   back gave both pads at 1.45 V at tt, so the case run holds no transient at all, and the trained run
+   places its AC and pulse runs after every DC sweep.
+
+Pulse windows that overlapped
+   The first pulse run pulsed the six taps 22 UI apart and kept each response from 2 UI before its
+   symbol, but a pulse reaches the far end about 22 UI after its launch, so every window held the tail of
+   the previous tap, and the superposed eye came out at -503 mV with 82 bit errors at tt. Each response is
+   now kept from 16 UI after its symbol for 22 UI, and the superposed eye at tt is 88.6 mV with no error.

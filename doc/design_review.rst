@@ -175,3 +175,31 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - Logic bench cases ``rppd_42_ohm``, ``rppd_low``, ``nominal_long``, ``rppd_high``, ``rppd_58_ohm``,
        ``dr9_long_short_long`` and ``lsb_weak`` (termination 46 to 54 ohm on both sides and RLM at least
        0.95). The cal bench on transistors is not built yet (pending ``dr6-cal-bench``).
+   * - A1
+     - iref 5 % low makes the test current 1.90 mA, so a 100 mV drop reads 52.6 ohm and the calibration
+       lands about 5 % high.
+     - high
+     - iref within 1 % from the host's reference. The model bench builds a case at 99 and at 101 uA, in
+       which the pad currents are measured at that iref and the test current scales with it, and trains
+       on each.
+     - Rows ``termination_iref99`` and ``termination_iref101`` (model bench, both sides, 46 to 54 ohm,
+       every corner).
+   * - A5
+     - The energy table understated the lane by 47 % (400 mW measured against 271 mW).
+     - medium
+     - The model bench sums the supply power of the lane's blocks (bias, both retimers, FFE, driver), each
+       on supplies of its own at one static state of the trained codes, at tt.
+     - Model bench figure ``block_power_mw`` at tt, beside the lane bench's ``power_mw``. The tree and the
+       calibration blocks are not built yet, so the specification's energy row stays open.
+   * - L2
+     - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
+     - medium
+     - Remove the bleed.
+     - Row ``deemphasis_zero`` in the model bench at every corner, from the whole driver at the first code
+       of the logic's walk (post off).
+   * - DR8
+     - A de-emphasis step at constant peak moved 1.56 % of full swing.
+     - medium
+     - A walk of one fine LSB from main to post in both planes a step.
+     - Rows ``deemphasis_step``, ``deemphasis_range`` and ``deemphasis_zero`` in the model bench at every
+       corner, over the walk that the logic itself steps (``benches/train.py --walk``).

@@ -1,0 +1,874 @@
+"""Model bench"""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+import numpy as np  # noqa: E402
+
+from measure.prbs import prbs7_symbols, symbol_levels  # noqa: E402
+from measure.raw import RawError, read_raw  # noqa: E402
+from measure.stress import HBT, Netlist, StressError, flatten  # noqa: E402
+from model import case as case_file  # noqa: E402
+from model import spice  # noqa: E402
+from model.levels import LevelError, deemphasis_db, rlm, walk_steps_pct  # noqa: E402
+from model.pulses import (PulseError, PulseSet, peak_distortion_eye, read_pulses, sequence_eye,  # noqa: E402
+                          write_pulses)
+
+UI = 62.5e-12
+SAMPLES_PER_UI = 64
+PLANES = {"msb": "m", "lsb": "l"}
+TAPS = ("pre", "main", "post")
+DRIVER = "circuits/tx_driver.spice"
+LANE = "circuits/tx_lane.spice"
+LANE_PARENTS = ("circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_driver.spice")
+POWER_CORNER = "tt"
+# Starting guesses for the bias nodes, as in the lane bench: without them the operating point of
+# the whole lane fails at some corners.
+POWER_GUESS = {"iref": 0.9, "vbn": 0.62, "vbq": 0.95, "vcas": 1.9, "vmid": 0.6,
+               "xbias.pmos_gate": 1.6, "xbias.vbq_collector": 1.8}
+BIAS = "circuits/bias.spice"
+CHANNEL = "build/channels/ch_long.spice"
+TRAIN = "benches/train.py"
+TRAIN_SEED = 1
+IREFS_UA = (100.0, 99.0, 101.0)
+TEST_CURRENT = 2e-3
+REFERENCE_TERM_CODE = 8
+SOURCE_OHMS = 50
+CML_HIGH_DROP = 0.0
+CML_SWING = 0.3
+CML_RAMP = 25e-12 / 0.6
+SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
+BIAS_NETS = ("vbn", "vbh", "vbq", "vcas", "vmid")
+
+# Pulse run: the taps are pulsed one after another, 22 UI apart. A pulse reaches the far end about
+# 22 UI after its launch (1.32 ns of flight and the package), so each response is kept from 16 UI after
+# its symbol until the next tap's pulse arrives, which leaves about 15 UI of tail after the cursor.
+PULSE_START = 0.3e-9
+PULSE_SPACING_UI = 22
+PULSE_LEAD_UI = 2
+PULSE_DELAY_UI = 16
+PULSE_LENGTH_UI = PULSE_SPACING_UI
+PULSE_STEP = 1e-12
+PULSE_MAX_STEP = 5e-12
+RETURN_LOSS_STOP = 8e9
+OUTPUT_STAGE = "drv_out"
+NOT_TAILS = ("drv_pre", "drv_out", "pad_esd")
+
+
+class BenchError(Exception):
+    pass
+
+
+def progress(message):
+    print(f"model: {message}", flush=True)
+
+
+@dataclass
+class ModelResult:
+    corner: str
+    codes: dict
+    model_eye_mv: float
+    eye_height_1e12_mv: float
+    figures: list = field(default_factory=list)
+    cpu_seconds: float = 0.0
+
+    def figure(self, name):
+        values = [value for key, value in self.figures if key == name]
+        if not values:
+            raise KeyError(name)
+        return values
+
+
+# Driver ports
+
+@dataclass
+class DriverPorts:
+    ports: list
+    data: dict
+    codes: dict
+    term: list
+    segments: dict
+
+
+def driver_ports():
+    """tx_driver ports sorted into data inputs, code pins, trim bits, pads, bias and supplies."""
+    ports = spice.subckt_ports(os.path.join(ROOT, DRIVER), "tx_driver")
+    data, codes, term, segments = {}, {}, [], {}
+    for port in ports:
+        if match := re.fullmatch(r"([ml])(pre|main|post)([pn])", port):
+            data[port] = match.groups()
+        elif match := re.fullmatch(r"([ml])(pre|main|post|dump)_t(\d+)", port):
+            key = f"{match.group(1)}{match.group(2)}"
+            codes[port] = (f"{key}_units", int(match.group(3)), "thermometer")
+            segments[key] = segments.get(key, 0) + 1
+        elif match := re.fullmatch(r"([ml])(pre|main|post)_f(\d)", port):
+            codes[port] = (f"{match.group(1)}{match.group(2)}_fine", int(match.group(3)), "binary")
+        elif match := re.fullmatch(r"term(\d)", port):
+            codes[port] = ("term", int(match.group(1)), "binary")
+            term.append(port)
+        elif port in ("txp", "txn") + BIAS_NETS + ("vcc", "vdd", "vss"):
+            continue
+        else:
+            raise BenchError(f"tx_driver port {port} is not one the bench knows")
+    if len(data) != 12 or not term or "txp" not in ports or "txn" not in ports:
+        raise BenchError("tx_driver lacks data inputs, trim bits or pads")
+    return DriverPorts(ports, data, codes, term, segments)
+
+
+def knob_values(codes, ports, term_code=None):
+    """Static knob values for a codes dict."""
+    values = {}
+    for plane, prefix in PLANES.items():
+        for tap in TAPS:
+            units, fine = codes[plane][tap]
+            if not (0 <= units <= ports.segments.get(f"{prefix}{tap}", 0) and 0 <= fine < 32):
+                raise BenchError(f"{plane} {tap} code {units}, {fine} is out of range")
+            values[f"{prefix}{tap}_units"] = int(units)
+            values[f"{prefix}{tap}_fine"] = int(fine)
+        dump = int(codes[plane].get("dump", 0))
+        if dump and f"{prefix}dump" not in ports.segments:
+            raise BenchError(f"{plane} asks for {dump} dump units and the driver has no dump pins")
+        values[f"{prefix}dump_units"] = dump
+    code = codes.get("term_code", REFERENCE_TERM_CODE) if term_code is None else term_code
+    if not 0 <= int(code) < 2 ** len(ports.term):
+        raise BenchError(f"term_code {code} out of range")
+    values["term"] = int(code)
+    return values
+
+
+def plane_total(codes, plane):
+    taps = codes[plane]
+    return sum(taps[tap][0] + taps[tap][1] / 16 for tap in TAPS) + taps.get("dump", 0)
+
+
+# Deck
+
+def code_level(knob, index, kind):
+    """A code pin's logic level from its knob: thermometer unit or binary bit."""
+    if kind == "thermometer":
+        return f"u(v(k_{knob}) - {index + 0.5})"
+    return f"(floor((v(k_{knob}) + 0.25) / {2 ** index}) - 2 * floor((v(k_{knob}) + 0.25) / {2 ** (index + 1)}))"
+
+
+def pulse_windows():
+    """Launch of the symbol each tap and plane carries in its window, and the tap's own slot."""
+    windows = {}
+    for index, (plane, tap) in enumerate((p, t) for p in PLANES for t in TAPS):
+        symbol = PULSE_START + (index * PULSE_SPACING_UI + PULSE_LEAD_UI) * UI
+        # pre carries the next symbol and post the previous one
+        shift = {"pre": -1, "main": 0, "post": 1}[tap]
+        windows[(plane, tap)] = (symbol, symbol + shift * UI)
+    return windows
+
+
+def pulse_stop():
+    last = (len(PLANES) * len(TAPS) - 1) * PULSE_SPACING_UI + PULSE_LEAD_UI
+    return PULSE_START + (last + PULSE_DELAY_UI + PULSE_LENGTH_UI) * UI
+
+
+def pulse_source(name, node, launch):
+    if launch is None:
+        return f"{name} {node} 0 dc 0"
+    edges = [launch - CML_RAMP / 2, launch + CML_RAMP / 2, launch + UI - CML_RAMP / 2, launch + UI + CML_RAMP / 2]
+    points = " ".join(f"{t * 1e12:.3f}p {v}" for t, v in zip(edges, (0, 1, 1, 0)))
+    return f"{name} {node} 0 dc 0 pwl(0 0 {points})"
+
+
+def deck_text(header, netlist, ports, knobs, with_pulses, control):
+    """Whole driver with its bias, pads, long channel and far end."""
+    channel = os.path.join(ROOT, CHANNEL)
+    bias_ports = spice.subckt_ports(os.path.join(ROOT, BIAS), "bias")
+    lines = ["* model bench, driver and channel at the corner", f".include {header}", f".include {netlist}",
+             f".include {os.path.join(ROOT, DRIVER)}", f".include {channel}", ""]
+
+    # Supplies and bias
+    lines += [f"vvcc {SUPPLY_NETS['vcc']} 0 {{vcc}}", f"vvdd {SUPPLY_NETS['vdd']} 0 {{vdd}}", "vvss vss 0 0",
+              "iiref 0 iref_source 100u", f"riref iref_source iref {SOURCE_OHMS}"]
+    lines.append(spice.wrapped("xbias", [SUPPLY_NETS.get(p, p) for p in bias_ports] + ["bias"]))
+    lines.append("")
+
+    # Knobs: static codes, test current, symbol, post flip and one pulse per tap and plane
+    for name, value in dict(knobs, test=0, sym=0, flip=0).items():
+        lines.append(f"vk_{name} k_{name} 0 dc {value}")
+    windows = pulse_windows()
+    for plane, prefix in PLANES.items():
+        for tap in TAPS:
+            launch = windows[(plane, tap)][1] if with_pulses else None
+            lines.append(pulse_source(f"vk_pulse_{prefix}{tap}", f"k_pulse_{prefix}{tap}", launch))
+    lines.append("")
+
+    # Plane bits of the symbol, Gray-mapped: level = 2 msb + lsb
+    lines += ["bbit_m bit_m 0 v = u(v(k_sym) - 1.5)",
+              "bbit_l bit_l 0 v = u(v(k_sym) - 0.5) - u(v(k_sym) - 1.5) + u(v(k_sym) - 2.5)"]
+    for prefix in PLANES.values():
+        for tap in TAPS:
+            bit = f"v(bit_{prefix})"
+            if tap == "post":
+                lines.append(f"bflip_{prefix}{tap} flip_{prefix}{tap} 0 v = {bit} + v(k_flip) - 2 * {bit} * v(k_flip)")
+                bit = f"v(flip_{prefix}{tap})"
+            pulse = f"v(k_pulse_{prefix}{tap})"
+            lines.append(f"bx_{prefix}{tap} x_{prefix}{tap} 0 v = {bit} + {pulse} - 2 * {bit} * {pulse}")
+    lines.append("")
+
+    # Pre-driver inputs at mux4 levels through 50 ohm; pre and post pairs take inverted data
+    for pin, (prefix, tap, side) in ports.data.items():
+        sign = (1 if side == "p" else -1) * (-1 if tap in ("pre", "post") else 1)
+        lines.append(f"bdata_{pin} data_{pin} 0 v = {{vcc}} - {CML_SWING / 2:g} + "
+                     f"{sign * CML_SWING / 2:g} * (2 * v(x_{prefix}{tap}) - 1)")
+        lines.append(f"rdata_{pin} data_{pin} {pin} {SOURCE_OHMS}")
+        lines.append(f"cwire_{pin} {pin} vss 15f $ wire, est., mux4 to pre-driver")
+    lines.append("")
+
+    # Static code pins through 50 ohm
+    for pin, (knob, index, kind) in ports.codes.items():
+        lines.append(f"bcode_{pin} code_{pin} 0 v = {{vdd}} * {code_level(knob, index, kind)}")
+        lines.append(f"rcode_{pin} code_{pin} {pin} {SOURCE_OHMS}")
+    lines.append("")
+
+    # Driver, pads, test currents, long channel and far end
+    names = [SUPPLY_NETS.get(p, p) for p in ports.ports]
+    lines.append(spice.wrapped("xdriver", names + ["tx_driver"]))
+    lines += ["gtestp txp 0 k_test 0 1", "gtestn txn 0 k_test 0 1",
+              "iac txn txp dc 0 ac 1",
+              "rlinkp txp chp 1m", "rlinkn txn chn 1m",
+              "xchannel chp chn farp farn ch_long", "rfar farp farn 100", "cfarp farp 0 200f",
+              "cfarn farn 0 200f", ""]
+    lines += [".control"] + control + ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pad_collectors(netlist, ports):
+    """HBTs whose collectors sit on a pad: the driver's current out of each pad."""
+    parsed = Netlist()
+    parsed.add_file(netlist)
+    parsed.add_file(os.path.join(ROOT, DRIVER))
+    parsed.add_text(spice.wrapped("xdriver", [SUPPLY_NETS.get(p, p) for p in ports.ports] + ["tx_driver"]))
+    devices = [d for d in flatten(parsed) if d.model == HBT]
+    collectors = {side: [d.current_vector for d in devices if d.nets["c"] == f"tx{side}"] for side in "pn"}
+    if not collectors["p"] or not collectors["n"]:
+        raise BenchError("no driver HBT has its collector on a pad")
+    return collectors
+
+
+def alter_lines(values, previous=None):
+    return [f"alter vk_{name} dc = {value}" for name, value in values.items()
+            if previous is None or previous.get(name) != value]
+
+
+# Tails of the driver on their own
+
+@dataclass
+class Tails:
+    text: str
+    holds: dict
+
+
+def _positional(tokens):
+    words = []
+    for token in tokens:
+        if "=" in token or token == "params:":
+            break
+        words.append(token)
+    return words
+
+
+def driver_tails(ports):
+    """tx_driver's tail cells as a subcircuit whose emitter nets are ports, and the tap of each emitter."""
+    parsed = Netlist()
+    parsed.add_file(os.path.join(ROOT, DRIVER))
+    body = parsed.subckts.get("tx_driver")
+    if body is None:
+        raise BenchError("tx_driver not found")
+    stage = [t for t in body.lines if _positional(t[1:])[-1] == OUTPUT_STAGE]
+    if len(stage) != 1:
+        raise BenchError(f"tx_driver holds {len(stage)} {OUTPUT_STAGE} instances, not one")
+    tails = [t for t in body.lines if _positional(t[1:])[-1] not in NOT_TAILS]
+    stage_nets = set(_positional(stage[0][1:])[:-1])
+    holds = {}
+    for tokens in tails:
+        nets = _positional(tokens[1:])[:-1]
+        taps = {m.group(1) for net in nets if (m := re.fullmatch(r"([ml](?:pre|main|post|dump))_[tf]\d+", net))}
+        for net in nets:
+            if net in stage_nets and net not in ports.ports:
+                holds.setdefault(net, set()).update(taps)
+    if not holds:
+        raise BenchError("no tail of tx_driver shares a net with its output stage")
+    for net, taps in holds.items():
+        if len(taps) != 1:
+            raise BenchError(f"emitter net {net} serves {sorted(taps) or 'no tap'}")
+    holds = {net: taps.pop() for net, taps in holds.items()}
+    names = list(holds)
+    text = [spice.wrapped(".subckt model_tails", ports.ports + names)]
+    text += [" ".join(tokens) for tokens in tails] + [".ends model_tails", ""]
+    return Tails("\n".join(text), holds)
+
+
+def tails_deck(header, netlist, ports, tails, knobs, emitters, control):
+    """Bias and every tail cell, emitters held at the voltages the whole driver gives them."""
+    bias_ports = spice.subckt_ports(os.path.join(ROOT, BIAS), "bias")
+    lines = ["* model bench, driver tails at the corner", f".include {header}", f".include {netlist}",
+             tails.text, f"vvcc {SUPPLY_NETS['vcc']} 0 {{vcc}}", f"vvdd {SUPPLY_NETS['vdd']} 0 {{vdd}}",
+             "vvss vss 0 0", "iiref 0 iref_source 100u", f"riref iref_source iref {SOURCE_OHMS}",
+             spice.wrapped("xbias", [SUPPLY_NETS.get(p, p) for p in bias_ports] + ["bias"]), ""]
+    steps = None
+    for name, value in knobs.items():
+        if isinstance(value, list):
+            steps = len(value)
+            table = ", ".join(f"{k}, {v}" for k, v in enumerate(value))
+            lines.append(f"bk_{name} k_{name} 0 v = pwl(v(k_step), {table})")
+        else:
+            lines.append(f"vk_{name} k_{name} 0 dc {value}")
+    if steps is not None:
+        lines.append("vk_step k_step 0 dc 0")
+    for pin, (knob, index, kind) in ports.codes.items():
+        lines.append(f"bcode_{pin} code_{pin} 0 v = {{vdd}} * {code_level(knob, index, kind)}")
+        lines.append(f"rcode_{pin} code_{pin} {pin} {SOURCE_OHMS}")
+    for net, voltage in emitters.items():
+        lines.append(f"vhold_{net} hold_{net} 0 dc {voltage:.6f}")
+    names = [SUPPLY_NETS.get(p, p) for p in ports.ports] + [f"hold_{net}" for net in tails.holds]
+    lines += [spice.wrapped("xtails", names + ["model_tails"]), ""]
+    lines += [".control"] + control + ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tap_currents(plot, tails):
+    """Tail current of each tap, summed over its emitter nets."""
+    currents = {}
+    for net, tap in tails.holds.items():
+        currents[tap] = currents.get(tap, 0) - np.real(plot[f"i(vhold_{net})"])
+    return currents
+
+
+# Run 1: termination and pad currents before training
+
+def case_control(ports, presets, collectors, tails):
+    emitters = [f"v(xdriver.{net})" for net in tails.holds]
+    saves = ["v(txp)", "v(txn)", "v(farp)", "v(farn)"] + collectors["p"] + collectors["n"] + emitters
+    control = ["save " + " ".join(saves[i:i + 20]) for i in range(0, len(saves), 20)]
+    long_knobs = knob_values(presets["long"], ports, REFERENCE_TERM_CODE)
+
+    # both pads sink the test current, far end open
+    control += ["echo model: termination against term_code", "alter rfar = 1e9"] + alter_lines(long_knobs)
+    control += [f"dc vk_test 0 {TEST_CURRENT:g} {TEST_CURRENT:g} vk_term 0 15 1", "write term.raw",
+                "alter rfar = 100", f"alter vk_term dc = {REFERENCE_TERM_CODE}"]
+
+    # static symbols of each mode's preset at each iref
+    for iref in IREFS_UA:
+        control += [f"echo model: pad currents at iref {iref:g} uA", f"alter iiref dc = {iref}u"]
+        for mode in case_file.MODES:
+            control += alter_lines(knob_values(presets[mode], ports, REFERENCE_TERM_CODE))
+            control += ["dc vk_sym 0 3 1", f"write pads_{mode}_{iref:g}.raw"]
+    return control
+
+
+def dac_control(tails):
+    control = ["save " + " ".join(f"i(vhold_{net})" for net in tails.holds)]
+    for iref in IREFS_UA:
+        control += [f"alter iiref dc = {iref}u", "dc vk_lmain_fine 0 31 1", f"write dac_{iref:g}.raw"]
+    return control
+
+
+def last_plot(folder, name):
+    plots = read_raw(os.path.join(folder, name))
+    return plots[-1]
+
+
+def read_terminations(folder):
+    plot = last_plot(folder, "term.raw")
+    rterm = {}
+    for side in "pn":
+        voltage = np.real(plot[f"v(tx{side})"])
+        if voltage.size != 2 * case_file.TERM_CODES:
+            raise BenchError(f"termination sweep holds {voltage.size} points, not {2 * case_file.TERM_CODES}")
+        rterm[side] = ((voltage[0::2] - voltage[1::2]) / TEST_CURRENT).tolist()
+    return rterm
+
+
+def read_pad_currents(folder, tag, collectors, dac, presets):
+    """Pad currents of each mode at its preset, widened over the LSB main fine code by the DAC run."""
+    currents, far_end = {}, []
+    for mode in case_file.MODES:
+        plot = last_plot(folder, f"pads_{mode}_{tag}.raw")
+        fine = presets[mode]["lsb"]["main"][1]
+        table, steer = {}, {}
+        for side in "pn":
+            table[side] = sum(np.real(plot[f"i({n})"]) for n in collectors[side]) * 1e3
+            steer[side] = sum((np.real(plot[f"i({n})"]) for n in collectors[side] if "lmain" in n),
+                              np.zeros(4)) * 1e3
+            if table[side].size != 4:
+                raise BenchError(f"pad current sweep holds {table[side].size} points, not 4")
+        if not (np.any(steer["p"]) or np.any(steer["n"])):
+            raise BenchError("no LSB main collector found on the pads")
+        currents[mode] = {}
+        for side in "pn":
+            # the LSB main pair carries the DAC step to the pad it steers at each symbol
+            carries = steer[side] > steer["n" if side == "p" else "p"]
+            currents[mode][side] = [(table[side] + carries * (dac[code] - dac[fine])).tolist()
+                                    for code in range(case_file.FINE_CODES)]
+        pads = np.real(plot["v(txp)"] - plot["v(txn)"])
+        far = np.real(plot["v(farp)"] - plot["v(farn)"])
+        usable = np.abs(far) > 0.05
+        far_end.extend(100 * pads[usable] / far[usable])
+    if not far_end:
+        raise BenchError("no symbol drove the far end")
+    return currents, float(np.median(far_end))
+
+
+def read_emitters(plot, tails):
+    return {net: float(np.mean(np.real(plot[f"v(xdriver.{net})"]))) for net in tails.holds}
+
+
+def read_dac(folder, tails, alpha):
+    """LSB main collector current against its fine code, in mA, at each iref."""
+    dac = {}
+    for iref in IREFS_UA:
+        plot = last_plot(folder, f"dac_{iref:g}.raw")
+        current = tap_currents(plot, tails).get("lmain")
+        if current is None or current.size != 32:
+            raise BenchError("DAC sweep lacks the LSB main tail or its 32 codes")
+        dac[iref] = alpha * current * 1e3
+    return dac
+
+
+def build_cases(folder, collectors, dac, presets, corner, vcc):
+    rterm = read_terminations(folder)
+    cases = {}
+    for iref in IREFS_UA:
+        tag = f"{iref:g}"
+        currents, far_end = read_pad_currents(folder, tag, collectors, dac[iref], presets)
+        source = f"the model bench's transistor runs at corner {corner}, iref {tag} uA"
+        cases[iref] = case_file.make_case(f"{corner}_iref{tag}", source, vcc, iref, rterm, far_end, currents)
+    return cases
+
+
+# Training
+
+def train(folder, case_path, tag, walk=False):
+    script = os.path.join(ROOT, TRAIN)
+    if not os.path.isfile(script):
+        raise BenchError(f"missing {script}")
+    out = os.path.join(folder, f"codes_{tag}.json")
+    command = [sys.executable, script, "--case", case_path, "--mode", "long", "--seed", str(TRAIN_SEED),
+               "--out", out]
+    walk_path = os.path.join(folder, f"walk_{tag}.json")
+    if walk:
+        command += ["--walk", walk_path]
+    with open(os.path.join(folder, f"train_{tag}.log"), "w") as log:
+        result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"training on case {tag} failed (exit {result.returncode}), see train_{tag}.log")
+    trained = load_json(out)
+    codes = trained.get("codes", trained)
+    for key in ("msb", "lsb", "term_code"):
+        if key not in codes:
+            raise BenchError(f"trained codes {out} lack {key}")
+    flags = trained.get("flags", trained.get("status", {}))
+    walk_codes = None
+    if walk:
+        walk_codes = load_json(walk_path)
+        if isinstance(walk_codes, dict):
+            walk_codes = walk_codes.get("walk", walk_codes.get("codes"))
+        if not isinstance(walk_codes, list) or len(walk_codes) < 2:
+            raise BenchError(f"walk {walk_path} holds no list of codes")
+    return codes, flags, walk_codes
+
+
+def load_json(path):
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {path}")
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except json.JSONDecodeError as error:
+        raise BenchError(f"garbled {path}: {error}") from error
+
+
+# Run 2: measurements at the trained codes
+
+def ffe_off(codes):
+    """Every unit of each plane on its main tap, with the LSB main fine code at 16 in place of a unit."""
+    off = json.loads(json.dumps(codes))
+    off["msb"].update({"pre": [0, 0], "main": [16, 0], "post": [0, 0], "dump": 0})
+    off["lsb"].update({"pre": [0, 0], "main": [15, 16], "post": [0, 0], "dump": 0})
+    return off
+
+
+def trained_control(ports, codes, preset, walk):
+    trained = knob_values(codes, ports)
+    untrimmed = dict(trained, lmain_fine=knob_values(preset, ports)["lmain_fine"])
+    control = ["save v(txp) v(txn) v(farp) v(farn)"]
+
+    # settled levels, trimmed and untrimmed
+    control += ["echo model: settled levels"] + alter_lines(trained)
+    control += ["op", "dc vk_sym 0 3 1", "write levels_trimmed.raw"]
+    if untrimmed != trained:
+        control += alter_lines(untrimmed, trained) + ["dc vk_sym 0 3 1", "write levels_untrimmed.raw"]
+
+    # swing with FFE off
+    off = knob_values(ffe_off(codes), ports)
+    control += alter_lines(off, untrimmed) + ["dc vk_sym 0 3 3", "write swing.raw"]
+
+    # both ends of the de-emphasis walk
+    control += ["echo model: ends of the de-emphasis walk"]
+    previous = off
+    for name, entry in (("first", walk[0]), ("last", walk[-1])):
+        values = knob_values(entry, ports, trained["term"])
+        control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write walk_{name}.raw"]
+        previous = values
+
+    # return loss into the pads, channel lifted off
+    control += ["echo model: return loss"] + alter_lines(trained, previous)
+    control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter vk_sym dc = 0",
+                "ac lin 161 50meg 8g", "write return_loss.raw", "alter rlinkp = 1m", "alter rlinkn = 1m"]
+
+    # pulse responses through the long channel
+    control += ["echo model: pulse responses", "save v(farp) v(farn)",
+                f"tran {PULSE_STEP * 1e12:g}p {pulse_stop() * 1e12:.0f}p 0 {PULSE_MAX_STEP * 1e12:g}p",
+                "write pulses.raw"]
+    return control
+
+
+def walk_knobs(ports, walk):
+    """Knob tables over the walk's steps."""
+    entries = [knob_values(entry, ports, 0) for entry in walk]
+    return {name: [entry[name] for entry in entries] for name in entries[0]}
+
+
+def walk_control(tails, length):
+    return ["save " + " ".join(f"i(vhold_{net})" for net in tails.holds),
+            f"dc vk_step 0 {length - 1} 1", "write walk_tails.raw"]
+
+
+def read_levels(folder, name, count):
+    plot = last_plot(folder, name)
+    levels = np.real(plot["v(txp)"] - plot["v(txn)"])
+    if levels.size != count:
+        raise BenchError(f"{name} holds {levels.size} points, not {count}")
+    return levels
+
+
+def read_walk_end(folder, name):
+    """Steady and transition peak-to-peak swing at one walk entry."""
+    levels = read_levels(folder, name, 4)
+    # points: 0 and 3 steady, then 0 after 3 and 3 after 0
+    return levels[1] - levels[0], levels[3] - levels[2]
+
+
+def read_walk_tails(folder, tails, length):
+    """Steady and transition swing of every walk entry from its tail currents, in any unit."""
+    currents = tap_currents(last_plot(folder, "walk_tails.raw"), tails)
+    zero = np.zeros(length)
+    steady = zero.copy()
+    transition = zero.copy()
+    for prefix in PLANES.values():
+        main = currents.get(f"{prefix}main", zero)
+        pre = currents.get(f"{prefix}pre", zero)
+        post = currents.get(f"{prefix}post", zero)
+        if np.size(main) != length:
+            raise BenchError(f"walk tail sweep holds {np.size(main)} points for a walk of {length}")
+        steady = steady + main - pre - post
+        transition = transition + main - pre + post
+    return steady, transition
+
+
+def read_return_loss(folder):
+    plot = last_plot(folder, "return_loss.raw")
+    frequency = np.real(plot["frequency"])
+    impedance = plot["v(txp)"] - plot["v(txn)"]
+    reflection = np.abs((impedance - 100) / (impedance + 100))
+    inside = frequency <= RETURN_LOSS_STOP * (1 + 1e-9)
+    return float(np.min(-20 * np.log10(reflection[inside])))
+
+
+def extract_pulses(folder, corner):
+    plot = last_plot(folder, "pulses.raw")
+    time_axis = np.real(plot["time"])
+    voltage = np.real(plot["v(farp)"] - plot["v(farn)"])
+    if time_axis[-1] < 0.999 * pulse_stop():
+        raise BenchError(f"pulse run ended at {time_axis[-1] * 1e9:.2f} ns")
+    step = UI / SAMPLES_PER_UI
+    settled = (time_axis > PULSE_START - 4 * UI) & (time_axis < PULSE_START)
+    base = float(np.mean(voltage[settled]))
+    length = PULSE_LENGTH_UI * SAMPLES_PER_UI
+    responses = {}
+    for (plane, tap), (symbol, _) in pulse_windows().items():
+        start = symbol + PULSE_DELAY_UI * UI
+        instants = start + np.arange(length) * step
+        responses[(plane, tap)] = np.interp(instants, time_axis, voltage) - base
+    pulses = PulseSet(UI, step, base, responses)
+    path = os.path.join(folder, "pulses.csv")
+    write_pulses(path, pulses, {"corner": corner, "source": "transistor pulse run, long channel"})
+    return path
+
+
+# Supply power by block
+
+def lane_body():
+    """tx_lane's ports and the logical lines of its body."""
+    with open(os.path.join(ROOT, LANE)) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    match = re.search(r"^\.subckt\s+tx_lane\s+(.*?)$(.*?)^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise BenchError("tx_lane subcircuit not found")
+    ports = [word.lower() for word in match.group(1).split()]
+    body = [line.split(" $")[0].strip() for line in match.group(2).splitlines()]
+    return ports, [line for line in body if line and not line.startswith("*")]
+
+
+def power_deck(header, netlist, ports, codes):
+    """The lane's blocks at one static state, each on supplies of its own."""
+    lane_ports, body = lane_body()
+    lines = ["* model bench, supply current by block", f".include {header}", f".include {netlist}"]
+    lines += [f".include {os.path.join(ROOT, path)}" for path in LANE_PARENTS]
+    lines += ["vvss vss 0 0", ""]
+    blocks = []
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0] in "xX":
+            block = tokens[0].lower()
+            blocks.append(block)
+            tokens = [f"{token.lower()}_{block}" if token.lower() in SUPPLY_NETS else token for token in tokens]
+            lines.append(spice.wrapped(tokens[0], tokens[1:]))
+        else:
+            lines.append(line)
+    for block in blocks:
+        lines += [f"vpower_vcc_{block} vcc_{block} 0 {{vcc}}", f"vpower_vdd_{block} vdd_{block} 0 {{vdd}}"]
+    lines.append("")
+
+    # static inputs through 50 ohm
+    levels = knob_values(codes, ports)
+    for port in lane_ports:
+        if port in SUPPLY_NETS or port == "vss":
+            continue
+        if match := re.fullmatch(r"d[ml](\d)", port):
+            value = "{vdd}" if int(match.group(1)) % 2 else "0"
+        elif port == "ck2":
+            value = "0"
+        elif port in ("ck4_0", "ck4_90"):
+            value = "{vcc-0.05}"
+        elif port in ("ck4_180", "ck4_270"):
+            value = "{vcc-0.45}"
+        elif port in ports.codes:
+            knob, index, kind = ports.codes[port]
+            value_code = levels[knob]
+            bit = value_code > index if kind == "thermometer" else (value_code >> index) & 1
+            value = "{vdd}" if bit else "0"
+        elif port == "iref":
+            lines += ["iiref 0 iref_source 100u", f"riref iref_source iref {SOURCE_OHMS}"]
+            continue
+        elif port in ("txp", "txn"):
+            continue
+        else:
+            raise BenchError(f"tx_lane port {port} is not one the bench knows")
+        lines += [f"vin_{port} in_{port} 0 {value}", f"rin_{port} in_{port} {port} {SOURCE_OHMS}"]
+    lines += ["rfar txp txn 100", ""]
+    known = [f"v({net})={value}" for net, value in POWER_GUESS.items()]
+    lines += [".nodeset " + " ".join(known), ""]
+    saves = [f"i(vpower_{supply}_{block})" for block in blocks for supply in SUPPLY_NETS]
+    lines += [".control"] + ["save " + " ".join(saves[i:i + 20]) for i in range(0, len(saves), 20)]
+    lines += ["op", "write power.raw", "quit", ".endc", ".end", ""]
+    return "\n".join(lines), blocks
+
+
+def block_power(folder, blocks, supplies):
+    plot = last_plot(folder, "power.raw")
+    power = {}
+    for block in blocks:
+        power[block] = -sum(supplies[supply] * float(np.real(plot[f"i(vpower_{supply}_{block})"])[0])
+                            for supply in SUPPLY_NETS)
+    return power
+
+
+# Bench
+
+def corner_supplies():
+    try:
+        return float(os.environ["SIGNOFF_VCC"])
+    except KeyError as error:
+        raise BenchError("SIGNOFF_VCC is not set") from error
+
+
+def load_presets():
+    try:
+        from model.presets import presets
+    except ImportError as error:
+        raise BenchError(f"model/presets.py cannot be imported: {error}") from error
+    table = presets()
+    for mode in case_file.MODES:
+        if mode not in table:
+            raise BenchError(f"presets lack mode {mode}")
+    return table
+
+
+def run(folder, header, netlist, corner):
+    """Block runs at the corner, training on their case, and the trained codes measured on transistors."""
+    started = time.process_time()
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for path in (header, netlist, os.path.join(ROOT, CHANNEL), os.path.join(ROOT, DRIVER)):
+        if not os.path.isfile(path):
+            raise BenchError(f"missing {path}")
+    vcc = corner_supplies()
+    ports = driver_ports()
+    presets = load_presets()
+    collectors = pad_collectors(netlist, ports)
+    tails = driver_tails(ports)
+    figures = []
+    ngspice_cpu = 0.0
+
+    # termination and static pad currents on the whole driver
+    blocks = os.path.join(folder, "blocks")
+    os.makedirs(blocks, exist_ok=True)
+    spice.write_spiceinit(blocks)
+    progress(f"corner {corner}: termination, and pad currents at iref {', '.join(f'{i:g}' for i in IREFS_UA)} uA")
+    knobs = knob_values(presets["long"], ports, REFERENCE_TERM_CODE)
+    control = case_control(ports, presets, collectors, tails)
+    with open(os.path.join(blocks, "case.sp"), "w") as handle:
+        handle.write(deck_text(header, netlist, ports, knobs, False, control))
+    ngspice_cpu += spice.run(blocks, "case.sp", progress)
+
+    # LSB main fine DAC on the tails alone, emitters where the driver holds them
+    pads = last_plot(blocks, f"pads_long_{IREFS_UA[0]:g}.raw")
+    emitters = read_emitters(pads, tails)
+    with open(os.path.join(blocks, "dac.sp"), "w") as handle:
+        handle.write(tails_deck(header, netlist, ports, tails, knobs, emitters, dac_control(tails)))
+    ngspice_cpu += spice.run(blocks, "dac.sp", progress)
+    lmain = [name for side in "pn" for name in collectors[side] if "lmain" in name]
+    preset_fine = presets["long"]["lsb"]["main"][1]
+    tail_current = tap_currents(last_plot(blocks, f"dac_{IREFS_UA[0]:g}.raw"), tails)["lmain"][preset_fine]
+    lmain_collectors = sum(np.real(pads[f"i({name})"]) for name in lmain)
+    alpha = float(np.mean(lmain_collectors) / tail_current)
+    if not 0.9 < alpha < 1.0:
+        raise BenchError(f"LSB main collector over tail current is {alpha:.4f}")
+    dac = read_dac(blocks, tails, alpha)
+    cases = build_cases(blocks, collectors, dac, presets, corner, vcc)
+    case_paths = {}
+    for iref, case in cases.items():
+        case_paths[iref] = os.path.join(folder, f"case_iref{iref:g}.json")
+        case_file.write(case_paths[iref], case)
+    nominal = cases[IREFS_UA[0]]
+    progress(f"termination {min(nominal['rterm_ohm']['p']):.1f} to {max(nominal['rterm_ohm']['p']):.1f} ohm "
+             f"over the trim, far end {nominal['far_end_ohm']:.1f} ohm, LSB main alpha {alpha:.4f}")
+
+    # training on each case
+    progress("training, long mode")
+    codes, flags, walk = train(folder, case_paths[IREFS_UA[0]], "iref100", walk=True)
+    raised = ", ".join(name for name, value in flags.items() if value) or "none"
+    progress(f"trained term_code {codes['term_code']}, LSB main {codes['lsb']['main']}, flags {raised}, "
+             f"walk of {len(walk)} codes")
+    iref_codes = {}
+    for iref in IREFS_UA[1:]:
+        iref_codes[iref], _, _ = train(folder, case_paths[iref], f"iref{iref:g}")
+        progress(f"iref {iref:g} uA: trained term_code {iref_codes[iref]['term_code']}")
+
+    # the whole driver at the trained codes
+    trained = os.path.join(folder, "trained")
+    os.makedirs(trained, exist_ok=True)
+    spice.write_spiceinit(trained)
+    progress("whole driver at the trained codes")
+    knobs = knob_values(codes, ports)
+    control = trained_control(ports, codes, presets["long"], walk)
+    with open(os.path.join(trained, "trained.sp"), "w") as handle:
+        handle.write(deck_text(header, netlist, ports, knobs, True, control))
+    ngspice_cpu += spice.run(trained, "trained.sp", progress)
+
+    # every step of the walk on the tails
+    progress(f"tails over the {len(walk)} steps of the walk")
+    with open(os.path.join(trained, "walk.sp"), "w") as handle:
+        handle.write(tails_deck(header, netlist, ports, tails, walk_knobs(ports, walk), emitters,
+                                walk_control(tails, len(walk))))
+    ngspice_cpu += spice.run(trained, "walk.sp", progress)
+
+    # level ratio
+    levels = read_levels(trained, "levels_trimmed.raw", 4)
+    trimmed = codes["lsb"]["main"][1] != presets["long"]["lsb"]["main"][1]
+    untrimmed = read_levels(trained, "levels_untrimmed.raw", 4) if trimmed else levels
+    progress(f"levels {' '.join(f'{v * 1e3:.1f}' for v in levels)} mV trimmed, "
+             f"{' '.join(f'{v * 1e3:.1f}' for v in untrimmed)} mV untrimmed")
+    model_levels = case_file.settled_levels(nominal, "long", codes["lsb"]["main"][1], codes["term_code"])
+    progress(f"the case's network gives {' '.join(f'{v * 1e3:.1f}' for v in model_levels)} mV at the same codes")
+    figures.append(("rlm", rlm(levels)))
+    figures.append(("rlm_untrimmed", rlm(untrimmed)))
+
+    # termination at the trained codes
+    for side in "pn":
+        figures.append(("rterm_ohm", case_file.termination(nominal, side, codes["term_code"])))
+    for iref in IREFS_UA[1:]:
+        for side in "pn":
+            figures.append((f"rterm_iref{iref:g}_ohm",
+                            case_file.termination(cases[iref], side, iref_codes[iref]["term_code"])))
+
+    # de-emphasis: both ends on the whole driver, every step on the tails
+    ends = [read_walk_end(trained, f"walk_{name}.raw") for name in ("first", "last")]
+    emphasis = [abs(deemphasis_db(transition, steady)) for steady, transition in ends]
+    steady, transition = read_walk_tails(trained, tails, len(walk))
+    steps = walk_steps_pct(steady, transition[0])
+    tail_emphasis = [deemphasis_db(t, s) for t, s in ((transition[0], steady[0]), (transition[-1], steady[-1]))]
+    progress(f"walk from {emphasis[0]:.3f} to {emphasis[1]:.2f} dB on the driver ({tail_emphasis[0]:.3f} to "
+             f"{tail_emphasis[1]:.2f} dB from the tails), largest step {max(steps):.3f} % of full swing")
+    figures.append(("deemphasis_max_db", max(emphasis)))
+    figures.append(("deemphasis_min_db", emphasis[0]))
+    figures.append(("deemphasis_step_pct", max(steps)))
+
+    # swing and return loss of the schematic driver
+    swing = read_levels(trained, "swing.raw", 2)
+    figures.append(("swing_schematic_mvppd", float(swing[1] - swing[0]) * 1e3))
+    figures.append(("return_loss_schematic_db", read_return_loss(trained)))
+
+    # eyes from the pulse responses
+    pulses = read_pulses(extract_pulses(trained, corner))
+    superposed = sequence_eye(pulses, symbol_levels(prbs7_symbols(127)))
+    distortion = peak_distortion_eye(pulses)
+    progress(f"superposed PRBS7 eyes {' '.join(f'{h:.1f}' for h in superposed.heights_mv)} mV, "
+             f"{superposed.bit_errors} bit errors")
+    progress(f"peak-distortion eyes {' '.join(f'{h * 1e3:.1f}' for h in distortion.heights)} mV, an estimate at "
+             f"{distortion.assumptions()}")
+    figures.append(("prbs_eye_height_mv", superposed.eye_height_mv))
+    figures.append(("eye_height_1e12_mv", distortion.height * 1e3))
+
+    # block-by-block supply power at tt
+    if corner == POWER_CORNER:
+        progress("lane blocks on their own supplies at one static state")
+        text, blocks = power_deck(header, netlist, ports, codes)
+        with open(os.path.join(trained, "power.sp"), "w") as handle:
+            handle.write(text)
+        ngspice_cpu += spice.run(trained, "power.sp", progress)
+        supplies = {"vcc": vcc, "vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
+        if not np.isfinite(supplies["vdd"]):
+            raise BenchError("SIGNOFF_VDD is not set")
+        power = block_power(trained, blocks, supplies)
+        progress("block power " + ", ".join(f"{block} {value * 1e3:.1f} mW" for block, value in power.items()))
+        figures.append(("block_power_mw", sum(power.values()) * 1e3))
+
+    finished = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (time.process_time() - started + finished.ru_utime - children.ru_utime
+           + finished.ru_stime - children.ru_stime)
+    progress(f"{cpu:.0f} s of CPU in all, {ngspice_cpu:.0f} s of it in ngspice")
+    figures.append(("cpu_s", cpu))
+    return ModelResult(corner, codes, superposed.eye_height_mv, distortion.height * 1e3, figures, cpu)
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    folder = os.environ["SIGNOFF_DIR"]
+    result = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
+    for name, value in result.figures:
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, spice.SpiceError, case_file.CaseError, PulseError, LevelError, RawError, StressError,
+            OSError, KeyError, ValueError) as error:
+        print(f"model: failed: {error}", file=sys.stderr)
+        sys.exit(1)
