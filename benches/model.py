@@ -301,12 +301,10 @@ def driver_tails(ports):
         for net in nets:
             if net in stage_nets and net not in ports.ports:
                 holds.setdefault(net, set()).update(taps)
-    if not holds:
-        raise BenchError("no tail of tx_driver shares a net with its output stage")
-    for net, taps in holds.items():
-        if len(taps) != 1:
-            raise BenchError(f"emitter net {net} serves {sorted(taps) or 'no tap'}")
-    holds = {net: taps.pop() for net, taps in holds.items()}
+    # a net that several taps share (a gate hold, say) is held as well, and carries no tap
+    holds = {net: taps.pop() if len(taps) == 1 else None for net, taps in holds.items()}
+    if not any(holds.values()):
+        raise BenchError("no tail of tx_driver has an emitter net of its own tap")
     names = list(holds)
     text = [spice.wrapped(".subckt model_tails", ports.ports + names)]
     text += [" ".join(tokens) for tokens in tails] + [".ends model_tails", ""]
@@ -345,7 +343,8 @@ def tap_currents(plot, tails):
     """Tail current of each tap, summed over its emitter nets."""
     currents = {}
     for net, tap in tails.holds.items():
-        currents[tap] = currents.get(tap, 0) - np.real(plot[f"i(vhold_{net})"])
+        if tap:
+            currents[tap] = currents.get(tap, 0) - np.real(plot[f"i(vhold_{net})"])
     return currents
 
 
