@@ -1,23 +1,37 @@
 * drv out
 .subckt drv_out mprep mpren mpre_e mmainp mmainn mmain_e mpostp mpostn mpost_e
 + lprep lpren lpre_e lmainp lmainn lmain_e lpostp lpostn lpost_e
++ mdump_b mdump_e ldump_b ldump_e hold
 + term0 term1 term2 term3 padp padn vcc vdd vss
++ params: selfheat=0 rise_mpre=0 rise_mmain=0 rise_mpost=0 rise_lpre=0 rise_lmain=0 rise_lpost=0 rise_mdump=0 rise_ldump=0
+
+* Self-heating is a parameter because a lane operating point with selft=1 on every device
+* fails. The lane starts each pair at its average rise over a PRBS pattern (rise_*, in K),
+* which the driver bench measures with selfheat=1.
 
 * msb pairs
-XQmprep padn mprep mpre_e vss npn13G2 Nx=2 selft=0           $ 3.4 mA at most, 1.7 mA per emitter
-XQmpren padp mpren mpre_e vss npn13G2 Nx=2 selft=0
-XQmmainp padn mmainp mmain_e vss npn13G2 Nx=6 selft=0        $ 11 mA at most, 1.8 mA per emitter, fT 339 GHz (table npn13g2_tt)
-XQmmainn padp mmainn mmain_e vss npn13G2 Nx=6 selft=0
-XQmpostp padn mpostp mpost_e vss npn13G2 Nx=3 selft=0        $ 5.5 mA at most
-XQmpostn padp mpostn mpost_e vss npn13G2 Nx=3 selft=0
+XQmprep padn mprep mpre_e vss npn13G2 Nx=2 selft={selfheat} dtemp={rise_mpre}  $ 3.4 mA at most, 1.7 mA per emitter
+XQmpren padp mpren mpre_e vss npn13G2 Nx=2 selft={selfheat} dtemp={rise_mpre}
+XQmmainp padn mmainp mmain_e vss npn13G2 Nx=6 selft={selfheat} dtemp={rise_mmain}  $ 11 mA at most, 1.8 mA per emitter, fT 339 GHz (table npn13g2_tt)
+XQmmainn padp mmainn mmain_e vss npn13G2 Nx=6 selft={selfheat} dtemp={rise_mmain}
+XQmpostp padn mpostp mpost_e vss npn13G2 Nx=3 selft={selfheat} dtemp={rise_mpost}  $ 5.5 mA at most
+XQmpostn padp mpostn mpost_e vss npn13G2 Nx=3 selft={selfheat} dtemp={rise_mpost}
 
 * lsb pairs
-XQlprep padn lprep lpre_e vss npn13G2 Nx=1 selft=0           $ 1.7 mA at most
-XQlpren padp lpren lpre_e vss npn13G2 Nx=1 selft=0
-XQlmainp padn lmainp lmain_e vss npn13G2 Nx=3 selft=0        $ 5.5 mA at most
-XQlmainn padp lmainn lmain_e vss npn13G2 Nx=3 selft=0
-XQlpostp padn lpostp lpost_e vss npn13G2 Nx=2 selft=0        $ 2.7 mA at most
-XQlpostn padp lpostn lpost_e vss npn13G2 Nx=2 selft=0
+XQlprep padn lprep lpre_e vss npn13G2 Nx=1 selft={selfheat} dtemp={rise_lpre}  $ 1.7 mA at most
+XQlpren padp lpren lpre_e vss npn13G2 Nx=1 selft={selfheat} dtemp={rise_lpre}
+XQlmainp padn lmainp lmain_e vss npn13G2 Nx=3 selft={selfheat} dtemp={rise_lmain}  $ 5.5 mA at most
+XQlmainn padp lmainn lmain_e vss npn13G2 Nx=3 selft={selfheat} dtemp={rise_lmain}
+XQlpostp padn lpostp lpost_e vss npn13G2 Nx=2 selft={selfheat} dtemp={rise_lpost}  $ 2.7 mA at most
+XQlpostn padp lpostn lpost_e vss npn13G2 Nx=2 selft={selfheat} dtemp={rise_lpost}
+
+* dump pairs, common mode on both pads
+XQmdumpp padp mdump_b mdump_e vss npn13G2 Nx=2 selft={selfheat} dtemp={rise_mdump}  $ 2.75 mA at most, 1.4 mA per emitter
+XQmdumpn padn mdump_b mdump_e vss npn13G2 Nx=2 selft={selfheat} dtemp={rise_mdump}
+XQldumpp padp ldump_b ldump_e vss npn13G2 Nx=1 selft={selfheat} dtemp={rise_ldump}  $ 1.4 mA at most
+XQldumpn padn ldump_b ldump_e vss npn13G2 Nx=1 selft={selfheat} dtemp={rise_ldump}
+XCmdump mdump_b vss cap_cmim w=10u l=10u                                                 $ about 0.15 pF, holds the tap against edge skew
+XCldump ldump_b vss cap_cmim w=10u l=10u
 
 * fixed termination
 XRtermp vcc padp vss rppd w=20u l=4.1u               $ 57 ohm with every trim branch off
@@ -71,4 +85,8 @@ XMpull3a shift3 term3 vss vss sg13_hv_nmos w=2u l=0.45u
 XMpull3b gate3 term3_b vss vss sg13_hv_nmos w=2u l=0.45u
 XMlatch3a shift3 gate3 vcc vcc sg13_hv_pmos w=0.5u l=1u
 XMlatch3b gate3 shift3 vcc vcc sg13_hv_pmos w=0.5u l=1u
+
+* tail hold while vdd is absent
+XRhold vcc hold vss rhigh w=0.5u l=40u                          $ about 100 kohm, 25 uA
+XMhold hold vdd vss vss sg13_hv_nmos w=2u l=0.45u
 .ends drv_out

@@ -1,5 +1,5 @@
 * drv pre
-.subckt drv_pre inp inn outp outn vbn vbq vcc vss
+.subckt drv_pre inp inn outp outn mid vbh vbq vcc vss
 
 * input followers
 XQfollowp vcc inp followp vss npn13G2 Nx=1 selft=0                      $ 200 uA
@@ -16,10 +16,14 @@ XRdropn follown sinkn_c vss rppd w=1u l=5.4u
 * switching pair
 XQpairp outn followp tail vss npn13G2 Nx=2 selft=0                      $ 0.75 mA per emitter, fT 277 GHz (table npn13g2_tt)
 XQpairn outp follown tail vss npn13G2 Nx=2 selft=0
-XMtail tail vbn vss vss sg13_lv_nmos w=60u l=0.5u ng=30        $ 15 unit tails, 1.5 mA
+XMtail tail vbh vss vss sg13_hv_nmos w=283.5u l=0.5u ng=70      $ 70 fine-DAC fingers, 1.5 mA; the emitter hangs two VBE under the input
 
 * fixed-drop loads
-XRshift vcc top vss rppd w=4u l=5.5u                            $ about 0.65 V, sets the high level
+XRshift vcc top vss rppd w=4u l=4.6u                            $ about 0.55 V, sets the high level
 XRloadp top outp vss rppd w=2u l=1.0u                           $ 250 mV swing
 XRloadn top outn vss rppd w=2u l=1.0u
+
+* mid-level tap for the dump pair
+XRmidp outp mid vss rppd w=1u l=11u                             $ about 3 kohm, 5 % off the swing
+XRmidn outn mid vss rppd w=1u l=11u
 .ends drv_pre

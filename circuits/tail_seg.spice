@@ -1,5 +1,16 @@
 * tail seg
-.subckt tail_seg out en vbn vss
-XMsource mid vbn vss vss sg13_lv_nmos w=13.75u l=0.5u ng=8    $ 3.4375 unit tails, 343.75 uA, gm/ID 6.7 at 25 uA/um (table nmos_lv_tt)
-XMswitch out en mid vss sg13_lv_nmos w=12u l=0.13u ng=4       $ static code, wide because its source sits 0.4 V up
+.subckt tail_seg out en hold vbh vdd vss params: units=1
+
+* unit source
+XMsource out gate vss vss sg13_hv_nmos w={64.8e-6*units} l=0.5u ng={16*units}    $ 343.75 uA per lsb unit; 4.05 um fingers carry the reference's density
+
+* gate switch
+XMinvn en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMinvp en_b en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMpass gate en_b vbh vdd sg13_lv_pmos w=2u l=0.13u              $ vbh of 0.73 to 0.89 V leaves 0.4 V of overdrive
+XMground gate en_b vss vss sg13_lv_nmos w=1u l=0.13u
+
+* With vdd absent, en_b sits at ground and the pass device conducts, so this
+* thick-oxide pulldown holds the source off until vdd returns.
+XMhold gate hold vss vss sg13_hv_nmos w=1u l=0.45u
 .ends tail_seg
