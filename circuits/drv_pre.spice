@@ -16,7 +16,7 @@ XRdropn follown sinkn_c vss rppd w=1u l=5.4u
 * switching pair
 XQpairp outn followp tail vss npn13G2 Nx=2 selft=0                      $ 0.75 mA per emitter, fT 277 GHz (table npn13g2_tt)
 XQpairn outp follown tail vss npn13G2 Nx=2 selft=0
-XMtail tail vbh vss vss sg13_hv_nmos w=283.5u l=0.5u ng=70      $ 70 fine-DAC fingers, 1.5 mA; the emitter hangs two VBE under the input
+XMtail tail vbh vss vss sg13_hv_nmos w=247.9u l=0.5u ng=74      $ 74 fine-DAC fingers, 1.5 mA; the emitter hangs two VBE under the input
 
 * fixed-drop loads
 XRshift vcc top vss rppd w=4u l=4.6u                            $ about 0.55 V, sets the high level

@@ -2,11 +2,11 @@
 .subckt idac_fine out b0 b1 b2 b3 b4 hold vbh vdd vss params: units=1
 
 * binary sources, 21.48 uA per lsb step and unit
-XMsource0 out gate0 vss vss sg13_hv_nmos w={4.05e-6*units} l=0.5u ng={1*units}    $ unit/16, one finger of the segment's width
-XMsource1 out gate1 vss vss sg13_hv_nmos w={8.1e-6*units} l=0.5u ng={2*units}    $ unit/8
-XMsource2 out gate2 vss vss sg13_hv_nmos w={16.2e-6*units} l=0.5u ng={4*units}    $ unit/4
-XMsource3 out gate3 vss vss sg13_hv_nmos w={32.4e-6*units} l=0.5u ng={8*units}    $ unit/2
-XMsource4 out gate4 vss vss sg13_hv_nmos w={64.8e-6*units} l=0.5u ng={16*units}    $ one unit, the segment's own layout
+XMsource0 out gate0 vss vss sg13_hv_nmos w={3.35e-6*units} l=0.5u ng={1*units}    $ unit/16, one finger of the segment's width
+XMsource1 out gate1 vss vss sg13_hv_nmos w={6.7e-6*units} l=0.5u ng={2*units}    $ unit/8
+XMsource2 out gate2 vss vss sg13_hv_nmos w={13.4e-6*units} l=0.5u ng={4*units}    $ unit/4
+XMsource3 out gate3 vss vss sg13_hv_nmos w={26.8e-6*units} l=0.5u ng={8*units}    $ unit/2
+XMsource4 out gate4 vss vss sg13_hv_nmos w={53.6e-6*units} l=0.5u ng={16*units}    $ one unit, the segment's own layout
 
 * gate switches, as in tail_seg
 XMinvn0 en_b0 b0 vss vss sg13_lv_nmos w=0.3u l=0.13u

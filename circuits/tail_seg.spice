@@ -2,7 +2,7 @@
 .subckt tail_seg out en hold vbh vdd vss params: units=1
 
 * unit source
-XMsource out gate vss vss sg13_hv_nmos w={64.8e-6*units} l=0.5u ng={16*units}    $ 343.75 uA per lsb unit; 4.05 um fingers carry the reference's density
+XMsource out gate vss vss sg13_hv_nmos w={53.6e-6*units} l=0.5u ng={16*units}    $ 343.75 uA per lsb unit; 3.35 um fingers give it at the emitter node's drain voltage
 
 * gate switch
 XMinvn en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u
