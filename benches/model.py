@@ -361,12 +361,11 @@ def case_control(ports, presets, collectors, tails):
     control += [f"dc vk_test 0 {TEST_CURRENT:g} {TEST_CURRENT:g} vk_term 0 15 1", "write term.raw",
                 "alter rfar = 100", f"alter vk_term dc = {REFERENCE_TERM_CODE}"]
 
-    # static symbols of each mode's preset at each iref
-    for iref in IREFS_UA:
-        control += [f"echo model: pad currents at iref {iref:g} uA", f"alter iiref dc = {iref}u"]
-        for mode in case_file.MODES:
-            control += alter_lines(knob_values(presets[mode], ports, REFERENCE_TERM_CODE))
-            control += ["dc vk_sym 0 3 1", f"write pads_{mode}_{iref:g}.raw"]
+    # static symbols of each mode's preset
+    control += ["echo model: pad currents"]
+    for mode in case_file.MODES:
+        control += alter_lines(knob_values(presets[mode], ports, REFERENCE_TERM_CODE))
+        control += ["dc vk_sym 0 3 1", f"write pads_{mode}.raw"]
     return control
 
 
@@ -393,15 +392,16 @@ def read_terminations(folder):
     return rterm
 
 
-def read_pad_currents(folder, tag, collectors, dac, presets):
-    """Pad currents of each mode at its preset, widened over the LSB main fine code by the DAC run."""
+def read_pad_currents(folder, scale, collectors, dac, presets):
+    """Pad currents of each mode at its preset, scaled to an iref by the tails, and widened over the
+    LSB main fine code by the DAC run at that iref."""
     currents, far_end = {}, []
     for mode in case_file.MODES:
-        plot = last_plot(folder, f"pads_{mode}_{tag}.raw")
+        plot = last_plot(folder, f"pads_{mode}.raw")
         fine = presets[mode]["lsb"]["main"][1]
         table, steer = {}, {}
         for side in "pn":
-            table[side] = sum(np.real(plot[f"i({n})"]) for n in collectors[side]) * 1e3
+            table[side] = sum(np.real(plot[f"i({n})"]) for n in collectors[side]) * 1e3 * scale
             steer[side] = sum((np.real(plot[f"i({n})"]) for n in collectors[side] if "lmain" in n),
                               np.zeros(4)) * 1e3
             if table[side].size != 4:
@@ -427,24 +427,25 @@ def read_emitters(plot, tails):
     return {net: float(np.mean(np.real(plot[f"v(xdriver.{net})"]))) for net in tails.holds}
 
 
-def read_dac(folder, tails, alpha):
-    """LSB main collector current against its fine code, in mA, at each iref."""
-    dac = {}
+def read_dac(folder, tails, alpha, fine):
+    """LSB main collector current against its fine code in mA, and the tails' total current against
+    that at nominal iref, at each iref."""
+    dac, scale = {}, {}
     for iref in IREFS_UA:
-        plot = last_plot(folder, f"dac_{iref:g}.raw")
-        current = tap_currents(plot, tails).get("lmain")
-        if current is None or current.size != 32:
+        currents = tap_currents(last_plot(folder, f"dac_{iref:g}.raw"), tails)
+        if currents.get("lmain") is None or currents["lmain"].size != 32:
             raise BenchError("DAC sweep lacks the LSB main tail or its 32 codes")
-        dac[iref] = alpha * current * 1e3
-    return dac
+        dac[iref] = alpha * currents["lmain"] * 1e3
+        scale[iref] = sum(current[fine] for current in currents.values())
+    return dac, {iref: total / scale[IREFS_UA[0]] for iref, total in scale.items()}
 
 
-def build_cases(folder, collectors, dac, presets, corner, vcc):
+def build_cases(folder, collectors, dac, scale, presets, corner, vcc):
     rterm = read_terminations(folder)
     cases = {}
     for iref in IREFS_UA:
         tag = f"{iref:g}"
-        currents, far_end = read_pad_currents(folder, tag, collectors, dac[iref], presets)
+        currents, far_end = read_pad_currents(folder, scale[iref], collectors, dac[iref], presets)
         source = f"the model bench's transistor runs at corner {corner}, iref {tag} uA"
         cases[iref] = case_file.make_case(f"{corner}_iref{tag}", source, vcc, iref, rterm, far_end, currents)
     return cases
@@ -728,7 +729,7 @@ def run(folder, header, netlist, corner):
     blocks = os.path.join(folder, "blocks")
     os.makedirs(blocks, exist_ok=True)
     spice.write_spiceinit(blocks)
-    progress(f"corner {corner}: termination, and pad currents at iref {', '.join(f'{i:g}' for i in IREFS_UA)} uA")
+    progress(f"corner {corner}: termination and pad currents on the whole driver")
     knobs = knob_values(presets["long"], ports, REFERENCE_TERM_CODE)
     control = case_control(ports, presets, collectors, tails)
     with open(os.path.join(blocks, "case.sp"), "w") as handle:
@@ -736,7 +737,7 @@ def run(folder, header, netlist, corner):
     ngspice_cpu += spice.run(blocks, "case.sp", progress)
 
     # LSB main fine DAC on the tails alone, emitters where the driver holds them
-    pads = last_plot(blocks, f"pads_long_{IREFS_UA[0]:g}.raw")
+    pads = last_plot(blocks, "pads_long.raw")
     emitters = read_emitters(pads, tails)
     with open(os.path.join(blocks, "dac.sp"), "w") as handle:
         handle.write(tails_deck(header, netlist, ports, tails, knobs, emitters, dac_control(tails)))
@@ -748,8 +749,9 @@ def run(folder, header, netlist, corner):
     alpha = float(np.mean(lmain_collectors) / tail_current)
     if not 0.9 < alpha < 1.0:
         raise BenchError(f"LSB main collector over tail current is {alpha:.4f}")
-    dac = read_dac(blocks, tails, alpha)
-    cases = build_cases(blocks, collectors, dac, presets, corner, vcc)
+    dac, scale = read_dac(blocks, tails, alpha, preset_fine)
+    progress("tail current against nominal iref: " + ", ".join(f"{scale[i]:.4f} at {i:g} uA" for i in IREFS_UA))
+    cases = build_cases(blocks, collectors, dac, scale, presets, corner, vcc)
     case_paths = {}
     for iref, case in cases.items():
         case_paths[iref] = os.path.join(folder, f"case_iref{iref:g}.json")

@@ -36,17 +36,16 @@ def main(argv=None):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(5.2, 3.4))
+    figure, axis = plt.subplots(figsize=(5.2, 3.6))
     for index, curve in enumerate(curves):
         axis.plot(phases, np.log10(curve), label=f"eye {index} (levels {index} and {index + 1})")
     axis.axhline(np.log10(eye.ser), color="k", linestyle="--", linewidth=0.8)
     axis.set_ylim(-16, 0)
     axis.set_xlabel("sampling phase from the best phase (UI)")
     axis.set_ylabel("log10 SER, estimate")
-    axis.set_title(f"Model bathtub, {args.corner}: worst eye {eye.height * 1e3:.1f} mV at SER {eye.ser:g}",
-                   fontsize=9)
-    axis.legend(fontsize=7, loc="lower center")
-    axis.text(0.01, 0.02, eye.assumptions(), transform=axis.transAxes, fontsize=6)
+    axis.set_title(f"Model bathtub, {args.corner}: worst eye {eye.height * 1e3:.1f} mV at SER {eye.ser:g}\n"
+                   f"{eye.assumptions()}", fontsize=7)
+    axis.legend(fontsize=6, loc="upper right")
     figure.tight_layout()
     os.makedirs(os.path.dirname(out), exist_ok=True)
     figure.savefig(out, dpi=80)
