@@ -230,4 +230,18 @@ Pulse windows that overlapped
    The first pulse run pulsed the six taps 22 UI apart and kept each response from 2 UI before its
    symbol, but a pulse reaches the far end about 22 UI after its launch, so every window held the tail of
    the previous tap, and the superposed eye came out at -503 mV with 82 bit errors at tt. Each response is
-   now kept from 16 UI after its symbol for 22 UI, and the superposed eye at tt is 88.6 mV with no error.
+   now kept from 16 UI after its symbol for 22 UI, and the superposed eye of the same driver at tt
+   came out at 88.6 mV with no error.
+
+Model bench CPU time
+   The bench's budget is 3 CPU minutes a corner, and it is not met: the runs named in the table of
+   results below took 4 to 8 CPU minutes. Most of the time goes to the whole driver's DC points, each of
+   which falls back to gmin stepping (about 2.5 s at tt and twice that at slow), and to the 9.6 ns pulse
+   run. Three attempts did not shorten it. One 2D sweep over symbol and case, with the mode and iref taken
+   from a case knob, in place of six symbol sweeps, needed gmin stepping at every point and failed from a
+   cold start at its first point (stopped after 3 minutes). The termination from a transient is the note
+   above. A .nodeset of every node from a converged operating point at tt, with gmin stepping left on,
+   still stepped gmin at every point, and the termination sweep had not ended after 5 minutes. One change
+   did help: the pad currents at 99 and 101 uA are the nominal ones scaled by the tails' total current at
+   that iref (0.9899 and 1.0101 at tt, from the tails run), which removed four of the six symbol sweeps
+   of the whole driver.
