@@ -44,7 +44,6 @@ IREFS_UA = (100.0, 99.0, 101.0)
 TEST_CURRENT = 2e-3
 REFERENCE_TERM_CODE = 8
 SOURCE_OHMS = 50
-CML_HIGH_DROP = 0.0
 CML_SWING = 0.3
 CML_RAMP = 25e-12 / 0.6
 SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
@@ -81,12 +80,6 @@ class ModelResult:
     eye_height_1e12_mv: float
     figures: list = field(default_factory=list)
     cpu_seconds: float = 0.0
-
-    def figure(self, name):
-        values = [value for key, value in self.figures if key == name]
-        if not values:
-            raise KeyError(name)
-        return values
 
 
 # Driver ports
@@ -144,11 +137,6 @@ def knob_values(codes, ports, term_code=None):
         raise BenchError(f"term_code {code} out of range")
     values["term"] = int(code)
     return values
-
-
-def plane_total(codes, plane):
-    taps = codes[plane]
-    return sum(taps[tap][0] + taps[tap][1] / 16 for tap in TAPS) + taps.get("dump", 0)
 
 
 # Deck
