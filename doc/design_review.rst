@@ -180,26 +180,29 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        lands about 5 % high.
      - high
      - iref within 1 % from the host's reference. The model bench builds a case at 99 and at 101 uA, in
-       which the pad currents are measured at that iref and the test current scales with it, and trains
-       on each.
+       which the pad currents follow the tails measured at that iref and the test current scales with
+       it, and trains on each.
      - Rows ``termination_iref99`` and ``termination_iref101`` (model bench, both sides, 46 to 54 ohm,
-       every corner).
+       every corner). The schematic gave 50.3 to 50.9 ohm at 99 uA and 48.9 to 50.0 ohm at 101 uA over
+       the five corners.
    * - A5
      - The energy table understated the lane by 47 % (400 mW measured against 271 mW).
      - medium
      - The model bench sums the supply power of the lane's blocks (bias, both retimers, FFE, driver), each
        on supplies of its own at one static state of the trained codes, at tt.
-     - Model bench figure ``block_power_mw`` at tt, beside the lane bench's ``power_mw``. The tree and the
-       calibration blocks are not built yet, so the specification's energy row stays open.
+     - Model bench figure ``block_power_mw`` at tt (384.8 mW from the schematic: bias 2.4, each retimer
+       92.2, FFE 127.2, driver 70.8), beside the lane bench's ``power_mw``. The tree and the calibration
+       blocks are not built yet, so the specification's energy row stays open.
    * - L2
      - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
      - medium
      - Remove the bleed.
      - Row ``deemphasis_zero`` in the model bench at every corner, from the whole driver at the first code
-       of the logic's walk (post off).
+       of the logic's walk (post off). With the bleed removed the schematic gives at most 2e-5 dB.
    * - DR8
      - A de-emphasis step at constant peak moved 1.56 % of full swing.
      - medium
      - A walk of one fine LSB from main to post in both planes a step.
      - Rows ``deemphasis_step``, ``deemphasis_range`` and ``deemphasis_zero`` in the model bench at every
-       corner, over the walk that the logic itself steps (``benches/train.py --walk``).
+       corner, over the walk that the logic itself steps (``benches/train.py --walk``). The schematic's
+       largest step is 0.78 to 0.81 % of full swing, and the walk ends at 8.52 to 8.58 dB.
