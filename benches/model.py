@@ -483,14 +483,6 @@ def load_json(path):
 
 # Run 2: measurements at the trained codes
 
-def ffe_off(codes):
-    """Every unit of each plane on its main tap, with the LSB main fine code at 16 in place of a unit."""
-    off = json.loads(json.dumps(codes))
-    off["msb"].update({"pre": [0, 0], "main": [16, 0], "post": [0, 0], "dump": 0})
-    off["lsb"].update({"pre": [0, 0], "main": [15, 16], "post": [0, 0], "dump": 0})
-    return off
-
-
 def trained_control(ports, codes, preset, walk):
     trained = knob_values(codes, ports)
     untrimmed = dict(trained, lmain_fine=knob_values(preset, ports)["lmain_fine"])
@@ -502,13 +494,9 @@ def trained_control(ports, codes, preset, walk):
     if untrimmed != trained:
         control += alter_lines(untrimmed, trained) + ["dc vk_sym 0 3 1", "write levels_untrimmed.raw"]
 
-    # swing with FFE off
-    off = knob_values(ffe_off(codes), ports)
-    control += alter_lines(off, untrimmed) + ["dc vk_sym 0 3 3", "write swing.raw"]
-
-    # both ends of the de-emphasis walk
+    # both ends of the de-emphasis walk; its first code, post off, is also the swing's FFE off
     control += ["echo model: ends of the de-emphasis walk"]
-    previous = off
+    previous = untrimmed
     for name, entry in (("first", walk[0]), ("last", walk[-1])):
         values = knob_values(entry, ports, trained["term"])
         control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write walk_{name}.raw"]
@@ -809,8 +797,7 @@ def run(folder, header, netlist, corner):
     figures.append(("deemphasis_step_pct", max(steps)))
 
     # swing and return loss of the schematic driver
-    swing = read_levels(trained, "swing.raw", 2)
-    figures.append(("swing_schematic_mvppd", float(swing[1] - swing[0]) * 1e3))
+    figures.append(("swing_schematic_mvppd", float(ends[0][0]) * 1e3))
     figures.append(("return_loss_schematic_db", read_return_loss(trained)))
 
     # eyes from the pulse responses
