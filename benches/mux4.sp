@@ -41,55 +41,55 @@ Cl3p l3p 0 30f $ wire, est.
 Cl3n l3n 0 30f $ wire, est.
 
 * slot pulses of this mux4
-Xpulse0 h0p h0n l1p l1n select0 vbn vbq vcc 0 clk_pulse
-Xpulse1 h1p h1n l2p l2n select1 vbn vbq vcc 0 clk_pulse
-Xpulse2 h2p h2n l3p l3n select2 vbn vbq vcc 0 clk_pulse
-Xpulse3 h3p h3n l0p l0n select3 vbn vbq vcc 0 clk_pulse
+Xpulse0 h0p h0n l1p l1n select0 vbh vbq vcc 0 clk_pulse
+Xpulse1 h1p h1n l2p l2n select1 vbh vbq vcc 0 clk_pulse
+Xpulse2 h2p h2n l3p l3n select2 vbh vbq vcc 0 clk_pulse
+Xpulse3 h3p h3n l0p l0n select3 vbh vbq vcc 0 clk_pulse
 Cselect0 select0 0 5f $ wire, est.
 Cselect1 select1 0 5f $ wire, est.
 Cselect2 select2 0 5f $ wire, est.
 Cselect3 select3 0 5f $ wire, est.
 
 * pulses of the other five mux4
-Xother0_1 h0p h0n l1p l1n other0_1 vbn vbq vcc 0 clk_pulse
+Xother0_1 h0p h0n l1p l1n other0_1 vbh vbq vcc 0 clk_pulse
 Cother0_1 other0_1 0 25f $ select input and wire, est.
-Xother0_2 h0p h0n l1p l1n other0_2 vbn vbq vcc 0 clk_pulse
+Xother0_2 h0p h0n l1p l1n other0_2 vbh vbq vcc 0 clk_pulse
 Cother0_2 other0_2 0 25f $ select input and wire, est.
-Xother0_3 h0p h0n l1p l1n other0_3 vbn vbq vcc 0 clk_pulse
+Xother0_3 h0p h0n l1p l1n other0_3 vbh vbq vcc 0 clk_pulse
 Cother0_3 other0_3 0 25f $ select input and wire, est.
-Xother0_4 h0p h0n l1p l1n other0_4 vbn vbq vcc 0 clk_pulse
+Xother0_4 h0p h0n l1p l1n other0_4 vbh vbq vcc 0 clk_pulse
 Cother0_4 other0_4 0 25f $ select input and wire, est.
-Xother0_5 h0p h0n l1p l1n other0_5 vbn vbq vcc 0 clk_pulse
+Xother0_5 h0p h0n l1p l1n other0_5 vbh vbq vcc 0 clk_pulse
 Cother0_5 other0_5 0 25f $ select input and wire, est.
-Xother1_1 h1p h1n l2p l2n other1_1 vbn vbq vcc 0 clk_pulse
+Xother1_1 h1p h1n l2p l2n other1_1 vbh vbq vcc 0 clk_pulse
 Cother1_1 other1_1 0 25f $ select input and wire, est.
-Xother1_2 h1p h1n l2p l2n other1_2 vbn vbq vcc 0 clk_pulse
+Xother1_2 h1p h1n l2p l2n other1_2 vbh vbq vcc 0 clk_pulse
 Cother1_2 other1_2 0 25f $ select input and wire, est.
-Xother1_3 h1p h1n l2p l2n other1_3 vbn vbq vcc 0 clk_pulse
+Xother1_3 h1p h1n l2p l2n other1_3 vbh vbq vcc 0 clk_pulse
 Cother1_3 other1_3 0 25f $ select input and wire, est.
-Xother1_4 h1p h1n l2p l2n other1_4 vbn vbq vcc 0 clk_pulse
+Xother1_4 h1p h1n l2p l2n other1_4 vbh vbq vcc 0 clk_pulse
 Cother1_4 other1_4 0 25f $ select input and wire, est.
-Xother1_5 h1p h1n l2p l2n other1_5 vbn vbq vcc 0 clk_pulse
+Xother1_5 h1p h1n l2p l2n other1_5 vbh vbq vcc 0 clk_pulse
 Cother1_5 other1_5 0 25f $ select input and wire, est.
-Xother2_1 h2p h2n l3p l3n other2_1 vbn vbq vcc 0 clk_pulse
+Xother2_1 h2p h2n l3p l3n other2_1 vbh vbq vcc 0 clk_pulse
 Cother2_1 other2_1 0 25f $ select input and wire, est.
-Xother2_2 h2p h2n l3p l3n other2_2 vbn vbq vcc 0 clk_pulse
+Xother2_2 h2p h2n l3p l3n other2_2 vbh vbq vcc 0 clk_pulse
 Cother2_2 other2_2 0 25f $ select input and wire, est.
-Xother2_3 h2p h2n l3p l3n other2_3 vbn vbq vcc 0 clk_pulse
+Xother2_3 h2p h2n l3p l3n other2_3 vbh vbq vcc 0 clk_pulse
 Cother2_3 other2_3 0 25f $ select input and wire, est.
-Xother2_4 h2p h2n l3p l3n other2_4 vbn vbq vcc 0 clk_pulse
+Xother2_4 h2p h2n l3p l3n other2_4 vbh vbq vcc 0 clk_pulse
 Cother2_4 other2_4 0 25f $ select input and wire, est.
-Xother2_5 h2p h2n l3p l3n other2_5 vbn vbq vcc 0 clk_pulse
+Xother2_5 h2p h2n l3p l3n other2_5 vbh vbq vcc 0 clk_pulse
 Cother2_5 other2_5 0 25f $ select input and wire, est.
-Xother3_1 h3p h3n l0p l0n other3_1 vbn vbq vcc 0 clk_pulse
+Xother3_1 h3p h3n l0p l0n other3_1 vbh vbq vcc 0 clk_pulse
 Cother3_1 other3_1 0 25f $ select input and wire, est.
-Xother3_2 h3p h3n l0p l0n other3_2 vbn vbq vcc 0 clk_pulse
+Xother3_2 h3p h3n l0p l0n other3_2 vbh vbq vcc 0 clk_pulse
 Cother3_2 other3_2 0 25f $ select input and wire, est.
-Xother3_3 h3p h3n l0p l0n other3_3 vbn vbq vcc 0 clk_pulse
+Xother3_3 h3p h3n l0p l0n other3_3 vbh vbq vcc 0 clk_pulse
 Cother3_3 other3_3 0 25f $ select input and wire, est.
-Xother3_4 h3p h3n l0p l0n other3_4 vbn vbq vcc 0 clk_pulse
+Xother3_4 h3p h3n l0p l0n other3_4 vbh vbq vcc 0 clk_pulse
 Cother3_4 other3_4 0 25f $ select input and wire, est.
-Xother3_5 h3p h3n l0p l0n other3_5 vbn vbq vcc 0 clk_pulse
+Xother3_5 h3p h3n l0p l0n other3_5 vbh vbq vcc 0 clk_pulse
 Cother3_5 other3_5 0 25f $ select input and wire, est.
 
 * data lines
@@ -177,7 +177,7 @@ Rd3p d3p_source d3p 50
 Rd3n d3n_source d3n 50
 
 * mux under test
-Xmux d0p d0n d1p d1n d2p d2n d3p d3n select0 select1 select2 select3 outp outn vbn vcc 0 mux4
+Xmux d0p d0n d1p d1n d2p d2n d3p d3n select0 select1 select2 select3 outp outn vbh vcc 0 mux4
 Coutp outp 0 10f $ wire, est.
 Coutn outn 0 10f $ wire, est.
 
@@ -188,119 +188,412 @@ Cloadn load_n 0 20f $ driver pair and wire, est.
 
 .control
 set num_threads=1
-echo "mux4 bench: transient to 3.5 ns"
-tran 2p 3.5n
+* HBT currents
+save all
+save @q.xbuffer0.xqa.qnpn13g2[ic] @q.xbuffer0.xqb.qnpn13g2[ic] @q.xbuffer0.xqt.qnpn13g2[ic] @q.xbuffer0.xqfp.qnpn13g2[ic] @q.xbuffer0.xqfn.qnpn13g2[ic] @q.xbuffer0.xqsp.qnpn13g2[ic]
+save @q.xbuffer0.xqsn.qnpn13g2[ic] @q.xbuffer1.xqa.qnpn13g2[ic] @q.xbuffer1.xqb.qnpn13g2[ic] @q.xbuffer1.xqt.qnpn13g2[ic] @q.xbuffer1.xqfp.qnpn13g2[ic] @q.xbuffer1.xqfn.qnpn13g2[ic]
+save @q.xbuffer1.xqsp.qnpn13g2[ic] @q.xbuffer1.xqsn.qnpn13g2[ic] @q.xbuffer2.xqa.qnpn13g2[ic] @q.xbuffer2.xqb.qnpn13g2[ic] @q.xbuffer2.xqt.qnpn13g2[ic] @q.xbuffer2.xqfp.qnpn13g2[ic]
+save @q.xbuffer2.xqfn.qnpn13g2[ic] @q.xbuffer2.xqsp.qnpn13g2[ic] @q.xbuffer2.xqsn.qnpn13g2[ic] @q.xbuffer3.xqa.qnpn13g2[ic] @q.xbuffer3.xqb.qnpn13g2[ic] @q.xbuffer3.xqt.qnpn13g2[ic]
+save @q.xbuffer3.xqfp.qnpn13g2[ic] @q.xbuffer3.xqfn.qnpn13g2[ic] @q.xbuffer3.xqsp.qnpn13g2[ic] @q.xbuffer3.xqsn.qnpn13g2[ic] @q.xpulse0.xqupper_on.qnpn13g2[ic] @q.xpulse0.xqupper_off.qnpn13g2[ic]
+save @q.xpulse0.xqlower_on.qnpn13g2[ic] @q.xpulse0.xqlower_off.qnpn13g2[ic] @q.xpulse0.xqcascode.qnpn13g2[ic] @q.xpulse0.xqfollow.qnpn13g2[ic] @q.xpulse0.xqsink.qnpn13g2[ic] @q.xpulse1.xqupper_on.qnpn13g2[ic]
+save @q.xpulse1.xqupper_off.qnpn13g2[ic] @q.xpulse1.xqlower_on.qnpn13g2[ic] @q.xpulse1.xqlower_off.qnpn13g2[ic] @q.xpulse1.xqcascode.qnpn13g2[ic] @q.xpulse1.xqfollow.qnpn13g2[ic] @q.xpulse1.xqsink.qnpn13g2[ic]
+save @q.xpulse2.xqupper_on.qnpn13g2[ic] @q.xpulse2.xqupper_off.qnpn13g2[ic] @q.xpulse2.xqlower_on.qnpn13g2[ic] @q.xpulse2.xqlower_off.qnpn13g2[ic] @q.xpulse2.xqcascode.qnpn13g2[ic] @q.xpulse2.xqfollow.qnpn13g2[ic]
+save @q.xpulse2.xqsink.qnpn13g2[ic] @q.xpulse3.xqupper_on.qnpn13g2[ic] @q.xpulse3.xqupper_off.qnpn13g2[ic] @q.xpulse3.xqlower_on.qnpn13g2[ic] @q.xpulse3.xqlower_off.qnpn13g2[ic] @q.xpulse3.xqcascode.qnpn13g2[ic]
+save @q.xpulse3.xqfollow.qnpn13g2[ic] @q.xpulse3.xqsink.qnpn13g2[ic] @q.xmux.xqdata0p.qnpn13g2[ic] @q.xmux.xqdata0n.qnpn13g2[ic] @q.xmux.xqdata1p.qnpn13g2[ic] @q.xmux.xqdata1n.qnpn13g2[ic]
+save @q.xmux.xqdata2p.qnpn13g2[ic] @q.xmux.xqdata2n.qnpn13g2[ic] @q.xmux.xqdata3p.qnpn13g2[ic] @q.xmux.xqdata3n.qnpn13g2[ic] @q.xmux.xqselect0.qnpn13g2[ic] @q.xmux.xqselect1.qnpn13g2[ic]
+save @q.xmux.xqselect2.qnpn13g2[ic] @q.xmux.xqselect3.qnpn13g2[ic]
 
-echo "mux4 bench: slot pulses in the cycle after 2 ns"
-* The numbers below repeat tclock (100 ps) and the pattern of the data sources.
-let period = 250e-12
-let ui = 62.5e-12
-meas tran clock_high max v(ck4_0) from=1.5n to=2n
-meas tran clock_low min v(ck4_0) from=1.5n to=2n
-let clock_mid = (clock_high + clock_low)/2
-meas tran clock_edge when v(ck4_0)=$&clock_mid rise=1 from=2n
-let cycle_ref = floor((clock_edge - 120.83e-12)/period + 0.5)
+* worst over the three reference currents
+let slot_delay_ps = 0
+let settle_mid_pct = 200
+let pulse_overlap_ps = -100
+let pulse_edge_ps = 0
+let swing_mv = 10000
+let hbt_vce_max_v = 0
+let vbc_max_v = -10
+let hv_tail_max_v = 0
+let hv_tail_min_v = 10
+compose iref_values values 100 95 105
+let iref_index = 0
+while iref_index lt 3
+  let iref_now = iref_values[iref_index]
+  set iref_text = "$&iref_now"
+  alter iref dc = {$iref_text}u
+  echo "mux4 bench: transient to 3.5 ns at iref $iref_text uA"
+  tran 2p 3.5n
 
-let pulse_edge = 0
-let pulse_overlap = -1
-let slot_start = vector(4)
-let search_start = clock_edge
-let i = 0
-while i < 4
-  let previous = i - 1
-  if i = 0
-    let previous = 3
+  echo "mux4 bench: slot pulses in the cycle after 2 ns"
+  * The numbers below repeat tclock (100 ps) and the pattern of the data sources.
+  let period = 250e-12
+  let ui = 62.5e-12
+  meas tran clock_high max v(ck4_0) from=1.5n to=2n
+  meas tran clock_low min v(ck4_0) from=1.5n to=2n
+  let clock_mid = (clock_high + clock_low)/2
+  meas tran clock_edge when v(ck4_0)=$&clock_mid rise=1 from=2n
+  let cycle_ref = floor((clock_edge - 120.83e-12)/period + 0.5)
+
+  let pulse_edge = 0
+  let pulse_overlap = -1
+  let slot_start = vector(4)
+  let search_start = clock_edge
+  let i = 0
+  while i < 4
+    let previous = i - 1
+    if i = 0
+      let previous = 3
+    end
+    let next = i + 1
+    if i = 3
+      let next = 0
+    end
+    let select_now = v(select$&i)
+    let select_before = v(select$&previous)
+    let select_after = v(select$&next)
+    let handover = select_now - select_before
+    meas tran start_time when handover=0 rise=1 from=$&search_start
+    let slot_start[i] = start_time
+    let search_start = start_time + ui/2
+    let low_from = start_time - 125e-12
+    let low_to = start_time - 95e-12
+    meas tran pulse_low avg select_now from=$&low_from to=$&low_to
+    let top_from = start_time + 20e-12
+    let top_to = start_time + 45e-12
+    meas tran pulse_high avg select_now from=$&top_from to=$&top_to
+    let level10 = pulse_low + 0.1*(pulse_high - pulse_low)
+    let level50 = pulse_low + 0.5*(pulse_high - pulse_low)
+    let level90 = pulse_low + 0.9*(pulse_high - pulse_low)
+    let search_from = start_time - 40e-12
+    meas tran rise_time trig select_now val=$&level10 rise=1 from=$&search_from targ select_now val=$&level90 rise=1 from=$&search_from
+    meas tran rise_mid when select_now=$&level50 rise=1 from=$&search_from
+
+  * Search the falling edge only after the top, whose ringing can cross the 90 % level at the fast corner.
+    let fall_from = start_time + 45e-12
+    meas tran fall_time trig select_now val=$&level90 fall=1 from=$&fall_from targ select_now val=$&level10 fall=1 from=$&fall_from
+    meas tran fall_mid when select_now=$&level50 fall=1 from=$&fall_from
+    meas tran next_rise_mid when select_after=$&level50 rise=1 from=$&rise_mid
+    let overlap = fall_mid - next_rise_mid
+    echo "slot $&i start $&start_time rise $&rise_time fall $&fall_time overlap $&overlap"
+    let pulse_edge = max(pulse_edge, max(rise_time, fall_time))
+    let pulse_overlap = max(pulse_overlap, overlap)
+    let i = i + 1
   end
-  let next = i + 1
-  if i = 3
-    let next = 0
-  end
-  let select_now = v(select$&i)
-  let select_before = v(select$&previous)
-  let select_after = v(select$&next)
-  let handover = select_now - select_before
-  meas tran start_time when handover=0 rise=1 from=$&search_start
-  let slot_start[i] = start_time
-  let search_start = start_time + ui/2
-  let low_from = start_time - 125e-12
-  let low_to = start_time - 95e-12
-  meas tran pulse_low avg select_now from=$&low_from to=$&low_to
-  let top_from = start_time + 20e-12
-  let top_to = start_time + 45e-12
-  meas tran pulse_high avg select_now from=$&top_from to=$&top_to
-  let level10 = pulse_low + 0.1*(pulse_high - pulse_low)
-  let level50 = pulse_low + 0.5*(pulse_high - pulse_low)
-  let level90 = pulse_low + 0.9*(pulse_high - pulse_low)
-  let search_from = start_time - 40e-12
-  meas tran rise_time trig select_now val=$&level10 rise=1 from=$&search_from targ select_now val=$&level90 rise=1 from=$&search_from
-  meas tran rise_mid when select_now=$&level50 rise=1 from=$&search_from
 
-* Search the falling edge only after the top, whose ringing can cross the 90 % level at the fast corner.
-  let fall_from = start_time + 45e-12
-  meas tran fall_time trig select_now val=$&level90 fall=1 from=$&fall_from targ select_now val=$&level10 fall=1 from=$&fall_from
-  meas tran fall_mid when select_now=$&level50 fall=1 from=$&fall_from
-  meas tran next_rise_mid when select_after=$&level50 rise=1 from=$&rise_mid
-  let overlap = fall_mid - next_rise_mid
-  echo "slot $&i start $&start_time rise $&rise_time fall $&fall_time overlap $&overlap"
-  let pulse_edge = max(pulse_edge, max(rise_time, fall_time))
-  let pulse_overlap = max(pulse_overlap, overlap)
-  let i = i + 1
+  echo "mux4 bench: output settling at mid-slot"
+  compose change values 8 13 18 23 29 34 39 44 49
+  let output = v(outp) - v(outn)
+  let settle_worst = 200
+  let swing_worst = 10
+  let j = 0
+  while j < 8
+    let k = change[j]
+    let slot = k - 4*floor(k/4)
+    let begin = slot_start[slot] + period*(1 + floor(k/4) - cycle_ref)
+    let last = change[j+1] - 1
+    let last_slot = last - 4*floor(last/4)
+    let last_begin = slot_start[last_slot] + period*(1 + floor(last/4) - cycle_ref)
+    let before_time = begin - ui/2
+    let mid_time = begin + ui/2
+    let final_time = last_begin + ui/2
+    meas tran before find output at=$&before_time
+    meas tran middle find output at=$&mid_time
+    meas tran final find output at=$&final_time
+    let share = 100*(middle - before)/(final - before)
+    echo "symbol $&k slot $&slot share $&share"
+    let settle_worst = min(settle_worst, share)
+    let swing_worst = min(swing_worst, abs(final - before)/2)
+    let j = j + 1
+  end
+
+  echo "mux4 bench: tail voltages over the run"
+  meas tran mux_tail_max max v(xmux.tail) from=0.5n
+  meas tran pulse_tail_max max v(xpulse0.tail) from=0.5n
+  meas tran mux_tail_min min v(xmux.tail) from=0.5n
+  meas tran pulse_tail_min min v(xpulse0.tail) from=0.5n
+
+  * base-collector forward bias and VCE of conducting HBTs
+  * A device conducts while it carries more than 1 % of the current of all HBTs on its emitter net.
+  let settled = time gt 0.5e-9
+  let vbc_now = 0
+  let vce_now = 0
+  * xbuffer0
+  let group_current = @q.xbuffer0.xqa.qnpn13g2[ic] + @q.xbuffer0.xqb.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer0.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqa.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(ck4_0) - v(h0n))*on))
+  let vce_now = max(vce_now, vecmax((v(h0n) - v(xbuffer0.tail))*on))
+  let on = settled*(@q.xbuffer0.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqb.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(ck4_180) - v(h0p))*on))
+  let vce_now = max(vce_now, vecmax((v(h0p) - v(xbuffer0.tail))*on))
+  let group_current = @q.xbuffer0.xqt.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer0.xqt.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqt.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer0.tailsink))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer0.tailsink) - v(xbuffer0.et))*on))
+  let group_current = @q.xbuffer0.xqfp.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer0.xqfp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqfp.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h0p) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(l0p))*on))
+  let group_current = @q.xbuffer0.xqfn.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer0.xqfn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqfn.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h0n) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(l0n))*on))
+  let group_current = @q.xbuffer0.xqsp.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer0.xqsp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqsp.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer0.sinkp))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer0.sinkp) - v(xbuffer0.esp))*on))
+  let group_current = @q.xbuffer0.xqsn.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer0.xqsn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqsn.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer0.sinkn))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer0.sinkn) - v(xbuffer0.esn))*on))
+  * xbuffer1
+  let group_current = @q.xbuffer1.xqa.qnpn13g2[ic] + @q.xbuffer1.xqb.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer1.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqa.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(ck4_90) - v(h1n))*on))
+  let vce_now = max(vce_now, vecmax((v(h1n) - v(xbuffer1.tail))*on))
+  let on = settled*(@q.xbuffer1.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqb.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(ck4_270) - v(h1p))*on))
+  let vce_now = max(vce_now, vecmax((v(h1p) - v(xbuffer1.tail))*on))
+  let group_current = @q.xbuffer1.xqt.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer1.xqt.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqt.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer1.tailsink))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer1.tailsink) - v(xbuffer1.et))*on))
+  let group_current = @q.xbuffer1.xqfp.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer1.xqfp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqfp.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h1p) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(l1p))*on))
+  let group_current = @q.xbuffer1.xqfn.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer1.xqfn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqfn.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h1n) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(l1n))*on))
+  let group_current = @q.xbuffer1.xqsp.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer1.xqsp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqsp.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer1.sinkp))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer1.sinkp) - v(xbuffer1.esp))*on))
+  let group_current = @q.xbuffer1.xqsn.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer1.xqsn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqsn.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer1.sinkn))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer1.sinkn) - v(xbuffer1.esn))*on))
+  * xbuffer2
+  let group_current = @q.xbuffer2.xqa.qnpn13g2[ic] + @q.xbuffer2.xqb.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer2.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqa.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(ck4_180) - v(h2n))*on))
+  let vce_now = max(vce_now, vecmax((v(h2n) - v(xbuffer2.tail))*on))
+  let on = settled*(@q.xbuffer2.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqb.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(ck4_0) - v(h2p))*on))
+  let vce_now = max(vce_now, vecmax((v(h2p) - v(xbuffer2.tail))*on))
+  let group_current = @q.xbuffer2.xqt.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer2.xqt.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqt.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer2.tailsink))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer2.tailsink) - v(xbuffer2.et))*on))
+  let group_current = @q.xbuffer2.xqfp.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer2.xqfp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqfp.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h2p) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(l2p))*on))
+  let group_current = @q.xbuffer2.xqfn.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer2.xqfn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqfn.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h2n) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(l2n))*on))
+  let group_current = @q.xbuffer2.xqsp.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer2.xqsp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqsp.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer2.sinkp))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer2.sinkp) - v(xbuffer2.esp))*on))
+  let group_current = @q.xbuffer2.xqsn.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer2.xqsn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqsn.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer2.sinkn))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer2.sinkn) - v(xbuffer2.esn))*on))
+  * xbuffer3
+  let group_current = @q.xbuffer3.xqa.qnpn13g2[ic] + @q.xbuffer3.xqb.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer3.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqa.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(ck4_270) - v(h3n))*on))
+  let vce_now = max(vce_now, vecmax((v(h3n) - v(xbuffer3.tail))*on))
+  let on = settled*(@q.xbuffer3.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqb.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(ck4_90) - v(h3p))*on))
+  let vce_now = max(vce_now, vecmax((v(h3p) - v(xbuffer3.tail))*on))
+  let group_current = @q.xbuffer3.xqt.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer3.xqt.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqt.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer3.tailsink))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer3.tailsink) - v(xbuffer3.et))*on))
+  let group_current = @q.xbuffer3.xqfp.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer3.xqfp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqfp.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h3p) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(l3p))*on))
+  let group_current = @q.xbuffer3.xqfn.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer3.xqfn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqfn.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h3n) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(l3n))*on))
+  let group_current = @q.xbuffer3.xqsp.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer3.xqsp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqsp.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer3.sinkp))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer3.sinkp) - v(xbuffer3.esp))*on))
+  let group_current = @q.xbuffer3.xqsn.qnpn13g2[ic]
+  let on = settled*(@q.xbuffer3.xqsn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqsn.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer3.sinkn))*on))
+  let vce_now = max(vce_now, vecmax((v(xbuffer3.sinkn) - v(xbuffer3.esn))*on))
+  * xpulse0
+  let group_current = @q.xpulse0.xqupper_on.qnpn13g2[ic] + @q.xpulse0.xqupper_off.qnpn13g2[ic]
+  let on = settled*(@q.xpulse0.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqupper_on.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h0p) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse0.upper))*on))
+  let on = settled*(@q.xpulse0.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqupper_off.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h0n) - v(xpulse0.low))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse0.low) - v(xpulse0.upper))*on))
+  let group_current = @q.xpulse0.xqlower_on.qnpn13g2[ic] + @q.xpulse0.xqlower_off.qnpn13g2[ic]
+  let on = settled*(@q.xpulse0.xqlower_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqlower_on.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(l1n) - v(xpulse0.upper))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse0.upper) - v(xpulse0.tail))*on))
+  let on = settled*(@q.xpulse0.xqlower_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqlower_off.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(l1p) - v(xpulse0.lower_collector))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse0.lower_collector) - v(xpulse0.tail))*on))
+  let group_current = @q.xpulse0.xqcascode.qnpn13g2[ic]
+  let on = settled*(@q.xpulse0.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqcascode.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vcc) - v(xpulse0.low))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse0.low) - v(xpulse0.lower_collector))*on))
+  let group_current = @q.xpulse0.xqfollow.qnpn13g2[ic]
+  let on = settled*(@q.xpulse0.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqfollow.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(xpulse0.low) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(select0))*on))
+  let group_current = @q.xpulse0.xqsink.qnpn13g2[ic]
+  let on = settled*(@q.xpulse0.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqsink.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse0.sink))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse0.sink) - v(xpulse0.sink_emitter))*on))
+  * xpulse1
+  let group_current = @q.xpulse1.xqupper_on.qnpn13g2[ic] + @q.xpulse1.xqupper_off.qnpn13g2[ic]
+  let on = settled*(@q.xpulse1.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqupper_on.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h1p) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse1.upper))*on))
+  let on = settled*(@q.xpulse1.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqupper_off.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h1n) - v(xpulse1.low))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse1.low) - v(xpulse1.upper))*on))
+  let group_current = @q.xpulse1.xqlower_on.qnpn13g2[ic] + @q.xpulse1.xqlower_off.qnpn13g2[ic]
+  let on = settled*(@q.xpulse1.xqlower_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqlower_on.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(l2n) - v(xpulse1.upper))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse1.upper) - v(xpulse1.tail))*on))
+  let on = settled*(@q.xpulse1.xqlower_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqlower_off.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(l2p) - v(xpulse1.lower_collector))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse1.lower_collector) - v(xpulse1.tail))*on))
+  let group_current = @q.xpulse1.xqcascode.qnpn13g2[ic]
+  let on = settled*(@q.xpulse1.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqcascode.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vcc) - v(xpulse1.low))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse1.low) - v(xpulse1.lower_collector))*on))
+  let group_current = @q.xpulse1.xqfollow.qnpn13g2[ic]
+  let on = settled*(@q.xpulse1.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqfollow.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(xpulse1.low) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(select1))*on))
+  let group_current = @q.xpulse1.xqsink.qnpn13g2[ic]
+  let on = settled*(@q.xpulse1.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqsink.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse1.sink))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse1.sink) - v(xpulse1.sink_emitter))*on))
+  * xpulse2
+  let group_current = @q.xpulse2.xqupper_on.qnpn13g2[ic] + @q.xpulse2.xqupper_off.qnpn13g2[ic]
+  let on = settled*(@q.xpulse2.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqupper_on.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h2p) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse2.upper))*on))
+  let on = settled*(@q.xpulse2.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqupper_off.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h2n) - v(xpulse2.low))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse2.low) - v(xpulse2.upper))*on))
+  let group_current = @q.xpulse2.xqlower_on.qnpn13g2[ic] + @q.xpulse2.xqlower_off.qnpn13g2[ic]
+  let on = settled*(@q.xpulse2.xqlower_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqlower_on.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(l3n) - v(xpulse2.upper))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse2.upper) - v(xpulse2.tail))*on))
+  let on = settled*(@q.xpulse2.xqlower_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqlower_off.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(l3p) - v(xpulse2.lower_collector))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse2.lower_collector) - v(xpulse2.tail))*on))
+  let group_current = @q.xpulse2.xqcascode.qnpn13g2[ic]
+  let on = settled*(@q.xpulse2.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqcascode.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vcc) - v(xpulse2.low))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse2.low) - v(xpulse2.lower_collector))*on))
+  let group_current = @q.xpulse2.xqfollow.qnpn13g2[ic]
+  let on = settled*(@q.xpulse2.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqfollow.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(xpulse2.low) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(select2))*on))
+  let group_current = @q.xpulse2.xqsink.qnpn13g2[ic]
+  let on = settled*(@q.xpulse2.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqsink.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse2.sink))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse2.sink) - v(xpulse2.sink_emitter))*on))
+  * xpulse3
+  let group_current = @q.xpulse3.xqupper_on.qnpn13g2[ic] + @q.xpulse3.xqupper_off.qnpn13g2[ic]
+  let on = settled*(@q.xpulse3.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqupper_on.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h3p) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse3.upper))*on))
+  let on = settled*(@q.xpulse3.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqupper_off.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h3n) - v(xpulse3.low))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse3.low) - v(xpulse3.upper))*on))
+  let group_current = @q.xpulse3.xqlower_on.qnpn13g2[ic] + @q.xpulse3.xqlower_off.qnpn13g2[ic]
+  let on = settled*(@q.xpulse3.xqlower_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqlower_on.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(l0n) - v(xpulse3.upper))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse3.upper) - v(xpulse3.tail))*on))
+  let on = settled*(@q.xpulse3.xqlower_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqlower_off.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(l0p) - v(xpulse3.lower_collector))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse3.lower_collector) - v(xpulse3.tail))*on))
+  let group_current = @q.xpulse3.xqcascode.qnpn13g2[ic]
+  let on = settled*(@q.xpulse3.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqcascode.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vcc) - v(xpulse3.low))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse3.low) - v(xpulse3.lower_collector))*on))
+  let group_current = @q.xpulse3.xqfollow.qnpn13g2[ic]
+  let on = settled*(@q.xpulse3.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqfollow.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(xpulse3.low) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(select3))*on))
+  let group_current = @q.xpulse3.xqsink.qnpn13g2[ic]
+  let on = settled*(@q.xpulse3.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqsink.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse3.sink))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse3.sink) - v(xpulse3.sink_emitter))*on))
+  * xmux
+  let group_current = @q.xmux.xqdata0p.qnpn13g2[ic] + @q.xmux.xqdata0n.qnpn13g2[ic]
+  let on = settled*(@q.xmux.xqdata0p.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata0p.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(d0p) - v(outn))*on))
+  let vce_now = max(vce_now, vecmax((v(outn) - v(xmux.e0))*on))
+  let on = settled*(@q.xmux.xqdata0n.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata0n.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(d0n) - v(outp))*on))
+  let vce_now = max(vce_now, vecmax((v(outp) - v(xmux.e0))*on))
+  let group_current = @q.xmux.xqdata1p.qnpn13g2[ic] + @q.xmux.xqdata1n.qnpn13g2[ic]
+  let on = settled*(@q.xmux.xqdata1p.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata1p.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(d1p) - v(outn))*on))
+  let vce_now = max(vce_now, vecmax((v(outn) - v(xmux.e1))*on))
+  let on = settled*(@q.xmux.xqdata1n.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata1n.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(d1n) - v(outp))*on))
+  let vce_now = max(vce_now, vecmax((v(outp) - v(xmux.e1))*on))
+  let group_current = @q.xmux.xqdata2p.qnpn13g2[ic] + @q.xmux.xqdata2n.qnpn13g2[ic]
+  let on = settled*(@q.xmux.xqdata2p.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata2p.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(d2p) - v(outn))*on))
+  let vce_now = max(vce_now, vecmax((v(outn) - v(xmux.e2))*on))
+  let on = settled*(@q.xmux.xqdata2n.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata2n.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(d2n) - v(outp))*on))
+  let vce_now = max(vce_now, vecmax((v(outp) - v(xmux.e2))*on))
+  let group_current = @q.xmux.xqdata3p.qnpn13g2[ic] + @q.xmux.xqdata3n.qnpn13g2[ic]
+  let on = settled*(@q.xmux.xqdata3p.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata3p.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(d3p) - v(outn))*on))
+  let vce_now = max(vce_now, vecmax((v(outn) - v(xmux.e3))*on))
+  let on = settled*(@q.xmux.xqdata3n.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata3n.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(d3n) - v(outp))*on))
+  let vce_now = max(vce_now, vecmax((v(outp) - v(xmux.e3))*on))
+  let group_current = @q.xmux.xqselect0.qnpn13g2[ic] + @q.xmux.xqselect1.qnpn13g2[ic] + @q.xmux.xqselect2.qnpn13g2[ic] + @q.xmux.xqselect3.qnpn13g2[ic]
+  let on = settled*(@q.xmux.xqselect0.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqselect0.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(select0) - v(xmux.e0))*on))
+  let vce_now = max(vce_now, vecmax((v(xmux.e0) - v(xmux.tail))*on))
+  let on = settled*(@q.xmux.xqselect1.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqselect1.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(select1) - v(xmux.e1))*on))
+  let vce_now = max(vce_now, vecmax((v(xmux.e1) - v(xmux.tail))*on))
+  let on = settled*(@q.xmux.xqselect2.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqselect2.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(select2) - v(xmux.e2))*on))
+  let vce_now = max(vce_now, vecmax((v(xmux.e2) - v(xmux.tail))*on))
+  let on = settled*(@q.xmux.xqselect3.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqselect3.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(select3) - v(xmux.e3))*on))
+  let vce_now = max(vce_now, vecmax((v(xmux.e3) - v(xmux.tail))*on))
+
+  echo "iref $iref_text uA: settle $&settle_worst %, swing $&swing_worst V, VCE $&vce_now V, VBC $&vbc_now V, tails $&mux_tail_min to $&mux_tail_max V"
+  if iref_index eq 0
+    let slot_delay_ps = 1e12*(slot_start[0] - clock_edge)
+  end
+  let settle_mid_pct = min(settle_mid_pct, settle_worst)
+  let pulse_overlap_ps = max(pulse_overlap_ps, 1e12*pulse_overlap)
+  let pulse_edge_ps = max(pulse_edge_ps, 1e12*pulse_edge)
+  let swing_mv = min(swing_mv, 1000*swing_worst)
+  let hbt_vce_max_v = max(hbt_vce_max_v, vce_now)
+  let vbc_max_v = max(vbc_max_v, vbc_now)
+  let hv_tail_max_v = max(hv_tail_max_v, max(mux_tail_max, pulse_tail_max))
+  let hv_tail_min_v = min(hv_tail_min_v, min(mux_tail_min, pulse_tail_min))
+  let iref_index = iref_index + 1
 end
 
-echo "mux4 bench: output settling at mid-slot"
-compose change values 8 13 18 23 29 34 39 44 49
-let output = v(outp) - v(outn)
-let settle_worst = 200
-let swing_worst = 10
-let j = 0
-while j < 8
-  let k = change[j]
-  let slot = k - 4*floor(k/4)
-  let begin = slot_start[slot] + period*(1 + floor(k/4) - cycle_ref)
-  let last = change[j+1] - 1
-  let last_slot = last - 4*floor(last/4)
-  let last_begin = slot_start[last_slot] + period*(1 + floor(last/4) - cycle_ref)
-  let before_time = begin - ui/2
-  let mid_time = begin + ui/2
-  let final_time = last_begin + ui/2
-  meas tran before find output at=$&before_time
-  meas tran middle find output at=$&mid_time
-  meas tran final find output at=$&final_time
-  let share = 100*(middle - before)/(final - before)
-  echo "symbol $&k slot $&slot share $&share"
-  let settle_worst = min(settle_worst, share)
-  let swing_worst = min(swing_worst, abs(final - before)/2)
-  let j = j + 1
-end
-
-echo "mux4 bench: device stress over the run"
-let sink_vce = v(xpulse0.sink) - v(xpulse0.sink_emitter)
-let lower_vce = v(xpulse0.lower_collector) - v(xpulse0.tail)
-let cascode_vce = v(xpulse0.low) - v(xpulse0.lower_collector)
-let upper_vce = v(xpulse0.low) - v(xpulse0.upper)
-let select_vce = v(xmux.e0) - v(xmux.tail)
-let data_vce = v(outn) - v(xmux.e0)
-meas tran sink_vce_max max sink_vce from=0.5n
-meas tran lower_vce_max max lower_vce from=0.5n
-meas tran cascode_vce_max max cascode_vce from=0.5n
-meas tran upper_vce_max max upper_vce from=0.5n
-meas tran select_vce_max max select_vce from=0.5n
-meas tran data_vce_max max data_vce from=0.5n
-meas tran mux_tail_max max v(xmux.tail) from=0.5n
-meas tran pulse_tail_max max v(xpulse0.tail) from=0.5n
-meas tran mux_tail_min min v(xmux.tail) from=0.5n
-meas tran pulse_tail_min min v(xpulse0.tail) from=0.5n
-
-let slot_delay_ps = 1e12*(slot_start[0] - clock_edge)
-let settle_mid_pct = settle_worst
-let pulse_overlap_ps = 1e12*pulse_overlap
-let pulse_edge_ps = 1e12*pulse_edge
-let swing_mv = 1000*swing_worst
-let pulse_vce_max = max(max(sink_vce_max, lower_vce_max), max(cascode_vce_max, upper_vce_max))
-let hbt_vce_max_v = max(pulse_vce_max, max(select_vce_max, data_vce_max))
-let tail_vds_max_v = max(mux_tail_max, pulse_tail_max)
-let tail_vds_min_v = min(mux_tail_min, pulse_tail_min)
 print slot_delay_ps settle_mid_pct pulse_overlap_ps pulse_edge_ps swing_mv
-print hbt_vce_max_v tail_vds_max_v tail_vds_min_v
+print hbt_vce_max_v vbc_max_v hv_tail_max_v hv_tail_min_v
 .endc
 .end

@@ -15,9 +15,11 @@ xrn vcc outn vss rppd w=1u l=3.6u
 xqcp outn vcas drainp vss npn13G2 Nx=1 selft=0   ; holds the lv drains near vcas - VBE, about 1.1 V at tt
 xqcn outp vcas drainn vss npn13G2 Nx=1 selft=0
 
-* drain bleed
-* Keep a few tens of uA in the idle cascode, so its emitter, and the lv drain, never float up.
-xrbleed drainp drainn vss rppd w=1u l=10u   ; 2.7 kohm, a current sink per drain broke the lane's operating point
+* drain bleeds
+* Keep about 25 uA in each cascode in every state, so an lv drain never floats up to vcas less a leakage
+* VBE. With vdd at 0 both inputs are low, and a bleed between the drains let them reach 1.6 V at hot.
+xrbleedp drainp vss vss rhigh w=0.5u l=15u   ; 40 kohm, needs no bias
+xrbleedn drainn vss vss rhigh w=0.5u l=15u
 
 * input pair
 xmp drainp d source vss sg13_lv_nmos w=6u l=0.13u ng=2       ; 50 uA/um, VGS 0.65 V (nmos_lv_tt), small Cgd limits the drain kick at turn-on

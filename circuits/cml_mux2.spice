@@ -1,5 +1,5 @@
 * cml mux2
-.subckt cml_mux2 ap an bp bn selp seln outp outn vbn vcc vss
+.subckt cml_mux2 ap an bp bn selp seln outp outn vbh vcc vss
 
 * loads
 xrp vcc outp vss rppd w=1u l=1.2u   ; 380 ohm, 0.8 mA gives 0.3 V
@@ -16,5 +16,5 @@ xqs1 ea selp tail vss npn13G2 Nx=1 selft=0  ; L-level bases keep VBC below 0.1 V
 xqs2 eb seln tail vss npn13G2 Nx=1 selft=0
 
 * tail
-xtail tail vbn vss vss sg13_lv_nmos w=32u l=0.5u ng=16   ; eight vbn units, 0.8 mA
+xtail tail vbh vss vss sg13_hv_nmos w=160u l=0.5u ng=32   ; eight hv units, 0.8 mA, thick oxide because the tail rises near 2 V with no bias
 .ends cml_mux2

@@ -164,3 +164,54 @@ Lane operating point
    and at slow the operating point failed through gmin and source stepping. The lane deck now gives
    .nodeset guesses for the bias nodes, and with them the operating point at slow converges through gmin
    stepping in about 90 s.
+
+Tails, bias and CML after the first lane
+----------------------------------------
+
+Thick-oxide tails
+   With iref at 0 every CML load pulls its node to vcc and the followers carry only leakage, so the
+   sg13_lv tails of cml_latch, cml_mux2, clk2_buf, clk_pulse and mux4 rose to 1.9 to 2.4 V. Each is now
+   an sg13_hv NMOS on vbh, a whole number of the 20 um by 0.5 um unit at 5 uA per um. In a lane operating
+   point with iref at 0 the largest tail voltage is 2.29 V at hot and 2.36 V at cold, against 3.6 V. The
+   figures come from scratch decks of the whole lane (schematic) built from the lane bench's deck with a
+   one-step transient, at hot and cold.
+
+hv reference and mirror
+   iref feeds the hv reference itself, through a 4 kohm rppd that puts its drain 0.38 to 0.47 V below its
+   gate, near the two-level tails' drains at cold. An hv mirror of two units feeds the sg13_hv PMOS mirror
+   that makes vbn, vbq and vcas, so no output of the bias needs vdd. The mirror's cascode takes its gate
+   from a tap 0.2 V above the cascode divider (1.25 to 1.34 V), which holds the mirror drain at 0.34 to
+   0.57 V over cold, tt and hot. No start-up is needed because every current comes from iref.
+
+Lane operating point with the hv reference
+   The hv reference's gate is the iref node, and Newton starts it off. Without a guess for vbh the retimer
+   bench's operating point failed at tt through gmin and source stepping ("singular matrix: check node
+   iref"). The retimer bench now sets vbh = 0.83 V as a .nodeset. A lane deck at tt did not converge in
+   10 minutes with vbh added to its guesses, while the same deck converged at hot and cold.
+
+cml_in drains with vdd at 0
+   With vdd at 0 both inputs of the sg13_lv pair are low, and the bleed between the two drains carried
+   nothing, so each drain could float to vcas less a leakage VBE, about 1.5 V at hot. A 40 kohm rhigh from
+   each drain to vss keeps about 25 uA in each cascode in every state. The largest sg13_lv terminal
+   voltage in the lane with vdd at 0 is 1.15 V at hot and 1.10 V at cold.
+
+clk2_buf saturation
+   At slow the 25-unit sg13_lv tail carried about 2.9 mA at its 0.8 V drain, the shift and loads dropped
+   1.48 V, and the conducting collector sat 0.77 V under its base. The pair now has two emitters, its tail
+   is 24 hv units (2.5 mA at the tail's real drain voltage), the shift is 300 ohm in place of 340 ohm, and
+   the pair bases sit 0.12 V below the follower outputs on a tap of the follower's drop resistor.
+
+Base-collector forward bias in clk_pulse
+   The retimer and mux4 benches now print the largest base-collector forward bias of any conducting HBT
+   from terminal voltages. At tt the off-side upper device of clk_pulse reached 0.58 V and its cascode
+   0.46 V, because the base of the upper pair sits at the clock's H level while its collector carried the
+   shift and the whole swing, with six hv units giving 0.7 mA. Five units, a 440 ohm load and no shift
+   resistor give 0.36 V (mux4 bench, tt).
+
+Retimer line timing
+   The retimer bench now measures the slots at the selects of a real main mux4 with its own slot pulses.
+   At tt every line changes 5 to 10 ps before its slot s+2 opens, because the slot pulses lag the ck4
+   pins by about 30 ps and the launch latches by about 27 ps. Centring needs about 35 ps more delay in the
+   retimer's ck4 path. An RC of that size would slow the latch clock edge to about 80 ps, and a second
+   clk_buf stage per phase pair gives about 20 ps for 12 mA more in the lane. Neither is in the design
+   yet, so row retimer_line_slot fails.
