@@ -430,8 +430,8 @@ while iref_index lt 3
   * xpulse0
   let group_current = @q.xpulse0.xqupper_on.qnpn13g2[ic] + @q.xpulse0.xqupper_off.qnpn13g2[ic]
   let on = settled*(@q.xpulse0.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqupper_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h0p) - v(vcc))*on))
-  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse0.upper))*on))
+  let vbc_now = max(vbc_now, vecmax((v(h0p) - v(xpulse0.top))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse0.top) - v(xpulse0.upper))*on))
   let on = settled*(@q.xpulse0.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqupper_off.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h0n) - v(xpulse0.low))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse0.low) - v(xpulse0.upper))*on))
@@ -444,7 +444,7 @@ while iref_index lt 3
   let vce_now = max(vce_now, vecmax((v(xpulse0.lower_collector) - v(xpulse0.tail))*on))
   let group_current = @q.xpulse0.xqcascode.qnpn13g2[ic]
   let on = settled*(@q.xpulse0.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqcascode.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vcc) - v(xpulse0.low))*on))
+  let vbc_now = max(vbc_now, vecmax((v(xpulse0.top) - v(xpulse0.low))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse0.low) - v(xpulse0.lower_collector))*on))
   let group_current = @q.xpulse0.xqfollow.qnpn13g2[ic]
   let on = settled*(@q.xpulse0.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqfollow.qnpn13g2[ic] gt 1e-6)
@@ -457,8 +457,8 @@ while iref_index lt 3
   * xpulse1
   let group_current = @q.xpulse1.xqupper_on.qnpn13g2[ic] + @q.xpulse1.xqupper_off.qnpn13g2[ic]
   let on = settled*(@q.xpulse1.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqupper_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h1p) - v(vcc))*on))
-  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse1.upper))*on))
+  let vbc_now = max(vbc_now, vecmax((v(h1p) - v(xpulse1.top))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse1.top) - v(xpulse1.upper))*on))
   let on = settled*(@q.xpulse1.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqupper_off.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h1n) - v(xpulse1.low))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse1.low) - v(xpulse1.upper))*on))
@@ -471,7 +471,7 @@ while iref_index lt 3
   let vce_now = max(vce_now, vecmax((v(xpulse1.lower_collector) - v(xpulse1.tail))*on))
   let group_current = @q.xpulse1.xqcascode.qnpn13g2[ic]
   let on = settled*(@q.xpulse1.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqcascode.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vcc) - v(xpulse1.low))*on))
+  let vbc_now = max(vbc_now, vecmax((v(xpulse1.top) - v(xpulse1.low))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse1.low) - v(xpulse1.lower_collector))*on))
   let group_current = @q.xpulse1.xqfollow.qnpn13g2[ic]
   let on = settled*(@q.xpulse1.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqfollow.qnpn13g2[ic] gt 1e-6)
@@ -484,8 +484,8 @@ while iref_index lt 3
   * xpulse2
   let group_current = @q.xpulse2.xqupper_on.qnpn13g2[ic] + @q.xpulse2.xqupper_off.qnpn13g2[ic]
   let on = settled*(@q.xpulse2.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqupper_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h2p) - v(vcc))*on))
-  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse2.upper))*on))
+  let vbc_now = max(vbc_now, vecmax((v(h2p) - v(xpulse2.top))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse2.top) - v(xpulse2.upper))*on))
   let on = settled*(@q.xpulse2.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqupper_off.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h2n) - v(xpulse2.low))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse2.low) - v(xpulse2.upper))*on))
@@ -498,7 +498,7 @@ while iref_index lt 3
   let vce_now = max(vce_now, vecmax((v(xpulse2.lower_collector) - v(xpulse2.tail))*on))
   let group_current = @q.xpulse2.xqcascode.qnpn13g2[ic]
   let on = settled*(@q.xpulse2.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqcascode.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vcc) - v(xpulse2.low))*on))
+  let vbc_now = max(vbc_now, vecmax((v(xpulse2.top) - v(xpulse2.low))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse2.low) - v(xpulse2.lower_collector))*on))
   let group_current = @q.xpulse2.xqfollow.qnpn13g2[ic]
   let on = settled*(@q.xpulse2.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqfollow.qnpn13g2[ic] gt 1e-6)
@@ -511,8 +511,8 @@ while iref_index lt 3
   * xpulse3
   let group_current = @q.xpulse3.xqupper_on.qnpn13g2[ic] + @q.xpulse3.xqupper_off.qnpn13g2[ic]
   let on = settled*(@q.xpulse3.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqupper_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h3p) - v(vcc))*on))
-  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse3.upper))*on))
+  let vbc_now = max(vbc_now, vecmax((v(h3p) - v(xpulse3.top))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse3.top) - v(xpulse3.upper))*on))
   let on = settled*(@q.xpulse3.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqupper_off.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h3n) - v(xpulse3.low))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse3.low) - v(xpulse3.upper))*on))
@@ -525,7 +525,7 @@ while iref_index lt 3
   let vce_now = max(vce_now, vecmax((v(xpulse3.lower_collector) - v(xpulse3.tail))*on))
   let group_current = @q.xpulse3.xqcascode.qnpn13g2[ic]
   let on = settled*(@q.xpulse3.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqcascode.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vcc) - v(xpulse3.low))*on))
+  let vbc_now = max(vbc_now, vecmax((v(xpulse3.top) - v(xpulse3.low))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse3.low) - v(xpulse3.lower_collector))*on))
   let group_current = @q.xpulse3.xqfollow.qnpn13g2[ic]
   let on = settled*(@q.xpulse3.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqfollow.qnpn13g2[ic] gt 1e-6)

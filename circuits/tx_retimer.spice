@@ -23,8 +23,17 @@ cwclock2p clock2p vss 30f   ; wire, est.
 cwclock2n clock2n vss 30f   ; wire, est.
 
 * ck4 phases at L level
-xck4a ck4_0 ck4_180 high0p high0n low0 low180 vbn vbq vcc vss clk_buf
-xck4b ck4_90 ck4_270 high90p high90n low90 low270 vbn vbq vcc vss clk_buf
+xck4a ck4_0 ck4_180 high0p high0n early0 early180 vbn vbq vcc vss clk_buf
+xck4b ck4_90 ck4_270 high90p high90n early90 early270 vbn vbq vcc vss clk_buf
+
+* retimer clock delay
+* Delay every retimer clock by about 25 ps, so that each line changes near the middle of its slot
+* s+2. Undelayed, the lines changed 5 to 10 ps before the slot pulses of the FFE opened their slot.
+* The 90 and 270 phases clock four latches and the others ten, so their resistors are longer.
+xrdelay0 early0 low0 vss rppd w=2u l=3.5u       ; 490 ohm into ten latch clock inputs
+xrdelay180 early180 low180 vss rppd w=2u l=3.5u
+xrdelay90 early90 low90 vss rppd w=2u l=7u      ; 950 ohm into four latch clock inputs
+xrdelay270 early270 low270 vss rppd w=2u l=7u
 cwlow0 low0 vss 20f   ; wire, est.
 cwlow180 low180 vss 20f   ; wire, est.
 cwlow90 low90 vss 20f   ; wire, est.

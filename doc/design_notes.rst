@@ -210,8 +210,10 @@ Base-collector forward bias in clk_pulse
 
 Retimer line timing
    The retimer bench now measures the slots at the selects of a real main mux4 with its own slot pulses.
-   At tt every line changes 5 to 10 ps before its slot s+2 opens, because the slot pulses lag the ck4
-   pins by about 30 ps and the launch latches by about 27 ps. Centring needs about 35 ps more delay in the
-   retimer's ck4 path. An RC of that size would slow the latch clock edge to about 80 ps, and a second
-   clk_buf stage per phase pair gives about 20 ps for 12 mA more in the lane. Neither is in the design
-   yet, so row retimer_line_slot fails.
+   At tt every line changed 5 to 10 ps before its slot s+2 opened, because the slot pulses lag the ck4
+   pins by about 30 ps and the launch latches by about 27 ps. An rppd in each retimer clock line now delays
+   the whole ck4 domain of the retimer, capture included. With 320 ohm on every line, lines 0 and 2 moved
+   19 ps and lines 1 and 3 only 11 ps, because the 90 and 270 phases clock four latches and the others ten.
+   With 490 ohm on the 0 and 180 phases and 880 ohm on the others, every line changed 18 to 25 ps after
+   its slot opened at tt (one 10-word run at the lane's offset, scratch copy of the retimer bench). The
+   design takes 950 ohm on the 90 and 270 phases to centre lines 1 and 3 a little more.

@@ -136,3 +136,55 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        bench use this one map.
      - Not built yet: tree and logic benches (pending ``r5-line-order``). The lane bench already drives
        line j with symbols 8k+j.
+   * - L1
+     - With iref at 0 the CML loads pull every node to vcc, and the sg13_lv tails under emitters and
+       followers (cml_latch, cml_mux2, clk2_buf, clk_pulse, mux4) rose to 1.9 to 2.4 V. The bias's mirror
+       cascode had its gate on vdd.
+     - high
+     - Those tails are sg13_hv NMOS on vbh, whole multiples of the 20 um by 0.5 um unit. The bias makes
+       vbh from iref with no other supply, and the mirror cascode takes its gate from a vcc divider.
+     - Rows ``retimer_hv_peak``, ``retimer_tail_headroom``, ``mux4_hv_tail``, ``mux4_tail_headroom``. Lane
+       operating points with iref at 0, vdd at 0 and vcc at 0 at hot and cold (scratch decks, schematic):
+       no CML or bias device past its limit. The power-up bench of the lane covers the ramps.
+   * - A2
+     - A series sg13_hv switch at a vdd-level gate has no overdrive at cold.
+     - high
+     - The CML blocks and the bias use no series switch. Every tail is a plain hv source on vbh.
+     - Netlists of circuits/ (no switch in the CML cells).
+   * - A3
+     - With iref at 0 the mux4 tail sat near 1.87 V at hot with its gate at 0, and the same held in
+       clk_pulse, cml_latch, cml_mux2 and clk2_buf. With vdd at 0 the sg13_lv pair of cml_in had both
+       inputs low and its drains floated to vcas less a leakage VBE.
+     - high
+     - hv tails as in L1. Each cml_in drain has its own 40 kohm rhigh to vss, so its cascode carries about
+       25 uA in every state (largest sg13_lv voltage with vdd at 0: 1.15 V at hot).
+     - Row ``retimer_lv_peak`` and the lane power-state operating points of L1.
+   * - L4
+     - The retimer and mux4 benches ran at 100 uA only.
+     - high
+     - Both benches alter iref to 95 and 105 uA in the same deck and print every figure as its worst over
+       the three currents (the retimer repeats its window search from the 100 uA edges).
+     - Rows ``retimer_window``, ``retimer_vbc``, ``retimer_vce``, ``retimer_lv_peak``, ``mux4_settle``,
+       ``mux4_vce``, ``mux4_vbc``, ``mux4_swing`` at every corner.
+   * - L6
+     - clk2_buf at slow: the 25-unit tail carried 2.9 mA, and its conducting collector sat 0.77 V under
+       its base.
+     - medium
+     - Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs. clk_pulse
+       loses its shift resistor and takes a 440 ohm load, because its off-side upper device reached 0.58 V.
+     - Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
+   * - L7
+     - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
+       capture window.
+     - medium
+     - An rppd in each retimer clock line delays the retimer's ck4 domain by about 25 ps. The retimer bench
+       measures the slots at a real main mux4 and the window against the lane's offset (50 ps, ck4_0 after
+       ck2).
+     - Rows ``retimer_line_slot`` (at least 10 ps inside the slot), ``retimer_offset_early`` and
+       ``retimer_offset_late`` (at least 40 ps).
+   * - A5
+     - The retimers drew about 54 mA and two-level tails ran 14 to 20 % above nominal.
+     - medium
+     - The hv reference sits at 0.38 to 0.47 V of drain, near the tails' drains, and clk_pulse returned to
+       five units. Block currents at tt are recorded in the design notes.
+     - Model bench energy sum against the lane's supply power at tt.
