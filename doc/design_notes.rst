@@ -246,3 +246,56 @@ Model bench CPU time
    termination sweep had not ended after 5 minutes. One change did help: the pad currents at 99 and 101 uA
    are the nominal ones scaled by the tails' total current at that iref (0.9899 and 1.0101 at tt, from the
    tails run), which removed four of the six symbol sweeps of the whole driver.
+
+Tails, bias and CML after the first lane
+----------------------------------------
+
+Thick-oxide tails
+   With iref at 0 every CML load pulls its node to vcc and the followers carry only leakage, so the
+   sg13_lv tails of cml_latch, cml_mux2, clk2_buf, clk_pulse and mux4 rose to 1.9 to 2.4 V. Each is now
+   an sg13_hv NMOS on vbh, a whole number of the 20 um by 0.5 um unit at 5 uA per um. In a lane operating
+   point with iref at 0 the largest tail voltage is 2.29 V at hot and 2.36 V at cold, against 3.6 V. The
+   figures come from scratch decks of the whole lane (schematic) built from the lane bench's deck with a
+   one-step transient, at hot and cold.
+
+hv reference and mirror
+   iref feeds the hv reference itself, through a 4 kohm rppd that puts its drain 0.38 to 0.47 V below its
+   gate, near the two-level tails' drains at cold. An hv mirror of two units feeds the sg13_hv PMOS mirror
+   that makes vbn, vbq and vcas, so no output of the bias needs vdd. The mirror's cascode takes its gate
+   from a tap 0.2 V above the cascode divider (1.25 to 1.34 V), which holds the mirror drain at 0.34 to
+   0.57 V over cold, tt and hot. No start-up is needed because every current comes from iref.
+
+Lane operating point with the hv reference
+   The hv reference's gate is the iref node, and Newton starts it off. Without a guess for vbh the retimer
+   bench's operating point failed at tt through gmin and source stepping ("singular matrix: check node
+   iref"). The retimer bench now sets vbh = 0.83 V as a .nodeset. A lane deck at tt did not converge in
+   10 minutes with vbh added to its guesses, while the same deck converged at hot and cold.
+
+cml_in drains with vdd at 0
+   With vdd at 0 both inputs of the sg13_lv pair are low, and the bleed between the two drains carried
+   nothing, so each drain could float to vcas less a leakage VBE, about 1.5 V at hot. A 40 kohm rhigh from
+   each drain to vss keeps about 25 uA in each cascode in every state. The largest sg13_lv terminal
+   voltage in the lane with vdd at 0 is 1.15 V at hot and 1.10 V at cold.
+
+clk2_buf saturation
+   At slow the 25-unit sg13_lv tail carried about 2.9 mA at its 0.8 V drain, the shift and loads dropped
+   1.48 V, and the conducting collector sat 0.77 V under its base. The pair now has two emitters, its tail
+   is 24 hv units (2.5 mA at the tail's real drain voltage), the shift is 300 ohm in place of 340 ohm, and
+   the pair bases sit 0.12 V below the follower outputs on a tap of the follower's drop resistor.
+
+Base-collector forward bias in clk_pulse
+   The retimer and mux4 benches now print the largest base-collector forward bias of any conducting HBT
+   from terminal voltages. At tt the off-side upper device of clk_pulse reached 0.58 V and its cascode
+   0.46 V, because the base of the upper pair sits at the clock's H level while its collector carried the
+   shift and the whole swing, with six hv units giving 0.7 mA. Five units, a 440 ohm load and no shift
+   resistor give 0.36 V (mux4 bench, tt).
+
+Retimer line timing
+   The retimer bench now measures the slots at the selects of a real main mux4 with its own slot pulses.
+   At tt every line changed 5 to 10 ps before its slot s+2 opened, because the slot pulses lag the ck4
+   pins by about 30 ps and the launch latches by about 27 ps. An rppd in each retimer clock line now delays
+   the whole ck4 domain of the retimer, capture included. With 320 ohm on every line, lines 0 and 2 moved
+   19 ps and lines 1 and 3 only 11 ps, because the 90 and 270 phases clock four latches and the others ten.
+   With 490 ohm on the 0 and 180 phases and 880 ohm on the others, every line changed 18 to 25 ps after
+   its slot opened at tt (one 10-word run at the lane's offset, scratch copy of the retimer bench). The
+   design takes 950 ohm on the 90 and 270 phases to centre lines 1 and 3 a little more.
