@@ -234,15 +234,15 @@ Pulse windows that overlapped
    came out at 88.6 mV with no error.
 
 Model bench CPU time
-   The bench's budget is 3 CPU minutes a corner, and it is not met: one model bench run took 309 s of CPU
-   at tt (45 s of it the block power run, which only tt makes), 429 s at slow, 270 s at fast, 298 s at cold
-   and 321 s at hot, each run alone through ``signoff sim`` with other benches sharing the machine. Most of
-   the time goes to the whole driver's DC points, each of which falls back to gmin stepping (about 2.5 s at
-   tt and twice that at slow), and to the 9.6 ns pulse run. Three attempts did not shorten it. One 2D sweep
-   over symbol and case, with the mode and iref taken from a case knob, in place of six symbol sweeps,
-   needed gmin stepping at every point and failed from a cold start at its first point (stopped after 3
-   minutes). The termination from a transient is the note above. A .nodeset of every node from a converged
-   operating point at tt, with gmin stepping left on, still stepped gmin at every point, and the
+   The bench's budget is 3 CPU minutes a corner, and it is not met: one model bench run took 418 s of CPU
+   at tt (108 s of it the block power run, which only tt makes), 487 s at slow, 270 s at fast, 285 s at
+   cold and 307 s at hot, each run alone through ``signoff sim`` while other benches shared the machine.
+   Most of the time goes to the whole driver's DC points, each of which falls back to gmin stepping (about
+   2.5 s at tt and twice that at slow), and to the 9.6 ns pulse run. Three attempts did not shorten it. One
+   2D sweep over symbol and case, with the mode and iref taken from a case knob, in place of six symbol
+   sweeps, needed gmin stepping at every point and failed from a cold start at its first point (stopped
+   after 3 minutes). The termination from a transient is the note above. A .nodeset of every node from a
+   converged operating point at tt, with gmin stepping left on, still stepped gmin at every point, and the
    termination sweep had not ended after 5 minutes. One change did help: the pad currents at 99 and 101 uA
    are the nominal ones scaled by the tails' total current at that iref (0.9899 and 1.0101 at tt, from the
    tails run), which removed four of the six symbol sweeps of the whole driver.

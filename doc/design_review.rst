@@ -190,8 +190,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - medium
      - The model bench sums the supply power of the lane's blocks (bias, both retimers, FFE, driver), each
        on supplies of its own at one static state of the trained codes, at tt.
-     - Model bench figure ``block_power_mw`` at tt (384.8 mW from the schematic: bias 2.4, each retimer
-       92.2, FFE 127.2, driver 70.8), beside the lane bench's ``power_mw``. The tree and the calibration
+     - Model bench figure ``block_power_mw`` at tt (372.8 mW from the schematic: bias 2.4, each retimer
+       87.9, FFE 123.7, driver 70.8), beside the lane bench's ``power_mw``. The tree and the calibration
        blocks are not built yet, so the specification's energy row stays open.
    * - L2
      - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
