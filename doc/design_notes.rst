@@ -203,10 +203,26 @@ clk2_buf saturation
 
 Base-collector forward bias in clk_pulse
    The retimer and mux4 benches now print the largest base-collector forward bias of any conducting HBT
-   from terminal voltages. At tt the off-side upper device of clk_pulse reached 0.58 V and its cascode
-   0.46 V, because the base of the upper pair sits at the clock's H level while its collector carried the
-   shift and the whole swing, with six hv units giving 0.7 mA. Five units, a 440 ohm load and no shift
-   resistor give 0.36 V (mux4 bench, tt).
+   from terminal voltages. In clk_pulse the off-side upper device has its base at the clock's H level and
+   its collector below the shift and the whole swing, so it reaches 0.51 V at tt (mux4 bench, iref 105 uA)
+   with the first sizing on a five-unit hv tail. Three changes were tried, each in the mux4 bench at tt:
+
+   * Five units, a 440 ohm load and a 100 ohm shift gave 0.40 V at 100 uA, but the idle selects then
+     rose about 0.2 V whenever their lower pair switched while the upper pair was off.
+   * The same without a shift resistor gave 0.38 V, and those bumps crossed the select's middle, so the
+     pulse overlap read 75 ps against 31 ps.
+   * A 44 kohm keep-alive from the upper emitters to vss, and a 300 ohm rppd between the tail node and the
+     hv device, each left the bumps unchanged (0.2 V, scratch copy of the mux4 bench).
+
+   clk_pulse therefore keeps its first sizing, and row mux4_vbc fails at 0.51 V. The bump comes from the
+   upper emitters, which carry no current while the lower pair steers into the cascode, so the upper pair
+   must charge them before it takes the current.
+
+Latch swing and VBC
+   With 380 ohm loads and 0.86 mA of hv tail, the data and hold devices of cml_latch and cml_mux2 reached
+   0.44 V of base-collector forward bias at tt (retimer bench, iref 100 uA), because a conducting device
+   has its base at the high level and its collector at the low level of a 0.33 V swing. The loads are now
+   325 ohm (0.28 V).
 
 Retimer line timing
    The retimer bench now measures the slots at the selects of a real main mux4 with its own slot pulses.
@@ -217,3 +233,39 @@ Retimer line timing
    With 490 ohm on the 0 and 180 phases and 880 ohm on the others, every line changed 18 to 25 ps after
    its slot opened at tt (one 10-word run at the lane's offset, scratch copy of the retimer bench). The
    design takes 950 ohm on the 90 and 270 phases to centre lines 1 and 3 a little more.
+
+Block currents
+   The table gives each block's vcc current at tt with iref at 100 uA, from one operating point of the bias
+   and one instance of each block at static CML levels (scratch deck, schematic). Each plane's retimer
+   holds nine cml_in, one clk2_buf, two clk_buf, 22 cml_latch and four cml_mux2, about 35 mA.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Current (mA)
+        - Nominal (mA)
+      * - bias
+        - 0.88
+        - 1
+      * - cml_in
+        - 0.37
+        - 0.3
+      * - clk2_buf
+        - 3.31
+        - 2.5 and 0.8 of followers
+      * - cml_latch
+        - 0.86
+        - 0.8
+      * - cml_mux2
+        - 0.86
+        - 0.8
+      * - clk_buf
+        - 2.97
+        - 3
+      * - clk_pulse
+        - 0.94
+        - 1
+      * - mux4
+        - 2.57
+        - 2.5

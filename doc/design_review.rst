@@ -170,8 +170,10 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - clk2_buf at slow: the 25-unit tail carried 2.9 mA, and its conducting collector sat 0.77 V under
        its base.
      - medium
-     - Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs. clk_pulse
-       loses its shift resistor and takes a 440 ohm load, because its off-side upper device reached 0.58 V.
+     - Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs.
+       cml_latch and cml_mux2 loads of 325 ohm in place of 380 ohm (their data devices reached 0.44 V). The
+       off-side upper device of clk_pulse still reaches 0.51 V, and three resizings traded it for glitches
+       on the idle selects (design notes, "Base-collector forward bias in clk_pulse").
      - Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
    * - L7
      - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
@@ -185,6 +187,6 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
    * - A5
      - The retimers drew about 54 mA and two-level tails ran 14 to 20 % above nominal.
      - medium
-     - The hv reference sits at 0.38 to 0.47 V of drain, near the tails' drains, and clk_pulse returned to
-       five units. Block currents at tt are recorded in the design notes.
+     - The hv reference sits at 0.38 to 0.47 V of drain, near the tails' drains, and every block keeps its
+       first current. Block currents at tt are recorded in the design notes.
      - Model bench energy sum against the lane's supply power at tt.
