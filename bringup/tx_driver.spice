@@ -8,7 +8,10 @@
 + lpost_t0 lpost_t1 lpost_t2 lpost_t3 lpost_t4 lpost_t5 mpre_f0 mpre_f1 mpre_f2 mpre_f3 mpre_f4
 + mmain_f0 mmain_f1 mmain_f2 mmain_f3 mmain_f4 mpost_f0 mpost_f1 mpost_f2 mpost_f3 mpost_f4 lpre_f0
 + lpre_f1 lpre_f2 lpre_f3 lpre_f4 lmain_f0 lmain_f1 lmain_f2 lmain_f3 lmain_f4 lpost_f0 lpost_f1
-+ lpost_f2 lpost_f3 lpost_f4 term0 term1 term2 term3 txp txn vbn vbq vcc vdd vss
++ lpost_f2 lpost_f3 lpost_f4
++ mdump_t0 mdump_t1 mdump_t2 mdump_t3 mdump_t4 mdump_t5 mdump_t6 mdump_t7
++ ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
++ term0 term1 term2 term3 txp txn vbn vbh vbq vcas vmid vcc vdd vss
 
 * Count the code pins, each on above half vdd
 bmpre_units mpre_units vss v = high(V(mpre_t0, vss)) + high(V(mpre_t1, vss)) + high(V(mpre_t2, vss))
@@ -38,6 +41,11 @@ blpost_units lpost_units vss v = high(V(lpost_t0, vss)) + high(V(lpost_t1, vss))
 + + 2*high(V(lpost_f1, vss)) + 4*high(V(lpost_f2, vss)) + 8*high(V(lpost_f3, vss))
 + + 16*high(V(lpost_f4, vss))) / 16
 
+bdump_units dump_units vss v = 2*(high(V(mdump_t0, vss)) + high(V(mdump_t1, vss)) + high(V(mdump_t2, vss)) + high(V(mdump_t3, vss))
++ + high(V(mdump_t4, vss)) + high(V(mdump_t5, vss)) + high(V(mdump_t6, vss)) + high(V(mdump_t7, vss)))
++ + high(V(ldump_t0, vss)) + high(V(ldump_t1, vss)) + high(V(ldump_t2, vss)) + high(V(ldump_t3, vss))
++ + high(V(ldump_t4, vss)) + high(V(ldump_t5, vss)) + high(V(ldump_t6, vss)) + high(V(ldump_t7, vss))
+
 * Steer each tap's current, MSB unit 0.6875 mA and LSB unit 0.34375 mA
 bmpre_share mpre_share vss v = (1 + tanh(V(mprep, mpren) / 0.06)) / 2
 bmmain_share mmain_share vss v = (1 + tanh(V(mmainp, mmainn) / 0.06)) / 2
@@ -49,10 +57,11 @@ blpost_share lpost_share vss v = (1 + tanh(V(lpostp, lpostn) / 0.06)) / 2
 bsinkp txp vss i = 0.6875m*V(mpre_units)*(1 - V(mpre_share))
 + + 0.6875m*V(mmain_units)*(1 - V(mmain_share)) + 0.6875m*V(mpost_units)*(1 - V(mpost_share))
 + + 0.34375m*V(lpre_units)*(1 - V(lpre_share)) + 0.34375m*V(lmain_units)*(1 - V(lmain_share))
-+ + 0.34375m*V(lpost_units)*(1 - V(lpost_share))
++ + 0.34375m*V(lpost_units)*(1 - V(lpost_share)) + 0.34375m*V(dump_units)/2
 bsinkn txn vss i = 0.6875m*V(mpre_units)*V(mpre_share) + 0.6875m*V(mmain_units)*V(mmain_share)
 + + 0.6875m*V(mpost_units)*V(mpost_share) + 0.34375m*V(lpre_units)*V(lpre_share)
 + + 0.34375m*V(lmain_units)*V(lmain_share) + 0.34375m*V(lpost_units)*V(lpost_share)
++ + 0.34375m*V(dump_units)/2
 
 * Pads: termination, ESD and pad capacitance
 rtermp vcc txp 50

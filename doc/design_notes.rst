@@ -144,10 +144,10 @@ Supply nets named like the corner parameters
 HBT self-heating
    The operating point of the whole lane failed, with NaN on every node, because the npn13G2 thermal node
    received NaN in the first iterations ("temperature limiting function received NaN"), and gmin and
-   source stepping could not recover it. Every npn13G2 instance now has selft=0. At the largest driver
-   pair (Nx = 6, 8 mA, VCE 1.45 V, tt) self-heating moves VBE by less than 10 mV at a fixed base current,
-   and every current in the lane is set by a tail, so the error is well inside the corner spread. With
-   self-heating off the lane's operating point converges in about 30 s.
+   source stepping could not recover it, so every npn13G2 instance was given selft=0. That hid a real
+   effect: the conducting MSB main device of a static symbol heats by about 20 K and its VBE falls by about
+   14 mV at tt, not "less than 10 mV" (see "Self-heating of the output stage" below). With self-heating
+   off the lane's operating point converges in about 30 s.
 
 Behavioural channel in the bring-up deck
    An XSPICE s_xfer channel stalled the time step at 8.1 ns, and .option interp with XSPICE in the deck
@@ -164,3 +164,88 @@ Lane operating point
    and at slow the operating point failed through gmin and source stepping. The lane deck now gives
    .nodeset guesses for the bias nodes, and with them the operating point at slow converges through gmin
    stepping in about 90 s.
+
+Driver, second cut
+------------------
+
+The figures below come from the driver bench through ``signoff sim signoff/lane.toml driver`` at the corner
+named, on the schematic, unless a note names a scratch deck of the block alone.
+
+Thin-oxide tails with no bias
+   With iref at 0 the pre-driver loads pull the driver bases to vcc, and the emitters, which were the drains
+   of the sg13_lv tail_seg and idac_fine switches, rose to 2.0 to 2.2 V. Every driver tail (tail_seg,
+   idac_fine, the dump segments and the pre-driver tail) is now an sg13_hv NMOS mirrored from vbh. A static
+   code switches the source's gate between vbh and ground through sg13_lv devices on vdd, which see only
+   gate-level voltages, so no series device sits in the tail and none needs a level shifter. Over the power
+   states the largest hv tail voltage is 2.40 V (fast), and the largest sg13_lv terminal voltage in the
+   driver is vdd itself at every corner.
+
+Tail gates with vdd absent
+   With vdd at 0 a code and its inverse both sit at ground, so the pmos pass device of every tail gate
+   conducts and all segments would turn on together (about 37 mA, enough to pull the pads into saturation).
+   A small thick-oxide pulldown on each gate, driven by a hold node that an rhigh and an hv NMOS gated by vdd
+   make in drv_out, holds the sources off until vdd returns. In every power state the driver then draws at
+   most 33 uA from vcc (hot).
+
+Finger width of the hv tails
+   A narrow hv finger carries more current per micrometre than the reference's 5 um fingers (4.3 um fingers
+   gave 5.6 % more at cold in a scratch deck), and the bias block's reference sits near 0.45 V of drain
+   voltage while the driver's emitter nodes sit at 0.85 V (cold) to 1.32 V (hot). With 4.05 um fingers
+   I_full came to about 18.7 mA at tt. The tails now use 3.35 um fingers, 16 to an LSB unit, and the fine
+   DAC's LSB is one such finger, so a unit matches 16 LSBs by construction. I_full is 16.64 mA at tt, 16.73
+   mA at cold and 16.40 mA at hot, but 18.34 mA (11 % high) at fast and 15.23 mA (7.7 % low) at slow, where
+   the swing is 752 mVppd. A scratch deck of one unit on the bias block at slow gave 317 uA at 0.96 V of
+   drain, so the spread lies in the ratio of a 3.35 um finger at the tails' drain voltage to a 5 um finger
+   at the reference's 0.45 V, which moves with process and temperature. A reference with the driver's own
+   finger width and a drain near 1 V would remove most of it.
+
+Bleed removed
+   The always-on bleed of the first lane flowed through its tap's pair and acted as a tap. It is gone, and a
+   tap whose code is 0 carries no current (its source gates sit at ground). Its emitter node then floats
+   to 1.67 V (tt) to 1.82 V (hot), which the hv sources hold with more than 1.7 V of margin.
+
+Reduced swing and the dump pairs
+   The review worked a half-swing preset without a dump to about 1.64 V of conducting VCE at cold. Each
+   plane now has 8 dump segments on a common-mode pair with one collector on each pad and both bases at the
+   main pre-driver's mid level, taken from two 3 kohm rppd between its outputs. The units on in a plane are
+   always 16, so the high pad never rises above its full-swing level. With 8 dump units on, the dump emitter
+   sits at 0.73 V at cold, 0.53 V above the 0.2 V that its tail needs. The half-swing preset gives 0.506 of
+   the full swing. The largest conducting VCE over every state is 1.415 V at cold, set by a dump device
+   during the half-swing transition walk, and 1.476 V at hot. At hot and fast the largest VCE falls as iref
+   rises, the mark of the pre-driver's follower sinks, whose collector drop scales with iref.
+
+Pre-driver high level
+   The level-shift resistor of drv_pre is shorter, so the high level sits about 0.5 V below vcc in place of
+   0.65 V, and a conducting device's VCE is lower by the same amount. The largest base-collector forward bias
+   of a conducting HBT is 0.20 to 0.23 V in the static states (the low pad at term_code 15), and 0.325 V at
+   fast during a transient, inside the 0.4 V limit.
+
+Emitter node capacitance
+   An hv source at 5 uA/um has about 7 times the drain capacitance of the thin-oxide switch it replaces
+   (53 fF against 8 fF for one LSB unit).
+   Measured with a scratch AC deck at cold (every source of the tap on, drain at 0.75 V), the MSB main
+   emitter carries 1.12 pF, the LSB main emitter 0.49 pF and a pre-driver tail 158
+   fF, beside 30 fF of wire. The node is the common mode of its pair, so it shapes the crossover and a
+   common-mode step on the pads, not the settled levels. The lone level 3 of the long preset now lands 0.7
+   to 1.1 % above the linear sum of its taps, where the first lane's sat 0.4 to 0.6 % below it (datasheet,
+   driver figures), so the bench prints the signed figure and the row bounds its magnitude.
+
+Self-heating of the output stage
+   npn13G2 takes rth = 3260 (4/Nx)^0.9 K/W, and its subcircuit accepts both selft and an instance dtemp (the
+   built-in VBIC, level 9). drv_out passes its own selfheat parameter and a start rise for each pair
+   (rise_mmain and so on), so the lane can either start every device at its average rise with self-heating
+   off, or run with selfheat=1 and its thermal nodes set by .ic before the first solve. Both work in the
+   driver bench, and the transient with .ic at the measured rises kept the MSB main thermal node within
+   0.3 K of its start over the walk. A static level 3 heats the conducting MSB main device by 19.9 K at tt
+   (22.3 K at cold, 16.8 K at hot), which lowers its VBE by 14.4 mV (16.2 mV, 12.4 mV) and raises the swing
+   by 0.3 to 0.6 %. The average rise over the transition walk with the long preset is 7.7 K for the MSB main
+   pair and 7.4 K for the LSB main pair at tt, and a dump pair at half swing averages 17 to 18 K.
+
+Driver bench run time
+   A reset re-reads the whole driver, about 10 s at tt, so the bench first cost 12 s a state. Static
+   settings (codes, signs of the symbol, supplies, iref) are now sources that the control section alters,
+   and each preset runs its four levels as one DC sweep. Code pins made by B sources from a few setting
+   nodes stopped the operating point from converging (the trim's level-shifter latch), so every code pin
+   is its own independent source. A DC sweep run right after a reset failed at its second point and fell to
+   a transient operating point, so the self-heating comparison uses one operating point a level. A corner
+   takes 16 to 20 CPU minutes.

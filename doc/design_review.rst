@@ -136,3 +136,49 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        bench use this one map.
      - Not built yet: tree and logic benches (pending ``r5-line-order``). The lane bench already drives
        line j with symbols 8k+j.
+   * - L1
+     - With iref at 0, or vdd late, the driver emitters (the drains of the sg13_lv tail_seg and idac_fine
+       switches) and the pre-driver tails rose to 2.0 to 2.2 V.
+     - high
+     - Every driver tail is an sg13_hv NMOS mirrored from vbh, switched at its gate between vbh and ground by
+       sg13_lv devices on vdd. A thick-oxide pulldown on a hold node keeps the tails off while vdd is absent.
+     - Driver bench power states (iref, vdd and vcc each absent, every code off and on) at every corner:
+       rows ``driver_tail_hv``, ``driver_pre_tail_hv`` and ``driver_lv``. The lane's power-up bench covers
+       the rest of the lane.
+   * - L2
+     - The always-on bleed of the post tap flowed through its toggling pair, 0.43 dB of de-emphasis with the
+       post tap off.
+     - medium
+     - The bleed is removed. A tap with code 0 has its source gates at ground and carries no current.
+     - Driver bench at every corner (the post tap's emitter floats with FFE off, figure ``vds_mpost_v``).
+       Planned: ``deemphasis_zero`` in the model bench.
+   * - L3
+     - A half-swing preset raised the conducting VCE to about 1.64 V at cold, and term_code 0 added 25 mV.
+     - high
+     - 8 dump segments a plane on a common-mode pair whose bases take the main pre-driver's mid level, so
+       16 units are always on in a plane. The pre-driver high level is about 0.5 V below vcc.
+     - Driver bench at every corner with full swing, half swing, one dump unit and the long preset at
+       term_code 0, calibrated and 15: row ``driver_vce`` (all states) and ``driver_vbc``.
+   * - L4
+     - At hot an iref 3.5 % low erased the 20 mV margin of the thin-oxide tails, and at cold the conducting
+       VCE rose 4 mV per percent of iref.
+     - high
+     - Thick-oxide tails (L1), whose limit is 3.6 V. iref's tolerance for the calibration is stated
+       separately (A1).
+     - Driver bench at every corner with iref at 95, 100 and 105 uA: figures ``vce_max_iref95_v``,
+       ``vce_margin_iref105_mv``, ``tail_margin_iref95_mv`` and the rows ``driver_vce`` and ``driver_tail_hv``.
+   * - L5
+     - Self-heating was off, and a design note claimed under 10 mV of VBE for the main pair.
+     - medium
+     - drv_out takes a selfheat parameter and a start rise for each pair. The driver bench measures the
+       static and the average rise, and the lane starts its driver devices at the average rise.
+     - Driver bench at every corner: VCE, swing and tail voltages with and without self-heating, and
+       ``dtemp_mmain_k`` and the other average rises.
+   * - A2
+     - An sg13_hv series switch gated at a vdd-level code has no overdrive at cold, and made wide enough it
+       adds about 1 pF to an emitter node budgeted at 30 fF.
+     - high
+     - No series switch: each hv source's gate is switched. The sources themselves still load the emitter
+       node (1.12 pF on the MSB main emitter at cold), which the bench's transients include.
+     - Driver bench at every corner: each tail's drain voltage (``vds_mmain_v`` and so on), I_full against
+       its 48 LSB units (``ifull_ma``, ``unit_current_ua``) and the swing at full and half current.
