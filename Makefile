@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sizing channels lane bringup test plots-channel plots-eye channel-check clean
+.PHONY: all sizing channels lane powerup bringup test plots-channel plots-eye channel-check clean
 
 all: sizing channels
 
@@ -16,6 +16,10 @@ channels:
 # Whole transistor lane at one corner, PRBS7 through the long channel
 lane: channels
 	signoff sim signoff/lane.toml lane --corner $(CORNER) --out build/signoff/lane_$(CORNER)
+
+# Power states and supply sequences of the whole lane at one corner
+powerup: channels
+	signoff sim signoff/lane.toml powerup --corner $(CORNER) --out build/signoff/powerup_$(CORNER)
 
 # Behavioural bring-up, never part of sign-off
 bringup: channels

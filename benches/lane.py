@@ -1,5 +1,7 @@
 """Lane bench"""
 
+import argparse
+import json
 import math
 import os
 import re
@@ -15,8 +17,9 @@ import numpy as np  # noqa: E402
 
 from measure.eye import EyeError, find_latency, measure_eye  # noqa: E402
 from measure.prbs import gray_planes, prbs7_symbols, symbol_levels  # noqa: E402
-from measure.raw import RawError, read_transient  # noqa: E402
-from measure.stress import HBT, Netlist, StressError, check, flatten, largest_vce, saved_vectors  # noqa: E402
+from measure.raw import RawError, read_raw, read_transient  # noqa: E402
+from measure.stress import (HBT, Netlist, StressError, check, flatten, largest_vbc, largest_vce,  # noqa: E402
+                            saved_vectors)  # noqa: E402
 
 UI = 62.5e-12
 SYMBOLS = 200
@@ -36,19 +39,19 @@ CML_RAMP = 25e-12 / 0.6
 CMOS_RAMP = 50e-12 / 0.6
 SOURCE_OHMS = 50
 
-# Long-channel preset as (units on, fine code) per tap, chosen by hand at tt until the
-# training logic finds it; LSB main holds fine 16 in place of a unit so the trim can move both ways
-LONG_PRESET = {
-    "msb": {"pre": (0, 0), "main": (12, 0), "post": (4, 0)},
-    "lsb": {"pre": (0, 0), "main": (11, 16), "post": (4, 0)},
-}
-TERMINATION_CODE = 8
 SEGMENTS = {"pre": 3, "main": 16, "post": 6}
+DUMP_SEGMENTS = 8
+FINE_BITS = 5
+TERM_BITS = 4
+CODE_PIN = re.compile(r"^[ml](pre|main|post|dump)_[tf]\d+$|^term\d+$")
 
 PARENTS = ["circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_driver.spice",
            "circuits/tx_lane.spice"]
 CHANNEL = "build/channels/ch_long.spice"
 DRIVER_OUTPUT_CELL = "drv_out"
+
+# npn13G2 thermal resistance at Nx = 4, scaled by (4/Nx)^0.9 as in the kit's model card
+RTH_NX4 = 3260.0
 PROBES = ["v(farp)", "v(farn)", "i(vvcc)", "i(vvdd)"]
 SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
 
@@ -66,29 +69,54 @@ def progress(message):
     print(f"lane: {message}", flush=True)
 
 
-def code_levels(preset=LONG_PRESET, termination=TERMINATION_CODE):
-    """Static code pins, each on or off."""
+def code_levels(codes):
+    """Static code pins, each on or off, from a codes dict with term_code."""
+    check_codes(codes)
     levels = {}
     for plane, prefix in (("msb", "m"), ("lsb", "l")):
+        taps = codes[plane]
         for tap, count in SEGMENTS.items():
-            units, fine = preset[plane][tap]
+            units, fine = taps[tap]
             for i in range(count):
                 levels[f"{prefix}{tap}_t{i}"] = i < units
-            for i in range(5):
+            for i in range(FINE_BITS):
                 levels[f"{prefix}{tap}_f{i}"] = bool(fine >> i & 1)
-    for i in range(4):
-        levels[f"term{i}"] = bool(termination >> i & 1)
+        for i in range(DUMP_SEGMENTS):
+            levels[f"{prefix}dump_t{i}"] = i < taps.get("dump", 0)
+    for i in range(TERM_BITS):
+        levels[f"term{i}"] = bool(codes["term_code"] >> i & 1)
     return levels
 
 
-def check_preset(preset=LONG_PRESET):
-    for plane, taps in preset.items():
-        total = sum(units + fine / 16 for units, fine in taps.values())
-        if total > 16:
-            raise BenchError(f"{plane} preset turns on {total} units, more than 16")
-        for tap, (units, fine) in taps.items():
-            if not (0 <= units <= SEGMENTS[tap] and 0 <= fine < 32):
-                raise BenchError(f"{plane} {tap} code out of range")
+def check_codes(codes):
+    """Every field in range and exactly 16 units a plane."""
+    try:
+        for plane in ("msb", "lsb"):
+            taps = codes[plane]
+            for tap, count in SEGMENTS.items():
+                units, fine = taps[tap]
+                if not (0 <= units <= count and 0 <= fine < 2 ** FINE_BITS):
+                    raise BenchError(f"{plane} {tap} code {units}, {fine} out of range")
+            dump = taps.get("dump", 0)
+            if not 0 <= dump <= DUMP_SEGMENTS:
+                raise BenchError(f"{plane} dump code {dump} out of range")
+            total = sum(taps[tap][0] + taps[tap][1] / 16 for tap in SEGMENTS) + dump
+            if abs(total - 16) > 1e-9:
+                raise BenchError(f"{plane} codes turn on {total:g} units, not 16")
+        if not 0 <= codes["term_code"] < 2 ** TERM_BITS:
+            raise BenchError(f"term_code {codes['term_code']} out of range")
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"garbled codes: {error!r}") from error
+
+
+def pin_levels(pins, codes):
+    """Level of every code pin the lane has, failing on a lane code pin the codes leave open."""
+    levels = code_levels(codes)
+    wanted = [pin for pin in pins if CODE_PIN.match(pin)]
+    missing = [pin for pin in wanted if pin not in levels]
+    if missing:
+        raise BenchError(f"no code for lane pins {' '.join(missing[:8])}")
+    return {pin: levels[pin] for pin in wanted}
 
 
 def sent_symbols():
@@ -137,7 +165,8 @@ def lane_pins():
     return [SUPPLY_NETS.get(pin, pin) for pin in match.group(1).split()]
 
 
-def deck_text(header, netlists, channel, stop, vectors, codes):
+def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, heating=None, analysis="tran"):
+    """Lane deck; codes maps each code pin to on or off, heating is from driver_heating()."""
     symbols = sent_symbols()
     msb, lsb = gray_planes(symbols)
     ck2_rise = CK4_0_RISE + CK2_AFTER_CK4_0
@@ -180,12 +209,24 @@ def deck_text(header, netlists, channel, stop, vectors, codes):
     lines += ["xchannel txp txn farp farn ch_long", "rfar farp farn 100",
               "cfarp farp 0 200f", "cfarn farn 0 200f", ""]
 
-    lines.append(".nodeset " + " ".join(f"v({node})={value}" for node, value in BIAS_GUESS.items()))
+    guesses = BIAS_GUESS if nodeset is None else nodeset
+    lines.append(_wrapped(".nodeset", [f"v({node})={value:.6g}" for node, value in guesses.items()]))
+    heating = heating or {}
+    thermal = [f"v({path}.t)={rise:.3f}" for path, (selfheating, rise) in heating.items() if selfheating]
+    if thermal:
+        lines.append(_wrapped(".ic", thermal))
+
     lines += ["", ".control", "set num_threads=1"]
-    for start in range(0, len(vectors), 40):
-        lines.append("save " + " ".join(vectors[start:start + 40]))
-    lines += [f"tran {TIME_STEP * 1e12:g}p {stop * 1e12:g}p 0 {MAX_STEP * 1e12:g}p",
-              "write lane.raw", "quit", ".endc", ".end", ""]
+    for path, (selfheating, rise) in heating.items():
+        if not selfheating:
+            lines.append(f"alter @q.{path}.qnpn13g2[dtemp]={rise:.3f}")
+    if analysis == "op":
+        lines += ["save all " + " ".join(vectors), "op", "write op.raw"]
+    else:
+        for start in range(0, len(vectors), 40):
+            lines.append("save " + " ".join(vectors[start:start + 40]))
+        lines += [f"tran {TIME_STEP * 1e12:g}p {stop * 1e12:g}p 0 {MAX_STEP * 1e12:g}p", "write lane.raw"]
+    lines += ["rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -206,17 +247,17 @@ def write_spiceinit(folder):
         handle.write("\n".join(lines) + "\n")
 
 
-def run_ngspice(folder, deck="lane.sp"):
+def run_ngspice(folder, deck="lane.sp", log_name="ngspice.log"):
     env = dict(os.environ, PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     started = time.time()
-    with open(os.path.join(folder, "ngspice.log"), "w") as log:
+    with open(os.path.join(folder, log_name), "w") as log:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 env=env)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     progress(f"ngspice finished in {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
-    with open(os.path.join(folder, "ngspice.log")) as log:
+    with open(os.path.join(folder, log_name)) as log:
         text = log.read()
     # Gmin and source stepping print singular-matrix warnings on the way to a good operating
     # point, so only errors, aborts and a collapsed time step count as failures.
@@ -293,41 +334,138 @@ def supply_power(plot, time_axis, result, supplies):
     return float(np.trapezoid(drawn, times) / (times[-1] - times[0]))
 
 
+def analysis_seconds(folder, log_name="ngspice.log"):
+    """Total and transient analysis seconds from the rusage report at the end of a log."""
+    with open(os.path.join(folder, log_name)) as log:
+        text = log.read()
+    found = {}
+    for key, pattern in (("total", r"Total analysis time \(seconds\) = (\S+)"),
+                         ("transient", r"Transient analysis time = (\S+)"),
+                         ("points", r"Accepted timepoints = (\S+)"),
+                         ("rejected", r"Rejected timepoints = (\S+)"),
+                         ("iterations", r"Transient iterations = (\S+)")):
+        match = re.findall(pattern, text)
+        if not match:
+            raise BenchError(f"no '{pattern.split(' =')[0]}' in {log_name}")
+        found[key] = float(match[-1])
+    return found
+
+
+def driver_heating(devices, op_plot):
+    """PRBS-average temperature rise of every drv_out HBT, from a static operating point.
+
+    Each pair carries its tail on one side or the other, and PRBS7 keeps either side on for
+    half the symbols, so each device takes half of the pair's dissipation on average.
+    Returns {path: (self-heating on, rise in K)}.
+    """
+    pairs = {}
+    for device in devices:
+        if device.model == HBT and DRIVER_OUTPUT_CELL in device.cells:
+            pairs.setdefault(device.nets["e"], []).append(device)
+    if not pairs:
+        raise BenchError(f"no npn13G2 inside {DRIVER_OUTPUT_CELL}")
+
+    def voltage(net):
+        return 0.0 if net in ("0", "gnd") else float(np.real(op_plot[f"v({net})"])[0])
+
+    heating = {}
+    for members in pairs.values():
+        power = sum(float(np.real(op_plot[device.current_vector])[0])
+                    * (voltage(device.nets["c"]) - voltage(device.nets["e"])) for device in members)
+        for device in members:
+            try:
+                emitters = float(device.params.get("nx", "1"))
+                selfheating = float(device.params.get("selft", "1")) != 0
+            except ValueError as error:
+                raise BenchError(f"{device.path}: Nx or selft is not a number") from error
+            heating[device.path] = (selfheating, RTH_NX4 * (4 / emitters) ** 0.9 * power / len(members))
+    return heating
+
+
+def first_solve(folder, header, netlists, channel, devices, levels):
+    """Operating point that seeds the transient's nodes and sets the driver temperatures."""
+    currents = [device.current_vector for device in devices if device.model == HBT]
+    with open(os.path.join(folder, "op.sp"), "w") as handle:
+        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, currents, levels, analysis="op"))
+    cpu = run_ngspice(folder, "op.sp", "op.log")
+    plot = read_raw(os.path.join(folder, "op.raw"))[-1]
+    nodes = {name[2:-1]: float(np.real(plot[name])[0]) for name in plot.names
+             if name.startswith("v(") and "#" not in name}
+    return cpu, driver_heating(devices, plot), nodes
+
+
+def lane_codes(folder, header, netlist, corner, codes_file):
+    """Codes the logic found at this corner, from the model bench, or from a codes file."""
+    if codes_file:
+        with open(codes_file) as handle:
+            return json.load(handle), None
+    try:
+        from benches.model import run as run_model
+    except ImportError as error:
+        raise BenchError(f"model bench not importable: {error}") from error
+    model_folder = os.path.join(folder, "model")
+    os.makedirs(model_folder, exist_ok=True)
+    result = run_model(model_folder, header, netlist, corner)
+    return result.codes, float(result.model_eye_mv)
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Whole transistor lane, PRBS7 through the long channel")
+    parser.add_argument("--codes", help="codes JSON to run on in place of the model bench's (no model comparison)")
+    arguments = parser.parse_args()
+
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     parents = [os.path.join(ROOT, path) for path in PARENTS]
+    netlists = [netlist] + parents
     channel = os.path.join(ROOT, CHANNEL)
     for path in [header, netlist, channel] + parents:
         if not os.path.isfile(path):
             raise BenchError(f"missing {path}")
 
+    # Codes from the logic
+    progress(f"finding the codes for corner {corner}")
+    codes, model_eye = lane_codes(folder, header, netlist, corner, arguments.codes)
+    progress(f"codes {json.dumps(codes)}")
+
     progress(f"flattening the lane for corner {corner}")
-    check_preset()
     pins = lane_pins()
-    devices = devices_of([netlist] + parents, pins)
+    levels = pin_levels(pins, codes)
+    devices = devices_of(netlists, pins)
     drivers = [d.path for d in devices if d.model == HBT and DRIVER_OUTPUT_CELL in d.cells]
-    if not drivers:
-        raise BenchError(f"no npn13G2 inside {DRIVER_OUTPUT_CELL}")
     vectors = PROBES + saved_vectors(devices)
     progress(f"{len(devices)} kit devices, {len(vectors)} saved vectors")
-
-    progress("writing the deck")
     write_spiceinit(folder)
-    with open(os.path.join(folder, "lane.sp"), "w") as handle:
-        handle.write(deck_text(header, [netlist] + parents, channel, SYMBOLS * UI, vectors, code_levels()))
 
+    # First solve
+    progress("solving the operating point")
+    op_cpu, heating, nodes = first_solve(folder, header, netlists, channel, devices, levels)
+    hottest = max(heating, key=lambda path: heating[path][1])
+    progress(f"driver devices start {min(rise for _, rise in heating.values()):.1f} to "
+             f"{heating[hottest][1]:.1f} K above ambient ({hottest}), "
+             f"self-heating {'on' if any(on for on, _ in heating.values()) else 'held by dtemp'}")
+
+    # PRBS run
     progress(f"running ngspice on {SYMBOLS} symbols")
+    with open(os.path.join(folder, "lane.sp"), "w") as handle:
+        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, vectors, levels, nodes, heating))
     cpu = run_ngspice(folder)
+    seconds = analysis_seconds(folder)
+    progress(f"{seconds['points']:.0f} time points, {seconds['rejected']:.0f} rejected, "
+             f"{seconds['iterations']:.0f} iterations, {seconds['total'] - seconds['transient']:.1f} s "
+             f"in the transient's own operating point")
+
     supplies = (float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"]))
     result, report, power = analyse(folder, devices, corner, supplies)
     worst = sorted(report.overstressed)[:10]
     if worst:
         progress(f"overstressed devices include {' '.join(worst)}")
+    vbc, vbc_device = largest_vbc(report)
+    progress(f"largest conducting VBC {vbc:.3f} V at {vbc_device}")
     progress(f"eye heights {' '.join(f'{h:.1f}' for h in result.heights_mv)} mV, "
-             f"widths {' '.join(f'{w:.3f}' for w in result.widths_ui)} UI, CPU {cpu:.0f} s")
+             f"widths {' '.join(f'{w:.3f}' for w in result.widths_ui)} UI")
 
     print(f"bit_errors = {result.bit_errors}")
     print(f"bits_compared = {result.bits_compared}")
@@ -337,12 +475,21 @@ def main():
     print(f"eye_width_ui = {result.eye_width_ui:.4f}")
     print(f"overstress_devices = {report.count}")
     print(f"driver_vce_max_v = {largest_vce(report, drivers):.4f}")
+    print(f"vbc_max_v = {vbc:.4f}")
+    print(f"driver_rise_max_k = {heating[hottest][1]:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
+    print(f"op_cpu_s = {op_cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+    if model_eye is not None:
+        if result.eye_height_mv <= 0:
+            raise BenchError(f"lane eye closed ({result.eye_height_mv:.2f} mV), no model comparison")
+        print(f"model_eye_mv = {model_eye:.2f}")
+        print(f"model_error_pct = {100 * abs(model_eye - result.eye_height_mv) / result.eye_height_mv:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, EyeError, RawError, StressError, OSError, KeyError) as error:
+    except (BenchError, EyeError, RawError, StressError, OSError, KeyError, ValueError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -191,6 +191,7 @@ class StressReport:
     overstressed: list
     worst_mos: dict
     hbt_vce: dict
+    hbt_vbc: dict = field(default_factory=dict)
 
     @property
     def count(self):
@@ -216,12 +217,13 @@ def _conducting(devices, waveform):
 
 
 def check(devices, waveform):
-    """Devices past their limits, worst MOS pair voltage and each HBT's largest conducting VCE."""
+    """Devices past their limits, worst MOS pair voltage and each HBT's largest conducting VCE and VBC."""
     if not isinstance(waveform, Waveform):
         waveform = Waveform(waveform)
     overstressed = []
     worst_mos = {}
     hbt_vce = {}
+    hbt_vbc = {}
     conducting = _conducting(devices, waveform)
 
     for device in devices:
@@ -233,13 +235,16 @@ def check(devices, waveform):
             if worst > MOS_LIMITS[device.model]:
                 overstressed.append(device.path)
         elif device.model == HBT:
-            vce = waveform.voltage(device.nets["c"]) - waveform.voltage(device.nets["e"])
+            collector = waveform.voltage(device.nets["c"])
+            vce = collector - waveform.voltage(device.nets["e"])
+            vbc = waveform.voltage(device.nets["b"]) - collector
             on = conducting[device.path]
             largest = float(vce[on].max()) if np.any(on) else float("nan")
             hbt_vce[device.path] = largest
+            hbt_vbc[device.path] = float(vbc[on].max()) if np.any(on) else float("nan")
             if np.any(on) and largest > HBT_VCE_MAX:
                 overstressed.append(device.path)
-    return StressReport(overstressed, worst_mos, hbt_vce)
+    return StressReport(overstressed, worst_mos, hbt_vce, hbt_vbc)
 
 
 def largest_vce(report, paths):
@@ -247,4 +252,29 @@ def largest_vce(report, paths):
     values = [report.hbt_vce[path] for path in paths if np.isfinite(report.hbt_vce.get(path, np.nan))]
     if not values:
         raise StressError("none of the given HBTs conducts")
+    return max(values)
+
+
+def largest_vbc(report, paths=None):
+    """Largest base-collector forward bias among the given HBTs (all of them by default) while they conduct.
+
+    Returns the value and the device that sets it.
+    """
+    paths = report.hbt_vbc if paths is None else paths
+    values = [(report.hbt_vbc[path], path) for path in paths
+              if np.isfinite(report.hbt_vbc.get(path, np.nan))]
+    if not values:
+        raise StressError("none of the given HBTs conducts")
+    return max(values)
+
+
+def lv_peak(report, devices):
+    """Largest voltage between any two terminals of a sg13_lv device, body included.
+
+    Returns the value and the device that sets it.
+    """
+    values = [(report.worst_mos[device.path], device.path) for device in devices
+              if device.model.startswith("sg13_lv") and device.path in report.worst_mos]
+    if not values:
+        raise StressError("no sg13_lv device in the report")
     return max(values)

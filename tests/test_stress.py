@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from measure.stress import (Netlist, StressError, Waveform, check, flatten, largest_vce,
-                            saved_vectors)
+from measure.stress import (Netlist, StressError, Waveform, check, flatten, largest_vbc, largest_vce,
+                            lv_peak, saved_vectors)
 
 NETLIST = """* stress case
 .subckt cell a b c vcc vss
@@ -130,3 +130,69 @@ def flatten_text(text):
     netlist = Netlist()
     netlist.add_text(text)
     return flatten(netlist)
+
+
+PAIRS = """* two pairs
+.subckt pair inp inn outp outn tail
+xqa outn inp tail 0 npn13G2 Nx=1
+xqb outp inn tail 0 npn13G2 Nx=1
+.ends pair
+xp1 a1 b1 c1 d1 t1 pair
+xp2 a2 b2 c2 d2 t2 pair
+"""
+
+
+def pair_values(index, forward):
+    """Device qa conducts with VBC reaching forward, qb is off with its junction 0.7 V forward."""
+    return {
+        f"v(a{index})": np.full(3, 2.2), f"v(d{index})": np.array([2.2 - forward, 2.1, 2.3]),
+        f"v(b{index})": np.full(3, 2.5), f"v(c{index})": np.full(3, 1.8),
+        f"v(t{index})": np.full(3, 1.4),
+        f"i(@q.xp{index}.xqa.qnpn13g2[ic])": np.array([2e-3, 2e-3, 2e-3]),
+        f"i(@q.xp{index}.xqb.qnpn13g2[ic])": np.full(3, 1e-6),
+    }
+
+
+def pair_case(first, second):
+    vectors = {"time": np.arange(3) * 1e-9}
+    vectors.update(pair_values(1, first))
+    vectors.update(pair_values(2, second))
+    return vectors
+
+
+@pytest.mark.parametrize("first, second, worst", [(0.25, 0.35, "xp2.xqa"), (0.35, 0.25, "xp1.xqa")])
+def test_largest_vbc(first, second, worst):
+    print(f"forward VBC {first} V in pair 1 and {second} V in pair 2, off devices at 0.7 V")
+    devices = flatten_text(PAIRS)
+    report = check(devices, pair_case(first, second))
+    assert report.hbt_vbc["xp1.xqa"] == pytest.approx(first)
+    assert report.hbt_vbc["xp2.xqa"] == pytest.approx(second)
+    assert np.isnan(report.hbt_vbc["xp1.xqb"])
+    assert largest_vbc(report) == (pytest.approx(0.35), worst)
+    assert largest_vbc(report, ["xp1.xqa", "xp1.xqb"]) == (pytest.approx(first), "xp1.xqa")
+
+
+def test_vbc_bad_input_raises():
+    print("a missing base voltage or no conducting HBT must raise")
+    devices = flatten_text(PAIRS)
+    vectors = pair_case(0.2, 0.3)
+    del vectors["v(b2)"]
+    with pytest.raises(StressError):
+        check(devices, vectors)
+    report = check(devices, pair_case(0.2, 0.3))
+    with pytest.raises(StressError):
+        largest_vbc(report, ["xp1.xqb", "xp2.xqb"])
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_lv_peak(devices, swapped):
+    stressed = "xu2" if swapped else "xu1"
+    print(f"thin-oxide peak in cell {stressed}, past the 3.7 V thick-oxide devices")
+    vectors = case(swapped)
+    vectors["v(n7)"] = np.full(4, 0.9)
+    report = check(devices, vectors)
+    assert lv_peak(report, devices) == (pytest.approx(1.4), f"{stressed}.xm1")
+    assert report.worst_mos["xu3.xm1"] == pytest.approx(1.3)
+    assert max(report.worst_mos.values()) == pytest.approx(3.7)
+    with pytest.raises(StressError):
+        lv_peak(report, [device for device in devices if device.model.startswith("sg13_hv")])
