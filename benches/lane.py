@@ -116,7 +116,7 @@ def pin_levels(pins, codes):
     missing = [pin for pin in wanted if pin not in levels]
     if missing:
         raise BenchError(f"no code for lane pins {' '.join(missing[:8])}")
-    return {pin: levels[pin] for pin in wanted}
+    return {pin: on for pin, on in levels.items() if pin in wanted}
 
 
 def sent_symbols():
@@ -166,7 +166,7 @@ def lane_pins():
 
 
 def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, heating=None, analysis="tran"):
-    """Lane deck; codes maps each code pin to on or off, heating is from driver_heating()."""
+    """Lane deck; codes maps each code pin to on or off, heating each driver HBT to its rise in K."""
     symbols = sent_symbols()
     msb, lsb = gray_planes(symbols)
     ck2_rise = CK4_0_RISE + CK2_AFTER_CK4_0
@@ -174,7 +174,13 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
     pins = lane_pins()
     lines = ["* transmitter lane bench", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
-    lines += [f".include {channel}", ".option warn=1 maxwarns=20", ""]
+    lines += [f".include {channel}", ".option warn=1 maxwarns=20"]
+
+    # KLU for the transient only: the operating point of the HBT bias can fail under KLU, and the
+    # transient starts from the first solve's nodes
+    if analysis != "op":
+        lines.append(".option klu")
+    lines.append("")
 
     # Supplies, on nets named apart from the corner parameters vcc and vdd, which numparam
     # otherwise writes into some subcircuit lines in their place
@@ -211,17 +217,14 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
 
     guesses = BIAS_GUESS if nodeset is None else nodeset
     lines.append(_wrapped(".nodeset", [f"v({node})={value:.6g}" for node, value in guesses.items()]))
-    heating = heating or {}
-    thermal = [f"v({path}.t)={rise:.3f}" for path, (selfheating, rise) in heating.items() if selfheating]
-    if thermal:
-        lines.append(_wrapped(".ic", thermal))
 
+    # Driver temperatures
     lines += ["", ".control", "set num_threads=1"]
-    for path, (selfheating, rise) in heating.items():
-        if not selfheating:
-            lines.append(f"alter @q.{path}.qnpn13g2[dtemp]={rise:.3f}")
+    for path, rise in (heating or {}).items():
+        lines.append(f"alter @q.{path}.qnpn13g2[dtemp]={rise:.3f}")
     if analysis == "op":
-        lines += ["save all " + " ".join(vectors), "op", "write op.raw"]
+        # A transient of one step, whose operating point converges where a plain op did not
+        lines += ["save all " + " ".join(vectors), f"tran {TIME_STEP * 1e12:g}p {TIME_STEP * 1e12:g}p", "write op.raw"]
     else:
         for start in range(0, len(vectors), 40):
             lines.append("save " + " ".join(vectors[start:start + 40]))
@@ -352,11 +355,10 @@ def analysis_seconds(folder, log_name="ngspice.log"):
 
 
 def driver_heating(devices, op_plot):
-    """PRBS-average temperature rise of every drv_out HBT, from a static operating point.
+    """PRBS-average temperature rise in K of every drv_out HBT, from a static operating point.
 
     Each pair carries its tail on one side or the other, and PRBS7 keeps either side on for
     half the symbols, so each device takes half of the pair's dissipation on average.
-    Returns {path: (self-heating on, rise in K)}.
     """
     pairs = {}
     for device in devices:
@@ -368,17 +370,23 @@ def driver_heating(devices, op_plot):
     def voltage(net):
         return 0.0 if net in ("0", "gnd") else float(np.real(op_plot[f"v({net})"])[0])
 
+    # Self-heating must be off in the lane. In ngspice a selft=1 npn13G2 passes its temperature
+    # to a selft=0 one loaded after it, so the drivers' rise is set by dtemp instead.
+    heated = [device.path for members in pairs.values() for device in members
+              if abs(voltage(f"{device.path}.t")) > 1e-3]
+    if heated:
+        raise BenchError(f"self-heating is on in {heated[0]} and {len(heated) - 1} more drv_out devices")
+
     heating = {}
     for members in pairs.values():
-        power = sum(float(np.real(op_plot[device.current_vector])[0])
+        power = sum(float(np.real(op_plot[f"i({device.current_vector})"])[0])
                     * (voltage(device.nets["c"]) - voltage(device.nets["e"])) for device in members)
         for device in members:
             try:
                 emitters = float(device.params.get("nx", "1"))
-                selfheating = float(device.params.get("selft", "1")) != 0
             except ValueError as error:
-                raise BenchError(f"{device.path}: Nx or selft is not a number") from error
-            heating[device.path] = (selfheating, RTH_NX4 * (4 / emitters) ** 0.9 * power / len(members))
+                raise BenchError(f"{device.path}: Nx is not a number") from error
+            heating[device.path] = RTH_NX4 * (4 / emitters) ** 0.9 * power / len(members)
     return heating
 
 
@@ -389,8 +397,16 @@ def first_solve(folder, header, netlists, channel, devices, levels):
         handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, currents, levels, analysis="op"))
     cpu = run_ngspice(folder, "op.sp", "op.log")
     plot = read_raw(os.path.join(folder, "op.raw"))[-1]
+    # Transistor terminals only: KLU cannot add the diagonal a nodeset needs, and a net that
+    # touches nothing but kit resistors (vmid) has none
+    terminals = {net for device in devices for net in device.nets.values()}
     nodes = {name[2:-1]: float(np.real(plot[name])[0]) for name in plot.names
-             if name.startswith("v(") and "#" not in name}
+             if name.startswith("v(") and name[2:-1] in terminals}
+
+    # A net that numparam renamed after a parameter is left floating
+    renamed = [name for name in plot.names if "{" in name]
+    if renamed:
+        raise BenchError(f"nets renamed by numparam and left floating: {' '.join(renamed)}")
     return cpu, driver_heating(devices, plot), nodes
 
 
@@ -442,10 +458,9 @@ def main():
     # First solve
     progress("solving the operating point")
     op_cpu, heating, nodes = first_solve(folder, header, netlists, channel, devices, levels)
-    hottest = max(heating, key=lambda path: heating[path][1])
-    progress(f"driver devices start {min(rise for _, rise in heating.values()):.1f} to "
-             f"{heating[hottest][1]:.1f} K above ambient ({hottest}), "
-             f"self-heating {'on' if any(on for on, _ in heating.values()) else 'held by dtemp'}")
+    hottest = max(heating, key=heating.get)
+    progress(f"driver devices start {min(heating.values()):.1f} to {heating[hottest]:.1f} K above ambient "
+             f"(hottest {hottest}), set by dtemp")
 
     # PRBS run
     progress(f"running ngspice on {SYMBOLS} symbols")
@@ -476,7 +491,7 @@ def main():
     print(f"overstress_devices = {report.count}")
     print(f"driver_vce_max_v = {largest_vce(report, drivers):.4f}")
     print(f"vbc_max_v = {vbc:.4f}")
-    print(f"driver_rise_max_k = {heating[hottest][1]:.2f}")
+    print(f"driver_rise_max_k = {heating[hottest]:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
     print(f"op_cpu_s = {op_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -63,7 +63,7 @@ def deck_text(header, netlists, channel, vectors, levels):
                                       for source in ("vcc", "vdd", "iref")))
     lines.append(source_line("vvcc", SUPPLY_NETS["vcc"], "0", "vcc", "vcc"))
     lines.append(source_line("vvdd", SUPPLY_NETS["vdd"], "0", "vdd", "vdd"))
-    lines += ["vvss vss 0 0", source_line("iiref", "0", "iref_source", "100u", "iref"),
+    lines += ["vvss vss 0 0", source_line("iiref", "0", "iref_source", "100e-6", "iref"),
               f"riref iref_source iref {SOURCE_OHMS}", ""]
 
     # CMOS inputs from vdd, alternating lines high so both data states are present
