@@ -27,7 +27,7 @@ SETTLE_SYMBOLS = 60
 ISI_SYMBOLS = 10
 COMPARED = 127
 TIME_STEP = 1e-12
-MAX_STEP = 2e-12
+MAX_STEP = 3e-12
 
 # Pin timing, all as 50 % crossings in seconds
 CK4_0_RISE = 100e-12
@@ -177,9 +177,10 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
     lines += [f".include {channel}", ".option warn=1 maxwarns=20"]
 
     # KLU for the transient only: the operating point of the HBT bias can fail under KLU, and the
-    # transient starts from the first solve's nodes
+    # transient starts from the first solve's nodes. A switched-off tail segment leaves a node
+    # between two off devices that KLU finds singular, so every node gets 1 Tohm to ground.
     if analysis != "op":
-        lines.append(".option klu")
+        lines.append(".option klu rshunt=1e12")
     lines.append("")
 
     # Supplies, on nets named apart from the corner parameters vcc and vdd, which numparam
@@ -215,8 +216,13 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
     lines += ["xchannel txp txn farp farn ch_long", "rfar farp farn 100",
               "cfarp farp 0 200f", "cfarn farn 0 200f", ""]
 
-    guesses = BIAS_GUESS if nodeset is None else nodeset
-    lines.append(_wrapped(".nodeset", [f"v({node})={value:.6g}" for node, value in guesses.items()]))
+    # Bias guesses for a first solve, else every transistor terminal held at the first solve's
+    # value while the operating point is found. From a nodeset alone, Newton and dynamic gmin
+    # stepping failed at tt and true gmin stepping took 128 s.
+    if nodeset is None:
+        lines.append(_wrapped(".nodeset", [f"v({node})={value:.6g}" for node, value in BIAS_GUESS.items()]))
+    else:
+        lines.append(_wrapped(".ic", [f"v({node})={value:.6g}" for node, value in nodeset.items()]))
 
     # Driver temperatures
     lines += ["", ".control", "set num_threads=1"]

@@ -14,10 +14,8 @@ from measure.raw import RawError, read_raw  # noqa: E402
 from measure.stress import StressError, Waveform, check, lv_peak, saved_vectors  # noqa: E402
 
 SOURCE_OHMS = 50
-RAMP = 100e-9
-EVENTS = (0.2e-6, 1.2e-6, 2.2e-6)
-STOP = 3.2e-6
-MAX_STEP = 20e-9
+IREF = 100e-6
+RAMP_STEPS = 24
 
 # Codes the pins hold while the logic sits in reset: full main current, mid termination
 RESET_CODES = {
@@ -26,44 +24,40 @@ RESET_CODES = {
     "term_code": 8,
 }
 
-# Each source as (from, to, event): the level before and after its step, as a share of its full value
+# Static states as the share of vcc, vdd and iref that is up
 STATES = {
-    "up": {"vcc": (1, 1, 0), "vdd": (1, 1, 0), "iref": (1, 1, 0)},
-    "iref_off": {"vcc": (1, 1, 0), "vdd": (1, 1, 0), "iref": (0, 0, 0)},
-    "vdd_off": {"vcc": (1, 1, 0), "vdd": (0, 0, 0), "iref": (1, 1, 0)},
-    "vcc_off": {"vcc": (0, 0, 0), "vdd": (1, 1, 0), "iref": (1, 1, 0)},
+    "up": (1, 1, 1),
+    "iref_off": (1, 1, 0),
+    "vdd_off": (1, 0, 1),
+    "vcc_off": (0, 1, 1),
 }
-RAMPS = {
-    "vcc_first": {"vcc": (0, 1, 0), "vdd": (0, 1, 1), "iref": (0, 1, 2)},
-    "vdd_first": {"vcc": (0, 1, 1), "vdd": (0, 1, 0), "iref": (0, 1, 2)},
-    "power_down": {"vcc": (1, 1, 0), "vdd": (1, 1, 0), "iref": (1, 0, 0)},
+
+# Sequences as steps, each sweeping one source from 0 to full (or back) from a static state
+SEQUENCES = {
+    "vcc_first": [((0, 0, 0), "vcc", 1), ((1, 0, 0), "vdd", 1), ((1, 1, 0), "iref", 1)],
+    "vdd_first": [((0, 0, 0), "vdd", 1), ((0, 1, 0), "vcc", 1), ((1, 1, 0), "iref", 1)],
+    "power_down": [((1, 1, 1), "iref", -1)],
 }
+SOURCES = {"vcc": "vvcc", "vdd": "vvdd", "iref": "iiref"}
 
 
 def progress(message):
     print(f"powerup: {message}", flush=True)
 
 
-def source_line(name, node_from, node_to, full, prefix):
-    """PWL source stepping from one share of full to another, both shares set by parameters."""
-    before = f"{{{full}*{prefix}_from}}"
-    after = f"{{{full}*{prefix}_to}}"
-    return (f"{name} {node_from} {node_to} pwl(0 {before} {{{prefix}_at}} {before} "
-            f"{{{prefix}_at+{RAMP * 1e9:g}n}} {after})")
-
-
-def deck_text(header, netlists, channel, vectors, levels):
+def deck_text(header, netlists, channel, vectors, levels, full):
+    """Power-up deck; full holds the corner's vcc, vdd and iref for the sweeps."""
     pins = lane_pins()
     lines = ["* transmitter lane power-up bench", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
     lines += [f".include {channel}", ".option warn=1 maxwarns=20", ""]
 
-    # Supply and reference steps
-    lines.append(".param " + " ".join(f"{source}_from=1 {source}_to=1 {source}_at={EVENTS[0] * 1e6:g}u"
-                                      for source in ("vcc", "vdd", "iref")))
-    lines.append(source_line("vvcc", SUPPLY_NETS["vcc"], "0", "vcc", "vcc"))
-    lines.append(source_line("vvdd", SUPPLY_NETS["vdd"], "0", "vdd", "vdd"))
-    lines += ["vvss vss 0 0", source_line("iiref", "0", "iref_source", "100e-6", "iref"),
+    # Supplies and reference, each scaled by its own switch
+    lines += [".param vcc_on=1 vdd_on=1 iref_on=1",
+              f"vvcc {SUPPLY_NETS['vcc']} 0 {{vcc*vcc_on}}",
+              f"vvdd {SUPPLY_NETS['vdd']} 0 {{vdd*vdd_on}}",
+              "vvss vss 0 0",
+              f"iiref 0 iref_source {{{IREF}*iref_on}}",
               f"riref iref_source iref {SOURCE_OHMS}", ""]
 
     # CMOS inputs from vdd, alternating lines high so both data states are present
@@ -90,24 +84,31 @@ def deck_text(header, netlists, channel, vectors, levels):
               "cfarp farp 0 200f", "cfarn farn 0 200f", ""]
     lines.append(".nodeset " + " ".join(f"v({node})={value}" for node, value in BIAS_GUESS.items()))
 
-    # One operating point per state, then one transient per sequence
     # reset drops the save list, so it follows every reset
     saves = ["save " + " ".join(vectors[start:start + 40]) for start in range(0, len(vectors), 40)]
+
+    def switch(shares):
+        return [f"alterparam {source}_on={share}" for source, share in zip(SOURCES, shares)] + ["reset"] + saves
+
+    # One operating point per state
     lines += ["", ".control", "set num_threads=1"]
-    for name, sources in list(STATES.items()) + list(RAMPS.items()):
-        for source, (before, after, event) in sources.items():
-            lines.append(f"alterparam {source}_from={before}")
-            lines.append(f"alterparam {source}_to={after}")
-            lines.append(f"alterparam {source}_at={EVENTS[event] * 1e6:g}u")
-        lines.append("reset")
-        lines += saves
-        if name in STATES:
-            lines.append("op")
-        else:
-            lines.append(f"tran {MAX_STEP * 1e9:g}n {STOP * 1e6:g}u 0 {MAX_STEP * 1e9:g}n")
-        lines += [f"write {name}.raw", "destroy all"]
+    for name, shares in STATES.items():
+        lines += switch(shares) + ["op", f"write {name}.raw", "destroy all"]
+
+    # Quasi-static sweeps, one source at a time
+    for name, steps in SEQUENCES.items():
+        for k, (shares, source, direction) in enumerate(steps):
+            start, stop = (0, full[source]) if direction > 0 else (full[source], 0)
+            lines += switch(shares)
+            lines.append(f"dc {SOURCES[source]} {start:.9g} {stop:.9g} {(stop - start) / RAMP_STEPS:.9g}")
+            lines += [f"write {name}_{k}.raw", "destroy all"]
     lines += ["rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def runs():
+    """Raw file stems, states first."""
+    return list(STATES) + [f"{name}_{k}" for name, steps in SEQUENCES.items() for k in range(len(steps))]
 
 
 def vectors_of(path):
@@ -136,15 +137,16 @@ def main():
     vectors = ["i(vvcc)", "i(vvdd)"] + saved_vectors(devices)
     progress(f"{len(devices)} kit devices, {len(vectors)} saved vectors")
 
-    progress(f"writing the deck: {len(STATES)} operating points and {len(RAMPS)} supply sequences")
+    progress(f"writing the deck: {len(STATES)} operating points and {len(SEQUENCES)} supply sequences")
     write_spiceinit(folder)
     with open(os.path.join(folder, "powerup.sp"), "w") as handle:
-        handle.write(deck_text(header, [netlist] + parents, channel, vectors, pin_levels(pins, RESET_CODES)))
+        full = {"vcc": float(os.environ["SIGNOFF_VCC"]), "vdd": float(os.environ["SIGNOFF_VDD"]), "iref": IREF}
+        handle.write(deck_text(header, [netlist] + parents, channel, vectors, pin_levels(pins, RESET_CODES), full))
     cpu = run_ngspice(folder, "powerup.sp")
 
     overstressed = set()
     peak, peak_device, peak_state = -np.inf, "", ""
-    for name in list(STATES) + list(RAMPS):
+    for name in runs():
         report = check(devices, vectors_of(os.path.join(folder, f"{name}.raw")))
         value, device = lv_peak(report, devices)
         overstressed.update(report.overstressed)
