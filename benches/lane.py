@@ -216,13 +216,11 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
     lines += ["xchannel txp txn farp farn ch_long", "rfar farp farn 100",
               "cfarp farp 0 200f", "cfarn farn 0 200f", ""]
 
-    # Bias guesses for a first solve, else every transistor terminal held at the first solve's
-    # value while the operating point is found. From a nodeset alone, Newton and dynamic gmin
-    # stepping failed at tt and true gmin stepping took 128 s.
-    if nodeset is None:
-        lines.append(_wrapped(".nodeset", [f"v({node})={value:.6g}" for node, value in BIAS_GUESS.items()]))
-    else:
-        lines.append(_wrapped(".ic", [f"v({node})={value:.6g}" for node, value in nodeset.items()]))
+    # Bias guesses for a first solve, else every transistor terminal from the first solve. Holding
+    # them there by .ic moved the eye by 1 mV, because the bias nodes then start from a solve without
+    # the drivers' rise and take about 1 us to settle.
+    guesses = BIAS_GUESS if nodeset is None else nodeset
+    lines.append(_wrapped(".nodeset", [f"v({node})={value:.6g}" for node, value in guesses.items()]))
 
     # Driver temperatures
     lines += ["", ".control", "set num_threads=1"]
@@ -499,8 +497,9 @@ def main():
     print(f"vbc_max_v = {vbc:.4f}")
     print(f"driver_rise_max_k = {heating[hottest]:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
-    print(f"op_cpu_s = {op_cpu:.1f}")
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"op_cpu_s = {op_cpu + seconds['total'] - seconds['transient']:.1f}")
+    print(f"cpu_s = {seconds['transient']:.1f}")
+    print(f"total_cpu_s = {op_cpu + cpu:.1f}")
     if model_eye is not None:
         if result.eye_height_mv <= 0:
             raise BenchError(f"lane eye closed ({result.eye_height_mv:.2f} mV), no model comparison")

@@ -136,3 +136,41 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        bench use this one map.
      - Not built yet: tree and logic benches (pending ``r5-line-order``). The lane bench already drives
        line j with symbols 8k+j.
+   * - L1
+     - With iref at 0, or with vdd late, about 230 sg13_lv devices pass 1.32 V, because the tails that hang
+       from emitters and follower outputs rise towards vcc.
+     - high
+     - Thick-oxide tails under every emitter and follower output, a vcc-derived cascode gate and a start-up
+       where needed.
+     - Rows ``powerup_overstress`` and ``powerup_lv_peak`` at every corner: the power-up bench solves
+       four power states and sweeps both supply orders and a power-down hold over the whole lane.
+   * - L6
+     - clk2_buf saturates at slow, with the base-collector junction of its conducting device forward biased
+       by about 0.77 V.
+     - medium
+     - Resize clk2_buf so that a conducting HBT keeps VBC at or below 0.4 V.
+     - Row ``lane_vbc`` at every corner: the lane prints the largest VBC of an HBT carrying over 1 % of
+       its tail (``measure/stress.py``, with tests).
+   * - L8
+     - The lane took 708 CPU seconds alone at tt against 600, ``make lane`` exited 1 because the model
+       agreement was not printed, and the fixed term_code 8 hid 20 mV of VCE at cold.
+     - medium
+     - A transient on KLU from a first solve, with a 3 ps ceiling chosen against a 1 ps run, and the lane
+       on the codes that the logic finds at its corner through the model bench.
+     - Row ``lane_cpu`` at every corner (transient CPU, with the operating point printed apart), the 1 ps
+       comparison in the design notes, and row ``model_agreement``.
+   * - A3
+     - At hot with iref at 0, the tail drains of mux4, clk_pulse, cml_latch, cml_mux2, drv_pre and
+       clk2_buf sit near 1.87 V with their gates at 0.
+     - high
+     - sg13_hv tails sized for VDS,sat of 0.2 V at cold, or a clamp that needs no bias.
+     - Row ``powerup_lv_peak``, the largest terminal voltage of any sg13_lv device in the whole lane over
+       every power state and sequence.
+   * - A4
+     - A 5 ns thermal time constant and a 1 us bias settling cannot fit a 12.5 ns record, and a 1 ps
+       ceiling doubles the steps of a run that is already over budget.
+     - medium
+     - The lane starts each driver HBT at its PRBS-average temperature through dtemp, from a first solve,
+       and the ceiling was chosen once against a 1 ps run.
+     - ``lane.cpu_s`` and ``lane.op_cpu_s`` printed by the lane, ``lane.driver_rise_max_k`` beside them,
+       and the comparison recorded in the design notes.
