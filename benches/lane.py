@@ -26,6 +26,7 @@ SYMBOLS = 200
 SETTLE_SYMBOLS = 60
 ISI_SYMBOLS = 10
 COMPARED = 127
+FIRST_SOLVE_SYMBOLS = 5
 TIME_STEP = 1e-12
 MAX_STEP = 3e-12
 
@@ -227,8 +228,11 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
     for path, rise in (heating or {}).items():
         lines.append(f"alter @q.{path}.qnpn13g2[dtemp]={rise:.3f}")
     if analysis == "op":
-        # A transient of one step, whose operating point converges where a plain op did not
-        lines += ["save all " + " ".join(vectors), f"tran {TIME_STEP * 1e12:g}p {TIME_STEP * 1e12:g}p", "write op.raw"]
+        # A short transient, whose operating point converges where a plain op did not. A run of one
+        # 1 ps step failed at its first time point at slow, where 5 UI at the lane's ceiling pass.
+        lines += ["save all " + " ".join(vectors),
+                  f"tran {TIME_STEP * 1e12:g}p {FIRST_SOLVE_SYMBOLS * UI * 1e12:g}p 0 {MAX_STEP * 1e12:g}p",
+                  "write op.raw"]
     else:
         for start in range(0, len(vectors), 40):
             lines.append("save " + " ".join(vectors[start:start + 40]))

@@ -164,3 +164,157 @@ Lane operating point
    and at slow the operating point failed through gmin and source stepping. The lane deck now gives
    .nodeset guesses for the bias nodes, and with them the operating point at slow converges through gmin
    stepping in about 90 s.
+
+Lane run time, self-heating and power-up
+----------------------------------------
+
+The figures in this section come from the lane and power-up benches on the schematic, run one corner at
+a time with no other ngspice run of the lane beside them. Runs marked "copy" used a scratch copy of the
+circuits in which only the supply nets inside tx_lane were renamed (see "Supply net renamed inside
+tx_lane" below). None comes from the model or an extracted layout.
+
+Where the lane spends its time
+   ``rusage all`` at the end of the lane's control block gives the split below, for the first-cut lane
+   at tt with a 2 ps ceiling and the Sparse 1.3 solver (``signoff sim`` of bench lane, corner tt).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Item
+        - Value
+      * - Accepted time points (rejected)
+        - 7855 (3)
+      * - Newton iterations in the transient
+        - 29836, about 3.8 a point
+      * - Operating point
+        - 44 s
+      * - Device evaluation in the transient
+        - 403 s
+      * - LU factor and solve in the transient
+        - 240 s
+      * - Whole analysis
+        - 731 s
+
+   The step count is set by the ceiling (12.5 ns over 7855 points is 1.6 ps a point, against the 2 ps
+   ceiling), and a third of the time went into the sparse solver.
+
+Time-step ceiling against a 1 ps run
+   The ceiling was chosen after one comparison with a 1 ps run of the same deck. Every run in the table is
+   the first-cut lane at tt with the hand-chosen long preset (term_code 8), no driver heating, and the eye
+   of the same 127 compared symbols (first symbol 23).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Ceiling
+        - Solver
+        - Worst eye
+        - Eyes 1, 2, 3
+        - Time points
+        - CPU
+      * - Reference, scratch deck
+        - 1 ps
+        - Sparse
+        - 82.82 mV
+        - 86.6, 82.8, 90.9 mV
+        - 14225
+        - 1131 s (1085 s transient)
+      * - First cut, ``signoff sim``
+        - 2 ps
+        - Sparse
+        - 82.94 mV
+        - 86.6, 82.9, 90.8 mV
+        - 7855
+        - 731 s (687 s transient)
+      * - Lane bench, copy
+        - 2 ps
+        - KLU
+        - 82.98 mV
+        - 84.9, 83.0, 90.8 mV
+        - 7855
+        - 455 s transient
+      * - Lane bench, copy
+        - 3 ps
+        - KLU
+        - 83.04 mV
+        - 84.9, 83.0, 90.7 mV
+        - 5858
+        - 350 s transient
+
+   The worst eye at 3 ps is 0.22 mV from the 1 ps run, inside the 2 mV that the comparison allows, so the
+   lane now runs with a 3 ps ceiling on KLU. The first eye of the two KLU runs sits 1.7 mV lower than in
+   the Sparse runs. They start from a different operating point, and the termination trim's level
+   shifters in that lane had a floating vdd (see below), so their latches could settle either way. The
+   worst eye, which the rows judge, is not the one that moved.
+
+Transient on KLU from a first solve
+   The bench first solves the operating point in a run of its own (Sparse, the bias guesses as nodesets),
+   then runs the transient on KLU with every transistor terminal given the first solve's value as a
+   nodeset. KLU cannot add the diagonal entry that a nodeset needs on a net that touches only kit
+   resistors (vmid), so only transistor terminals are set. A plain op analysis of the lane failed through
+   gmin and source stepping where the operating point of a transient converged by dynamic gmin stepping,
+   so the first solve is a transient of one step. Even from the first solve's nodes, KLU's operating point
+   needed gmin stepping at tt (122 to 153 s), while at cold it took 4 s. Holding the terminals by ``.ic``
+   did not shorten it and moved the eye by 1 mV, so the nodeset stays. The lane prints the transient's CPU
+   as ``lane.cpu_s`` (row ``lane_cpu``), both operating points as ``lane.op_cpu_s``, and the two ngspice
+   processes together as ``lane.total_cpu_s``.
+
+Driver temperature in the lane
+   In the kit's npn13G2 card, selft only scales rth (3260 x (4/Nx)^0.9 K/W), and dtemp is passed to the
+   VBIC instance. ngspice accepts ``dtemp`` on the instance line and through ``alter
+   @q.PATH.qnpn13g2[dtemp]``. A test deck at tt (VBE 0.85 V, VCE 1.5 V, Nx = 1) gave 0.514 mA cold,
+   0.612 mA at dtemp = 10 and 0.717 mA at dtemp = 20, the same as running the whole deck 10 K and 20 K
+   warmer. With selft = 1 the device reached 0.617 mA with its thermal node at 10.5 K, as expected.
+
+   Note that in ngspice a selft = 0 instance of npn13G2 can take the temperature of a selft = 1 instance
+   that is loaded after it. In a deck with a selft = 0 device (Nx = 2) ahead of a selft = 1 device, the
+   first carried 1.235 mA in place of 1.029 mA, which is 10.5 K warmer, while its own thermal node stayed
+   at 0. Swapping the two lines removed the error. A bench that mixes the two settings can therefore heat
+   devices that should be at ambient. For this reason the lane keeps self-heating off everywhere and sets
+   each drv_out HBT's dtemp from its first solve: a pair dissipates its tail current times its VCE on one
+   side or the other, and PRBS7 holds either side on for half the symbols, so each device starts at rth
+   times half the pair's power. The bench fails if a driver's thermal node is not at 0. At tt the main MSB
+   pair starts 10.4 K above ambient on the first-cut driver and 8.4 K on the driver with dump pairs.
+
+Supply net renamed inside tx_lane
+   The xdriver line of tx_lane passes more than 100 nets, and ngspice's numparam replaced its vdd with the
+   text ``{vdd}``, so the driver's vdd became a floating net (xlane.{vdd}, 4 mV in the first solve at tt).
+   The trim level shifters of the termination then have no supply and their latches hold whatever state
+   the operating point gave them. The lane bench now fails when any net name holds a brace. Renaming the
+   supply ports and nets inside tx_lane (lane_vcc and lane_vdd in the copy) removes the renamed net.
+
+Operating point at the slow corner
+   With the bias and driver of the interface merges, a first solve of one 1 ps step failed at slow
+   ("timestep too small" at the initial time point, in the retimer's ck2 receiver xretimer_msb.xck2.xqb),
+   while a 300 ps run at a 3 ps ceiling from the same deck passed. The first solve now runs 5 UI at the
+   lane's own ceiling and keeps only its operating point.
+
+Power-up bench
+   The power-up bench (benches/powerup.py, bench powerup) runs the whole transistor lane, with the long
+   channel and the far end of the lane bench, in each power state and along both supply orders. The data
+   and ck2 inputs and every static code pin hang from vdd through 50 ohm, and the ck4 inputs are held at one
+   phase by dividers from vcc, so each input falls with the supply that drives it. The codes are those of a
+   lane in reset: 16 main units a plane and term_code 8.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - What is solved
+      * - up, iref_off, vdd_off, vcc_off
+        - Operating point with all up, iref at 0, vdd at 0 and vcc at 0 (the other two up)
+      * - vcc_first
+        - vcc swept up with vdd and iref at 0, then vdd, then iref
+      * - vdd_first
+        - vdd swept up with vcc and iref at 0, then vcc, then iref
+      * - power_down
+        - iref swept from 100 uA to 0 with both supplies up
+
+   Each sweep is a DC sweep of 24 steps, so the sequences are quasi-static. Ramps of 100 ns in a
+   transient were tried first: with vdd and iref at 0 the vcc ramp stopped with "timestep too small" at
+   0.23 us in the bias (xlane.xbias.xqsink), and with vcc at 0 the vdd ramp crawled at under 0.1 ns a
+   step. A sweep misses coupling from a fast edge but finds every static level that an order of supplies
+   passes through. The bench counts every device past its limit in any run (measure/stress.py, with the
+   HBT counted only while it carries over 1 % of its tail) as ``powerup.overstress_devices``, and prints the
+   largest voltage between two terminals of any sg13_lv device, body included, as ``powerup.lv_peak_v``.
