@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sizing channels lane powerup bringup test plots-channel plots-eye channel-check clean
+.PHONY: all sizing channels lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
 
 all: sizing channels
 
@@ -36,6 +36,23 @@ plots-channel: channels
 
 plots-eye:
 	$(PYTHON) scripts/plot_eye.py --corner $(CORNER) --csv build/signoff/lane_$(CORNER)/spec/lane/$(CORNER)/far_end.csv
+
+# Logic bench and its cases, no corners
+logic:
+	signoff sim signoff/lane.toml logic --corner tt --out build/signoff/logic
+
+cases:
+	$(PYTHON) scripts/make_cases.py
+
+plots-training:
+	$(PYTHON) scripts/plot_training.py
+
+# Model bathtub at the slow corner, from a model bench run there. signoff sim exits non-zero while
+# the rows that wait for the extracted driver stay unprinted, so its status is ignored here and the
+# plot script fails on its own when the run left no pulse responses.
+plots-bathtub: channels
+	-signoff sim signoff/lane.toml model --corner slow --out build/signoff/model_slow
+	$(PYTHON) scripts/plot_bathtub.py --corner slow
 
 clean:
 	rm -rf build

@@ -165,6 +165,87 @@ Lane operating point
    .nodeset guesses for the bias nodes, and with them the operating point at slow converges through gmin
    stepping in about 90 s.
 
+Logic
+-----
+
+The figures in this section come from Icarus runs of the RTL in the logic bench or in ``benches/train.py``
+around the readout of a project-written case, not from a transistor simulation.
+
+Gray map on every serial clock
+   The first gearbox mapped the held word into MSB and LSB lines inside its clk_ser process, so Icarus ran
+   a 64-step loop on every edge of both halves. 456 us of a training took 40 s of Icarus alone, in a
+   scratch testbench with a random comparator. The Gray
+   map is now a set of continuous assignments in the word domain, and the clk_ser process only picks a
+   half of the held planes, so 1 ms of simulation takes about 2 s.
+
+Termination sweep
+   Trying all 16 values of term_code took 64 readings of 11 decisions each, and one long-mode training
+   took 456 us of simulated time (57 s for the whole bench). The sequencer now searches term_code by
+   successive approximation on the summed drop and reads the neighbour of the result, 5 codes and 20
+   readings, so the same training takes 181 us. The drop rises with the code at every corner (row
+   ``driver_term_monotonic``), which the search needs.
+
+Comparator callbacks
+   A Python callback for each of the 16 comparisons of a decision, with the 278 output bits read as a
+   LogicArray each time, cost about 1 ms a comparison, and one training took 13 s of CPU. The testbench
+   now asks for the 16 decisions of a ladder code at once and plays them out on cmp_clk, marking them
+   stale if any output pin moves first. The logic bench takes about 28 s of CPU for 17 cases.
+
+Decisions left by a time-out
+   With the ``trim_wraps`` fault applied to a copy, a trim that its time-out stopped in the middle of a
+   decision left queued decisions in the testbench, and the next training in the same case reported a
+   pin that moved while they were pending, which hid the real miss. The bench now
+   drops queued decisions when a training ends.
+
+Model
+-----
+
+The figures in this section come from the model bench (``benches/model.py``) run through ``signoff sim`` at
+the corner each note names: transistor runs of the driver and its tails, and the model built on them.
+
+Every operating point of the whole driver needs gmin stepping
+   A DC sweep of the whole driver (pre-drivers, output stage, tails, bias, pads and channel) fell back to
+   dynamic gmin stepping at nearly every point, even for a 1 mV step of a knob that moves nothing, so a
+   point cost about 400 Newton iterations (2.5 s at tt) and the first case run, 768 points, took 665 s of
+   CPU at tt. Raising itl1 and itl2 to 400 made it slower (84 s for 36 points), an rshunt of 10 Gohm made
+   gmin stepping fail, and a start from a full .nodeset with gmin stepping off converged for small supply
+   steps but not for a change of code. The bias, a pre-driver, drv_out and the tails each continue from
+   point to point on their own. The bench therefore keeps the whole driver to the states that need it
+   (termination against code, the four static symbols of each preset, the trained levels and both ends of
+   the de-emphasis walk), and runs the fine DAC sweep and every step of the walk on the tails alone, with
+   their emitters held at the voltages the whole driver gives them.
+
+Termination from a transient
+   Stepping term_code in a transient, 0.4 ns a code, left the termination between 41.8 and 43.2 ohm at tt
+   against 42.2 to 56.8 ohm from the DC sweep: a trim switch turns off only as the level shifter's weak
+   PMOS latch charges its gate, which takes far longer than a nanosecond. The termination stays a DC
+   sweep, and the static codes need no faster shifter.
+
+DC sweep after a transient
+   A DC sweep of the static symbols that ran after a transient with the channel's links altered open and
+   back gave both pads at 1.45 V at tt, so the case run holds no transient at all, and the trained run
+   places its AC and pulse runs after every DC sweep.
+
+Pulse windows that overlapped
+   The first pulse run pulsed the six taps 22 UI apart and kept each response from 2 UI before its
+   symbol, but a pulse reaches the far end about 22 UI after its launch, so every window held the tail of
+   the previous tap, and the superposed eye came out at -503 mV with 82 bit errors at tt. Each response is
+   now kept from 16 UI after its symbol for 22 UI, and the superposed eye of the same driver at tt
+   came out at 88.6 mV with no error.
+
+Model bench CPU time
+   The bench's budget is 3 CPU minutes a corner, and it is not met: one model bench run took 309 s of CPU
+   at tt (45 s of it the block power run, which only tt makes), 429 s at slow, 270 s at fast, 298 s at cold
+   and 321 s at hot, each run alone through ``signoff sim`` with other benches sharing the machine. Most of
+   the time goes to the whole driver's DC points, each of which falls back to gmin stepping (about 2.5 s at
+   tt and twice that at slow), and to the 9.6 ns pulse run. Three attempts did not shorten it. One 2D sweep
+   over symbol and case, with the mode and iref taken from a case knob, in place of six symbol sweeps,
+   needed gmin stepping at every point and failed from a cold start at its first point (stopped after 3
+   minutes). The termination from a transient is the note above. A .nodeset of every node from a converged
+   operating point at tt, with gmin stepping left on, still stepped gmin at every point, and the
+   termination sweep had not ended after 5 minutes. One change did help: the pad currents at 99 and 101 uA
+   are the nominal ones scaled by the tails' total current at that iref (0.9899 and 1.0101 at tt, from the
+   tails run), which removed four of the six symbol sweeps of the whole driver.
 Tails, bias and CML after the first lane
 ----------------------------------------
 

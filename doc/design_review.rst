@@ -136,6 +136,76 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        bench use this one map.
      - Not built yet: tree and logic benches (pending ``r5-line-order``). The lane bench already drives
        line j with symbols 8k+j.
+   * - DR9
+     - The RTL sequencer, trained on a case whose LSB plane is 5 % strong, in long, short and long mode
+       again. Each mode change must reload that mode's preset, start the trim from its LSB main fine code
+       (16) and trim again, and no trim may wrap.
+     - high
+     - tx_train runs termination, preset and trim in that order, reloads the preset and trims again on
+       every mode change, and saturates the trim at fine code 0 or 31 with the flag ``trim_low`` or
+       ``trim_high``.
+     - Logic bench (row ``logic_bench``), case ``dr9_long_short_long``, which checks the trim's starting
+       code, the termination and RLM from the codes on the driver pins after each mode. The fault
+       ``trim_wraps`` lets the trim wrap and must fail that row.
+   * - R4
+     - The trim must move both ways from every mode's preset and end near either end of its range: LSB
+       planes 11 % strong and 9.5 % weak land near fine code 0 and 31, and 25 % strong and 15 % weak lie
+       past the range.
+     - medium
+     - Both presets hold LSB main fine 16 in place of a unit, and the trim steps up or down from it.
+     - Logic bench cases ``r4_near_zero`` and ``r4_near_full`` (long, short, long, RLM at least 0.95 and
+       no flag), and ``r4_past_zero`` and ``r4_past_full`` (saturation flag and fine code 0 or 31 in
+       both modes).
+   * - R5
+     - The logic's 64 lines a plane must reach the tree in the order that the tree sends, line 8m + j
+       being input m of branch j.
+     - medium
+     - tx_gearbox drives line i with the i-th symbol of each half word, so line 8m + j is the symbol
+       sent at 8m + j.
+     - Logic bench cases ``gearbox_order`` (six random words) and ``prbs7_order`` (three periods against
+       the PRBS7 reference), which rebuild the serial order through that map. The tree bench is not
+       built yet (pending ``r5-line-order`` for its part).
+   * - DR6
+     - The logic's part of the calibration case: readings quantised to the real 0.2 mV ladder step with
+       5 mV of comparator offset and 0.3 mV rms of noise, termination from 42 to 58 ohm at the middle
+       code, and the LSB plane 5 % strong and weak.
+     - high
+     - A two-step search of 11 decisions, each the majority of 16 comparisons, and readings of the same
+       pad subtracted so that the offset cancels.
+     - Logic bench cases ``rppd_42_ohm``, ``rppd_low``, ``nominal_long``, ``rppd_high``, ``rppd_58_ohm``,
+       ``dr9_long_short_long`` and ``lsb_weak`` (termination 46 to 54 ohm on both sides and RLM at least
+       0.95). The cal bench on transistors is not built yet (pending ``dr6-cal-bench``).
+   * - A1
+     - iref 5 % low makes the test current 1.90 mA, so a 100 mV drop reads 52.6 ohm and the calibration
+       lands about 5 % high.
+     - high
+     - iref within 1 % from the host's reference. The model bench builds a case at 99 and at 101 uA, in
+       which the pad currents follow the tails measured at that iref and the test current scales with
+       it, and trains on each.
+     - Rows ``termination_iref99`` and ``termination_iref101`` (model bench, both sides, 46 to 54 ohm,
+       every corner). The schematic gave 50.3 to 50.9 ohm at 99 uA and 48.9 to 50.0 ohm at 101 uA over
+       the five corners.
+   * - A5
+     - The energy table understated the lane by 47 % (400 mW measured against 271 mW).
+     - medium
+     - The model bench sums the supply power of the lane's blocks (bias, both retimers, FFE, driver), each
+       on supplies of its own at one static state of the trained codes, at tt.
+     - Model bench figure ``block_power_mw`` at tt (384.8 mW from the schematic: bias 2.4, each retimer
+       92.2, FFE 127.2, driver 70.8), beside the lane bench's ``power_mw``. The tree and the calibration
+       blocks are not built yet, so the specification's energy row stays open.
+   * - L2
+     - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
+     - medium
+     - Remove the bleed.
+     - Row ``deemphasis_zero`` in the model bench at every corner, from the whole driver at the first code
+       of the logic's walk (post off). With the bleed removed the schematic gives at most 2e-5 dB.
+   * - DR8
+     - A de-emphasis step at constant peak moved 1.56 % of full swing.
+     - medium
+     - A walk of one fine LSB from main to post in both planes a step.
+     - Rows ``deemphasis_step``, ``deemphasis_range`` and ``deemphasis_zero`` in the model bench at every
+       corner, over the walk that the logic itself steps (``benches/train.py --walk``). The schematic's
+       largest step is 0.78 to 0.81 % of full swing, and the walk ends at 8.52 to 8.58 dB.
    * - L1
      - With iref at 0, or with vdd late, about 230 sg13_lv devices pass 1.32 V, because the tails that hang
        from emitters and follower outputs rise towards vcc.
