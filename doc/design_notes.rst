@@ -373,9 +373,18 @@ Time-step ceiling against a 1 ps run
         - 84.9, 83.0, 90.7 mV
         - 5858
         - 350 s transient
+      * - Lane bench, copy
+        - 4 ps
+        - KLU
+        - 83.30 mV
+        - 84.9, 83.3, 90.3 mV
+        - 4691 (38 rejected)
+        - 326 s transient
 
    The worst eye at 3 ps is 0.22 mV from the 1 ps run, inside the 2 mV that the comparison allows, so the
-   lane now runs with a 3 ps ceiling on KLU. The first eye of the two KLU runs sits 1.7 mV lower than in
+   lane now runs with a 3 ps ceiling on KLU. A 4 ps ceiling still agreed (0.48 mV) but saved only 7 %,
+   because it rejected more steps and needed 4.3 iterations a point. Looser Newton tolerances (vntol 10 uV,
+   abstol 0.1 nA) at 3 ps gave the same eye (83.04 mV) and 347 s, so the defaults stay. The first eye of the two KLU runs sits 1.7 mV lower than in
    the Sparse runs. They start from a different operating point, and the termination trim's level
    shifters in that lane had a floating vdd (see below), so their latches could settle either way. The
    worst eye, which the rows judge, is not the one that moved.
@@ -450,3 +459,67 @@ Power-up bench
    passes through. The bench counts every device past its limit in any run (measure/stress.py, with the
    HBT counted only while it carries over 1 % of its tail) as ``powerup.overstress_devices``, and prints the
    largest voltage between two terminals of any sg13_lv device, body included, as ``powerup.lv_peak_v``.
+
+Saturation in the lane
+   The lane now prints the largest base-collector forward bias of any HBT while it carries over 1 % of
+   the current of all HBTs on its emitter net (``lane.vbc_max_v``, row ``lane_vbc``). Before the clk2_buf
+   resize it was set everywhere by the ck2 receiver of the MSB retimer, xlane.xretimer_msb.xck2.xqb:
+   0.499 V on the first-cut lane at tt, 0.527 V at tt and 0.541 V at tt with the dump-pair driver, and
+   0.595 V at slow (copy runs in the table below).
+
+Lane runs
+   Every run below used the hand-chosen long preset with term_code 8 and no dump units, the ceiling and
+   solver chosen above, and the drivers at their first-solve temperature. The lane bench now takes its
+   codes from the model bench at its own corner. These runs fed the same codes from a file, because the
+   model bench had not reached this branch when they ran.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuits, corner
+        - Bit errors
+        - Worst eye
+        - Width
+        - Largest VBC
+        - Driver rise
+        - Transient CPU
+        - Operating points
+      * - First cut, cold
+        - 0
+        - 76.33 mV
+        - 0.430 UI
+        - 0.468 V
+        - 9.4 K
+        - 482 s
+        - 113 s
+      * - Interface merges, tt, copy
+        - 0
+        - 84.23 mV
+        - 0.445 UI
+        - 0.527 V
+        - 10.7 K
+        - 315 s
+        - 173 s
+      * - Dump-pair driver, tt, copy
+        - 0
+        - 84.39 mV
+        - 0.398 UI
+        - 0.541 V
+        - 8.4 K
+        - 428 s
+        - 193 s
+      * - Dump-pair driver, slow, copy
+        - 0
+        - 72.94 mV
+        - 0.375 UI
+        - 0.595 V
+        - 7.5 K
+        - 463 s
+        - 309 s
+
+   The driver with dump pairs and thick-oxide tails has 1509 kit devices against 1175, and each Newton
+   iteration costs about a third more, so the transient at tt rose from 315 s to 428 s at the same step
+   count. No device was overstressed in any of these runs, and the largest conducting driver VCE fell from
+   1.56 V to 1.33 V (tt) and 1.26 V (slow) with the new driver. KLU's own operating point remains slow at
+   tt and slow (128 to 237 s) even from the first solve's nodes.
+
