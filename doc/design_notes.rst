@@ -467,13 +467,16 @@ Saturation in the lane
    the current of all HBTs on its emitter net (``lane.vbc_max_v``, row ``lane_vbc``). Before the clk2_buf
    resize it was set everywhere by the ck2 receiver of the MSB retimer, xlane.xretimer_msb.xck2.xqb:
    0.499 V on the first-cut lane at tt, 0.527 V at tt and 0.541 V at tt with the dump-pair driver, and
-   0.595 V at slow (copy runs in the table below).
+   0.595 V at slow (copy runs in the table below). With the thick-oxide CML tails and the resized
+   clk2_buf, the largest is 0.492 V at tt in xlane.xretimer_msb.xcs1.xq1, so row lane_vbc still fails.
 
 Lane runs
-   Every run below used the hand-chosen long preset with term_code 8 and no dump units, the ceiling and
-   solver chosen above, and the drivers at their first-solve temperature. The lane bench now takes its
-   codes from the model bench at its own corner. These runs fed the same codes from a file, because the
-   model bench had not reached this branch when they ran.
+   Every run below used the ceiling and solver chosen above and the drivers at their first-solve
+   temperature. The last run took its codes from the model bench at tt, as the lane bench now does: the
+   logic trained term_code 9 and kept the long preset (MSB main 12 and post 4, LSB main 11 with fine 16 and
+   post 4). Its model eye was 80.77 mV against the lane's 79.12 mV over the same 127 symbols, so
+   ``lane.model_error_pct`` is 2.09 %. The runs before it fed the same preset with term_code 8 from a
+   file, because the model bench had not reached this branch when they ran.
 
    .. list-table::
       :header-rows: 1
@@ -518,10 +521,50 @@ Lane runs
         - 7.5 K
         - 463 s
         - 309 s
+      * - Thick-oxide CML tails, tt, copy, trained codes
+        - 0
+        - 79.12 mV
+        - 0.383 UI
+        - 0.492 V
+        - 8.3 K
+        - 498 s
+        - 308 s
 
    The driver with dump pairs and thick-oxide tails has 1509 kit devices against 1175, and each Newton
    iteration costs about a third more, so the transient at tt rose from 315 s to 428 s at the same step
-   count. No device was overstressed in any of these runs, and the largest conducting driver VCE fell from
+   count, and the thick-oxide CML tails raised it to 498 s. No device was overstressed in any of these runs, and the largest conducting driver VCE fell from
    1.56 V to 1.33 V (tt) and 1.26 V (slow) with the new driver. KLU's own operating point remains slow at
    tt and slow (128 to 237 s) even from the first solve's nodes.
+
+Power-up results
+   The table gives the power-up bench's figures through ``signoff sim`` of bench powerup. The first two
+   rows ran on the lane of the interface merges, before the tail repairs, and the last on the lane with
+   thick-oxide CML and driver tails.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuits, corner
+        - Devices overstressed
+        - Largest sg13_lv voltage
+        - CPU
+      * - Interface merges, tt
+        - 209
+        - 1.878 V (iref at 0, retimer latch tail)
+        - 758 s
+      * - Interface merges, hot
+        - 349
+        - 2.042 V (iref at 0, retimer latch tail)
+        - 1031 s
+      * - Thick-oxide tails, tt
+        - 37
+        - 1.200 V (vdd across a driver code inverter)
+        - 1060 s
+
+   With the thick-oxide tails no sg13_lv device passes 1.32 V in any state at tt. The 37 devices left are
+   HBTs. The cascodes xqcp and xqcn of all 18 cml_in receivers carry about 15 uA each from their 40 kohm
+   drain bleeds with the inputs static, and with their collectors near vcc their VCE is 1.77 V (state up
+   at tt). Each is the only HBT on its emitter net, so it counts as conducting. The sink bias helper
+   xlane.xbias.xqhelper passes 1.6 V of VCE once iref falls. In the PRBS run the same cascodes fall to
+   about 1 nA on their off side and reach 1.41 V, so the lane counts none of them.
 
