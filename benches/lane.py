@@ -19,7 +19,7 @@ from measure.eye import EyeError, find_latency, measure_eye  # noqa: E402
 from measure.prbs import gray_planes, prbs7_symbols, symbol_levels  # noqa: E402
 from measure.raw import RawError, read_raw, read_transient  # noqa: E402
 from measure.stress import (HBT, Netlist, StressError, check, flatten, largest_vbc, largest_vce,  # noqa: E402
-                            saved_vectors)  # noqa: E402
+                            saved_vectors)
 
 UI = 62.5e-12
 SYMBOLS = 200
@@ -53,6 +53,7 @@ DRIVER_OUTPUT_CELL = "drv_out"
 
 # npn13G2 thermal resistance at Nx = 4, scaled by (4/Nx)^0.9 as in the kit's model card
 RTH_NX4 = 3260.0
+
 PROBES = ["v(farp)", "v(farn)", "i(vvcc)", "i(vvdd)"]
 SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
 
@@ -424,12 +425,15 @@ def lane_codes(folder, header, netlist, corner, codes_file):
         with open(codes_file) as handle:
             return json.load(handle), None
     try:
-        from benches.model import run as run_model
+        from benches.model import BenchError as ModelError, run as run_model
     except ImportError as error:
         raise BenchError(f"model bench not importable: {error}") from error
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
-    result = run_model(model_folder, header, netlist, corner)
+    try:
+        result = run_model(model_folder, header, netlist, corner)
+    except ModelError as error:
+        raise BenchError(f"model bench failed: {error}") from error
     return result.codes, float(result.model_eye_mv)
 
 
