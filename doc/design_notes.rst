@@ -468,7 +468,8 @@ Saturation in the lane
    resize it was set everywhere by the ck2 receiver of the MSB retimer, xlane.xretimer_msb.xck2.xqb:
    0.499 V on the first-cut lane at tt, 0.527 V at tt and 0.541 V at tt with the dump-pair driver, and
    0.595 V at slow (copy runs in the table below). With the thick-oxide CML tails and the resized
-   clk2_buf, the largest is 0.492 V at tt in xlane.xretimer_msb.xcs1.xq1, so row lane_vbc still fails.
+   clk2_buf, the largest is 0.492 V at tt in xlane.xretimer_msb.xcs1.xq1 and 0.505 V at cold in
+   xlane.xretimer_msb.xsel0.xqa2, so row lane_vbc still fails.
 
 Lane runs
    Every run below used the ceiling and solver chosen above and the drivers at their first-solve
@@ -529,10 +530,19 @@ Lane runs
         - 8.3 K
         - 498 s
         - 308 s
+      * - Thick-oxide CML tails, cold, copy, tt codes from a file
+        - 0
+        - 80.60 mV
+        - 0.375 UI
+        - 0.505 V
+        - 8.8 K
+        - 576 s
+        - 185 s
 
    The driver with dump pairs and thick-oxide tails has 1509 kit devices against 1175, and each Newton
    iteration costs about a third more, so the transient at tt rose from 315 s to 428 s at the same step
-   count, and the thick-oxide CML tails raised it to 498 s. No device was overstressed in any of these runs, and the largest conducting driver VCE fell from
+   count, and the thick-oxide CML tails raised it to 498 s at tt and 576 s at cold, which leaves cold
+   4 % under the 600 s of row lane_cpu. No device was overstressed in any of these runs, and the largest conducting driver VCE fell from
    1.56 V to 1.33 V (tt) and 1.26 V (slow) with the new driver. KLU's own operating point remains slow at
    tt and slow (128 to 237 s) even from the first solve's nodes.
 
