@@ -2,8 +2,8 @@
 .subckt cml_mux2 ap an bp bn selp seln outp outn vbh vcc vss
 
 * loads
-xrp vcc outp vss rppd w=1u l=1u     ; 325 ohm, 0.26 V at 0.8 mA, so a conducting data device keeps VBC under 0.4 V
-xrn vcc outn vss rppd w=1u l=1u
+xrp vcc outp vss rppd w=1u l=0.9u   ; 300 ohm, 0.26 V at the tail's 0.86 mA, so a conducting data device keeps VBC under 0.4 V
+xrn vcc outn vss rppd w=1u l=0.9u
 
 * data pairs
 xqa1 outn ap ea vss npn13G2 Nx=1 selft=0    ; one emitter carries the whole 0.8 mA, under ikf

@@ -221,8 +221,8 @@ Base-collector forward bias in clk_pulse
 Latch swing and VBC
    With 380 ohm loads and 0.86 mA of hv tail, the data and hold devices of cml_latch and cml_mux2 reached
    0.44 V of base-collector forward bias at tt (retimer bench, iref 100 uA), because a conducting device
-   has its base at the high level and its collector at the low level of a 0.33 V swing. The loads are now
-   325 ohm (0.28 V).
+   has its base at the high level and its collector at the low level of a 0.33 V swing. 325 ohm loads gave
+   0.39 V at tt and 0.40 V at slow with iref at 100 uA, so the loads are now 300 ohm (0.26 V).
 
 Retimer line timing
    The retimer bench now measures the slots at the selects of a real main mux4 with its own slot pulses.

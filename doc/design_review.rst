@@ -171,7 +171,7 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        its base.
      - medium
      - Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs.
-       cml_latch and cml_mux2 loads of 325 ohm in place of 380 ohm (their data devices reached 0.44 V). The
+       cml_latch and cml_mux2 loads of 300 ohm in place of 380 ohm (their data devices reached 0.44 V). The
        off-side upper device of clk_pulse still reaches 0.51 V, and three resizings traded it for glitches
        on the idle selects (design notes, "Base-collector forward bias in clk_pulse").
      - Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
