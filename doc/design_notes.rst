@@ -715,3 +715,7 @@ Power-up results
    xlane.xbias.xqhelper passes 1.6 V of VCE once iref falls. In the PRBS run the same cascodes fall to
    about 1 nA on their off side and reach 1.41 V, so the lane counts none of them.
 
+   The bench's four operating points at cold took about 20 minutes of CPU before the sweeps began, so it
+   is given 50 minutes like the lane bench. Its run at cold on the thick-oxide tails had not ended when
+   these notes were written.
+
