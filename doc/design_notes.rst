@@ -717,5 +717,7 @@ Power-up results
 
    The bench's four operating points at cold took about 20 minutes of CPU before the sweeps began, so it
    is given 50 minutes like the lane bench. Its run at cold on the thick-oxide tails had not ended when
-   these notes were written.
+   these notes were written. Read from that run's four finished operating points, 36 devices (the cml_in
+   cascodes again) are overstressed with all up and with iref at 0, none with vdd or vcc at 0, and the
+   largest sg13_lv voltage is 1.14 V, which is vdd. The cold sweeps are not covered yet.
 
