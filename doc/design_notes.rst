@@ -303,8 +303,8 @@ Base-collector forward bias in clk_pulse
 Latch swing and VBC
    With 380 ohm loads and 0.86 mA of hv tail, the data and hold devices of cml_latch and cml_mux2 reached
    0.44 V of base-collector forward bias at tt (retimer bench, iref 100 uA), because a conducting device
-   has its base at the high level and its collector at the low level of a 0.33 V swing. The loads are now
-   325 ohm (0.28 V).
+   has its base at the high level and its collector at the low level of a 0.33 V swing. 325 ohm loads gave
+   0.39 V at tt and 0.40 V at slow with iref at 100 uA, so the loads are now 300 ohm (0.26 V).
 
 Retimer line timing
    The retimer bench now measures the slots at the selects of a real main mux4 with its own slot pulses.
@@ -351,6 +351,7 @@ Block currents
       * - mux4
         - 2.57
         - 2.5
+
 Driver, second cut
 ------------------
 
@@ -435,3 +436,289 @@ Driver bench run time
    is its own independent source. A DC sweep run right after a reset failed at its second point and fell to
    a transient operating point, so the self-heating comparison uses one operating point a level. A corner
    takes 16 to 20 CPU minutes.
+
+Lane run time, self-heating and power-up
+----------------------------------------
+
+The figures in this section come from the lane and power-up benches on the schematic, run one corner at
+a time with no other ngspice run of the lane beside them. Runs marked "copy" used a scratch copy of the
+circuits in which only the supply nets inside tx_lane were renamed (see "Supply net renamed inside
+tx_lane" below). None comes from the model or an extracted layout.
+
+Where the lane spends its time
+   ``rusage all`` at the end of the lane's control block gives the split below, for the first-cut lane
+   at tt with a 2 ps ceiling and the Sparse 1.3 solver (``signoff sim`` of bench lane, corner tt).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Item
+        - Value
+      * - Accepted time points (rejected)
+        - 7855 (3)
+      * - Newton iterations in the transient
+        - 29836, about 3.8 a point
+      * - Operating point
+        - 44 s
+      * - Device evaluation in the transient
+        - 403 s
+      * - LU factor and solve in the transient
+        - 240 s
+      * - Whole analysis
+        - 731 s
+
+   The step count is set by the ceiling (12.5 ns over 7855 points is 1.6 ps a point, against the 2 ps
+   ceiling), and a third of the time went into the sparse solver.
+
+Time-step ceiling against a 1 ps run
+   The ceiling was chosen after one comparison with a 1 ps run of the same deck. Every run in the table is
+   the first-cut lane at tt with the hand-chosen long preset (term_code 8), no driver heating, and the eye
+   of the same 127 compared symbols (first symbol 23).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Ceiling
+        - Solver
+        - Worst eye
+        - Eyes 1, 2, 3
+        - Time points
+        - CPU
+      * - Reference, scratch deck
+        - 1 ps
+        - Sparse
+        - 82.82 mV
+        - 86.6, 82.8, 90.9 mV
+        - 14225
+        - 1131 s (1085 s transient)
+      * - First cut, ``signoff sim``
+        - 2 ps
+        - Sparse
+        - 82.94 mV
+        - 86.6, 82.9, 90.8 mV
+        - 7855
+        - 731 s (687 s transient)
+      * - Lane bench, copy
+        - 2 ps
+        - KLU
+        - 82.98 mV
+        - 84.9, 83.0, 90.8 mV
+        - 7855
+        - 455 s transient
+      * - Lane bench, copy
+        - 3 ps
+        - KLU
+        - 83.04 mV
+        - 84.9, 83.0, 90.7 mV
+        - 5858
+        - 350 s transient
+      * - Lane bench, copy
+        - 4 ps
+        - KLU
+        - 83.30 mV
+        - 84.9, 83.3, 90.3 mV
+        - 4691 (38 rejected)
+        - 326 s transient
+
+   The worst eye at 3 ps is 0.22 mV from the 1 ps run, inside the 2 mV that the comparison allows, so the
+   lane now runs with a 3 ps ceiling on KLU. A 4 ps ceiling still agreed (0.48 mV) but saved only 7 %,
+   because it rejected more steps and needed 4.3 iterations a point. Looser Newton tolerances (vntol 10 uV,
+   abstol 0.1 nA) at 3 ps gave the same eye (83.04 mV) and 347 s, so the defaults stay. The first eye of the two KLU runs sits 1.7 mV lower than in
+   the Sparse runs. They start from a different operating point, and the termination trim's level
+   shifters in that lane had a floating vdd (see below), so their latches could settle either way. The
+   worst eye, which the rows judge, is not the one that moved.
+
+Transient on KLU from a first solve
+   The bench first solves the operating point in a run of its own (Sparse, the bias guesses as nodesets),
+   then runs the transient on KLU with every transistor terminal given the first solve's value as a
+   nodeset. KLU cannot add the diagonal entry that a nodeset needs on a net that touches only kit
+   resistors (vmid), so only transistor terminals are set. A plain op analysis of the lane failed through
+   gmin and source stepping where the operating point of a transient converged by dynamic gmin stepping,
+   so the first solve is a transient of one step. Even from the first solve's nodes, KLU's operating point
+   needed gmin stepping at tt (122 to 153 s), while at cold it took 4 s. Holding the terminals by ``.ic``
+   did not shorten it and moved the eye by 1 mV, so the nodeset stays. The lane prints the transient's CPU
+   as ``lane.cpu_s`` (row ``lane_cpu``), both operating points as ``lane.op_cpu_s``, and the two ngspice
+   processes together as ``lane.total_cpu_s``.
+
+Driver temperature in the lane
+   In the kit's npn13G2 card, selft only scales rth (3260 x (4/Nx)^0.9 K/W), and dtemp is passed to the
+   VBIC instance. ngspice accepts ``dtemp`` on the instance line and through ``alter
+   @q.PATH.qnpn13g2[dtemp]``. A test deck at tt (VBE 0.85 V, VCE 1.5 V, Nx = 1) gave 0.514 mA cold,
+   0.612 mA at dtemp = 10 and 0.717 mA at dtemp = 20, the same as running the whole deck 10 K and 20 K
+   warmer. With selft = 1 the device reached 0.617 mA with its thermal node at 10.5 K, as expected.
+
+   Note that in ngspice a selft = 0 instance of npn13G2 can take the temperature of a selft = 1 instance
+   that is loaded after it. In a deck with a selft = 0 device (Nx = 2) ahead of a selft = 1 device, the
+   first carried 1.235 mA in place of 1.029 mA, which is 10.5 K warmer, while its own thermal node stayed
+   at 0. Swapping the two lines removed the error. A bench that mixes the two settings can therefore heat
+   devices that should be at ambient. For this reason the lane keeps self-heating off everywhere and sets
+   each drv_out HBT's dtemp from its first solve: a pair dissipates its tail current times its VCE on one
+   side or the other, and PRBS7 holds either side on for half the symbols, so each device starts at rth
+   times half the pair's power. The bench fails if a driver's thermal node is not at 0. At tt the main MSB
+   pair starts 10.4 K above ambient on the first-cut driver and 8.4 K on the driver with dump pairs.
+
+Supply net renamed inside tx_lane
+   The xdriver line of tx_lane passes more than 100 nets, and ngspice's numparam replaced its vdd with the
+   text ``{vdd}``, so the driver's vdd became a floating net (xlane.{vdd}, 4 mV in the first solve at tt).
+   The trim level shifters of the termination then have no supply and their latches hold whatever state
+   the operating point gave them. The lane bench now fails when any net name holds a brace. Renaming the
+   supply ports and nets inside tx_lane (lane_vcc and lane_vdd in the copy) removes the renamed net.
+
+Operating point at the slow corner
+   With the bias and driver of the interface merges, a first solve of one 1 ps step failed at slow
+   ("timestep too small" at the initial time point, in the retimer's ck2 receiver xretimer_msb.xck2.xqb),
+   while a 300 ps run at a 3 ps ceiling from the same deck passed. The first solve now runs 5 UI at the
+   lane's own ceiling and keeps only its operating point.
+
+Power-up bench
+   The power-up bench (benches/powerup.py, bench powerup) runs the whole transistor lane, with the long
+   channel and the far end of the lane bench, in each power state and along both supply orders. The data
+   and ck2 inputs and every static code pin hang from vdd through 50 ohm, and the ck4 inputs are held at one
+   phase by dividers from vcc, so each input falls with the supply that drives it. The codes are those of a
+   lane in reset: 16 main units a plane and term_code 8.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - What is solved
+      * - up, iref_off, vdd_off, vcc_off
+        - Operating point with all up, iref at 0, vdd at 0 and vcc at 0 (the other two up)
+      * - vcc_first
+        - vcc swept up with vdd and iref at 0, then vdd, then iref
+      * - vdd_first
+        - vdd swept up with vcc and iref at 0, then vcc, then iref
+      * - power_down
+        - iref swept from 100 uA to 0 with both supplies up
+
+   Each sweep is a DC sweep of 24 steps, so the sequences are quasi-static. Ramps of 100 ns in a
+   transient were tried first: with vdd and iref at 0 the vcc ramp stopped with "timestep too small" at
+   0.23 us in the bias (xlane.xbias.xqsink), and with vcc at 0 the vdd ramp crawled at under 0.1 ns a
+   step. A sweep misses coupling from a fast edge but finds every static level that an order of supplies
+   passes through. The bench counts every device past its limit in any run (measure/stress.py, with the
+   HBT counted only while it carries over 1 % of its tail) as ``powerup.overstress_devices``, and prints the
+   largest voltage between two terminals of any sg13_lv device, body included, as ``powerup.lv_peak_v``.
+
+Saturation in the lane
+   The lane now prints the largest base-collector forward bias of any HBT while it carries over 1 % of
+   the current of all HBTs on its emitter net (``lane.vbc_max_v``, row ``lane_vbc``). Before the clk2_buf
+   resize it was set everywhere by the ck2 receiver of the MSB retimer, xlane.xretimer_msb.xck2.xqb:
+   0.499 V on the first-cut lane at tt, 0.527 V at tt and 0.541 V at tt with the dump-pair driver, and
+   0.595 V at slow (copy runs in the table below). With the thick-oxide CML tails and the resized
+   clk2_buf, the largest is 0.492 V at tt in xlane.xretimer_msb.xcs1.xq1 and 0.505 V at cold in
+   xlane.xretimer_msb.xsel0.xqa2, so row lane_vbc still fails.
+
+Lane runs
+   Every run below used the ceiling and solver chosen above and the drivers at their first-solve
+   temperature. The last run took its codes from the model bench at tt, as the lane bench now does: the
+   logic trained term_code 9 and kept the long preset (MSB main 12 and post 4, LSB main 11 with fine 16 and
+   post 4). Its model eye was 80.77 mV against the lane's 79.12 mV over the same 127 symbols, so
+   ``lane.model_error_pct`` is 2.09 %. The runs before it fed the same preset with term_code 8 from a
+   file, because the model bench had not reached this branch when they ran.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuits, corner
+        - Bit errors
+        - Worst eye
+        - Width
+        - Largest VBC
+        - Driver rise
+        - Transient CPU
+        - Operating points
+      * - First cut, cold
+        - 0
+        - 76.33 mV
+        - 0.430 UI
+        - 0.468 V
+        - 9.4 K
+        - 482 s
+        - 113 s
+      * - Interface merges, tt, copy
+        - 0
+        - 84.23 mV
+        - 0.445 UI
+        - 0.527 V
+        - 10.7 K
+        - 315 s
+        - 173 s
+      * - Dump-pair driver, tt, copy
+        - 0
+        - 84.39 mV
+        - 0.398 UI
+        - 0.541 V
+        - 8.4 K
+        - 428 s
+        - 193 s
+      * - Dump-pair driver, slow, copy
+        - 0
+        - 72.94 mV
+        - 0.375 UI
+        - 0.595 V
+        - 7.5 K
+        - 463 s
+        - 309 s
+      * - Thick-oxide CML tails, tt, copy, trained codes
+        - 0
+        - 79.12 mV
+        - 0.383 UI
+        - 0.492 V
+        - 8.3 K
+        - 498 s
+        - 308 s
+      * - Thick-oxide CML tails, cold, copy, tt codes from a file
+        - 0
+        - 80.60 mV
+        - 0.375 UI
+        - 0.505 V
+        - 8.8 K
+        - 576 s
+        - 185 s
+
+   The driver with dump pairs and thick-oxide tails has 1509 kit devices against 1175, and each Newton
+   iteration costs about a third more, so the transient at tt rose from 315 s to 428 s at the same step
+   count, and the thick-oxide CML tails raised it to 498 s at tt and 576 s at cold, which leaves cold
+   4 % under the 600 s of row lane_cpu. No device was overstressed in any of these runs, and the largest conducting driver VCE fell from
+   1.56 V to 1.33 V (tt) and 1.26 V (slow) with the new driver. KLU's own operating point remains slow at
+   tt and slow (128 to 237 s) even from the first solve's nodes.
+
+Power-up results
+   The table gives the power-up bench's figures through ``signoff sim`` of bench powerup. The first two
+   rows ran on the lane of the interface merges, before the tail repairs, and the last on the lane with
+   thick-oxide CML and driver tails.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuits, corner
+        - Devices overstressed
+        - Largest sg13_lv voltage
+        - CPU
+      * - Interface merges, tt
+        - 209
+        - 1.878 V (iref at 0, retimer latch tail)
+        - 758 s
+      * - Interface merges, hot
+        - 349
+        - 2.042 V (iref at 0, retimer latch tail)
+        - 1031 s
+      * - Thick-oxide tails, tt
+        - 37
+        - 1.200 V (vdd across a driver code inverter)
+        - 1060 s
+
+   With the thick-oxide tails no sg13_lv device passes 1.32 V in any state at tt. The 37 devices left are
+   HBTs. The cascodes xqcp and xqcn of all 18 cml_in receivers carry about 15 uA each from their 40 kohm
+   drain bleeds with the inputs static, and with their collectors near vcc their VCE is 1.77 V (state up
+   at tt). Each is the only HBT on its emitter net, so it counts as conducting. The sink bias helper
+   xlane.xbias.xqhelper passes 1.6 V of VCE once iref falls. In the PRBS run the same cascodes fall to
+   about 1 nA on their off side and reach 1.41 V, so the lane counts none of them.
+
+   The bench's four operating points at cold took about 20 minutes of CPU before the sweeps began, so it
+   is given 50 minutes like the lane bench. Its run at cold on the thick-oxide tails had not ended when
+   these notes were written. Read from that run's four finished operating points, 36 devices (the cml_in
+   cascodes again) are overstressed with all up and with iref at 0, none with vdd or vcc at 0, and the
+   largest sg13_lv voltage is 1.14 V, which is vdd. The cold sweeps are not covered yet.
+
