@@ -47,6 +47,7 @@ SOURCE_OHMS = 50
 CML_SWING = 0.3
 CML_RAMP = 25e-12 / 0.6
 SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
+LANE_SUPPLIES = {lane: name for name, lane in SUPPLY_NETS.items()}
 BIAS_NETS = ("vbn", "vbh", "vbq", "vcas", "vmid")
 
 # Pulse run: the taps are pulsed one after another, 22 UI apart. A pulse reaches the far end about
@@ -613,7 +614,8 @@ def power_deck(header, netlist, ports, codes):
         if tokens[0][0] in "xX":
             block = tokens[0].lower()
             blocks.append(block)
-            tokens = [f"{token.lower()}_{block}" if token.lower() in SUPPLY_NETS else token for token in tokens]
+            tokens = [f"{LANE_SUPPLIES[token.lower()]}_{block}" if token.lower() in LANE_SUPPLIES else token
+                      for token in tokens]
             lines.append(spice.wrapped(tokens[0], tokens[1:]))
         else:
             lines.append(line)
@@ -624,7 +626,7 @@ def power_deck(header, netlist, ports, codes):
     # static inputs through 50 ohm
     levels = knob_values(codes, ports)
     for port in lane_ports:
-        if port in SUPPLY_NETS or port == "vss":
+        if port in LANE_SUPPLIES or port == "vss":
             continue
         if match := re.fullmatch(r"d[ml](\d)", port):
             value = "{vdd}" if int(match.group(1)) % 2 else "0"

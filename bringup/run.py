@@ -10,6 +10,7 @@ sys.path.insert(0, ROOT)
 
 import lane  # noqa: E402
 from measure.stress import HBT, largest_vce, saved_vectors  # noqa: E402
+from model.presets import presets  # noqa: E402
 
 KIT_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 CORNERS = {
@@ -22,6 +23,9 @@ CORNERS = {
 LEAVES = ["cml_in", "clk2_buf", "cml_latch", "cml_mux2", "clk_buf", "clk_pulse", "mux4",
           "drv_pre", "tail_seg", "idac_fine", "drv_out", "pad_esd", "bias"]
 BLOCKS = ["bias", "cml_in", "tx_retimer", "tx_ffe", "tx_driver"]
+
+# Long preset at the middle termination code
+BRINGUP_CODES = dict(presets()["long"], term_code=8)
 
 # Swap order: each step turns one more block into transistors
 STEPS = [
@@ -77,7 +81,7 @@ def run_step(name, transistors, corner, channel, base):
     vectors = lane.PROBES + saved_vectors(devices)
     lane.write_spiceinit(folder)
     with open(os.path.join(folder, "lane.sp"), "w") as handle:
-        handle.write(lane.deck_text(header, files, channel, lane.SYMBOLS * lane.UI, vectors, lane.code_levels()))
+        handle.write(lane.deck_text(header, files, channel, lane.SYMBOLS * lane.UI, vectors, lane.code_levels(BRINGUP_CODES)))
     cpu = lane.run_ngspice(folder)
     _, vdd, vcc, _, _ = CORNERS[corner]
     result, report, power = lane.analyse(folder, devices, corner, (vcc, vdd))

@@ -12,10 +12,13 @@
 + mdump_t0 mdump_t1 mdump_t2 mdump_t3 mdump_t4 mdump_t5 mdump_t6 mdump_t7
 + ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
 + term0 term1 term2 term3 txp txn
-+ vcc vdd vss
++ supply_vcc supply_vdd vss
+
+* The supplies are named supply_vcc and supply_vdd here because numparam rewrites nets named vcc or
+* vdd into parameter text on an instance line of more than about 100 nets, and the driver's line is one.
 
 * bias
-xbias iref vbn vbh vbq vcas vmid vcc vdd vss bias
+xbias iref vbn vbh vbq vcas vmid supply_vcc supply_vdd vss bias
 
 * ck2 to both retimers, each with its own receiver
 cck2 ck2 vss 30f $ wire, est. (to both retimers, about 150 um)
@@ -28,9 +31,9 @@ cck4_270 ck4_270 vss 40f $ wire, est.
 
 * retimers
 xretimer_msb dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
-+ ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n vbn vbh vbq vcas vmid vcc vdd vss tx_retimer
++ ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n vbn vbh vbq vcas vmid supply_vcc supply_vdd vss tx_retimer
 xretimer_lsb dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 ck2 ck4_0 ck4_90 ck4_180 ck4_270
-+ ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n vbn vbh vbq vcas vmid vcc vdd vss tx_retimer
++ ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n vbn vbh vbq vcas vmid supply_vcc supply_vdd vss tx_retimer
 
 * retimer lines to three mux4 each
 cml0p ml0p vss 20f $ wire, est. (about 100 um)
@@ -54,7 +57,7 @@ cll3n ll3n vss 20f $ wire, est.
 xffe ml0p ml0n ml1p ml1n ml2p ml2n ml3p ml3n ll0p ll0n ll1p ll1n ll2p ll2n ll3p ll3n
 + ck4_0 ck4_90 ck4_180 ck4_270
 + mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp lpostn
-+ vbn vbh vbq vcas vmid vcc vdd vss tx_ffe
++ vbn vbh vbq vcas vmid supply_vcc supply_vdd vss tx_ffe
 
 * mux4 outputs to the pre-drivers
 cmprep mprep vss 15f $ wire, est. (about 75 um)
@@ -83,5 +86,5 @@ xdriver mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp
 + mdump_t0 mdump_t1 mdump_t2 mdump_t3 mdump_t4 mdump_t5 mdump_t6 mdump_t7
 + ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
 + term0 term1 term2 term3 txp txn
-+ vbn vbh vbq vcas vmid vcc vdd vss tx_driver
++ vbn vbh vbq vcas vmid supply_vcc supply_vdd vss tx_driver
 .ends tx_lane

@@ -7,9 +7,10 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-for folder in (str(ROOT), str(ROOT / "benches")):
-    if folder not in sys.path:
-        sys.path.insert(0, folder)
+# Put benches/ last, so that "model" is the package and not benches/model.py
+sys.path.insert(0, str(ROOT))
+if str(ROOT / "benches") not in sys.path:
+    sys.path.append(str(ROOT / "benches"))
 
 from logic import (check_training, find_run, first_trim_fine, serial_levels,  # noqa: E402
                    walk_misses)
