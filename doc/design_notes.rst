@@ -232,7 +232,10 @@ Retimer line timing
    19 ps and lines 1 and 3 only 11 ps, because the 90 and 270 phases clock four latches and the others ten.
    With 490 ohm on the 0 and 180 phases and 880 ohm on the others, every line changed 18 to 25 ps after
    its slot opened at tt (one 10-word run at the lane's offset, scratch copy of the retimer bench). The
-   design takes 950 ohm on the 90 and 270 phases to centre lines 1 and 3 a little more.
+   design takes 950 ohm on the 90 and 270 phases to centre lines 1 and 3 a little more. In the retimer
+   bench at tt (signoff sim, schematic, iref 95 to 105 uA) every line changes 13 to 19 ps after its slot
+   opens, and the capture window runs from -85 to 155 ps of ck4_0 after ck2, 135 and 105 ps from the
+   lane's 50 ps.
 
 Block currents
    The table gives each block's vcc current at tt with iref at 100 uA, from one operating point of the bias
