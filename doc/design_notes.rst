@@ -199,7 +199,9 @@ clk2_buf saturation
    At slow the 25-unit sg13_lv tail carried about 2.9 mA at its 0.8 V drain, the shift and loads dropped
    1.48 V, and the conducting collector sat 0.77 V under its base. The pair now has two emitters, its tail
    is 24 hv units (2.5 mA at the tail's real drain voltage), the shift is 300 ohm in place of 340 ohm, and
-   the pair bases sit 0.12 V below the follower outputs on a tap of the follower's drop resistor.
+   the pair bases sit 0.12 V below the follower outputs on a tap of the follower's drop resistor. The
+   largest base-collector forward bias of any conducting HBT in the retimer bench is now 0.39 V at tt and
+   at slow (iref 95 to 105 uA, signoff sim, schematic).
 
 Base-collector forward bias in clk_pulse
    The retimer and mux4 benches now print the largest base-collector forward bias of any conducting HBT
