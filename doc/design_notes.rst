@@ -281,7 +281,9 @@ clk2_buf saturation
    At slow the 25-unit sg13_lv tail carried about 2.9 mA at its 0.8 V drain, the shift and loads dropped
    1.48 V, and the conducting collector sat 0.77 V under its base. The pair now has two emitters, its tail
    is 24 hv units (2.5 mA at the tail's real drain voltage), the shift is 300 ohm in place of 340 ohm, and
-   the pair bases sit 0.12 V below the follower outputs on a tap of the follower's drop resistor.
+   the pair bases sit 0.12 V below the follower outputs on a tap of the follower's drop resistor. The
+   largest base-collector forward bias of any conducting HBT in the retimer bench is now 0.39 V at tt and
+   at slow (iref 95 to 105 uA, signoff sim, schematic).
 
 Base-collector forward bias in clk_pulse
    The retimer and mux4 benches now print the largest base-collector forward bias of any conducting HBT
@@ -314,7 +316,10 @@ Retimer line timing
    19 ps and lines 1 and 3 only 11 ps, because the 90 and 270 phases clock four latches and the others ten.
    With 490 ohm on the 0 and 180 phases and 880 ohm on the others, every line changed 18 to 25 ps after
    its slot opened at tt (one 10-word run at the lane's offset, scratch copy of the retimer bench). The
-   design takes 950 ohm on the 90 and 270 phases to centre lines 1 and 3 a little more.
+   design takes 950 ohm on the 90 and 270 phases to centre lines 1 and 3 a little more. In the retimer
+   bench at tt (signoff sim, schematic, iref 95 to 105 uA) every line changes 13 to 19 ps after its slot
+   opens, and the capture window runs from -85 to 155 ps of ck4_0 after ck2, 135 and 105 ps from the
+   lane's 50 ps.
 
 Block currents
    The table gives each block's vcc current at tt with iref at 100 uA, from one operating point of the bias
