@@ -20,6 +20,8 @@ from measure.prbs import gray_planes, prbs7_symbols, symbol_levels  # noqa: E402
 from measure.raw import RawError, read_raw, read_transient  # noqa: E402
 from measure.stress import (HBT, Netlist, StressError, check, flatten, largest_vbc, largest_vce,  # noqa: E402
                             saved_vectors)
+from model.spice import SpiceError, write_spiceinit  # noqa: E402
+from model.spice import wrapped as _wrapped  # noqa: E402
 
 UI = 62.5e-12
 SYMBOLS = 200
@@ -59,7 +61,8 @@ SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
 
 # Starting guesses for the bias nodes. iref is a current into a diode-connected NMOS that Newton
 # starts off, and without these the operating point failed at slow and cold.
-BIAS_GUESS = {"iref": 0.9, "xlane.vbn": 0.62, "xlane.vbq": 0.95, "xlane.vcas": 1.9, "xlane.vmid": 0.6,
+BIAS_GUESS = {"iref": 0.83, "xlane.vbh": 0.83, "xlane.vbn": 0.62, "xlane.vbq": 0.95, "xlane.vcas": 1.9,
+              "xlane.vmid": 0.6,
               "xlane.xbias.pmos_gate": 1.6, "xlane.xbias.vbq_collector": 1.8}
 
 
@@ -125,17 +128,6 @@ def sent_symbols():
     """PRBS7 symbols for every word the lines carry."""
     words = math.ceil(SYMBOLS / 8) + 1
     return prbs7_symbols(8 * words)
-
-
-def _wrapped(head, words, width=100):
-    lines, line = [], head
-    for word in words:
-        if len(line) + len(word) + 1 > width:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    lines.append(line)
-    return "\n".join(lines)
 
 
 def data_source(name, node, bits, first_edge, low="0", high="{vdd}"):
@@ -240,23 +232,6 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
         lines += [f"tran {TIME_STEP * 1e12:g}p {stop * 1e12:g}p 0 {MAX_STEP * 1e12:g}p", "write lane.raw"]
     lines += ["rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def write_spiceinit(folder):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
-    source = os.path.join(kit, "libs.tech/ngspice/.spiceinit")
-    lines = []
-    with open(source) as handle:
-        for line in handle:
-            if line.strip().startswith("osdi"):
-                path = line.split(None, 1)[1].strip().strip("'\"")
-                path = path.replace("$PDK_ROOT/$PDK", kit)
-                lines.append(f"osdi '{path}'")
-    if not lines:
-        raise BenchError(f"no osdi lines in {source}")
-    lines.append("set num_threads=1")
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
 
 
 def run_ngspice(folder, deck="lane.sp", log_name="ngspice.log"):
@@ -518,6 +493,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, EyeError, RawError, StressError, OSError, KeyError, ValueError) as error:
+    except (BenchError, EyeError, RawError, SpiceError, StressError, OSError, KeyError, ValueError) as error:
         print(f"lane: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -34,7 +34,7 @@ LANE_PARENTS = ("circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/
 POWER_CORNER = "tt"
 # Starting guesses for the bias nodes, as in the lane bench: without them the operating point of
 # the whole lane fails at some corners.
-POWER_GUESS = {"iref": 0.9, "vbn": 0.62, "vbq": 0.95, "vcas": 1.9, "vmid": 0.6,
+POWER_GUESS = {"iref": 0.83, "vbh": 0.83, "vbn": 0.62, "vbq": 0.95, "vcas": 1.9, "vmid": 0.6,
                "xbias.pmos_gate": 1.6, "xbias.vbq_collector": 1.8}
 BIAS = "circuits/bias.spice"
 CHANNEL = "build/channels/ch_long.spice"

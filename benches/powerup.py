@@ -12,6 +12,7 @@ from benches.lane import (BIAS_GUESS, CHANNEL, PARENTS, SUPPLY_NETS, BenchError,
                           lane_pins, pin_levels, run_ngspice, write_spiceinit)
 from measure.raw import RawError, read_raw  # noqa: E402
 from measure.stress import StressError, Waveform, check, lv_peak, saved_vectors  # noqa: E402
+from model.spice import SpiceError  # noqa: E402
 
 SOURCE_OHMS = 50
 IREF = 100e-6
@@ -165,6 +166,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, RawError, StressError, OSError, KeyError) as error:
+    except (BenchError, RawError, SpiceError, StressError, OSError, KeyError) as error:
         print(f"powerup: failed: {error}", file=sys.stderr)
         sys.exit(1)

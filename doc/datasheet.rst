@@ -6,8 +6,9 @@ The lane sends 32 Gb/s as 16 GBd PAM4. It takes two planes of eight 2 Gb/s CMOS 
 six HBT pairs into a 50 ohm termination at each pad. MSB carries 2/3 of the full current and LSB 1/3, so the
 pads show the four levels of a Gray-coded PAM4 symbol (MSB = b1, LSB = b1 xor b0, level = 2 MSB + LSB).
 
-All figures in this sheet are from schematic simulations with estimated wire loads. No block is drawn or
-extracted yet. The run that made each figure is named beside it.
+All figures in this sheet are from schematic simulations with estimated wire loads, or from the training
+logic's simulation, as each table says. No block is drawn or extracted yet. The run that made each figure is
+named beside it.
 
 Pins
 ----
@@ -34,11 +35,15 @@ Pins
    * - ``iref``
      - in
      - current
-     - 100 uA reference current into the lane.
+     - 100 uA reference current into the lane, within 1 % (see below).
    * - ``mpre_t0`` to ``mpre_t2``, ``mmain_t0`` to ``mmain_t15``, ``mpost_t0`` to ``mpost_t5`` (and ``l...`` for LSB)
      - in
      - CMOS, static
      - Thermometer segments of each tap, high = on. An LSB unit is 343.75 uA and an MSB unit 687.5 uA.
+   * - ``mdump_t0`` to ``mdump_t7`` (and ``ldump_t...`` for LSB)
+     - in
+     - CMOS, static
+     - Dump segments of each plane, high = on. A dump unit is one plane unit, steered equally into both pads.
    * - ``mpre_f0`` to ``mpre_f4`` and the other fine codes
      - in
      - CMOS, static
@@ -61,12 +66,26 @@ Signal levels inside the lane
 
 Data between blocks swings from vcc to vcc - 0.3 V (H level). Clock and select inputs of the lower pairs of
 two-level gates swing from about vcc - 0.95 V to vcc - 1.25 V (L level), made by emitter followers on npn13G2
-sinks or by a level-shift resistor. The pre-driver outputs swing down from vcc - 0.7 V, so a conducting driver
-HBT keeps its VCE under 1.6 V at -20 C.
+sinks or by a level-shift resistor. The pre-driver outputs swing down from about vcc - 0.5 V, and a 3 kohm
+tap between them gives the mid level that the dump pairs take on their bases.
 
-Every thin-oxide device sits below the lower emitters of its gate. Nodes near vcc - VBE are sunk by npn13G2
-with rppd degeneration, and the termination trim uses sg13_hv PMOS switches behind a vdd-to-vcc level
-shifter.
+Every tail that hangs from an emitter or a follower output is an sg13_hv NMOS on ``vbh``, so no bias, supply
+order or code can take a thin-oxide device past 1.32 V. The driver's static codes switch each tail source's
+gate between ``vbh`` and ground, with no series switch. Nodes near vcc - VBE are sunk by npn13G2 with rppd
+degeneration, and the termination trim uses sg13_hv PMOS switches behind a vdd-to-vcc level shifter.
+
+Power-up and reference current
+------------------------------
+
+You can apply vcc, vdd and iref in any order, and you can remove iref with both supplies up to power the lane
+down. The power-up bench (``signoff sim signoff/lane.toml powerup``) solves the lane with iref at 0, with vdd at
+0 and with vcc at 0, and sweeps both supply orders and a power-down hold. With vdd absent, a thick-oxide
+pulldown on a hold node keeps every driver tail off.
+
+iref must come from a precision reference within 1 % of 100 uA, because the termination is read as a drop
+over a test current that iref sets (at 95 uA the calibration alone would land 5.3 % high). Every device stays
+within its limits, and the eye rows hold, with iref anywhere from 95 to 105 uA: the driver, mux4 and retimer
+benches run at 95, 100 and 105 uA at every corner, and the model bench calibrates at 99 and 101 uA.
 
 Bias
 ----
@@ -77,59 +96,60 @@ Bias
    * - Net
      - Use
      - Unit
+   * - ``vbh``
+     - gates of the sg13_hv tails of every CML gate, the driver segments, fine DACs and pre-drivers
+     - ``sg13_hv_nmos w=20u l=0.5u ng=4`` carries iref with its drain 0.4 V below its gate
    * - ``vbn``
-     - gates of the NMOS tails
-     - ``sg13_lv_nmos w=4u l=0.5u ng=2`` carries 100 uA with its drain at 0.3 V
+     - gate of the sg13_lv tail of the CMOS-to-CML receivers
+     - ``sg13_lv_nmos w=4u l=0.5u ng=2`` carries 100 uA, copied from iref through the hv PMOS mirror
    * - ``vbq``
      - bases of the npn13G2 sinks, driven by a beta helper
-     - ``npn13G2 Nx=1`` over ``rppd w=1u l=3u`` sinks 188 to 223 uA over the five corners with 190 units loaded (scratch deck of bias alone, not kept)
+     - ``npn13G2 Nx=1`` over ``rppd w=1u l=3u``
    * - ``vcas``
      - cascode bases of the CMOS-to-CML receivers
-     - see ``circuits/bias.spice``
+     - a vcc divider plus one VBE
    * - ``vmid``
      - decision reference, vdd/2
      -
+
+No part of the bias needs vdd, and every current in it comes from iref, so it needs no start-up circuit.
 
 Timing at the pins
 ------------------
 
 The lane bench places ``ck4_0`` rising 50 ps after ``ck2`` rising, and changes the data lines 125 ps before each
-``ck2`` rising edge, at every corner. The retimer bench (``signoff sim signoff/lane.toml retimer``) finds the
-capture window of every line 235 to 240 ps wide at all five corners, and in the earlier runs of the same bench the 50 ps offset lay 90 ps or more
-from both of its edges.
+``ck2`` rising edge, at every corner. An rppd in each retimer clock line delays the retimer's ck4 domain by
+about 25 ps, so every retimer line changes inside its slot s + 2. The retimer bench prints the capture window
+of every line and the margin from the lane's offset to each of its edges.
 
-Mux4 passes input i during slot i, which starts 20 to 31 ps (fast to slow) plus i x 62.5 ps after the
-``ck4_0`` pin edge. Retimer line s changes only in slot s + 2.
+Mux4 passes input i during slot i, which starts a fixed delay plus i x 62.5 ps after the ``ck4_0`` pin edge.
 
 FFE presets
 -----------
 
-Each plane has 16 main, 6 post and 3 pre segments, and a preset never turns on more than 16 units' worth in a
-plane. The LSB main tap keeps its fine code at 16 in place of one coarse unit, so the level trim can move
-either way.
+Each plane has 16 main, 6 post and 3 pre segments and 8 dump segments, and the units on in a plane always add
+up to 16, so the peak current is the same in every mode. The LSB main tap keeps its fine code at 16 in place of
+one coarse unit, so the level trim can move either way. The presets are the reset values of the logic's preset
+registers.
 
 .. list-table::
    :header-rows: 1
 
    * - Preset
-     - MSB pre / main / post (units)
-     - LSB pre / main / post (units, fine)
-     - Used by
-   * - long channel, chosen by hand at tt
-     - 0 / 12 / 4
-     - 0 / 11 + fine 16 / 4
-     - lane bench
-   * - long channel, driver bench
-     - 1 / 11 / 4
-     - 1 / 10 + fine 16 / 4
-     - driver bench, compression figure
-   * - FFE off
-     - 0 / 16 / 0
-     - 0 / 15 + fine 16 / 0
-     - driver bench, swing and levels
+     - MSB pre / main / post / dump (units)
+     - LSB pre / main / post / dump (units, fine)
+   * - long channel
+     - 0 / 12 / 4 / 0
+     - 0 / 11 + fine 16 / 4 / 0
+   * - short channel, half swing
+     - 0 / 7 / 1 / 8
+     - 0 / 6 + fine 16 / 1 / 8
+   * - FFE off (first code of the de-emphasis walk)
+     - 0 / 16 / 0 / 0
+     - 0 / 15 + fine 16 / 0 / 0
 
-Every pair also carries an always-on bleed of 1 % of its plane's current, so a tap that is switched off keeps
-its emitters, the drains of the thin-oxide tail segments, below 1.32 V at the hot corner.
+The de-emphasis walk moves one fine LSB from main to post in both planes a step, from post off to 5 post
+units (long mode), and the logic steps it itself.
 
 Driver figures
 --------------
@@ -233,3 +253,163 @@ From the same sign-off run, schematic.
      - 19.7
      - 27.5
      - 22.3
+
+Training logic
+--------------
+
+``tx_logic`` (``rtl/``) serialises the 128-symbol word, generates PRBS7 and trains the lane. To train, write
+CONTROL, then bit 0 of COMMAND, and poll STATUS until busy clears. Training runs termination calibration, then
+loads the mode's preset, then trims the LSB main fine code with the preset applied. A change of the mode bit
+reloads that mode's preset and trims again, keeping the termination code. Each reading is the ladder code at
+which ``cmp_out`` flips, found by 6 coarse and 5 fine decisions, each the majority of 16 comparisons. Levels and
+drops are differences of two readings of the same pad, so the comparator's offset cancels. The trim steps the
+fine code one LSB at a time until its error changes sign and saturates at 0 or 31 with a flag, never wrapping.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Clock
+     - Function
+   * - ``clk_word``
+     - in
+     -
+     - 125 MHz word clock
+   * - ``clk_ser``
+     - in
+     -
+     - 250 MHz, rising edges aligned with ``clk_word`` (one divider chain)
+   * - ``reset_n``
+     - in
+     - async
+     - Active low, asserted at once, released on each clock through two flip-flops
+   * - ``word[255:0]``
+     - in
+     - ``clk_word``
+     - Symbol k is ``word[2k+1:2k]`` = (b1, b0), symbol 0 sent first
+   * - ``reg_write``, ``reg_read``, ``reg_address[5:0]``, ``reg_write_data[15:0]``
+     - in
+     - ``clk_word``
+     - Register bus
+   * - ``reg_read_data[15:0]``
+     - out
+     - ``clk_word``
+     - Registered, valid the cycle after ``reg_read``
+   * - ``msb[63:0]``, ``lsb[63:0]``
+     - out
+     - ``clk_ser``
+     - Gray planes. Line 8m + j is input m of tree branch j, sent m-th
+   * - ``mpre_t``, ``mmain_t``, ``mpost_t``, ``mdump_t``, ``*_f[4:0]``, the same for ``l``
+     - out
+     - static
+     - Codes in the encoding of the lane's pins
+   * - ``term_code[3:0]``
+     - out
+     - static
+     - Termination trim, reset value 8
+   * - ``cal_en``, ``cal_isink[1:0]``, ``cal_side``, ``cal_coarse[5:0]``, ``cal_fine[4:0]``
+     - out
+     - ``clk_word``
+     - Calibration controls (``cal_isink`` 2 is 2 mA, ``cal_side`` 0 is txp)
+   * - ``cmp_clk``
+     - out
+     - ``clk_word``
+     - One comparison every 4 cycles, high for 2
+   * - ``cmp_out``
+     - in
+     - async
+     - Two-stage synchroniser, sampled 3 cycles after ``cmp_clk`` rises
+
+.. list-table:: Registers
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+     - Reset
+   * - 0x00
+     - CONTROL
+     - RW
+     - [0] mode (0 long, 1 short), [2:1] data source (0 static symbol, 1 word, 2 PRBS7), [3] pad for level readings
+     - 0
+   * - 0x01
+     - COMMAND
+     - W, pulse
+     - [0] train, [1] walk start, [2] walk step, [3] walk stop
+     -
+   * - 0x02
+     - STATUS
+     - R
+     - [0] busy, [1] done, [2] term_timeout, [3] preset_timeout, [4] trim_timeout, [5] trim_low, [6] trim_high,
+       [7] walk_active, [8] walk_end, [9] applied mode, [10] term_valid, [11] loaded
+     - 0
+   * - 0x03
+     - TERM_CODE
+     - R
+     - [3:0]
+     - 8
+   * - 0x04
+     - TERM_TARGET
+     - RW
+     - [11:0] sum of both pads' drops in ladder codes
+     - 444
+   * - 0x05
+     - SETTLE
+     - RW
+     - [7:0] cycles before each reading, [15:8] cycles after each ladder code
+     - 32, 4
+   * - 0x06 to 0x08
+     - TERM_LIMIT, PRESET_LIMIT, TRIM_LIMIT
+     - RW
+     - Time-outs in ticks of 1024 ``clk_word`` cycles (8.19 us)
+     - 64, 1, 128
+   * - 0x09
+     - WALK_POSITION
+     - R
+     - [7:0] fine steps moved to post
+     - 0
+   * - 0x10 to 0x17
+     - Long preset
+     - RW
+     - MSB pre, main, post, dump, then LSB. A tap is [4:0] units and [12:8] fine, a dump [3:0] units
+     - FFE presets above
+   * - 0x18 to 0x1F
+     - Short preset
+     - RW
+     - Same layout
+     - FFE presets above
+   * - 0x20 to 0x27
+     - CODES
+     - R
+     - Applied codes, same layout
+     -
+
+TERM_TARGET 444 is 2 x 100 mV x 0.4444 / 0.2 mV, from the planned divider and ladder step. It must follow
+them when the calibration blocks are built.
+
+.. list-table:: Training steps (Icarus runs of the logic bench on the nominal case)
+   :header-rows: 1
+
+   * - Step
+     - What it does
+     - Time
+     - Time-out at reset
+   * - Termination
+     - Holds symbol 0 and searches term_code by successive approximation on the summed drops of both pads
+       (test current 0 and 2 mA), then keeps the nearer of the last two codes. 20 readings
+     - about 127 us
+     - 524 us
+   * - Preset
+     - Loads the mode's preset, which discards any earlier trim
+     - 0.3 us
+     - 8.19 us
+   * - Trim
+     - Reads levels 0 to 3 on one pad and steps the LSB main fine code until twice the LSB steps less the
+       MSB steps changes sign
+     - 25 us with no step, 430 us at most seen
+     - 1.05 ms
+
+A time-out aborts its step, clears busy and leaves done at 0. A saturated trim sets done and its flag.
+

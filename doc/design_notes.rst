@@ -4,7 +4,9 @@ Design notes
 Each note records a failure met while the lane was brought up, with its cause and the fix now in the
 design. Every figure comes from a schematic simulation at the corner the note names: the lane, retimer,
 mux4 or driver bench run through ``signoff sim``, or a scratch deck of the block alone with the real bias,
-which is not kept in the repository. No figure here comes from the model or an extracted layout.
+which is not kept in the repository. The Logic section's figures come from Icarus runs of the RTL around
+project-written cases, and the Model section says where a figure is the model's. No figure here comes from
+an extracted layout.
 
 Bias
 ----

@@ -59,8 +59,12 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - high
      - A two-step 64 by 32 ladder (0.2 mV at the comparator), majority of 16 decisions, 2 mA test currents,
        and a model that quantises readings to the real step.
-     - Planned: the cal bench over mismatch samples and logic bench cases with real tap sizes
-       (pending ``dr6-cal-bench``).
+
+       A two-step search of 11 decisions, each the majority of 16 comparisons, and readings of the same
+       pad subtracted so that the offset cancels.
+     - Logic bench cases ``rppd_42_ohm``, ``rppd_low``, ``nominal_long``, ``rppd_high``, ``rppd_58_ohm``,
+       ``dr9_long_short_long`` and ``lsb_weak`` (termination 46 to 54 ohm on both sides and RLM at least
+       0.95). The cal bench on transistors is not built yet (pending ``dr6-cal-bench``).
    * - DR7
      - A current-adding 8 dB preset drew 21.5 mA and pulled a pad below the driver base, so emphasised
        symbols saturated.
@@ -74,15 +78,18 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - medium
      - A 5-bit fine DAC of unit/16 and a code walk that moves one fine step from main to post in both
        planes.
-     - Planned: the de-emphasis sweep over the logic's code walk (row ``deemphasis_step``, pending).
+     - Rows ``deemphasis_step``, ``deemphasis_range`` and ``deemphasis_zero`` in the model bench at every
+       corner, over the walk that the logic itself steps (``benches/train.py --walk``). The schematic's
+       largest step is 0.78 to 0.81 % of full swing, and the walk ends at 8.52 to 8.58 dB.
    * - DR9
      - A level trim found before the preset was overwritten, wrapped or mis-scaled when the preset was
        loaded, while training reported success.
      - high
      - Train termination, then the preset, then the level trim with the preset applied; trim again on
        every mode change; saturate with a flag.
-     - Planned: logic bench cases for a trim near full scale and for long, short and long modes
-       (pending ``dr9-logic-cases``).
+     - Logic bench (row ``logic_bench``), case ``dr9_long_short_long``, which checks the trim's starting
+       code, the termination and RLM from the codes on the driver pins after each mode. The fault
+       ``trim_wraps`` lets the trim wrap and must fail that row.
    * - DR10
      - 15 mA gave 652.5 mVppd after losses, so a termination half a step low already failed the swing.
      - medium
@@ -103,7 +110,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - A tap that is switched off leaves its driver pair with only leakage, so at hot (2.625 V, 105 C) its
        emitters, the drains of the sg13_lv tail segments, rise to about 1.4 V.
      - high
-     - A bleed current of about 0.25 % of the plane current in every driver pair.
+     - A bleed of 2.5 % of the plane current in every driver pair (137.5 uA per LSB fine DAC cell). It was
+       removed once thick-oxide tails took over the protection, because it acted as a tap (L1, L2).
      - Driver bench at every corner with pre and post off, printing the largest tail voltage (row
        ``driver_tail_ffe_off``).
    * - R2
@@ -126,55 +134,104 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - medium
      - Every preset holds its LSB main fine code near 16 (one coarse unit fewer for the same total), and
        the trim is checked in both directions for every mode's preset.
-     - The hand-chosen presets of the lane bench keep the LSB main fine code at 16. Planned: logic bench
-       cases in both directions (pending ``r4-trim-both-ways``).
+     - Logic bench cases ``r4_near_zero`` and ``r4_near_full`` (long, short, long, RLM at least 0.95 and
+       no flag), and ``r4_past_zero`` and ``r4_past_full`` (saturation flag and fine code 0 or 31 in
+       both modes).
    * - R5
      - The order of the 64 logic lines into the eight tree branches was not defined, so the link could
        send symbols 0, 8, 16 while every bench passed.
      - medium
      - Input m of branch j takes msb[8m+j] (likewise lsb) and is sent m-th; the logic bench and the tree
        bench use this one map.
-     - Not built yet: tree and logic benches (pending ``r5-line-order``). The lane bench already drives
-       line j with symbols 8k+j.
-   * - DR9
-     - The RTL sequencer, trained on a case whose LSB plane is 5 % strong, in long, short and long mode
-       again. Each mode change must reload that mode's preset, start the trim from its LSB main fine code
-       (16) and trim again, and no trim may wrap.
-     - high
-     - tx_train runs termination, preset and trim in that order, reloads the preset and trims again on
-       every mode change, and saturates the trim at fine code 0 or 31 with the flag ``trim_low`` or
-       ``trim_high``.
-     - Logic bench (row ``logic_bench``), case ``dr9_long_short_long``, which checks the trim's starting
-       code, the termination and RLM from the codes on the driver pins after each mode. The fault
-       ``trim_wraps`` lets the trim wrap and must fail that row.
-   * - R4
-     - The trim must move both ways from every mode's preset and end near either end of its range: LSB
-       planes 11 % strong and 9.5 % weak land near fine code 0 and 31, and 25 % strong and 15 % weak lie
-       past the range.
-     - medium
-     - Both presets hold LSB main fine 16 in place of a unit, and the trim steps up or down from it.
-     - Logic bench cases ``r4_near_zero`` and ``r4_near_full`` (long, short, long, RLM at least 0.95 and
-       no flag), and ``r4_past_zero`` and ``r4_past_full`` (saturation flag and fine code 0 or 31 in
-       both modes).
-   * - R5
-     - The logic's 64 lines a plane must reach the tree in the order that the tree sends, line 8m + j
-       being input m of branch j.
-     - medium
-     - tx_gearbox drives line i with the i-th symbol of each half word, so line 8m + j is the symbol
-       sent at 8m + j.
      - Logic bench cases ``gearbox_order`` (six random words) and ``prbs7_order`` (three periods against
        the PRBS7 reference), which rebuild the serial order through that map. The tree bench is not
        built yet (pending ``r5-line-order`` for its part).
-   * - DR6
-     - The logic's part of the calibration case: readings quantised to the real 0.2 mV ladder step with
-       5 mV of comparator offset and 0.3 mV rms of noise, termination from 42 to 58 ohm at the middle
-       code, and the LSB plane 5 % strong and weak.
+   * - L1
+     - With iref at 0, or with vdd late, about 230 sg13_lv devices pass 1.32 V, because the tails that hang
+       from emitters and follower outputs rise towards vcc.
      - high
-     - A two-step search of 11 decisions, each the majority of 16 comparisons, and readings of the same
-       pad subtracted so that the offset cancels.
-     - Logic bench cases ``rppd_42_ohm``, ``rppd_low``, ``nominal_long``, ``rppd_high``, ``rppd_58_ohm``,
-       ``dr9_long_short_long`` and ``lsb_weak`` (termination 46 to 54 ohm on both sides and RLM at least
-       0.95). The cal bench on transistors is not built yet (pending ``dr6-cal-bench``).
+     - Those tails are sg13_hv NMOS on vbh, whole multiples of the 20 um by 0.5 um unit. The bias makes
+       vbh from iref with no other supply, and the mirror cascode takes its gate from a vcc divider. Every
+       current in the bias comes from iref, so it needs no start-up.
+
+       Every driver tail is an sg13_hv NMOS mirrored from vbh, switched at its gate between vbh and ground by
+       sg13_lv devices on vdd. A thick-oxide pulldown on a hold node keeps the tails off while vdd is absent.
+     - Rows ``powerup_overstress`` and ``powerup_lv_peak`` at every corner: the power-up bench solves
+       four power states and sweeps both supply orders and a power-down hold over the whole lane.
+
+       Rows ``retimer_hv_peak``, ``retimer_tail_headroom``, ``mux4_hv_tail``, ``mux4_tail_headroom``. Lane
+       operating points with iref at 0, vdd at 0 and vcc at 0 at hot and cold (scratch decks, schematic):
+       no CML or bias device past its limit. The power-up bench of the lane covers the ramps.
+
+       Driver bench power states (iref, vdd and vcc each absent, every code off and on) at every corner:
+       rows ``driver_tail_hv``, ``driver_pre_tail_hv`` and ``driver_lv``. The lane's power-up bench covers
+       the rest of the lane.
+   * - L2
+     - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
+     - medium
+     - The bleed is removed. A tap with code 0 has its source gates at ground and carries no current.
+     - Row ``deemphasis_zero`` in the model bench at every corner, from the whole driver at the first code
+       of the logic's walk (post off). With the bleed removed the schematic gives at most 2e-5 dB.
+
+       Driver bench at every corner (the post tap's emitter floats with FFE off, figure ``vds_mpost_v``).
+   * - L3
+     - A half-swing preset raised the conducting VCE to about 1.64 V at cold, and term_code 0 added 25 mV.
+     - high
+     - 8 dump segments a plane on a common-mode pair whose bases take the main pre-driver's mid level, so
+       16 units are always on in a plane. The pre-driver high level is about 0.5 V below vcc.
+     - Driver bench at every corner with full swing, half swing, one dump unit and the long preset at
+       term_code 0, calibrated and 15: row ``driver_vce`` (all states) and ``driver_vbc``.
+   * - L4
+     - The retimer and mux4 benches ran at 100 uA only.
+     - high
+     - Both benches alter iref to 95 and 105 uA in the same deck and print every figure as its worst over
+       the three currents (the retimer repeats its window search from the 100 uA edges).
+
+       Thick-oxide tails (L1), whose limit is 3.6 V. iref's tolerance for the calibration is stated
+       separately (A1).
+     - Rows ``retimer_window``, ``retimer_vbc``, ``retimer_vce``, ``retimer_lv_peak``, ``mux4_settle``,
+       ``mux4_vce``, ``mux4_vbc``, ``mux4_swing`` at every corner.
+
+       Driver bench at every corner with iref at 95, 100 and 105 uA: figures ``vce_max_iref95_v``,
+       ``vce_margin_iref105_mv``, ``tail_margin_iref95_mv`` and the rows ``driver_vce`` and ``driver_tail_hv``.
+   * - L5
+     - Self-heating was off, and a design note claimed under 10 mV of VBE for the main pair.
+     - medium
+     - drv_out takes a selfheat parameter and a start rise for each pair. The driver bench measures the
+       static and the average rise, and the lane starts its driver devices at the average rise.
+     - Driver bench at every corner: VCE, swing and tail voltages with and without self-heating, and
+       ``dtemp_mmain_k`` and the other average rises.
+   * - L6
+     - clk2_buf saturates at slow, with the base-collector junction of its conducting device forward biased
+       by about 0.77 V.
+     - medium
+     - Resize clk2_buf so that a conducting HBT keeps VBC at or below 0.4 V.
+
+       Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs.
+       cml_latch and cml_mux2 loads of 300 ohm in place of 380 ohm (their data devices reached 0.44 V). The
+       off-side upper device of clk_pulse still reaches 0.51 V, and three resizings traded it for glitches
+       on the idle selects (design notes, "Base-collector forward bias in clk_pulse").
+     - Row ``lane_vbc`` at every corner: the lane prints the largest VBC of an HBT carrying over 1 % of
+       its tail (``measure/stress.py``, with tests).
+
+       Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
+   * - L7
+     - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
+       capture window.
+     - medium
+     - An rppd in each retimer clock line delays the retimer's ck4 domain by about 25 ps. The retimer bench
+       measures the slots at a real main mux4 and the window against the lane's offset (50 ps, ck4_0 after
+       ck2).
+     - Rows ``retimer_line_slot`` (at least 10 ps inside the slot), ``retimer_offset_early`` and
+       ``retimer_offset_late`` (at least 40 ps).
+   * - L8
+     - The lane took 708 CPU seconds alone at tt against 600, ``make lane`` exited 1 because the model
+       agreement was not printed, and the fixed term_code 8 hid 20 mV of VCE at cold.
+     - medium
+     - A transient on KLU from a first solve, with a 3 ps ceiling chosen against a 1 ps run, and the lane
+       on the codes that the logic finds at its corner through the model bench.
+     - Row ``lane_cpu`` at every corner (transient CPU, with the operating point printed apart), the 1 ps
+       comparison in the design notes, and row ``model_agreement``.
    * - A1
      - iref 5 % low makes the test current 1.90 mA, so a 100 mV drop reads 52.6 ohm and the calibration
        lands about 5 % high.
@@ -185,57 +242,29 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - Rows ``termination_iref99`` and ``termination_iref101`` (model bench, both sides, 46 to 54 ohm,
        every corner). The schematic gave 50.3 to 50.9 ohm at 99 uA and 48.9 to 50.0 ohm at 101 uA over
        the five corners.
-   * - A5
-     - The energy table understated the lane by 47 % (400 mW measured against 271 mW).
-     - medium
-     - The model bench sums the supply power of the lane's blocks (bias, both retimers, FFE, driver), each
-       on supplies of its own at one static state of the trained codes, at tt.
-     - Model bench figure ``block_power_mw`` at tt (372.8 mW from the schematic: bias 2.4, each retimer
-       87.9, FFE 123.7, driver 70.8), beside the lane bench's ``power_mw``. The tree and the calibration
-       blocks are not built yet, so the specification's energy row stays open.
-   * - L2
-     - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
-     - medium
-     - Remove the bleed.
-     - Row ``deemphasis_zero`` in the model bench at every corner, from the whole driver at the first code
-       of the logic's walk (post off). With the bleed removed the schematic gives at most 2e-5 dB.
-   * - DR8
-     - A de-emphasis step at constant peak moved 1.56 % of full swing.
-     - medium
-     - A walk of one fine LSB from main to post in both planes a step.
-     - Rows ``deemphasis_step``, ``deemphasis_range`` and ``deemphasis_zero`` in the model bench at every
-       corner, over the walk that the logic itself steps (``benches/train.py --walk``). The schematic's
-       largest step is 0.78 to 0.81 % of full swing, and the walk ends at 8.52 to 8.58 dB.
-   * - L1
-     - With iref at 0, or with vdd late, about 230 sg13_lv devices pass 1.32 V, because the tails that hang
-       from emitters and follower outputs rise towards vcc.
+   * - A2
+     - A series sg13_hv switch at a vdd-level gate has no overdrive at cold.
      - high
-     - Thick-oxide tails under every emitter and follower output, a vcc-derived cascode gate and a start-up
-       where needed.
-     - Rows ``powerup_overstress`` and ``powerup_lv_peak`` at every corner: the power-up bench solves
-       four power states and sweeps both supply orders and a power-down hold over the whole lane.
-   * - L6
-     - clk2_buf saturates at slow, with the base-collector junction of its conducting device forward biased
-       by about 0.77 V.
-     - medium
-     - Resize clk2_buf so that a conducting HBT keeps VBC at or below 0.4 V.
-     - Row ``lane_vbc`` at every corner: the lane prints the largest VBC of an HBT carrying over 1 % of
-       its tail (``measure/stress.py``, with tests).
-   * - L8
-     - The lane took 708 CPU seconds alone at tt against 600, ``make lane`` exited 1 because the model
-       agreement was not printed, and the fixed term_code 8 hid 20 mV of VCE at cold.
-     - medium
-     - A transient on KLU from a first solve, with a 3 ps ceiling chosen against a 1 ps run, and the lane
-       on the codes that the logic finds at its corner through the model bench.
-     - Row ``lane_cpu`` at every corner (transient CPU, with the operating point printed apart), the 1 ps
-       comparison in the design notes, and row ``model_agreement``.
+     - The CML blocks and the bias use no series switch. Every tail is a plain hv source on vbh.
+
+       No series switch: each hv source's gate is switched. The sources themselves still load the emitter
+       node (1.12 pF on the MSB main emitter at cold), which the bench's transients include.
+     - Netlists of circuits/ (no switch in the CML cells).
+
+       Driver bench at every corner: each tail's drain voltage (``vds_mmain_v`` and so on), I_full against
+       its 48 LSB units (``ifull_ma``, ``unit_current_ua``) and the swing at full and half current.
    * - A3
      - At hot with iref at 0, the tail drains of mux4, clk_pulse, cml_latch, cml_mux2, drv_pre and
        clk2_buf sit near 1.87 V with their gates at 0.
      - high
      - sg13_hv tails sized for VDS,sat of 0.2 V at cold, or a clamp that needs no bias.
+
+       hv tails as in L1. Each cml_in drain has its own 40 kohm rhigh to vss, so its cascode carries about
+       25 uA in every state (largest sg13_lv voltage with vdd at 0: 1.15 V at hot).
      - Row ``powerup_lv_peak``, the largest terminal voltage of any sg13_lv device in the whole lane over
        every power state and sequence.
+
+       Row ``retimer_lv_peak`` and the lane power-state operating points of L1.
    * - A4
      - A 5 ns thermal time constant and a 1 us bias settling cannot fit a 12.5 ns record, and a 1 ps
        ceiling doubles the steps of a run that is already over budget.
@@ -244,103 +273,16 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        and the ceiling was chosen once against a 1 ps run.
      - ``lane.cpu_s`` and ``lane.op_cpu_s`` printed by the lane, ``lane.driver_rise_max_k`` beside them,
        and the comparison recorded in the design notes.
-   * - L1
-     - With iref at 0 the CML loads pull every node to vcc, and the sg13_lv tails under emitters and
-       followers (cml_latch, cml_mux2, clk2_buf, clk_pulse, mux4) rose to 1.9 to 2.4 V. The bias's mirror
-       cascode had its gate on vdd.
-     - high
-     - Those tails are sg13_hv NMOS on vbh, whole multiples of the 20 um by 0.5 um unit. The bias makes
-       vbh from iref with no other supply, and the mirror cascode takes its gate from a vcc divider.
-     - Rows ``retimer_hv_peak``, ``retimer_tail_headroom``, ``mux4_hv_tail``, ``mux4_tail_headroom``. Lane
-       operating points with iref at 0, vdd at 0 and vcc at 0 at hot and cold (scratch decks, schematic):
-       no CML or bias device past its limit. The power-up bench of the lane covers the ramps.
-   * - A2
-     - A series sg13_hv switch at a vdd-level gate has no overdrive at cold.
-     - high
-     - The CML blocks and the bias use no series switch. Every tail is a plain hv source on vbh.
-     - Netlists of circuits/ (no switch in the CML cells).
-   * - A3
-     - With iref at 0 the mux4 tail sat near 1.87 V at hot with its gate at 0, and the same held in
-       clk_pulse, cml_latch, cml_mux2 and clk2_buf. With vdd at 0 the sg13_lv pair of cml_in had both
-       inputs low and its drains floated to vcas less a leakage VBE.
-     - high
-     - hv tails as in L1. Each cml_in drain has its own 40 kohm rhigh to vss, so its cascode carries about
-       25 uA in every state (largest sg13_lv voltage with vdd at 0: 1.15 V at hot).
-     - Row ``retimer_lv_peak`` and the lane power-state operating points of L1.
-   * - L4
-     - The retimer and mux4 benches ran at 100 uA only.
-     - high
-     - Both benches alter iref to 95 and 105 uA in the same deck and print every figure as its worst over
-       the three currents (the retimer repeats its window search from the 100 uA edges).
-     - Rows ``retimer_window``, ``retimer_vbc``, ``retimer_vce``, ``retimer_lv_peak``, ``mux4_settle``,
-       ``mux4_vce``, ``mux4_vbc``, ``mux4_swing`` at every corner.
-   * - L6
-     - clk2_buf at slow: the 25-unit tail carried 2.9 mA, and its conducting collector sat 0.77 V under
-       its base.
-     - medium
-     - Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs.
-       cml_latch and cml_mux2 loads of 300 ohm in place of 380 ohm (their data devices reached 0.44 V). The
-       off-side upper device of clk_pulse still reaches 0.51 V, and three resizings traded it for glitches
-       on the idle selects (design notes, "Base-collector forward bias in clk_pulse").
-     - Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
-   * - L7
-     - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
-       capture window.
-     - medium
-     - An rppd in each retimer clock line delays the retimer's ck4 domain by about 25 ps. The retimer bench
-       measures the slots at a real main mux4 and the window against the lane's offset (50 ps, ck4_0 after
-       ck2).
-     - Rows ``retimer_line_slot`` (at least 10 ps inside the slot), ``retimer_offset_early`` and
-       ``retimer_offset_late`` (at least 40 ps).
    * - A5
-     - The retimers drew about 54 mA and two-level tails ran 14 to 20 % above nominal.
+     - The energy table understated the lane by 47 % (400 mW measured against 271 mW).
      - medium
-     - The hv reference sits at 0.38 to 0.47 V of drain, near the tails' drains, and every block keeps its
+     - The model bench sums the supply power of the lane's blocks (bias, both retimers, FFE, driver), each
+       on supplies of its own at one static state of the trained codes, at tt.
+
+       The hv reference sits at 0.38 to 0.47 V of drain, near the tails' drains, and every block keeps its
        first current. Block currents at tt are recorded in the design notes.
-     - Model bench energy sum against the lane's supply power at tt.
-   * - L1
-     - With iref at 0, or vdd late, the driver emitters (the drains of the sg13_lv tail_seg and idac_fine
-       switches) and the pre-driver tails rose to 2.0 to 2.2 V.
-     - high
-     - Every driver tail is an sg13_hv NMOS mirrored from vbh, switched at its gate between vbh and ground by
-       sg13_lv devices on vdd. A thick-oxide pulldown on a hold node keeps the tails off while vdd is absent.
-     - Driver bench power states (iref, vdd and vcc each absent, every code off and on) at every corner:
-       rows ``driver_tail_hv``, ``driver_pre_tail_hv`` and ``driver_lv``. The lane's power-up bench covers
-       the rest of the lane.
-   * - L2
-     - The always-on bleed of the post tap flowed through its toggling pair, 0.43 dB of de-emphasis with the
-       post tap off.
-     - medium
-     - The bleed is removed. A tap with code 0 has its source gates at ground and carries no current.
-     - Driver bench at every corner (the post tap's emitter floats with FFE off, figure ``vds_mpost_v``).
-       Planned: ``deemphasis_zero`` in the model bench.
-   * - L3
-     - A half-swing preset raised the conducting VCE to about 1.64 V at cold, and term_code 0 added 25 mV.
-     - high
-     - 8 dump segments a plane on a common-mode pair whose bases take the main pre-driver's mid level, so
-       16 units are always on in a plane. The pre-driver high level is about 0.5 V below vcc.
-     - Driver bench at every corner with full swing, half swing, one dump unit and the long preset at
-       term_code 0, calibrated and 15: row ``driver_vce`` (all states) and ``driver_vbc``.
-   * - L4
-     - At hot an iref 3.5 % low erased the 20 mV margin of the thin-oxide tails, and at cold the conducting
-       VCE rose 4 mV per percent of iref.
-     - high
-     - Thick-oxide tails (L1), whose limit is 3.6 V. iref's tolerance for the calibration is stated
-       separately (A1).
-     - Driver bench at every corner with iref at 95, 100 and 105 uA: figures ``vce_max_iref95_v``,
-       ``vce_margin_iref105_mv``, ``tail_margin_iref95_mv`` and the rows ``driver_vce`` and ``driver_tail_hv``.
-   * - L5
-     - Self-heating was off, and a design note claimed under 10 mV of VBE for the main pair.
-     - medium
-     - drv_out takes a selfheat parameter and a start rise for each pair. The driver bench measures the
-       static and the average rise, and the lane starts its driver devices at the average rise.
-     - Driver bench at every corner: VCE, swing and tail voltages with and without self-heating, and
-       ``dtemp_mmain_k`` and the other average rises.
-   * - A2
-     - An sg13_hv series switch gated at a vdd-level code has no overdrive at cold, and made wide enough it
-       adds about 1 pF to an emitter node budgeted at 30 fF.
-     - high
-     - No series switch: each hv source's gate is switched. The sources themselves still load the emitter
-       node (1.12 pF on the MSB main emitter at cold), which the bench's transients include.
-     - Driver bench at every corner: each tail's drain voltage (``vds_mmain_v`` and so on), I_full against
-       its 48 LSB units (``ifull_ma``, ``unit_current_ua``) and the swing at full and half current.
+     - Model bench figure ``block_power_mw`` at tt (372.8 mW from the schematic: bias 2.4, each retimer
+       87.9, FFE 123.7, driver 70.8), beside the lane bench's ``power_mw``. The tree and the calibration
+       blocks are not built yet, so the specification's energy row stays open.
+
+       Model bench energy sum against the lane's supply power at tt.
