@@ -569,8 +569,9 @@ Supply net renamed inside tx_lane
    The xdriver line of tx_lane passes more than 100 nets, and ngspice's numparam replaced its vdd with the
    text ``{vdd}``, so the driver's vdd became a floating net (xlane.{vdd}, 4 mV in the first solve at tt).
    The trim level shifters of the termination then have no supply and their latches hold whatever state
-   the operating point gave them. The lane bench now fails when any net name holds a brace. Renaming the
-   supply ports and nets inside tx_lane (lane_vcc and lane_vdd in the copy) removes the renamed net.
+   the operating point gave them. The lane bench now fails when any net name holds a brace. tx_lane now
+   names its supply ports and nets supply_vcc and supply_vdd, as the top-level decks already did, and the
+   model bench's block power deck maps them back to vcc and vdd of each block.
 
 Operating point at the slow corner
    With the bias and driver of the interface merges, a first solve of one 1 ps step failed at slow
