@@ -94,7 +94,7 @@ def code_levels(codes):
 
 
 def check_codes(codes):
-    """Every field in range and exactly 16 units a plane."""
+    """Every field in range, and 16 units a plane within the level trim's reach."""
     try:
         for plane in ("msb", "lsb"):
             taps = codes[plane]
@@ -105,9 +105,12 @@ def check_codes(codes):
             dump = taps.get("dump", 0)
             if not 0 <= dump <= DUMP_SEGMENTS:
                 raise BenchError(f"{plane} dump code {dump} out of range")
+            # The level trim moves the LSB main fine code away from its preset's 16, so the LSB plane may
+            # sit up to one unit either side of 16; the MSB plane holds exactly 16.
             total = sum(taps[tap][0] + taps[tap][1] / 16 for tap in SEGMENTS) + dump
-            if abs(total - 16) > 1e-9:
-                raise BenchError(f"{plane} codes turn on {total:g} units, not 16")
+            reach = 1 if plane == "lsb" else 1e-9
+            if not -reach <= total - 16 < reach:
+                raise BenchError(f"{plane} codes turn on {total:g} units, out of reach of 16")
         if not 0 <= codes["term_code"] < 2 ** TERM_BITS:
             raise BenchError(f"term_code {codes['term_code']} out of range")
     except (KeyError, TypeError, ValueError) as error:

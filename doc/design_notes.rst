@@ -573,6 +573,13 @@ Supply net renamed inside tx_lane
    names its supply ports and nets supply_vcc and supply_vdd, as the top-level decks already did, and the
    model bench's block power deck maps them back to vcc and vdd of each block.
 
+Trained codes refused at fast
+   The lane bench required exactly 16 units in each plane, but the level trim moves the LSB main fine code
+   away from the preset's 16 by design. At fast the logic trimmed it to 17 (16.0625 units), and the lane
+   bench stopped before its transient in the sign-off run. The LSB plane may now sit within one unit of 16,
+   the trim's whole reach, while the MSB plane still holds exactly 16. The lane at fast then ran on the
+   trained codes with no bit error (``signoff sim signoff/lane.toml lane --corner fast``, schematic).
+
 Operating point at the slow corner
    With the bias and driver of the interface merges, a first solve of one 1 ps step failed at slow
    ("timestep too small" at the initial time point, in the retimer's ck2 receiver xretimer_msb.xck2.xqb),
