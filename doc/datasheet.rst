@@ -154,65 +154,107 @@ units (long mode), and the logic steps it itself.
 Driver figures
 --------------
 
-From the driver bench in the sign-off run of ``.ci/run`` (``signoff sim signoff/lane.toml driver --corner C``
-runs the same deck), with the long channel and the 100 ohm far end as the load. Schematic.
+From the driver bench (``signoff sim signoff/lane.toml driver --corner C``), with the long channel and the
+100 ohm far end as the load and the driver's HBTs self-heated where the row says so. Schematic. Every figure
+in the worst-state rows is the worst over iref at 95, 100 and 105 uA, full swing, half swing (8 main and 8
+dump units), one dump unit and the long preset at term_code 0, the calibrated code and 15.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Swing, FFE off (mVppd)
-     - RLM untrimmed
-     - Peak against linear sum (%)
-     - Termination over the trim (ohm)
-     - Best code (ohm)
-     - Largest conducting VCE (V)
-     - Tail with pre and post off (V)
-   * - tt
-     - 863.5
-     - 0.9998
-     - 0.41
-     - 41.9 to 56.8
-     - 9 (49.7)
-     - 1.37
-     - 1.08
-   * - slow
-     - 830.0
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Swing, FFE off (mVppd)
+     - 835.1
+     - 751.9
+     - 926.3
+     - 846.4
+     - 812.2
+   * - Swing, half-swing preset (mVppd)
+     - 422.6
+     - 384.5
+     - 467.3
+     - 428.7
+     - 412.5
+   * - I_full against 16.5 mA (mA)
+     - 16.64
+     - 15.23
+     - 18.34
+     - 16.73
+     - 16.40
+   * - RLM untrimmed
+     - 0.9986
+     - 0.9947
+     - 0.9995
      - 0.9983
-     - 0.51
-     - 47.2 to 62.7
-     - 3 (49.7)
-     - 1.41
-     - 0.96
-   * - fast
-     - 902.1
-     - 1.0000
-     - 0.55
+     - 0.9986
+   * - Termination over the trim (ohm)
+     - 41.9 to 56.8
+     - 47.2 to 62.8
      - 37.3 to 51.3
-     - 14 (50.0)
-     - 1.32
-     - 1.22
-   * - cold
-     - 815.7
-     - 0.9997
-     - 0.39
      - 45.9 to 61.8
+     - 38.3 to 51.9
+   * - Best code of the bench's sweep (ohm)
+     - 9 (49.7)
+     - 3 (49.7)
+     - 14 (50.0)
      - 5 (50.2)
-     - 1.44
-     - 0.89
-   * - hot
-     - 924.6
-     - 0.9997
-     - 0.38
-     - 38.4 to 51.9
      - 13 (49.6)
-     - 1.25
-     - 1.30
+   * - Largest conducting VCE, worst state (V)
+     - 1.355
+     - 1.299
+     - 1.448
+     - 1.415
+     - 1.476
+   * - Largest conducting VBC, worst state (V)
+     - 0.214
+     - 0.174
+     - 0.325
+     - 0.219
+     - 0.227
+   * - Largest sg13_hv tail voltage, any state (V)
+     - 2.18
+     - 2.12
+     - 2.40
+     - 2.36
+     - 2.29
+   * - Drain of the MSB main tail / dump tail / pre-driver tail (V)
+     - 1.07 / 0.97 / 0.82
+     - 0.96 / 0.84 / 0.81
+     - 1.19 / 1.09 / 0.88
+     - 0.85 / 0.73 / 0.59
+     - 1.32 / 1.23 / 1.10
+   * - Driver supply power (mW)
+     - 70.5
+     - 62.1
+     - 80.8
+     - 66.8
+     - 73.9
+
+I_full follows the hv reference, whose drain sits near 0.45 V while the driver tails sit at 0.73 to 1.32 V, so
+it runs 7.7 % low at slow and 11 % high at fast. The swing at slow still keeps 102 mV above 650 mVppd on the
+schematic.
+
+Self-heating
+~~~~~~~~~~~~
+
+A static symbol heats the conducting MSB main device by 19.9 K at tt (16.8 K at hot to 22.3 K at cold) and
+lowers its VBE by 14.4 mV. Running drv_out with self-heating on raises the swing by 0.3 to 0.7 % and lowers the
+largest output-stage VCE by 15 to 20 mV, and leaves the tail voltages unchanged. The lane starts each driver
+HBT at its PRBS-average temperature through the instance's dtemp, computed from the pair's power in a first
+solve (the MSB main pair starts 8.3 K above ambient at tt).
 
 Block figures
 -------------
 
-From the same sign-off run, schematic.
+Schematic, each figure the worst over iref at 95, 100 and 105 uA. The retimer figures come from the retimer
+bench in the sign-off run of ``.ci/run`` (hot from a ``signoff sim`` run of the same bench on the same
+circuits), and the mux4 figures from ``signoff sim signoff/lane.toml mux4`` runs of the final cells. The
+VBC rows are missed where they pass 0.4 V and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -226,33 +268,69 @@ From the same sign-off run, schematic.
    * - Retimer capture window (ps)
      - 240
      - 240
-     - 240
+     - 245
      - 235
      - 240
+   * - Margin from the lane's offset to the early / late window edge (ps)
+     - 135 / 105
+     - 125 / 115
+     - 145 / 100
+     - 120 / 115
+     - 145 / 95
+   * - Smallest margin of a retimer line inside its slot s + 2 (ps)
+     - 13.2
+     - 14.8
+     - 10.7
+     - 15.0
+     - 11.4
    * - Retimer ck2 edge, 10 to 90 % (ps)
-     - 36.8
-     - 45.5
-     - 29.4
-     - 42.4
-     - 32.5
+     - 37.2
+     - 48.3
+     - 30.0
+     - 43.0
+     - 33.7
+   * - Retimer largest conducting VBC (V), against 0.4
+     - 0.392
+     - 0.387
+     - 0.444
+     - 0.417
+     - 0.350
+   * - Retimer largest sg13_lv terminal voltage (V)
+     - 1.282
+     - 1.240
+     - 1.298
+     - 1.288
+     - 1.295
    * - Mux4 settled by mid-slot (%)
-     - 97.4
-     - 96.1
-     - 97.9
+     - 97.8
      - 96.9
-     - 97.7
+     - 98.1
+     - 97.6
+     - 97.9
    * - Slot pulse edge (ps)
-     - 23.1
-     - 28.2
-     - 18.4
-     - 25.7
-     - 20.7
-   * - Slot start after the ck4_0 pin edge (ps)
-     - 24.5
-     - 31.0
-     - 19.7
-     - 27.5
-     - 22.3
+     - 24.1
+     - 29.1
+     - 19.1
+     - 26.2
+     - 21.9
+   * - Slot pulse overlap (ps)
+     - 14.9
+     - 15.9
+     - 11.9
+     - 15.8
+     - 13.7
+   * - Mux4 output swing (mV)
+     - 278
+     - 340
+     - 253
+     - 304
+     - 264
+   * - Mux4 largest conducting VBC (V), against 0.4
+     - 0.512
+     - 0.515
+     - 0.493
+     - 0.532
+     - 0.479
 
 Training logic
 --------------

@@ -737,3 +737,15 @@ Power-up results
    cascodes again) are overstressed with all up and with iref at 0, none with vdd or vcc at 0, and the
    largest sg13_lv voltage is 1.14 V, which is vdd. The cold sweeps are not covered yet.
 
+Power-up sweeps that do not converge
+   In the sign-off run of ``.ci/run`` the power-up bench finished at slow (670 CPU s) and hot (1488 CPU s)
+   only. At tt, fast and cold the vcc-first sweep (vdd and iref at 0 while vcc rises) failed gmin and source
+   stepping at a point and fell back to a transient operating point, which had not ended 40 minutes later,
+   and the run was stopped at the bench's limit. The bench's limit is now 40 minutes, so the three corners
+   fail by time-out rather than hold the sign-off run, and both power-up rows stay in ``signoff/pending``.
+   At slow and hot no sg13_lv device passes 1.32 V in any state (1.14 and 1.26 V, the vdd level), which is
+   what the thick-oxide tails were for. The count of overstressed devices (93 at slow, 100 at hot) is made of
+   HBTs past 1.6 V of VCE while they carry more than 1 % of their tail: the idle cascodes of cml_in, whose
+   drain bleeds keep about 15 uA in them while vcas sits low, the pre-driver follower sinks while iref
+   ramps, and the sink-bias helper once iref falls. None of these has been worked on yet.
+

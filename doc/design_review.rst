@@ -166,6 +166,10 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        Driver bench power states (iref, vdd and vcc each absent, every code off and on) at every corner:
        rows ``driver_tail_hv``, ``driver_pre_tail_hv`` and ``driver_lv``. The lane's power-up bench covers
        the rest of the lane.
+
+       Open: at slow and hot no sg13_lv device of the lane passes 1.32 V in any power state, but HBTs pass
+       1.6 V of VCE while the states are swept (93 and 100 devices), and the sweeps do not converge at tt,
+       fast and cold (design notes, "Power-up sweeps that do not converge").
    * - L2
      - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
      - medium
@@ -215,6 +219,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        its tail (``measure/stress.py``, with tests).
 
        Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
+
+       Open: in the sign-off run the lane reached 0.47 to 0.52 V and mux4 0.48 to 0.53 V, both at the same
+       clk_pulse device, and the retimer 0.44 V at fast and 0.42 V at cold (``signoff/pending``).
    * - L7
      - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
        capture window.
@@ -231,7 +238,11 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - A transient on KLU from a first solve, with a 3 ps ceiling chosen against a 1 ps run, and the lane
        on the codes that the logic finds at its corner through the model bench.
      - Row ``lane_cpu`` at every corner (transient CPU, with the operating point printed apart), the 1 ps
-       comparison in the design notes, and row ``model_agreement``.
+       comparison in the design notes, and row ``model_agreement``. In the sign-off run the lane ran on
+       its trained codes with no bit error at every corner, and the model agreed within 4.0 to 11.7 %. Its
+       transient took 451 to 492 s at tt, slow and hot but 624 s at cold and 630 s at fast with eight jobs
+       sharing eight cores, so ``lane_cpu`` stays open, and ``make lane`` exits 1 while ``lane_vbc`` is
+       missed.
    * - A1
      - iref 5 % low makes the test current 1.90 mA, so a 100 mV drop reads 52.6 ohm and the calibration
        lands about 5 % high.

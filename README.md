@@ -1,54 +1,70 @@
 # budgettransmit
 
-budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 process. Its fast path is npn13G2 CML at 2.5 V, and its serialiser and control are sg13_lv CMOS at 1.2 V. The output stage sums six segmented HBT pairs into a 3-tap FFE (pre, main, post), with MSB at twice the LSB weight, and drives the pads through an rppd termination with a 4-bit trim behind 150 fF of ESD per side. Every block is a hand-written ngspice subcircuit under `circuits/`.
+budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 process. Its fast path is npn13G2 CML at 2.5 V, and its serialiser and control are sg13_lv CMOS at 1.2 V. The output stage sums six segmented HBT pairs into a 3-tap FFE (pre, main, post), with MSB at twice the LSB weight, and a common-mode dump pair per plane keeps 16 units on in every mode. It drives the pads through an rppd termination with a 4-bit trim behind 150 fF of ESD per side. SystemVerilog logic calibrates the termination and trims the level ratio around a Python peak-distortion model whose parameters come from transistor runs at the same corner, and the transistor lane then runs on the codes the logic found. Every block is a hand-written ngspice subcircuit under `circuits/`.
 
 ```
- d_msb[7:0], d_lsb[7:0] @2 Gb/s (CMOS)      ck2 (CMOS)        ck4_0/90/180/270 (CML)     iref
-      |                                       |                   |                        |
- [cml_in x16] ------------------------- [cml_in] -> [clk2_buf per plane]                [bias]
+ word[255:0] @125 MHz
+      |
+ [tx_logic: gearbox, Gray map, PRBS7, training, registers] <-- cmp_out (model readout until the calibration blocks exist)
+      | d_msb[7:0], d_lsb[7:0] @2 Gb/s (CMOS)     ck2 (CMOS)       ck4_0/90/180/270 (CML)     iref
+      |        codes: presets, dump, trim, term_code                                              |
+ [cml_in x16] ------------------------- [cml_in] -> [clk2_buf per plane]                       [bias: vbh, vbn, vbq, vcas]
       |                                                           |
- [tx_retimer per plane: latch + cml_mux2 on ck2, flip-flops on ck4_180, stagger latches] <- [clk_buf x2]
+ [tx_retimer per plane: latch + cml_mux2 on ck2, flip-flops on delayed ck4_180, stagger latches] <- [clk_buf x2]
       | 4 lines a plane @4 Gb/s, line s changes in slot s+2
       v
  [tx_ffe: mux4 x6 (pre/main/post x MSB/LSB), clk_pulse x24, clk_buf x4]
       v
- [tx_driver: drv_pre x6 -> drv_out (6 HBT pairs, rppd termination, hv trim) <- tail_seg + idac_fine]
+ [tx_driver: drv_pre x6 -> drv_out (6 HBT pairs, 2 dump pairs, rppd termination, hv trim) <- tail_seg + idac_fine on sg13_hv]
       v
  [pad_esd] -> txp/txn -> long channel -> far end 100 ohm differential, 200 fF per side
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), on the project's own channel models. The lane figures come from the sign-off run of `.ci/run` on a clean clone, bench `lane`, in which the five corners and the retimer, mux4 and driver benches shared eight cores. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, written with plain R, L, C and a lossless T line, and the bench drives every input from a source through 50 ohm. The lane's power is the mean drawn from vcc and vdd by the transistor lane alone (no tree, no calibration blocks), so it is not the specification's energy figure, which stays open.
+Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. The lane, model, power-up and retimer figures come from one run of `.ci/run` on a clean clone of this tree, in which all the benches shared eight cores, except the lane at fast, which is a `signoff sim` run of the lane bench on the final lane bench after that run stopped at fast (see the design notes, "Trained codes refused at fast"). The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
 
-| Figure | tt | slow | fast | cold | hot | Run |
+| Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel | 0 | 0 | 0 | 0 | 0 | lane bench |
-| Bits compared | 254 | 254 | 254 | 254 | 254 | lane bench |
-| Far-end eye height, worst of three (mV) | 82.9 | 72.3 | 89.0 | 76.4 | 88.6 | lane bench |
-| Far-end eye width, worst of three (UI) | 0.453 | 0.453 | 0.445 | 0.438 | 0.453 | lane bench |
-| Devices past their voltage limits | 0 | 0 | 0 | 0 | 0 | lane bench |
-| Largest conducting driver VCE (V) | 1.557 | 1.469 | 1.493 | 1.548 | 1.411 | lane bench |
-| Latency, lane pins to far end (ps) | 2346 | 2358 | 2338 | 2352 | 2343 | lane bench |
-| Supply power over the compared symbols (mW) | 400 | 363 | 439 | 353 | 451 | lane bench |
-| ngspice CPU time of the lane run (s) | 845 | 1243 | 1402 | 1773 | 1089 | lane bench |
+| PRBS7 bit errors, long channel, trained codes | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
+| Bits compared | 254 | 254 | 254 | 254 | 254 | schematic, lane bench |
+| Far-end eye height, worst of three (mV) | 84.1 | 76.8 | 99.3 | 89.3 | 84.6 | schematic, lane bench |
+| Far-end eye width, worst of three (UI) | 0.391 | 0.391 | 0.414 | 0.398 | 0.406 | schematic, lane bench |
+| Model eye over the same 127 symbols (mV) | 80.8 | 69.2 | 90.4 | 83.2 | 74.7 | model from transistor pulse responses, lane bench |
+| Model against the lane, worst eye height (%) | 4.0 | 9.9 | 9.0 | 6.8 | 11.7 | model and schematic, lane bench |
+| Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 19.2 | 13.7 | 25.9 | 21.7 | 16.4 | model, model bench |
+| Termination after calibration, txp / txn (ohm) | 49.87 / 49.75 | 50.03 / 49.78 | 50.03 / 50.01 | 49.56 / 49.35 | 49.65 / 49.61 | schematic at the trained code, model bench |
+| Termination calibrated at iref 99 uA / 101 uA, worst side (ohm) | 50.90 / 49.75 | 50.89 / 48.92 | 50.03 / 50.01 | 50.48 / 49.35 | 50.76 / 49.61 | schematic, model bench |
+| RLM after trim (untrimmed) | 0.9990 (0.9990) | 0.9989 (0.9989) | 0.9911 (0.9986) | 0.9991 (0.9991) | 0.9986 (0.9986) | schematic at the trained codes, model bench |
+| Largest de-emphasis of the logic's walk (dB) | 8.55 | 8.58 | 8.52 | 8.56 | 8.56 | schematic, model bench |
+| De-emphasis with the post tap off (dB) | 2e-8 | 1.5e-6 | 2e-9 | 6e-9 | 2e-5 | schematic, model bench |
+| Largest step of the walk (% of full swing) | 0.784 | 0.785 | 0.783 | 0.784 | 0.808 | schematic, model bench |
+| Swing with FFE off (mVppd) | 835 | 752 | 927 | 838 | 812 | schematic driver, model bench (the specification's row waits for the extracted driver) |
+| Differential return loss to 8 GHz (dB) | 7.92 | 7.76 | 8.01 | 8.04 | 7.80 | schematic driver and pad, model bench (the specification's row waits for the extracted driver) |
+| Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
+| Largest conducting driver VCE (V) | 1.345 | 1.312 | 1.334 | 1.459 | 1.203 | schematic, lane bench |
+| Largest conducting VBC (V), against 0.4 | 0.502 | 0.507 | 0.491 | 0.521 | 0.469 | schematic, lane bench (missed, in `signoff/pending`) |
+| Largest sg13_lv terminal voltage over every power state (V) | time-out | 1.14 | time-out | time-out | 1.26 | schematic, power-up bench |
+| Devices past their limits over the power states | time-out | 93 | time-out | time-out | 100 | schematic, power-up bench (missed, in `signoff/pending`) |
+| Supply power of the transistor lane (mW) | 383 | 348 | 425 | 346 | 422 | schematic, lane bench |
+| Latency, lane pins to far end (ps) | 2356 | 2368 | 2348 | 2361 | 2354 | schematic, lane bench |
+| ngspice CPU of the lane transient (s), against 600 | 486 | 451 | 630 | 624 | 492 | lane bench, eight jobs sharing eight cores |
+| CPU of the model bench (s), against 180 | 384 | 427 | 246 | 247 | 267 | model bench |
 | Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
 
-Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits). The first compared symbol is symbol 23, which reaches the far end about 60 UI into the run, after the retimer and mux latency and 1.4 ns of flight. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed. The eye rows of the specification ask for the extracted driver, and these figures are from the schematic driver, so `signoff/pending` keeps them open (`eye-extracted`). A lane corner takes 14 to 30 CPU minutes of ngspice in that run, over the 10-minute budget (`lane-cpu` in `signoff/pending`).
+The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases: 0 failures, the out-of-range ladder ends in the time-out flag, and no output is unknown after reset. At tt the model bench sums 373 mW for the lane's own blocks on their own supplies (bias 2.4, each retimer 87.9, FFE 123.7, driver 70.8), beside the 383 mW that the lane draws. The tree and the calibration blocks are not built yet, so the specification's energy row stays open. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
 
-The block benches run at all five corners in the same sign-off run: the retimer's capture window is 235 to 240 ps wide and its ck2 edge at most 45.5 ps (slow), every mux4 output settles at least 96.1 % by mid-slot, and the driver bench gives 830 mVppd of swing with FFE off at slow and a termination trim that spans 50 ohm at every corner. `doc/datasheet.rst` has the block figures by corner.
-
-Until the training logic exists, the long-channel FFE preset and the termination code of the lane bench are chosen by hand at tt (`LONG_PRESET` and `TERMINATION_CODE` in `benches/lane.py`): MSB main 12 and post 4 units, LSB main 11 units with fine code 16 and post 4, termination code 8.
+The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures: the base-collector forward bias of the slot pulses (mux4, lane) and of the retimer at fast and cold, the HBTs that pass 1.6 V of VCE while the power states are swept, the power-up sweeps that do not converge at tt, fast and cold, the lane's CPU at fast and cold, and the model bench's CPU. `make lane` exits 1 while the lane's VBC row is missed, although the lane itself runs with no bit error.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-The eye is the far-end differential voltage of the tt lane run, folded over the 127 compared symbols, with the three slicer thresholds dashed. It comes from the schematic and is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`).
+The eye is the far-end differential voltage of a `signoff sim` run of the lane bench at tt on the trained codes, on the same circuits as the table (worst eye 84.1 mV), folded over the 127 compared symbols, with the three slicer thresholds dashed. It comes from the schematic and is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow is `doc/plots/bathtub_slow.png` (`make plots-bathtub`), and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`).
 
 ## Getting started
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run signoff/lane.toml` means the lane is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+You need ngspice 45, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run signoff/lane.toml` means the lane is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the whole transistor lane at tt, printing the bits compared, the bit errors and the eye (about 15 CPU minutes at tt):
+Run the model bench and then the whole transistor lane on the codes the logic found, at tt, printing the bits compared, the bit errors, the eye and the model's agreement (about 20 CPU minutes). It exits 0 when every row of the lane bench is met at that corner, so it exits 1 today on the VBC row:
 
     make lane
 
@@ -56,20 +72,23 @@ Run the tests:
 
     make test
 
-Other targets: `make CORNER=slow lane` for another corner, `make plots-eye` for `doc/plots/eye_tt.png` from the last lane run, `make plots-channel` for `doc/plots/channel_loss.png`, `make sizing` for the gm/ID tables in `build/sizing/`, and `make bringup` for the behavioural bring-up deck.
+Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold powerup` for the power states and supply orders, `make logic` for the logic bench, `make plots-eye` for `doc/plots/eye_tt.png` from the last lane run, `make plots-bathtub` for `doc/plots/bathtub_slow.png`, `make plots-training` for `doc/plots/training_trace.png`, `make plots-channel` for `doc/plots/channel_loss.png`, `make cases` for the logic bench's cases in `tests/cases/`, `make sizing` for the gm/ID tables in `build/sizing/`, and `make bringup` for the behavioural bring-up deck.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | Leaf blocks (one subcircuit a file) and the parents `tx_retimer`, `tx_ffe`, `tx_driver`, `tx_lane` |
-| `benches/` | The lane bench (`lane.py`) and the retimer, mux4 and driver decks |
-| `measure/` | PRBS7 and Gray map, raw-file reader, slicer and eye, overstress count |
-| `scripts/` | gm/ID tables, channel models and their check, plots |
+| `rtl/` | Synthesisable SystemVerilog: `tx_gearbox`, `tx_prbs7`, `tx_train`, `tx_regs`, `tx_logic` |
+| `model/` | Case files, readout of the pads through the planned comparator and ladder, presets read from the RTL, pulse responses, eyes and levels |
+| `benches/` | The lane, model, power-up and logic benches, the training run, and the retimer, mux4 and driver decks |
+| `measure/` | PRBS7 and Gray map, raw-file reader, slicer and eye, overstress and saturation counts |
+| `scripts/` | gm/ID tables, channel models and their check, cases, plots |
+| `tests/` | pytest tests, the logic bench's cases (`tests/cases/`) and its planted fault (`tests/faults/`) |
 | `bringup/` | Behavioural stand-ins and the bring-up script, never used by sign-off |
 | `signoff/` | Sign-off configuration, the specification's limits and the pending list |
-| `doc/` | Design review, design notes and plots |
+| `doc/` | Datasheet, design review, design notes and plots |
 
 ## Sign-off
 
-`.ci/run` installs what the project uses, builds with `make all`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs `make test`. The lane bench, the retimer, mux4 and driver benches run at all five corners (tt, slow, fast, cold and hot). What is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
+`.ci/run` installs what the project uses, builds with `make all`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs `make test`. The lane, model, power-up, retimer, mux4 and driver benches run at all five corners (tt, slow, fast, cold and hot), and the logic bench once. What is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
