@@ -253,7 +253,8 @@ Block figures
 
 Schematic, each figure the worst over iref at 95, 100 and 105 uA. The retimer figures come from the retimer
 bench in the sign-off run of ``.ci/run`` (hot from a ``signoff sim`` run of the same bench on the same
-circuits), and the mux4 figures from ``signoff sim signoff/lane.toml mux4`` runs of the final cells. The
+circuits), and the mux4 figures from ``signoff sim signoff/lane.toml mux4`` runs of the same tree after the run, because the
+mux4 bench failed there on an old pre-driver port list (fixed since). The
 VBC rows are missed where they pass 0.4 V and stand in ``signoff/pending``.
 
 .. list-table::
@@ -303,34 +304,34 @@ VBC rows are missed where they pass 0.4 V and stand in ``signoff/pending``.
      - 1.295
    * - Mux4 settled by mid-slot (%)
      - 97.8
-     - 96.9
-     - 98.1
+     - 97.0
+     - 98.0
      - 97.6
-     - 97.9
+     - 97.8
    * - Slot pulse edge (ps)
      - 24.1
-     - 29.1
-     - 19.1
-     - 26.2
-     - 21.9
+     - 29.2
+     - 19.2
+     - 26.3
+     - 22.0
    * - Slot pulse overlap (ps)
-     - 14.9
+     - 15.0
+     - 16.0
+     - 12.0
      - 15.9
-     - 11.9
-     - 15.8
-     - 13.7
+     - 13.8
    * - Mux4 output swing (mV)
-     - 278
-     - 340
-     - 253
+     - 277
+     - 339
+     - 252
      - 304
-     - 264
+     - 263
    * - Mux4 largest conducting VBC (V), against 0.4
-     - 0.512
-     - 0.515
-     - 0.493
-     - 0.532
-     - 0.479
+     - 0.510
+     - 0.513
+     - 0.490
+     - 0.530
+     - 0.478
 
 Training logic
 --------------

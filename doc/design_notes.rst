@@ -749,3 +749,9 @@ Power-up sweeps that do not converge
    drain bleeds keep about 15 uA in them while vcas sits low, the pre-driver follower sinks while iref
    ramps, and the sink-bias helper once iref falls. None of these has been worked on yet.
 
+Mux4 bench on the old pre-driver
+   The mux4 bench loads its output with a pre-driver, and its instance still had the pre-driver's first port
+   list after drv_pre gained its mid tap and moved to vbh. In the sign-off run every mux4 corner stopped at
+   the netlist ("Too few parameters for subcircuit type drv_pre"). The load now takes the new ports, and
+   ``signoff sim signoff/lane.toml mux4`` then met every mux4 row at all five corners except ``mux4_vbc``.
+
