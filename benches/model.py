@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 from measure.prbs import prbs7_symbols, symbol_levels  # noqa: E402
 from measure.raw import RawError, read_raw  # noqa: E402
-from measure.stress import HBT, Netlist, StressError, flatten  # noqa: E402
+from measure.stress import HBT, Netlist, StressError, _positional, flatten  # noqa: E402
 from model import case as case_file  # noqa: E402
 from model import spice  # noqa: E402
 from model.levels import LevelError, deemphasis_db, rlm, walk_steps_pct  # noqa: E402
@@ -260,15 +260,6 @@ def alter_lines(values, previous=None):
 class Tails:
     text: str
     holds: dict
-
-
-def _positional(tokens):
-    words = []
-    for token in tokens:
-        if "=" in token or token == "params:":
-            break
-        words.append(token)
-    return words
 
 
 def driver_tails(ports):
