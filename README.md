@@ -22,7 +22,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. The lane, model, power-up and retimer figures come from one run of `.ci/run` on a clean clone of this tree, in which all the benches shared eight cores, except the lane at fast, which is a `signoff sim` run of the lane bench on the final lane bench after that run stopped at fast (see the design notes, "Trained codes refused at fast"). The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
+Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. The lane, model, power-up and retimer figures come from one run of `.ci/run` on a clean clone, in which all the benches shared eight cores. That run was made on the circuits of this tree but before the last fixes of two benches, so the lane at fast is a `signoff sim` run of the fixed lane bench (see the design notes, "Trained codes refused at fast"), and the mux4 figures in the datasheet come from `signoff sim` runs of the fixed mux4 bench. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
