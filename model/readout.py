@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.levels import LevelError, rlm
 from model.presets import MODES, PLANES, TAPS, presets
 
 SIDES = ("p", "n")
@@ -206,10 +207,7 @@ def level_mismatch_ratio(levels):
     """RLM = min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2) of four settled levels."""
     if len(levels) != SYMBOLS:
         raise CaseError(f"RLM needs {SYMBOLS} levels, not {len(levels)}")
-    v0, v1, v2, v3 = (float(level) for level in levels)
-    middle = (v0 + v3) / 2
-    if v0 == middle:
-        raise CaseError("levels 0 and 3 are equal, so RLM is undefined")
-    es1 = (v1 - middle) / (v0 - middle)
-    es2 = (v2 - middle) / (v3 - middle)
-    return min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2)
+    try:
+        return rlm([float(level) for level in levels])
+    except LevelError as error:
+        raise CaseError(f"RLM is undefined: {error}") from error
