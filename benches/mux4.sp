@@ -25,71 +25,63 @@ Xbuffer2 ck4_180 ck4_0 h2p h2n l2p l2n vbn vbq vcc 0 clk_buf
 Xbuffer3 ck4_270 ck4_90 h3p h3n l3p l3n vbn vbq vcc 0 clk_buf
 Ch0p h0p 0 30f $ wire, est., to six mux4 sites
 Ch0n h0n 0 30f $ wire, est.
-Cl0p l0p 0 30f $ wire, est.
-Cl0n l0n 0 30f $ wire, est.
 Ch1p h1p 0 30f $ wire, est.
 Ch1n h1n 0 30f $ wire, est.
-Cl1p l1p 0 30f $ wire, est.
-Cl1n l1n 0 30f $ wire, est.
 Ch2p h2p 0 30f $ wire, est.
 Ch2n h2n 0 30f $ wire, est.
-Cl2p l2p 0 30f $ wire, est.
-Cl2n l2n 0 30f $ wire, est.
 Ch3p h3p 0 30f $ wire, est.
 Ch3n h3n 0 30f $ wire, est.
-Cl3p l3p 0 30f $ wire, est.
-Cl3n l3n 0 30f $ wire, est.
 
 * slot pulses of this mux4
-Xpulse0 h0p h0n l1p l1n select0 vbh vbq vcc 0 clk_pulse
-Xpulse1 h1p h1n l2p l2n select1 vbh vbq vcc 0 clk_pulse
-Xpulse2 h2p h2n l3p l3n select2 vbh vbq vcc 0 clk_pulse
-Xpulse3 h3p h3n l0p l0n select3 vbh vbq vcc 0 clk_pulse
+Xpulse0 h0p h0n h1p h1n select0 vbh vbq vcc 0 clk_pulse
+Xpulse1 h1p h1n h2p h2n select1 vbh vbq vcc 0 clk_pulse
+Xpulse2 h2p h2n h3p h3n select2 vbh vbq vcc 0 clk_pulse
+Xpulse3 h3p h3n h0p h0n select3 vbh vbq vcc 0 clk_pulse
 Cselect0 select0 0 5f $ wire, est.
 Cselect1 select1 0 5f $ wire, est.
 Cselect2 select2 0 5f $ wire, est.
 Cselect3 select3 0 5f $ wire, est.
 
 * pulses of the other five mux4
-Xother0_1 h0p h0n l1p l1n other0_1 vbh vbq vcc 0 clk_pulse
+Xother0_1 h0p h0n h1p h1n other0_1 vbh vbq vcc 0 clk_pulse
 Cother0_1 other0_1 0 25f $ select input and wire, est.
-Xother0_2 h0p h0n l1p l1n other0_2 vbh vbq vcc 0 clk_pulse
+Xother0_2 h0p h0n h1p h1n other0_2 vbh vbq vcc 0 clk_pulse
 Cother0_2 other0_2 0 25f $ select input and wire, est.
-Xother0_3 h0p h0n l1p l1n other0_3 vbh vbq vcc 0 clk_pulse
+Xother0_3 h0p h0n h1p h1n other0_3 vbh vbq vcc 0 clk_pulse
 Cother0_3 other0_3 0 25f $ select input and wire, est.
-Xother0_4 h0p h0n l1p l1n other0_4 vbh vbq vcc 0 clk_pulse
+Xother0_4 h0p h0n h1p h1n other0_4 vbh vbq vcc 0 clk_pulse
 Cother0_4 other0_4 0 25f $ select input and wire, est.
-Xother0_5 h0p h0n l1p l1n other0_5 vbh vbq vcc 0 clk_pulse
+Xother0_5 h0p h0n h1p h1n other0_5 vbh vbq vcc 0 clk_pulse
 Cother0_5 other0_5 0 25f $ select input and wire, est.
-Xother1_1 h1p h1n l2p l2n other1_1 vbh vbq vcc 0 clk_pulse
+Xother1_1 h1p h1n h2p h2n other1_1 vbh vbq vcc 0 clk_pulse
 Cother1_1 other1_1 0 25f $ select input and wire, est.
-Xother1_2 h1p h1n l2p l2n other1_2 vbh vbq vcc 0 clk_pulse
+Xother1_2 h1p h1n h2p h2n other1_2 vbh vbq vcc 0 clk_pulse
 Cother1_2 other1_2 0 25f $ select input and wire, est.
-Xother1_3 h1p h1n l2p l2n other1_3 vbh vbq vcc 0 clk_pulse
+Xother1_3 h1p h1n h2p h2n other1_3 vbh vbq vcc 0 clk_pulse
 Cother1_3 other1_3 0 25f $ select input and wire, est.
-Xother1_4 h1p h1n l2p l2n other1_4 vbh vbq vcc 0 clk_pulse
+Xother1_4 h1p h1n h2p h2n other1_4 vbh vbq vcc 0 clk_pulse
 Cother1_4 other1_4 0 25f $ select input and wire, est.
-Xother1_5 h1p h1n l2p l2n other1_5 vbh vbq vcc 0 clk_pulse
+Xother1_5 h1p h1n h2p h2n other1_5 vbh vbq vcc 0 clk_pulse
 Cother1_5 other1_5 0 25f $ select input and wire, est.
-Xother2_1 h2p h2n l3p l3n other2_1 vbh vbq vcc 0 clk_pulse
+Xother2_1 h2p h2n h3p h3n other2_1 vbh vbq vcc 0 clk_pulse
 Cother2_1 other2_1 0 25f $ select input and wire, est.
-Xother2_2 h2p h2n l3p l3n other2_2 vbh vbq vcc 0 clk_pulse
+Xother2_2 h2p h2n h3p h3n other2_2 vbh vbq vcc 0 clk_pulse
 Cother2_2 other2_2 0 25f $ select input and wire, est.
-Xother2_3 h2p h2n l3p l3n other2_3 vbh vbq vcc 0 clk_pulse
+Xother2_3 h2p h2n h3p h3n other2_3 vbh vbq vcc 0 clk_pulse
 Cother2_3 other2_3 0 25f $ select input and wire, est.
-Xother2_4 h2p h2n l3p l3n other2_4 vbh vbq vcc 0 clk_pulse
+Xother2_4 h2p h2n h3p h3n other2_4 vbh vbq vcc 0 clk_pulse
 Cother2_4 other2_4 0 25f $ select input and wire, est.
-Xother2_5 h2p h2n l3p l3n other2_5 vbh vbq vcc 0 clk_pulse
+Xother2_5 h2p h2n h3p h3n other2_5 vbh vbq vcc 0 clk_pulse
 Cother2_5 other2_5 0 25f $ select input and wire, est.
-Xother3_1 h3p h3n l0p l0n other3_1 vbh vbq vcc 0 clk_pulse
+Xother3_1 h3p h3n h0p h0n other3_1 vbh vbq vcc 0 clk_pulse
 Cother3_1 other3_1 0 25f $ select input and wire, est.
-Xother3_2 h3p h3n l0p l0n other3_2 vbh vbq vcc 0 clk_pulse
+Xother3_2 h3p h3n h0p h0n other3_2 vbh vbq vcc 0 clk_pulse
 Cother3_2 other3_2 0 25f $ select input and wire, est.
-Xother3_3 h3p h3n l0p l0n other3_3 vbh vbq vcc 0 clk_pulse
+Xother3_3 h3p h3n h0p h0n other3_3 vbh vbq vcc 0 clk_pulse
 Cother3_3 other3_3 0 25f $ select input and wire, est.
-Xother3_4 h3p h3n l0p l0n other3_4 vbh vbq vcc 0 clk_pulse
+Xother3_4 h3p h3n h0p h0n other3_4 vbh vbq vcc 0 clk_pulse
 Cother3_4 other3_4 0 25f $ select input and wire, est.
-Xother3_5 h3p h3n l0p l0n other3_5 vbh vbq vcc 0 clk_pulse
+Xother3_5 h3p h3n h0p h0n other3_5 vbh vbq vcc 0 clk_pulse
 Cother3_5 other3_5 0 25f $ select input and wire, est.
 
 * data lines
@@ -194,14 +186,12 @@ save @q.xbuffer0.xqa.qnpn13g2[ic] @q.xbuffer0.xqb.qnpn13g2[ic] @q.xbuffer0.xqt.q
 save @q.xbuffer0.xqsn.qnpn13g2[ic] @q.xbuffer1.xqa.qnpn13g2[ic] @q.xbuffer1.xqb.qnpn13g2[ic] @q.xbuffer1.xqt.qnpn13g2[ic] @q.xbuffer1.xqfp.qnpn13g2[ic] @q.xbuffer1.xqfn.qnpn13g2[ic]
 save @q.xbuffer1.xqsp.qnpn13g2[ic] @q.xbuffer1.xqsn.qnpn13g2[ic] @q.xbuffer2.xqa.qnpn13g2[ic] @q.xbuffer2.xqb.qnpn13g2[ic] @q.xbuffer2.xqt.qnpn13g2[ic] @q.xbuffer2.xqfp.qnpn13g2[ic]
 save @q.xbuffer2.xqfn.qnpn13g2[ic] @q.xbuffer2.xqsp.qnpn13g2[ic] @q.xbuffer2.xqsn.qnpn13g2[ic] @q.xbuffer3.xqa.qnpn13g2[ic] @q.xbuffer3.xqb.qnpn13g2[ic] @q.xbuffer3.xqt.qnpn13g2[ic]
-save @q.xbuffer3.xqfp.qnpn13g2[ic] @q.xbuffer3.xqfn.qnpn13g2[ic] @q.xbuffer3.xqsp.qnpn13g2[ic] @q.xbuffer3.xqsn.qnpn13g2[ic] @q.xpulse0.xqupper_on.qnpn13g2[ic] @q.xpulse0.xqupper_off.qnpn13g2[ic]
-save @q.xpulse0.xqlower_on.qnpn13g2[ic] @q.xpulse0.xqlower_off.qnpn13g2[ic] @q.xpulse0.xqcascode.qnpn13g2[ic] @q.xpulse0.xqfollow.qnpn13g2[ic] @q.xpulse0.xqsink.qnpn13g2[ic] @q.xpulse1.xqupper_on.qnpn13g2[ic]
-save @q.xpulse1.xqupper_off.qnpn13g2[ic] @q.xpulse1.xqlower_on.qnpn13g2[ic] @q.xpulse1.xqlower_off.qnpn13g2[ic] @q.xpulse1.xqcascode.qnpn13g2[ic] @q.xpulse1.xqfollow.qnpn13g2[ic] @q.xpulse1.xqsink.qnpn13g2[ic]
-save @q.xpulse2.xqupper_on.qnpn13g2[ic] @q.xpulse2.xqupper_off.qnpn13g2[ic] @q.xpulse2.xqlower_on.qnpn13g2[ic] @q.xpulse2.xqlower_off.qnpn13g2[ic] @q.xpulse2.xqcascode.qnpn13g2[ic] @q.xpulse2.xqfollow.qnpn13g2[ic]
-save @q.xpulse2.xqsink.qnpn13g2[ic] @q.xpulse3.xqupper_on.qnpn13g2[ic] @q.xpulse3.xqupper_off.qnpn13g2[ic] @q.xpulse3.xqlower_on.qnpn13g2[ic] @q.xpulse3.xqlower_off.qnpn13g2[ic] @q.xpulse3.xqcascode.qnpn13g2[ic]
-save @q.xpulse3.xqfollow.qnpn13g2[ic] @q.xpulse3.xqsink.qnpn13g2[ic] @q.xmux.xqdata0p.qnpn13g2[ic] @q.xmux.xqdata0n.qnpn13g2[ic] @q.xmux.xqdata1p.qnpn13g2[ic] @q.xmux.xqdata1n.qnpn13g2[ic]
-save @q.xmux.xqdata2p.qnpn13g2[ic] @q.xmux.xqdata2n.qnpn13g2[ic] @q.xmux.xqdata3p.qnpn13g2[ic] @q.xmux.xqdata3n.qnpn13g2[ic] @q.xmux.xqselect0.qnpn13g2[ic] @q.xmux.xqselect1.qnpn13g2[ic]
-save @q.xmux.xqselect2.qnpn13g2[ic] @q.xmux.xqselect3.qnpn13g2[ic]
+save @q.xbuffer3.xqfp.qnpn13g2[ic] @q.xbuffer3.xqfn.qnpn13g2[ic] @q.xbuffer3.xqsp.qnpn13g2[ic] @q.xbuffer3.xqsn.qnpn13g2[ic] @q.xpulse0.xqa.qnpn13g2[ic] @q.xpulse0.xqb.qnpn13g2[ic]
+save @q.xpulse0.xqthreshold.qnpn13g2[ic] @q.xpulse0.xqfollow.qnpn13g2[ic] @q.xpulse0.xqsink.qnpn13g2[ic] @q.xpulse1.xqa.qnpn13g2[ic] @q.xpulse1.xqb.qnpn13g2[ic] @q.xpulse1.xqthreshold.qnpn13g2[ic]
+save @q.xpulse1.xqfollow.qnpn13g2[ic] @q.xpulse1.xqsink.qnpn13g2[ic] @q.xpulse2.xqa.qnpn13g2[ic] @q.xpulse2.xqb.qnpn13g2[ic] @q.xpulse2.xqthreshold.qnpn13g2[ic] @q.xpulse2.xqfollow.qnpn13g2[ic]
+save @q.xpulse2.xqsink.qnpn13g2[ic] @q.xpulse3.xqa.qnpn13g2[ic] @q.xpulse3.xqb.qnpn13g2[ic] @q.xpulse3.xqthreshold.qnpn13g2[ic] @q.xpulse3.xqfollow.qnpn13g2[ic] @q.xpulse3.xqsink.qnpn13g2[ic]
+save @q.xmux.xqdata0p.qnpn13g2[ic] @q.xmux.xqdata0n.qnpn13g2[ic] @q.xmux.xqdata1p.qnpn13g2[ic] @q.xmux.xqdata1n.qnpn13g2[ic] @q.xmux.xqdata2p.qnpn13g2[ic] @q.xmux.xqdata2n.qnpn13g2[ic]
+save @q.xmux.xqdata3p.qnpn13g2[ic] @q.xmux.xqdata3n.qnpn13g2[ic] @q.xmux.xqselect0.qnpn13g2[ic] @q.xmux.xqselect1.qnpn13g2[ic] @q.xmux.xqselect2.qnpn13g2[ic] @q.xmux.xqselect3.qnpn13g2[ic]
 
 * worst over the three reference currents
 let slot_delay_ps = 0
@@ -428,108 +418,76 @@ while iref_index lt 3
   let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer3.sinkn))*on))
   let vce_now = max(vce_now, vecmax((v(xbuffer3.sinkn) - v(xbuffer3.esn))*on))
   * xpulse0
-  let group_current = @q.xpulse0.xqupper_on.qnpn13g2[ic] + @q.xpulse0.xqupper_off.qnpn13g2[ic]
-  let on = settled*(@q.xpulse0.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqupper_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h0p) - v(xpulse0.top))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse0.top) - v(xpulse0.upper))*on))
-  let on = settled*(@q.xpulse0.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqupper_off.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h0n) - v(xpulse0.low))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse0.low) - v(xpulse0.upper))*on))
-  let group_current = @q.xpulse0.xqlower_on.qnpn13g2[ic] + @q.xpulse0.xqlower_off.qnpn13g2[ic]
-  let on = settled*(@q.xpulse0.xqlower_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqlower_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(l1n) - v(xpulse0.upper))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse0.upper) - v(xpulse0.tail))*on))
-  let on = settled*(@q.xpulse0.xqlower_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqlower_off.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(l1p) - v(xpulse0.lower_collector))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse0.lower_collector) - v(xpulse0.tail))*on))
-  let group_current = @q.xpulse0.xqcascode.qnpn13g2[ic]
-  let on = settled*(@q.xpulse0.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqcascode.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(xpulse0.top) - v(xpulse0.low))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse0.low) - v(xpulse0.lower_collector))*on))
+  let group_current = @q.xpulse0.xqa.qnpn13g2[ic] + @q.xpulse0.xqb.qnpn13g2[ic] + @q.xpulse0.xqthreshold.qnpn13g2[ic]
+  let on = settled*(@q.xpulse0.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqa.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h0n) - v(xpulse0.load))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse0.load) - v(xpulse0.common))*on))
+  let on = settled*(@q.xpulse0.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqb.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h1p) - v(xpulse0.load))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse0.load) - v(xpulse0.common))*on))
+  let on = settled*(@q.xpulse0.xqthreshold.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqthreshold.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(xpulse0.threshold) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse0.common))*on))
   let group_current = @q.xpulse0.xqfollow.qnpn13g2[ic]
   let on = settled*(@q.xpulse0.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqfollow.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(xpulse0.low) - v(vcc))*on))
+  let vbc_now = max(vbc_now, vecmax((v(xpulse0.load) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(select0))*on))
   let group_current = @q.xpulse0.xqsink.qnpn13g2[ic]
   let on = settled*(@q.xpulse0.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqsink.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse0.sink))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse0.sink) - v(xpulse0.sink_emitter))*on))
   * xpulse1
-  let group_current = @q.xpulse1.xqupper_on.qnpn13g2[ic] + @q.xpulse1.xqupper_off.qnpn13g2[ic]
-  let on = settled*(@q.xpulse1.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqupper_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h1p) - v(xpulse1.top))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse1.top) - v(xpulse1.upper))*on))
-  let on = settled*(@q.xpulse1.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqupper_off.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h1n) - v(xpulse1.low))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse1.low) - v(xpulse1.upper))*on))
-  let group_current = @q.xpulse1.xqlower_on.qnpn13g2[ic] + @q.xpulse1.xqlower_off.qnpn13g2[ic]
-  let on = settled*(@q.xpulse1.xqlower_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqlower_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(l2n) - v(xpulse1.upper))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse1.upper) - v(xpulse1.tail))*on))
-  let on = settled*(@q.xpulse1.xqlower_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqlower_off.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(l2p) - v(xpulse1.lower_collector))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse1.lower_collector) - v(xpulse1.tail))*on))
-  let group_current = @q.xpulse1.xqcascode.qnpn13g2[ic]
-  let on = settled*(@q.xpulse1.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqcascode.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(xpulse1.top) - v(xpulse1.low))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse1.low) - v(xpulse1.lower_collector))*on))
+  let group_current = @q.xpulse1.xqa.qnpn13g2[ic] + @q.xpulse1.xqb.qnpn13g2[ic] + @q.xpulse1.xqthreshold.qnpn13g2[ic]
+  let on = settled*(@q.xpulse1.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqa.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h1n) - v(xpulse1.load))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse1.load) - v(xpulse1.common))*on))
+  let on = settled*(@q.xpulse1.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqb.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h2p) - v(xpulse1.load))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse1.load) - v(xpulse1.common))*on))
+  let on = settled*(@q.xpulse1.xqthreshold.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqthreshold.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(xpulse1.threshold) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse1.common))*on))
   let group_current = @q.xpulse1.xqfollow.qnpn13g2[ic]
   let on = settled*(@q.xpulse1.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqfollow.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(xpulse1.low) - v(vcc))*on))
+  let vbc_now = max(vbc_now, vecmax((v(xpulse1.load) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(select1))*on))
   let group_current = @q.xpulse1.xqsink.qnpn13g2[ic]
   let on = settled*(@q.xpulse1.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqsink.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse1.sink))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse1.sink) - v(xpulse1.sink_emitter))*on))
   * xpulse2
-  let group_current = @q.xpulse2.xqupper_on.qnpn13g2[ic] + @q.xpulse2.xqupper_off.qnpn13g2[ic]
-  let on = settled*(@q.xpulse2.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqupper_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h2p) - v(xpulse2.top))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse2.top) - v(xpulse2.upper))*on))
-  let on = settled*(@q.xpulse2.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqupper_off.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h2n) - v(xpulse2.low))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse2.low) - v(xpulse2.upper))*on))
-  let group_current = @q.xpulse2.xqlower_on.qnpn13g2[ic] + @q.xpulse2.xqlower_off.qnpn13g2[ic]
-  let on = settled*(@q.xpulse2.xqlower_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqlower_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(l3n) - v(xpulse2.upper))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse2.upper) - v(xpulse2.tail))*on))
-  let on = settled*(@q.xpulse2.xqlower_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqlower_off.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(l3p) - v(xpulse2.lower_collector))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse2.lower_collector) - v(xpulse2.tail))*on))
-  let group_current = @q.xpulse2.xqcascode.qnpn13g2[ic]
-  let on = settled*(@q.xpulse2.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqcascode.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(xpulse2.top) - v(xpulse2.low))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse2.low) - v(xpulse2.lower_collector))*on))
+  let group_current = @q.xpulse2.xqa.qnpn13g2[ic] + @q.xpulse2.xqb.qnpn13g2[ic] + @q.xpulse2.xqthreshold.qnpn13g2[ic]
+  let on = settled*(@q.xpulse2.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqa.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h2n) - v(xpulse2.load))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse2.load) - v(xpulse2.common))*on))
+  let on = settled*(@q.xpulse2.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqb.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h3p) - v(xpulse2.load))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse2.load) - v(xpulse2.common))*on))
+  let on = settled*(@q.xpulse2.xqthreshold.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqthreshold.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(xpulse2.threshold) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse2.common))*on))
   let group_current = @q.xpulse2.xqfollow.qnpn13g2[ic]
   let on = settled*(@q.xpulse2.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqfollow.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(xpulse2.low) - v(vcc))*on))
+  let vbc_now = max(vbc_now, vecmax((v(xpulse2.load) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(select2))*on))
   let group_current = @q.xpulse2.xqsink.qnpn13g2[ic]
   let on = settled*(@q.xpulse2.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqsink.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse2.sink))*on))
   let vce_now = max(vce_now, vecmax((v(xpulse2.sink) - v(xpulse2.sink_emitter))*on))
   * xpulse3
-  let group_current = @q.xpulse3.xqupper_on.qnpn13g2[ic] + @q.xpulse3.xqupper_off.qnpn13g2[ic]
-  let on = settled*(@q.xpulse3.xqupper_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqupper_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h3p) - v(xpulse3.top))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse3.top) - v(xpulse3.upper))*on))
-  let on = settled*(@q.xpulse3.xqupper_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqupper_off.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(h3n) - v(xpulse3.low))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse3.low) - v(xpulse3.upper))*on))
-  let group_current = @q.xpulse3.xqlower_on.qnpn13g2[ic] + @q.xpulse3.xqlower_off.qnpn13g2[ic]
-  let on = settled*(@q.xpulse3.xqlower_on.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqlower_on.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(l0n) - v(xpulse3.upper))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse3.upper) - v(xpulse3.tail))*on))
-  let on = settled*(@q.xpulse3.xqlower_off.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqlower_off.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(l0p) - v(xpulse3.lower_collector))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse3.lower_collector) - v(xpulse3.tail))*on))
-  let group_current = @q.xpulse3.xqcascode.qnpn13g2[ic]
-  let on = settled*(@q.xpulse3.xqcascode.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqcascode.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(xpulse3.top) - v(xpulse3.low))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse3.low) - v(xpulse3.lower_collector))*on))
+  let group_current = @q.xpulse3.xqa.qnpn13g2[ic] + @q.xpulse3.xqb.qnpn13g2[ic] + @q.xpulse3.xqthreshold.qnpn13g2[ic]
+  let on = settled*(@q.xpulse3.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqa.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h3n) - v(xpulse3.load))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse3.load) - v(xpulse3.common))*on))
+  let on = settled*(@q.xpulse3.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqb.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(h0p) - v(xpulse3.load))*on))
+  let vce_now = max(vce_now, vecmax((v(xpulse3.load) - v(xpulse3.common))*on))
+  let on = settled*(@q.xpulse3.xqthreshold.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqthreshold.qnpn13g2[ic] gt 1e-6)
+  let vbc_now = max(vbc_now, vecmax((v(xpulse3.threshold) - v(vcc))*on))
+  let vce_now = max(vce_now, vecmax((v(vcc) - v(xpulse3.common))*on))
   let group_current = @q.xpulse3.xqfollow.qnpn13g2[ic]
   let on = settled*(@q.xpulse3.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqfollow.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(xpulse3.low) - v(vcc))*on))
+  let vbc_now = max(vbc_now, vecmax((v(xpulse3.load) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(select3))*on))
   let group_current = @q.xpulse3.xqsink.qnpn13g2[ic]
   let on = settled*(@q.xpulse3.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqsink.qnpn13g2[ic] gt 1e-6)

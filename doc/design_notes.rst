@@ -82,11 +82,14 @@ FFE
 
 Lower-pair VCE in clk_pulse
    At turn-on a lower device took its current while its collector still sat near vcc, reaching 1.64 V
-   (hot) and 1.82 V (cold). A 0.1 V shift and a cascode on the lower collector bring the worst to 1.43 V.
+   (hot) and 1.82 V (cold). A 0.1 V shift and a cascode on the lower collector brought the worst to
+   1.43 V. The gate is now single-level (see "Base-collector forward bias in clk_pulse") and has no lower
+   pair.
 
 Follower sink VCE in clk_pulse
-   The output follower's sink reached 1.71 V at hot. A 500 ohm rppd in series with its collector brings
-   it to 1.43 V.
+   The output follower's sink reached 1.71 V at hot. A 500 ohm rppd in series with its collector brought
+   it to 1.43 V. Without the shift the follower sits 0.1 V higher, so the rppd is now 750 ohm, and the
+   sink's VCE is 1.45 V at hot (mux4 bench).
 
 False slot start in the mux4 bench
    A glitch between two low pulses crossed the search level. The search now starts half a UI after the
@@ -289,8 +292,9 @@ clk2_buf saturation
 
 Base-collector forward bias in clk_pulse
    The retimer and mux4 benches now print the largest base-collector forward bias of any conducting HBT
-   from terminal voltages. In clk_pulse the off-side upper device has its base at the clock's H level and
-   its collector below the shift and the whole swing, so it reaches 0.51 V at tt (mux4 bench, iref 105 uA)
+   from terminal voltages. The first clk_pulse was a series gate, phase a at H level on the upper pair and
+   phase b at L level on the lower pair. Its off-side upper device had its base at the clock's H level and
+   its collector below the shift and the whole swing, so it reached 0.51 V at tt (mux4 bench, iref 105 uA)
    with the first sizing on a five-unit hv tail. Three changes were tried, each in the mux4 bench at tt:
 
    * Five units, a 440 ohm load and a 100 ohm shift gave 0.40 V at 100 uA, but the idle selects then
@@ -300,9 +304,119 @@ Base-collector forward bias in clk_pulse
    * A 44 kohm keep-alive from the upper emitters to vss, and a 300 ohm rppd between the tail node and the
      hv device, each left the bumps unchanged (0.2 V, scratch copy of the mux4 bench).
 
-   clk_pulse therefore keeps its first sizing, and row mux4_vbc fails at 0.51 V. The bump comes from the
-   upper emitters, which carry no current while the lower pair steers into the cascode, so the upper pair
-   must charge them before it takes the current.
+   The levels in a scratch copy of the mux4 bench (tt, iref 105 uA) show why. The H level is vcc and rings
+   about 20 mV above it, and the off-side collector sat 0.1 V of shift and 0.3 V of swing below vcc. The
+   gate current was not steady either. At every lower-pair edge both lower bases crossed 0.17 V under
+   their high level, the tail node (mostly the hv drain) followed them down and back, and the idle upper
+   emitters had to fall 0.3 V before the upper pair took the current. The lower pair's current fell from
+   0.62 to 0.28 mA and then overshot to 0.83 mA. The overshoot deepened the output low by 0.1 V, which took
+   VBC from 0.40 to 0.51 V. Where the lower pair handed the current from the cascode to the idle upper pair,
+   both paths fed the output load, so the same dip lifted the idle select by 0.21 V (62 % of its swing).
+   A smaller swing only brought that bump nearer the select's middle, as the second change showed.
+
+   clk_pulse is now a single-level emitter-coupled gate. Phase a (pin an) and phase b (pin bp) both come at
+   H level, each on its own device with its collector on the output load, against a third device on a
+   threshold near the clocks' common mode. The output is high only while both inputs are under the
+   threshold. In the idle state one input device always holds the current, so the common emitter moves only
+   at the pulse edges. Four 40 kohm rhigh from the clock pins set the threshold, an 18 kohm rhigh to vcc
+   lifts it about 55 mV so that adjacent pulses overlap, and 55 fF of MIM holds it against the base current
+   of the threshold device. The load hangs from vcc with no shift, so a conducting input device sees only
+   the output swing as VBC (450 ohm, 0.27 V at 0.6 mA), and the follower puts the select high at vcc - VBE,
+   the L level. A 1.4 kohm rppd between the common emitter and the hv tail keeps the tail at its sized 0.7 V
+   and its capacitance off the emitter. The gate draws 0.94 to 0.95 mA at tt with iref at 100 uA (scratch
+   deck of one instance at static levels). tx_ffe and the mux4 and retimer benches take phase b from the H
+   outputs of clk_buf, so the L outputs of the four FFE buffers now drive nothing.
+
+   The steps toward it, each in a scratch copy of the mux4 bench (worst over iref 95 to 105 uA):
+
+   * A 250 ohm tap in the follower's drop resistor kept the select at its old level, but the pulse edge
+     grew to 33 ps at tt and 46 ps at slow, the pulses no longer overlapped (-3.5 ps at tt), and settling
+     at slow fell to 91.7 %. clk_pulse's own devices stayed at 0.28 V, and the row read 0.376 V at tt and
+     0.379 V at slow, set by the mux4 data pairs.
+   * Without the tap and with the threshold capacitor the edge was 21 ps at tt and 28 ps at slow, but the
+     pulses crossed at their middle (overlap 2.5 ps), and the mux4 data pairs reached 0.404 V at slow and
+     cold.
+   * A 1 kohm or 2 kohm rppd in series with the phase-b base delayed the falling edge. The overlap rose to
+     9 and 15 ps at tt and the row fell to 0.384 and 0.370 V at slow, but with 2 kohm the edge took 61 ps
+     at slow.
+   * The threshold was raised instead, with 25, 18 and 14 kohm to vcc (about 45, 55 and 65 mV). The overlap
+     was 9 to 16 ps, the row at slow 0.380, 0.373 and 0.367 V, and the edge at slow 33, 36 and 40 ps. The
+     design takes 18 kohm. A 500 ohm load raised the row to 0.381 V at slow, and without the capacitor the
+     edge took 68 ps at slow.
+
+   The mux4 data pairs now set the row. A conducting data device has its base at the high data level and
+   its collector at the output low, so its VBC is the peak output swing. With the series gate the mux4's own
+   24-unit tail dipped at every select handover in the same way, its current swung from 1.5 to 3.6 mA, and
+   the data pairs reached 0.405 V at tt, 0.419 V at slow and 0.414 V at cold (iref 105 uA, scratch copy of
+   the mux4 bench), behind the 0.51 V of clk_pulse. With the overlapping pulses one select stays high through each handover, and the
+   current stays within 2.1 to 3.0 mA. The idle selects move by at most 32 mV (12 % of their swing) at tt
+   and slow, against 0.21 V before. The slots open about 10 ps earlier after ck4_0 (slot delay 17.9 ps at
+   tt against 27.5 ps).
+
+   The table gives the mux4 rows with the single-level gate, from ``signoff sim`` of bench mux4 at each
+   corner (schematic, worst over iref 95 to 105 uA). Every row is met at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - mux4_vbc (V)
+        - 0.351
+        - 0.372
+        - 0.332
+        - 0.357
+        - 0.336
+      * - mux4_settle (%)
+        - 96.9
+        - 94.9
+        - 97.6
+        - 96.6
+        - 96.8
+      * - mux4_pulse_edge (ps)
+        - 27.1
+        - 36.4
+        - 21.1
+        - 28.1
+        - 28.3
+      * - mux4_pulse_overlap (ps)
+        - 12.2
+        - 13.2
+        - 10.7
+        - 13.5
+        - 10.8
+      * - mux4_swing (mV)
+        - 299
+        - 325
+        - 280
+        - 310
+        - 284
+      * - mux4_vce (V)
+        - 1.235
+        - 1.150
+        - 1.358
+        - 1.245
+        - 1.448
+      * - mux4_hv_tail (V)
+        - 0.906
+        - 0.783
+        - 1.044
+        - 0.702
+        - 1.148
+      * - mux4_tail_headroom (V)
+        - 0.728
+        - 0.639
+        - 0.804
+        - 0.509
+        - 1.005
+
+   In the lane bench (``signoff sim``, schematic) every row is met at tt and slow with no bit error.
+   lane_vbc is 0.370 V at tt and 0.380 V at slow, both at a retimer select device, so no clk_pulse device
+   comes higher. The lane has not been run at fast, cold and hot with the new gate.
 
 Latch swing and VBC
    With 380 ohm loads and 0.86 mA of hv tail, the data and hold devices of cml_latch and cml_mux2 reached
@@ -321,7 +435,11 @@ Retimer line timing
    design takes 950 ohm on the 90 and 270 phases to centre lines 1 and 3 a little more. In the retimer
    bench at tt (signoff sim, schematic, iref 95 to 105 uA) every line changes 13 to 19 ps after its slot
    opens, and the capture window runs from -85 to 155 ps of ck4_0 after ck2, 135 and 105 ps from the
-   lane's 50 ps.
+   lane's 50 ps. The single-level clk_pulse (see "Base-collector forward bias in clk_pulse") opens the
+   slots about 10 ps earlier, so every line now changes 25 to 29 ps after its slot opens and 32 to 36 ps
+   before it closes (row retimer_line_slot 25.2 ps). The window and offsets are unchanged, and every
+   retimer row is met (retimer bench at tt, signoff sim, schematic). The other corners have not been run
+   with the new gate.
 
 Block currents
    The table gives each block's vcc current at tt with iref at 100 uA, from one operating point of the bias

@@ -212,16 +212,18 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - Resize clk2_buf so that a conducting HBT keeps VBC at or below 0.4 V.
 
        Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs.
-       cml_latch and cml_mux2 loads of 300 ohm in place of 380 ohm (their data devices reached 0.44 V). The
-       off-side upper device of clk_pulse still reaches 0.51 V, and three resizings traded it for glitches
-       on the idle selects (design notes, "Base-collector forward bias in clk_pulse").
+       cml_latch and cml_mux2 loads of 300 ohm in place of 380 ohm (their data devices reached 0.44 V).
+       clk_pulse is a single-level gate with both clocks at H level and its load at vcc, so a conducting
+       input device sees only its 0.27 V swing (design notes, "Base-collector forward bias in clk_pulse").
      - Row ``lane_vbc`` at every corner: the lane prints the largest VBC of an HBT carrying over 1 % of
        its tail (``measure/stress.py``, with tests).
 
        Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
 
-       Open: in the sign-off run the lane reached 0.47 to 0.52 V and mux4 0.48 to 0.53 V, both at the same
-       clk_pulse device, and the retimer 0.44 V at fast and 0.42 V at cold (``signoff/pending``).
+       mux4 reaches 0.33 to 0.37 V over the five corners, set by its data pairs, and the lane 0.370 V at tt
+       and 0.380 V at slow, set by retimer devices (``signoff sim``, schematic). Open: the lane is not run at
+       fast, cold and hot since clk_pulse changed, and the retimer reaches 0.44 V at fast and 0.42 V at cold
+       (``signoff/pending``).
    * - L7
      - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
        capture window.
