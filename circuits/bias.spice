@@ -29,7 +29,7 @@ XRsink sink_emitter vss vss rppd w=1u l=3u                        $ unit degener
 XQhelper helper_collector vbq_collector vbq vss npn13G2 Nx=1 selft=0  $ supplies the base current of about 190 sink units
 * A diode drop, not a resistor, above the helper: when the clocks start, the sinks kick vbq and the
 * helper current falls to about 20 uA, where a resistor drops nothing and VCE reached 1.66 V at hot.
-XQhelper_drop vcc vcc helper_collector vss npn13G2 Nx=1 selft=0     $ one VBE at any current, helper VCE 0.4 V at cold
+XQhelper_drop vcc vcc helper_collector vss npn13G2 Nx=8 selft=0     $ one VBE at any current, eight emitters keep the helper's VBC near 0.34 V at cold
 XRbleed vbq vss vss rppd w=1u l=30u                               $ about 100 uA, so the helper never starves
 XCvbq vbq vss cap_cmim w=30u l=30u                                $ about 1.3 pF against the sinks' kicks
 

@@ -21,7 +21,10 @@ xqb outp basen tail vss npn13G2 Nx=2 selft=0
 xtail tail vbh vss vss sg13_hv_nmos w=480u l=0.5u ng=96   ; 24 hv units, 2.5 mA at the tail's 0.3 to 0.8 V of drain
 
 * loads and level shift
+* Shift by one VBE, so the clock's high level follows the emitters of the data pairs it sits under.
+* A 300 ohm shift left the clock 0.2 V above them at fast and cold, and the ck2 latches' clock devices
+* reached 0.44 V of VBC.
 xrla shift outn vss rppd w=4u l=1.6u ; 120 ohm, 0.3 V swing, 18 ps with 12 clock inputs and wire
 xrlb shift outp vss rppd w=4u l=1.6u
-xrs vcc shift vss rppd w=2u l=2.05u  ; 300 ohm, 0.75 V shift at the constant 2.5 mA
+xqshift vcc vcc shift vss npn13G2 Nx=2 selft=0   ; 1.25 mA per emitter, a little above the data pairs' VBE
 .ends clk2_buf

@@ -308,7 +308,107 @@ Latch swing and VBC
    With 380 ohm loads and 0.86 mA of hv tail, the data and hold devices of cml_latch and cml_mux2 reached
    0.44 V of base-collector forward bias at tt (retimer bench, iref 100 uA), because a conducting device
    has its base at the high level and its collector at the low level of a 0.33 V swing. 325 ohm loads gave
-   0.39 V at tt and 0.40 V at slow with iref at 100 uA, so the loads are now 300 ohm (0.26 V).
+   0.39 V at tt and 0.40 V at slow with iref at 100 uA, so the loads are now 300 ohm (0.26 V). The tails
+   have since dropped to seven hv units (0.23 V, see the next note).
+
+ck2 levels and VBC in the retimer
+   In the sign-off run row retimer_vbc failed at fast (0.444 V) and cold (0.417 V). A scratch copy of the
+   retimer bench repeats both figures and names the devices: the clock devices of the ck2 hold latches
+   (xha0 to xha3, xq5 on clock2n), with iref at 95 uA. The 300 ohm shift of clk2_buf holds the high
+   level of ck2 a fixed drop below vcc (0.66 V at fast), while the emitters of the data pair above sit one
+   VBE (0.9 V) below the receiver outputs and fall about 0.2 V more where the cml_in outputs cross low,
+   because the falling output drops fast with its turn-on kick and the other rises through 1 kohm. A
+   smaller iref lowers the shift further. Next came the data devices of cml_mux2 (0.395 V at cold, iref
+   105 uA), whose collectors dip 0.1 V below the low level as the select pair's tail climbs back after the
+   ck2 crossing, the hold devices of the ck2 latches (0.386 V) and the bias's beta helper (0.394 V at cold,
+   iref 105 uA), whose collector sits one diode drop below vcc.
+
+   The bench tested conduction on each device's current after a reset, which ngspice then returns as the
+   value at the stop time, so a device off at the end of a run was never checked. Each run now saves the
+   currents again after its reset. The corrected test gave the same figures at fast and cold.
+
+   Three changes were tried in scratch copies of the retimer bench (one 10-word run at the lane's offset
+   for each iref, schematic):
+
+   * A diode-connected two-emitter npn13G2 as the shift, so the clock's high level follows the data
+     emitters' VBE: the ck2 clock devices fell to 0.19 V and the clk2_buf pair rose to 0.25 to 0.30 V, but
+     the figure was still 0.364 V at fast (cml_mux2 data devices) and 0.396 V at cold (the helper).
+   * The diode shift, 270 ohm loads in cml_latch and cml_mux2 and eight emitters in the helper's diode:
+     0.325 V at fast and 0.328 V at cold (iref 100 uA only), but every line changed about 1 ps earlier and
+     the line margin at fast fell to 9.6 ps against 10 ps.
+   * The diode shift, seven hv units in place of eight in cml_latch and cml_mux2 (0.75 mA, 0.23 V across
+     300 ohm) and the eight-emitter helper diode: 0.325 V at fast, 0.345 V at cold, 0.343 V at slow,
+     0.339 V at tt and 0.318 V at hot, with the line margin at fast at 10.3 ps.
+
+   The design takes the third change, which also saves about 3 mA in each retimer. The table gives the
+   retimer bench's figures after it (signoff sim, schematic, iref 95 to 105 uA). Against the sign-off run
+   the ck2 edge is 3 to 4 ps slower and the line margin at fast 0.4 ps smaller.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - Capture window (ps)
+        - 240
+        - 240
+        - 240
+        - 235
+        - 245
+      * - Margin from the lane's offset to the early / late window edge (ps)
+        - 135 / 105
+        - 125 / 115
+        - 140 / 100
+        - 120 / 115
+        - 145 / 100
+      * - Smallest margin of a line inside its slot s + 2 (ps)
+        - 12.8
+        - 14.5
+        - 10.3
+        - 14.6
+        - 11.0
+      * - ck2 edge, 10 to 90 % (ps)
+        - 40.8
+        - 52.1
+        - 33.4
+        - 46.0
+        - 38.0
+      * - Largest conducting VBC (V)
+        - 0.339
+        - 0.343
+        - 0.325
+        - 0.345
+        - 0.318
+      * - Largest conducting VCE (V)
+        - 1.465
+        - 1.390
+        - 1.556
+        - 1.374
+        - 1.551
+      * - Largest sg13_lv terminal voltage (V)
+        - 1.281
+        - 1.240
+        - 1.298
+        - 1.287
+        - 1.295
+      * - Largest / least hv tail drain voltage (V)
+        - 1.69 / 0.48
+        - 1.63 / 0.45
+        - 1.78 / 0.55
+        - 1.52 / 0.27
+        - 1.89 / 0.75
+
+   Lane runs on these circuits (``signoff sim`` of the lane bench at tt and cold, schematic, iref 100 uA)
+   give 0.341 V at tt and 0.359 V at cold as the largest VBC of a retimer device, against 0.379 V at tt on
+   the circuits before the change. At cold the clk_buf tail sinks (xck4a.xqt) set it, and the bias helper
+   reaches 0.371 V. Row lane_vbc still fails on clk_pulse (0.505 V at tt, 0.523 V at cold), and the mux4
+   data devices under the retimer lines reach 0.403 V at tt (0.402 V before) and 0.411 V at cold. At tt
+   the lane draws 369.6 mW in place of 383.3 mW, and its eye rose from 84.11 to 88.19 mV, so the model
+   error grew from 3.96 to 8.41 %.
 
 Retimer line timing
    The retimer bench now measures the slots at the selects of a real main mux4 with its own slot pulses.
@@ -326,7 +426,7 @@ Retimer line timing
 Block currents
    The table gives each block's vcc current at tt with iref at 100 uA, from one operating point of the bias
    and one instance of each block at static CML levels (scratch deck, schematic). Each plane's retimer
-   holds nine cml_in, one clk2_buf, two clk_buf, 22 cml_latch and four cml_mux2, about 35 mA.
+   holds nine cml_in, one clk2_buf, two clk_buf, 22 cml_latch and four cml_mux2, about 32 mA.
 
    .. list-table::
       :header-rows: 1
@@ -341,13 +441,13 @@ Block currents
         - 0.37
         - 0.3
       * - clk2_buf
-        - 3.31
+        - 3.32
         - 2.5 and 0.8 of followers
       * - cml_latch
-        - 0.86
+        - 0.75
         - 0.8
       * - cml_mux2
-        - 0.86
+        - 0.75
         - 0.8
       * - clk_buf
         - 2.97

@@ -211,17 +211,21 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - medium
      - Resize clk2_buf so that a conducting HBT keeps VBC at or below 0.4 V.
 
-       Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs.
-       cml_latch and cml_mux2 loads of 300 ohm in place of 380 ohm (their data devices reached 0.44 V). The
-       off-side upper device of clk_pulse still reaches 0.51 V, and three resizings traded it for glitches
-       on the idle selects (design notes, "Base-collector forward bias in clk_pulse").
+       Two-emitter pair, 24 hv units, pair bases 0.12 V below the follower outputs, and a shift of one
+       diode VBE in place of 300 ohm, so the ck2 high level follows the data emitters of the latches below
+       it (their clock devices reached 0.44 V at fast). cml_latch and cml_mux2 loads of 300 ohm in place of
+       380 ohm and tails of seven hv units (0.23 V swing), and eight emitters in the diode above the bias's
+       beta helper (design notes, "ck2 levels and VBC in the retimer"). The off-side upper device of
+       clk_pulse still reaches 0.51 V, and three resizings traded it for glitches on the idle selects
+       (design notes, "Base-collector forward bias in clk_pulse").
      - Row ``lane_vbc`` at every corner: the lane prints the largest VBC of an HBT carrying over 1 % of
        its tail (``measure/stress.py``, with tests).
 
        Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
 
        Open: in the sign-off run the lane reached 0.47 to 0.52 V and mux4 0.48 to 0.53 V, both at the same
-       clk_pulse device, and the retimer 0.44 V at fast and 0.42 V at cold (``signoff/pending``).
+       clk_pulse device (``signoff/pending``). The retimer, 0.44 V at fast and 0.42 V at cold in that run,
+       now reaches 0.318 to 0.345 V over the five corners (retimer bench, ``signoff sim``, schematic).
    * - L7
      - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
        capture window.
