@@ -211,19 +211,20 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - medium
      - Resize clk2_buf so that a conducting HBT keeps VBC at or below 0.4 V.
 
-       Two-emitter pair, 24 hv units, 300 ohm shift, pair bases 0.12 V below the follower outputs.
-       cml_latch and cml_mux2 loads of 300 ohm in place of 380 ohm (their data devices reached 0.44 V).
-       clk_pulse is a single-level gate with both clocks at H level and its load at vcc, so a conducting
-       input device sees only its 0.27 V swing (design notes, "Base-collector forward bias in clk_pulse").
+       Two-emitter pair, 24 hv units, pair bases 0.12 V below the follower outputs, and a shift of one
+       diode VBE in place of 300 ohm, so the ck2 high level follows the data emitters of the latches below
+       it (their clock devices reached 0.44 V at fast). cml_latch and cml_mux2 loads of 300 ohm in place of
+       380 ohm and tails of seven hv units (0.23 V swing), and eight emitters in the diode above the bias's
+       beta helper (design notes, "ck2 levels and VBC in the retimer"). clk_pulse is a single-level gate
+       with both clocks at H level and its load at vcc, so a conducting input device sees only its 0.27 V
+       swing (design notes, "Base-collector forward bias in clk_pulse").
      - Row ``lane_vbc`` at every corner: the lane prints the largest VBC of an HBT carrying over 1 % of
        its tail (``measure/stress.py``, with tests).
 
        Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
 
-       mux4 reaches 0.33 to 0.37 V over the five corners, set by its data pairs, and the lane 0.370 V at tt
-       and 0.380 V at slow, set by retimer devices (``signoff sim``, schematic). Open: the lane is not run at
-       fast, cold and hot since clk_pulse changed, and the retimer reaches 0.44 V at fast and 0.42 V at cold
-       (``signoff/pending``).
+       mux4 reaches 0.33 to 0.37 V over the five corners, set by its data pairs, and the retimer 0.318 to
+       0.345 V (mux4 and retimer benches, ``signoff sim``, schematic). LANE_VBC_PLACEHOLDER
    * - L7
      - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
        capture window.
