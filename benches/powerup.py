@@ -1,6 +1,7 @@
 """Power-up bench"""
 
 import os
+import resource
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -16,7 +17,14 @@ from model.spice import SpiceError  # noqa: E402
 
 SOURCE_OHMS = 50
 IREF = 100e-6
-RAMP_STEPS = 24
+
+# Ramp points a source takes from off to full. A power of two keeps the step exact, so every sweep
+# ends on its last level.
+SEGMENT_STEPS = 32
+# Newton iterations a sweep point may take from the point before it
+SWEEP_ITERATIONS = 200
+# Fresh starts a sequence may take where a latch flips
+RESTARTS = 4
 
 # Codes the pins hold while the logic sits in reset: full main current, mid termination
 RESET_CODES = {
@@ -33,32 +41,56 @@ STATES = {
     "vcc_off": (0, 1, 1),
 }
 
-# Sequences as steps, each sweeping one source from 0 to full (or back) from a static state
+# Sequences as a start state and the sources that then move one after the other, up (1) or down (-1)
 SEQUENCES = {
-    "vcc_first": [((0, 0, 0), "vcc", 1), ((1, 0, 0), "vdd", 1), ((1, 1, 0), "iref", 1)],
-    "vdd_first": [((0, 0, 0), "vdd", 1), ((0, 1, 0), "vcc", 1), ((1, 1, 0), "iref", 1)],
-    "power_down": [((1, 1, 1), "iref", -1)],
+    "vcc_first": ((0, 0, 0), [("vcc", 1), ("vdd", 1), ("iref", 1)]),
+    "vdd_first": ((0, 0, 0), [("vdd", 1), ("vcc", 1), ("iref", 1)]),
+    "power_down": ((1, 1, 1), [("iref", -1)]),
 }
-SOURCES = {"vcc": "vvcc", "vdd": "vvdd", "iref": "iiref"}
+SOURCES = ("vcc", "vdd", "iref")
 
 
 def progress(message):
     print(f"powerup: {message}", flush=True)
 
 
-def deck_text(header, netlists, channel, vectors, levels, full):
-    """Power-up deck; full holds the corner's vcc, vdd and iref for the sweeps."""
+def share_params(shares, moves=()):
+    """Offset, slope and start of each source's share, which is offset + slope * clamp(ramp - start)."""
+    params = {source: (share, 0, 0) for source, share in zip(SOURCES, shares)}
+    for segment, (source, direction) in enumerate(moves):
+        params[source] = (0, 1, segment) if direction > 0 else (1, -1, segment)
+    return {f"{source}_{name}": value for source, values in params.items()
+            for name, value in zip(("offset", "slope", "start"), values)}
+
+
+def deck_text(header, netlists, channel, vectors, levels, runs):
+    """Power-up deck; runs lists (name, shares, moves, first ramp point), an operating point where moves is empty."""
     pins = lane_pins()
     lines = ["* transmitter lane power-up bench", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
     lines += [f".include {channel}", ".option warn=1 maxwarns=20", ""]
 
-    # Supplies and reference, each scaled by its own switch
-    lines += [".param vcc_on=1 vdd_on=1 iref_on=1",
-              f"vvcc {SUPPLY_NETS['vcc']} 0 {{vcc*vcc_on}}",
-              f"vvdd {SUPPLY_NETS['vdd']} 0 {{vdd*vdd_on}}",
+    # Sweep options
+    # A node that only junction leakage defines (a gate with both its drivers off) gets 1 Tohm to
+    # ground. Without it the vcc ramp with vdd and iref at 0 failed to converge at fast.
+    lines += [f".option itl2={SWEEP_ITERATIONS} rshunt=1e12", ""]
+
+    # Supplies and reference, each a share of its full value set by the ramp. A sequence is one DC
+    # sweep of the ramp, so every point starts from the solution of the point before, also where
+    # one source stops and the next starts.
+    _, shares, moves, _ = runs[0]
+    lines.append(_wrapped(".param", [f"{key}={value}" for key, value in share_params(shares, moves).items()]))
+    lines.append("vramp ramp 0 0")
+
+    def share(source):
+        return f"({source}_offset + {source}_slope * min(max(v(ramp) - {source}_start, 0), 1))"
+
+    lines += [f"bvcc vcc_source 0 v = {{vcc}} * {share('vcc')}",
+              f"vvcc vcc_source {SUPPLY_NETS['vcc']} 0",
+              f"bvdd vdd_source 0 v = {{vdd}} * {share('vdd')}",
+              f"vvdd vdd_source {SUPPLY_NETS['vdd']} 0",
               "vvss vss 0 0",
-              f"iiref 0 iref_source {{{IREF}*iref_on}}",
+              f"biref 0 iref_source i = {IREF} * {share('iref')}",
               f"riref iref_source iref {SOURCE_OHMS}", ""]
 
     # CMOS inputs from vdd, alternating lines high so both data states are present
@@ -88,36 +120,37 @@ def deck_text(header, netlists, channel, vectors, levels, full):
     # reset drops the save list, so it follows every reset
     saves = ["save " + " ".join(vectors[start:start + 40]) for start in range(0, len(vectors), 40)]
 
-    def switch(shares):
-        return [f"alterparam {source}_on={share}" for source, share in zip(SOURCES, shares)] + ["reset"] + saves
-
-    # One operating point per state
-    lines += ["", ".control", "set num_threads=1"]
-    for name, shares in STATES.items():
-        lines += switch(shares) + ["op", f"write {name}.raw", "destroy all"]
-
-    # Quasi-static sweeps, one source at a time
-    for name, steps in SEQUENCES.items():
-        for k, (shares, source, direction) in enumerate(steps):
-            start, stop = (0, full[source]) if direction > 0 else (full[source], 0)
-            lines += switch(shares)
-            lines.append(f"dc {SOURCES[source]} {start:.9g} {stop:.9g} {(stop - start) / RAMP_STEPS:.9g}")
-            lines += [f"write {name}_{k}.raw", "destroy all"]
+    # No transient operating point after gmin and source stepping fail. On this lane it crawled for
+    # 40 minutes, and its end need not be a DC solution.
+    lines += ["", ".control", "set num_threads=1", "optran 1 1 1 0 10u 0"]
+    for index, (name, shares, moves, first) in enumerate(runs):
+        if index:
+            lines += [f"alterparam {key}={value}" for key, value in share_params(shares, moves).items()]
+            lines.append("reset")
+        lines += saves
+        if moves:
+            step = 1 / SEGMENT_STEPS
+            lines.append(f"dc vramp {first * step:.9g} {len(moves)} {step:.9g}")
+        else:
+            lines.append("op")
+        lines += [f"write {name}.raw", "destroy all"]
     lines += ["rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def runs():
-    """Raw file stems, states first."""
-    return list(STATES) + [f"{name}_{k}" for name, steps in SEQUENCES.items() for k in range(len(steps))]
+def plot_of(path):
+    """Last plot of a raw file, or None where ngspice wrote none."""
+    if not os.path.isfile(path):
+        return None
+    plots = read_raw(path)
+    return plots[-1] if plots and plots[-1].points else None
 
 
-def vectors_of(path):
-    """One plot's vectors, with a time axis of one point for an operating point."""
-    plot = read_raw(path)[-1]
-    vectors = {name: np.atleast_1d(np.real(plot[name])) for name in plot.names}
-    if "time" not in vectors:
-        vectors["time"] = np.zeros(plot.points)
+def waveform(plots):
+    """Stress waveform from one or more plots in order, a point of each taken as a time step."""
+    names = plots[0].names
+    vectors = {name: np.concatenate([np.atleast_1d(np.real(plot[name])) for plot in plots]) for name in names}
+    vectors["time"] = np.arange(sum(plot.points for plot in plots), dtype=float)
     return Waveform(vectors)
 
 
@@ -126,37 +159,73 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    parents = [os.path.join(ROOT, path) for path in PARENTS]
+    netlists = [netlist] + [os.path.join(ROOT, path) for path in PARENTS]
     channel = os.path.join(ROOT, CHANNEL)
-    for path in [header, netlist, channel] + parents:
+    for path in [header, channel] + netlists:
         if not os.path.isfile(path):
             raise BenchError(f"missing {path}")
 
     progress(f"flattening the lane for corner {corner}")
     pins = lane_pins()
-    devices = devices_of([netlist] + parents, pins)
-    vectors = ["i(vvcc)", "i(vvdd)"] + saved_vectors(devices)
+    devices = devices_of(netlists, pins)
+    vectors = ["i(vvcc)", "i(vvdd)", "v(ramp)"] + saved_vectors(devices)
+    levels = pin_levels(pins, RESET_CODES)
     progress(f"{len(devices)} kit devices, {len(vectors)} saved vectors")
-
-    progress(f"writing the deck: {len(STATES)} operating points and {len(SEQUENCES)} supply sequences")
     write_spiceinit(folder)
-    with open(os.path.join(folder, "powerup.sp"), "w") as handle:
-        full = {"vcc": float(os.environ["SIGNOFF_VCC"]), "vdd": float(os.environ["SIGNOFF_VDD"]), "iref": IREF}
-        handle.write(deck_text(header, [netlist] + parents, channel, vectors, pin_levels(pins, RESET_CODES), full))
-    cpu = run_ngspice(folder, "powerup.sp")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
+    def run(stem, runs):
+        with open(os.path.join(folder, f"{stem}.sp"), "w") as handle:
+            handle.write(deck_text(header, netlists, channel, vectors, levels, runs))
+        run_ngspice(folder, f"{stem}.sp", f"{stem}.log")
+
+    # One operating point per state
+    progress(f"solving {len(STATES)} states")
+    run("states", [(name, shares, (), 0) for name, shares in STATES.items()])
+    results = {name: waveform([plot_of(os.path.join(folder, f"{name}.raw"))]) for name in STATES}
+
+    # Sequences. Where a latch flips, the solution the sweep follows ends and the point after it
+    # fails. The sequence then starts again at that point from a fresh operating point, which must
+    # converge.
+    for name, (shares, moves) in SEQUENCES.items():
+        total = len(moves) * SEGMENT_STEPS + 1
+        plots, first = [], 0
+        while first < total:
+            part = f"{name}_{len(plots)}"
+            progress(f"{name}: sweeping from ramp point {first} of {total}")
+            try:
+                run(part, [(part, shares, moves, first)])
+                failure = None
+            except BenchError as error:
+                failure = error
+            plot = plot_of(os.path.join(folder, f"{part}.raw"))
+            points = plot.points if plot else 0
+            if failure is None and first + points != total:
+                raise BenchError(f"{part}.raw ends at ramp point {first + points - 1} of {total}")
+            if failure is not None:
+                if points == 0 or first + points >= total or len(plots) == RESTARTS:
+                    raise BenchError(f"{name} fails at ramp point {first + points}: {failure}") from failure
+                progress(f"{name}: the solution ends at ramp point {first + points - 1}, starting again")
+            plots.append(plot)
+            first += points
+        results[name] = waveform(plots)
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    # Stress in every run
     overstressed = set()
-    peak, peak_device, peak_state = -np.inf, "", ""
-    for name in runs():
-        report = check(devices, vectors_of(os.path.join(folder, f"{name}.raw")))
+    peak, peak_device, peak_run = -np.inf, "", ""
+    for name, result in results.items():
+        report = check(devices, result)
         value, device = lv_peak(report, devices)
         overstressed.update(report.overstressed)
         progress(f"{name}: {report.count} devices overstressed, sg13_lv peak {value:.3f} V at {device}")
         if report.overstressed:
             progress(f"{name}: overstressed devices include {' '.join(sorted(report.overstressed)[:8])}")
         if value > peak:
-            peak, peak_device, peak_state = value, device, name
-    progress(f"sg13_lv peak {peak:.3f} V at {peak_device} in state {peak_state}, CPU {cpu:.0f} s")
+            peak, peak_device, peak_run = value, device, name
+    progress(f"sg13_lv peak {peak:.3f} V at {peak_device} in {peak_run}, CPU {cpu:.0f} s")
 
     print(f"overstress_devices = {len(overstressed)}")
     print(f"lv_peak_v = {peak:.4f}")
