@@ -8,12 +8,11 @@ XRhfilter iref vbh vss rppd w=1u l=20u                            $ carries no D
 XCvbh vbh vss cap_cmim w=30u l=30u                                $ about 1.3 pF against 190 hv tail gates
 
 * pmos mirror from vcc
-* The hv mirror and its cascode need no vdd, so vbn, vbq and vcas come up with vcc and iref alone.
+* The hv mirror and its cascode need no vdd, so vbn and vbq come up with vcc and iref alone.
 XMmirror mirror_drain vbh vss vss sg13_hv_nmos w=40u l=0.5u ng=8  $ two hv units, 200 uA
 XMcascode pmos_gate cascode_gate mirror_drain vss sg13_hv_nmos w=60u l=0.45u ng=10  $ holds XMmirror near the reference's VDS
 XMpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8        $ wide, so 0.37 V is enough headroom at cold
 XMpsink vbq_collector pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8    $ 200 uA into the sink replica
-XMpcas vcas pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4      $ 100 uA into the cascode reference
 XMpvbn vbn_feed pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4  $ 100 uA into the lv reference
 
 * lv reference
@@ -23,23 +22,31 @@ XRfilter vbn_feed vbn vss rppd w=1u l=20u                         $ carries no D
 XCvbn vbn vss cap_cmim w=20u l=20u                                $ about 0.6 pF
 
 * sink replica with a beta helper
-XRreplica vbq_collector replica_collector vss rppd w=1u l=7u          $ 2 kohm keeps the replica VCE under 1.6 V at cold
+* A diode drop above the replica, as above the helper: a 2 kohm rppd here dropped nothing while iref
+* came up, and the replica's VCE reached 1.61 V at cold with 4 to 21 uA.
+XQreplica_drop vbq_collector vbq_collector replica_collector vss npn13G2 Nx=1 selft=0  $ replica VCE 0.71 to 0.85 V at any current
 XQsink replica_collector vbq sink_emitter vss npn13G2 Nx=1 selft=0  $ unit sink, its collector sensed by the helper
 XRsink sink_emitter vss vss rppd w=1u l=3u                        $ unit degeneration
-XQhelper helper_collector vbq_collector vbq vss npn13G2 Nx=1 selft=0  $ supplies the base current of about 190 sink units
+XQhelper helper_collector vbq_collector vbq vss npn13G2 Nx=1 selft=0  $ supplies the base current of about 180 sink units
 * A diode drop, not a resistor, above the helper: when the clocks start, the sinks kick vbq and the
 * helper current falls to about 20 uA, where a resistor drops nothing and VCE reached 1.66 V at hot.
 XQhelper_drop vcc vcc helper_collector vss npn13G2 Nx=1 selft=0     $ one VBE at any current, helper VCE 0.4 V at cold
+* With iref at 0 the helper's base is left to leakage, and it sat in open-base breakdown at 1.6 to
+* 1.65 V of VCE with 10 to 18 uA. A resistor across its base and emitter holds it off.
+XRbe vbq_collector vbq vss rhigh w=0.5u l=147u                    $ about 400 kohm, 0.7 % of the replica current
 XRbleed vbq vss vss rppd w=1u l=30u                               $ about 100 uA, so the helper never starves
 XCvbq vbq vss cap_cmim w=30u l=30u                                $ about 1.3 pF against the sinks' kicks
 
 * cascode reference
-* Divide vcc and add back one VBE, so the cascode emitters sit near 0.4 vcc at every temperature.
-* A vcas referenced to ground puts more than 1.6 V across the idle cascode at vcc 2.625 V.
-XRupper vcc cascode_gate vss rppd w=1u l=31u                      $ 8.1 kohm, about 0.15 mA of divider current
-XRgate cascode_gate cascode_tap vss rppd w=1u l=5u                $ 1.3 kohm, mirror cascode gate 0.2 V above the tap
-XRlower cascode_tap vss vss rppd w=1u l=16.7u                     $ 4.4 kohm, tap near 0.42 vcc with the diode current added
-XQcas vcas vcas cascode_tap vss npn13G2 Nx=1 selft=0               $ fed by XMpcas, its VBE cancels the cascode VBE
+* Divide vcc and add back one VBE, so the cascode emitters sit near 0.42 vcc at every temperature.
+* A vcas referenced to ground puts more than 1.6 V across the idle cascode at vcc 2.625 V. The diode
+* is fed from vcc, not from iref: with iref low the cml_in bleeds still hold their cascodes on, and
+* a vcas 0.4 V low put 1.77 V across them.
+XRupper vcc cascode_gate vss rppd w=1u l=14u                      $ 3.6 kohm, about 0.37 mA of divider current
+XRgate cascode_gate cascode_tap vss rppd w=1u l=2.5u              $ 650 ohm, mirror cascode gate 0.23 V above the tap
+XRlower cascode_tap vss vss rppd w=1u l=10u                       $ 2.6 kohm, stiff, so the diode current lifts the tap 0.13 V at most
+XRcas vcc vcas vss rppd w=1u l=40u                                $ 10.4 kohm, 40 to 80 uA, two to eight times the cascode base current
+XQcas vcas vcas cascode_tap vss npn13G2 Nx=1 selft=0               $ its VBE cancels the cascode VBE
 XCvcas vcas vss cap_cmim w=20u l=20u                              $ about 0.6 pF, holds vcas within 35 mV when 17 converters switch
 
 * cmos reference
