@@ -182,7 +182,7 @@ Coutp outp 0 10f $ wire, est.
 Coutn outn 0 10f $ wire, est.
 
 * next stage
-Xload outp outn load_p load_n load_mid vbh vbq vcc 0 drv_pre
+Xload outp outn load_p load_n load_mid vbh vcc 0 drv_pre
 Cloadp load_p 0 20f $ driver pair and wire, est.
 Cloadn load_n 0 20f $ driver pair and wire, est.
 

@@ -1,17 +1,17 @@
 * drv pre
-.subckt drv_pre inp inn outp outn mid vbh vbq vcc vss
+.subckt drv_pre inp inn outp outn mid vbh vcc vss
 
 * input followers
+* The sinks are thick-oxide NMOS on vbh. An npn13G2 sink carried a few microamperes at 1.77 V of VCE
+* while iref came up, because the follower then sits one small VBE under vcc.
 XQfollowp vcc inp followp vss npn13G2 Nx=1 selft=0                      $ 200 uA
 XQfollown vcc inn follown vss npn13G2 Nx=1 selft=0
-XQsinkp sinkp_c vbq sinkp_e vss npn13G2 Nx=1 selft=0                    $ unit sink
-XQsinkn sinkn_c vbq sinkn_e vss npn13G2 Nx=1 selft=0
-XRsinkp sinkp_e vss vss rppd w=1u l=3u
-XRsinkn sinkn_e vss vss rppd w=1u l=3u
+XMsinkp sinkp_d vbh vss vss sg13_hv_nmos w=34u l=0.5u ng=6             $ 1.7 hv units, 180 to 210 uA at the 0.9 to 1.6 V of drain
+XMsinkn sinkn_d vbh vss vss sg13_hv_nmos w=34u l=0.5u ng=6
 
-* These collector resistors take 0.3 V off the sinks, whose VCE would pass 1.6 V at the hot corner.
-XRdropp followp sinkp_c vss rppd w=1u l=5.4u
-XRdropn follown sinkn_c vss rppd w=1u l=5.4u
+* These resistors keep the sinks' drain capacitance off the pair bases.
+XRdropp followp sinkp_d vss rppd w=1u l=5.4u
+XRdropn follown sinkn_d vss rppd w=1u l=5.4u
 
 * switching pair
 XQpairp outn followp tail vss npn13G2 Nx=2 selft=0                      $ 0.75 mA per emitter, fT 277 GHz (table npn13g2_tt)

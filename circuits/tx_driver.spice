@@ -18,12 +18,12 @@
 + term0 term1 term2 term3 txp txn vbn vbh vbq vcas vmid vcc vdd vss
 
 * pre-drivers
-Xpre_mpre mprep mpren mpre_basep mpre_basen mpre_mid vbh vbq vcc vss drv_pre
-Xpre_mmain mmainp mmainn mmain_basep mmain_basen mmain_mid vbh vbq vcc vss drv_pre
-Xpre_mpost mpostp mpostn mpost_basep mpost_basen mpost_mid vbh vbq vcc vss drv_pre
-Xpre_lpre lprep lpren lpre_basep lpre_basen lpre_mid vbh vbq vcc vss drv_pre
-Xpre_lmain lmainp lmainn lmain_basep lmain_basen lmain_mid vbh vbq vcc vss drv_pre
-Xpre_lpost lpostp lpostn lpost_basep lpost_basen lpost_mid vbh vbq vcc vss drv_pre
+Xpre_mpre mprep mpren mpre_basep mpre_basen mpre_mid vbh vcc vss drv_pre
+Xpre_mmain mmainp mmainn mmain_basep mmain_basen mmain_mid vbh vcc vss drv_pre
+Xpre_mpost mpostp mpostn mpost_basep mpost_basen mpost_mid vbh vcc vss drv_pre
+Xpre_lpre lprep lpren lpre_basep lpre_basen lpre_mid vbh vcc vss drv_pre
+Xpre_lmain lmainp lmainn lmain_basep lmain_basen lmain_mid vbh vcc vss drv_pre
+Xpre_lpost lpostp lpostn lpost_basep lpost_basen lpost_mid vbh vcc vss drv_pre
 
 * output stage, dump pairs and termination
 * Each dump pair's bases take the mid-level tap of its plane's main pre-driver.
