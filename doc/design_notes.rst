@@ -25,11 +25,13 @@ Cascode reference against ground
    vcas was a diode and an rppd referred to ground, so at vcc = 2.625 V (fast and hot) the cascode waiting
    to switch in a cml_in saw 1.65 to 1.69 V of VCE, and raising vcas pushed the thin-oxide drains under the
    cascodes past 1.32 V at cold and slow. vcas is now a divider tap near 0.42 vcc plus one VBE, so the
-   cascode emitters sit near 0.4 vcc at every temperature.
+   cascode emitters sit near 0.4 vcc at every temperature. The diode is fed from vcc (see "Cascode
+   reference with iref low").
 
 Replica sink VCE
    With the beta helper the replica's collector sits one VBE above vbq, and its VCE reached 1.62 to 1.72 V
-   at tt, fast and cold. A 2 kohm rppd in its collector brings it to 1.07 to 1.33 V.
+   at tt, fast and cold. A 2 kohm rppd in its collector brought it to 1.07 to 1.33 V. A diode has since
+   taken its place (see "Replica VCE while iref comes up").
 
 Clocks and retimer
 ------------------
@@ -263,9 +265,11 @@ Thick-oxide tails
 hv reference and mirror
    iref feeds the hv reference itself, through a 4 kohm rppd that puts its drain 0.38 to 0.47 V below its
    gate, near the two-level tails' drains at cold. An hv mirror of two units feeds the sg13_hv PMOS mirror
-   that makes vbn, vbq and vcas, so no output of the bias needs vdd. The mirror's cascode takes its gate
-   from a tap 0.2 V above the cascode divider (1.25 to 1.34 V), which holds the mirror drain at 0.34 to
-   0.57 V over cold, tt and hot. No start-up is needed because every current comes from iref.
+   that makes vbn and vbq, and vcas comes from vcc alone, so no output of the bias needs vdd. The mirror's
+   cascode takes its gate from a tap about 0.23 V above the cascode divider's (1.19 to 1.35 V), which
+   holds the mirror drain at 0.30 to 0.58 V over the five corners (0.34 to 0.57 V over cold, tt and hot
+   before vcas was fed from vcc). No start-up is needed because every current comes from iref or, for
+   vcas, from vcc.
 
 Lane operating point with the hv reference
    The hv reference's gate is the iref node, and Newton starts it off. Without a guess for vbh the retimer
@@ -277,7 +281,9 @@ cml_in drains with vdd at 0
    With vdd at 0 both inputs of the sg13_lv pair are low, and the bleed between the two drains carried
    nothing, so each drain could float to vcas less a leakage VBE, about 1.5 V at hot. A 40 kohm rhigh from
    each drain to vss keeps about 25 uA in each cascode in every state. The largest sg13_lv terminal
-   voltage in the lane with vdd at 0 is 1.15 V at hot and 1.10 V at cold.
+   voltage in the lane with vdd at 0 is 1.15 V at hot and 1.10 V at cold. Because the bleeds hold the
+   cascodes on with iref at 0 too, vcas must be there without iref (see "Cascode reference with iref
+   low").
 
 clk2_buf saturation
    At slow the 25-unit sg13_lv tail carried about 2.9 mA at its 0.8 V drain, the shift and loads dropped
@@ -607,13 +613,27 @@ Power-up bench
       * - power_down
         - iref swept from 100 uA to 0 with both supplies up
 
-   Each sweep is a DC sweep of 24 steps, so the sequences are quasi-static. Ramps of 100 ns in a
-   transient were tried first: with vdd and iref at 0 the vcc ramp stopped with "timestep too small" at
-   0.23 us in the bias (xlane.xbias.xqsink), and with vcc at 0 the vdd ramp crawled at under 0.1 ns a
-   step. A sweep misses coupling from a fast edge but finds every static level that an order of supplies
-   passes through. The bench counts every device past its limit in any run (measure/stress.py, with the
-   HBT counted only while it carries over 1 % of its tail) as ``powerup.overstress_devices``, and prints the
-   largest voltage between two terminals of any sg13_lv device, body included, as ``powerup.lv_peak_v``.
+   Each sequence is one DC sweep of a ramp source. vcc, vdd and iref are behavioural sources, each a
+   share of its full value that follows the ramp over its own unit interval, so a sequence of three
+   steps is a sweep from 0 to 3 in 96 equal steps (32 a source, an exact binary step, so the sweep ends
+   on its last level). Every point starts from the solution of the point before, also where one source
+   stops and the next starts. Ramps of 100 ns in a transient were tried first: with vdd and iref at 0 the
+   vcc ramp stopped with "timestep too small" at 0.23 us in the bias (xlane.xbias.xqsink), and with vcc at
+   0 the vdd ramp crawled at under 0.1 ns a step. A sweep misses coupling from a fast edge but finds every
+   static level that an order of supplies passes through.
+
+   Where a latch flips, the solution that a sweep follows ends, and ngspice's own fallback for the next
+   point (gmin and source stepping from zero) can fail inside a sweep. The bench then starts the sequence
+   again at that point in a new run, whose first point is a fresh operating point, and fails if that
+   point does not converge or if a sequence needs more than four such starts. ngspice's transient
+   operating point is turned off (``optran 1 1 1 0 10u 0``), so a point that no method solves fails the
+   bench at once. Every node has 1 Tohm to ground (``rshunt``), which defines a gate whose drivers are
+   both off and moves no level that a real current sets.
+
+   The bench counts every device past its limit in any run (measure/stress.py, with the HBT counted only
+   while it carries over 1 % of the current of all HBTs on its emitter net and over 1 uA) as
+   ``powerup.overstress_devices``, and prints the largest voltage between two terminals of any sg13_lv
+   device, body included, as ``powerup.lv_peak_v``.
 
 Saturation in the lane
    The lane now prints the largest base-collector forward bias of any HBT while it carries over 1 % of
@@ -701,8 +721,9 @@ Lane runs
 
 Power-up results
    The table gives the power-up bench's figures through ``signoff sim`` of bench powerup. The first two
-   rows ran on the lane of the interface merges, before the tail repairs, and the last on the lane with
-   thick-oxide CML and driver tails.
+   rows ran on the lane of the interface merges, before the tail repairs, the third on the lane with
+   thick-oxide CML and driver tails, and the rest on the repaired bias, cml_in bias and pre-driver of the
+   notes below, with the sweeps of "Power-up bench".
 
    .. list-table::
       :header-rows: 1
@@ -723,31 +744,155 @@ Power-up results
         - 37
         - 1.200 V (vdd across a driver code inverter)
         - 1060 s
+      * - Repaired bias and pre-driver, tt
+        - 52
+        - 1.200 V (vdd across a driver code inverter)
+        - 334 s
+      * - Repaired bias and pre-driver, fast
+        - 52
+        - 1.260 V (vdd across a driver code inverter)
+        - 454 s
+      * - Repaired bias and pre-driver, cold
+        - 0
+        - 1.140 V (vdd across a driver code inverter)
+        - 647 s
+      * - Repaired bias and pre-driver, slow
+        - 52
+        - 1.140 V (vdd across a driver code inverter)
+        - 466 s
+      * - Repaired bias and pre-driver, hot
+        - 52
+        - 1.260 V (vdd across a driver code inverter)
+        - 782 s
 
-   With the thick-oxide tails no sg13_lv device passes 1.32 V in any state at tt. The 37 devices left are
-   HBTs. The cascodes xqcp and xqcn of all 18 cml_in receivers carry about 15 uA each from their 40 kohm
-   drain bleeds with the inputs static, and with their collectors near vcc their VCE is 1.77 V (state up
-   at tt). Each is the only HBT on its emitter net, so it counts as conducting. The sink bias helper
-   xlane.xbias.xqhelper passes 1.6 V of VCE once iref falls. In the PRBS run the same cascodes fall to
-   about 1 nA on their off side and reach 1.41 V, so the lane counts none of them.
-
-   The bench's four operating points at cold took about 20 minutes of CPU before the sweeps began, so it
-   is given 50 minutes like the lane bench. Its run at cold on the thick-oxide tails had not ended when
-   these notes were written. Read from that run's four finished operating points, 36 devices (the cml_in
-   cascodes again) are overstressed with all up and with iref at 0, none with vdd or vcc at 0, and the
-   largest sg13_lv voltage is 1.14 V, which is vdd. The cold sweeps are not covered yet.
+   With the thick-oxide tails no sg13_lv device passes 1.32 V in any state, and the largest sg13_lv
+   voltage at every corner is vdd itself. The 37 devices of the thick-oxide run were the 36 cml_in
+   cascodes and the sink bias helper, all with iref at 0 (the note said "state up", which was wrong: the
+   up state has none). The 52 devices left on the repaired lane are the clock sinks of "Clock sinks while
+   iref comes up".
 
 Power-up sweeps that do not converge
    In the sign-off run of ``.ci/run`` the power-up bench finished at slow (670 CPU s) and hot (1488 CPU s)
-   only. At tt, fast and cold the vcc-first sweep (vdd and iref at 0 while vcc rises) failed gmin and source
-   stepping at a point and fell back to a transient operating point, which had not ended 40 minutes later,
-   and the run was stopped at the bench's limit. The bench's limit is now 40 minutes, so the three corners
-   fail by time-out rather than hold the sign-off run, and both power-up rows stay in ``signoff/pending``.
-   At slow and hot no sg13_lv device passes 1.32 V in any state (1.14 and 1.26 V, the vdd level), which is
-   what the thick-oxide tails were for. The count of overstressed devices (93 at slow, 100 at hot) is made of
-   HBTs past 1.6 V of VCE while they carry more than 1 % of their tail: the idle cascodes of cml_in, whose
-   drain bleeds keep about 15 uA in them while vcas sits low, the pre-driver follower sinks while iref
-   ramps, and the sink-bias helper once iref falls. None of these has been worked on yet.
+   only. At tt, fast and cold the vcc-first sweep failed gmin and source stepping at a point and fell
+   back to a transient operating point, which had not ended 40 minutes later. Running the bench again at
+   tt showed where: each step of a sequence was its own DC sweep after a reset, so the first point of the
+   vdd step (vcc up, vdd and iref at 0) was solved from nothing, and every node of the CMOS and the bias
+   is then held only by leakage. The vcc step itself also ended at 2.396 V, one point short, because its
+   step was written with nine digits and rounded up. Three changes were tried, each on the circuits of
+   that run (bench script run outside ``signoff`` with the corner's header, schematic):
+
+   * One DC sweep per sequence over a ramp that drives all three sources, as in "Power-up bench". At tt
+     every run finished, in 283 CPU s in all (101 devices overstressed, 1.200 V). At fast the vcc ramp with
+     vdd and iref at 0 lost its solution at ramp point 29 (vcc 2.38 V), and at cold the vdd-first
+     sequence failed, with gmin and source stepping failing in the fallback (194 and 408 CPU s).
+   * 1 Tohm from every node to ground (``rshunt``). The fast vcc ramp then passed, and the sweep lost
+     its solution at ramp point 49 (vdd at 0.67 V), where the termination trim level shifters of drv_out
+     flip: gate0 to gate2 fell from 2.33 V to 0 and shift0 to shift2 rose from 1.03 V to vcc. A fresh
+     operating point at that ramp point converged through gmin stepping in 51 s.
+   * A fresh start of the sequence at the point where its solution ends, in a new run. On the old
+     circuits the fast and cold vcc-first sweeps ended at ramp points 48 and 55, where the same latches
+     flip. On the repaired lane no sequence needed a fresh start at any corner run so far.
+
+   With the transient operating point turned off, a point that no method solves now fails the bench in
+   minutes. Every corner now finishes well inside the 40 minutes, in 6 (tt) to 13 (hot) CPU minutes.
+
+Cascode reference with iref low
+   With iref at 0 the PMOS mirror that fed the vcas diode stopped, vcas fell from 1.85 to 1.46 V at tt,
+   and the 40 kohm bleeds of cml_in still kept about 15 uA in every cascode with its collector near vcc.
+   All 36 cascodes then saw 1.77 V of VCE: with iref at 0, with vdd at 0 (the driver's tail switches then
+   pull vbh to 0.34 V and the bias is off, power-up bench at tt), and at the first points of every iref
+   ramp. The vcas diode is now fed from vcc through a 10.4 kohm rppd, and the divider under it is stiffer
+   (6.9 kohm, 0.36 mA), so vcas needs no iref. The feeds below were tried in a scratch deck of the bias
+   and 18 cml_in (schematic). The idle cascode's emitter must not rise at hot and fast, where the drains
+   peak near 1.30 V in a transient, and must stay above vcc - 1.55 V there.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Feed of the vcas diode
+        - Divider
+        - Idle emitter, hot
+        - fast
+        - cold
+        - slow
+      * - Mirror, 100 uA (before)
+        - 13.8 kohm
+        - 1.131 V
+        - 1.128 V
+        - 1.070 V
+        - 1.044 V
+      * - 15.6 kohm rppd from vcc
+        - 10.4 kohm
+        - 1.201 V
+        - not run
+        - 1.057 V
+        - not run
+      * - 20.8 kohm rppd from vcc
+        - 6.2 kohm
+        - 1.147 V
+        - 1.149 V
+        - 1.024 V
+        - 0.989 V
+      * - 10.4 kohm rppd from vcc (now)
+        - 6.9 kohm
+        - 1.134 V
+        - 1.118 V
+        - 0.996 V
+        - 0.994 V
+
+   A divider of vcc alone can only track vcc, so the emitters now sit near 0.42 vcc, and the conducting
+   drain is 75, 52 and 39 mV lower than before at cold, slow and tt (0.915, 0.886 and 0.978 V) and within
+   11 mV at hot and fast. With iref at 0 the idle cascodes hold 1.32 to 1.48 V of VCE over the five
+   corners, and in the power-up bench no cascode passes 1.6 V at any corner. The bias draws 0.12 mA more
+   from vcc at tt, and the mirror drain sits at 0.30 to 0.58 V. The retimer bench at cold, where the
+   drains moved most, gives the same 235 ps window and a 43.2 ps ck2 edge (43.0 ps before). Its largest
+   sg13_lv voltage falls from 1.288 to 1.231 V, its largest conducting VCE rises from 1.374 to 1.437 V,
+   and its largest VBC from 0.417 to 0.419 V (row ``retimer_vbc``, missed before and after; ``signoff
+   sim`` of bench retimer on this tree and on the tree before the change).
+
+Beta helper with iref at 0
+   With iref at 0 nothing drives the helper's base but leakage, and the helper sat in open-base breakdown:
+   its base current was 0.1 pA while it carried 18 uA at 1.62 V of VCE at tt (10 uA at 1.65 V at slow, 58 uA
+   at 1.53 V at hot), the collector current coming from avalanche in its own junction. A 400 kohm rhigh
+   across its base and emitter holds it off (2 pA at every corner, scratch deck of the bias and 18 cml_in).
+   It takes 0.7 % of the replica current, and vbq falls by 1.2 mV at tt. A 200 kohm resistor did the same
+   at 1.6 % of the current (vbq 3 mV lower).
+
+Replica VCE while iref comes up
+   The 2 kohm rppd above the replica drops nothing at small currents, and with iref between 3 and 13 uA the
+   replica's VCE reached 1.61 V at cold with 4 to 21 uA (power-up bench run outside ``signoff``, cold). A
+   diode-connected npn13G2 in its place holds the replica near one VBE over the whole iref sweep, 0.71 to
+   0.85 V at the five corners, with its base-collector junction within 25 mV of zero (scratch deck of the
+   bias, iref swept from 0 to 100 uA). vbq is unchanged to 0.1 mV.
+
+Pre-driver sinks while iref comes up
+   While iref rose from 0 the drv_pre follower sinks carried a few microamperes with the followers one small
+   VBE under vcc: 1.77 V of VCE at 5.8 uA at tt (12 devices, power-up bench). Two cures were weighed on the
+   levels of the lane's operating point at tt and set aside. A diode drop in place of the collector
+   resistor would leave the low-side sink's collector at 0.55 V under a vbq of 0.98 V, 0.44 V of forward
+   bias, and an npn13G2 cascode on the sink needs the swing and three VBE under vcc, about 2.5 V, which
+   cold does not have. The sinks are now sg13_hv NMOS on vbh, 34 um each, which have no VCE limit. In a
+   scratch deck of one drv_pre with the bias they carry 182 to 210 uA over the five corners against 185 to
+   211 uA for the npn13G2 sinks, and the outputs move by less than 1 mV. The collector resistors stay, so
+   each sink's drain capacitance hangs behind 1.4 kohm. drv_pre no longer takes vbq, and the driver bench
+   no longer lists the sinks among its HBTs. The driver bench at cold meets every row after the change,
+   with the largest conducting VCE at 1.411 V (1.415 V before) and VBC at 0.220 V (0.219 V before). Its
+   pre-driver tail now reaches 2.28 V against 1.76 V before, with vdd absent: vbh then falls, and the
+   NMOS sinks no longer hold the followers down as the npn13G2 sinks on vbq did (row
+   ``driver_pre_tail_hv``, limit 3.6 V; ``signoff sim`` of bench driver on this tree and on the tree
+   before the change).
+
+Clock sinks while iref comes up
+   The same happens in clk2_buf (xqsp, xqsn), clk_buf (xqsp, xqsn and its tail xqt) and clk_pulse
+   (xqsink): 52 devices at tt, slow, fast and hot, which at the first points of every iref ramp carry 9 to
+   44 uA. The largest VCE is 1.72 V at slow, 1.76 V at tt, 1.83 V at fast and 1.99 V at hot, where they
+   stay past 1.6 V until iref reaches 53 uA. At cold the larger VBE keeps them under 1.6 V. These cells
+   were not changed here, and row ``powerup_overstress`` misses at four corners for them alone.
+   In a scratch copy of the circuits with these sinks made sg13_hv NMOS on vbh as in drv_pre (34 um for
+   each 200 uA, and clk_buf given vbh in place of its unused vbn port), the power-up bench at hot counted
+   no device past its limit (1.260 V, 571 CPU s, bench run outside ``signoff``). That copy was not run
+   through the retimer or mux4 benches, whose clock edges the NMOS drain capacitance behind the drop
+   resistors may slow.
 
 Mux4 bench on the old pre-driver
    The mux4 bench loads its output with a pre-driver, and its instance still had the pre-driver's first port

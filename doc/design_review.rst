@@ -151,8 +151,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        from emitters and follower outputs rise towards vcc.
      - high
      - Those tails are sg13_hv NMOS on vbh, whole multiples of the 20 um by 0.5 um unit. The bias makes
-       vbh from iref with no other supply, and the mirror cascode takes its gate from a vcc divider. Every
-       current in the bias comes from iref, so it needs no start-up.
+       vbh from iref with no other supply, and vcas and the mirror cascode's gate from a vcc divider. Every
+       current in the bias comes from iref or vcc, so it needs no start-up.
 
        Every driver tail is an sg13_hv NMOS mirrored from vbh, switched at its gate between vbh and ground by
        sg13_lv devices on vdd. A thick-oxide pulldown on a hold node keeps the tails off while vdd is absent.
@@ -167,9 +167,12 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        rows ``driver_tail_hv``, ``driver_pre_tail_hv`` and ``driver_lv``. The lane's power-up bench covers
        the rest of the lane.
 
-       Open: at slow and hot no sg13_lv device of the lane passes 1.32 V in any power state, but HBTs pass
-       1.6 V of VCE while the states are swept (93 and 100 devices), and the sweeps do not converge at tt,
-       fast and cold (design notes, "Power-up sweeps that do not converge").
+       The power-up bench finishes at every corner in 6 to 13 CPU minutes, and no sg13_lv device passes
+       1.32 V in any state (1.14 to 1.26 V, the vdd level). The cml_in cascodes, the sink bias helper and
+       replica and the pre-driver sinks no longer pass 1.6 V (design notes, "Cascode reference with iref
+       low" and the notes after it). Open: on the first points of each iref ramp the follower and tail
+       sinks of clk2_buf, clk_buf and clk_pulse carry 9 to 44 uA with a largest VCE of 1.72 V (slow) to
+       1.99 V (hot), 52 devices at every corner but cold.
    * - L2
      - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
      - medium
@@ -259,7 +262,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - The CML blocks and the bias use no series switch. Every tail is a plain hv source on vbh.
 
        No series switch: each hv source's gate is switched. The sources themselves still load the emitter
-       node (1.12 pF on the MSB main emitter at cold), which the bench's transients include.
+       node (1.12 pF on the MSB main emitter at cold), which the bench's transients include. The pre-driver
+       follower sinks are plain hv sources on vbh as well.
      - Netlists of circuits/ (no switch in the CML cells).
 
        Driver bench at every corner: each tail's drain voltage (``vds_mmain_v`` and so on), I_full against
@@ -270,8 +274,10 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - high
      - sg13_hv tails sized for VDS,sat of 0.2 V at cold, or a clamp that needs no bias.
 
-       hv tails as in L1. Each cml_in drain has its own 40 kohm rhigh to vss, so its cascode carries about
-       25 uA in every state (largest sg13_lv voltage with vdd at 0: 1.15 V at hot).
+       hv tails as in L1. Each cml_in drain has its own 40 kohm rhigh to vss, so its cascode carries 15 to
+       37 uA in every state, and vcas comes from vcc, so with iref at 0 that cascode holds 1.32 to 1.48 V of
+       VCE. The largest sg13_lv voltage with vdd at 0 is 1.01 V at cold to 1.15 V at hot, on a cml_in input
+       device (power-up bench).
      - Row ``powerup_lv_peak``, the largest terminal voltage of any sg13_lv device in the whole lane over
        every power state and sequence.
 

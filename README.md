@@ -22,7 +22,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. The lane, model, power-up and retimer figures come from one run of `.ci/run` on a clean clone, in which all the benches shared eight cores. That run was made on the circuits of this tree but before the last fixes of two benches, so the lane at fast is a `signoff sim` run of the fixed lane bench (see the design notes, "Trained codes refused at fast"), and the mux4 figures in the datasheet come from `signoff sim` runs of the fixed mux4 bench. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
+Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. The lane, model and retimer figures come from one run of `.ci/run` on a clean clone, in which all the benches shared eight cores. That run was made on the circuits of this tree but before the last fixes of two benches, so the lane at fast is a `signoff sim` run of the fixed lane bench (see the design notes, "Trained codes refused at fast"), the mux4 figures in the datasheet come from `signoff sim` runs of the fixed mux4 bench, and the power-up figures from `signoff sim` runs after the power-up repairs of the design notes. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
@@ -44,8 +44,8 @@ Every figure below is from the schematic (no layout is drawn yet) on the project
 | Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
 | Largest conducting driver VCE (V) | 1.345 | 1.312 | 1.334 | 1.459 | 1.203 | schematic, lane bench |
 | Largest conducting VBC (V), against 0.4 | 0.502 | 0.507 | 0.491 | 0.521 | 0.469 | schematic, lane bench (missed, in `signoff/pending`) |
-| Largest sg13_lv terminal voltage over every power state (V) | time-out | 1.14 | time-out | time-out | 1.26 | schematic, power-up bench |
-| Devices past their limits over the power states | time-out | 93 | time-out | time-out | 100 | schematic, power-up bench (missed, in `signoff/pending`) |
+| Largest sg13_lv terminal voltage over every power state (V) | 1.20 | 1.14 | 1.26 | 1.14 | 1.26 | schematic, power-up bench (`signoff sim`) |
+| Devices past their limits over the power states | 52 | 52 | 52 | 0 | 52 | schematic, power-up bench (`signoff sim`, missed, in `signoff/pending`) |
 | Supply power of the transistor lane (mW) | 383 | 348 | 425 | 346 | 422 | schematic, lane bench |
 | Latency, lane pins to far end (ps) | 2356 | 2368 | 2348 | 2361 | 2354 | schematic, lane bench |
 | ngspice CPU of the lane transient (s), against 600 | 486 | 451 | 630 | 624 | 492 | lane bench, eight jobs sharing eight cores |
@@ -54,7 +54,7 @@ Every figure below is from the schematic (no layout is drawn yet) on the project
 
 The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases: 0 failures, the out-of-range ladder ends in the time-out flag, and no output is unknown after reset. At tt the model bench sums 373 mW for the lane's own blocks on their own supplies (bias 2.4, each retimer 87.9, FFE 123.7, driver 70.8), beside the 383 mW that the lane draws. The tree and the calibration blocks are not built yet, so the specification's energy row stays open. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
 
-The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures: the base-collector forward bias of the slot pulses (mux4, lane) and of the retimer at fast and cold, the HBTs that pass 1.6 V of VCE while the power states are swept, the power-up sweeps that do not converge at tt, fast and cold, the lane's CPU at fast and cold, and the model bench's CPU. `make lane` exits 1 while the lane's VBC row is missed, although the lane itself runs with no bit error.
+The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures: the base-collector forward bias of the slot pulses (mux4, lane) and of the retimer at fast and cold, the clock sinks that pass 1.6 V of VCE while iref comes up, the lane's CPU at fast and cold, and the model bench's CPU. `make lane` exits 1 while the lane's VBC row is missed, although the lane itself runs with no bit error.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
