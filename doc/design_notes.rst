@@ -937,6 +937,74 @@ Lane runs
    1.56 V to 1.33 V (tt) and 1.26 V (slow) with the new driver. KLU's own operating point remains slow at
    tt and slow (128 to 237 s) even from the first solve's nodes.
 
+Lane after the saturation and power-up repairs
+   With the single-level clk_pulse, the retimer's diode-shifted ck2 and seven-unit latches, and the bias
+   and pre-driver changes of the power-up work, every row of the lane bench is met at all five corners
+   on the codes the logic trained there. The table gives one ``signoff sim`` run of the lane bench a
+   corner (schematic), run two at a time beside other benches on the same machine.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Bit errors
+        - Worst eye
+        - Width
+        - Largest VBC
+        - Model error
+        - Lane power
+        - Transient CPU
+        - Operating points
+      * - tt
+        - 0
+        - 86.98 mV
+        - 0.414 UI
+        - 0.352 V
+        - 6.29 %
+        - 360.9 mW
+        - 259 s
+        - 110 s
+      * - slow
+        - 0
+        - 74.76 mV
+        - 0.391 UI
+        - 0.368 V
+        - 7.03 %
+        - 329.0 mW
+        - 266 s
+        - 166 s
+      * - fast
+        - 0
+        - 97.07 mV
+        - 0.414 UI
+        - 0.335 V
+        - 4.90 %
+        - 399.4 mW
+        - 340 s
+        - 84 s
+      * - cold
+        - 0
+        - 87.55 mV
+        - 0.414 UI
+        - 0.362 V
+        - 4.45 %
+        - 324.3 mW
+        - 373 s
+        - 35 s
+      * - hot
+        - 0
+        - 83.23 mV
+        - 0.391 UI
+        - 0.332 V
+        - 8.47 %
+        - 399.0 mW
+        - 270 s
+        - 181 s
+
+   The transient now takes 259 to 373 CPU s against 486 to 630 s in the last sign-off run. The
+   single-level clk_pulse has one HBT fewer and no cascode, and the lane's Newton iterations converge in
+   fewer steps with its steadier tail, but the split between the two has not been measured.
+
 Power-up results
    The table gives the power-up bench's figures through ``signoff sim`` of bench powerup. The first two
    rows ran on the lane of the interface merges, before the tail repairs, the third on the lane with

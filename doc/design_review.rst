@@ -227,7 +227,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        Rows ``retimer_vbc`` and ``mux4_vbc`` (largest VBC of a conducting HBT, at most 0.4 V).
 
        mux4 reaches 0.33 to 0.37 V over the five corners, set by its data pairs, and the retimer 0.318 to
-       0.345 V (mux4 and retimer benches, ``signoff sim``, schematic). LANE_VBC_PLACEHOLDER
+       0.345 V (mux4 and retimer benches, ``signoff sim``, schematic). The lane reaches 0.332 to
+       0.368 V over the five corners on the trained codes (lane bench, ``signoff sim``, schematic).
    * - L7
      - Lines changed before their slot s+2 opened, and the lane's offset was not checked against the
        capture window.
