@@ -1002,8 +1002,9 @@ Lane after the saturation and power-up repairs
         - 181 s
 
    The transient now takes 259 to 373 CPU s against 486 to 630 s in the last sign-off run. The
-   single-level clk_pulse has one HBT fewer and no cascode, and the lane's Newton iterations converge in
-   fewer steps with its steadier tail, but the split between the two has not been measured.
+   single-level clk_pulse has two HBTs fewer in each of its 24 instances, but the time points and
+   Newton iterations of these runs were not compared with the earlier ones, so the cause of the drop is
+   not known.
 
 Power-up results
    The table gives the power-up bench's figures through ``signoff sim`` of bench powerup. The first two
