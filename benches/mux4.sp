@@ -19,10 +19,10 @@ Rck180 ck180_source ck4_180 50
 Rck270 ck270_source ck4_270 50
 
 * clock buffers
-Xbuffer0 ck4_0 ck4_180 h0p h0n l0p l0n vbn vbq vcc 0 clk_buf
-Xbuffer1 ck4_90 ck4_270 h1p h1n l1p l1n vbn vbq vcc 0 clk_buf
-Xbuffer2 ck4_180 ck4_0 h2p h2n l2p l2n vbn vbq vcc 0 clk_buf
-Xbuffer3 ck4_270 ck4_90 h3p h3n l3p l3n vbn vbq vcc 0 clk_buf
+Xbuffer0 ck4_0 ck4_180 h0p h0n l0p l0n vbh vcc 0 clk_buf
+Xbuffer1 ck4_90 ck4_270 h1p h1n l1p l1n vbh vcc 0 clk_buf
+Xbuffer2 ck4_180 ck4_0 h2p h2n l2p l2n vbh vcc 0 clk_buf
+Xbuffer3 ck4_270 ck4_90 h3p h3n l3p l3n vbh vcc 0 clk_buf
 Ch0p h0p 0 30f $ wire, est., to six mux4 sites
 Ch0n h0n 0 30f $ wire, est.
 Ch1p h1p 0 30f $ wire, est.
@@ -33,55 +33,55 @@ Ch3p h3p 0 30f $ wire, est.
 Ch3n h3n 0 30f $ wire, est.
 
 * slot pulses of this mux4
-Xpulse0 h0p h0n h1p h1n select0 vbh vbq vcc 0 clk_pulse
-Xpulse1 h1p h1n h2p h2n select1 vbh vbq vcc 0 clk_pulse
-Xpulse2 h2p h2n h3p h3n select2 vbh vbq vcc 0 clk_pulse
-Xpulse3 h3p h3n h0p h0n select3 vbh vbq vcc 0 clk_pulse
+Xpulse0 h0p h0n h1p h1n select0 vbh vcc 0 clk_pulse
+Xpulse1 h1p h1n h2p h2n select1 vbh vcc 0 clk_pulse
+Xpulse2 h2p h2n h3p h3n select2 vbh vcc 0 clk_pulse
+Xpulse3 h3p h3n h0p h0n select3 vbh vcc 0 clk_pulse
 Cselect0 select0 0 5f $ wire, est.
 Cselect1 select1 0 5f $ wire, est.
 Cselect2 select2 0 5f $ wire, est.
 Cselect3 select3 0 5f $ wire, est.
 
 * pulses of the other five mux4
-Xother0_1 h0p h0n h1p h1n other0_1 vbh vbq vcc 0 clk_pulse
+Xother0_1 h0p h0n h1p h1n other0_1 vbh vcc 0 clk_pulse
 Cother0_1 other0_1 0 25f $ select input and wire, est.
-Xother0_2 h0p h0n h1p h1n other0_2 vbh vbq vcc 0 clk_pulse
+Xother0_2 h0p h0n h1p h1n other0_2 vbh vcc 0 clk_pulse
 Cother0_2 other0_2 0 25f $ select input and wire, est.
-Xother0_3 h0p h0n h1p h1n other0_3 vbh vbq vcc 0 clk_pulse
+Xother0_3 h0p h0n h1p h1n other0_3 vbh vcc 0 clk_pulse
 Cother0_3 other0_3 0 25f $ select input and wire, est.
-Xother0_4 h0p h0n h1p h1n other0_4 vbh vbq vcc 0 clk_pulse
+Xother0_4 h0p h0n h1p h1n other0_4 vbh vcc 0 clk_pulse
 Cother0_4 other0_4 0 25f $ select input and wire, est.
-Xother0_5 h0p h0n h1p h1n other0_5 vbh vbq vcc 0 clk_pulse
+Xother0_5 h0p h0n h1p h1n other0_5 vbh vcc 0 clk_pulse
 Cother0_5 other0_5 0 25f $ select input and wire, est.
-Xother1_1 h1p h1n h2p h2n other1_1 vbh vbq vcc 0 clk_pulse
+Xother1_1 h1p h1n h2p h2n other1_1 vbh vcc 0 clk_pulse
 Cother1_1 other1_1 0 25f $ select input and wire, est.
-Xother1_2 h1p h1n h2p h2n other1_2 vbh vbq vcc 0 clk_pulse
+Xother1_2 h1p h1n h2p h2n other1_2 vbh vcc 0 clk_pulse
 Cother1_2 other1_2 0 25f $ select input and wire, est.
-Xother1_3 h1p h1n h2p h2n other1_3 vbh vbq vcc 0 clk_pulse
+Xother1_3 h1p h1n h2p h2n other1_3 vbh vcc 0 clk_pulse
 Cother1_3 other1_3 0 25f $ select input and wire, est.
-Xother1_4 h1p h1n h2p h2n other1_4 vbh vbq vcc 0 clk_pulse
+Xother1_4 h1p h1n h2p h2n other1_4 vbh vcc 0 clk_pulse
 Cother1_4 other1_4 0 25f $ select input and wire, est.
-Xother1_5 h1p h1n h2p h2n other1_5 vbh vbq vcc 0 clk_pulse
+Xother1_5 h1p h1n h2p h2n other1_5 vbh vcc 0 clk_pulse
 Cother1_5 other1_5 0 25f $ select input and wire, est.
-Xother2_1 h2p h2n h3p h3n other2_1 vbh vbq vcc 0 clk_pulse
+Xother2_1 h2p h2n h3p h3n other2_1 vbh vcc 0 clk_pulse
 Cother2_1 other2_1 0 25f $ select input and wire, est.
-Xother2_2 h2p h2n h3p h3n other2_2 vbh vbq vcc 0 clk_pulse
+Xother2_2 h2p h2n h3p h3n other2_2 vbh vcc 0 clk_pulse
 Cother2_2 other2_2 0 25f $ select input and wire, est.
-Xother2_3 h2p h2n h3p h3n other2_3 vbh vbq vcc 0 clk_pulse
+Xother2_3 h2p h2n h3p h3n other2_3 vbh vcc 0 clk_pulse
 Cother2_3 other2_3 0 25f $ select input and wire, est.
-Xother2_4 h2p h2n h3p h3n other2_4 vbh vbq vcc 0 clk_pulse
+Xother2_4 h2p h2n h3p h3n other2_4 vbh vcc 0 clk_pulse
 Cother2_4 other2_4 0 25f $ select input and wire, est.
-Xother2_5 h2p h2n h3p h3n other2_5 vbh vbq vcc 0 clk_pulse
+Xother2_5 h2p h2n h3p h3n other2_5 vbh vcc 0 clk_pulse
 Cother2_5 other2_5 0 25f $ select input and wire, est.
-Xother3_1 h3p h3n h0p h0n other3_1 vbh vbq vcc 0 clk_pulse
+Xother3_1 h3p h3n h0p h0n other3_1 vbh vcc 0 clk_pulse
 Cother3_1 other3_1 0 25f $ select input and wire, est.
-Xother3_2 h3p h3n h0p h0n other3_2 vbh vbq vcc 0 clk_pulse
+Xother3_2 h3p h3n h0p h0n other3_2 vbh vcc 0 clk_pulse
 Cother3_2 other3_2 0 25f $ select input and wire, est.
-Xother3_3 h3p h3n h0p h0n other3_3 vbh vbq vcc 0 clk_pulse
+Xother3_3 h3p h3n h0p h0n other3_3 vbh vcc 0 clk_pulse
 Cother3_3 other3_3 0 25f $ select input and wire, est.
-Xother3_4 h3p h3n h0p h0n other3_4 vbh vbq vcc 0 clk_pulse
+Xother3_4 h3p h3n h0p h0n other3_4 vbh vcc 0 clk_pulse
 Cother3_4 other3_4 0 25f $ select input and wire, est.
-Xother3_5 h3p h3n h0p h0n other3_5 vbh vbq vcc 0 clk_pulse
+Xother3_5 h3p h3n h0p h0n other3_5 vbh vcc 0 clk_pulse
 Cother3_5 other3_5 0 25f $ select input and wire, est.
 
 * data lines
@@ -182,14 +182,14 @@ Cloadn load_n 0 20f $ driver pair and wire, est.
 set num_threads=1
 * HBT currents
 save all
-save @q.xbuffer0.xqa.qnpn13g2[ic] @q.xbuffer0.xqb.qnpn13g2[ic] @q.xbuffer0.xqt.qnpn13g2[ic] @q.xbuffer0.xqfp.qnpn13g2[ic] @q.xbuffer0.xqfn.qnpn13g2[ic] @q.xbuffer0.xqsp.qnpn13g2[ic]
-save @q.xbuffer0.xqsn.qnpn13g2[ic] @q.xbuffer1.xqa.qnpn13g2[ic] @q.xbuffer1.xqb.qnpn13g2[ic] @q.xbuffer1.xqt.qnpn13g2[ic] @q.xbuffer1.xqfp.qnpn13g2[ic] @q.xbuffer1.xqfn.qnpn13g2[ic]
-save @q.xbuffer1.xqsp.qnpn13g2[ic] @q.xbuffer1.xqsn.qnpn13g2[ic] @q.xbuffer2.xqa.qnpn13g2[ic] @q.xbuffer2.xqb.qnpn13g2[ic] @q.xbuffer2.xqt.qnpn13g2[ic] @q.xbuffer2.xqfp.qnpn13g2[ic]
-save @q.xbuffer2.xqfn.qnpn13g2[ic] @q.xbuffer2.xqsp.qnpn13g2[ic] @q.xbuffer2.xqsn.qnpn13g2[ic] @q.xbuffer3.xqa.qnpn13g2[ic] @q.xbuffer3.xqb.qnpn13g2[ic] @q.xbuffer3.xqt.qnpn13g2[ic]
-save @q.xbuffer3.xqfp.qnpn13g2[ic] @q.xbuffer3.xqfn.qnpn13g2[ic] @q.xbuffer3.xqsp.qnpn13g2[ic] @q.xbuffer3.xqsn.qnpn13g2[ic] @q.xpulse0.xqa.qnpn13g2[ic] @q.xpulse0.xqb.qnpn13g2[ic]
-save @q.xpulse0.xqthreshold.qnpn13g2[ic] @q.xpulse0.xqfollow.qnpn13g2[ic] @q.xpulse0.xqsink.qnpn13g2[ic] @q.xpulse1.xqa.qnpn13g2[ic] @q.xpulse1.xqb.qnpn13g2[ic] @q.xpulse1.xqthreshold.qnpn13g2[ic]
-save @q.xpulse1.xqfollow.qnpn13g2[ic] @q.xpulse1.xqsink.qnpn13g2[ic] @q.xpulse2.xqa.qnpn13g2[ic] @q.xpulse2.xqb.qnpn13g2[ic] @q.xpulse2.xqthreshold.qnpn13g2[ic] @q.xpulse2.xqfollow.qnpn13g2[ic]
-save @q.xpulse2.xqsink.qnpn13g2[ic] @q.xpulse3.xqa.qnpn13g2[ic] @q.xpulse3.xqb.qnpn13g2[ic] @q.xpulse3.xqthreshold.qnpn13g2[ic] @q.xpulse3.xqfollow.qnpn13g2[ic] @q.xpulse3.xqsink.qnpn13g2[ic]
+save @q.xbuffer0.xqa.qnpn13g2[ic] @q.xbuffer0.xqb.qnpn13g2[ic] @q.xbuffer0.xqfp.qnpn13g2[ic] @q.xbuffer0.xqfn.qnpn13g2[ic]
+save @q.xbuffer1.xqa.qnpn13g2[ic] @q.xbuffer1.xqb.qnpn13g2[ic] @q.xbuffer1.xqfp.qnpn13g2[ic] @q.xbuffer1.xqfn.qnpn13g2[ic]
+save @q.xbuffer2.xqa.qnpn13g2[ic] @q.xbuffer2.xqb.qnpn13g2[ic] @q.xbuffer2.xqfp.qnpn13g2[ic]
+save @q.xbuffer2.xqfn.qnpn13g2[ic] @q.xbuffer3.xqa.qnpn13g2[ic] @q.xbuffer3.xqb.qnpn13g2[ic]
+save @q.xbuffer3.xqfp.qnpn13g2[ic] @q.xbuffer3.xqfn.qnpn13g2[ic] @q.xpulse0.xqa.qnpn13g2[ic] @q.xpulse0.xqb.qnpn13g2[ic]
+save @q.xpulse0.xqthreshold.qnpn13g2[ic] @q.xpulse0.xqfollow.qnpn13g2[ic] @q.xpulse1.xqa.qnpn13g2[ic] @q.xpulse1.xqb.qnpn13g2[ic] @q.xpulse1.xqthreshold.qnpn13g2[ic]
+save @q.xpulse1.xqfollow.qnpn13g2[ic] @q.xpulse2.xqa.qnpn13g2[ic] @q.xpulse2.xqb.qnpn13g2[ic] @q.xpulse2.xqthreshold.qnpn13g2[ic] @q.xpulse2.xqfollow.qnpn13g2[ic]
+save @q.xpulse3.xqa.qnpn13g2[ic] @q.xpulse3.xqb.qnpn13g2[ic] @q.xpulse3.xqthreshold.qnpn13g2[ic] @q.xpulse3.xqfollow.qnpn13g2[ic]
 save @q.xmux.xqdata0p.qnpn13g2[ic] @q.xmux.xqdata0n.qnpn13g2[ic] @q.xmux.xqdata1p.qnpn13g2[ic] @q.xmux.xqdata1n.qnpn13g2[ic] @q.xmux.xqdata2p.qnpn13g2[ic] @q.xmux.xqdata2n.qnpn13g2[ic]
 save @q.xmux.xqdata3p.qnpn13g2[ic] @q.xmux.xqdata3n.qnpn13g2[ic] @q.xmux.xqselect0.qnpn13g2[ic] @q.xmux.xqselect1.qnpn13g2[ic] @q.xmux.xqselect2.qnpn13g2[ic] @q.xmux.xqselect3.qnpn13g2[ic]
 
@@ -313,10 +313,6 @@ while iref_index lt 3
   let on = settled*(@q.xbuffer0.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqb.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(ck4_180) - v(h0p))*on))
   let vce_now = max(vce_now, vecmax((v(h0p) - v(xbuffer0.tail))*on))
-  let group_current = @q.xbuffer0.xqt.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer0.xqt.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqt.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer0.tailsink))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer0.tailsink) - v(xbuffer0.et))*on))
   let group_current = @q.xbuffer0.xqfp.qnpn13g2[ic]
   let on = settled*(@q.xbuffer0.xqfp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqfp.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h0p) - v(vcc))*on))
@@ -325,14 +321,6 @@ while iref_index lt 3
   let on = settled*(@q.xbuffer0.xqfn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqfn.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h0n) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(l0n))*on))
-  let group_current = @q.xbuffer0.xqsp.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer0.xqsp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqsp.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer0.sinkp))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer0.sinkp) - v(xbuffer0.esp))*on))
-  let group_current = @q.xbuffer0.xqsn.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer0.xqsn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer0.xqsn.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer0.sinkn))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer0.sinkn) - v(xbuffer0.esn))*on))
   * xbuffer1
   let group_current = @q.xbuffer1.xqa.qnpn13g2[ic] + @q.xbuffer1.xqb.qnpn13g2[ic]
   let on = settled*(@q.xbuffer1.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqa.qnpn13g2[ic] gt 1e-6)
@@ -341,10 +329,6 @@ while iref_index lt 3
   let on = settled*(@q.xbuffer1.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqb.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(ck4_270) - v(h1p))*on))
   let vce_now = max(vce_now, vecmax((v(h1p) - v(xbuffer1.tail))*on))
-  let group_current = @q.xbuffer1.xqt.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer1.xqt.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqt.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer1.tailsink))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer1.tailsink) - v(xbuffer1.et))*on))
   let group_current = @q.xbuffer1.xqfp.qnpn13g2[ic]
   let on = settled*(@q.xbuffer1.xqfp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqfp.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h1p) - v(vcc))*on))
@@ -353,14 +337,6 @@ while iref_index lt 3
   let on = settled*(@q.xbuffer1.xqfn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqfn.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h1n) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(l1n))*on))
-  let group_current = @q.xbuffer1.xqsp.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer1.xqsp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqsp.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer1.sinkp))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer1.sinkp) - v(xbuffer1.esp))*on))
-  let group_current = @q.xbuffer1.xqsn.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer1.xqsn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer1.xqsn.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer1.sinkn))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer1.sinkn) - v(xbuffer1.esn))*on))
   * xbuffer2
   let group_current = @q.xbuffer2.xqa.qnpn13g2[ic] + @q.xbuffer2.xqb.qnpn13g2[ic]
   let on = settled*(@q.xbuffer2.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqa.qnpn13g2[ic] gt 1e-6)
@@ -369,10 +345,6 @@ while iref_index lt 3
   let on = settled*(@q.xbuffer2.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqb.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(ck4_0) - v(h2p))*on))
   let vce_now = max(vce_now, vecmax((v(h2p) - v(xbuffer2.tail))*on))
-  let group_current = @q.xbuffer2.xqt.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer2.xqt.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqt.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer2.tailsink))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer2.tailsink) - v(xbuffer2.et))*on))
   let group_current = @q.xbuffer2.xqfp.qnpn13g2[ic]
   let on = settled*(@q.xbuffer2.xqfp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqfp.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h2p) - v(vcc))*on))
@@ -381,14 +353,6 @@ while iref_index lt 3
   let on = settled*(@q.xbuffer2.xqfn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqfn.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h2n) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(l2n))*on))
-  let group_current = @q.xbuffer2.xqsp.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer2.xqsp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqsp.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer2.sinkp))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer2.sinkp) - v(xbuffer2.esp))*on))
-  let group_current = @q.xbuffer2.xqsn.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer2.xqsn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer2.xqsn.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer2.sinkn))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer2.sinkn) - v(xbuffer2.esn))*on))
   * xbuffer3
   let group_current = @q.xbuffer3.xqa.qnpn13g2[ic] + @q.xbuffer3.xqb.qnpn13g2[ic]
   let on = settled*(@q.xbuffer3.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqa.qnpn13g2[ic] gt 1e-6)
@@ -397,10 +361,6 @@ while iref_index lt 3
   let on = settled*(@q.xbuffer3.xqb.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqb.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(ck4_90) - v(h3p))*on))
   let vce_now = max(vce_now, vecmax((v(h3p) - v(xbuffer3.tail))*on))
-  let group_current = @q.xbuffer3.xqt.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer3.xqt.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqt.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer3.tailsink))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer3.tailsink) - v(xbuffer3.et))*on))
   let group_current = @q.xbuffer3.xqfp.qnpn13g2[ic]
   let on = settled*(@q.xbuffer3.xqfp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqfp.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h3p) - v(vcc))*on))
@@ -409,14 +369,6 @@ while iref_index lt 3
   let on = settled*(@q.xbuffer3.xqfn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqfn.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(h3n) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(l3n))*on))
-  let group_current = @q.xbuffer3.xqsp.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer3.xqsp.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqsp.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer3.sinkp))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer3.sinkp) - v(xbuffer3.esp))*on))
-  let group_current = @q.xbuffer3.xqsn.qnpn13g2[ic]
-  let on = settled*(@q.xbuffer3.xqsn.qnpn13g2[ic] gt 0.01*group_current)*(@q.xbuffer3.xqsn.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xbuffer3.sinkn))*on))
-  let vce_now = max(vce_now, vecmax((v(xbuffer3.sinkn) - v(xbuffer3.esn))*on))
   * xpulse0
   let group_current = @q.xpulse0.xqa.qnpn13g2[ic] + @q.xpulse0.xqb.qnpn13g2[ic] + @q.xpulse0.xqthreshold.qnpn13g2[ic]
   let on = settled*(@q.xpulse0.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqa.qnpn13g2[ic] gt 1e-6)
@@ -432,10 +384,6 @@ while iref_index lt 3
   let on = settled*(@q.xpulse0.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqfollow.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(xpulse0.load) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(select0))*on))
-  let group_current = @q.xpulse0.xqsink.qnpn13g2[ic]
-  let on = settled*(@q.xpulse0.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse0.xqsink.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse0.sink))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse0.sink) - v(xpulse0.sink_emitter))*on))
   * xpulse1
   let group_current = @q.xpulse1.xqa.qnpn13g2[ic] + @q.xpulse1.xqb.qnpn13g2[ic] + @q.xpulse1.xqthreshold.qnpn13g2[ic]
   let on = settled*(@q.xpulse1.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqa.qnpn13g2[ic] gt 1e-6)
@@ -451,10 +399,6 @@ while iref_index lt 3
   let on = settled*(@q.xpulse1.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqfollow.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(xpulse1.load) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(select1))*on))
-  let group_current = @q.xpulse1.xqsink.qnpn13g2[ic]
-  let on = settled*(@q.xpulse1.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse1.xqsink.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse1.sink))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse1.sink) - v(xpulse1.sink_emitter))*on))
   * xpulse2
   let group_current = @q.xpulse2.xqa.qnpn13g2[ic] + @q.xpulse2.xqb.qnpn13g2[ic] + @q.xpulse2.xqthreshold.qnpn13g2[ic]
   let on = settled*(@q.xpulse2.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqa.qnpn13g2[ic] gt 1e-6)
@@ -470,10 +414,6 @@ while iref_index lt 3
   let on = settled*(@q.xpulse2.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqfollow.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(xpulse2.load) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(select2))*on))
-  let group_current = @q.xpulse2.xqsink.qnpn13g2[ic]
-  let on = settled*(@q.xpulse2.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse2.xqsink.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse2.sink))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse2.sink) - v(xpulse2.sink_emitter))*on))
   * xpulse3
   let group_current = @q.xpulse3.xqa.qnpn13g2[ic] + @q.xpulse3.xqb.qnpn13g2[ic] + @q.xpulse3.xqthreshold.qnpn13g2[ic]
   let on = settled*(@q.xpulse3.xqa.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqa.qnpn13g2[ic] gt 1e-6)
@@ -489,10 +429,6 @@ while iref_index lt 3
   let on = settled*(@q.xpulse3.xqfollow.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqfollow.qnpn13g2[ic] gt 1e-6)
   let vbc_now = max(vbc_now, vecmax((v(xpulse3.load) - v(vcc))*on))
   let vce_now = max(vce_now, vecmax((v(vcc) - v(select3))*on))
-  let group_current = @q.xpulse3.xqsink.qnpn13g2[ic]
-  let on = settled*(@q.xpulse3.xqsink.qnpn13g2[ic] gt 0.01*group_current)*(@q.xpulse3.xqsink.qnpn13g2[ic] gt 1e-6)
-  let vbc_now = max(vbc_now, vecmax((v(vbq) - v(xpulse3.sink))*on))
-  let vce_now = max(vce_now, vecmax((v(xpulse3.sink) - v(xpulse3.sink_emitter))*on))
   * xmux
   let group_current = @q.xmux.xqdata0p.qnpn13g2[ic] + @q.xmux.xqdata0n.qnpn13g2[ic]
   let on = settled*(@q.xmux.xqdata0p.qnpn13g2[ic] gt 0.01*group_current)*(@q.xmux.xqdata0p.qnpn13g2[ic] gt 1e-6)

@@ -1,19 +1,18 @@
 * clk2 buf
-.subckt clk2_buf inp inn outp outn vbh vbq vcc vss
+.subckt clk2_buf inp inn outp outn vbh vcc vss
 
 * input followers
 * Take the pair bases 0.12 V below the follower outputs. From the outputs themselves the conducting
 * collector sat 0.77 V under its base at the slow corner.
+* The sinks are thick-oxide NMOS on vbh, as in clk_buf.
 xqfp vcc inp fp vss npn13G2 Nx=1 selft=0     ; 0.4 mA, light load on the 1 kohm cml_in outputs
 xqfn vcc inn fn vss npn13G2 Nx=1 selft=0
 xrtp fp basep vss rppd w=1u l=0.9u   ; 300 ohm, 0.12 V base shift
 xrtn fn basen vss rppd w=1u l=0.9u
-xrdp basep sinkp vss rppd w=1u l=1.95u   ; 570 ohm, keeps 0.35 V off the sink VCE at hot with xrtp
+xrdp basep sinkp vss rppd w=1u l=1.95u   ; 570 ohm, keeps the sink's drain capacitance off the pair base
 xrdn basen sinkn vss rppd w=1u l=1.95u
-xqsp sinkp vbq esp vss npn13G2 Nx=2 selft=0  ; two vbq units, slews the pair input 0.3 V in 25 ps
-xqsn sinkn vbq esn vss npn13G2 Nx=2 selft=0
-xresp esp vss vss rppd w=2u l=3u
-xresn esn vss vss rppd w=2u l=3u
+xmsp sinkp vbh vss vss sg13_hv_nmos w=68u l=0.5u ng=12   ; 0.4 mA, slews the pair input 0.3 V in 25 ps
+xmsn sinkn vbh vss vss sg13_hv_nmos w=68u l=0.5u ng=12
 
 * pair
 xqa outn basep tail vss npn13G2 Nx=2 selft=0    ; 1.25 mA per emitter, under ikf

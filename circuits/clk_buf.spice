@@ -1,5 +1,5 @@
 * clk buf
-.subckt clk_buf inp inn hp hn lp ln vbn vbq vcc vss
+.subckt clk_buf inp inn hp hn lp ln vbh vcc vss
 
 * input pair
 xqa hn inp tail vss npn13G2 Nx=1 selft=0    ; 1.8 mA on one emitter, fT 339 GHz (npn13g2_tt), half the input load of Nx=2
@@ -8,18 +8,16 @@ xrla vcc hn vss rppd w=2u l=1.05u   ; 170 ohm, 1.8 mA gives 0.3 V
 xrlb vcc hp vss rppd w=2u l=1.05u
 
 * tail sink
-* The tail sits at vcc - 0.05 V - VBE, so it drops 0.3 V in rppd before the sink to keep VCE under 1.4 V at hot.
-xrdt tail tailsink vss rppd w=2u l=1.05u   ; 170 ohm at 1.8 mA
-xqt tailsink vbq et vss npn13G2 Nx=9 selft=0       ; nine vbq units, 1.8 mA
-xret et vss vss rppd w=9u l=3u             ; unit degeneration scaled by 9
+* The tail and follower sinks are thick-oxide NMOS on vbh. npn13G2 sinks on vbq carried 9 to 44 uA at
+* up to 1.99 V of VCE while iref came up, because the emitters then sit one small VBE under vcc.
+xrdt tail tailsink vss rppd w=2u l=1.05u   ; 170 ohm, keeps the sink's drain capacitance off the common emitter
+xmt tailsink vbh vss vss sg13_hv_nmos w=306u l=0.5u ng=54   ; nine drv_pre sinks of 34 um, 1.8 mA
 
 * followers to L level
 xqfp vcc hp lp vss npn13G2 Nx=1 selft=0     ; 0.6 mA, fT 257 GHz (npn13g2_tt), output at vcc - VBE
 xqfn vcc hn ln vss npn13G2 Nx=1 selft=0
-xrdp lp sinkp vss rppd w=1u l=2u    ; 590 ohm, 0.35 V off the sink VCE at hot
+xrdp lp sinkp vss rppd w=1u l=2u    ; 590 ohm, keeps the sink's drain capacitance off the output
 xrdn ln sinkn vss rppd w=1u l=2u
-xqsp sinkp vbq esp vss npn13G2 Nx=3 selft=0 ; three vbq units, 0.6 mA pulls 130 fF down 0.3 V in 65 ps
-xqsn sinkn vbq esn vss npn13G2 Nx=3 selft=0
-xresp esp vss vss rppd w=3u l=3u
-xresn esn vss vss rppd w=3u l=3u
+xmsp sinkp vbh vss vss sg13_hv_nmos w=102u l=0.5u ng=18   ; 0.6 mA pulls 130 fF down 0.3 V in 65 ps
+xmsn sinkn vbh vss vss sg13_hv_nmos w=102u l=0.5u ng=18
 .ends clk_buf

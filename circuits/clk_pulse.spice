@@ -1,5 +1,5 @@
 * slot pulse
-.subckt clk_pulse ap an bp bn out vbh vbq vcc vss
+.subckt clk_pulse ap an bp bn out vbh vcc vss
 
 * threshold at the clocks' common mode
 XRthreshold_ap ap threshold vss rhigh w=0.5u l=15u        $ 40 kohm, the four take about 5 % off the clock swing
@@ -20,7 +20,7 @@ XRload vcc load vss rppd w=1u l=1.48u                     $ 450 ohm, 0.27 V at 0
 
 * follower to L level
 XQfollow vcc load out vss npn13G2 Nx=1 selft=0            $ 0.4 mA, fT about 220 GHz (npn13g2_tt)
-XRdrop out sink vss rppd w=1u l=2.63u                     $ 750 ohm, keeps the sink VCE under 1.6 V at hot
-XQsink sink vbq sink_emitter vss npn13G2 Nx=2 selft=0     $ two sink units, 0.4 mA for the falling edge
-XRsink sink_emitter vss vss rppd w=2u l=3u                $ two units of degeneration
+* The sink hangs on the output with no drop resistor. Behind the 750 ohm drop that kept an npn13G2 sink's
+* VCE down, the hv drain capacitance slowed the falling edge to 64 ps at slow.
+XMsink out vbh vss vss sg13_hv_nmos w=68u l=0.5u ng=12    $ 0.4 mA for the falling edge, thick oxide as in clk_buf
 .ends clk_pulse

@@ -5,10 +5,10 @@
 
 * phase buffers
 * The slot pulses take both clocks at H level, so the L outputs drive nothing here.
-Xbuffer0 ck4_0 ck4_180 h0p h0n l0p l0n vbn vbq vcc vss clk_buf
-Xbuffer1 ck4_90 ck4_270 h1p h1n l1p l1n vbn vbq vcc vss clk_buf
-Xbuffer2 ck4_180 ck4_0 h2p h2n l2p l2n vbn vbq vcc vss clk_buf
-Xbuffer3 ck4_270 ck4_90 h3p h3n l3p l3n vbn vbq vcc vss clk_buf
+Xbuffer0 ck4_0 ck4_180 h0p h0n l0p l0n vbh vcc vss clk_buf
+Xbuffer1 ck4_90 ck4_270 h1p h1n l1p l1n vbh vcc vss clk_buf
+Xbuffer2 ck4_180 ck4_0 h2p h2n l2p l2n vbh vcc vss clk_buf
+Xbuffer3 ck4_270 ck4_90 h3p h3n l3p l3n vbh vcc vss clk_buf
 * clock wires to six mux4 sites
 Ch0p h0p vss 30f $ wire, est.
 Ch0n h0n vss 30f $ wire, est.
@@ -20,10 +20,10 @@ Ch3p h3p vss 30f $ wire, est.
 Ch3n h3n vss 30f $ wire, est.
 
 * msb pre, line s+1 in slot s, inverted
-Xpulse_msb_pre0 h0p h0n h1p h1n msb_pre_select0 vbh vbq vcc vss clk_pulse
-Xpulse_msb_pre1 h1p h1n h2p h2n msb_pre_select1 vbh vbq vcc vss clk_pulse
-Xpulse_msb_pre2 h2p h2n h3p h3n msb_pre_select2 vbh vbq vcc vss clk_pulse
-Xpulse_msb_pre3 h3p h3n h0p h0n msb_pre_select3 vbh vbq vcc vss clk_pulse
+Xpulse_msb_pre0 h0p h0n h1p h1n msb_pre_select0 vbh vcc vss clk_pulse
+Xpulse_msb_pre1 h1p h1n h2p h2n msb_pre_select1 vbh vcc vss clk_pulse
+Xpulse_msb_pre2 h2p h2n h3p h3n msb_pre_select2 vbh vcc vss clk_pulse
+Xpulse_msb_pre3 h3p h3n h0p h0n msb_pre_select3 vbh vcc vss clk_pulse
 Cmsb_pre_select0 msb_pre_select0 vss 5f $ wire, est.
 Cmsb_pre_select1 msb_pre_select1 vss 5f $ wire, est.
 Cmsb_pre_select2 msb_pre_select2 vss 5f $ wire, est.
@@ -33,10 +33,10 @@ Cmpren mpren vss 10f $ wire, est.
 Cmprep mprep vss 10f $ wire, est.
 
 * msb main, line s in slot s
-Xpulse_msb_main0 h0p h0n h1p h1n msb_main_select0 vbh vbq vcc vss clk_pulse
-Xpulse_msb_main1 h1p h1n h2p h2n msb_main_select1 vbh vbq vcc vss clk_pulse
-Xpulse_msb_main2 h2p h2n h3p h3n msb_main_select2 vbh vbq vcc vss clk_pulse
-Xpulse_msb_main3 h3p h3n h0p h0n msb_main_select3 vbh vbq vcc vss clk_pulse
+Xpulse_msb_main0 h0p h0n h1p h1n msb_main_select0 vbh vcc vss clk_pulse
+Xpulse_msb_main1 h1p h1n h2p h2n msb_main_select1 vbh vcc vss clk_pulse
+Xpulse_msb_main2 h2p h2n h3p h3n msb_main_select2 vbh vcc vss clk_pulse
+Xpulse_msb_main3 h3p h3n h0p h0n msb_main_select3 vbh vcc vss clk_pulse
 Cmsb_main_select0 msb_main_select0 vss 5f $ wire, est.
 Cmsb_main_select1 msb_main_select1 vss 5f $ wire, est.
 Cmsb_main_select2 msb_main_select2 vss 5f $ wire, est.
@@ -46,10 +46,10 @@ Cmmainp mmainp vss 10f $ wire, est.
 Cmmainn mmainn vss 10f $ wire, est.
 
 * msb post, line s-1 in slot s, inverted
-Xpulse_msb_post0 h0p h0n h1p h1n msb_post_select0 vbh vbq vcc vss clk_pulse
-Xpulse_msb_post1 h1p h1n h2p h2n msb_post_select1 vbh vbq vcc vss clk_pulse
-Xpulse_msb_post2 h2p h2n h3p h3n msb_post_select2 vbh vbq vcc vss clk_pulse
-Xpulse_msb_post3 h3p h3n h0p h0n msb_post_select3 vbh vbq vcc vss clk_pulse
+Xpulse_msb_post0 h0p h0n h1p h1n msb_post_select0 vbh vcc vss clk_pulse
+Xpulse_msb_post1 h1p h1n h2p h2n msb_post_select1 vbh vcc vss clk_pulse
+Xpulse_msb_post2 h2p h2n h3p h3n msb_post_select2 vbh vcc vss clk_pulse
+Xpulse_msb_post3 h3p h3n h0p h0n msb_post_select3 vbh vcc vss clk_pulse
 Cmsb_post_select0 msb_post_select0 vss 5f $ wire, est.
 Cmsb_post_select1 msb_post_select1 vss 5f $ wire, est.
 Cmsb_post_select2 msb_post_select2 vss 5f $ wire, est.
@@ -59,10 +59,10 @@ Cmpostn mpostn vss 10f $ wire, est.
 Cmpostp mpostp vss 10f $ wire, est.
 
 * lsb pre, line s+1 in slot s, inverted
-Xpulse_lsb_pre0 h0p h0n h1p h1n lsb_pre_select0 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_pre1 h1p h1n h2p h2n lsb_pre_select1 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_pre2 h2p h2n h3p h3n lsb_pre_select2 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_pre3 h3p h3n h0p h0n lsb_pre_select3 vbh vbq vcc vss clk_pulse
+Xpulse_lsb_pre0 h0p h0n h1p h1n lsb_pre_select0 vbh vcc vss clk_pulse
+Xpulse_lsb_pre1 h1p h1n h2p h2n lsb_pre_select1 vbh vcc vss clk_pulse
+Xpulse_lsb_pre2 h2p h2n h3p h3n lsb_pre_select2 vbh vcc vss clk_pulse
+Xpulse_lsb_pre3 h3p h3n h0p h0n lsb_pre_select3 vbh vcc vss clk_pulse
 Clsb_pre_select0 lsb_pre_select0 vss 5f $ wire, est.
 Clsb_pre_select1 lsb_pre_select1 vss 5f $ wire, est.
 Clsb_pre_select2 lsb_pre_select2 vss 5f $ wire, est.
@@ -72,10 +72,10 @@ Clpren lpren vss 10f $ wire, est.
 Clprep lprep vss 10f $ wire, est.
 
 * lsb main, line s in slot s
-Xpulse_lsb_main0 h0p h0n h1p h1n lsb_main_select0 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_main1 h1p h1n h2p h2n lsb_main_select1 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_main2 h2p h2n h3p h3n lsb_main_select2 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_main3 h3p h3n h0p h0n lsb_main_select3 vbh vbq vcc vss clk_pulse
+Xpulse_lsb_main0 h0p h0n h1p h1n lsb_main_select0 vbh vcc vss clk_pulse
+Xpulse_lsb_main1 h1p h1n h2p h2n lsb_main_select1 vbh vcc vss clk_pulse
+Xpulse_lsb_main2 h2p h2n h3p h3n lsb_main_select2 vbh vcc vss clk_pulse
+Xpulse_lsb_main3 h3p h3n h0p h0n lsb_main_select3 vbh vcc vss clk_pulse
 Clsb_main_select0 lsb_main_select0 vss 5f $ wire, est.
 Clsb_main_select1 lsb_main_select1 vss 5f $ wire, est.
 Clsb_main_select2 lsb_main_select2 vss 5f $ wire, est.
@@ -85,10 +85,10 @@ Clmainp lmainp vss 10f $ wire, est.
 Clmainn lmainn vss 10f $ wire, est.
 
 * lsb post, line s-1 in slot s, inverted
-Xpulse_lsb_post0 h0p h0n h1p h1n lsb_post_select0 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_post1 h1p h1n h2p h2n lsb_post_select1 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_post2 h2p h2n h3p h3n lsb_post_select2 vbh vbq vcc vss clk_pulse
-Xpulse_lsb_post3 h3p h3n h0p h0n lsb_post_select3 vbh vbq vcc vss clk_pulse
+Xpulse_lsb_post0 h0p h0n h1p h1n lsb_post_select0 vbh vcc vss clk_pulse
+Xpulse_lsb_post1 h1p h1n h2p h2n lsb_post_select1 vbh vcc vss clk_pulse
+Xpulse_lsb_post2 h2p h2n h3p h3n lsb_post_select2 vbh vcc vss clk_pulse
+Xpulse_lsb_post3 h3p h3n h0p h0n lsb_post_select3 vbh vcc vss clk_pulse
 Clsb_post_select0 lsb_post_select0 vss 5f $ wire, est.
 Clsb_post_select1 lsb_post_select1 vss 5f $ wire, est.
 Clsb_post_select2 lsb_post_select2 vss 5f $ wire, est.

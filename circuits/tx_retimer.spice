@@ -18,13 +18,13 @@ xin7 d7 received7p received7n vbn vcas vmid vcc vdd vss cml_in
 xck2in ck2 received_ck2p received_ck2n vbn vcas vmid vcc vdd vss cml_in
 cwreceived_ck2p received_ck2p vss 5f   ; wire, est.
 cwreceived_ck2n received_ck2n vss 5f   ; wire, est.
-xck2 received_ck2p received_ck2n clock2p clock2n vbh vbq vcc vss clk2_buf
+xck2 received_ck2p received_ck2n clock2p clock2n vbh vcc vss clk2_buf
 cwclock2p clock2p vss 30f   ; wire, est.
 cwclock2n clock2n vss 30f   ; wire, est.
 
 * ck4 phases at L level
-xck4a ck4_0 ck4_180 high0p high0n early0 early180 vbn vbq vcc vss clk_buf
-xck4b ck4_90 ck4_270 high90p high90n early90 early270 vbn vbq vcc vss clk_buf
+xck4a ck4_0 ck4_180 high0p high0n early0 early180 vbh vcc vss clk_buf
+xck4b ck4_90 ck4_270 high90p high90n early90 early270 vbh vcc vss clk_buf
 
 * retimer clock delay
 * Delay every retimer clock by about 25 ps, so that each line changes near the middle of its slot

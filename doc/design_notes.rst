@@ -51,13 +51,15 @@ Floating off-side drain in cml_in
 
 clk2_buf driven at H level
    An H-level input straight into the pair forward-biased the conducting base-collector junction by
-   1.25 V, and an NMOS tail at vcc - VBE passed 1.32 V. Emitter followers on vbq sinks now shift the input
-   down first.
+   1.25 V, and an NMOS tail at vcc - VBE passed 1.32 V. Emitter followers now shift the input down
+   first.
 
 Sink VCE at the hot corner
    Follower outputs and clock tails sit near vcc - VBE (about 1.85 V at hot), so their npn13G2 sinks saw
-   1.7 V of VCE. An rppd drop of 0.3 to 0.5 V above each sink brings the worst to about 1.43 V. The same
-   node ruled out an NMOS tail for clk_buf, whose tail is an npn13G2 sink.
+   1.7 V of VCE. An rppd drop of 0.3 to 0.5 V above each sink brought the worst to about 1.43 V. The same
+   node ruled out an sg13_lv tail for clk_buf. These sinks and the clk_buf tail are now sg13_hv NMOS on
+   vbh (see "Clock sinks while iref comes up"). The drops of clk_buf and clk2_buf stay to keep the drain
+   capacitance off the followers and the common emitter, and clk_pulse has lost its drop.
 
 ck2 edge from a shared receiver
    One cml_in (1 kohm loads) received ck2 for both planes and drove 30 fF of wire and two clk2_buf
@@ -91,7 +93,8 @@ Lower-pair VCE in clk_pulse
 Follower sink VCE in clk_pulse
    The output follower's sink reached 1.71 V at hot. A 500 ohm rppd in series with its collector brought
    it to 1.43 V. Without the shift the follower sits 0.1 V higher, so the rppd is now 750 ohm, and the
-   sink's VCE is 1.45 V at hot (mux4 bench).
+   sink's VCE was 1.45 V at hot (mux4 bench). The sink is now an sg13_hv NMOS on the output itself, with
+   no drop (see "Clock sinks while iref comes up").
 
 False slot start in the mux4 bench
    A glitch between two low pulses crossed the search level. The search now starts half a UI after the
@@ -940,8 +943,8 @@ Lane runs
 Power-up results
    The table gives the power-up bench's figures through ``signoff sim`` of bench powerup. The first two
    rows ran on the lane of the interface merges, before the tail repairs, the third on the lane with
-   thick-oxide CML and driver tails, and the rest on the repaired bias, cml_in bias and pre-driver of the
-   notes below, with the sweeps of "Power-up bench".
+   thick-oxide CML and driver tails, the next five on the repaired bias, cml_in bias and pre-driver of the
+   notes below, with the sweeps of "Power-up bench", and the last rows on thick-oxide clock sinks as well.
 
    .. list-table::
       :header-rows: 1
@@ -982,12 +985,20 @@ Power-up results
         - 52
         - 1.260 V (vdd across a driver code inverter)
         - 782 s
+      * - Thick-oxide clock sinks, tt
+        - 0
+        - 1.200 V (vdd across a driver code inverter)
+        - 244 s
+      * - Thick-oxide clock sinks, hot
+        - 0
+        - 1.260 V (vdd across a driver code inverter)
+        - 596 s
 
    With the thick-oxide tails no sg13_lv device passes 1.32 V in any state, and the largest sg13_lv
    voltage at every corner is vdd itself. The 37 devices of the thick-oxide run were the 36 cml_in
    cascodes and the sink bias helper, all with iref at 0 (the note said "state up", which was wrong: the
-   up state has none). The 52 devices left on the repaired lane are the clock sinks of "Clock sinks while
-   iref comes up".
+   up state has none). The 52 devices left on the repaired lane were the clock sinks of "Clock sinks while
+   iref comes up", and with those sinks made thick-oxide NMOS no device passes its limit.
 
 Power-up sweeps that do not converge
    In the sign-off run of ``.ci/run`` the power-up bench finished at slow (670 CPU s) and hot (1488 CPU s)
@@ -1101,16 +1112,154 @@ Pre-driver sinks while iref comes up
    before the change).
 
 Clock sinks while iref comes up
-   The same happens in clk2_buf (xqsp, xqsn), clk_buf (xqsp, xqsn and its tail xqt) and clk_pulse
-   (xqsink): 52 devices at tt, slow, fast and hot, which at the first points of every iref ramp carry 9 to
-   44 uA. The largest VCE is 1.72 V at slow, 1.76 V at tt, 1.83 V at fast and 1.99 V at hot, where they
-   stay past 1.6 V until iref reaches 53 uA. At cold the larger VBE keeps them under 1.6 V. These cells
-   were not changed here, and row ``powerup_overstress`` misses at four corners for them alone.
-   In a scratch copy of the circuits with these sinks made sg13_hv NMOS on vbh as in drv_pre (34 um for
-   each 200 uA, and clk_buf given vbh in place of its unused vbn port), the power-up bench at hot counted
-   no device past its limit (1.260 V, 571 CPU s, bench run outside ``signoff``). That copy was not run
-   through the retimer or mux4 benches, whose clock edges the NMOS drain capacitance behind the drop
-   resistors may slow.
+   The same happened in clk2_buf (xqsp, xqsn), clk_buf (xqsp, xqsn and its tail xqt) and clk_pulse
+   (xqsink): 52 devices at tt, slow, fast and hot, which at the first points of every iref ramp carried 9
+   to 44 uA. The largest VCE was 1.72 V at slow, 1.76 V at tt, 1.83 V at fast and 1.99 V at hot, where they
+   stayed past 1.6 V until iref reached 53 uA. At cold the larger VBE kept them under 1.6 V. In a scratch
+   copy of the circuits with these sinks made sg13_hv NMOS on vbh, the power-up bench at hot counted no
+   device past its limit (1.260 V, 571 CPU s, bench run outside ``signoff``).
+
+   Every one of these sinks is now an sg13_hv NMOS on vbh (xmsp and xmsn in clk_buf and clk2_buf, xmt in
+   clk_buf, XMsink in clk_pulse), 34 um for each former vbq unit as in drv_pre. That gives 68 um for the
+   0.4 mA followers of clk2_buf and clk_pulse, 102 um for the 0.6 mA followers of clk_buf and 306 um for
+   its 1.8 mA tail. The drops of clk_buf and clk2_buf stay, so those drains hang behind 170 to 590 ohm,
+   and clk_pulse's sink sits on its output (see below). clk_buf takes vbh in place of vbn and vbq,
+   clk2_buf and clk_pulse no longer take vbq, and the mux4 and retimer benches no longer list the sinks
+   among their HBTs. The table gives each sink's current in a scratch deck of one of each cell on the
+   bias block, beside a copy of the old cells, with the clocks held still so that one follower of each
+   pair sits high and one low. The drain voltages are the new cells' at cold, where the headroom is
+   least, and the clk_pulse row was taken with its 750 ohm drop still in place.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sink
+        - Drain, cold
+        - hv NMOS, cold
+        - npn13G2, cold
+        - hv NMOS, fast
+        - npn13G2, fast
+      * - clk_buf tail
+        - 1.04 V
+        - 1.674 mA
+        - 1.649 mA
+        - 1.814 mA
+        - 1.827 mA
+      * - clk_buf follower, high
+        - 1.11 V
+        - 566 uA
+        - 551 uA
+        - 612 uA
+        - 610 uA
+      * - clk_buf follower, low
+        - 0.83 V
+        - 535 uA
+        - 551 uA
+        - 581 uA
+        - 610 uA
+      * - clk2_buf follower, high
+        - 1.11 V
+        - 378 uA
+        - 368 uA
+        - 407 uA
+        - 408 uA
+      * - clk2_buf follower, low
+        - 0.82 V
+        - 356 uA
+        - 368 uA
+        - 384 uA
+        - 407 uA
+      * - clk_pulse follower
+        - 1.18 V
+        - 382 uA
+        - 368 uA
+        - 413 uA
+        - 408 uA
+
+   The low follower's sink gives up to 6 % less than the npn13G2 sink, which only slows the falling
+   edge of an output that is already low. The follower levels move by less than 5 mV.
+
+   The low follower's sink gives up to 6 % less than the npn13G2 sink, which only slows the falling
+   edge of an output that is already low. The follower levels move by less than 5 mV.
+
+   The first sizing kept clk_pulse's 750 ohm drop. The slot pulse's falling edge then reached 63.7 ps at
+   slow against 62.5 ps (row ``mux4_pulse_edge``, 26.1 ps at fast), because the sink must pull its own
+   drain capacitance down before the drop carries the output after it. In a scratch copy of the tree with
+   the drop removed the edge was 44.7 ps at slow, and that is the design now. The same first sizing met
+   every retimer row at fast and cold (line slot margin 22.5 and 26.7 ps, ck2 edge 34.8 and 49.0 ps) and
+   gave 0 devices at 1.260 V in the power-up bench at hot (485 CPU s).
+
+   The tables give every row of the mux4, retimer and power-up benches on the circuits now in the tree
+   (``signoff sim`` of each bench, schematic). Every row is met.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Mux4 row
+        - slow
+        - fast
+      * - Settled by mid-slot
+        - 94.2 %
+        - 97.7 %
+      * - Slot pulse edge
+        - 44.7 ps
+        - 26.4 ps
+      * - Slot pulse overlap
+        - 13.4 ps
+        - 10.7 ps
+      * - Output swing
+        - 334 mV
+        - 289 mV
+      * - Largest conducting VCE
+        - 1.147 V
+        - 1.203 V
+      * - Largest hv tail drain
+        - 0.771 V
+        - 1.034 V
+      * - Least hv tail drain
+        - 0.632 V
+        - 0.790 V
+      * - Largest conducting VBC
+        - 0.376 V
+        - 0.336 V
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Retimer row
+        - fast
+        - cold
+      * - Capture window
+        - 240 ps
+        - 240 ps
+      * - Offset margin, early / late
+        - 140 / 100 ps
+        - 120 / 120 ps
+      * - Line slot margin
+        - 21.0 ps
+        - 27.7 ps
+      * - ck2 edge
+        - 34.8 ps
+        - 49.0 ps
+      * - Largest sg13_lv voltage
+        - 1.298 V
+        - 1.231 V
+      * - Largest hv tail drain
+        - 1.778 V
+        - 1.514 V
+      * - Least hv tail drain
+        - 0.549 V
+        - 0.270 V
+      * - Largest conducting VBC
+        - 0.316 V
+        - 0.341 V
+      * - Largest conducting VCE
+        - 1.549 V
+        - 1.437 V
+
+   The ck2 edge at cold was 43.0 ps before the change ("Cascode reference with iref low"), so the clk2_buf
+   sinks' drain capacitance behind the 570 ohm drops costs about 6 ps there. The retimer has not been run
+   at slow, where the ck2 edge was the longest before (48.3 ps).
 
 Mux4 bench on the old pre-driver
    The mux4 bench loads its output with a pre-driver, and its instance still had the pre-driver's first port

@@ -170,9 +170,10 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        The power-up bench finishes at every corner in 6 to 13 CPU minutes, and no sg13_lv device passes
        1.32 V in any state (1.14 to 1.26 V, the vdd level). The cml_in cascodes, the sink bias helper and
        replica and the pre-driver sinks no longer pass 1.6 V (design notes, "Cascode reference with iref
-       low" and the notes after it). Open: on the first points of each iref ramp the follower and tail
-       sinks of clk2_buf, clk_buf and clk_pulse carry 9 to 44 uA with a largest VCE of 1.72 V (slow) to
-       1.99 V (hot), 52 devices at every corner but cold.
+       low" and the notes after it). The follower and tail sinks of clk2_buf, clk_buf and clk_pulse, 52
+       npn13G2 devices that passed 1.6 V on the first points of each iref ramp at every corner but cold, are
+       now sg13_hv NMOS on vbh. The power-up bench then counts no device past its limit at tt and hot
+       (design notes, "Clock sinks while iref comes up"). Slow and fast have not been run since.
    * - L2
      - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
      - medium
