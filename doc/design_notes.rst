@@ -989,6 +989,14 @@ Power-up results
         - 0
         - 1.200 V (vdd across a driver code inverter)
         - 244 s
+      * - Thick-oxide clock sinks, slow
+        - 0
+        - 1.140 V (vdd across a driver code inverter)
+        - 407 s
+      * - Thick-oxide clock sinks, fast
+        - 0
+        - 1.260 V (vdd across a driver code inverter)
+        - 582 s
       * - Thick-oxide clock sinks, hot
         - 0
         - 1.260 V (vdd across a driver code inverter)
@@ -1128,7 +1136,7 @@ Clock sinks while iref comes up
    among their HBTs. The table gives each sink's current in a scratch deck of one of each cell on the
    bias block, beside a copy of the old cells, with the clocks held still so that one follower of each
    pair sits high and one low. The drain voltages are the new cells' at cold, where the headroom is
-   least, and the clk_pulse row was taken with its 750 ohm drop still in place.
+   least.
 
    .. list-table::
       :header-rows: 1
@@ -1170,17 +1178,15 @@ Clock sinks while iref comes up
         - 384 uA
         - 407 uA
       * - clk_pulse follower
-        - 1.18 V
-        - 382 uA
+        - 1.49 V
+        - 405 uA
         - 368 uA
-        - 413 uA
+        - 435 uA
         - 408 uA
 
    The low follower's sink gives up to 6 % less than the npn13G2 sink, which only slows the falling
-   edge of an output that is already low. The follower levels move by less than 5 mV.
-
-   The low follower's sink gives up to 6 % less than the npn13G2 sink, which only slows the falling
-   edge of an output that is already low. The follower levels move by less than 5 mV.
+   edge of an output that is already low. clk_pulse's sink, with no drop above it, carries 7 to 10 % more.
+   The follower levels move by less than 5 mV.
 
    The first sizing kept clk_pulse's 750 ohm drop. The slot pulse's falling edge then reached 63.7 ps at
    slow against 62.5 ps (row ``mux4_pulse_edge``, 26.1 ps at fast), because the sink must pull its own
@@ -1189,8 +1195,9 @@ Clock sinks while iref comes up
    every retimer row at fast and cold (line slot margin 22.5 and 26.7 ps, ck2 edge 34.8 and 49.0 ps) and
    gave 0 devices at 1.260 V in the power-up bench at hot (485 CPU s).
 
-   The tables give every row of the mux4, retimer and power-up benches on the circuits now in the tree
-   (``signoff sim`` of each bench, schematic). Every row is met.
+   The tables give every row of the mux4 and retimer benches on the circuits now in the tree (``signoff
+   sim`` of each bench, schematic). Every row is met. On the same circuits the power-up bench counts no
+   device past its limit at tt, slow, fast and hot ("Power-up results"). Cold was not run again.
 
    .. list-table::
       :header-rows: 1
@@ -1257,9 +1264,13 @@ Clock sinks while iref comes up
         - 1.549 V
         - 1.437 V
 
-   The ck2 edge at cold was 43.0 ps before the change ("Cascode reference with iref low"), so the clk2_buf
-   sinks' drain capacitance behind the 570 ohm drops costs about 6 ps there. The retimer has not been run
-   at slow, where the ck2 edge was the longest before (48.3 ps).
+   The same benches on a scratch copy of the tree before the change gave a slot pulse edge of 37.1 ps at
+   slow and 21.2 ps at fast and a largest conducting VCE of 1.141 and 1.358 V (mux4), and at fast a line
+   slot margin of 20.4 ps and a ck2 edge of 33.4 ps (retimer). The mux4 swing rose by 9 mV at both corners,
+   and every other row moved by less than 15 mV, 1 ps or 1 point. The ck2 edge at cold was 43.0 ps before
+   ("Cascode reference with iref low"), so the clk2_buf sinks' drain capacitance behind the 570 ohm drops
+   costs about 6 ps there. The retimer has not been run at slow, where the ck2 edge was the longest before
+   (48.3 ps), nor the mux4 at tt, cold and hot.
 
 Mux4 bench on the old pre-driver
    The mux4 bench loads its output with a pre-driver, and its instance still had the pre-driver's first port

@@ -172,8 +172,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        replica and the pre-driver sinks no longer pass 1.6 V (design notes, "Cascode reference with iref
        low" and the notes after it). The follower and tail sinks of clk2_buf, clk_buf and clk_pulse, 52
        npn13G2 devices that passed 1.6 V on the first points of each iref ramp at every corner but cold, are
-       now sg13_hv NMOS on vbh. The power-up bench then counts no device past its limit at tt and hot
-       (design notes, "Clock sinks while iref comes up"). Slow and fast have not been run since.
+       now sg13_hv NMOS on vbh. The power-up bench then counts no device past its limit at tt, slow, fast
+       and hot (design notes, "Clock sinks while iref comes up"). Cold, which counted none before, has not
+       been run since.
    * - L2
      - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
      - medium
