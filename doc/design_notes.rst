@@ -1203,31 +1203,58 @@ Clock sinks while iref comes up
       :header-rows: 1
 
       * - Mux4 row
+        - tt
         - slow
         - fast
+        - cold
+        - hot
       * - Settled by mid-slot
+        - 96.9 %
         - 94.2 %
         - 97.7 %
+        - 96.5 %
+        - 96.9 %
       * - Slot pulse edge
+        - 27.3 ps
         - 44.7 ps
         - 26.4 ps
+        - 28.5 ps
+        - 28.4 ps
       * - Slot pulse overlap
+        - 12.2 ps
         - 13.4 ps
         - 10.7 ps
+        - 13.5 ps
+        - 10.8 ps
       * - Output swing
+        - 299 mV
         - 334 mV
         - 289 mV
+        - 310 mV
+        - 284 mV
       * - Largest conducting VCE
+        - 1.238 V
         - 1.147 V
         - 1.203 V
+        - 1.237 V
+        - 1.449 V
       * - Largest hv tail drain
+        - 0.906 V
         - 0.771 V
         - 1.034 V
+        - 0.703 V
+        - 1.148 V
       * - Least hv tail drain
+        - 0.729 V
         - 0.632 V
         - 0.790 V
+        - 0.509 V
+        - 1.005 V
       * - Largest conducting VBC
+        - 0.350 V
         - 0.376 V
+        - 0.336 V
+        - 0.358 V
         - 0.336 V
 
    .. list-table::
@@ -1270,7 +1297,7 @@ Clock sinks while iref comes up
    and every other row moved by less than 15 mV, 1 ps or 1 point. The ck2 edge at cold was 43.0 ps before
    ("Cascode reference with iref low"), so the clk2_buf sinks' drain capacitance behind the 570 ohm drops
    costs about 6 ps there. The retimer has not been run at slow, where the ck2 edge was the longest before
-   (48.3 ps), nor the mux4 at tt, cold and hot.
+   (48.3 ps).
 
 Mux4 bench on the old pre-driver
    The mux4 bench loads its output with a pre-driver, and its instance still had the pre-driver's first port
