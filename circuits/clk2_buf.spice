@@ -11,7 +11,7 @@ xrtp fp basep vss rppd w=1u l=0.9u   ; 300 ohm, 0.12 V base shift
 xrtn fn basen vss rppd w=1u l=0.9u
 xrdp basep sinkp vss rppd w=1u l=1.95u   ; 570 ohm, keeps the sink's drain capacitance off the pair base
 xrdn basen sinkn vss rppd w=1u l=1.95u
-xmsp sinkp vbh vss vss sg13_hv_nmos w=68u l=0.5u ng=12   ; 0.4 mA, slews the pair input 0.3 V in 25 ps
+xmsp sinkp vbh vss vss sg13_hv_nmos w=68u l=0.5u ng=12   ; two drv_pre sinks, 0.4 mA, slews the pair input 0.3 V in 25 ps
 xmsn sinkn vbh vss vss sg13_hv_nmos w=68u l=0.5u ng=12
 
 * pair

@@ -18,6 +18,6 @@ xqfp vcc hp lp vss npn13G2 Nx=1 selft=0     ; 0.6 mA, fT 257 GHz (npn13g2_tt), o
 xqfn vcc hn ln vss npn13G2 Nx=1 selft=0
 xrdp lp sinkp vss rppd w=1u l=2u    ; 590 ohm, keeps the sink's drain capacitance off the output
 xrdn ln sinkn vss rppd w=1u l=2u
-xmsp sinkp vbh vss vss sg13_hv_nmos w=102u l=0.5u ng=18   ; 0.6 mA pulls 130 fF down 0.3 V in 65 ps
+xmsp sinkp vbh vss vss sg13_hv_nmos w=102u l=0.5u ng=18   ; three drv_pre sinks, 0.6 mA pulls 130 fF down 0.3 V in 65 ps
 xmsn sinkn vbh vss vss sg13_hv_nmos w=102u l=0.5u ng=18
 .ends clk_buf

@@ -22,5 +22,5 @@ XRload vcc load vss rppd w=1u l=1.48u                     $ 450 ohm, 0.27 V at 0
 XQfollow vcc load out vss npn13G2 Nx=1 selft=0            $ 0.4 mA, fT about 220 GHz (npn13g2_tt)
 * The sink hangs on the output with no drop resistor. Behind the 750 ohm drop that kept an npn13G2 sink's
 * VCE down, the hv drain capacitance slowed the falling edge to 64 ps at slow.
-XMsink out vbh vss vss sg13_hv_nmos w=68u l=0.5u ng=12    $ 0.4 mA for the falling edge, thick oxide as in clk_buf
+XMsink out vbh vss vss sg13_hv_nmos w=68u l=0.5u ng=12    $ two drv_pre sinks, 0.4 mA for the falling edge
 .ends clk_pulse
