@@ -1261,33 +1261,43 @@ Clock sinks while iref comes up
       :header-rows: 1
 
       * - Retimer row
+        - slow
         - fast
         - cold
       * - Capture window
         - 240 ps
         - 240 ps
+        - 240 ps
       * - Offset margin, early / late
+        - 125 / 115 ps
         - 140 / 100 ps
         - 120 / 120 ps
       * - Line slot margin
+        - 27.8 ps
         - 21.0 ps
         - 27.7 ps
       * - ck2 edge
+        - 56.8 ps
         - 34.8 ps
         - 49.0 ps
       * - Largest sg13_lv voltage
+        - 1.207 V
         - 1.298 V
         - 1.231 V
       * - Largest hv tail drain
+        - 1.620 V
         - 1.778 V
         - 1.514 V
       * - Least hv tail drain
+        - 0.455 V
         - 0.549 V
         - 0.270 V
       * - Largest conducting VBC
+        - 0.342 V
         - 0.316 V
         - 0.341 V
       * - Largest conducting VCE
+        - 1.441 V
         - 1.549 V
         - 1.437 V
 
@@ -1295,9 +1305,9 @@ Clock sinks while iref comes up
    slow and 21.2 ps at fast and a largest conducting VCE of 1.141 and 1.358 V (mux4), and at fast a line
    slot margin of 20.4 ps and a ck2 edge of 33.4 ps (retimer). The mux4 swing rose by 9 mV at both corners,
    and every other row moved by less than 15 mV, 1 ps or 1 point. The ck2 edge at cold was 43.0 ps before
-   ("Cascode reference with iref low"), so the clk2_buf sinks' drain capacitance behind the 570 ohm drops
-   costs about 6 ps there. The retimer has not been run at slow, where the ck2 edge was the longest before
-   (48.3 ps).
+   ("Cascode reference with iref low") and 48.3 ps at slow (datasheet), so the clk2_buf sinks' drain
+   capacitance behind the 570 ohm drops costs 6 to 9 ps. At slow the ck2 edge keeps 5.7 ps to its
+   62.5 ps limit. The retimer has not been run at tt and hot.
 
 Mux4 bench on the old pre-driver
    The mux4 bench loads its output with a pre-driver, and its instance still had the pre-driver's first port
