@@ -30,7 +30,7 @@ ISI_SYMBOLS = 10
 COMPARED = 127
 FIRST_SOLVE_SYMBOLS = 5
 TIME_STEP = 1e-12
-MAX_STEP = 3e-12
+MAX_STEP = 3.5e-12
 
 # Pin timing, all as 50 % crossings in seconds
 CK4_0_RISE = 100e-12
@@ -58,6 +58,7 @@ RTH_NX4 = 3260.0
 
 PROBES = ["v(farp)", "v(farn)", "i(vvcc)", "i(vvdd)"]
 SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
+POWER_CORNER = "tt"
 
 # Starting guesses for the bias nodes. iref is a current into a diode-connected NMOS that Newton
 # starts off, and without these the operating point failed at slow and cold.
@@ -133,23 +134,39 @@ def sent_symbols():
     return prbs7_symbols(8 * words)
 
 
+# The stimulus is written as B-sources of time. A pwl or pulse source sets a breakpoint at every
+# corner, and ngspice cuts the step to a tenth after each one, which with four clock phases and sixteen
+# data lines made about a third of the time points. A B-source pwl extends its last segment, so each
+# one ends on a flat point past the end of the run.
+def time_source(name, node, points):
+    """B-source through (time, value) points, flat after the last."""
+    points = points + [(max(SYMBOLS * UI, points[-1][0]) + 16 * UI, points[-1][1])]
+    pairs = [f"{time * 1e12:.3f}p, {value}" for time, value in points]
+    return _wrapped(f"{name} {node} 0 v = pwl(time,", [pair + "," for pair in pairs[:-1]] + [pairs[-1] + " )"])
+
+
 def data_source(name, node, bits, first_edge, low="0", high="{vdd}"):
     """CMOS line holding one bit per 500 ps word, edges centred on first_edge + k * 500 ps."""
     values = [low if bit == 0 else high for bit in bits]
-    points = [f"0 {values[0]}"]
+    points = [(0, values[0])]
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
             edge = first_edge + k * 8 * UI
-            points.append(f"{(edge - CMOS_RAMP / 2) * 1e12:.2f}p {values[k - 1]}")
-            points.append(f"{(edge + CMOS_RAMP / 2) * 1e12:.2f}p {values[k]}")
-    return _wrapped(f"{name} {node} 0 pwl(", points) + " )"
+            points += [(edge - CMOS_RAMP / 2, values[k - 1]), (edge + CMOS_RAMP / 2, values[k])]
+    return time_source(name, node, points)
 
 
 def clock_source(name, node, period, rise, ramp, low, high):
-    delay = (rise - ramp / 2) % period
-    width = period / 2 - ramp
-    return (f"{name} {node} 0 pulse({low} {high} {delay * 1e12:.3f}p {ramp * 1e12:.3f}p "
-            f"{ramp * 1e12:.3f}p {width * 1e12:.3f}p {period * 1e12:.3f}p)")
+    """Clock of linear ramps, low until its first rising edge, centred on rise modulo the period."""
+    start = (rise - ramp / 2) % period
+    points = [(0, low)]
+    while start < SYMBOLS * UI:
+        for time, value in ((start, low), (start + ramp, high), (start + period / 2, high),
+                            (start + period / 2 + ramp, low)):
+            if time > 0:
+                points.append((time, value))
+        start += period
+    return time_source(name, node, points)
 
 
 def lane_pins():
@@ -187,16 +204,16 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
     # Data lines, symbol 8k + j on line j
     for plane_name, plane in (("dm", msb), ("dl", lsb)):
         for j in range(8):
-            lines.append(data_source(f"v{plane_name}{j}", f"{plane_name}{j}_source", plane[j::8], data_edge))
+            lines.append(data_source(f"b{plane_name}{j}", f"{plane_name}{j}_source", plane[j::8], data_edge))
             lines.append(f"r{plane_name}{j} {plane_name}{j}_source {plane_name}{j} {SOURCE_OHMS}")
     lines.append("")
 
     # Clocks
-    lines.append(clock_source("vck2", "ck2_source", 8 * UI, ck2_rise, CMOS_RAMP, "0", "{vdd}"))
+    lines.append(clock_source("bck2", "ck2_source", 8 * UI, ck2_rise, CMOS_RAMP, "0", "{vdd}"))
     lines.append(f"rck2 ck2_source ck2 {SOURCE_OHMS}")
     for phase in (0, 90, 180, 270):
         rise = CK4_0_RISE + phase / 90 * UI
-        lines.append(clock_source(f"vck4_{phase}", f"ck4_{phase}_source", 4 * UI, rise, CML_RAMP,
+        lines.append(clock_source(f"bck4_{phase}", f"ck4_{phase}_source", 4 * UI, rise, CML_RAMP,
                                   "{vcc-0.45}", "{vcc-0.05}"))
         lines.append(f"rck4_{phase} ck4_{phase}_source ck4_{phase} {SOURCE_OHMS}")
     lines.append("")
@@ -415,6 +432,21 @@ def lane_codes(folder, header, netlist, corner, codes_file):
     return result.codes, float(result.model_eye_mv)
 
 
+def block_power(folder, header, netlist, codes):
+    """Summed supply power of the lane's blocks, each on supplies of its own at one static state."""
+    try:
+        from benches.model import BenchError as ModelError, lane_block_power
+    except ImportError as error:
+        raise BenchError(f"model bench not importable: {error}") from error
+    progress("lane blocks on their own supplies at one static state")
+    try:
+        power = lane_block_power(os.path.join(folder, "power"), header, netlist, codes, progress)
+    except ModelError as error:
+        raise BenchError(f"block power run failed: {error}") from error
+    progress("block power " + ", ".join(f"{block} {value * 1e3:.1f} mW" for block, value in power.items()))
+    return sum(power.values())
+
+
 def main():
     parser = argparse.ArgumentParser(description="Whole transistor lane, PRBS7 through the long channel")
     parser.add_argument("--codes", help="codes JSON to run on in place of the model bench's (no model comparison)")
@@ -435,6 +467,8 @@ def main():
     progress(f"finding the codes for corner {corner}")
     codes, model_eye = lane_codes(folder, header, netlist, corner, arguments.codes)
     progress(f"codes {json.dumps(codes)}")
+    if corner == POWER_CORNER:
+        blocks = block_power(folder, header, netlist, codes)
 
     progress(f"flattening the lane for corner {corner}")
     pins = lane_pins()
@@ -483,6 +517,8 @@ def main():
     print(f"vbc_max_v = {vbc:.4f}")
     print(f"driver_rise_max_k = {heating[hottest]:.2f}")
     print(f"power_mw = {power * 1e3:.2f}")
+    if corner == POWER_CORNER:
+        print(f"block_power_mw = {blocks * 1e3:.2f}")
     print(f"op_cpu_s = {op_cpu + seconds['total'] - seconds['transient']:.1f}")
     print(f"cpu_s = {seconds['transient']:.1f}")
     print(f"total_cpu_s = {op_cpu + cpu:.1f}")

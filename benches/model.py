@@ -31,7 +31,6 @@ TAPS = ("pre", "main", "post")
 DRIVER = "circuits/tx_driver.spice"
 LANE = "circuits/tx_lane.spice"
 LANE_PARENTS = ("circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_driver.spice")
-POWER_CORNER = "tt"
 # Starting guesses for the bias nodes, as in the lane bench: without them the operating point of
 # the whole lane fails at some corners.
 POWER_GUESS = {"iref": 0.83, "vbh": 0.83, "vbn": 0.62, "vbq": 0.95, "vcas": 1.9, "vmid": 0.6,
@@ -42,6 +41,7 @@ TRAIN = "benches/train.py"
 TRAIN_SEED = 1
 IREFS_UA = (100.0, 99.0, 101.0)
 TEST_CURRENT = 2e-3
+TERM_FREQUENCY = 1e3
 REFERENCE_TERM_CODE = 8
 SOURCE_OHMS = 50
 CML_SWING = 0.3
@@ -53,7 +53,10 @@ BIAS_NETS = ("vbn", "vbh", "vbq", "vcas", "vmid")
 # Pulse run: the taps are pulsed one after another, 22 UI apart. A pulse reaches the far end about
 # 22 UI after its launch (1.32 ns of flight and the package), so each response is kept from 16 UI after
 # its symbol until the next tap's pulse arrives, which leaves about 15 UI of tail after the cursor.
-PULSE_START = 0.3e-9
+# The far end holds the operating point's own error, tens of uV, until the driver's settled level has
+# crossed the channel, and each response inherits any error of the base as an offset. The run is
+# therefore quiet for 2 ns, and the base is read in its last 4 UI.
+PULSE_START = 2e-9
 PULSE_SPACING_UI = 22
 PULSE_LEAD_UI = 2
 PULSE_DELAY_UI = 16
@@ -61,6 +64,9 @@ PULSE_LENGTH_UI = PULSE_SPACING_UI
 PULSE_STEP = 1e-12
 PULSE_MAX_STEP = 5e-12
 RETURN_LOSS_STOP = 8e9
+# A plain Newton start never converges for the whole driver or the whole lane, so their operating
+# points go straight to gmin stepping.
+NO_PLAIN_NEWTON = ".option noopiter"
 OUTPUT_STAGE = "drv_out"
 NOT_TAILS = ("drv_pre", "drv_out", "pad_esd")
 
@@ -178,7 +184,7 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
     channel = os.path.join(ROOT, CHANNEL)
     bias_ports = spice.subckt_ports(os.path.join(ROOT, BIAS), "bias")
     lines = ["* model bench, driver and channel at the corner", f".include {header}", f".include {netlist}",
-             f".include {os.path.join(ROOT, DRIVER)}", f".include {channel}", ""]
+             f".include {os.path.join(ROOT, DRIVER)}", f".include {channel}", NO_PLAIN_NEWTON, ""]
 
     # Supplies and bias
     lines += [f"vvcc {SUPPLY_NETS['vcc']} 0 {{vcc}}", f"vvdd {SUPPLY_NETS['vdd']} 0 {{vdd}}", "vvss vss 0 0",
@@ -336,10 +342,18 @@ def case_control(ports, presets, collectors, tails):
     control = ["save " + " ".join(saves[i:i + 20]) for i in range(0, len(saves), 20)]
     long_knobs = knob_values(presets["long"], ports, REFERENCE_TERM_CODE)
 
-    # both pads sink the test current, far end open
-    control += ["echo model: termination against term_code", "alter rfar = 1e9"] + alter_lines(long_knobs)
-    control += [f"dc vk_test 0 {TEST_CURRENT:g} {TEST_CURRENT:g} vk_term 0 15 1", "write term.raw",
-                "alter rfar = 100", f"alter vk_term dc = {REFERENCE_TERM_CODE}"]
+    # Termination: both pads sink half the test current, far end open, and a small common-mode current
+    # on top gives each pad's impedance. That slope differs from the secant over the test current only by
+    # the third-order bend of the pad's V-I curve, and needs one operating point a code where a dc sweep
+    # of the current took two. The dc sweep also left its 2 mA points 10 to 50 uV away from a plain
+    # operating point of the same state.
+    control += ["echo model: termination against term_code", "alter rfar = 1e9", "alter iac acmag = 0",
+                f"alter vk_test dc = {TEST_CURRENT / 2:g}", "alter vk_test acmag = 1", "set appendwrite"]
+    control += alter_lines(long_knobs)
+    for code in range(case_file.TERM_CODES):
+        control += [f"alter vk_term dc = {code}", f"ac lin 1 {TERM_FREQUENCY:g} {TERM_FREQUENCY:g}", "write term.raw"]
+    control += ["unset appendwrite", "alter rfar = 100", "alter vk_test dc = 0", "alter vk_test acmag = 0",
+                f"alter vk_term dc = {REFERENCE_TERM_CODE}"]
 
     # static symbols of each mode's preset
     control += ["echo model: pad currents"]
@@ -362,14 +376,11 @@ def last_plot(folder, name):
 
 
 def read_terminations(folder):
-    plot = last_plot(folder, "term.raw")
-    rterm = {}
-    for side in "pn":
-        voltage = np.real(plot[f"v(tx{side})"])
-        if voltage.size != 2 * case_file.TERM_CODES:
-            raise BenchError(f"termination sweep holds {voltage.size} points, not {2 * case_file.TERM_CODES}")
-        rterm[side] = ((voltage[0::2] - voltage[1::2]) / TEST_CURRENT).tolist()
-    return rterm
+    plots = read_raw(os.path.join(folder, "term.raw"))
+    if len(plots) != case_file.TERM_CODES:
+        raise BenchError(f"termination run holds {len(plots)} codes, not {case_file.TERM_CODES}")
+    # a unit current sinks from each pad, so the pad voltage is minus its impedance
+    return {side: [-float(np.real(plot[f"v(tx{side})"])[0]) for plot in plots] for side in "pn"}
 
 
 def read_pad_currents(folder, scale, collectors, dac, presets):
@@ -482,7 +493,7 @@ def trained_control(ports, codes, preset, walk):
 
     # settled levels, trimmed and untrimmed
     control += ["echo model: settled levels"] + alter_lines(trained)
-    control += ["op", "dc vk_sym 0 3 1", "write levels_trimmed.raw"]
+    control += ["dc vk_sym 0 3 1", "write levels_trimmed.raw"]
     if untrimmed != trained:
         control += alter_lines(untrimmed, trained) + ["dc vk_sym 0 3 1", "write levels_untrimmed.raw"]
 
@@ -598,7 +609,7 @@ def power_deck(header, netlist, ports, codes):
     lane_ports, body = lane_body()
     lines = ["* model bench, supply current by block", f".include {header}", f".include {netlist}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in LANE_PARENTS]
-    lines += ["vvss vss 0 0", ""]
+    lines += [NO_PLAIN_NEWTON, "vvss vss 0 0", ""]
     blocks = []
     for line in body:
         tokens = line.split()
@@ -656,6 +667,20 @@ def block_power(folder, blocks, supplies):
         power[block] = -sum(supplies[supply] * float(np.real(plot[f"i(vpower_{supply}_{block})"])[0])
                             for supply in SUPPLY_NETS)
     return power
+
+
+def lane_block_power(folder, header, netlist, codes, report=progress):
+    """Supply power of each lane block in W, each on supplies of its own at one static state of the codes."""
+    os.makedirs(folder, exist_ok=True)
+    spice.write_spiceinit(folder)
+    text, blocks = power_deck(header, netlist, driver_ports(), codes)
+    with open(os.path.join(folder, "power.sp"), "w") as handle:
+        handle.write(text)
+    spice.run(folder, "power.sp", report)
+    supplies = {"vcc": corner_supplies(), "vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
+    if not np.isfinite(supplies["vdd"]):
+        raise BenchError("SIGNOFF_VDD is not set")
+    return block_power(folder, blocks, supplies)
 
 
 # Bench
@@ -803,20 +828,6 @@ def run(folder, header, netlist, corner):
              f"{distortion.assumptions()}")
     figures.append(("prbs_eye_height_mv", superposed.eye_height_mv))
     figures.append(("eye_height_1e12_mv", distortion.height * 1e3))
-
-    # block-by-block supply power at tt
-    if corner == POWER_CORNER:
-        progress("lane blocks on their own supplies at one static state")
-        text, blocks = power_deck(header, netlist, ports, codes)
-        with open(os.path.join(trained, "power.sp"), "w") as handle:
-            handle.write(text)
-        ngspice_cpu += spice.run(trained, "power.sp", progress)
-        supplies = {"vcc": vcc, "vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
-        if not np.isfinite(supplies["vdd"]):
-            raise BenchError("SIGNOFF_VDD is not set")
-        power = block_power(trained, blocks, supplies)
-        progress("block power " + ", ".join(f"{block} {value * 1e3:.1f} mW" for block, value in power.items()))
-        figures.append(("block_power_mw", sum(power.values()) * 1e3))
 
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (time.process_time() - started + finished.ru_utime - children.ru_utime

@@ -249,6 +249,138 @@ Model bench CPU time
    are the nominal ones scaled by the tails' total current at that iref (0.9899 and 1.0101 at tt, from the
    tails run), which removed four of the six symbol sweeps of the whole driver.
 
+Operating points straight to gmin stepping
+   Every operating point of the whole driver and of the whole lane first spent up to 100 Newton
+   iterations from a cold start, which never converged, and then converged through dynamic gmin stepping
+   in about 300 more. The driver, pulse and block power decks now set ``noopiter``, so they go straight to
+   gmin stepping. In a scratch copy of the trained run at tt the iterations of its DC sweeps fell from
+   5247 to 4236, and every settled level, walk point and return-loss point stayed within 0.5 nV. Note
+   that an operating point is only as exact as Newton's tolerance, so two runs that reach it by different
+   paths can differ by tens of microvolts (155 uV at a pad in one pair of runs).
+
+Termination from a small-signal current
+   The termination took 32 operating points, both test currents at each code, because a dc sweep of the
+   whole driver restarts from gmin stepping at every point. The bench now holds both pads at half the
+   test current (1 mA) and reads each pad's impedance from a 1 kHz AC analysis, one operating point a
+   code. The slope in the middle of the test current differs from the secant over it only by the
+   third-order bend of the pad's V-I curve. At tt code 0 agreed with the old sweep within 0.0004 ohm, and codes 1 to 15 came out
+   0.005 to 0.024 ohm higher, because the dc sweep had left its 2 mA points 10 to 48 uV away from a
+   plain operating point of the same state. At code 1 and 2 mA, a separate ``op`` gave txp at
+   1.879518 V, the sweep 1.879566 V, and the settling run below 1.879518 V.
+
+Base of the pulse responses
+   With ``noopiter`` in the trained deck, the model's peak-distortion eye at tt fell from 19.19 to
+   13.00 mV and the superposed eye from 80.77 to 79.31 mV, although no pulse response changed its shape.
+   All six had moved by the same 58 uV. The base was read in the 4 UI before the first launch at 0.3 ns,
+   while the far end still held the operating point's own error, which the driver's settled level only
+   replaced 1.35 ns into the run, after crossing the channel. The peak-distortion eye adds the
+   magnitudes of about 130 cursors, so an offset of 58 uV moves it by about 7 mV. The pulse run now
+   stays quiet for 2 ns and reads its base in the last 4 UI of that time. Read from the quiet far end
+   between 1.45 and 1.70 ns, the old run and the new one gave 80.77 and 80.75 mV, and 19.19 and
+   19.06 mV.
+
+Block power in the lane bench
+   The block power run solves the whole lane once at tt, about 60 s of CPU (dynamic gmin stepping fails
+   and true gmin stepping converges), and no row of the model bench reads it. It now runs in the lane
+   bench at tt, which prints ``lane.block_power_mw`` and gave the same blocks to 0.1 mW in a run of the
+   lane bench at tt on the model's tt codes (bias 2.4, each retimer 87.9, FFE 123.7, driver 70.8 mW).
+
+Static states from a settling transient
+   This fourth attempt at the operating points stepped the whole driver through all its static states in
+   one transient, each state held 2 to 4 us after a ramp and read at the end of its hold. At tt the 40
+   case states took 701 time points and 2148 iterations with gear integration, where the dc sweeps take
+   about 450 iterations a point, and the pad states agreed with the dc sweeps within 30 nV. The
+   channel's T lines drifted by volts at steps of a microsecond, with trapezoidal integration as well,
+   so the run loaded the pads with the channel's DC resistance (1.12 ohm a line, from an operating point
+   of the channel alone). It is not used, because the transitions between states failed with "timestep
+   too small" in an HBT (xbias.xqsink, xbias.xqhelper, the pre-driver pairs and followers): with 200 ns
+   ramps at slow, fast, cold and hot, with 20 ns ramps for the trained states at tt, and with 1 ps ramps at
+   nearly every corner. Even steps of 1e-18 s did not converge there.
+
+Termination on the output stage alone
+   The fifth attempt ran the termination sweep on a deck of the bias, tails, output stage and pads, with
+   the pre-driver outputs held at the voltages of a whole-driver operating point, because the output
+   stage and the tails continue from point to point on their own. Together they did not: after 5 minutes
+   of CPU at tt the sweep had restarted gmin stepping six times and finished no code.
+
+Model bench CPU, second round
+   The table gives ``model.cpu_s`` from ``signoff sim`` of bench model before and after the changes
+   above (``noopiter``, the termination from AC, the 2 ns pulse lead and the block power moved to the
+   lane bench), with other jobs sharing the machine in every run, so the figures scatter by 10 to 20 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Case run
+        - Trained run
+        - Tails runs
+        - Block power
+        - Total
+      * - Before, tt
+        - 71 s
+        - 62 s
+        - 16 s
+        - 62 s
+        - 218 s
+      * - Before, cold
+        - 61 s
+        - 74 s
+        - 23 s
+        - none
+        - 164 s
+      * - After, tt
+        - 48 s
+        - 81 s
+        - 17 s
+        - none
+        - 151 s
+      * - After, cold
+        - 39 s
+        - 58 s
+        - 20 s
+        - none
+        - 124 s
+
+   The figures at tt before and after are below. They are the same to within the 58 uV base offset
+   above, except the termination, which moved by the dc sweep's error. At cold the eyes were unchanged
+   (83.207 and 21.712 mV) and the termination rose from 49.347 to 49.367 ohm and from 49.557 to
+   49.590 ohm.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure at tt
+        - Before
+        - After
+      * - Termination, txp and txn
+        - 49.869, 49.750 ohm
+        - 49.886, 49.762 ohm
+      * - Termination calibrated at 99 uA
+        - 50.901, 50.794 ohm
+        - 50.917, 50.805 ohm
+      * - RLM
+        - 0.99902
+        - 0.99902
+      * - De-emphasis, largest and post off
+        - 8.5514 dB, 2.26e-8 dB
+        - 8.5514 dB, 2.36e-8 dB
+      * - Largest walk step
+        - 0.78403 %
+        - 0.78403 %
+      * - Swing and return loss
+        - 835.12 mVppd, 7.924 dB
+        - 835.12 mVppd, 7.924 dB
+      * - Superposed and peak-distortion eyes
+        - 80.77, 19.19 mV
+        - 80.80, 19.29 mV
+
+   The 180 s budget is met at cold and at tt in these runs, but not with margin at tt, and the sign-off
+   run with eight jobs on eight cores took 1.5 to 1.8 times the CPU of a run on a quieter machine. What is
+   left is about 50 operating points of the whole driver, each about 300 Newton iterations of gmin
+   stepping, and the 11.4 ns pulse run, and no way was found to make Newton continue from one operating
+   point of the whole driver to the next.
+
 Tails, bias and CML after the first lane
 ----------------------------------------
 
@@ -547,6 +679,78 @@ Transient on KLU from a first solve
    did not shorten it and moved the eye by 1 mV, so the nodeset stays. The lane prints the transient's CPU
    as ``lane.cpu_s`` (row ``lane_cpu``), both operating points as ``lane.op_cpu_s``, and the two ngspice
    processes together as ``lane.total_cpu_s``.
+
+Stimulus without breakpoints
+   At the 3 ps ceiling 2769 of the 5864 time points at cold lay below the ceiling, most of them just
+   after a breakpoint. Every corner of a pwl or pulse source is a breakpoint, ngspice cuts the step to a
+   tenth after each one, and the four ck4 phases, ck2 and the sixteen data lines set about 1300 of them
+   in 12.5 ns. The clocks and data lines are now B-sources whose value is a pwl of time, the same
+   waveforms with no breakpoints, each ending on a flat point past the run because a B-source pwl extends
+   its last segment. The table compares them with a 1 ps run of the same deck. All runs are copies of
+   the lane bench at cold on the current circuits, with the codes of a model bench run at cold (term_code
+   4) from a file and other jobs sharing the machine, so the CPU figures scatter and the iterations are
+   the better measure.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Stimulus
+        - Ceiling
+        - Worst eye
+        - Eyes 1, 2, 3
+        - Time points
+        - Iterations
+        - Transient CPU
+      * - pwl and pulse (reference)
+        - 1 ps
+        - 89.73 mV
+        - 89.7, 90.8, 93.2 mV
+        - 14225
+        - 56837
+        - 772 s
+      * - pwl and pulse
+        - 3 ps
+        - 89.31 mV
+        - 89.3, 90.2, 92.6 mV
+        - 5864
+        - 29095
+        - 373 s
+      * - B-source
+        - 3 ps
+        - 89.27 mV
+        - 89.3, 90.3, 92.1 mV
+        - 4180
+        - 22841
+        - 332 s
+      * - B-source
+        - 3.5 ps
+        - 89.03 mV
+        - 89.0, 90.2, 91.6 mV
+        - 3588
+        - 20208
+        - 225 s
+      * - B-source
+        - 4 ps
+        - 88.80 mV
+        - 88.8, 89.7, 91.0 mV
+        - 3145
+        - 18332
+        - 222 s
+
+   The lane now runs the B-sources at a 3.5 ps ceiling. Its worst eye is 0.70 mV under the 1 ps run,
+   inside the 2 mV that the comparison allows, and it takes 31 % fewer iterations than the 3 ps pwl run,
+   against 21 % at 3 ps. At 4 ps the eye was still within 1 mV, but the largest conducting driver VCE
+   came out 13 mV under the 1 ps run (1.447 against 1.460 V), against 3 mV at 3.5 ps. The largest VBC
+   moved by less than 0.5 mV in every run. A first B-source run without the final flat points ramped
+   four data lines out of range after their last edge and counted 30 overstressed receiver devices.
+
+   ``signoff sim signoff/lane.toml lane --corner cold`` then gave ``lane.cpu_s`` 201.6 s (3588 time points,
+   20075 iterations), ``lane.op_cpu_s`` 39.7 s and ``lane.total_cpu_s`` 244.5 s, with the worst eye
+   89.04 mV, no bit error and no device overstressed. The lane bench run by hand at tt, on the codes of
+   the model bench at tt from a file, gave 208.3 s (3587 time points, 16383 iterations), a worst eye of
+   83.84 mV and ``lane.block_power_mw`` 372.84 mW. In the sign-off run with eight jobs on eight cores
+   the 3 ps pwl transient took 451 to 630 s, so at the same load 31 % fewer iterations would put the
+   slowest corner near 440 s.
 
 Driver temperature in the lane
    In the kit's npn13G2 card, selft only scales rth (3260 x (4/Nx)^0.9 K/W), and dtemp is passed to the

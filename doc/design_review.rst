@@ -287,13 +287,14 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
    * - A5
      - The energy table understated the lane by 47 % (400 mW measured against 271 mW).
      - medium
-     - The model bench sums the supply power of the lane's blocks (bias, both retimers, FFE, driver), each
+     - The lane bench sums the supply power of the lane's blocks (bias, both retimers, FFE, driver), each
        on supplies of its own at one static state of the trained codes, at tt.
 
        The hv reference sits at 0.38 to 0.47 V of drain, near the tails' drains, and every block keeps its
        first current. Block currents at tt are recorded in the design notes.
-     - Model bench figure ``block_power_mw`` at tt (372.8 mW from the schematic: bias 2.4, each retimer
-       87.9, FFE 123.7, driver 70.8), beside the lane bench's ``power_mw``. The tree and the calibration
-       blocks are not built yet, so the specification's energy row stays open.
+     - Lane bench figure ``block_power_mw`` at tt (372.8 mW from the schematic: bias 2.4, each retimer
+       87.9, FFE 123.7, driver 70.8, made by the model bench before the run moved), beside the lane bench's
+       ``power_mw``. The tree and the calibration blocks are not built yet, so the specification's energy
+       row stays open.
 
-       Model bench energy sum against the lane's supply power at tt.
+       Block power sum against the lane's supply power at tt, both in the lane bench.

@@ -52,7 +52,9 @@ Every figure below is from the schematic (no layout is drawn yet) on the project
 | CPU of the model bench (s), against 180 | 384 | 427 | 246 | 247 | 267 | model bench |
 | Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
 
-The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases: 0 failures, the out-of-range ladder ends in the time-out flag, and no output is unknown after reset. At tt the model bench sums 373 mW for the lane's own blocks on their own supplies (bias 2.4, each retimer 87.9, FFE 123.7, driver 70.8), beside the 383 mW that the lane draws. The tree and the calibration blocks are not built yet, so the specification's energy row stays open. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
+The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases: 0 failures, the out-of-range ladder ends in the time-out flag, and no output is unknown after reset. At tt the block power run sums 373 mW for the lane's own blocks on their own supplies (bias 2.4, each retimer 87.9, FFE 123.7, driver 70.8), beside the 383 mW that the lane draws. It ran in the model bench in that run and now runs in the lane bench at tt, which prints it as `lane.block_power_mw`. The tree and the calibration blocks are not built yet, so the specification's energy row stays open. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
+
+After that run the lane's clocks and data lines lost their breakpoints and its ceiling moved from 3 to 3.5 ps, and the model bench's operating points and termination were shortened (design notes, "Stimulus without breakpoints" and "Model bench CPU, second round"). `signoff sim` runs with other jobs sharing the machine then gave 201.6 s for the lane transient at cold, and 151 s at tt and 124 s at cold for the model bench.
 
 The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures: the base-collector forward bias of the slot pulses (mux4, lane) and of the retimer at fast and cold, the HBTs that pass 1.6 V of VCE while the power states are swept, the power-up sweeps that do not converge at tt, fast and cold, the lane's CPU at fast and cold, and the model bench's CPU. `make lane` exits 1 while the lane's VBC row is missed, although the lane itself runs with no bit error.
 
