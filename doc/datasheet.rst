@@ -71,8 +71,9 @@ tap between them gives the mid level that the dump pairs take on their bases.
 
 Every tail that hangs from an emitter or a follower output is an sg13_hv NMOS on ``vbh``, so no bias, supply
 order or code can take a thin-oxide device past 1.32 V. The driver's static codes switch each tail source's
-gate between ``vbh`` and ground, with no series switch. Nodes near vcc - VBE are sunk by npn13G2 with rppd
-degeneration, and the termination trim uses sg13_hv PMOS switches behind a vdd-to-vcc level shifter.
+gate between ``vbh`` and ground, with no series switch. The follower sinks of the pre-drivers, clock buffers and
+slot pulses are sg13_hv NMOS on ``vbh`` too, because an npn13G2 sink passed 1.6 V of VCE while iref came up.
+The termination trim uses sg13_hv PMOS switches behind a vdd-to-vcc level shifter.
 
 Power-up and reference current
 ------------------------------
@@ -103,7 +104,8 @@ Bias
      - gate of the sg13_lv tail of the CMOS-to-CML receivers
      - ``sg13_lv_nmos w=4u l=0.5u ng=2`` carries 100 uA, copied from iref through the hv PMOS mirror
    * - ``vbq``
-     - bases of the npn13G2 sinks, driven by a beta helper
+     - no block takes it now that every sink is an sg13_hv NMOS on ``vbh``; the bias still makes it from a
+       beta-helped sink replica
      - ``npn13G2 Nx=1`` over ``rppd w=1u l=3u``
    * - ``vcas``
      - cascode bases of the CMOS-to-CML receivers

@@ -1580,7 +1580,15 @@ Clock sinks while iref comes up
    and every other row moved by less than 15 mV, 1 ps or 1 point. The ck2 edge at cold was 43.0 ps before
    ("Cascode reference with iref low") and 48.3 ps at slow (datasheet), so the clk2_buf sinks' drain
    capacitance behind the 570 ohm drops costs 6 to 9 ps. At slow the ck2 edge keeps 5.7 ps to its
-   62.5 ps limit. The retimer has not been run at tt and hot.
+   62.5 ps limit. The retimer bench at hot on the merged tree met every row (ck2 edge 40.5 ps, line slot
+   margin 22.5 ps, VBC 0.312 V, ``signoff sim``, schematic), and the power-up bench at cold counted no
+   device (1.14 V, 258 CPU s). The lane bench on the same tree met every row at tt and slow with no bit
+   error. Its largest VBC rose to 0.378 V at tt and 0.387 V at slow (0.352 and 0.368 V before the sinks
+   changed), and its eye was 88.9 and 75.5 mV.
+
+   With every sink on vbh, no block takes vbq any more. The bias block still makes it with its sink replica
+   and beta helper, and the parents still carry the net. Taking them out would save about 0.3 mA of vcc (the 200 uA replica and the 100 uA bleed);
+   it has not been done, so the figures above include them.
 
 Mux4 bench on the old pre-driver
    The mux4 bench loads its output with a pre-driver, and its instance still had the pre-driver's first port
