@@ -64,9 +64,9 @@ Pins
 Signal levels inside the lane
 -----------------------------
 
-Data between blocks swings from vcc to vcc - 0.3 V (H level). Clock and select inputs of the lower pairs of
-two-level gates swing from about vcc - 0.95 V to vcc - 1.25 V (L level), made by emitter followers on npn13G2
-sinks or by a level-shift resistor. The pre-driver outputs swing down from about vcc - 0.5 V, and a 3 kohm
+Data between blocks swings down from vcc by 0.23 V (latches) to 0.3 V (H level). Clock and select inputs of the
+lower pairs of two-level gates swing from about vcc - 0.95 V to vcc - 1.25 V (L level), made by emitter
+followers on sg13_hv sinks or, for ck2, by a diode shift. The slot pulses take both clock phases at H level. The pre-driver outputs swing down from about vcc - 0.5 V, and a 3 kohm
 tap between them gives the mid level that the dump pairs take on their bases.
 
 Every tail that hangs from an emitter or a follower output is an sg13_hv NMOS on ``vbh``, so no bias, supply
@@ -156,7 +156,7 @@ units (long mode), and the logic steps it itself.
 Driver figures
 --------------
 
-From the driver bench (``signoff sim signoff/lane.toml driver --corner C``), with the long channel and the
+From the driver bench in the run of ``.ci/run`` on commit 0616cc0, with the long channel and the
 100 ohm far end as the load and the driver's HBTs self-heated where the row says so. Schematic. Every figure
 in the worst-state rows is the worst over iref at 95, 100 and 105 uA, full swing, half swing (8 main and 8
 dump units), one dump unit and the long preset at term_code 0, the calibrated code and 15.
@@ -207,17 +207,17 @@ dump units), one dump unit and the long preset at term_code 0, the calibrated co
      - 5 (50.2)
      - 13 (49.6)
    * - Largest conducting VCE, worst state (V)
-     - 1.355
+     - 1.350
      - 1.299
-     - 1.448
-     - 1.415
-     - 1.476
+     - 1.443
+     - 1.411
+     - 1.219
    * - Largest conducting VBC, worst state (V)
-     - 0.214
+     - 0.211
      - 0.174
-     - 0.325
-     - 0.219
-     - 0.227
+     - 0.323
+     - 0.220
+     - 0.224
    * - Largest sg13_hv tail voltage, any state (V)
      - 2.18
      - 2.12
@@ -231,11 +231,11 @@ dump units), one dump unit and the long preset at term_code 0, the calibrated co
      - 0.85 / 0.73 / 0.59
      - 1.32 / 1.23 / 1.10
    * - Driver supply power (mW)
-     - 70.5
-     - 62.1
-     - 80.8
+     - 70.4
+     - 62.0
+     - 80.7
      - 66.8
-     - 73.9
+     - 73.7
 
 I_full follows the hv reference, whose drain sits near 0.45 V while the driver tails sit at 0.73 to 1.32 V, so
 it runs 7.7 % low at slow and 11 % high at fast. The swing at slow still keeps 102 mV above 650 mVppd on the
@@ -253,11 +253,8 @@ solve (the MSB main pair starts 8.3 K above ambient at tt).
 Block figures
 -------------
 
-Schematic, each figure the worst over iref at 95, 100 and 105 uA. The retimer figures come from the retimer
-bench in the sign-off run of ``.ci/run`` (hot from a ``signoff sim`` run of the same bench on the same
-circuits), and the mux4 figures from ``signoff sim signoff/lane.toml mux4`` runs of the same tree after the run, because the
-mux4 bench failed there on an old pre-driver port list (fixed since). The
-VBC rows are missed where they pass 0.4 V and stand in ``signoff/pending``.
+Schematic, each figure the worst over iref at 95, 100 and 105 uA, from the retimer and mux4 benches in the run
+of ``.ci/run`` on commit 0616cc0. Every row is met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -271,69 +268,69 @@ VBC rows are missed where they pass 0.4 V and stand in ``signoff/pending``.
    * - Retimer capture window (ps)
      - 240
      - 240
-     - 245
-     - 235
+     - 240
+     - 240
      - 240
    * - Margin from the lane's offset to the early / late window edge (ps)
      - 135 / 105
      - 125 / 115
-     - 145 / 100
-     - 120 / 115
+     - 140 / 100
+     - 120 / 120
      - 145 / 95
    * - Smallest margin of a retimer line inside its slot s + 2 (ps)
-     - 13.2
-     - 14.8
-     - 10.7
-     - 15.0
-     - 11.4
+     - 25.1
+     - 27.8
+     - 21.0
+     - 27.7
+     - 22.5
    * - Retimer ck2 edge, 10 to 90 % (ps)
-     - 37.2
-     - 48.3
-     - 30.0
-     - 43.0
-     - 33.7
+     - 43.5
+     - 56.8
+     - 34.8
+     - 49.0
+     - 40.5
    * - Retimer largest conducting VBC (V), against 0.4
-     - 0.392
-     - 0.387
-     - 0.444
-     - 0.417
-     - 0.350
+     - 0.333
+     - 0.342
+     - 0.316
+     - 0.341
+     - 0.312
    * - Retimer largest sg13_lv terminal voltage (V)
-     - 1.282
-     - 1.240
+     - 1.253
+     - 1.207
      - 1.298
-     - 1.288
+     - 1.231
      - 1.295
    * - Mux4 settled by mid-slot (%)
-     - 97.8
-     - 97.0
-     - 98.0
-     - 97.6
-     - 97.8
+     - 96.8
+     - 94.2
+     - 97.7
+     - 96.3
+     - 96.5
    * - Slot pulse edge (ps)
-     - 24.1
-     - 29.2
-     - 19.2
-     - 26.3
-     - 22.0
+     - 33.0
+     - 44.7
+     - 26.4
+     - 34.0
+     - 35.4
    * - Slot pulse overlap (ps)
-     - 15.0
-     - 16.0
-     - 12.0
-     - 15.9
-     - 13.8
+     - 12.3
+     - 13.4
+     - 10.7
+     - 13.9
+     - 10.5
    * - Mux4 output swing (mV)
-     - 277
-     - 339
-     - 252
-     - 304
-     - 263
+     - 310
+     - 334
+     - 289
+     - 321
+     - 294
    * - Mux4 largest conducting VBC (V), against 0.4
-     - 0.510
-     - 0.513
-     - 0.490
-     - 0.530
-     - 0.478
+     - 0.354
+     - 0.376
+     - 0.336
+     - 0.361
+     - 0.342
 
 Training logic
 --------------

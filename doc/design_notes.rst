@@ -660,7 +660,7 @@ ck2 levels and VBC in the retimer
    Lane runs on these circuits (``signoff sim`` of the lane bench at tt and cold, schematic, iref 100 uA)
    give 0.341 V at tt and 0.359 V at cold as the largest VBC of a retimer device, against 0.379 V at tt on
    the circuits before the change. At cold the clk_buf tail sinks (xck4a.xqt) set it, and the bias helper
-   reaches 0.371 V. Row lane_vbc still fails on clk_pulse (0.505 V at tt, 0.523 V at cold), and the mux4
+   reaches 0.371 V. Row lane_vbc then still failed on the old clk_pulse (0.505 V at tt, 0.523 V at cold), and the mux4
    data devices under the retimer lines reach 0.403 V at tt (0.402 V before) and 0.411 V at cold. At tt
    the lane draws 369.6 mW in place of 383.3 mW, and its eye rose from 84.11 to 88.19 mV, so the model
    error grew from 3.96 to 8.41 %.
@@ -1067,7 +1067,8 @@ Saturation in the lane
    0.499 V on the first-cut lane at tt, 0.527 V at tt and 0.541 V at tt with the dump-pair driver, and
    0.595 V at slow (copy runs in the table below). With the thick-oxide CML tails and the resized
    clk2_buf, the largest is 0.492 V at tt in xlane.xretimer_msb.xcs1.xq1 and 0.505 V at cold in
-   xlane.xretimer_msb.xsel0.xqa2, so row lane_vbc still fails.
+   xlane.xretimer_msb.xsel0.xqa2, so row lane_vbc still failed at that point. The section "Lane after the
+   saturation and power-up repairs" gives the figures that meet it.
 
 Lane runs
    Every run below used the ceiling and solver chosen above and the drivers at their first-solve
@@ -1212,6 +1213,15 @@ Lane after the saturation and power-up repairs
    single-level clk_pulse has two HBTs fewer in each of its 24 instances, but the time points and
    Newton iterations of these runs were not compared with the earlier ones, so the cause of the drop is
    not known.
+
+   With the thick-oxide clock sinks and the stimulus without breakpoints added, the sign-off run of
+   ``.ci/run`` on commit 0616cc0 (eight jobs on eight cores) met every lane row at all five corners. The
+   largest VBC was 0.379, 0.388, 0.366, 0.392 and 0.358 V at tt, slow, fast, cold and hot, the worst eye
+   88.0, 75.2, 99.6, 88.9 and 84.5 mV, and the transient took 199, 186, 213, 232 and 189 CPU s. The
+   clock sinks raised the largest VBC by 20 to 30 mV, and cold now keeps 8 mV to the limit. At every
+   corner it is set by an input device of the retimer's ck4 buffer (xretimer_msb.xck4a.xqa, at fast the
+   same device of the LSB retimer), whose base is the ck4 pin at its high level and whose collector sits
+   at the buffer's low output.
 
 Power-up results
    The table gives the power-up bench's figures through ``signoff sim`` of bench powerup. The first two

@@ -173,8 +173,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        low" and the notes after it). The follower and tail sinks of clk2_buf, clk_buf and clk_pulse, 52
        npn13G2 devices that passed 1.6 V on the first points of each iref ramp at every corner but cold, are
        now sg13_hv NMOS on vbh. The power-up bench then counts no device past its limit at tt, slow, fast
-       and hot (design notes, "Clock sinks while iref comes up"). Cold, which counted none before, has not
-       been run since.
+       and hot (design notes, "Clock sinks while iref comes up"). In the sign-off run of ``.ci/run`` on
+       commit 0616cc0 the power-up bench counted no device past its limit at any corner, with 1.14 to
+       1.26 V as the largest sg13_lv voltage and 268 to 686 CPU s a corner.
    * - L2
      - With the post tap off the bleed flows through its pair, 0.43 dB of de-emphasis.
      - medium
@@ -247,11 +248,12 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - A transient on KLU from a first solve, with a 3 ps ceiling chosen against a 1 ps run, and the lane
        on the codes that the logic finds at its corner through the model bench.
      - Row ``lane_cpu`` at every corner (transient CPU, with the operating point printed apart), the 1 ps
-       comparison in the design notes, and row ``model_agreement``. In the sign-off run the lane ran on
-       its trained codes with no bit error at every corner, and the model agreed within 4.0 to 11.7 %. Its
-       transient took 451 to 492 s at tt, slow and hot but 624 s at cold and 630 s at fast with eight jobs
-       sharing eight cores, so ``lane_cpu`` stays open, and ``make lane`` exits 1 while ``lane_vbc`` is
-       missed.
+       comparison in the design notes, and row ``model_agreement``. The lane's stimulus has no breakpoints
+       and its ceiling is 3.5 ps, checked against a new 1 ps run (design notes, "Stimulus without
+       breakpoints"). In the sign-off run of ``.ci/run`` on commit 0616cc0 the lane ran on its trained
+       codes with no bit error at every corner, the model agreed within 5.9 to 10.2 %, and the transient
+       took 186 to 232 CPU s with eight jobs sharing eight cores, so every lane row is met and ``make
+       lane`` exits 0 at tt.
    * - A1
      - iref 5 % low makes the test current 1.90 mA, so a 100 mV drop reads 52.6 ohm and the calibration
        lands about 5 % high.

@@ -22,51 +22,49 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. The lane, model and retimer figures come from one run of `.ci/run` on a clean clone, in which all the benches shared eight cores. That run was made on the circuits of this tree but before the last fixes of two benches, so the lane at fast is a `signoff sim` run of the fixed lane bench (see the design notes, "Trained codes refused at fast"), the mux4 figures in the datasheet come from `signoff sim` runs of the fixed mux4 bench, and the power-up figures from `signoff sim` runs after the power-up repairs of the design notes. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
+Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. Every figure comes from one run of `.ci/run` on a clean clone of the tree at commit 0616cc0, in which all the benches shared eight cores and the run took 31 minutes. The commits after it change documents only. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
 | PRBS7 bit errors, long channel, trained codes | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
 | Bits compared | 254 | 254 | 254 | 254 | 254 | schematic, lane bench |
-| Far-end eye height, worst of three (mV) | 84.1 | 76.8 | 99.3 | 89.3 | 84.6 | schematic, lane bench |
-| Far-end eye width, worst of three (UI) | 0.391 | 0.391 | 0.414 | 0.398 | 0.406 | schematic, lane bench |
-| Model eye over the same 127 symbols (mV) | 80.8 | 69.2 | 90.4 | 83.2 | 74.7 | model from transistor pulse responses, lane bench |
-| Model against the lane, worst eye height (%) | 4.0 | 9.9 | 9.0 | 6.8 | 11.7 | model and schematic, lane bench |
-| Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 19.2 | 13.7 | 25.9 | 21.7 | 16.4 | model, model bench |
-| Termination after calibration, txp / txn (ohm) | 49.87 / 49.75 | 50.03 / 49.78 | 50.03 / 50.01 | 49.56 / 49.35 | 49.65 / 49.61 | schematic at the trained code, model bench |
-| Termination calibrated at iref 99 uA / 101 uA, worst side (ohm) | 50.90 / 49.75 | 50.89 / 48.92 | 50.03 / 50.01 | 50.48 / 49.35 | 50.76 / 49.61 | schematic, model bench |
-| RLM after trim (untrimmed) | 0.9990 (0.9990) | 0.9989 (0.9989) | 0.9911 (0.9986) | 0.9991 (0.9991) | 0.9986 (0.9986) | schematic at the trained codes, model bench |
-| Largest de-emphasis of the logic's walk (dB) | 8.55 | 8.58 | 8.52 | 8.56 | 8.56 | schematic, model bench |
-| De-emphasis with the post tap off (dB) | 2e-8 | 1.5e-6 | 2e-9 | 6e-9 | 2e-5 | schematic, model bench |
-| Largest step of the walk (% of full swing) | 0.784 | 0.785 | 0.783 | 0.784 | 0.808 | schematic, model bench |
-| Swing with FFE off (mVppd) | 835 | 752 | 927 | 838 | 812 | schematic driver, model bench (the specification's row waits for the extracted driver) |
+| Far-end eye height, worst of three (mV) | 88.0 | 75.2 | 99.6 | 88.9 | 84.5 | schematic, lane bench |
+| Far-end eye width, worst of three (UI) | 0.406 | 0.391 | 0.414 | 0.414 | 0.398 | schematic, lane bench |
+| Model eye over the same 127 symbols (mV) | 81.2 | 69.5 | 92.6 | 83.7 | 75.9 | model from transistor pulse responses, lane bench |
+| Model against the lane, worst eye height (%) | 7.7 | 7.6 | 7.1 | 5.9 | 10.2 | model and schematic, lane bench |
+| Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 19.4 | 14.9 | 24.6 | 22.7 | 14.7 | model, model bench |
+| Termination after calibration, txp / txn (ohm) | 49.89 / 49.76 | 50.08 / 49.80 | 50.04 / 50.01 | 49.59 / 49.37 | 49.65 / 49.61 | schematic at the trained code, model bench |
+| Termination calibrated at iref 99 uA / 101 uA, worst side (ohm) | 50.92 / 49.76 | 50.94 / 48.95 | 50.04 / 50.01 | 50.51 / 49.37 | 50.76 / 49.61 | schematic, model bench |
+| RLM after trim (untrimmed) | 0.9990 (0.9990) | 0.9989 (0.9989) | 0.9986 (0.9986) | 0.9991 (0.9991) | 0.9986 (0.9986) | schematic at the trained codes, model bench |
+| Largest de-emphasis of the logic's walk (dB) | 8.55 | 8.58 | 8.54 | 8.56 | 8.56 | schematic, model bench |
+| De-emphasis with the post tap off (dB) | 2e-8 | 1.5e-6 | 4e-11 | 4e-9 | 2e-5 | schematic, model bench |
+| Largest step of the walk (% of full swing) | 0.784 | 0.785 | 0.784 | 0.784 | 0.808 | schematic, model bench |
+| Swing with FFE off (mVppd) | 835 | 752 | 926 | 838 | 812 | schematic driver, model bench (the specification's row waits for the extracted driver) |
 | Differential return loss to 8 GHz (dB) | 7.92 | 7.76 | 8.01 | 8.04 | 7.80 | schematic driver and pad, model bench (the specification's row waits for the extracted driver) |
 | Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
-| Largest conducting driver VCE (V) | 1.345 | 1.312 | 1.334 | 1.459 | 1.203 | schematic, lane bench |
-| Largest conducting VBC (V), against 0.4 | 0.502 | 0.507 | 0.491 | 0.521 | 0.469 | schematic, lane bench (missed, in `signoff/pending`) |
-| Largest sg13_lv terminal voltage over every power state (V) | 1.20 | 1.14 | 1.26 | 1.14 | 1.26 | schematic, power-up bench (`signoff sim`) |
-| Devices past their limits over the power states | 52 | 52 | 52 | 0 | 52 | schematic, power-up bench (`signoff sim`, missed, in `signoff/pending`) |
-| Supply power of the transistor lane (mW) | 383 | 348 | 425 | 346 | 422 | schematic, lane bench |
-| Latency, lane pins to far end (ps) | 2356 | 2368 | 2348 | 2361 | 2354 | schematic, lane bench |
-| ngspice CPU of the lane transient (s), against 600 | 486 | 451 | 630 | 624 | 492 | lane bench, eight jobs sharing eight cores |
-| CPU of the model bench (s), against 180 | 384 | 427 | 246 | 247 | 267 | model bench |
+| Largest conducting driver VCE (V) | 1.338 | 1.301 | 1.323 | 1.448 | 1.195 | schematic, lane bench |
+| Largest conducting VBC (V), against 0.4 | 0.379 | 0.388 | 0.366 | 0.392 | 0.358 | schematic, lane bench |
+| Largest sg13_lv terminal voltage over every power state (V) | 1.20 | 1.14 | 1.26 | 1.14 | 1.26 | schematic, power-up bench |
+| Devices past their limits over the power states | 0 | 0 | 0 | 0 | 0 | schematic, power-up bench |
+| Supply power of the transistor lane (mW) | 366 | 334 | 405 | 331 | 403 | schematic, lane bench |
+| Latency, lane pins to far end (ps) | 2350 | 2361 | 2342 | 2354 | 2348 | schematic, lane bench |
+| ngspice CPU of the lane transient (s), against 600 | 199 | 186 | 213 | 232 | 189 | lane bench, eight jobs sharing eight cores |
+| CPU of the model bench (s), against 180 | 151 | 205 | 137 | 132 | 170 | model bench, eight jobs sharing eight cores |
 | Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
 
-The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases: 0 failures, the out-of-range ladder ends in the time-out flag, and no output is unknown after reset. At tt the block power run sums 373 mW for the lane's own blocks on their own supplies (bias 2.4, each retimer 87.9, FFE 123.7, driver 70.8), beside the 383 mW that the lane draws. It ran in the model bench in that run and now runs in the lane bench at tt, which prints it as `lane.block_power_mw`. The tree and the calibration blocks are not built yet, so the specification's energy row stays open. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
+The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases: 0 failures, the out-of-range ladder ends in the time-out flag, and no output is unknown after reset. At tt the lane bench sums 358.5 mW for the lane's own blocks on their own supplies (bias 2.7, each retimer 80.0, FFE 125.2, driver 70.7), beside the 366 mW that the lane draws. The tree and the calibration blocks are not built yet, so the specification's energy row stays open. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
 
-After that run the lane's clocks and data lines lost their breakpoints and its ceiling moved from 3 to 3.5 ps, and the model bench's operating points and termination were shortened (design notes, "Stimulus without breakpoints" and "Model bench CPU, second round"). `signoff sim` runs with other jobs sharing the machine then gave 201.6 s for the lane transient at cold, and 151 s at tt and 124 s at cold for the model bench.
-
-The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures: the base-collector forward bias of the slot pulses (mux4, lane) and of the retimer at fast and cold, the clock sinks that pass 1.6 V of VCE while iref comes up, the lane's CPU at fast and cold, and the model bench's CPU. `make lane` exits 1 while the lane's VBC row is missed, although the lane itself runs with no bit error.
+The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures. Of the rows built so far only the model bench's CPU is missed (205 s at slow against 180 s), and the whole run took 31 minutes against its 30-minute aim.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-The eye is the far-end differential voltage of a `signoff sim` run of the lane bench at tt on the trained codes, on the same circuits as the table (worst eye 84.1 mV), folded over the 127 compared symbols, with the three slicer thresholds dashed. It comes from the schematic and is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow is `doc/plots/bathtub_slow.png` (`make plots-bathtub`), and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`).
+The eye is the far-end differential voltage of the lane bench at tt on the trained codes, in the same run of `.ci/run` as the table (worst eye 88.0 mV), folded over the 127 compared symbols, with the three slicer thresholds dashed. It comes from the schematic and is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow is `doc/plots/bathtub_slow.png` (`make plots-bathtub`, a model bench run at slow on the circuits of the table, worst eye 14.9 mV at SER 1e-12 as in the sign-off run), and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`).
 
 ## Getting started
 
 You need ngspice 45, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run signoff/lane.toml` means the lane is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the model bench and then the whole transistor lane on the codes the logic found, at tt, printing the bits compared, the bit errors, the eye and the model's agreement (about 20 CPU minutes). It exits 0 when every row of the lane bench is met at that corner, so it exits 1 today on the VBC row:
+Run the model bench and then the whole transistor lane on the codes the logic found, at tt, printing the bits compared, the bit errors, the eye and the model's agreement (about 8 CPU minutes). It exits 0 when every row of the lane bench is met at that corner:
 
     make lane
 
