@@ -114,7 +114,9 @@ Bias
      - decision reference, vdd/2
      -
 
-No part of the bias needs vdd, and every current in it comes from iref, so it needs no start-up circuit.
+No part of the bias needs vdd. Every mirrored current comes from iref, and the cascode reference for vcas
+is a vcc divider with a diode fed from vcc through 10.4 kohm, so vcas holds its level with iref at 0. No
+start-up circuit is needed.
 
 Timing at the pins
 ------------------

@@ -355,6 +355,10 @@ Model bench CPU, second round
    (83.207 and 21.712 mV) and the termination rose from 49.347 to 49.367 ohm and from 49.557 to
    49.590 ohm.
 
+   In the sign-off run of ``.ci/run`` on commit 0616cc0, with eight jobs on eight cores, the model bench
+   took 151, 205, 137, 132 and 170 CPU s at tt, slow, fast, cold and hot. Slow still misses the 180 s
+   budget, so the budget stays open in ``signoff/pending`` after these five attempts.
+
    .. list-table::
       :header-rows: 1
 

@@ -22,7 +22,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. Every figure comes from one run of `.ci/run` on a clean clone of the tree at commit 0616cc0, in which all the benches shared eight cores and the run took 31 minutes. The commits after it change documents only. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
+Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. Every figure comes from one run of `.ci/run` on a clean clone of the tree at commit 0616cc0, in which all the benches shared eight cores and the run took 31 minutes. The commits after it change documents, plots and the wording of `signoff/pending` only. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
