@@ -236,6 +236,9 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
     lines += ["gtestp txp 0 k_test 0 1", "gtestn txn 0 k_test 0 1",
               "iac txn txp dc 0 ac 1",
               "rlinkp txp chp 1m", "rlinkn txn chn 1m",
+              "rpackagep txp packagep 1e12", "rpackagen txn packagen 1e12",
+              "xpackagep packagep ballp ch_long_package", "xpackagen packagen balln ch_long_package",
+              "iball balln ballp dc 0 ac 0",
               "xchannel chp chn farp farn ch_long", "rfar farp farn 100", "cfarp farp 0 200f",
               "cfarn farn 0 200f", ""]
     lines += [".control"] + control + ["quit", ".endc", ".end", ""]
@@ -489,7 +492,7 @@ def load_json(path):
 def trained_control(ports, codes, preset, walk):
     trained = knob_values(codes, ports)
     untrimmed = dict(trained, lmain_fine=knob_values(preset, ports)["lmain_fine"])
-    control = ["save v(txp) v(txn) v(farp) v(farn)"]
+    control = ["save v(txp) v(txn) v(farp) v(farn) v(ballp) v(balln)"]
 
     # settled levels, trimmed and untrimmed
     control += ["echo model: settled levels"] + alter_lines(trained)
@@ -505,10 +508,13 @@ def trained_control(ports, codes, preset, walk):
         control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write walk_{name}.raw"]
         previous = values
 
-    # return loss into the pads, channel lifted off
+    # return loss at the package balls, channel lifted off
     control += ["echo model: return loss"] + alter_lines(trained, previous)
-    control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter vk_sym dc = 0",
-                "ac lin 161 50meg 8g", "write return_loss.raw", "alter rlinkp = 1m", "alter rlinkn = 1m"]
+    control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter rpackagep = 1m", "alter rpackagen = 1m",
+                "alter iac acmag = 0", "alter iball acmag = 1", "alter vk_sym dc = 0",
+                "ac lin 161 50meg 8g", "write return_loss.raw",
+                "alter rlinkp = 1m", "alter rlinkn = 1m", "alter rpackagep = 1e12", "alter rpackagen = 1e12",
+                "alter iball acmag = 0", "alter iac acmag = 1"]
 
     # pulse responses through the long channel
     control += ["echo model: pulse responses", "save v(farp) v(farn)",
@@ -563,7 +569,7 @@ def read_walk_tails(folder, tails, length):
 def read_return_loss(folder):
     plot = last_plot(folder, "return_loss.raw")
     frequency = np.real(plot["frequency"])
-    impedance = plot["v(txp)"] - plot["v(txn)"]
+    impedance = plot["v(ballp)"] - plot["v(balln)"]
     reflection = np.abs((impedance - 100) / (impedance + 100))
     inside = frequency <= RETURN_LOSS_STOP * (1 + 1e-9)
     return float(np.min(-20 * np.log10(reflection[inside])))

@@ -1610,3 +1610,14 @@ Mux4 bench on the old pre-driver
    the netlist ("Too few parameters for subcircuit type drv_pre"). The load now takes the new ports, and
    ``signoff sim signoff/lane.toml mux4`` then met every mux4 row at all five corners except ``mux4_vbc``.
 
+
+Return loss reference plane
+---------------------------
+
+Return loss at the pads instead of the package
+   The model bench read the differential impedance at the pads and gave 7.76 to 8.04 dB over the five
+   corners (schematic, sign-off run). The channel sees the driver through the package, whose 0.35 nH bond
+   wire and 38 ohm, 25 ps line partly tune out the 150 fF of ESD and the pad's 40 fF. The package is now a
+   subcircuit of its own in the channel file (ch_long_package), the channel's line takes it, and the
+   bench drives the two package balls with the channel lifted off. At tt this gave 11.07 dB with the
+   trained codes (``signoff sim signoff/lane.toml model --corner tt``, schematic driver).

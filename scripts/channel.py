@@ -199,11 +199,15 @@ def spice_value(value):
 def line_subcircuit(name, parameters):
     settings = parameters["settings"]
     ladder = parameters["ladder"]
-    lines = [f".subckt {name}_line in out",
-             "* package",
-             f"lbond in pad {spice_value(BOND_INDUCTANCE)}",
-             f"tpackage pad 0 ball 0 z0={spice_value(PACKAGE_Z0)} td={spice_value(PACKAGE_DELAY)} rel=10",
+    lines = [f".subckt {name}_package pad ball",
+             f"lbond pad bond {spice_value(BOND_INDUCTANCE)}",
+             f"tpackage bond 0 ball 0 z0={spice_value(PACKAGE_Z0)} td={spice_value(PACKAGE_DELAY)} rel=10",
              f"cball ball 0 {spice_value(BALL_CAPACITANCE)}",
+             f".ends {name}_package",
+             "",
+             f".subckt {name}_line in out",
+             "* package and board via",
+             f"xpackage in ball {name}_package",
              f"cvia ball 0 {spice_value(parameters['via'])}",
              "* trace loss, ladder",
              f"rdc ball s0 {spice_value(ladder['rdc'])}"]
