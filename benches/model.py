@@ -508,6 +508,13 @@ def trained_control(ports, codes, preset, walk):
         control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write walk_{name}.raw"]
         previous = values
 
+    # swing with FFE off, one termination step either side of the calibrated code
+    control += ["echo model: swing one termination step either side"]
+    for name, code in swing_term_codes(trained["term"], len(ports.term)).items():
+        values = knob_values(walk[0], ports, code)
+        control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write swing_{name}.raw"]
+        previous = values
+
     # return loss at the package balls, channel lifted off
     control += ["echo model: return loss"] + alter_lines(trained, previous)
     control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter rpackagep = 1m", "alter rpackagen = 1m",
@@ -521,6 +528,11 @@ def trained_control(ports, codes, preset, walk):
                 f"tran {PULSE_STEP * 1e12:g}p {pulse_stop() * 1e12:.0f}p 0 {PULSE_MAX_STEP * 1e12:g}p",
                 "write pulses.raw"]
     return control
+
+
+def swing_term_codes(code, bits):
+    """Termination codes one step below and above the calibrated one, held inside the trim."""
+    return {"term_low": max(code - 1, 0), "term_high": min(code + 1, 2 ** bits - 1)}
 
 
 def walk_knobs(ports, walk):
@@ -823,6 +835,10 @@ def run(folder, header, netlist, corner):
     # swing and return loss of the schematic driver
     figures.append(("swing_schematic_mvppd", float(ends[0][0]) * 1e3))
     figures.append(("return_loss_schematic_db", read_return_loss(trained)))
+    for name, code in swing_term_codes(codes["term_code"], len(ports.term)).items():
+        steady, _ = read_walk_end(trained, f"swing_{name}.raw")
+        progress(f"swing {steady * 1e3:.1f} mVppd at term_code {code}")
+        figures.append((f"swing_{name}_mvppd", float(steady) * 1e3))
 
     # eyes from the pulse responses
     pulses = read_pulses(extract_pulses(trained, corner))

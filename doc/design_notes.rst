@@ -1621,3 +1621,10 @@ Return loss at the pads instead of the package
    subcircuit of its own in the channel file (ch_long_package), the channel's line takes it, and the
    bench drives the two package balls with the channel lifted off. At tt this gave 11.07 dB with the
    trained codes (``signoff sim signoff/lane.toml model --corner tt``, schematic driver).
+
+Swing beside the calibrated code
+   The swing row is taken at the code that calibration found, and a termination one step low loses about
+   1 % of swing. The model bench now also reads the swing with FFE off at term_code one step either side
+   of the calibrated code (rows swing_term_low and swing_term_high). At slow this gave 745.4 and
+   758.5 mVppd beside 751.9 mVppd at the calibrated code, and the bench took 220 CPU s alone
+   (``signoff sim signoff/lane.toml model --corner slow``, schematic driver).
