@@ -1611,8 +1611,8 @@ Mux4 bench on the old pre-driver
    ``signoff sim signoff/lane.toml mux4`` then met every mux4 row at all five corners except ``mux4_vbc``.
 
 
-Return loss reference plane
----------------------------
+Return loss and swing at the model bench
+----------------------------------------
 
 Return loss at the pads instead of the package
    The model bench read the differential impedance at the pads and gave 7.76 to 8.04 dB over the five
