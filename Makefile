@@ -3,15 +3,24 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sizing channels lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
+.PHONY: all sizing channels layout plots-layout lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
 
-all: sizing channels
+all: sizing channels layout
 
 sizing:
 	$(PYTHON) scripts/sizing.py
 
 channels:
 	$(PYTHON) scripts/channel.py
+
+# Output stage layout and its extraction with the HBTs' thermal parameters
+layout:
+	$(PYTHON) layout/drv_out.py
+	signoff extract signoff/drv_out.toml drv_out -D heated=""
+	$(PYTHON) layout/heat.py build/extracted/drv_out.spice build/extracted/drv_out_heated.spice
+
+plots-layout: layout
+	$(PYTHON) scripts/plot_layout.py
 
 # Whole transistor lane at one corner, PRBS7 through the long channel
 lane: channels

@@ -123,7 +123,10 @@ Xseg_ldump5 ldump_emitter ldump_t5 hold vbh vdd vss tail_seg
 Xseg_ldump6 ldump_emitter ldump_t6 hold vbh vdd vss tail_seg
 Xseg_ldump7 ldump_emitter ldump_t7 hold vbh vdd vss tail_seg
 
-* wire loads
+* wire loads outside drv_out
+* The collector buses, the termination and the dump-base straps are in drv_out's extraction. Its base
+* and mid-tap ports sit on the HBTs' own base contacts, so the wires from the pre-drivers, and the
+* emitter wires along the tail row, are still estimates.
 Cwire_mprep mpre_basep vss 15f   $ wire, est., pre-driver to base
 Cwire_mpren mpre_basen vss 15f   $ wire, est.
 Cwire_mmainp mmain_basep vss 15f   $ wire, est., pre-driver to base
@@ -146,6 +149,4 @@ Cwire_lmain_emitter lmain_emitter vss 30f   $ wire, est., spread over the tail r
 Cwire_lpost_emitter lpost_emitter vss 30f   $ wire, est., spread over the tail row
 Cwire_mdump_emitter mdump_emitter vss 30f   $ wire, est., spread over the tail row
 Cwire_ldump_emitter ldump_emitter vss 30f   $ wire, est., spread over the tail row
-Cwire_txp txp vss 25f   $ wire, est., collector bus and termination
-Cwire_txn txn vss 25f   $ wire, est.
 .ends tx_driver

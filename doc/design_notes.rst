@@ -5,8 +5,8 @@ Each note records a failure met while the lane was brought up, with its cause an
 design. Every figure comes from a schematic simulation at the corner the note names: the lane, retimer,
 mux4 or driver bench run through ``signoff sim``, or a scratch deck of the block alone with the real bias,
 which is not kept in the repository. The Logic section's figures come from Icarus runs of the RTL around
-project-written cases, and the Model section says where a figure is the model's. No figure here comes from
-an extracted layout.
+project-written cases, and the Model section says where a figure is the model's. Only the Output stage
+layout section has figures from an extracted layout, and it says which.
 
 Bias
 ----
@@ -1610,3 +1610,57 @@ Mux4 bench on the old pre-driver
    the netlist ("Too few parameters for subcircuit type drv_pre"). The load now takes the new ports, and
    ``signoff sim signoff/lane.toml mux4`` then met every mux4 row at all five corners except ``mux4_vbc``.
 
+
+Output stage layout
+-------------------
+
+``layout/drv_out.py`` draws drv_out from the kit's PCells, and ``signoff run signoff/drv_out.toml`` checks
+it (DRC, LVS, extraction of capacitance and the termination rows). The figures in this section come from
+those runs, and from the model bench on the extraction (``signoff sim signoff/lane.toml model --corner
+slow``, out folder ``build/signoff/layout_model_slow``).
+
+Via arrays off the grid
+   The first via arrays were centred in their metal without rounding, and the kit's deck reported 1848
+   Via2 and Via3 cuts off the 5 nm grid (and 90 narrower than 0.19 um). Every rectangle and the first cut
+   of each array are now snapped to 5 nm.
+
+Well ties of the trim switches
+   One ntap at the outer end of each switch row left the widest switch's drains more than 20 um from a tie
+   (LU.a). Each switch now has its own tie outward of it. The first placement put the tie of one switch on
+   the next switch's contacts, so the switches were spread further apart. Trimming the switch well to the
+   switches then left part of the outermost tie's nBuLay outside it (NBL.b), so the well reaches the edge.
+
+hv well ties of the level shifters
+   The ntaps in the thick-oxide well of the latch PMOS had 0.3 um of NWell below them, and a tie inside
+   ThickGateOx needs 0.62 um (NW.e1). The well now starts 0.4 um lower.
+
+vcc of the right-hand termination
+   LVS found the right-hand fixed leg, switch sources and switch well on a net of their own, because the
+   TopMetal1 vcc plates of the two sides met nowhere. A TopMetal1 strip across the centre, over the gate
+   lines and the hold resistor, joins them.
+
+Thermal parameters in the extraction
+   Magic's netlist writes each npn13G2 with nx alone, so every driver HBT took the kit's default selft = 1
+   and no dtemp, and the subcircuit lost its selfheat and rise parameters. The lane bench refuses a
+   self-heated drv_out device, and the driver bench sets selfheat with alterparam. ``layout/heat.py`` now
+   gives each extracted HBT the selft and dtemp of its schematic instance and the subcircuit its parameter
+   line, and fails if an HBT of the schematic is missing. Its output is drv_out's ``extracted`` netlist in
+   both configurations, and signoff checks it against the schematic and Magic's capacitance.
+
+Return loss on the extracted driver
+   With the pad buses on TopMetal1 beside the HBT array and Metal3 collector straps running out to them,
+   each pad carried 65.3 fF of wiring (44.7 fF to vss, 6.8 fF to mmain_e), where the schematic's estimate
+   was 25 fF. The model bench at slow gave a return loss of 6.95 dB against the 7 dB row (7.76 dB on the
+   schematic), with a swing of 752 mVppd. The buses were moved over the inner end of every collector, so
+   that the straps no longer run out to them, which gave 56.7 fF a pad. The trim branches were then packed
+   beside the fixed leg, with their links to the switches jogging on Metal2, which shortened the Metal1
+   strap on the pad and gave 54.0 fF a pad (30.3 fF to vss). The model bench then gave 7.14 dB (met) and
+   the same swing.
+
+Pad-current sweep with the buses moved
+   On the layout with the buses over the collectors and the branches not yet packed, the model bench's
+   case run stopped in its pad-current sweep at slow (symbol 2: gmin and source stepping failed, and the
+   transient operating point stopped with a timestep too small in the bias block). The same sweep
+   converged at every symbol on the packed layout. Both netlists match the same schematic and differ in
+   their capacitors and floating-metal ties, which do not enter a DC solution, so the cause was not found.
+   The sweep should be watched when the layout changes again.
