@@ -7,8 +7,8 @@ six HBT pairs into a 50 ohm termination at each pad. MSB carries 2/3 of the full
 pads show the four levels of a Gray-coded PAM4 symbol (MSB = b1, LSB = b1 xor b0, level = 2 MSB + LSB).
 
 All figures in this sheet are from schematic simulations with estimated wire loads, or from the training
-logic's simulation, as each table says. No block is drawn or extracted yet. The run that made each figure is
-named beside it.
+logic's simulation, as each table says, except in the section on the output stage layout. Only the output
+stage (drv_out) is drawn and extracted. The run that made each figure is named beside it.
 
 Pins
 ----
@@ -251,6 +251,180 @@ lowers its VBE by 14.4 mV. Running drv_out with self-heating on raises the swing
 largest output-stage VCE by 15 to 20 mV, and leaves the tail voltages unchanged. The lane starts each driver
 HBT at its PRBS-average temperature through the instance's dtemp, computed from the pair's power in a first
 solve (the MSB main pair starts 8.3 K above ambient at tt).
+
+Output stage layout
+-------------------
+
+drv_out is drawn by ``layout/drv_out.py`` (``make layout``) from the kit's PCells, and its extraction is what
+every bench holding it simulates. The figures in this section come from ``signoff run signoff/drv_out.toml``
+and from ``signoff sim signoff/lane.toml BENCH --corner slow`` on the extraction, with out folders
+``build/signoff/layout_BENCH_slow``.
+
+Floorplan
+~~~~~~~~~
+
+The HBT pairs stand in eight rows on the centre line, the device on padp to the left and the device on padn
+to the right, so the two pad sides mirror each other. From the bottom the rows are mdump, ldump, lpost, mpost,
+mmain, lmain, lpre and mpre, which puts the MSB pairs in rows 0, 3, 4 and 7 and the LSB pairs in rows 1, 2, 5
+and 6 on a common centroid. The dump capacitors and the vss rail with its substrate ties lie below the array.
+Above each pad bus sit the fixed termination leg, the four trim branches packed beside it and their switches
+over them. The four level shifters and the hold transistor lie between the two fixed legs, with the four
+switch gate lines above them and the hold rhigh across the top. The cell is 151.0 x 124.2 um (18754 um2).
+
+.. image:: plots/drv_out_layout.png
+
+Every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Metal
+     - Place
+   * - ``padp``, ``padn``
+     - TopMetal1
+     - Pad bus on each side of the array
+   * - ``vcc``
+     - TopMetal1
+     - Plates over the switches and across the top
+   * - ``mprep`` to ``lpostn``
+     - Metal1
+     - Base contact of each HBT
+   * - ``mpre_e`` to ``ldump_e``
+     - Metal4
+     - Emitter strap of each pair, on the centre line
+   * - ``mdump_b``, ``ldump_b``
+     - Metal1
+     - Strap joining the dump pair's bases
+   * - ``term0`` to ``term3``
+     - Metal2
+     - Input of each level shifter
+   * - ``hold``
+     - Metal2
+     - Drain of the hold transistor
+   * - ``vdd``, ``vss``
+     - Metal1
+     - lv PMOS rail of the shifters, substrate-tie rail below the capacitors
+
+Buses
+~~~~~
+
+Each strap and via array is sized with the average DC current density of the kit's technology LEF
+(``sg13g2_tech.lef``, DCCURRENTDENSITY AVERAGE) for the whole tail of its pair, although a pair's tail moves
+between its two collectors. A pad bus carries 66 mA, more than every tail at once (34 mA), and the TopVia1 row
+that joins it to its fixed leg carries 32 mA, about twice the 17 mA that a pad carries on average.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bus
+     - Metal
+     - Width
+     - Rule
+   * - Pad bus, over the inner end of each collector
+     - TopMetal1
+     - 4.4 um (66 mA, every tail is 34 mA)
+     - 15 mA/um
+   * - Collector strap of a pair's device
+     - Metal3
+     - tail / (2 mA/um), at least 1.5 um (5.5 um for mmain)
+     - 2 mA/um
+   * - Emitter strap of a pair
+     - Metal4
+     - tail / (2 mA/um), at least the 1.55 um emitter contact (5.5 um for mmain)
+     - 2 mA/um
+   * - Vias of the straps and stacks
+     - Via1 to Via4, TopVia1
+     - full arrays over each strap
+     - 0.4 mA a cut, 1.4 mA a TopVia1
+
+Extraction
+~~~~~~~~~~
+
+In the last run of ``signoff run signoff/drv_out.toml``, DRC (the kit's KLayout deck) took 12.4 s, LVS 1.4 s
+and the extraction of capacitance 1.2 s, and the whole run with its rows and fault 17 s. The extraction holds
+415 fF of wiring, 54.0 fF of it on each pad (30.3 fF to vss, the rest mostly to the emitter straps under the pad
+bus), which replaces the 25 fF estimate of tx_driver's collector bus and termination. The schematic's
+estimates for the wires from the pre-drivers to the bases and dump taps, and for the emitter wires along the
+tail row, stay in tx_driver, because drv_out's ports sit on the HBTs' own contacts. Magic writes each
+npn13G2 with its emitter count alone, so ``layout/heat.py`` gives the extracted HBTs back the selft and dtemp
+of their schematic instances, and that netlist is drv_out's ``extracted`` view.
+
+The termination bench (``benches/drv_out.sp``) drives the extracted drv_out alone with every HBT off, and
+reads each pad's resistance to vcc from a 1 mA step at every trim code. The table gives the worse pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Row
+   * - Termination at trim code 0 (ohm)
+     - 41.90
+     - 47.23
+     - 37.32
+     - at most 49.5
+   * - Termination at trim code 15 (ohm)
+     - 56.77
+     - 62.76
+     - 51.26
+     - at least 50.5
+   * - Rises with every code step
+     - yes
+     - yes
+     - yes
+     - both pads
+
+At slow, the lane, model and driver benches on the extraction give the figures below beside the schematic
+(the lane bench with ``--schematic`` on the same tree, and the model bench in the run of ``.ci/run`` on
+commit 0616cc0). The training found the same codes on both (term_code 3, LSB main fine code 16). Every row
+that the three benches print is met at slow on the extraction. The model bench still prints its swing and
+return loss under their schematic names, so the specification's swing, return-loss, energy and short-channel
+rows stay unprinted there, as on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at slow
+     - Extracted drv_out
+     - Schematic
+     - Bench
+   * - Far-end eye height, worst of three (mV)
+     - 69.1
+     - 75.8
+     - lane
+   * - Far-end eye width, worst of three (UI)
+     - 0.359
+     - 0.391
+     - lane
+   * - Model eye over the same symbols (mV)
+     - 68.8
+     - 70.7
+     - lane
+   * - Largest conducting driver VCE in the PRBS run (V)
+     - 1.297
+     - 1.305
+     - lane
+   * - Swing with FFE off, trained termination (mVppd)
+     - 751.9
+     - 752
+     - model
+   * - Differential return loss to 8 GHz (dB)
+     - 7.14
+     - 7.76
+     - model
+   * - Termination over the trim (ohm)
+     - 47.2 to 62.8
+     - 47.2 to 62.8
+     - driver
+   * - Largest conducting VCE, worst state (V)
+     - 1.299
+     - 1.299
+     - driver
+
+The pad wiring costs 6.7 mV of eye height and 0.6 dB of return loss at slow.
 
 Block figures
 -------------
