@@ -1655,7 +1655,9 @@ Return loss on the extracted driver
    that the straps no longer run out to them, which gave 56.7 fF a pad. The trim branches were then packed
    beside the fixed leg, with their links to the switches jogging on Metal2, which shortened the Metal1
    strap on the pad and gave 54.0 fF a pad (30.3 fF to vss). The model bench then gave 7.14 dB (met) and
-   the same swing.
+   the same swing, and 7.28 dB at tt and 7.16 dB at hot. The margin is thin. Of what is left, 18.0 fF is
+   coupling to the emitter straps under the pad bus, and the rest is spread over the TopMetal1 bus along
+   the eight rows, the collector metal and the via stacks.
 
 Pad-current sweep with the buses moved
    On the layout with the buses over the collectors and the branches not yet packed, the model bench's

@@ -1,5 +1,6 @@
 # drv_out layout
 
+import math
 import os
 import subprocess
 import sys
@@ -436,7 +437,7 @@ def hold(drawing):
     # rhigh turned to run along the top, its right head over the drain
     drain_x = (drain[0] + drain[2]) / 2
     top = GATE_Y + 5.0
-    drawing.top.add(gdstk.Reference(drawing.kit["rhold"], (drain_x + 0.25, top - 0.25), rotation=3.141592653589793 / 2))
+    drawing.top.add(gdstk.Reference(drawing.kit["rhold"], (drain_x + 0.25, top - 0.25), rotation=math.pi / 2))
     drawing.via1(drain_x, y + 2.5)
     drawing.via1(drain_x, top)
     drawing.rect(M1, drain_x - 0.2, top - 0.23, drain_x + 0.66, top + 0.23)
