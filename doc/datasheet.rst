@@ -427,7 +427,9 @@ rows stay unprinted there, as on the schematic.
 The pad wiring costs 6.7 mV of eye height and 0.6 dB of return loss at slow. The model bench on the
 extraction at tt and hot (out folders ``build/signoff/layout_model_tt`` and ``layout_model_hot``) gives a
 return loss of 7.28 and 7.16 dB (7.92 and 7.80 dB on the schematic in the run on commit 0616cc0) and a swing
-of 835.1 and 812.2 mVppd, as on the schematic.
+of 835.1 and 812.2 mVppd, as on the schematic. The power-up bench on the extraction counts no device past
+its limits at slow and cold, with 1.14 V on the sg13_lv terminals (``layout_powerup_slow`` and
+``layout_powerup_cold``).
 
 Block figures
 -------------
