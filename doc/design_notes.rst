@@ -1657,7 +1657,9 @@ Return loss on the extracted driver
    strap on the pad and gave 54.0 fF a pad (30.3 fF to vss). The model bench then gave 7.14 dB (met) and
    the same swing, and 7.28 dB at tt and 7.16 dB at hot. The margin is thin. Of what is left, 18.0 fF is
    coupling to the emitter straps under the pad bus, and the rest is spread over the TopMetal1 bus along
-   the eight rows, the collector metal and the via stacks.
+   the eight rows, the collector metal and the via stacks. A pad bus on TopMetal2 was tried for more margin. Its
+   TopVia2 stacks need TopMetal1 plates at least 2 um tall in every row, and the pad rose to 55.2 fF
+   (16.6 fF to the emitters), so the bus stays on TopMetal1.
 
 Pad-current sweep with the buses moved
    On the layout with the buses over the collectors and the branches not yet packed, the model bench's
