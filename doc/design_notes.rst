@@ -1617,7 +1617,7 @@ Output stage layout
 ``layout/drv_out.py`` draws drv_out from the kit's PCells, and ``signoff run signoff/drv_out.toml`` checks
 it (DRC, LVS, extraction of capacitance and the termination rows). The figures in this section come from
 those runs, and from the model bench on the extraction (``signoff sim signoff/lane.toml model --corner
-slow``, out folder ``build/signoff/layout_model_slow``).
+CORNER``, out folder ``build/signoff/layout_model_CORNER``).
 
 Via arrays off the grid
    The first via arrays were centred in their metal without rounding, and the kit's deck reported 1848
@@ -1657,9 +1657,9 @@ Return loss on the extracted driver
    strap on the pad and gave 54.0 fF a pad (30.3 fF to vss). The model bench then gave 7.14 dB (met) and
    the same swing, and 7.28 dB at tt and 7.16 dB at hot. The margin is thin. Of what is left, 18.0 fF is
    coupling to the emitter straps under the pad bus, and the rest is spread over the TopMetal1 bus along
-   the eight rows, the collector metal and the via stacks. A pad bus on TopMetal2 was tried for more margin. Its
-   TopVia2 stacks need TopMetal1 plates at least 2 um tall in every row, and the pad rose to 55.2 fF
-   (16.6 fF to the emitters), so the bus stays on TopMetal1.
+   the eight rows, the collector metal and the via stacks. A pad bus on TopMetal2 was tried for more
+   margin. Its TopVia2 stacks need TopMetal1 plates at least 2 um tall in every row, and each pad rose to
+   55.2 fF (16.6 fF to the emitters), so the bus stays on TopMetal1.
 
 Pad-current sweep with the buses moved
    On the layout with the buses over the collectors and the branches not yet packed, the model bench's
