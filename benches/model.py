@@ -193,7 +193,7 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
     lines.append("")
 
     # Knobs: static codes, test current, symbol, post flip and one pulse per tap and plane
-    for name, value in dict(knobs, test=0, sym=0, flip=0).items():
+    for name, value in dict(knobs, test=0, sym=0, flip=0, termstep=0).items():
         lines.append(f"vk_{name} k_{name} 0 dc {value}")
     windows = pulse_windows()
     for plane, prefix in PLANES.items():
@@ -224,9 +224,12 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
         lines.append(f"cwire_{pin} {pin} vss 15f $ wire, est., mux4 to pre-driver")
     lines.append("")
 
-    # Static code pins through 50 ohm
+    # Static code pins through 50 ohm; termstep moves the trim code from its knob within a sweep
     for pin, (knob, index, kind) in ports.codes.items():
-        lines.append(f"bcode_{pin} code_{pin} 0 v = {{vdd}} * {code_level(knob, index, kind)}")
+        level = code_level(knob, index, kind)
+        if knob == "term":
+            level = level.replace("v(k_term)", "(v(k_term) + v(k_termstep))")
+        lines.append(f"bcode_{pin} code_{pin} 0 v = {{vdd}} * {level}")
         lines.append(f"rcode_{pin} code_{pin} {pin} {SOURCE_OHMS}")
     lines.append("")
 
@@ -509,11 +512,15 @@ def trained_control(ports, codes, preset, walk):
         previous = values
 
     # swing with FFE off, one termination step either side of the calibrated code
+    # Each sweep starts where the first walk entry's sweep started and steps the code from there, because
+    # a fresh operating point at the next code failed to converge at tt.
     control += ["echo model: swing one termination step either side"]
+    values = knob_values(walk[0], ports, trained["term"])
+    control += alter_lines(values, previous)
+    previous = values
     for name, code in swing_term_codes(trained["term"], len(ports.term)).items():
-        values = knob_values(walk[0], ports, code)
-        control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write swing_{name}.raw"]
-        previous = values
+        step = code - trained["term"]
+        control += [f"dc vk_sym 0 3 3 vk_termstep 0 {step} {step or 1}", f"write swing_{name}.raw"]
 
     # return loss at the package balls, channel lifted off
     control += ["echo model: return loss"] + alter_lines(trained, previous)
@@ -559,6 +566,12 @@ def read_walk_end(folder, name):
     levels = read_levels(folder, name, 4)
     # points: 0 and 3 steady, then 0 after 3 and 3 after 0
     return levels[1] - levels[0], levels[3] - levels[2]
+
+
+def read_term_step_swing(folder, name, stepped):
+    """Swing at the last termination code of a sweep over symbols 0 and 3 and one or two codes."""
+    levels = read_levels(folder, name, 4 if stepped else 2)
+    return levels[-1] - levels[-2]
 
 
 def read_walk_tails(folder, tails, length):
@@ -833,10 +846,10 @@ def run(folder, header, netlist, corner):
     figures.append(("deemphasis_step_pct", max(steps)))
 
     # swing and return loss of the schematic driver
-    figures.append(("swing_schematic_mvppd", float(ends[0][0]) * 1e3))
-    figures.append(("return_loss_schematic_db", read_return_loss(trained)))
+    figures.append(("swing_mvppd", float(ends[0][0]) * 1e3))
+    figures.append(("return_loss_db", read_return_loss(trained)))
     for name, code in swing_term_codes(codes["term_code"], len(ports.term)).items():
-        steady, _ = read_walk_end(trained, f"swing_{name}.raw")
+        steady = read_term_step_swing(trained, f"swing_{name}.raw", code != codes["term_code"])
         progress(f"swing {steady * 1e3:.1f} mVppd at term_code {code}")
         figures.append((f"swing_{name}_mvppd", float(steady) * 1e3))
 
