@@ -3,15 +3,23 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sizing channels lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
+.PHONY: all sizing channels ladder calref lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
 
-all: sizing channels
+all: sizing channels ladder
 
 sizing:
 	$(PYTHON) scripts/sizing.py
 
 channels:
 	$(PYTHON) scripts/channel.py
+
+# Calibration ladder netlist, generated
+ladder:
+	$(PYTHON) scripts/ladder.py
+
+# Calibration bandgap and ladder at one corner
+calref: ladder
+	signoff sim signoff/lane.toml calref --corner $(CORNER) --out build/signoff/calref_$(CORNER)
 
 # Whole transistor lane at one corner, PRBS7 through the long channel
 lane: channels

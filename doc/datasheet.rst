@@ -334,6 +334,183 @@ of ``.ci/run`` on commit 0616cc0. Every row is met at every corner.
      - 0.361
      - 0.342
 
+Calibration reference
+---------------------
+
+cal_vref is a bandgap at vcc that needs no bias, code or vdd, and cal_ladder divides its output into the
+2048 comparator thresholds. Code k = 32 cal_coarse + cal_fine sets the tap to about 0.748 V + k x 0.2 mV, so
+the codes span 0.748 to 1.158 V at the comparator, or 1.68 to 2.61 V at the pad through the 0.4444 divider.
+The ladder's DC current does not depend on the code. After a code change, allow 32 ns (4 cycles of
+``clk_word``, LADDER_DEFAULT) before a comparison. The measured step (0.1995 to 0.2003 mV) keeps TERM_TARGET
+at 444.
+
+.. list-table:: cal_vref ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - ``vref``
+     - out
+     - 1.20 V
+     - Reference for cal_ladder only, which it must always load
+   * - ``vcc``
+     - supply
+     - 2.5 V
+     - Draws 0.28 to 0.37 mA with the ladder
+   * - ``vss``
+     - supply
+     - 0
+     -
+
+.. list-table:: cal_ladder ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - ``vref``
+     - in
+     - 1.20 V
+     - Top of the string, about 184 uA. Also the switches' n-well
+   * - ``c0`` to ``c5``
+     - in
+     - CMOS, 0 and vdd
+     - ``cal_coarse[5:0]``, binary, ``c0`` the LSB
+   * - ``f0`` to ``f4``
+     - in
+     - CMOS, 0 and vdd
+     - ``cal_fine[4:0]``, binary, ``f0`` the LSB
+   * - ``tap``
+     - out
+     - 0.748 to 1.158 V
+     - Threshold for one comparator gate (about 10 fF). It carries no DC current
+   * - ``vdd``
+     - supply
+     - 1.2 V
+     - Decoder only, static leakage
+   * - ``vss``
+     - supply
+     - 0
+     -
+
+cal_vref holds 18 devices (five npn13G2) and cal_ladder 947 (726 sg13_lv devices and 221 rppd units),
+which ``make ladder`` generates from ``scripts/ladder.py``. With vdd at 0 and vcc up, every segment switch
+conducts and vref sits 0.5 to 5.7 mV below its value (1.1924 V at slow), which is harmless because no
+reading is made then.
+
+Schematic, from ``signoff sim signoff/lane.toml calref --corner C`` on each corner (ngspice took 56 s at fast
+to 81 s at slow). Every row is met at every corner. vref is read with the ladder as its load. The start-up time runs from the start of a 2 us vcc
+ramp to vref at 1.17 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - cold
+     - hot
+   * - vcc current of cal_vref (uA)
+     - 312
+     - 298
+     - 336
+     - 277
+     - 367
+   * - vdd current of cal_ladder (uA)
+     - 0.007
+     - 0.011
+     - 0.015
+     - 0.001
+     - 0.378
+   * - vref with the ladder (V), 1.176 to 1.224
+     - 1.1993
+     - 1.1981
+     - 1.1988
+     - 1.2019
+     - 1.1972
+   * - vref error (%)
+     - -0.06
+     - -0.16
+     - -0.10
+     - +0.16
+     - -0.23
+   * - vref movement over the codes (uV)
+     - 0.01
+     - 0.36
+     - 0.003
+     - 0.80
+     - 0.28
+   * - vref drop against no ladder (mV)
+     - 4.14
+     - 12.64
+     - 1.04
+     - 5.23
+     - 2.24
+   * - Start-up, vdd first (us from the ramp's start)
+     - 1.71
+     - 1.78
+     - 1.64
+     - 1.81
+     - 1.62
+   * - Start-up, vcc first (us from the ramp's start)
+     - 1.72
+     - 1.80
+     - 1.64
+     - 1.81
+     - 1.63
+   * - Code 0 at the tap (V)
+     - 0.74842
+     - 0.74768
+     - 0.74810
+     - 0.75005
+     - 0.74714
+   * - Code 2047 at the tap (V)
+     - 1.1576
+     - 1.1564
+     - 1.1571
+     - 1.1601
+     - 1.1555
+   * - Fine step, mean over the codes (mV), 0.19 to 0.21
+     - 0.19988
+     - 0.19965
+     - 0.19980
+     - 0.20031
+     - 0.19950
+   * - Largest DNL (fine steps), under 0.5
+     - 0.167
+     - 0.196
+     - 0.109
+     - 0.322
+     - 0.091
+   * - Largest INL, end points (fine steps)
+     - 0.173
+     - 0.204
+     - 0.110
+     - 0.334
+     - 0.121
+   * - Settling to half a fine step (ns), under 32
+     - 20.1
+     - 19.4
+     - 17.0
+     - 20.5
+     - 19.8
+   * - Largest sg13_lv terminal voltage (V), at most 1.32
+     - 1.202
+     - 1.201
+     - 1.260
+     - 1.204
+     - 1.260
+   * - Largest conducting HBT VCE (V), at most 1.6
+     - 1.311
+     - 1.187
+     - 1.462
+     - 1.285
+     - 1.440
+
 Training logic
 --------------
 

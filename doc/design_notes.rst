@@ -1610,3 +1610,82 @@ Mux4 bench on the old pre-driver
    the netlist ("Too few parameters for subcircuit type drv_pre"). The load now takes the new ports, and
    ``signoff sim signoff/lane.toml mux4`` then met every mux4 row at all five corners except ``mux4_vbc``.
 
+
+Calibration reference
+---------------------
+
+cal_vref is a Brokaw bandgap of npn13G2 devices (eight emitters against one, 20 uA each) whose output is an
+emitter follower, and cal_ladder is a string of 187.5 identical rppd units from vref to ground with a
+32-unit fine string that both segment switches move along it. Unless a note names a scratch deck, the
+figures come from ``signoff sim signoff/lane.toml calref --corner C``, on the schematic, with the bandgap
+driving the ladder.
+
+A second bandgap state
+   The first cut drove vref from an sg13_hv PMOS whose gate was the mirror output. A plain operating point
+   found vref at 1.84 V with the unit device saturated (its collector at 0.91 V), a second stable state in
+   which the mirror no longer compares the two currents. The present design (see "Settling after a code
+   change") reaches its working point in a plain operating point at tt, cold and hot (scratch deck), and
+   the bench's transient proves that it gets there alone from a vcc ramp.
+
+Output scaled from 1.04 V
+   With its tail resistor set for a flat output from -20 to 105 C, the core's bases settle near 1.04 V
+   (1.043 V at tt in a scratch deck, a 5 mV bow over temperature). An rhigh divider between vref and the
+   bases scales the output to 1.20 V. Both legs are rhigh of one width, so the ratio holds over the
+   resistor corners.
+
+Settling after a code change
+   A code change moves both ends of the fine string, up to 0.41 V, and the charge of the bus junctions
+   comes through the coarse string from vref. With the PMOS output, a 1.35 pF Miller capacitor, 3.7 pF at
+   vref and 16 um segment switches, a step from code 0 to 2047 pulled vref down 80 mV, vref rang to
+   +15 mV at 40 ns and was still 3.6 mV high at 79 ns (scratch deck, tt). Each of the following left vref
+   millivolts off at 32 ns (tt):
+
+   * switch wells fed from vref through 20 kohm and held by 2 pF: vref still 4.8 mV high at 79 ns, since
+     the charge comes through the string and not the wells;
+   * 5.4 pF of Miller capacitance, 15 pF at vref and a 40 um output device: a 30 mV dip, 7.8 mV low at
+     32 ns;
+   * a 2 kohm rppd in series with the Miller capacitor: as the first cut.
+
+   The output is now an emitter follower, whose own transconductance absorbs the kick with no loop
+   delay, with 0.5 pF as the loop's dominant pole. The unit device is cascoded at vref, because the
+   follower's base sits near 2 V and would otherwise give it 1.96 V of VCE at cold. The segment switches
+   are 4 um, and the fine unit was doubled to 7.2 kohm so that their wider resistance spread still moves a
+   boundary step little. The tap now settles in 17.0 to 20.5 ns.
+
+   With the header's reltol of 1e-3 the tap kept wandering by up to 0.3 mV about its DC value long after
+   the step (a scratch deck held code 1024 for 600 ns), below what the simulator resolves rather than a
+   property of the circuit. With reltol 1e-5 it sits on its DC value from 20 ns, so the bench sets that
+   tolerance for the code steps and returns to 1e-3 for the supply sequences.
+
+Start-up stalled below the core's turn-on
+   The first start-up lifted the follower's base through an hv NMOS source follower while an hv NMOS
+   sensed vref, so vref trailed vcc by about 1.8 V until vcc was full, and the follower saw 1.86 V of VCE
+   and the eight-emitter device 1.81 V (tt, vdd first). A PMOS kick behind an inverter still ended at the
+   sense threshold: at fast and cold vref stalled at 0.71 to 0.83 V for most of the vcc ramp with the core
+   off, and the follower saw 1.54 V and the eight-emitter device 1.69 V (fast, vcc first). The kick is
+   now an hv PMOS that a mirror copy of the core current turns off above about 6 uA, so it lifts the base
+   until the core conducts. The largest conducting VCE is then 1.462 V (fast), set by the eight-emitter
+   device in normal operation.
+
+Transient stall at slow
+   In the vcc-first sequence at slow the trapezoidal rule stopped with "timestep too small" at the wide
+   device as the kick let go (vcc near 1.5 V). The supply sequences run with Gear integration.
+
+Bench run time
+   An operating point for each code took 4 minutes for 128 codes at tt, most of them after gmin stepping.
+   The bench now sweeps a code index in one DC sweep, each point starting from the last, with B sources
+   that turn the index into code bits. At fine code 31 each of the 64 points gives a whole segment, read
+   at the fine string's nodes (which the selected tap switch passes with no DC current) and at the tap for
+   code 31. Newton still needs 55 to 70 iterations a point, spent in the 726 thin-oxide devices' model
+   evaluation, and ``rshunt`` of 1e12 ohm took about a fifth of them off. A corner takes 56 (fast) to 81 s
+   (slow) of ngspice time, two corners at once, above the aim of well under a minute.
+
+vref with and without the ladder
+   The ladder's current does not change with the code (the string's total resistance is the same for
+   every segment), and vref moves by at most 0.8 uV over the 64 segments (cold). Against a second
+   bandgap with no ladder, vref is 1.0 (fast) to 12.6 mV (slow) lower. The follower carries about 0.24 mA
+   with the ladder and 0.06 mA without it, and the loop's gain is low (about 4 at tt), so its output
+   resistance is about 22 ohm at tt. This shift is static and is inside every vref figure here, which is
+   measured with the ladder. The first cut's PMOS output gave 1.8 mV at tt, and a 100 um or 200 um PMOS
+   gave 0.9 to 1.4 mV at tt but latched high at cold in DC. No row bounds this shift, and it is not under
+   0.1 mV.
