@@ -1629,9 +1629,9 @@ A second bandgap state
 
 Output scaled from 1.04 V
    With its tail resistor set for a flat output from -20 to 105 C, the core's bases settle near 1.04 V
-   (1.043 V at tt in a scratch deck, a 5 mV bow over temperature). An rhigh divider between vref and the
-   bases scales the output to 1.20 V. Both legs are rhigh of one width, so the ratio holds over the
-   resistor corners.
+   (1.042 to 1.043 V over that range at tt, scratch deck with the first cut). An rhigh divider between
+   vref and the bases scales the output to 1.20 V. Both legs are rhigh of one width, so the ratio holds
+   over the resistor corners.
 
 Settling after a code change
    A code change moves both ends of the fine string, up to 0.41 V, and the charge of the bus junctions
@@ -1655,7 +1655,8 @@ Settling after a code change
    With the header's reltol of 1e-3 the tap kept wandering by up to 0.3 mV about its DC value long after
    the step (a scratch deck held code 1024 for 600 ns), below what the simulator resolves rather than a
    property of the circuit. With reltol 1e-5 it sits on its DC value from 20 ns, so the bench sets that
-   tolerance for the code steps and returns to 1e-3 for the supply sequences.
+   tolerance for the operating point, the DC sweep and the code steps, and returns to 1e-3 for the supply
+   sequences.
 
 Start-up stalled below the core's turn-on
    The first start-up lifted the follower's base through an hv NMOS source follower while an hv NMOS
@@ -1668,8 +1669,18 @@ Start-up stalled below the core's turn-on
    device in normal operation.
 
 Transient stall at slow
-   In the vcc-first sequence at slow the trapezoidal rule stopped with "timestep too small" at the wide
-   device as the kick let go (vcc near 1.5 V). The supply sequences run with Gear integration.
+   In the vcc-first sequence at slow the trapezoidal rule stopped with "timestep too small" at the
+   eight-emitter device as the kick let go (vcc near 1.5 V). The supply sequences run with Gear
+   integration.
+
+Switch resistance at the coarse boundaries
+   The segment switches run from 0.5 kohm near the top of the ladder to 2.4 kohm at 0.75 V and cold, and
+   their resistance adds to the step across a coarse boundary. The fine string's top unit is short by one
+   coarse unit and two switches' resistance at mid-ladder (5.5 against 7.2 kohm), which also cancels the
+   string's load on its segment, so only the switches' spread about their mid value is left. With 16 um
+   switches and a 3.8 kohm fine unit the largest DNL was 0.079 fine step at tt, and with 8 um switches on
+   the same string 0.26 (scratch decks). The final 4 um switches on a 7.2 kohm unit give 0.09 (hot) to
+   0.32 (cold), largest at the bottom of the ladder, where the switches have the least gate drive.
 
 Bench run time
    An operating point for each code took 4 minutes for 128 codes at tt, most of them after gmin stepping.
@@ -1684,8 +1695,11 @@ vref with and without the ladder
    The ladder's current does not change with the code (the string's total resistance is the same for
    every segment), and vref moves by at most 0.8 uV over the 64 segments (cold). Against a second
    bandgap with no ladder, vref is 1.0 (fast) to 12.6 mV (slow) lower. The follower carries about 0.24 mA
-   with the ladder and 0.06 mA without it, and the loop's gain is low (about 4 at tt), so its output
-   resistance is about 22 ohm at tt. This shift is static and is inside every vref figure here, which is
-   measured with the ladder. The first cut's PMOS output gave 1.8 mV at tt, and a 100 um or 200 um PMOS
-   gave 0.9 to 1.4 mV at tt but latched high at cold in DC. No row bounds this shift, and it is not under
+   with the ladder and 0.06 mA without it, so its base current (0.28 against 0.07 uA at tt, 0.78 against
+   0.16 uA at slow) and its VBE move the mirror's balance, and a 10 uA step of load moved vref by 0.22 mV
+   at tt (about 22 ohm, scratch deck). A longer mirror (80 um by 4 um, and 160 um by 8 um) left the shift at
+   4.1 mV (tt) and 13.3 mV (slow), so the mirror's output resistance is not the cause. The first cut's PMOS
+   output gave 1.8 mV at tt, and a 100 um or 200 um PMOS 0.9 to 1.4 mV at tt but latched high at cold in
+   DC. This shift is static, because the ladder is always connected and draws the same current at every
+   code, and every vref figure here is measured with the ladder. No row bounds it, and it is not under
    0.1 mV.
