@@ -1680,7 +1680,7 @@ Switch resistance at the coarse boundaries
    string's load on its segment, so only the switches' spread about their mid value is left. With 16 um
    switches and a 3.8 kohm fine unit the largest DNL was 0.079 fine step at tt, and with 8 um switches on
    the same string 0.26 (scratch decks). The final 4 um switches on a 7.2 kohm unit give 0.09 (hot) to
-   0.32 (cold), largest at the bottom of the ladder, where the switches have the least gate drive.
+   0.32 (cold).
 
 Bench run time
    An operating point for each code took 4 minutes for 128 codes at tt, most of them after gmin stepping.
