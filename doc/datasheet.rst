@@ -396,13 +396,16 @@ at 444.
      - 0
      -
 
+vcc must rise in 2 us or more, as in the bench. A 100 ns ramp lifts vref to 1.33 V for a moment at fast, past what the
+ladder's thin-oxide switches allow, and a 10 ns ramp to 1.41 V.
+
 cal_vref holds 18 devices (five npn13G2) and cal_ladder 947 (726 sg13_lv devices and 221 rppd units),
 which ``make ladder`` generates from ``scripts/ladder.py``. With vdd at 0 and vcc up, every segment switch
 conducts and vref sits 0.5 to 5.7 mV below its value (1.1924 V at slow), which is harmless because no
 reading is made then.
 
-Schematic, from ``signoff sim signoff/lane.toml calref --corner C`` on each corner (ngspice took 56 s at fast
-to 81 s at slow). Every row is met at every corner. vref is read with the ladder as its load. The start-up time runs from the start of a 2 us vcc
+Schematic, from ``signoff sim signoff/lane.toml calref --corner C`` on each corner (ngspice took 64 s at fast
+to 82 s at slow). Every row is met at every corner. vref is read with the ladder as its load. The start-up time runs from the start of a 2 us vcc
 ramp to vref at 1.17 V.
 
 .. list-table::

@@ -1673,6 +1673,18 @@ Transient stall at slow
    eight-emitter device as the kick let go (vcc near 1.5 V). The supply sequences run with Gear
    integration.
 
+Fast vcc ramps
+   The bench ramps vcc in 2 us. In a scratch deck at fast, a 10 ns vcc ramp pushed vref to 1.412 V and a
+   100 ns ramp to 1.329 V before the loop took it back, past the 1.32 V that the ladder's sg13_lv
+   switches allow, while a 20 us ramp peaked at its settled value. At hot neither fast ramp lifted vref
+   by more than 0.1 mV. The kick drives the follower's base until the core conducts, and the loop then
+   needs time to pull the base down again. A kick of 1 um by 8 um (in place of 2 um long) kept every
+   peak within 2 mV of 1.199 V at fast, but it slowed the start on the bench's 2 us ramp, and the largest
+   conducting VCE while vref came up reached 1.636 V at cold (1.53 V at tt and slow), so that kick was
+   not kept. With that kick and a 10 ns ramp in the bench, the largest conducting VCE was 2.37 to 2.62 V
+   at tt, fast, cold and hot, as the follower charges vref, and slow stopped with "timestep too small".
+   Only vcc ramps of about 2 us or slower are covered by this design.
+
 Switch resistance at the coarse boundaries
    The segment switches run from 0.5 kohm near the top of the ladder to 2.4 kohm at 0.75 V and cold, and
    their resistance adds to the step across a coarse boundary. The fine string's top unit is short by one
@@ -1688,8 +1700,8 @@ Bench run time
    that turn the index into code bits. At fine code 31 each of the 64 points gives a whole segment, read
    at the fine string's nodes (which the selected tap switch passes with no DC current) and at the tap for
    code 31. Newton still needs 55 to 70 iterations a point, spent in the 726 thin-oxide devices' model
-   evaluation, and ``rshunt`` of 1e12 ohm took about a fifth of them off. A corner takes 56 (fast) to 81 s
-   (slow) of ngspice time, two corners at once, above the aim of well under a minute.
+   evaluation, and ``rshunt`` of 1e12 ohm took about a fifth of them off. A corner takes 64 (fast) to 82 s
+   (slow) of ngspice time, two corners at once on a shared machine, above the aim of well under a minute.
 
 vref with and without the ladder
    The ladder's current does not change with the code (the string's total resistance is the same for
