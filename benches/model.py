@@ -193,7 +193,7 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
     lines.append("")
 
     # Knobs: static codes, test current, symbol, post flip and one pulse per tap and plane
-    for name, value in dict(knobs, test=0, sym=0, flip=0, termstep=0).items():
+    for name, value in dict(knobs, test=0, sym=0, flip=0).items():
         lines.append(f"vk_{name} k_{name} 0 dc {value}")
     windows = pulse_windows()
     for plane, prefix in PLANES.items():
@@ -202,6 +202,11 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
             lines.append(pulse_source(f"vk_pulse_{prefix}{tap}", f"k_pulse_{prefix}{tap}", launch))
     lines.append("")
 
+    # Post flip and termination step of the flip knob: 0 and 1 flip the post data, 2 and 3 leave it and
+    # move the trim code one step down and up, so that one sweep reads both without a new operating point.
+    lines += ["bflip flip 0 v = u(v(k_flip) - 0.5) - u(v(k_flip) - 1.5)",
+              "btermstep termstep 0 v = 2 * u(v(k_flip) - 2.5) - u(v(k_flip) - 1.5)"]
+
     # Plane bits of the symbol, Gray-mapped: level = 2 msb + lsb
     lines += ["bbit_m bit_m 0 v = u(v(k_sym) - 1.5)",
               "bbit_l bit_l 0 v = u(v(k_sym) - 0.5) - u(v(k_sym) - 1.5) + u(v(k_sym) - 2.5)"]
@@ -209,7 +214,7 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
         for tap in TAPS:
             bit = f"v(bit_{prefix})"
             if tap == "post":
-                lines.append(f"bflip_{prefix}{tap} flip_{prefix}{tap} 0 v = {bit} + v(k_flip) - 2 * {bit} * v(k_flip)")
+                lines.append(f"bflip_{prefix}{tap} flip_{prefix}{tap} 0 v = {bit} + v(flip) - 2 * {bit} * v(flip)")
                 bit = f"v(flip_{prefix}{tap})"
             pulse = f"v(k_pulse_{prefix}{tap})"
             lines.append(f"bx_{prefix}{tap} x_{prefix}{tap} 0 v = {bit} + {pulse} - 2 * {bit} * {pulse}")
@@ -224,11 +229,12 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
         lines.append(f"cwire_{pin} {pin} vss 15f $ wire, est., mux4 to pre-driver")
     lines.append("")
 
-    # Static code pins through 50 ohm; termstep moves the trim code from its knob within a sweep
+    # Static code pins through 50 ohm, the trim code held inside its range when stepped
+    top = 2 ** len(ports.term) - 1
     for pin, (knob, index, kind) in ports.codes.items():
         level = code_level(knob, index, kind)
         if knob == "term":
-            level = level.replace("v(k_term)", "(v(k_term) + v(k_termstep))")
+            level = level.replace("v(k_term)", f"max(0, min({top}, v(k_term) + v(termstep)))")
         lines.append(f"bcode_{pin} code_{pin} 0 v = {{vdd}} * {level}")
         lines.append(f"rcode_{pin} code_{pin} {pin} {SOURCE_OHMS}")
     lines.append("")
@@ -506,21 +512,11 @@ def trained_control(ports, codes, preset, walk):
     # both ends of the de-emphasis walk; its first code, post off, is also the swing's FFE off
     control += ["echo model: ends of the de-emphasis walk"]
     previous = untrimmed
-    for name, entry in (("first", walk[0]), ("last", walk[-1])):
+    # The first entry's sweep also steps the trim code either side of the calibrated one (DR10).
+    for name, entry, flips in (("first", walk[0], 3), ("last", walk[-1], 1)):
         values = knob_values(entry, ports, trained["term"])
-        control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write walk_{name}.raw"]
+        control += alter_lines(values, previous) + [f"dc vk_sym 0 3 3 vk_flip 0 {flips} 1", f"write walk_{name}.raw"]
         previous = values
-
-    # swing with FFE off, one termination step either side of the calibrated code
-    # Each sweep starts where the first walk entry's sweep started and steps the code from there, because
-    # a fresh operating point at the next code failed to converge at tt.
-    control += ["echo model: swing one termination step either side"]
-    values = knob_values(walk[0], ports, trained["term"])
-    control += alter_lines(values, previous)
-    previous = values
-    for name, code in swing_term_codes(trained["term"], len(ports.term)).items():
-        step = code - trained["term"]
-        control += [f"dc vk_sym 0 3 3 vk_termstep 0 {step} {step or 1}", f"write swing_{name}.raw"]
 
     # return loss at the package balls, channel lifted off
     control += ["echo model: return loss"] + alter_lines(trained, previous)
@@ -561,17 +557,12 @@ def read_levels(folder, name, count):
     return levels
 
 
-def read_walk_end(folder, name):
-    """Steady and transition peak-to-peak swing at one walk entry."""
-    levels = read_levels(folder, name, 4)
-    # points: 0 and 3 steady, then 0 after 3 and 3 after 0
-    return levels[1] - levels[0], levels[3] - levels[2]
-
-
-def read_term_step_swing(folder, name, stepped):
-    """Swing at the last termination code of a sweep over symbols 0 and 3 and one or two codes."""
-    levels = read_levels(folder, name, 4 if stepped else 2)
-    return levels[-1] - levels[-2]
+def read_walk_end(folder, name, count=4):
+    """Steady and transition peak-to-peak swing at one walk entry, and the steady swing one trim step
+    down and up where the sweep holds them."""
+    levels = read_levels(folder, name, count)
+    # points: 0 and 3 steady, 0 after 3 and 3 after 0, then 0 and 3 a step down and a step up
+    return levels[1] - levels[0], levels[3] - levels[2], levels[5::2] - levels[4::2]
 
 
 def read_walk_tails(folder, tails, length):
@@ -834,8 +825,8 @@ def run(folder, header, netlist, corner):
                             case_file.termination(cases[iref], side, iref_codes[iref]["term_code"])))
 
     # de-emphasis: both ends on the whole driver, every step on the tails
-    ends = [read_walk_end(trained, f"walk_{name}.raw") for name in ("first", "last")]
-    emphasis = [abs(deemphasis_db(transition, steady)) for steady, transition in ends]
+    ends = [read_walk_end(trained, "walk_first.raw", 8), read_walk_end(trained, "walk_last.raw")]
+    emphasis = [abs(deemphasis_db(transition, steady)) for steady, transition, _ in ends]
     steady, transition = read_walk_tails(trained, tails, len(walk))
     steps = walk_steps_pct(steady, transition[0])
     tail_emphasis = [deemphasis_db(t, s) for t, s in ((transition[0], steady[0]), (transition[-1], steady[-1]))]
@@ -848,8 +839,7 @@ def run(folder, header, netlist, corner):
     # swing and return loss of the schematic driver
     figures.append(("swing_mvppd", float(ends[0][0]) * 1e3))
     figures.append(("return_loss_db", read_return_loss(trained)))
-    for name, code in swing_term_codes(codes["term_code"], len(ports.term)).items():
-        steady = read_term_step_swing(trained, f"swing_{name}.raw", code != codes["term_code"])
+    for (name, code), steady in zip(swing_term_codes(codes["term_code"], len(ports.term)).items(), ends[0][2]):
         progress(f"swing {steady * 1e3:.1f} mVppd at term_code {code}")
         figures.append((f"swing_{name}_mvppd", float(steady) * 1e3))
 

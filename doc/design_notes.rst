@@ -1625,9 +1625,15 @@ Return loss at the pads instead of the package
 Swing beside the calibrated code
    The swing row is taken at the code that calibration found, and a termination one step low loses about
    1 % of swing. The model bench now also reads the swing with FFE off at term_code one step either side
-   of the calibrated code (rows swing_term_low and swing_term_high). At slow this gave 745.4 and
-   758.5 mVppd beside 751.9 mVppd at the calibrated code, and the bench took 220 CPU s alone
-   (``signoff sim signoff/lane.toml model --corner slow``, schematic driver).
+   of the calibrated code (rows swing_term_low and swing_term_high). As two DC sweeps of their own, each
+   starting from a fresh operating point, they met the rows at slow (745.4 and 758.5 mVppd beside
+   751.9 mVppd), but at tt on the extracted driver the operating point one code low failed gmin and source
+   stepping, fell back to a transient operating point and ran into the bench's 15-minute time-out. The
+   flip knob of the first walk entry's sweep now takes two more values, which leave the post data alone
+   and step the trim code down and up, so the two extra codes continue from that sweep's solution and no
+   operating point is added. On the extracted driver this gave 826.5 and 843.9 mVppd at tt (835.1 at the
+   calibrated code, 161 CPU s) and the same 745.4 and 758.5 mVppd at slow (222 CPU s)
+   (``signoff sim signoff/lane.toml model``).
 
 Output stage layout
 -------------------
