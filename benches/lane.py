@@ -47,9 +47,11 @@ DUMP_SEGMENTS = 8
 FINE_BITS = 5
 TERM_BITS = 4
 CODE_PIN = re.compile(r"^[ml](pre|main|post|dump)_[tf]\d+$|^term\d+$")
+CAL_INPUT = re.compile(r"^cal_\w+$|^cmp_clk$")
+CAL_OUTPUT = "cmp_out"
 
 PARENTS = ["circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_driver.spice",
-           "circuits/tx_lane.spice"]
+           "circuits/tx_cal.spice", "circuits/tx_lane.spice"]
 CHANNEL = "build/channels/ch_long.spice"
 DRIVER_OUTPUT_CELL = "drv_out"
 
@@ -126,6 +128,14 @@ def pin_levels(pins, codes):
     if missing:
         raise BenchError(f"no code for lane pins {' '.join(missing[:8])}")
     return {pin: on for pin, on in levels.items() if pin in wanted}
+
+
+def calibration_pins(pins, low):
+    """Calibration inputs held low through 50 ohm (cal_en 0, codes 0, cmp_clk low), cmp_out loaded."""
+    lines = [f"rcal_{pin} {low} {pin} {SOURCE_OHMS}" for pin in pins if CAL_INPUT.match(pin)]
+    if CAL_OUTPUT in pins:
+        lines.append(f"c{CAL_OUTPUT} {CAL_OUTPUT} 0 20f $ synchroniser input and wire, est.")
+    return lines
 
 
 def sent_symbols():
@@ -223,6 +233,7 @@ def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, hea
               "vcode_on code_on 0 {vdd}", "vcode_off code_off 0 0"]
     for pin, on in codes.items():
         lines.append(f"rcode_{pin} {'code_on' if on else 'code_off'} {pin} {SOURCE_OHMS}")
+    lines += calibration_pins(pins, "code_off")
     lines.append("")
 
     # Lane, channel and far end

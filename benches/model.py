@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 from measure.prbs import prbs7_symbols, symbol_levels  # noqa: E402
 from measure.raw import RawError, read_raw  # noqa: E402
 from measure.stress import HBT, Netlist, StressError, _positional, flatten  # noqa: E402
+from model import calibration  # noqa: E402
 from model import case as case_file  # noqa: E402
 from model import spice  # noqa: E402
 from model.levels import LevelError, deemphasis_db, rlm, walk_steps_pct  # noqa: E402
@@ -30,7 +31,7 @@ PLANES = {"msb": "m", "lsb": "l"}
 TAPS = ("pre", "main", "post")
 DRIVER = "circuits/tx_driver.spice"
 LANE = "circuits/tx_lane.spice"
-LANE_PARENTS = ("circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_driver.spice")
+LANE_PARENTS = ("circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_driver.spice", "circuits/tx_cal.spice")
 # Starting guesses for the bias nodes, as in the lane bench: without them the operating point of
 # the whole lane fails at some corners.
 POWER_GUESS = {"iref": 0.83, "vbh": 0.83, "vbn": 0.62, "vbq": 0.95, "vcas": 1.9, "vmid": 0.6,
@@ -233,6 +234,7 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
     # Driver, pads, test currents, long channel and far end
     names = [SUPPLY_NETS.get(p, p) for p in ports.ports]
     lines.append(spice.wrapped("xdriver", names + ["tx_driver"]))
+    lines += cal_front_lines()
     lines += ["gtestp txp 0 k_test 0 1", "gtestn txn 0 k_test 0 1",
               "iac txn txp dc 0 ac 1",
               "rlinkp txp chp 1m", "rlinkn txn chn 1m",
@@ -240,6 +242,17 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
               "cfarn farn 0 200f", ""]
     lines += [".control"] + control + ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def cal_front_lines():
+    """tx_cal's loads on the pads, idle: the dividers with side 0 and the test sinks with every control
+    low. The ladder and comparator hang on no pad, and are left out so that every driver operating point
+    does not carry the ladder's thousand resistors."""
+    return ["rcal_side cal_side 0 50", "rcal_isink0 cal_isink0 0 50", "rcal_isink1 cal_isink1 0 50",
+            "rcal_en cal_en 0 50", "rcal_ladder cal_ladder 0 1k",
+            f"xcal_sense txp txn cal_side cal_ladder cal_sense cal_reference {SUPPLY_NETS['vdd']} vss cal_sense",
+            f"xcal_sink txp txn cal_isink0 cal_isink1 cal_en vbh vcas {SUPPLY_NETS['vcc']} {SUPPLY_NETS['vdd']} vss cal_sink",
+            "ccal_sense cal_sense 0 10f", "ccal_reference cal_reference 0 10f"]
 
 
 def pad_collectors(netlist, ports):
@@ -431,15 +444,53 @@ def read_dac(folder, tails, alpha, fine):
     return dac, {iref: total / scale[IREFS_UA[0]] for iref, total in scale.items()}
 
 
-def build_cases(folder, collectors, dac, scale, presets, corner, vcc):
+def build_cases(folder, collectors, dac, scale, presets, corner, vcc, blocks):
     rterm = read_terminations(folder)
     cases = {}
     for iref in IREFS_UA:
         tag = f"{iref:g}"
         currents, far_end = read_pad_currents(folder, scale[iref], collectors, dac[iref], presets)
         source = f"the model bench's transistor runs at corner {corner}, iref {tag} uA"
-        cases[iref] = case_file.make_case(f"{corner}_iref{tag}", source, vcc, iref, rterm, far_end, currents)
+        cases[iref] = case_file.make_case(f"{corner}_iref{tag}", source, vcc, iref, rterm, far_end, currents,
+                                          calibration.blocks(blocks, iref))
     return cases
+
+
+# Calibration blocks
+
+def cal_blocks_deck(header, netlist, vdd, ladder):
+    """The calibration blocks on a bias of their own, or the reference and ladder alone."""
+    nets = {"vcc": SUPPLY_NETS["vcc"], "vdd": SUPPLY_NETS["vdd"], "vss": "vss", "vbh": "vbh", "vcas": "vcas"}
+    lines = [f"* model bench, calibration {'ladder' if ladder else 'blocks'} at the corner", f".include {header}",
+             f".include {netlist}", f"vvcc {SUPPLY_NETS['vcc']} 0 {{vcc}}", f"vvdd {SUPPLY_NETS['vdd']} 0 {{vdd}}",
+             "vvss vss 0 0", ""]
+    if ladder:
+        lines += [calibration.LADDER_OPTIONS] + calibration.ladder_netlist(nets)
+        control = calibration.ladder_control(vdd)
+    else:
+        bias_ports = spice.subckt_ports(os.path.join(ROOT, BIAS), "bias")
+        lines += ["iiref 0 iref_source 100u", f"riref iref_source iref {SOURCE_OHMS}",
+                  spice.wrapped("xbias", [SUPPLY_NETS.get(p, p) for p in bias_ports] + ["bias"]), ""]
+        lines += calibration.netlist(nets)
+        control = calibration.control(vdd, IREFS_UA)
+    lines += [".control"] + control + ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def measure_cal_blocks(folder, header, netlist):
+    """Printed figures of the calibration blocks at the corner, and the ngspice CPU they took."""
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise BenchError("SIGNOFF_VDD is not set")
+    figures, cpu = {}, 0.0
+    for stem, ladder in (("cal_blocks", False), ("cal_ladder", True)):
+        with open(os.path.join(folder, f"{stem}.sp"), "w") as handle:
+            handle.write(cal_blocks_deck(header, netlist, vdd, ladder))
+        cpu += spice.run(folder, f"{stem}.sp", progress)
+        with open(os.path.join(folder, f"{stem}.log")) as handle:
+            figures.update(calibration.read_figures(handle.read()))
+    calibration.blocks(figures, IREFS_UA[0])
+    return figures, cpu
 
 
 # Training
@@ -609,7 +660,9 @@ def power_deck(header, netlist, ports, codes):
     lane_ports, body = lane_body()
     lines = ["* model bench, supply current by block", f".include {header}", f".include {netlist}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in LANE_PARENTS]
-    lines += [NO_PLAIN_NEWTON, "vvss vss 0 0", ""]
+    # Every node gets 1 Tohm to ground: the ladder's switched-off segments leave nodes that only its off
+    # switches define, and the solver found no pivot for them.
+    lines += [NO_PLAIN_NEWTON, ".option rshunt=1e12", "vvss vss 0 0", ""]
     blocks = []
     for line in body:
         tokens = line.split()
@@ -646,8 +699,10 @@ def power_deck(header, netlist, ports, codes):
         elif port == "iref":
             lines += ["iiref 0 iref_source 100u", f"riref iref_source iref {SOURCE_OHMS}"]
             continue
-        elif port in ("txp", "txn"):
+        elif port in ("txp", "txn", "cmp_out"):
             continue
+        elif port.startswith("cal_") or port == "cmp_clk":
+            value = "0"
         else:
             raise BenchError(f"tx_lane port {port} is not one the bench knows")
         lines += [f"vin_{port} in_{port} 0 {value}", f"rin_{port} in_{port} {port} {SOURCE_OHMS}"]
@@ -745,7 +800,19 @@ def run(folder, header, netlist, corner):
         raise BenchError(f"LSB main collector over tail current is {alpha:.4f}")
     dac, scale = read_dac(blocks, tails, alpha, preset_fine)
     progress("tail current against nominal iref: " + ", ".join(f"{scale[i]:.4f} at {i:g} uA" for i in IREFS_UA))
-    cases = build_cases(blocks, collectors, dac, scale, presets, corner, vcc)
+    progress("calibration blocks: comparator, pad sense, sinks, reference and ladder")
+    cal_figures, cpu = measure_cal_blocks(blocks, header, netlist)
+    ngspice_cpu += cpu
+    nominal_blocks = calibration.blocks(cal_figures, IREFS_UA[0])
+    progress(f"divider ratio {nominal_blocks['divider_ratio']['p']:.5f} (p), {nominal_blocks['divider_ratio']['n']:.5f} (n), "
+             f"sinks {nominal_blocks['sink_ma']['p'][2]:.4f} and {nominal_blocks['sink_ma']['n'][2]:.4f} mA at code 2, "
+             f"ladder {nominal_blocks['ladder']['bottom_v']:.4f} V + {nominal_blocks['ladder']['fine_step_mv']:.4f} mV a step, "
+             f"comparator {nominal_blocks['comparator']['offset_mv']:.3f} mV offset and "
+             f"{nominal_blocks['comparator']['noise_mv_rms']:.3f} mV rms")
+    for name in ("ratio_p", "ratio_n", "offset_mv", "noise_mv_rms", "integration_ns"):
+        figures.append((f"cal_{name}", cal_figures[name]))
+    figures.append(("cal_fine_step_mv", nominal_blocks["ladder"]["fine_step_mv"]))
+    cases = build_cases(blocks, collectors, dac, scale, presets, corner, vcc, cal_figures)
     case_paths = {}
     for iref, case in cases.items():
         case_paths[iref] = os.path.join(folder, f"case_iref{iref:g}.json")
@@ -848,7 +915,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spice.SpiceError, case_file.CaseError, PulseError, LevelError, RawError, StressError,
-            OSError, KeyError, ValueError) as error:
+    except (BenchError, spice.SpiceError, case_file.CaseError, calibration.CalibrationError, PulseError, LevelError,
+            RawError, StressError, OSError, KeyError, ValueError) as error:
         print(f"model: failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -9,8 +9,8 @@ sys.path.insert(0, ROOT)
 
 import numpy as np  # noqa: E402
 
-from benches.lane import (BIAS_GUESS, CHANNEL, PARENTS, SUPPLY_NETS, BenchError, _wrapped, devices_of,  # noqa: E402
-                          lane_pins, pin_levels, run_ngspice, write_spiceinit)
+from benches.lane import (BIAS_GUESS, CHANNEL, PARENTS, SUPPLY_NETS, BenchError, _wrapped,  # noqa: E402
+                          calibration_pins, devices_of, lane_pins, pin_levels, run_ngspice, write_spiceinit)
 from measure.raw import RawError, read_raw  # noqa: E402
 from measure.stress import StressError, Waveform, check, lv_peak, saved_vectors  # noqa: E402
 from model.spice import SpiceError  # noqa: E402
@@ -109,6 +109,7 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
     # Static codes from vdd
     for pin, on in levels.items():
         lines.append(f"rcode_{pin} {supply_vdd if on else 'vss'} {pin} {SOURCE_OHMS}")
+    lines += calibration_pins(pins, "vss")
     lines.append("")
 
     # Lane, channel and far end

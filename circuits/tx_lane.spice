@@ -11,7 +11,9 @@
 + lmain_f3 lmain_f4 lpost_f0 lpost_f1 lpost_f2 lpost_f3 lpost_f4
 + mdump_t0 mdump_t1 mdump_t2 mdump_t3 mdump_t4 mdump_t5 mdump_t6 mdump_t7
 + ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
-+ term0 term1 term2 term3 txp txn
++ term0 term1 term2 term3
++ cal_en cal_isink0 cal_isink1 cal_coarse0 cal_coarse1 cal_coarse2 cal_coarse3 cal_coarse4 cal_coarse5
++ cal_fine0 cal_fine1 cal_fine2 cal_fine3 cal_fine4 cal_side cmp_clk cmp_out txp txn
 + supply_vcc supply_vdd vss
 
 * The supplies are named supply_vcc and supply_vdd here because numparam rewrites nets named vcc or
@@ -87,4 +89,9 @@ xdriver mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp
 + ldump_t0 ldump_t1 ldump_t2 ldump_t3 ldump_t4 ldump_t5 ldump_t6 ldump_t7
 + term0 term1 term2 term3 txp txn
 + vbn vbh vbq vcas vmid supply_vcc supply_vdd vss tx_driver
+
+* calibration front end on the pads
+xcal cal_en cal_isink0 cal_isink1 cal_coarse0 cal_coarse1 cal_coarse2 cal_coarse3 cal_coarse4 cal_coarse5
++ cal_fine0 cal_fine1 cal_fine2 cal_fine3 cal_fine4 cal_side cmp_clk cmp_out txp txn
++ vbh vcas supply_vcc supply_vdd vss tx_cal
 .ends tx_lane

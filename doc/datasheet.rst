@@ -52,6 +52,14 @@ Pins
      - in
      - CMOS, static
      - Termination trim, binary. A high bit turns its branch off, so the resistance rises with the code.
+   * - ``cal_en``, ``cal_isink0`` and ``cal_isink1``, ``cal_coarse0`` to ``cal_coarse5``, ``cal_fine0`` to ``cal_fine4``, ``cal_side``, ``cmp_clk``
+     - in
+     - CMOS
+     - Calibration controls from the logic (see Calibration front end). Hold them low when the lane is not calibrating.
+   * - ``cmp_out``
+     - out
+     - CMOS
+     - Comparator decision to the logic's synchroniser.
    * - ``txp``, ``txn``
      - out
      - near vcc, 50 ohm to vcc
@@ -333,6 +341,155 @@ of ``.ci/run`` on commit 0616cc0. Every row is met at every corner.
      - 0.336
      - 0.361
      - 0.342
+
+Calibration front end
+---------------------
+
+``tx_cal`` sits on the pads. Each pad is divided by a matched rhigh divider (five 5 kohm units over four, a
+ratio of 4/9), and ``cal_side`` picks one tap for the comparator (0 picks ``txp``). The ladder tap reaches the
+comparator's other input through 2.25 units of rhigh and a closed switch, so the comparator's kickback
+meets the same source on both inputs. ``cal_isink`` sinks a test current at both pads at once, from
+npn13G2 devices whose bases sit on ``vcas`` over sg13_hv mirrors on ``vbh``: one 1 mA unit on bit 0 and two
+on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). ``cal_en`` low turns
+every sink off whatever the code. The StrongARM comparator decides on each rising edge of ``cmp_clk``, and
+an SR latch holds ``cmp_out`` until the next decision. The dividers load each pad by about 0.1 % of 50 ohm
+at all times, and the model bench's termination includes them.
+
+.. list-table:: tx_cal ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - ``cal_en``
+     - in
+     - CMOS
+     - Enables the test sinks.
+   * - ``cal_isink0``, ``cal_isink1``
+     - in
+     - CMOS
+     - Test current code, 1 mA on bit 0 and 2 mA on bit 1, at both pads.
+   * - ``cal_coarse0`` to ``cal_coarse5``, ``cal_fine0`` to ``cal_fine4``
+     - in
+     - CMOS
+     - Ladder code, binary.
+   * - ``cal_side``
+     - in
+     - CMOS
+     - Pad under test, 0 for ``txp`` and 1 for ``txn``.
+   * - ``cmp_clk``
+     - in
+     - CMOS
+     - Comparator clock, 31.25 MHz. A decision is made on the rising edge.
+   * - ``cmp_out``
+     - out
+     - CMOS
+     - High when the selected pad's tap is above the ladder tap. Sample it 24 ns after the edge.
+   * - ``txp``, ``txn``
+     - in/out
+     - pad
+     - The lane's pads.
+   * - ``vbh``, ``vcas``
+     - in
+     - bias
+     - hv mirror gate and cascode base from the bias block.
+   * - ``vcc``, ``vdd``, ``vss``
+     - supply
+     - 2.5 V, 1.2 V, 0
+     - The ladder's reference runs from vcc, the dividers and comparator from vdd.
+
+.. list-table:: Calibration front end, schematic, ``signoff sim signoff/lane.toml calfront`` at each corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Divider ratio, p and n (equal to 5 digits)
+     - 0.44444
+     - 0.44444
+     - 0.44444
+     - 0.44444
+     - 0.44444
+   * - Pad loading against 50 ohm (%), at most 0.2
+     - 0.110
+     - 0.107
+     - 0.131
+     - 0.080
+     - 0.175
+   * - Sink current at code 1 (mA), each pad
+     - 1.002
+     - 0.961
+     - 1.037
+     - 0.964
+     - 1.041
+   * - Sink current at code 2 (mA), each pad
+     - 2.001
+     - 1.911
+     - 2.074
+     - 1.924
+     - 2.080
+   * - Sink error against iref (%), at most 1
+     - 0.17
+     - 4.44
+     - 3.73
+     - 3.81
+     - 4.06
+   * - Pad settled within 0.1 mV after code 0 to 2 (ns)
+     - 81
+     - 86
+     - 80
+     - 81
+     - 83
+   * - Comparator offset (mV)
+     - 0.23
+     - 0.15
+     - 0.31
+     - 0.02
+     - 0.40
+   * - Flip moved by the previous decision (mV)
+     - 0.08
+     - 0.04
+     - 0.04
+     - 0.04
+     - 0.12
+   * - Decision 0.5 mV past the flip (ns), at most 16
+     - 0.47
+     - 0.69
+     - 0.33
+     - 0.84
+     - 0.33
+   * - Integration time (ps)
+     - 33
+     - 54
+     - 21
+     - 48
+     - 25
+   * - Input-referred noise (mV rms)
+     - 0.35
+     - 0.39
+     - 0.35
+     - 0.28
+     - 0.47
+   * - Largest sg13_lv terminal voltage (V), at most 1.32
+     - 1.20
+     - 1.14
+     - 1.26
+     - 1.14
+     - 1.26
+   * - Largest conducting sink VCE (V), at most 1.6
+     - 1.512
+     - 1.475
+     - 1.558
+     - 1.456
+     - 1.569
+
+The sink error misses its 1 % at every corner but tt (see the design notes, "Test sink against the hv
+reference"). The comparator's offset and noise, the divider ratios, the sink currents and the ladder's
+ends that the model bench measures at its corner go into the case that the logic trains on.
 
 Training logic
 --------------

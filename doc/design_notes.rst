@@ -1610,3 +1610,92 @@ Mux4 bench on the old pre-driver
    the netlist ("Too few parameters for subcircuit type drv_pre"). The load now takes the new ports, and
    ``signoff sim signoff/lane.toml mux4`` then met every mux4 row at all five corners except ``mux4_vbc``.
 
+
+Calibration front end
+---------------------
+
+The figures in this section come from the calibration front-end bench (``benches/cal_front.sp``) run
+through ``signoff sim signoff/lane.toml calfront`` at the corner each note names, or from a scratch deck of
+the same blocks with the real bias, which is not kept. All are schematic.
+
+Test sink against the hv reference
+   The sinks mirror ``vbh`` with ten hv units each, but the bias's hv reference carries iref at a drain
+   voltage of 0.38 to 0.47 V (``vbh`` less 0.39 V over its rppd drop), and an l = 0.5 um hv unit gains
+   about 22 % of current a volt of drain voltage. Under the sink's HBT, whose base is ``vcas``, the
+   drain sits near 0.89 V, and the first cut sank 1.10 mA for 1 mA at tt (scratch deck). An rppd
+   between emitter and drain now drops it to the reference's voltage at tt, but the emitter rises with
+   temperature (0.87 V at cold, 1.00 V at hot) while the reference's drain falls, so the error swings
+   with the corner. The row ``calfront_sink_error`` is met at tt only (0.17 %) and misses at slow
+   (4.4 %) and cold (3.8 %), fast (3.7 %) and hot (4.1 %). Attempts, each at tt, cold and hot in the scratch deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Drop between emitter and drain
+        - tt
+        - cold
+        - hot
+      * - none (drain 0.89 V at tt)
+        - +10.4 %
+        - +8.3 %
+        - +12.5 %
+      * - rppd w = 2 um, l = 3 um
+        - +1.7 %
+        - -1.8 %
+        - +5.4 %
+      * - rppd l = 3.5 um (kept)
+        - +0.2 %
+        - -3.6 %
+        - +4.1 %
+      * - rppd l = 4 um
+        - -1.4 %
+        - -5.6 %
+        - +2.8 %
+      * - rsil w = 1 um, l = 70 um (positive temperature coefficient)
+        - +0.1 %
+        - -2.2 %
+        - +2.3 %, and -9.8 % at slow, +5.7 % at fast
+
+   The sinks on ``vbq`` instead (an HBT unit of the bias's replica) were 1.3 % low at tt, 7.6 % low at cold
+   and 4.7 % high at hot. No fix within the bias's present nets has been found. Holding the sink's drain
+   at the reference's drain voltage needs either that voltage or an iref copy from the bias, which is a
+   change of the bias's ports, and has not been made.
+
+Hysteresis from the latch's loads
+   The first comparator drove its SR latch straight from the regenerating nodes, and the NAND input that
+   the latch's state held at a grounded source loaded one node more than the other. At tt it decided
+   "high" for a differential input of -10 mV after a high decision. Equal inverters now buffer both
+   nodes, and the latch is built on their outputs.
+
+Kickback on the sense node
+   The divider tap has 11 kohm of source resistance and the ladder tap far less, so the comparator's
+   kickback did not reach both inputs alike. With 0.5 pF on the sense node the flip point moved by 3 mV
+   and depended on the previous decision by up to 1.1 mV (tt). With 0.15 pF on the sense node alone it
+   moved by 19 mV. cal_sense now passes the ladder tap through 2.25 rhigh units and a closed switch into
+   0.15 pF, matched to the tap's 2.22 units and its side switch, and the kickback is common to both
+   inputs: the offset is 0.02 to 0.40 mV over the corners and the history moves the flip by 0.04 to
+   0.12 mV.
+
+Time step at a clock edge
+   With a 200 ps step ceiling the comparator's transient stopped at the second clock edge with "timestep
+   too small" at fast (on the vcas diode) and cold (on ``side``). Gear integration ran through, but gave
+   flip points that moved by up to 20 mV with the first decision, and a decision 0.5 mV past the flip
+   that never came at tt. With the trapezoidal rule and a 50 ps ceiling every corner runs and the history
+   moves the flip by 0.04 to 0.12 mV at the five corners.
+
+Sink VCE with a pad pulled low
+   A pad below about vcc - 1 V saturates its sink's HBT, whose base current then pulls ``vcas`` down, and
+   the sink on the other pad saw 1.95 V of VCE at tt with both pads swept from 0 to vcc. A pad never sits
+   that low while the lane is powered (its lowest level is vcc - 0.62 V at full current), so the VCE row
+   sweeps each pad from vcc - 1 V to vcc through 50 ohm. The thin-oxide check still sweeps the pads from
+   0 to vcc.
+
+Comparator noise
+   A clocked comparator has no operating point during its decision, so the bench takes the noise of a
+   copy of the input pair, with its drains at vdd, its gates at the sense voltage and its common source
+   held where the comparator's tail sits half way through integration. The drain currents are read
+   through zero-volt sources into noiseless resistors, and the input-referred noise is integrated from
+   100 kHz (readings of one pad lie microseconds apart, so slower noise acts as offset) up to 1 / (2 T),
+   where T runs from the clock edge to the fall of the latch outputs' common mode by 0.3 V. T is 21 to
+   54 ps over the corners, so the band reaches 9 to 24 GHz, and the figure is 0.28 (cold) to 0.47 mV rms
+   (hot).

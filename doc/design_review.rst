@@ -53,7 +53,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        sg13_hv trim switches behind a vdd-to-vcc level shifter.
      - Overstress count of the lane at all five corners, and a DC sweep of termination against term_code
        in the driver bench that must be monotonic (row ``driver_term_monotonic``). The calibration
-       sinks are not built yet.
+       front-end bench holds the test sinks, dividers and comparator to rows ``calfront_lv_peak`` and
+       ``calfront_vce`` with the pads anywhere from 0 to vcc, every code and power state.
    * - DR6
      - A 64-tap ladder and 100 uA test currents resolved neither the termination nor the level trim.
      - high
@@ -64,7 +65,10 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        pad subtracted so that the offset cancels.
      - Logic bench cases ``rppd_42_ohm``, ``rppd_low``, ``nominal_long``, ``rppd_high``, ``rppd_58_ohm``,
        ``dr9_long_short_long`` and ``lsb_weak`` (termination 46 to 54 ohm on both sides and RLM at least
-       0.95). The cal bench on transistors is not built yet (pending ``dr6-cal-bench``).
+       0.95). The calibration front-end bench (``calfront``, every corner) holds the comparator's decision,
+       the dividers' loading and the sink current to rows, and the model bench trains on the comparator
+       offset and noise, divider ratios, sink currents and ladder step that it measures on the blocks at
+       its corner. The cal bench over mismatch samples is not written yet (pending ``dr6-cal-bench``).
    * - DR7
      - A current-adding 8 dB preset drew 21.5 mA and pulled a pad below the driver base, so emphasised
        symbols saturated.
@@ -259,10 +263,11 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        lands about 5 % high.
      - high
      - iref within 1 % from the host's reference. The model bench builds a case at 99 and at 101 uA, in
-       which the pad currents follow the tails measured at that iref and the test current scales with
-       it, and trains on each.
+       which the pad currents follow the tails measured at that iref and the sink currents are the test
+       sinks' own at that iref, and trains on each.
      - Rows ``termination_iref99`` and ``termination_iref101`` (model bench, both sides, 46 to 54 ohm,
-       every corner). The schematic gave 50.3 to 50.9 ohm at 99 uA and 48.9 to 50.0 ohm at 101 uA over
+       every corner), and the cal bench at its mismatch samples with iref at 99 and 101 uA, which is not
+       written yet (pending ``dr6-cal-bench``). The schematic gave 50.3 to 50.9 ohm at 99 uA and 48.9 to 50.0 ohm at 101 uA over
        the five corners.
    * - A2
      - A series sg13_hv switch at a vdd-level gate has no overdrive at cold.

@@ -12,15 +12,8 @@ LEVELS = 4
 FINE_CODES = 32
 TERM_CODES = 16
 NOMINAL_IREF_UA = 100.0
-TEST_CURRENTS_MA = (0.0, 1.0, 2.0)
-
-# The calibration blocks (ladder, divider, comparator) are not built yet, so every case carries the
-# architecture's planned figures for them, and every figure that depends on them says so.
-PLANNED_DIVIDER_RATIO = 0.4444
-PLANNED_LADDER = {"bottom_v": 0.75, "fine_step_mv": 0.2, "coarse_taps": 64, "fine_taps": 32}
-PLANNED_COMPARATOR = {"offset_mv": 5.0, "noise_mv_rms": 0.3}
-PLANNED_NOTE = ("ladder, divider and comparator are the architecture's planned figures "
-                "until the calibration blocks exist")
+ISINK_CODES = 3
+CALIBRATION_KEYS = ("divider_ratio", "sink_ma", "ladder", "comparator")
 
 
 class CaseError(Exception):
@@ -33,7 +26,17 @@ def _number(value, where):
     return float(value)
 
 
+def _entries(value):
+    if isinstance(value, (list, tuple)):
+        for item in value:
+            yield from _entries(item)
+    else:
+        yield value
+
+
 def _table(value, shape, where):
+    if any(isinstance(item, (bool, str)) or item is None for item in _entries(value)):
+        raise CaseError(f"{where} holds entries that are not numbers")
     try:
         array = np.asarray(value, dtype=float)
     except (TypeError, ValueError) as error:
@@ -53,10 +56,15 @@ def validate(case):
                 "pad_current_ma", "divider_ratio", "ladder", "comparator"):
         if key not in case:
             raise CaseError(f"case lacks {key}")
-    for key in ("vcc_v", "iref_ua", "far_end_ohm", "divider_ratio"):
+    for key in ("vcc_v", "iref_ua", "far_end_ohm"):
         if _number(case[key], key) <= 0:
             raise CaseError(f"{key} must be positive")
-    _table(case["sink_ma"], (3,), "sink_ma")
+    for side, ratio in per_side(case["divider_ratio"], "divider_ratio").items():
+        if not 0 < _number(ratio, f"divider_ratio.{side}") <= 1:
+            raise CaseError(f"divider_ratio.{side} must lie in (0, 1]")
+    for side, sinks in per_side(case["sink_ma"], "sink_ma").items():
+        if np.any(_table(sinks, (ISINK_CODES,), f"sink_ma.{side}") < 0):
+            raise CaseError(f"sink_ma.{side} holds a negative current")
     for side in SIDES:
         rterm = _table(case["rterm_ohm"].get(side), (TERM_CODES,), f"rterm_ohm.{side}")
         if np.any(rterm <= 0):
@@ -72,6 +80,15 @@ def validate(case):
     for key in ("offset_mv", "noise_mv_rms"):
         _number(case["comparator"].get(key), f"comparator.{key}")
     return case
+
+
+def per_side(value, where):
+    """A figure given once for both sides, or as {"p": ..., "n": ...}, as a dict by side."""
+    if isinstance(value, dict):
+        if set(value) != set(SIDES):
+            raise CaseError(f"{where} must hold exactly the sides p and n")
+        return dict(value)
+    return {side: value for side in SIDES}
 
 
 def load(path):
@@ -92,24 +109,27 @@ def write(path, case):
         handle.write("\n")
 
 
-def make_case(name, source, vcc, iref_ua, rterm, far_end_ohm, pad_current):
-    """Case from measured tables, with the planned calibration figures."""
-    scale = iref_ua / NOMINAL_IREF_UA
+def make_case(name, source, vcc, iref_ua, rterm, far_end_ohm, pad_current, calibration):
+    """Case from measured tables and the measured calibration blocks (divider ratio and sink
+    currents by side, ladder, comparator)."""
+    missing = [key for key in CALIBRATION_KEYS if key not in calibration]
+    if missing:
+        raise CaseError(f"calibration figures lack {', '.join(missing)}")
     case = {
         "name": name,
         "source": source,
         "vcc_v": float(vcc),
         "iref_ua": float(iref_ua),
-        # The test current is mirrored from iref, so it scales with it.
-        "sink_ma": [current * scale for current in TEST_CURRENTS_MA],
+        "sink_ma": {side: [float(i) for i in sinks]
+                    for side, sinks in per_side(calibration["sink_ma"], "sink_ma").items()},
         "rterm_ohm": {side: [float(r) for r in rterm[side]] for side in SIDES},
         "far_end_ohm": float(far_end_ohm),
         "pad_current_ma": {mode: {side: np.asarray(pad_current[mode][side], dtype=float).tolist()
                                   for side in SIDES} for mode in MODES},
-        "divider_ratio": PLANNED_DIVIDER_RATIO,
-        "ladder": dict(PLANNED_LADDER),
-        "comparator": dict(PLANNED_COMPARATOR),
-        "planned": PLANNED_NOTE,
+        "divider_ratio": {side: float(ratio)
+                          for side, ratio in per_side(calibration["divider_ratio"], "divider_ratio").items()},
+        "ladder": dict(calibration["ladder"]),
+        "comparator": dict(calibration["comparator"]),
     }
     return validate(case)
 

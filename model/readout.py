@@ -43,6 +43,16 @@ def _field(case, key):
     return case[key]
 
 
+def _sides(case, key):
+    """A figure given once for both sides, or as {"p": ..., "n": ...}, as a dict by side."""
+    value = _field(case, key)
+    if isinstance(value, dict):
+        if set(value) != set(SIDES):
+            raise CaseError(f"{key} must hold exactly the sides p and n")
+        return dict(value)
+    return {side: value for side in SIDES}
+
+
 def load_case(source):
     """Checked copy of a case, from a dict or a JSON file."""
     if isinstance(source, (str, Path)):
@@ -59,9 +69,9 @@ def load_case(source):
         raise CaseError("case name must be a string")
     _number(_field(case, "vcc_v"), "vcc_v", 0.5, 5.0)
     _number(_field(case, "iref_ua"), "iref_ua", 1.0)
-    sink = _list(_field(case, "sink_ma"), "sink_ma", ISINK_CODES)
-    for code, value in enumerate(sink):
-        _number(value, f"sink_ma[{code}]", 0.0)
+    for side, sink in _sides(case, "sink_ma").items():
+        for code, value in enumerate(_list(sink, f"sink_ma.{side}", ISINK_CODES)):
+            _number(value, f"sink_ma.{side}[{code}]", 0.0)
 
     rterm = _field(case, "rterm_ohm")
     if not isinstance(rterm, dict):
@@ -84,7 +94,8 @@ def load_case(source):
                 for symbol, value in enumerate(_list(row, f"pad_current_ma.{mode}.{side}[{fine}]", SYMBOLS)):
                     _number(value, f"pad_current_ma.{mode}.{side}[{fine}][{symbol}]", 0.0, 100.0)
 
-    _number(_field(case, "divider_ratio"), "divider_ratio", 0.01, 1.0)
+    for side, ratio in _sides(case, "divider_ratio").items():
+        _number(ratio, f"divider_ratio.{side}", 0.01, 1.0)
     ladder = _field(case, "ladder")
     if not isinstance(ladder, dict):
         raise CaseError("ladder must be an object")
@@ -110,6 +121,8 @@ class Readout:
         self.rng = np.random.default_rng(seed)
         self.presets = presets()
         self.solved = {}
+        self.sinks = _sides(self.case, "sink_ma")
+        self.ratios = _sides(self.case, "divider_ratio")
 
     def mode_of(self, codes):
         """Mode whose preset the codes hold, and their LSB main fine code."""
@@ -149,15 +162,15 @@ class Readout:
         conductance_p = 1.0 / self.case["rterm_ohm"]["p"][term]
         conductance_n = 1.0 / self.case["rterm_ohm"]["n"][term]
         conductance_far = 1.0 / self.case["far_end_ohm"]
-        sink = self.case["sink_ma"][isink_code] * 1e-3
+        sink_p, sink_n = (self.sinks[side][isink_code] * 1e-3 for side in SIDES)
         table = self.case["pad_current_ma"][mode]
         current_p, current_n = (table[side][fine][symbol] * 1e-3 for side in SIDES)
         vcc = self.case["vcc_v"]
 
         matrix = np.array([[conductance_p + conductance_far, -conductance_far],
                            [-conductance_far, conductance_n + conductance_far]])
-        source = np.array([vcc * conductance_p - current_p - sink,
-                           vcc * conductance_n - current_n - sink])
+        source = np.array([vcc * conductance_p - current_p - sink_p,
+                           vcc * conductance_n - current_n - sink_n])
         vp, vn = np.linalg.solve(matrix, source)
         return float(vp), float(vn)
 
@@ -173,7 +186,7 @@ class Readout:
             raise CaseError(f"cal_side {side} is neither 0 (p) nor 1 (n)")
         pad = self.pad_voltages(codes, symbol, isink_code)[side]
         comparator = self.case["comparator"]
-        sensed = (self.case["divider_ratio"] * pad + comparator["offset_mv"] * 1e-3
+        sensed = (self.ratios[SIDES[side]] * pad + comparator["offset_mv"] * 1e-3
                   + self.rng.normal(0.0, comparator["noise_mv_rms"] * 1e-3))
         return int(sensed > self.ladder_voltage(coarse, fine))
 

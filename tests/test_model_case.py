@@ -9,6 +9,14 @@ from model import case as case_file
 from model.levels import LevelError, deemphasis_db, rlm, walk_steps_pct
 
 
+def measured_blocks(sink=(0.0, 1.0, 2.0)):
+    """Calibration figures as the model bench hands them over."""
+    return {"divider_ratio": {"p": 0.4444, "n": 0.4440},
+            "sink_ma": {"p": list(sink), "n": list(sink)},
+            "ladder": {"bottom_v": 0.75, "fine_step_mv": 0.2, "coarse_taps": 64, "fine_taps": 32},
+            "comparator": {"offset_mv": 0.2, "noise_mv_rms": 0.35}}
+
+
 def linear_case(rterm=50.0, far_end=100.0, weight=1.0):
     """Driver of 16.5 mA split 2:1 between the planes, a unit of the LSB DAC per fine code."""
     full = 16.5
@@ -26,7 +34,7 @@ def linear_case(rterm=50.0, far_end=100.0, weight=1.0):
             currents[mode]["p"].append(rows_p)
             currents[mode]["n"].append(rows_n)
     rterms = {side: [rterm] * case_file.TERM_CODES for side in case_file.SIDES}
-    return case_file.make_case("linear", "test", 2.5, 100.0, rterms, far_end, currents)
+    return case_file.make_case("linear", "test", 2.5, 100.0, rterms, far_end, currents, measured_blocks())
 
 
 def test_levels_by_hand(progress):
@@ -98,7 +106,9 @@ def test_case_round_trip(tmp_path, progress):
     case_file.write(path, linear_case())
     back = case_file.load(path)
     assert back["rterm_ohm"]["p"][8] == 50.0
-    assert back["sink_ma"] == [0.0, 1.0, 2.0]
+    assert back["sink_ma"] == {"p": [0.0, 1.0, 2.0], "n": [0.0, 1.0, 2.0]}
+    assert back["divider_ratio"] == {"p": 0.4444, "n": 0.4440}
+    assert "planned" not in back
 
 
 def test_case_missing(tmp_path, progress):
@@ -107,7 +117,8 @@ def test_case_missing(tmp_path, progress):
         case_file.load(tmp_path / "none.json")
 
 
-@pytest.mark.parametrize("damage", ["json", "key", "shape", "nan", "negative"])
+@pytest.mark.parametrize("damage", ["json", "key", "shape", "nan", "negative", "ratio_side", "ratio_range",
+                                    "sink_shape", "sink_text"])
 def test_case_garbled(tmp_path, progress, damage):
     progress(f"garbled case ({damage}) fails")
     case = linear_case()
@@ -123,14 +134,35 @@ def test_case_garbled(tmp_path, progress, damage):
             case["rterm_ohm"]["n"][3] = float("nan")
         elif damage == "negative":
             case["rterm_ohm"]["n"][3] = -50.0
+        elif damage == "ratio_side":
+            case["divider_ratio"] = {"p": 0.4444, "x": 0.4444}
+        elif damage == "ratio_range":
+            case["divider_ratio"]["n"] = 1.5
+        elif damage == "sink_shape":
+            case["sink_ma"]["n"] = [0.0, 1.0]
+        elif damage == "sink_text":
+            case["sink_ma"]["p"][1] = "1.0"
         path.write_text(json.dumps(case))
     with pytest.raises(case_file.CaseError):
         case_file.load(path)
 
 
-def test_iref_scales_test_current(progress):
-    progress("test current follows iref")
+def test_case_takes_measured_sinks(progress):
+    progress("the case carries the sink currents measured at its iref, side by side")
     rterms = {side: [50.0] * 16 for side in "pn"}
     currents = {mode: {side: np.zeros((32, 4)).tolist() for side in "pn"} for mode in case_file.MODES}
-    case = case_file.make_case("low", "test", 2.5, 99.0, rterms, 100.0, currents)
-    assert case["sink_ma"] == pytest.approx([0.0, 0.99, 1.98])
+    blocks = measured_blocks(sink=(0.0, 0.99, 1.98))
+    blocks["sink_ma"]["n"] = [0.0, 1.0, 2.01]
+    case = case_file.make_case("low", "test", 2.5, 99.0, rterms, 100.0, currents, blocks)
+    assert case["sink_ma"]["p"] == pytest.approx([0.0, 0.99, 1.98])
+    assert case["sink_ma"]["n"] == pytest.approx([0.0, 1.0, 2.01])
+
+
+def test_case_needs_every_block(progress):
+    progress("a case without measured comparator figures is refused")
+    rterms = {side: [50.0] * 16 for side in "pn"}
+    currents = {mode: {side: np.zeros((32, 4)).tolist() for side in "pn"} for mode in case_file.MODES}
+    blocks = measured_blocks()
+    del blocks["comparator"]
+    with pytest.raises(case_file.CaseError):
+        case_file.make_case("low", "test", 2.5, 100.0, rterms, 100.0, currents, blocks)

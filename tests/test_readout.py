@@ -137,7 +137,30 @@ def test_unknown_codes_fail(progress):
         readout.pad_voltages(long_codes(), 4, 0)
 
 
-@pytest.mark.parametrize("garble", ["missing", "short_table", "text", "negative", "not_json"])
+def test_sides_carry_their_own_sink_and_ratio(progress):
+    progress("checking that each side reads with its own sink current and divider ratio")
+    case = hand_case()
+    case["sink_ma"] = {"p": [0.0, 1.0, 2.0], "n": [0.0, 1.1, 2.2]}
+    case["divider_ratio"] = {"p": 0.5, "n": 0.46}
+    readout = Readout(case, seed=1)
+    vp0, vn0 = readout.pad_voltages(long_codes(), 0, 0)
+    vp2, vn2 = readout.pad_voltages(long_codes(), 0, 2)
+    # 0.2 mA more at n: 50 ohm || 150 ohm passes 37.5 ohm at n and 12.5 ohm at p
+    assert vp0 - vp2 == pytest.approx(0.100 + 0.2e-3 * 12.5, abs=1e-9)
+    assert vn0 - vn2 == pytest.approx(0.110 - 0.2e-3 * 12.5, abs=1e-9)
+
+    # Pad p senses 0.5 x 2.125 V = 1.0625 V and pad n 0.46 x 2.375 V = 1.0925 V, not 1.1875 V
+    between = ladder_code(1.075, case)
+    assert readout.decide(long_codes(), 0, 0, 0, *between) == 0
+    assert readout.decide(long_codes(), 0, 0, 1, *between) == 1
+    above_n = ladder_code(1.1, case)
+    assert readout.decide(long_codes(), 0, 0, 1, *above_n) == 0
+    below_p = ladder_code(1.05, case)
+    assert readout.decide(long_codes(), 0, 0, 0, *below_p) == 1
+
+
+@pytest.mark.parametrize("garble", ["missing", "short_table", "text", "negative", "not_json", "one_side_ratio",
+                                    "short_side_sink", "no_comparator"])
 def test_garbled_case_fails(garble, tmp_path, progress):
     progress(f"checking that a garbled case ({garble}) fails")
     case = hand_case()
@@ -149,6 +172,12 @@ def test_garbled_case_fails(garble, tmp_path, progress):
         case["far_end_ohm"] = "100"
     elif garble == "negative":
         case["sink_ma"][2] = -2.0
+    elif garble == "one_side_ratio":
+        case["divider_ratio"] = {"p": 0.5}
+    elif garble == "short_side_sink":
+        case["sink_ma"] = {"p": [0.0, 1.0, 2.0], "n": [0.0, 1.0]}
+    elif garble == "no_comparator":
+        del case["comparator"]
     path = tmp_path / "case.json"
     path.write_text("{ not json" if garble == "not_json" else json.dumps(case))
     with pytest.raises(CaseError):
