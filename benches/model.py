@@ -238,6 +238,9 @@ def deck_text(header, netlist, ports, knobs, with_pulses, control):
     lines += ["gtestp txp 0 k_test 0 1", "gtestn txn 0 k_test 0 1",
               "iac txn txp dc 0 ac 1",
               "rlinkp txp chp 1m", "rlinkn txn chn 1m",
+              "rpackagep txp packagep 1e12", "rpackagen txn packagen 1e12",
+              "xpackagep packagep ballp ch_long_package", "xpackagen packagen balln ch_long_package",
+              "iball balln ballp dc 0 ac 0",
               "xchannel chp chn farp farn ch_long", "rfar farp farn 100", "cfarp farp 0 200f",
               "cfarn farn 0 200f", ""]
     lines += [".control"] + control + ["quit", ".endc", ".end", ""]
@@ -540,7 +543,7 @@ def load_json(path):
 def trained_control(ports, codes, preset, walk):
     trained = knob_values(codes, ports)
     untrimmed = dict(trained, lmain_fine=knob_values(preset, ports)["lmain_fine"])
-    control = ["save v(txp) v(txn) v(farp) v(farn)"]
+    control = ["save v(txp) v(txn) v(farp) v(farn) v(ballp) v(balln)"]
 
     # settled levels, trimmed and untrimmed
     control += ["echo model: settled levels"] + alter_lines(trained)
@@ -556,16 +559,31 @@ def trained_control(ports, codes, preset, walk):
         control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write walk_{name}.raw"]
         previous = values
 
-    # return loss into the pads, channel lifted off
+    # swing with FFE off, one termination step either side of the calibrated code
+    control += ["echo model: swing one termination step either side"]
+    for name, code in swing_term_codes(trained["term"], len(ports.term)).items():
+        values = knob_values(walk[0], ports, code)
+        control += alter_lines(values, previous) + ["dc vk_sym 0 3 3 vk_flip 0 1 1", f"write swing_{name}.raw"]
+        previous = values
+
+    # return loss at the package balls, channel lifted off
     control += ["echo model: return loss"] + alter_lines(trained, previous)
-    control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter vk_sym dc = 0",
-                "ac lin 161 50meg 8g", "write return_loss.raw", "alter rlinkp = 1m", "alter rlinkn = 1m"]
+    control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter rpackagep = 1m", "alter rpackagen = 1m",
+                "alter iac acmag = 0", "alter iball acmag = 1", "alter vk_sym dc = 0",
+                "ac lin 161 50meg 8g", "write return_loss.raw",
+                "alter rlinkp = 1m", "alter rlinkn = 1m", "alter rpackagep = 1e12", "alter rpackagen = 1e12",
+                "alter iball acmag = 0", "alter iac acmag = 1"]
 
     # pulse responses through the long channel
     control += ["echo model: pulse responses", "save v(farp) v(farn)",
                 f"tran {PULSE_STEP * 1e12:g}p {pulse_stop() * 1e12:.0f}p 0 {PULSE_MAX_STEP * 1e12:g}p",
                 "write pulses.raw"]
     return control
+
+
+def swing_term_codes(code, bits):
+    """Termination codes one step below and above the calibrated one, held inside the trim."""
+    return {"term_low": max(code - 1, 0), "term_high": min(code + 1, 2 ** bits - 1)}
 
 
 def walk_knobs(ports, walk):
@@ -614,7 +632,7 @@ def read_walk_tails(folder, tails, length):
 def read_return_loss(folder):
     plot = last_plot(folder, "return_loss.raw")
     frequency = np.real(plot["frequency"])
-    impedance = plot["v(txp)"] - plot["v(txn)"]
+    impedance = plot["v(ballp)"] - plot["v(balln)"]
     reflection = np.abs((impedance - 100) / (impedance + 100))
     inside = frequency <= RETURN_LOSS_STOP * (1 + 1e-9)
     return float(np.min(-20 * np.log10(reflection[inside])))
@@ -884,6 +902,10 @@ def run(folder, header, netlist, corner):
     # swing and return loss of the schematic driver
     figures.append(("swing_schematic_mvppd", float(ends[0][0]) * 1e3))
     figures.append(("return_loss_schematic_db", read_return_loss(trained)))
+    for name, code in swing_term_codes(codes["term_code"], len(ports.term)).items():
+        steady, _ = read_walk_end(trained, f"swing_{name}.raw")
+        progress(f"swing {steady * 1e3:.1f} mVppd at term_code {code}")
+        figures.append((f"swing_{name}_mvppd", float(steady) * 1e3))
 
     # eyes from the pulse responses
     pulses = read_pulses(extract_pulses(trained, corner))
