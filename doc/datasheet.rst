@@ -802,8 +802,9 @@ fine code one LSB at a time until its error changes sign and saturates at 0 or 3
      - Applied codes, same layout
      -
 
-TERM_TARGET 444 is 2 x 100 mV x 0.4444 / 0.2 mV, from the planned divider and ladder step. It must follow
-them when the calibration blocks are built.
+TERM_TARGET 444 is 2 x 100 mV x 0.4444 / 0.2 mV, from the divider ratio and the ladder step. The built
+dividers give 0.44444 at every corner (calfront bench), and the model bench read a ladder step of 0.1999 mV
+at tt, so the target holds.
 
 .. list-table:: Training steps (Icarus runs of the logic bench on the nominal case)
    :header-rows: 1

@@ -63,14 +63,18 @@ def netlist(nets):
               f"xcal_cmp cal_sense cal_reference cal_clk cal_cmp_out {vdd} {vss} strongarm",
               "ccal_cmp_out cal_cmp_out 0 20f $ synchroniser input and wire, est.", ""]
 
-    # Drain currents of the pair copy pass zero-volt sources into noiseless resistors.
-    lines += ["vcal_noise_in cal_noise_gate 0 dc 1 ac 1", "vcal_noise_cm cal_noise_cm 0 1", "vcal_noise_tail cal_noise_tail 0 0.4",
-              f"xcal_noise_p cal_noise_dp cal_noise_gate cal_noise_tail 0 sg13_lv_nmos {PAIR}",
-              f"xcal_noise_n cal_noise_dn cal_noise_cm cal_noise_tail 0 sg13_lv_nmos {PAIR}",
-              f"vcal_noise_dp {vdd} cal_noise_dp 0", f"vcal_noise_dn {vdd} cal_noise_dn 0",
-              "fcal_noise_p cal_noise_out_p 0 vcal_noise_dp 1", "fcal_noise_n cal_noise_out_n 0 vcal_noise_dn 1",
-              "rcal_noise_p cal_noise_out_p 0 1 noisy=0", "rcal_noise_n cal_noise_out_n 0 1 noisy=0", ""]
-    return lines
+    return lines + noise_pair(vdd)
+
+
+def noise_pair(vdd):
+    """Copy of the comparator's input pair for .noise. Drain currents pass zero-volt sources into
+    noiseless resistors."""
+    return ["vcal_noise_in cal_noise_gate 0 dc 1 ac 1", "vcal_noise_cm cal_noise_cm 0 1", "vcal_noise_tail cal_noise_tail 0 0.4",
+            f"xcal_noise_p cal_noise_dp cal_noise_gate cal_noise_tail 0 sg13_lv_nmos {PAIR}",
+            f"xcal_noise_n cal_noise_dn cal_noise_cm cal_noise_tail 0 sg13_lv_nmos {PAIR}",
+            f"vcal_noise_dp {vdd} cal_noise_dp 0", f"vcal_noise_dn {vdd} cal_noise_dn 0",
+            "fcal_noise_p cal_noise_out_p 0 vcal_noise_dp 1", "fcal_noise_n cal_noise_out_n 0 vcal_noise_dn 1",
+            "rcal_noise_p cal_noise_out_p 0 1 noisy=0", "rcal_noise_n cal_noise_out_n 0 1 noisy=0", ""]
 
 
 def ladder_netlist(nets):

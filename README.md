@@ -5,7 +5,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 ```
  word[255:0] @125 MHz
       |
- [tx_logic: gearbox, Gray map, PRBS7, training, registers] <-- cmp_out (model readout until the calibration blocks exist)
+ [tx_logic: gearbox, Gray map, PRBS7, training, registers] <-- cmp_out (model readout of the measured calibration blocks)
       | d_msb[7:0], d_lsb[7:0] @2 Gb/s (CMOS)     ck2 (CMOS)       ck4_0/90/180/270 (CML)     iref
       |        codes: presets, dump, trim, term_code                                              |
  [cml_in x16] ------------------------- [cml_in] -> [clk2_buf per plane]                       [bias: vbh, vbn, vbq, vcas]
@@ -22,7 +22,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. Every figure comes from one run of `.ci/run` on a clean clone of the tree at commit 0616cc0, in which all the benches shared eight cores and the run took 31 minutes. The commits after it change documents, plots and the wording of `signoff/pending` only. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The comparator, ladder and test sinks are not built yet, so the calibration reads the pads through their planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure depends on them.
+Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. Every figure comes from one run of `.ci/run` on a clean clone of the tree at commit 0616cc0, in which all the benches shared eight cores and the run took 31 minutes. The commits after it change documents, plots and the wording of `signoff/pending` only. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. That run came before the comparator, dividers, test sinks and ladder were built, so its calibration read the pads through planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure below depends on them. The model bench now measures those blocks at its corner and builds its case from them (see the datasheet's Calibration front end).
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
@@ -78,10 +78,10 @@ Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold pow
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | Leaf blocks (one subcircuit a file) and the parents `tx_retimer`, `tx_ffe`, `tx_driver`, `tx_lane` |
+| `circuits/` | Leaf blocks (one subcircuit a file) and the parents `tx_retimer`, `tx_ffe`, `tx_driver`, `tx_cal`, `tx_lane` |
 | `rtl/` | Synthesisable SystemVerilog: `tx_gearbox`, `tx_prbs7`, `tx_train`, `tx_regs`, `tx_logic` |
-| `model/` | Case files, readout of the pads through the planned comparator and ladder, presets read from the RTL, pulse responses, eyes and levels |
-| `benches/` | The lane, model, power-up and logic benches, the training run, and the retimer, mux4 and driver decks |
+| `model/` | Case files, measurement decks of the calibration blocks, readout of the pads through the comparator and ladder, presets read from the RTL, pulse responses, eyes and levels |
+| `benches/` | The lane, model, power-up and logic benches, the training run, and the retimer, mux4, driver and calibration front-end decks |
 | `measure/` | PRBS7 and Gray map, raw-file reader, slicer and eye, overstress and saturation counts |
 | `scripts/` | gm/ID tables, channel models and their check, cases, plots |
 | `tests/` | pytest tests, the logic bench's cases (`tests/cases/`) and its planted fault (`tests/faults/`) |
@@ -91,4 +91,4 @@ Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold pow
 
 ## Sign-off
 
-`.ci/run` installs what the project uses, builds with `make all`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs `make test`. The lane, model, power-up, retimer, mux4 and driver benches run at all five corners (tt, slow, fast, cold and hot), and the logic bench once. What is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
+`.ci/run` installs what the project uses, builds with `make all`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs `make test`. The lane, model, power-up, retimer, mux4, driver and calibration front-end benches run at all five corners (tt, slow, fast, cold and hot), and the logic bench once. What is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
