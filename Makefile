@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sizing channels layout plots-layout lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
+.PHONY: all sizing channels layout plots-layout ladder calref lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
 
-all: sizing channels layout
+all: sizing channels ladder layout
 
 sizing:
 	$(PYTHON) scripts/sizing.py
@@ -21,6 +21,14 @@ layout:
 
 plots-layout: layout
 	$(PYTHON) scripts/plot_layout.py
+
+# Calibration ladder netlist, generated
+ladder:
+	$(PYTHON) scripts/ladder.py
+
+# Calibration bandgap and ladder at one corner
+calref: ladder
+	signoff sim signoff/lane.toml calref --corner $(CORNER) --out build/signoff/calref_$(CORNER)
 
 # Whole transistor lane at one corner, PRBS7 through the long channel
 lane: channels
