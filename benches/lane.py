@@ -63,10 +63,12 @@ SUPPLY_NETS = {"vcc": "supply_vcc", "vdd": "supply_vdd"}
 POWER_CORNER = "tt"
 
 # Starting guesses for the bias nodes. iref is a current into a diode-connected NMOS that Newton
-# starts off, and without these the operating point failed at slow and cold.
+# starts off, and without these the operating point failed at slow and cold. The comparator's output
+# latch is given one of its two states.
 BIAS_GUESS = {"iref": 0.83, "xlane.vbh": 0.83, "xlane.vbn": 0.62, "xlane.vbq": 0.95, "xlane.vcas": 1.9,
               "xlane.vmid": 0.6,
-              "xlane.xbias.pmos_gate": 1.6, "xlane.xbias.vbq_collector": 1.8}
+              "xlane.xbias.pmos_gate": 1.6, "xlane.xbias.vbq_collector": 1.8,
+              "xlane.xcal.xcmp.q": 0, "xlane.xcal.xcmp.qb": 1.2}
 
 
 class BenchError(Exception):

@@ -1700,6 +1700,33 @@ Comparator noise
    54 ps over the corners, so the band reaches 9 to 24 GHz, and the figure is 0.28 (cold) to 0.47 mV rms
    (hot).
 
+Comparator latch in the lane's operating point
+   With tx_cal in the lane, the power-up bench's operating point with vcc at 0 and vdd up failed after
+   gmin and source stepping at tt, both with the real reference and ladder and with resistors standing in
+   for them (scratch copies of the bench run by hand). The comparator's output latch holds either state
+   at DC, and Newton found neither. The lane and power-up benches now start that latch in one state by
+   ``.nodeset``. The scratch power-up run at tt with the stand-ins then solved every state and sequence,
+   counted no overstressed device, and found 1.200 V as the largest sg13_lv terminal voltage (the sense
+   switches at vdd), in 345 s of CPU.
+
+Cal bench
+   ``benches/cal.py`` runs one ngspice process a mismatch sample, at tt. The deck holds the bias, the whole
+   driver with its pads, tx_cal on the pads (comparator, dividers, sinks, reference and ladder) and the far
+   end of 100 ohm and 200 fF a side. It measures the termination of each pad at every term_code, the pad
+   currents of both presets, the divider ratio of each side, the sink currents at codes 1 and 2 at 99, 100
+   and 101 uA and the ladder's ends, and writes each to a raw file. The same run then calls the bench
+   itself through ngspice's ``shell`` command, which builds the sample's case at 99 and at 101 uA, trains
+   the logic on each (``benches/train.py``) and writes the trained codes to a raw file that ngspice loads
+   and applies: the settled levels of the long preset are read there at each iref. The bench prints
+   ``cal.rterm_ohm`` (each pad at its trained code, from the same termination run) and ``cal.rlm``.
+
+   Three figures are not the sample's own. The comparator's offset is taken as 0, because every reading
+   is a difference of two readings of one pad and a transient of the comparator carries the whole driver
+   (the calfront bench measured 0.02 to 0.40 mV without mismatch). Its noise comes from the pair copy
+   with the integration time and tail bias of the calfront bench at tt. The pad current's step over the
+   LSB main fine code is the preset's LSB main current over its fine steps (a linear DAC), where the
+   model bench sweeps the tails on their own.
+
 Return loss and swing at the model bench
 ----------------------------------------
 
