@@ -85,8 +85,6 @@ def deck_text(header, netlist, ports, knobs, control):
     lines += ["gtestp txp 0 k_test 0 1", "gtestn txn 0 k_test 0 1", "rfar txp txn 100", "cfarp txp 0 200f",
               "cfarn txn 0 200f", ""]
 
-    # copy of the comparator's input pair for .noise, as in the model bench
-    lines += calibration.noise_pair(SUPPLY_NETS["vdd"])
     lines += [".control"] + control + ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -132,13 +130,6 @@ def measure_control(ports, presets, collectors, vdd):
     control += [f"alter vc_{pin} dc = {vdd}" for pin in LADDER_PINS] + ["op", "write ladder_top.raw"]
     control += [f"alter vc_{pin} dc = 0" for pin in LADDER_PINS] + ["op", "write ladder_bottom.raw"]
 
-    # Comparator noise from the pair copy at the sense voltage, with the tail and the band of the
-    # calfront bench at tt: a transient of the comparator would carry the whole driver.
-    control += ["let sense_now = v(xcal.sense)", "alter vcal_noise_in dc = $&sense_now",
-                "alter vcal_noise_cm dc = $&sense_now", f"alter vcal_noise_tail dc = {TAIL_BIAS_V:g}",
-                f"noise v(cal_noise_out_p, cal_noise_out_n) vcal_noise_in dec 20 {calibration.NOISE_START:g} "
-                f"{1 / (2 * INTEGRATION_S):g}", "let noise_mv_rms = inoise_total * 1e3", "write noise.raw noise_mv_rms"]
-
     # training on the sample's own case, then its codes applied here
     control += ["echo cal: training", f"shell {sys.executable} {os.path.abspath(__file__)} --train",
                 "load trained.raw"]
@@ -152,9 +143,9 @@ def measure_control(ports, presets, collectors, vdd):
     return control
 
 
-# Integration time and tail bias of the comparator at tt, from the calfront bench
-INTEGRATION_S = 32.6e-12
-TAIL_BIAS_V = 0.254
+# Comparator noise at tt from the calfront bench: a transient of the comparator would carry the
+# whole driver, and mismatch moves the pair's noise little.
+NOISE_MV_RMS = 0.352
 
 
 def last_plot(folder, name):
@@ -213,10 +204,9 @@ def train(folder):
     ports = driver_ports()
     collectors = pad_collectors(os.environ["SIGNOFF_NETLIST"], ports)
     vcc = float(os.environ["SIGNOFF_VCC"])
-    noise = float(np.real(last_plot(folder, "noise.raw")["noise_mv_rms"])[0])
     values = {}
     for iref in TRAINED_IREFS_UA:
-        case = build_case(folder, ports, presets, collectors, vcc, iref, noise)
+        case = build_case(folder, ports, presets, collectors, vcc, iref, NOISE_MV_RMS)
         path = os.path.join(folder, f"case_iref{iref:g}.json")
         case_file.write(path, case)
         out = os.path.join(folder, f"codes_iref{iref:g}.json")

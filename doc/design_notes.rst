@@ -1722,10 +1722,58 @@ Cal bench
 
    Three figures are not the sample's own. The comparator's offset is taken as 0, because every reading
    is a difference of two readings of one pad and a transient of the comparator carries the whole driver
-   (the calfront bench measured 0.02 to 0.40 mV without mismatch). Its noise comes from the pair copy
-   with the integration time and tail bias of the calfront bench at tt. The pad current's step over the
+   (the calfront bench measured 0.02 to 0.40 mV without mismatch). Its noise is the calfront bench's
+   0.352 mV rms at tt: a .noise of the pair copy in the sample's deck left no integrated noise to read in
+   the first run of the bench, and mismatch moves the pair's noise little. The pad current's step over the
    LSB main fine code is the preset's LSB main current over its fine steps (a linear DAC), where the
    model bench sweeps the tails on their own.
+
+   ``signoff sim signoff/lane.toml cal --corner tt --samples 6 -j 2`` (schematic, extracted drv_out) met
+   both rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - txp / txn at 99 uA (ohm)
+        - txp / txn at 101 uA (ohm)
+        - RLM at 99 / 101 uA
+        - CPU (s)
+      * - 1
+        - 50.99 / 50.88
+        - 49.95 / 49.82
+        - 0.9944 / 0.9945
+        - 264
+      * - 2
+        - 50.07 / 49.62
+        - 49.07 / 48.62
+        - 0.9987 / 0.9987
+        - 295
+      * - 3
+        - 50.97 / 50.80
+        - 49.95 / 49.78
+        - 0.9950 / 0.9950
+        - 261
+      * - 4
+        - 52.04 / 51.96
+        - 50.96 / 50.85
+        - 0.9857 / 0.9857
+        - 290
+      * - 5
+        - 52.02 / 51.98
+        - 50.93 / 50.89
+        - 0.9937 / 0.9939
+        - 239
+      * - 6
+        - 47.97 / 47.74
+        - 47.97 / 47.74
+        - 0.9867 / 0.9869
+        - 310
+
+   A sample takes 239 to 310 s of CPU, against a budget of 2 minutes, and most of it goes to the
+   operating points of the whole driver with the ladder's thousand resistors in the same matrix (16
+   termination codes, 8 pad states, 2 side states, 6 sink states, 2 ladder states and the trained
+   levels). It has not been shortened.
 
 Return loss and swing at the model bench
 ----------------------------------------

@@ -68,7 +68,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        0.95). The calibration front-end bench (``calfront``, every corner) holds the comparator's decision,
        the dividers' loading and the sink current to rows, and the model bench trains on the comparator
        offset and noise, divider ratios, sink currents and ladder step that it measures on the blocks at
-       its corner. The cal bench over mismatch samples is not written yet (pending ``dr6-cal-bench``).
+       its corner. The cal bench (``benches/cal.py``, six mismatch samples at tt, each trained at 99 and
+       101 uA on its own measured case, transistors) gave 47.7 to 52.0 ohm on both pads and RLM 0.986 to
+       0.999 (rows ``termination_mismatch`` and ``rlm_mismatch``).
    * - DR7
      - A current-adding 8 dB preset drew 21.5 mA and pulled a pad below the driver base, so emphasised
        symbols saturated.
@@ -266,9 +268,10 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        which the pad currents follow the tails measured at that iref and the sink currents are the test
        sinks' own at that iref, and trains on each.
      - Rows ``termination_iref99`` and ``termination_iref101`` (model bench, both sides, 46 to 54 ohm,
-       every corner), and the cal bench at its mismatch samples with iref at 99 and 101 uA, which is not
-       written yet (pending ``dr6-cal-bench``). The schematic gave 50.3 to 50.9 ohm at 99 uA and 48.9 to 50.0 ohm at 101 uA over
-       the five corners.
+       every corner), and row ``termination_mismatch`` of the cal bench, which trains each of six mismatch
+       samples at 99 and at 101 uA: 47.7 to 52.0 ohm at 99 uA and 47.7 to 51.0 ohm at 101 uA. The model
+       bench gave 50.3 to 50.9 ohm at 99 uA and 48.9 to 50.0 ohm at 101 uA over the five corners in the
+       sign-off run on 0616cc0, before the calibration blocks were built.
    * - A2
      - A series sg13_hv switch at a vdd-level gate has no overdrive at cold.
      - high
