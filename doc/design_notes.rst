@@ -1626,7 +1626,7 @@ Test sink against the hv reference
    between emitter and drain now drops it to the reference's voltage at tt, but the emitter rises with
    temperature (0.87 V at cold, 1.00 V at hot) while the reference's drain falls, so the error swings
    with the corner. The row ``calfront_sink_error`` is met at tt only (0.17 %) and misses at slow
-   (4.4 %) and cold (3.8 %), fast (3.7 %) and hot (4.1 %). Attempts, each at tt, cold and hot in the scratch deck:
+   (4.4 %), fast (3.7 %), cold (3.8 %) and hot (4.1 %). Attempts, each at tt, cold and hot in the scratch deck:
 
    .. list-table::
       :header-rows: 1
