@@ -1775,6 +1775,19 @@ Cal bench
    termination codes, 8 pad states, 2 side states, 6 sink states, 2 ladder states and the trained
    levels). It has not been shortened.
 
+Case from the measured blocks
+   The model bench measures the calibration blocks at its corner in two small decks of their own: the
+   comparator, dividers and sinks on forced pads with the bias (offset by bisection after a forced low
+   decision, noise from the pair copy, ratios, sinks at 99, 100 and 101 uA), and the reference and
+   ladder alone (their ends). Its case now carries a divider ratio and sink currents for each side, the
+   ladder's bottom and step, and the comparator's offset and noise, in place of planned figures. The
+   driver deck carries the dividers and sinks on the pads, so the termination includes their loading,
+   but not the ladder, whose thousand resistors would slow every operating point of the driver. At tt
+   (``signoff sim signoff/lane.toml model --corner tt``, schematic with the extracted output stage) the
+   bench read ratios of 0.44444 on both sides, 2.0011 mA of sink at code 2, a ladder of 0.7484 V plus
+   0.1999 mV a step, 0.205 mV of offset and 0.346 mV rms of noise, and trained term_code 9 (10 at 99 uA,
+   9 at 101 uA). The two decks took 19 and 5 s of CPU.
+
 Return loss and swing at the model bench
 ----------------------------------------
 
