@@ -1788,6 +1788,13 @@ Case from the measured blocks
    0.1999 mV a step, 0.205 mV of offset and 0.346 mV rms of noise, and trained term_code 9 (10 at 99 uA,
    9 at 101 uA). The two decks took 19 and 5 s of CPU.
 
+   That run stopped at signoff's 15-minute limit in the trained-code deck (pulse run), which the
+   extracted output stage now enters. The same bench with ``--schematic`` at tt met every row it prints
+   in 163 s of CPU: termination 49.83 and 49.71 ohm (50.86 and 50.75 at 99 uA, 49.83 and 49.71 at
+   101 uA), RLM 0.989 (0.999 untrimmed), return loss 11.24 dB, swing 833.6 mVppd, de-emphasis 0 to
+   8.57 dB in steps of 0.785 %, and a peak-distortion eye of 20.9 mV. Which part of the extracted run
+   took the time was not measured.
+
 Return loss and swing at the model bench
 ----------------------------------------
 
