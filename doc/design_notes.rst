@@ -1611,6 +1611,190 @@ Mux4 bench on the old pre-driver
    ``signoff sim signoff/lane.toml mux4`` then met every mux4 row at all five corners except ``mux4_vbc``.
 
 
+Calibration front end
+---------------------
+
+The figures in this section come from the calibration front-end bench (``benches/cal_front.sp``) run
+through ``signoff sim signoff/lane.toml calfront`` at the corner each note names, or from a scratch deck of
+the same blocks with the real bias, which is not kept. All are schematic.
+
+Test sink against the hv reference
+   The sinks mirror ``vbh`` with ten hv units each, but the bias's hv reference carries iref at a drain
+   voltage of 0.38 to 0.47 V (``vbh`` less 0.39 V over its rppd drop), and an l = 0.5 um hv unit gains
+   about 22 % of current a volt of drain voltage. Under the sink's HBT, whose base is ``vcas``, the
+   drain sits near 0.89 V, and the first cut sank 1.10 mA for 1 mA at tt (scratch deck). An rppd
+   between emitter and drain now drops it to the reference's voltage at tt, but the emitter rises with
+   temperature (0.87 V at cold, 1.00 V at hot) while the reference's drain falls, so the error swings
+   with the corner. The row ``calfront_sink_error`` is met at tt only (0.17 %) and misses at slow
+   (4.4 %), fast (3.7 %), cold (3.8 %) and hot (4.1 %). Attempts, each at tt, cold and hot in the scratch deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Drop between emitter and drain
+        - tt
+        - cold
+        - hot
+      * - none (drain 0.89 V at tt)
+        - +10.4 %
+        - +8.3 %
+        - +12.5 %
+      * - rppd w = 2 um, l = 3 um
+        - +1.7 %
+        - -1.8 %
+        - +5.4 %
+      * - rppd l = 3.5 um (kept)
+        - +0.2 %
+        - -3.6 %
+        - +4.1 %
+      * - rppd l = 4 um
+        - -1.4 %
+        - -5.6 %
+        - +2.8 %
+      * - rsil w = 1 um, l = 70 um (positive temperature coefficient)
+        - +0.1 %
+        - -2.2 %
+        - +2.3 %, and -9.8 % at slow, +5.7 % at fast
+
+   The sinks on ``vbq`` instead (an HBT unit of the bias's replica) were 1.3 % low at tt, 7.6 % low at cold
+   and 4.7 % high at hot. No fix within the bias's present nets has been found. Holding the sink's drain
+   at the reference's drain voltage needs either that voltage or an iref copy from the bias, which is a
+   change of the bias's ports, and has not been made.
+
+Hysteresis from the latch's loads
+   The first comparator drove its SR latch straight from the regenerating nodes, and the NAND input that
+   the latch's state held at a grounded source loaded one node more than the other. At tt it decided
+   "high" for a differential input of -10 mV after a high decision. Equal inverters now buffer both
+   nodes, and the latch is built on their outputs.
+
+Kickback on the sense node
+   The divider tap has 11 kohm of source resistance and the ladder tap far less, so the comparator's
+   kickback did not reach both inputs alike. With 0.5 pF on the sense node the flip point moved by 3 mV
+   and depended on the previous decision by up to 1.1 mV (tt). With 0.15 pF on the sense node alone it
+   moved by 19 mV. cal_sense now passes the ladder tap through 2.25 rhigh units and a closed switch into
+   0.15 pF, matched to the tap's 2.22 units and its side switch, and the kickback is common to both
+   inputs: the offset is 0.02 to 0.40 mV over the corners and the history moves the flip by 0.04 to
+   0.12 mV.
+
+Time step at a clock edge
+   With a 200 ps step ceiling the comparator's transient stopped at the second clock edge with "timestep
+   too small" at fast (on the vcas diode) and cold (on ``side``). Gear integration ran through, but gave
+   flip points that moved by up to 20 mV with the first decision, and a decision 0.5 mV past the flip
+   that never came at tt. With the trapezoidal rule and a 50 ps ceiling every corner runs and the history
+   moves the flip by 0.04 to 0.12 mV at the five corners.
+
+Sink VCE with a pad pulled low
+   A pad below about vcc - 1 V saturates its sink's HBT, whose base current then pulls ``vcas`` down, and
+   the sink on the other pad saw 1.95 V of VCE at tt with both pads swept from 0 to vcc. A pad never sits
+   that low while the lane is powered (its lowest level is vcc - 0.62 V at full current), so the VCE row
+   sweeps each pad from vcc - 1 V to vcc through 50 ohm. The thin-oxide check still sweeps the pads from
+   0 to vcc.
+
+Comparator noise
+   A clocked comparator has no operating point during its decision, so the bench takes the noise of a
+   copy of the input pair, with its drains at vdd, its gates at the sense voltage and its common source
+   held where the comparator's tail sits half way through integration. The drain currents are read
+   through zero-volt sources into noiseless resistors, and the input-referred noise is integrated from
+   100 kHz (readings of one pad lie microseconds apart, so slower noise acts as offset) up to 1 / (2 T),
+   where T runs from the clock edge to the fall of the latch outputs' common mode by 0.3 V. T is 21 to
+   54 ps over the corners, so the band reaches 9 to 24 GHz, and the figure is 0.28 (cold) to 0.47 mV rms
+   (hot).
+
+Comparator latch in the lane's operating point
+   With tx_cal in the lane, the power-up bench's operating point with vcc at 0 and vdd up failed after
+   gmin and source stepping at tt, both with the real reference and ladder and with resistors standing in
+   for them (scratch copies of the bench run by hand). The comparator's output latch holds either state
+   at DC, and Newton found neither. The lane and power-up benches now start that latch in one state by
+   ``.nodeset``. The scratch power-up run at tt with the stand-ins then solved every state and sequence,
+   counted no overstressed device, and found 1.200 V as the largest sg13_lv terminal voltage (the sense
+   switches at vdd), in 345 s of CPU.
+
+Cal bench
+   ``benches/cal.py`` runs one ngspice process a mismatch sample, at tt. The deck holds the bias, the whole
+   driver with its pads, tx_cal on the pads (comparator, dividers, sinks, reference and ladder) and the far
+   end of 100 ohm and 200 fF a side. It measures the termination of each pad at every term_code, the pad
+   currents of both presets, the divider ratio of each side, the sink currents at codes 1 and 2 at 99, 100
+   and 101 uA and the ladder's ends, and writes each to a raw file. The same run then calls the bench
+   itself through ngspice's ``shell`` command, which builds the sample's case at 99 and at 101 uA, trains
+   the logic on each (``benches/train.py``) and writes the trained codes to a raw file that ngspice loads
+   and applies: the settled levels of the long preset are read there at each iref. The bench prints
+   ``cal.rterm_ohm`` (each pad at its trained code, from the same termination run) and ``cal.rlm``.
+
+   Three figures are not the sample's own. The comparator's offset is taken as 0, because every reading
+   is a difference of two readings of one pad and a transient of the comparator carries the whole driver
+   (the calfront bench measured 0.02 to 0.40 mV without mismatch). Its noise is the calfront bench's
+   0.352 mV rms at tt: a .noise of the pair copy in the sample's deck left no integrated noise to read in
+   the first run of the bench, and mismatch moves the pair's noise little. The pad current's step over the
+   LSB main fine code is the preset's LSB main current over its fine steps (a linear DAC), where the
+   model bench sweeps the tails on their own.
+
+   ``signoff sim signoff/lane.toml cal --corner tt --samples 6 -j 2`` (schematic, extracted drv_out) met
+   both rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - txp / txn at 99 uA (ohm)
+        - txp / txn at 101 uA (ohm)
+        - RLM at 99 / 101 uA
+        - CPU (s)
+      * - 1
+        - 50.99 / 50.88
+        - 49.95 / 49.82
+        - 0.9944 / 0.9945
+        - 264
+      * - 2
+        - 50.07 / 49.62
+        - 49.07 / 48.62
+        - 0.9987 / 0.9987
+        - 295
+      * - 3
+        - 50.97 / 50.80
+        - 49.95 / 49.78
+        - 0.9950 / 0.9950
+        - 261
+      * - 4
+        - 52.04 / 51.96
+        - 50.96 / 50.85
+        - 0.9857 / 0.9857
+        - 290
+      * - 5
+        - 52.02 / 51.98
+        - 50.93 / 50.89
+        - 0.9937 / 0.9939
+        - 239
+      * - 6
+        - 47.97 / 47.74
+        - 47.97 / 47.74
+        - 0.9867 / 0.9869
+        - 310
+
+   A sample takes 239 to 310 s of CPU, against a budget of 2 minutes, and most of it goes to the
+   operating points of the whole driver with the ladder's thousand resistors in the same matrix (16
+   termination codes, 8 pad states, 2 side states, 6 sink states, 2 ladder states and the trained
+   levels). It has not been shortened.
+
+Case from the measured blocks
+   The model bench measures the calibration blocks at its corner in two small decks of their own: the
+   comparator, dividers and sinks on forced pads with the bias (offset by bisection after a forced low
+   decision, noise from the pair copy, ratios, sinks at 99, 100 and 101 uA), and the reference and
+   ladder alone (their ends). Its case now carries a divider ratio and sink currents for each side, the
+   ladder's bottom and step, and the comparator's offset and noise, in place of planned figures. The
+   driver deck carries the dividers and sinks on the pads, so the termination includes their loading,
+   but not the ladder, whose thousand resistors would slow every operating point of the driver. At tt
+   (``signoff sim signoff/lane.toml model --corner tt``, schematic with the extracted output stage) the
+   bench read ratios of 0.44444 on both sides, 2.0011 mA of sink at code 2, a ladder of 0.7484 V plus
+   0.1999 mV a step, 0.205 mV of offset and 0.346 mV rms of noise, and trained term_code 9 (10 at 99 uA,
+   9 at 101 uA). The two decks took 19 and 5 s of CPU.
+
+   That run stopped at signoff's 15-minute limit in the trained-code deck (pulse run), which the
+   extracted output stage now enters. The same bench with ``--schematic`` at tt met every row it prints
+   in 163 s of CPU: termination 49.83 and 49.71 ohm (50.86 and 50.75 at 99 uA, 49.83 and 49.71 at
+   101 uA), RLM 0.989 (0.999 untrimmed), return loss 11.24 dB, swing 833.6 mVppd, de-emphasis 0 to
+   8.57 dB in steps of 0.785 %, and a peak-distortion eye of 20.9 mV. Which part of the extracted run
+   took the time was not measured.
+
 Return loss and swing at the model bench
 ----------------------------------------
 
