@@ -1795,6 +1795,15 @@ Case from the measured blocks
    8.57 dB in steps of 0.785 %, and a peak-distortion eye of 20.9 mV. Which part of the extracted run
    took the time was not measured.
 
+   The time went to the swing sweeps one trim step either side of the calibrated code, each with a
+   fresh operating point that failed gmin and source stepping at tt (see "Swing beside the calibrated
+   code"). With those steps folded into the first walk entry's sweep, the bench with the extracted
+   output stage met every row it prints at tt in 182 s of CPU: termination 49.83 and 49.71 ohm (50.86 and
+   50.75 at 99 uA), return loss 10.68 dB, swing 833.6 mVppd, and a peak-distortion eye of 17.9 mV. The
+   trim moved the LSB main fine code from 16 to 15, which took RLM from 0.9990 to 0.9887 (inner level
+   70.3 mV against a third of the outer 208.7 mV). One fine code is 0.4 % of the LSB weight, and a level
+   read with 0.45 mV steps at the pad and 0.35 mV rms of comparator noise can land one code either way.
+
 Return loss and swing at the model bench
 ----------------------------------------
 
