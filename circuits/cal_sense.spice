@@ -43,6 +43,8 @@ XMpass_ln ladder_filter vdd reference vss sg13_lv_nmos w=1u l=0.13u
 XMpass_lp ladder_filter vss reference vdd sg13_lv_pmos w=2u l=0.13u
 
 * kickback hold on both inputs
-XCsense sense vss cap_cmim w=10u l=10u                                $ about 0.15 pF, 1.7 ns with the tap, so a cycle's kickback has settled by the next decision
+XCsense sense vss cap_cmim w=10u l=10u                                $ about 0.15 pF, 1.7 ns with the divider tap
+* The ladder side also sees the ladder tap's own 5 to 67 kohm, so its kickback has not settled by the
+* next decision (design review C1).
 XCreference reference vss cap_cmim w=10u l=10u
 .ends cal_sense

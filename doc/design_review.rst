@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it. Each finding below was worked as a
 concrete case at its worst corner, and the architecture was changed to answer it. The table keeps the failing
-case, its severity, the fix, and the bench, row or planned test that covers it. Rows named ``lane.*``,
+case, its severity, the fix, and the bench, row or planned test that covers it. The C rows come from a review of the calibration blocks after they were built, by a reader
+who had no part in them. Rows named ``lane.*``,
 ``retimer.*``, ``mux4.*`` and ``driver.*`` are sign-off rows of ``signoff/lane.toml``. A test that is not
 built yet stands in ``signoff/pending`` under the key given in the last column.
 
@@ -320,3 +321,45 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        row stays open.
 
        Block power sum against the lane's supply power at tt, both in the lane bench.
+   * - C1
+     - The ladder tap reaches the comparator through 4.7 to 67 kohm (fine codes 0 to 16, tt and cold) and
+       11.25 kohm of matched rhigh into about 0.15 pF, so the reference side settles with a time constant
+       near 12 ns while the logic leaves 16 ns between decisions. At tt, coarse 32, four decisions at the
+       logic's timing left the reference 0.7 mV (fine 0) to 21.7 mV (fine 16) above its DC value, and an
+       emulation of the logic's reading on the tt case with those shifts trained 45.15 ohm at vcc 2.51 V.
+       The calfront bench and the model's block deck drive the comparator from a 1 kohm stand-in for the
+       tap, where the shift is 0.08 mV.
+     - high
+     - Not fixed yet. Candidates are a low, code-independent source resistance at the tap (a buffer or a
+       lower fine string), matched buffers ahead of the comparator, or a reset phase of 8 to 10 time
+       constants with the logic's limits scaled to it.
+     - Pending ``c1-kickback``. The covering run is a calfront bench with the real ladder behind
+       cal_sense, reading the flip point at every fine code of one segment with the logic's 16-decision
+       timing, and a readout in the logic bench whose offset depends on the code.
+   * - C2
+     - The logic's fixed TERM_TARGET of 444 codes assumes 2 mA of test current, and the sinks give 1.911 to
+       2.080 mA away from tt (row ``calfront_sink_error``). With the measured ratio and step, 444 codes
+       land on 52.71 ohm at slow and 99 uA and on 47.44 ohm at hot and 101 uA, before the trim step,
+       quantisation and ladder terms.
+     - medium
+     - The sink mirror's drain must follow the hv reference's drain voltage, which needs that voltage or a
+       copy of iref from the bias. Not fixed yet.
+     - Row ``calfront_sink_error`` (pending) and the model bench's rows ``termination_iref99`` and
+       ``termination_iref101`` at every corner with the measured blocks.
+   * - C3
+     - The cal bench trains each sample on its own dividers, sinks, termination and pad currents, but with
+       the comparator's offset at 0, its noise at the tt figure of the calfront bench and the ladder as a
+       straight line between its end codes, so neither the sample's ladder INL nor C1 reaches
+       ``cal.rterm_ohm``. The coarse unit's mismatch was estimated at about 0.28 % of a 222-code drop
+       (1 sigma), against the 0.5 % ladder budget.
+     - medium
+     - Read the sample's ladder at every code and the comparator's flip at a few fine codes in the same
+       ngspice run, and build the case from those tables. Not done yet.
+     - Pending ``c3-sample-readout``.
+   * - C4
+     - At fast, a vcc ramp of 10 ns lifted vref to 1.412 V and one of 100 ns to 1.329 V, past 1.32 V on
+       the ladder's switches.
+     - medium
+     - The datasheet requires vcc to rise in 2 us or more. A weaker start-up kick removed the overshoot but
+       raised a VCE to 1.636 V at cold, so it was not kept.
+     - Row ``calref_startup`` on a 2 us ramp at every corner. Faster ramps are not covered by a row.
