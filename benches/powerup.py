@@ -18,6 +18,11 @@ from model.spice import SpiceError  # noqa: E402
 SOURCE_OHMS = 50
 IREF = 100e-6
 
+# Sources each operating-point guess comes from
+GUESS_SOURCES = {"iref": ("iref",), "xlane.vbh": ("iref",), "xlane.vbn": ("iref", "vcc"), "xlane.vbq": ("iref", "vcc"),
+                 "xlane.vcas": ("vcc",), "xlane.vmid": ("vdd",), "xlane.xbias.pmos_gate": ("vcc",),
+                 "xlane.xbias.vbq_collector": ("vcc",), "xlane.xcal.xcmp.q": (), "xlane.xcal.xcmp.qb": ("vdd",)}
+
 # Ramp points a source takes from off to full. A power of two keeps the step exact, so every sweep
 # ends on its last level.
 SEGMENT_STEPS = 32
@@ -116,7 +121,12 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
     lines.append(_wrapped("xlane", pins + ["tx_lane"]))
     lines += ["xchannel txp txn farp farn ch_long", "rfar farp farn 100",
               "cfarp farp 0 200f", "cfarn farn 0 200f", ""]
-    lines.append(".nodeset " + " ".join(f"v({node})={value}" for node, value in BIAS_GUESS.items()))
+    # Scale each guess by the sources it needs, so that a state without vcc, vdd or iref starts from
+    # guesses near its own solution. The vcc-off state with the calibration blocks failed gmin and
+    # source stepping from the full-supply guesses at tt, fast and cold.
+    guesses = [f"v({node})={{{value}*{'*'.join(f'{source}_offset' for source in GUESS_SOURCES[node])}}}"
+               if GUESS_SOURCES[node] else f"v({node})={value}" for node, value in BIAS_GUESS.items()]
+    lines.append(_wrapped(".nodeset", guesses))
 
     # reset drops the save list, so it follows every reset
     saves = ["save " + " ".join(vectors[start:start + 40]) for start in range(0, len(vectors), 40)]

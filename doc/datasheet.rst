@@ -6,9 +6,9 @@ The lane sends 32 Gb/s as 16 GBd PAM4. It takes two planes of eight 2 Gb/s CMOS 
 six HBT pairs into a 50 ohm termination at each pad. MSB carries 2/3 of the full current and LSB 1/3, so the
 pads show the four levels of a Gray-coded PAM4 symbol (MSB = b1, LSB = b1 xor b0, level = 2 MSB + LSB).
 
-All figures in this sheet are from schematic simulations with estimated wire loads, or from the training
-logic's simulation, as each table says, except in the section on the output stage layout. Only the output
-stage (drv_out) is drawn and extracted. The run that made each figure is named beside it.
+Only the output stage (drv_out) is drawn. Every bench that holds it simulates its extraction, and every other
+block is a schematic with estimated wire loads. Each table names the run that made its figures and says whether
+they come from the schematic, the extracted output stage, the model or the training logic's simulation.
 
 Pins
 ----
@@ -388,9 +388,9 @@ reads each pad's resistance to vcc from a 1 mA step at every trim code. The tabl
 At slow, the lane, model and driver benches on the extraction give the figures below beside the schematic
 (the lane bench with ``--schematic`` on the same tree, and the model bench in the run of ``.ci/run`` on
 commit 0616cc0). The training found the same codes on both (term_code 3, LSB main fine code 16). Every row
-that the three benches print is met at slow on the extraction. The model bench still prints its swing and
-return loss under their schematic names, so the specification's swing, return-loss, energy and short-channel
-rows stay unprinted there, as on the schematic.
+that the three benches print is met at slow on the extraction. In these runs the return loss was read at the
+pads. It is now read at the package balls, and the specification's swing and return-loss rows take the
+extracted driver (see the results in the README).
 
 .. list-table::
    :header-rows: 1

@@ -1990,3 +1990,32 @@ vref with and without the ladder
    DC. This shift is static, because the ladder is always connected and draws the same current at every
    code, and every vref figure here is measured with the ladder. No row bounds it, and it is not under
    0.1 mV.
+
+Sign-off run with the drawn output stage and the calibration blocks
+-------------------------------------------------------------------
+
+One run of ``.ci/run`` on a clean clone of commit c7928a5 (eight cores, 61 minutes, 343 CPU minutes)
+ended in SIGNOFF FAIL. drv_out's own configuration passed (DRC 9 s, LVS 1 s, extraction 1 s, its three
+rows met). In the lane configuration every row listed in ``signoff/pending`` failed as listed, and two
+benches failed that had met their rows before.
+
+Driver bench at hot on the extraction
+   The driver bench finished at tt, slow, fast and cold in 12 to 14 minutes but ran into its 45-minute
+   time-out at hot. From the first static state on (preset 1, the DC sweep of the symbol signs), each
+   operating point failed gmin and source stepping and the transient fallback stopped with a time step
+   too small at the bias's replica diode (``xbias.xqreplica_drop``), so the later sweeps found no
+   vectors. The same bench on the schematic output stage met every row at hot in the sign-off run on
+   commit 0616cc0. The extraction holds capacitors only, so the DC problem is the same; what changed is
+   the order in which the extracted devices enter the matrix. A run of the bench at hot with
+   ``.option itl1=400 gminsteps=40 srcsteps=40`` failed earlier, in the termination sweep. A run with
+   ``.option rshunt=1e12 itl1=400`` is recorded below.
+
+Power-up states with the calibration blocks
+   The power-up bench met both rows at slow (0 devices, 1.199 V on a ladder switch, 665 CPU s) and at
+   hot (0 devices, 1.260 V, 998 CPU s), but at tt, fast and cold the operating point with vcc at 0 and
+   vdd up failed gmin and source stepping, and every node came back not a number. The bench gives every
+   state the same operating-point guesses (vcas at 1.9 V, the bias's PMOS gate at 1.6 V and so on),
+   which are far from a solution with vcc at 0. The same state on a copy of the deck without the guesses
+   converged at tt at the first dynamic gmin stepping. Each guess is now scaled by the supplies and
+   reference that it needs (``GUESS_SOURCES`` in the bench), so the vcc-off state starts from zero on
+   the vcc nodes.

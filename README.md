@@ -15,50 +15,54 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
       v
  [tx_ffe: mux4 x6 (pre/main/post x MSB/LSB), clk_pulse x24, clk_buf x4]
       v
- [tx_driver: drv_pre x6 -> drv_out (6 HBT pairs, 2 dump pairs, rppd termination, hv trim) <- tail_seg + idac_fine on sg13_hv]
+ [tx_driver: drv_pre x6 -> drv_out (drawn: 6 HBT pairs, 2 dump pairs, rppd termination, hv trim) <- tail_seg + idac_fine on sg13_hv]
       v
  [pad_esd] -> txp/txn -> long channel -> far end 100 ohm differential, 200 fF per side
+      |
+ [tx_cal: cal_sink, cal_sense -> strongarm <- cal_ladder <- cal_vref] --> cmp_out
 ```
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet) on the project's own channel models, or from the model or the logic's simulation where the row says so. Every figure comes from one run of `.ci/run` on a clean clone of the tree at commit 0616cc0, in which all the benches shared eight cores and the run took 31 minutes. The commits after it change documents, plots and the wording of `signoff/pending` only. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. That run came before the comparator, dividers, test sinks and ladder were built, so its calibration read the pads through planned figures (0.2 mV ladder step, 5 mV offset, 0.3 mV rms noise, majority of 16), and every termination and RLM figure below depends on them. The model bench now measures those blocks at its corner and builds its case from them (see the datasheet's Calibration front end).
+The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of commit c7928a5, in which all benches shared eight cores. That run took 61 minutes and ended in SIGNOFF FAIL: the driver bench ran into its time-out at hot, and the power-up bench failed its vcc-off operating point at tt, fast and cold (see the design notes, "Sign-off run with the drawn output stage and the calibration blocks"). The commits after it change the power-up bench's operating-point guesses, documents and `signoff/pending`, and `.ci/run` has not been run on them. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel, trained codes | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
-| Bits compared | 254 | 254 | 254 | 254 | 254 | schematic, lane bench |
-| Far-end eye height, worst of three (mV) | 88.0 | 75.2 | 99.6 | 88.9 | 84.5 | schematic, lane bench |
-| Far-end eye width, worst of three (UI) | 0.406 | 0.391 | 0.414 | 0.414 | 0.398 | schematic, lane bench |
-| Model eye over the same 127 symbols (mV) | 81.2 | 69.5 | 92.6 | 83.7 | 75.9 | model from transistor pulse responses, lane bench |
-| Model against the lane, worst eye height (%) | 7.7 | 7.6 | 7.1 | 5.9 | 10.2 | model and schematic, lane bench |
-| Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 19.4 | 14.9 | 24.6 | 22.7 | 14.7 | model, model bench |
-| Termination after calibration, txp / txn (ohm) | 49.89 / 49.76 | 50.08 / 49.80 | 50.04 / 50.01 | 49.59 / 49.37 | 49.65 / 49.61 | schematic at the trained code, model bench |
-| Termination calibrated at iref 99 uA / 101 uA, worst side (ohm) | 50.92 / 49.76 | 50.94 / 48.95 | 50.04 / 50.01 | 50.51 / 49.37 | 50.76 / 49.61 | schematic, model bench |
-| RLM after trim (untrimmed) | 0.9990 (0.9990) | 0.9989 (0.9989) | 0.9986 (0.9986) | 0.9991 (0.9991) | 0.9986 (0.9986) | schematic at the trained codes, model bench |
-| Largest de-emphasis of the logic's walk (dB) | 8.55 | 8.58 | 8.54 | 8.56 | 8.56 | schematic, model bench |
-| De-emphasis with the post tap off (dB) | 2e-8 | 1.5e-6 | 4e-11 | 4e-9 | 2e-5 | schematic, model bench |
-| Largest step of the walk (% of full swing) | 0.784 | 0.785 | 0.784 | 0.784 | 0.808 | schematic, model bench |
-| Swing with FFE off (mVppd) | 835 | 752 | 926 | 838 | 812 | schematic driver, model bench (the specification's row waits for the extracted driver) |
-| Differential return loss to 8 GHz (dB) | 7.92 | 7.76 | 8.01 | 8.04 | 7.80 | schematic driver and pad, model bench (the specification's row waits for the extracted driver) |
-| Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | schematic, lane bench |
-| Largest conducting driver VCE (V) | 1.338 | 1.301 | 1.323 | 1.448 | 1.195 | schematic, lane bench |
-| Largest conducting VBC (V), against 0.4 | 0.379 | 0.388 | 0.366 | 0.392 | 0.358 | schematic, lane bench |
-| Largest sg13_lv terminal voltage over every power state (V) | 1.20 | 1.14 | 1.26 | 1.14 | 1.26 | schematic, power-up bench |
-| Devices past their limits over the power states | 0 | 0 | 0 | 0 | 0 | schematic, power-up bench |
-| Supply power of the transistor lane (mW) | 366 | 334 | 405 | 331 | 403 | schematic, lane bench |
-| Latency, lane pins to far end (ps) | 2350 | 2361 | 2342 | 2354 | 2348 | schematic, lane bench |
-| ngspice CPU of the lane transient (s), against 600 | 199 | 186 | 213 | 232 | 189 | lane bench, eight jobs sharing eight cores |
-| CPU of the model bench (s), against 180 | 151 | 205 | 137 | 132 | 170 | model bench, eight jobs sharing eight cores |
+| PRBS7 bit errors, long channel, trained codes | 0 | 0 | 0 | 0 | 0 | extracted drv_out, schematic elsewhere, lane bench |
+| Bits compared | 254 | 254 | 254 | 254 | 254 | lane bench |
+| Far-end eye height, worst of three (mV) | 85.6 | 73.3 | 96.4 | 86.0 | 81.3 | extracted drv_out, lane bench |
+| Far-end eye width, worst of three (UI) | 0.398 | 0.375 | 0.406 | 0.398 | 0.391 | extracted drv_out, lane bench |
+| Model eye over the same 127 symbols (mV) | 79.1 | 67.4 | 90.1 | 81.3 | 74.2 | model from transistor pulse responses, lane bench |
+| Model against the lane, worst eye height (%) | 7.6 | 8.0 | 6.6 | 5.4 | 8.7 | model and transistors, lane bench |
+| Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 17.9 | 11.6 | 24.0 | 19.2 | 15.0 | model, model bench |
+| Termination after calibration, txp / txn (ohm) | 49.83 / 49.71 | 51.78 / 51.52 | 47.70 / 47.65 | 52.41 / 52.21 | 47.48 / 47.41 | extracted drv_out at the trained code, model bench |
+| Termination calibrated at iref 99 uA, worst side (ohm) | 50.86 | 52.71 | 48.78 | 52.41 | 48.43 | extracted drv_out, model bench |
+| Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 47.74 to 52.04 | | | | | transistors, cal bench (readout modelled, design review C3) |
+| RLM after trim (untrimmed) | 0.9887 (0.9990) | 0.9989 (0.9989) | 0.9986 (0.9986) | 0.9991 (0.9991) | 0.9912 (0.9986) | transistors at the trained codes, model bench |
+| RLM over six mismatch samples | 0.9857 to 0.9987 | | | | | transistors, cal bench |
+| Largest de-emphasis of the logic's walk (dB) | 8.57 | 8.58 | 8.54 | 8.56 | 8.54 | model bench |
+| Largest step of the walk (% of full swing) | 0.785 | 0.785 | 0.784 | 0.784 | 0.794 | model bench |
+| Swing with FFE off (mVppd) | 834 | 765 | 904 | 862 | 795 | extracted drv_out, model bench |
+| Swing one trim step below / above the calibrated code (mVppd) | | 758 / 772 | | | | extracted drv_out, model bench |
+| Differential return loss to 8 GHz at the package balls (dB) | 10.68 | 10.13 | 11.33 | 10.04 | 11.28 | extracted drv_out, pad and package, model bench |
+| Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | lane bench |
+| Largest conducting driver VCE (V) | 1.323 | 1.282 | 1.315 | 1.411 | 1.194 | lane bench |
+| Largest conducting VBC (V), against 0.4 | 0.379 | 0.388 | 0.366 | 0.392 | 0.358 | lane bench |
+| Power-up: devices past their limits, largest sg13_lv voltage (V) | failed | 0, 1.20 | failed | failed | 0, 1.26 | power-up bench |
+| Supply power of the transistor lane (mW) | 367 | 335 | 406 | 332 | 404 | lane bench |
+| Calibration bandgap (V) and ladder step (mV) | 1.1993, 0.1999 | 1.1981, 0.1997 | 1.1988, 0.1998 | 1.2019, 0.2003 | 1.1972, 0.1995 | schematic, calref bench |
+| Test sink error at 2 mA (%), against 1 | 0.17 | 4.44 | 3.73 | 3.81 | 4.06 | schematic, calfront bench |
+| ngspice CPU of the lane transient (s), against 600 | 327 | 307 | 392 | 383 | 303 | lane bench, eight jobs sharing eight cores |
+| CPU of the model bench (s), against 180 | 232 | 331 | 233 | 193 | 278 | model bench, eight jobs sharing eight cores |
 | Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
 
-The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases: 0 failures, the out-of-range ladder ends in the time-out flag, and no output is unknown after reset. At tt the lane bench sums 358.5 mW for the lane's own blocks on their own supplies (bias 2.7, each retimer 80.0, FFE 125.2, driver 70.7), beside the 366 mW that the lane draws. The tree and the calibration blocks are not built yet, so the specification's energy row stays open. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
+The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
 
-The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures. Of the rows built so far only the model bench's CPU is missed (205 s at slow against 180 s), and the whole run took 31 minutes against its 30-minute aim.
+The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures. The calibration's review found that the comparator's kickback on the ladder tap can shift a reading by up to 21.7 mV (design review C1), which no bench covers yet, so the calibration figures above hold for the modelled readout only.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-The eye is the far-end differential voltage of the lane bench at tt on the trained codes, in the same run of `.ci/run` as the table (worst eye 88.0 mV), folded over the 127 compared symbols, with the three slicer thresholds dashed. It comes from the schematic and is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow is `doc/plots/bathtub_slow.png` (`make plots-bathtub`, a model bench run at slow on the circuits of the table, worst eye 14.9 mV at SER 1e-12 as in the sign-off run), and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`).
+The eye is the far-end differential voltage of the lane bench at tt on the trained codes, in the same run of `.ci/run` as the table (worst eye 85.6 mV, extracted drv_out), folded over the 127 compared symbols, with the three slicer thresholds dashed. It is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow, `doc/plots/bathtub_slow.png` (`make plots-bathtub`), was drawn before the output stage was drawn (schematic, worst eye 14.9 mV at SER 1e-12) and has not been redrawn, and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`). The layout of the output stage is `doc/plots/drv_out_layout.png` (`make plots-layout`).
 
 ## Getting started
 
