@@ -2008,7 +2008,11 @@ Driver bench at hot on the extraction
    commit 0616cc0. The extraction holds capacitors only, so the DC problem is the same; what changed is
    the order in which the extracted devices enter the matrix. A run of the bench at hot with
    ``.option itl1=400 gminsteps=40 srcsteps=40`` failed earlier, in the termination sweep. A run with
-   ``.option rshunt=1e12 itl1=400`` is recorded below.
+   ``.option rshunt=1e12 itl1=400`` met every driver row at hot (``signoff sim signoff/lane.toml driver
+   --corner hot``: compression 0.53 %, termination 38.3 to 51.9 ohm over the trim, swing 812 mVppd) with
+   no transient fallback, but it took 44 minutes of wall time beside other jobs, against the bench's
+   45-minute time-out, because dynamic gmin stepping still failed about 50 times. The bench now carries
+   those options. They have not been run at the other corners or through ``.ci/run``.
 
 Power-up states with the calibration blocks
    The power-up bench met both rows at slow (0 devices, 1.199 V on a ladder switch, 665 CPU s) and at
@@ -2019,3 +2023,9 @@ Power-up states with the calibration blocks
    converged at tt at the first dynamic gmin stepping. Each guess is now scaled by the supplies and
    reference that it needs (``GUESS_SOURCES`` in the bench), so the vcc-off state starts from zero on
    the vcc nodes.
+   ``signoff sim signoff/lane.toml powerup --corner tt`` then solved all four states and every sequence,
+   with no device past its limits and 1.20 V as the largest sg13_lv voltage (622 CPU s).
+   At fast the four states now solve as well. At cold the vcc-off state still fails gmin and source
+   stepping with the scaled guesses, and also on a copy of the deck without any guesses, so the guesses
+   are not its whole cause. The state has vdd at 1.13 V, vcc at 0 and every calibration block on the
+   dead supply, and the cause has not been found.
