@@ -24,7 +24,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of commit c7928a5, in which all benches shared eight cores. That run took 61 minutes and ended in SIGNOFF FAIL: the driver bench ran into its time-out at hot, and the power-up bench failed its vcc-off operating point at tt, fast and cold (see the design notes, "Sign-off run with the drawn output stage and the calibration blocks"). The commits after it change the power-up bench's operating-point guesses, documents and `signoff/pending`, and `.ci/run` has not been run on them. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
+The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of commit c7928a5, in which all benches shared eight cores. That run took 61 minutes and ended in SIGNOFF FAIL: the driver bench ran into its time-out at hot, and the power-up bench failed its vcc-off operating point at tt, fast and cold (see the design notes, "Sign-off run with the drawn output stage and the calibration blocks"). The commits after it change the power-up bench's operating-point guesses, the driver bench's solver options, documents and `signoff/pending`, and `.ci/run` has not been run on them. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
