@@ -706,8 +706,11 @@ Calibration front end
 
 ``tx_cal`` sits on the pads. Each pad is divided by a matched rhigh divider (five 5 kohm units over four, a
 ratio of 4/9), and ``cal_side`` picks one tap for the comparator (0 picks ``txp``). The ladder tap reaches the
-comparator's other input through 2.25 units of rhigh and a closed switch, so the comparator's kickback
-meets the same source on both inputs. ``cal_isink`` sinks a test current at both pads at once, from
+comparator's other input through 2.25 units of rhigh and a closed switch, which matches the divider's
+own source resistance. The ladder tap adds 5 to 67 kohm of its own, depending on the fine code, so the
+comparator's kickback on the ladder side has not settled by the next decision at the logic's 16 ns
+(design review C1, open). No bench covers this yet, and the calibration figures below come from a readout
+that leaves it out. ``cal_isink`` sinks a test current at both pads at once, from
 npn13G2 devices whose bases sit on ``vcas`` over sg13_hv mirrors on ``vbh``: one 1 mA unit on bit 0 and two
 on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). ``cal_en`` low turns
 every sink off whatever the code. The StrongARM comparator decides on each rising edge of ``cmp_clk``, and
