@@ -2025,7 +2025,7 @@ Power-up states with the calibration blocks
    the vcc nodes.
    ``signoff sim signoff/lane.toml powerup --corner tt`` then solved all four states and every sequence,
    with no device past its limits and 1.20 V as the largest sg13_lv voltage (622 CPU s).
-   At fast the four states now solve as well. At cold the vcc-off state still fails gmin and source
+   At fast the whole bench then met both rows as well (0 devices, 1.26 V, 1517 CPU s). At cold the vcc-off state still fails gmin and source
    stepping with the scaled guesses, and also on a copy of the deck without any guesses, so the guesses
    are not its whole cause. The state has vdd at 1.13 V, vcc at 0 and every calibration block on the
    dead supply, and the cause has not been found.
