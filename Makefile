@@ -31,11 +31,11 @@ calref: ladder
 	signoff sim signoff/lane.toml calref --corner $(CORNER) --out build/signoff/calref_$(CORNER)
 
 # Whole transistor lane at one corner, PRBS7 through the long channel
-lane: channels
+lane: channels layout
 	signoff sim signoff/lane.toml lane --corner $(CORNER) --out build/signoff/lane_$(CORNER)
 
 # Power states and supply sequences of the whole lane at one corner
-powerup: channels
+powerup: channels layout
 	signoff sim signoff/lane.toml powerup --corner $(CORNER) --out build/signoff/powerup_$(CORNER)
 
 # Behavioural bring-up, never part of sign-off
@@ -67,7 +67,7 @@ plots-training:
 # Model bathtub at the slow corner, from a model bench run there. signoff sim exits non-zero while
 # the rows that wait for the extracted driver stay unprinted, so its status is ignored here and the
 # plot script fails on its own when the run left no pulse responses.
-plots-bathtub: channels
+plots-bathtub: channels layout
 	-signoff sim signoff/lane.toml model --corner slow --out build/signoff/model_slow
 	$(PYTHON) scripts/plot_bathtub.py --corner slow
 

@@ -2,11 +2,12 @@ Design notes
 ============
 
 Each note records a failure met while the lane was brought up, with its cause and the fix now in the
-design. Every figure comes from a schematic simulation at the corner the note names: the lane, retimer,
-mux4 or driver bench run through ``signoff sim``, or a scratch deck of the block alone with the real bias,
-which is not kept in the repository. The Logic section's figures come from Icarus runs of the RTL around
-project-written cases, and the Model section says where a figure is the model's. Only the Output stage
-layout section has figures from an extracted layout, and it says which.
+design. Figures come from simulations at the corner each note names: a bench run through ``signoff sim``, a
+run of ``.ci/run``, or a scratch deck of the block alone with the real bias, which is not kept in the
+repository. The Logic section's figures come from Icarus runs of the RTL around project-written cases, and
+the Model section says where a figure is the model's. Notes before the Output stage layout section are from
+the schematic. From that section on, every bench that holds drv_out simulates its extraction, and each note
+says whether a figure is from the extracted output stage or the schematic.
 
 Bias
 ----
