@@ -1,0 +1,144 @@
+* Comparator kickback on the ladder tap
+.include circuits/tx_cal.spice
+
+.param tedge=83.3p
+
+* supplies and bias
+Vvcc vcc 0 {vcc}
+Vvdd vdd 0 {vdd}
+Iref vcc iref 100u
+Xbias iref vbn vbh vbq vcas vmid vcc vdd 0 bias
+.nodeset v(iref)=0.83 v(vbh)=0.83 v(vbn)=0.62 v(vbq)=0.95 v(vcas)=1.9 v(vmid)=0.6
+
+* pads through 50 ohm, set near the tap in the control section
+Vpadp padp_source 0 {vcc}
+Vpadn padn_source 0 {vcc}
+Rpadp padp_source padp 50
+Rpadn padn_source padn 50
+Cpadp padp 0 190f $ ESD and pad
+Cpadn padn 0 190f
+
+* static controls, sinks off, side p
+Vlow low 0 0
+Vhigh high 0 {vdd}
+
+* coarse 32 (c5 only), fine code set by the loop
+Vf0 f0 0 0
+Vf1 f1 0 0
+Vf2 f2 0 0
+Vf3 f3 0 0
+Vf4 f4 0 0
+
+* comparator clock, timed in the control section
+Vclk clk_source 0 pulse(0 {vdd} 1n {tedge} {tedge} {16n-tedge} 32n)
+Rclk clk_source clk 50
+
+* calibration path as the lane holds it
+Xcal low low low low low low low low high f0 f1 f2 f3 f4 low clk cmp_out padp padn vbh vcas vcc vdd 0 tx_cal
+Ccmp_out cmp_out 0 20f $ synchroniser input and wire, est.
+
+* A leak path at every node lets the decoder's floating stack nodes converge in fewer iterations.
+.option rshunt=1e12
+
+.control
+set num_threads=1
+* The header's reltol of 1e-3 lets the tap wander by 0.3 mV, above the half step judged here.
+option reltol=1e-5
+
+* The logic's comparison, cmp_clk high for two cycles of clk_word and a decision every four
+setplot const
+let high_time = 16n
+let period = 32n
+let decisions = 8
+let first_edge = 1n
+let stop = first_edge + decisions * period
+let high_flat = high_time - 83.3p
+set stop = "$&stop"
+let ref_error_mv = 0
+let input_error_mv = 0
+let worst_code = 0
+let worst_decision = 0
+let code_ref_mv = 0
+let code_input_mv = 0
+let index = 0
+let sense_ratio = 0
+let ref_dc = 0
+let sense_dc = 0
+let ref_bottom = 0
+let ref_top = 0
+let pad_now = 0
+let vdd_up = 0
+save xcal.reference xcal.sense clk vdd padp
+
+* divider ratio, and the pads near mid-segment (fine code 16 and a half)
+echo calkick: operating point
+op
+let const.vdd_up = v(vdd)
+let const.sense_ratio = v(xcal.sense) / v(padp)
+let const.pad_now = (v(xcal.reference) + 3.3m) / const.sense_ratio
+destroy
+setplot const
+alter Vpadp dc = $&pad_now
+alter Vpadn dc = $&pad_now
+alter @vclk[pulse] = [ 0 $&vdd_up $&first_edge 83.3p 83.3p $&high_flat $&period ]
+
+* decisions at fine codes across coarse segment 32, each from its operating point
+foreach code 0 8 16 24 31
+  setplot const
+  let remainder = $code
+  foreach bit 4 3 2 1 0
+    setplot const
+    let weight = 2^$bit
+    let level = 0
+    if remainder >= weight
+      let level = vdd_up
+      let remainder = remainder - weight
+    end
+    alter vf$bit dc = $&level
+  end
+
+  * The 1 ns step ceiling changes the error by under 0.01 mV against 50 ps and takes a fifth of
+  * the time points.
+  tran 50p $stop 0 1n
+  let const.ref_dc = v(xcal.reference)[0]
+  let const.sense_dc = v(xcal.sense)[0]
+  if $code = 0
+    let const.ref_bottom = const.ref_dc
+  end
+  if $code = 31
+    let const.ref_top = const.ref_dc
+  end
+  let const.code_ref_mv = 0
+  let const.code_input_mv = 0
+  let const.index = 0
+  while const.index < const.decisions
+    * The clock's corner is a breakpoint, so a time point sits on the edge.
+    let edge = const.first_edge + const.index * const.period
+    let at_edge = abs(time - edge) lt 1p
+    let ref_at = vecmax(v(xcal.reference) * at_edge)
+    let sense_at = vecmax(v(xcal.sense) * at_edge)
+    let ref_mv = (ref_at - const.ref_dc) * 1e3
+    let input_mv = ((ref_at - sense_at) - (const.ref_dc - const.sense_dc)) * 1e3
+    let const.code_ref_mv = max(const.code_ref_mv, abs(ref_mv))
+    let const.code_input_mv = max(const.code_input_mv, abs(input_mv))
+    if abs(ref_mv) >= const.ref_error_mv
+      let const.ref_error_mv = abs(ref_mv)
+      let const.worst_code = $code
+      let const.worst_decision = const.index + 1
+    end
+    let const.input_error_mv = max(const.input_error_mv, abs(input_mv))
+    let const.index = const.index + 1
+  end
+  destroy
+  setplot const
+  echo calkick: fine code $code, reference $&code_ref_mv mV and comparator input $&code_input_mv mV from DC
+end
+
+setplot const
+let step_mv = (ref_top - ref_bottom) / 31 * 1e3
+let ref_error_lsb = ref_error_mv / step_mv
+let input_error_lsb = input_error_mv / step_mv
+print sense_ratio step_mv worst_code worst_decision
+print ref_error_mv input_error_mv ref_error_lsb input_error_lsb
+.endc
+.end
