@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 
-.PHONY: all sizing channels layout plots-layout ladder calref lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
+.PHONY: all sizing channels layout plots-layout ladder calref calkick lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
 
 all: sizing channels ladder layout
 
@@ -29,6 +29,10 @@ ladder:
 # Calibration bandgap and ladder at one corner
 calref: ladder
 	signoff sim signoff/lane.toml calref --corner $(CORNER) --out build/signoff/calref_$(CORNER)
+
+# Comparator kickback behind the real ladder at one corner
+calkick: ladder
+	signoff sim signoff/lane.toml calkick --corner $(CORNER) --out build/signoff/calkick_$(CORNER)
 
 # Whole transistor lane at one corner, PRBS7 through the long channel
 lane: channels layout

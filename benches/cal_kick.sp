@@ -45,10 +45,10 @@ set num_threads=1
 * The header's reltol of 1e-3 lets the tap wander by 0.3 mV, above the half step judged here.
 option reltol=1e-5
 
-* The logic's comparison, cmp_clk high for two cycles of clk_word and a decision every four
+* The logic's comparison, cmp_clk high for two cycles of clk_word and a decision every 24
 setplot const
 let high_time = 16n
-let period = 32n
+let period = 192n
 let decisions = 8
 let first_edge = 1n
 let stop = first_edge + decisions * period
@@ -97,8 +97,8 @@ foreach code 0 8 16 24 31
     alter vf$bit dc = $&level
   end
 
-  * The 1 ns step ceiling changes the error by under 0.01 mV against 50 ps and takes a fifth of
-  * the time points.
+  * A 1 ns step ceiling at this tolerance agreed within 0.01 mV with a 200 ps ceiling at reltol 1e-4
+  * (tt, fine code 16), so the tolerance sets the step.
   tran 50p $stop 0 1n
   let const.ref_dc = v(xcal.reference)[0]
   let const.sense_dc = v(xcal.sense)[0]

@@ -708,9 +708,11 @@ Calibration front end
 ratio of 4/9), and ``cal_side`` picks one tap for the comparator (0 picks ``txp``). The ladder tap reaches the
 comparator's other input through 2.25 units of rhigh and a closed switch, which matches the divider's
 own source resistance. The ladder tap adds 5 to 67 kohm of its own, depending on the fine code, so the
-comparator's kickback on the ladder side has not settled by the next decision at the logic's 16 ns
-(design review C1, open). No bench covers this yet, and the calibration figures below come from a readout
-that leaves it out. ``cal_isink`` sinks a test current at both pads at once, from
+comparator's kickback on the ladder side decays with a time constant near 18 ns. Keep ``cmp_clk`` low for
+at least 176 ns before each rising edge, as the logic does. The kickback then moves the comparator's input
+by at most 0.055 mV at a decision, and the ladder side by at most 0.087 mV (calkick bench, schematic, every
+corner, design review C1). The calibration figures below come from a readout that leaves the kickback out.
+``cal_isink`` sinks a test current at both pads at once, from
 npn13G2 devices whose bases sit on ``vcas`` over sg13_hv mirrors on ``vbh``: one 1 mA unit on bit 0 and two
 on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). ``cal_en`` low turns
 every sink off whatever the code. The StrongARM comparator decides on each rising edge of ``cmp_clk``, and
@@ -743,7 +745,7 @@ at all times, and the model bench's termination includes them.
    * - ``cmp_clk``
      - in
      - CMOS
-     - Comparator clock, 31.25 MHz. A decision is made on the rising edge.
+     - Comparator clock, high for 16 ns and low for at least 176 ns. A decision is made on the rising edge.
    * - ``cmp_out``
      - out
      - CMOS
@@ -919,11 +921,11 @@ fine code one LSB at a time until its error changes sign and saturates at 0 or 3
    * - ``cmp_clk``
      - out
      - ``clk_word``
-     - One comparison every 4 cycles, high for 2
+     - One comparison every 24 cycles, high for 2
    * - ``cmp_out``
      - in
      - async
-     - Two-stage synchroniser, sampled 3 cycles after ``cmp_clk`` rises
+     - Two-stage synchroniser, sampled 23 cycles after ``cmp_clk`` rises
 
 .. list-table:: Registers
    :header-rows: 1
@@ -968,7 +970,7 @@ fine code one LSB at a time until its error changes sign and saturates at 0 or 3
      - TERM_LIMIT, PRESET_LIMIT, TRIM_LIMIT
      - RW
      - Time-outs in ticks of 1024 ``clk_word`` cycles (8.19 us)
-     - 64, 1, 128
+     - 384, 1, 768
    * - 0x09
      - WALK_POSITION
      - R
@@ -1004,8 +1006,8 @@ reference).
    * - Termination
      - Holds symbol 0 and searches term_code by successive approximation on the summed drops of both pads
        (test current 0 and 2 mA), then keeps the nearer of the last two codes. 20 readings
-     - about 127 us
-     - 524 us
+     - about 690 us
+     - 3.15 ms
    * - Preset
      - Loads the mode's preset, which discards any earlier trim
      - 0.3 us
@@ -1013,8 +1015,8 @@ reference).
    * - Trim
      - Reads levels 0 to 3 on one pad and steps the LSB main fine code until twice the LSB steps less the
        MSB steps changes sign
-     - 25 us with no step, 430 us at most seen
-     - 1.05 ms
+     - 138 us with no step, 2.35 ms at most seen
+     - 6.29 ms
 
 A time-out aborts its step, clears busy and leaves done at 0. A saturated trim sets done and its flag.
 

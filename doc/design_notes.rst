@@ -1684,6 +1684,114 @@ Time step at a clock edge
    that never came at tt. With the trapezoidal rule and a 50 ps ceiling every corner runs and the history
    moves the flip by 0.04 to 0.12 mV at the five corners.
 
+Kickback on the ladder side
+   The matched ladder path of "Kickback on the sense node" was sized against a stiff ladder tap, and the
+   calfront bench drives it from 1 kohm. The real tap adds the fine string and its switch, 5 to 67 kohm
+   with the fine code, so the ladder side decays with a time constant near 18 ns (tt, fine code 16, read
+   from a scratch copy of the calkick bench after a precharge edge) against 2.3 ns on the pad side. The
+   calkick bench (``benches/cal_kick.sp``) runs tx_cal as the lane holds it, with the bias on iref, the
+   real bandgap and ladder, the sinks off and the pads through 50 ohm at mid-segment. For eight comparisons
+   at the logic's timing it reads both comparator inputs against their DC values as ``cmp_clk`` rises, at
+   fine codes 0, 8, 16, 24 and 31 of coarse 32. The bandgap is the real one because no ideal source may
+   stand between the blocks, and its follower's recovery from the kicks that reach vref belongs in the
+   figure. The rows hold the ladder side (``calkick.ref_error_mv``) and the comparator's input, ladder side
+   less pad side (``calkick.input_error_mv``), to 0.1 mV. A 100 mV drop at the pad is 44.4 mV at the
+   comparator, the ladder's 0.5 % of it is 0.22 mV, and the static DNL may take half a fine step of that,
+   which leaves the other half step (0.1 mV) to the kickback.
+
+   With ``cmp_clk`` high for 16 ns in a 32 ns comparison, the logic's first timing, both rows missed by
+   two orders of magnitude at every corner (``signoff sim signoff/lane.toml calkick --corner C``,
+   schematic, worst at fine code 16 and the eighth comparison everywhere):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ladder side (mV)
+        - Comparator input (mV)
+        - Comparator input (fine steps)
+      * - tt
+        - 21.92
+        - 21.77
+        - 108.8
+      * - slow
+        - 21.42
+        - 21.14
+        - 105.8
+      * - fast
+        - 21.98
+        - 21.93
+        - 109.6
+      * - cold
+        - 20.37
+        - 19.60
+        - 97.8
+      * - hot
+        - 22.94
+        - 22.91
+        - 114.6
+
+   At tt the ladder side stood 0.86, 18.7, 21.9, 18.5 and 2.6 mV high at fine codes 0, 8, 16, 24 and 31,
+   following the fine string's source resistance. A scratch copy with 16 comparisons read 17.8 mV at fine
+   code 16 at the second comparison and 21.9 mV from the eighth on. Attempts, each in that scratch copy at
+   tt, fine code 16, with 16 comparisons at the first timing:
+
+   * 0.6 pF on both inputs in place of 0.15 pF (cap_cmim 20 by 20 um): 11.4 mV on the ladder side and
+     3.6 mV on the pad side. Each kick is smaller, but the decay is slower in proportion, and so would be
+     the ladder side's settling after a code change.
+   * An ideal unity-gain buffer between the ladder tap and cal_sense, as a bound: 0.164 mV on the ladder
+     side and 0.163 mV on the pad side. The comparator's input is then off by 0.001 mV, but at 16 ns the
+     pad side alone carries 0.16 mV, so no change at the tap can bring the ladder side under 0.1 mV. A
+     real buffer must follow the tap to within 80 mV of vdd at slow, which takes the vcc supply and hv
+     devices, and a loop gain above about 1000 to keep its own error under 0.1 % over a 44 mV drop. It
+     was not built.
+   * A lower fine string was worked out, not simulated. For the two inputs to decay alike within 0.1 mV,
+     the tap's resistance must stay under about 0.9 kohm at every code, which is less than the coarse
+     string's own 1.06 kohm at coarse 32 before any fine unit or switch is added.
+
+   The fix is in the logic. A comparison now takes 24 cycles of ``clk_word`` (192 ns), with ``cmp_clk``
+   high for the first two, so the kickback has 176 ns, near ten time constants, to settle before the next
+   decision, and ``cmp_out`` is read in the last cycle. Both rows are now met at every corner (same
+   command, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ladder side (mV)
+        - Comparator input (mV)
+        - Ladder side's worst code and comparison
+      * - tt
+        - 0.066
+        - 0.040
+        - 24, third
+      * - slow
+        - 0.087
+        - 0.055
+        - 16, fifth
+      * - fast
+        - 0.071
+        - 0.030
+        - 24, fifth
+      * - cold
+        - 0.072
+        - 0.043
+        - 16, second
+      * - hot
+        - 0.045
+        - 0.002
+        - 24, fifth
+
+   The comparator's input is worst at fine code 16 at every corner. What is left on the ladder side is
+   mostly common to both inputs: at fine code 0 the ladder side stands 0.03 to 0.06 mV off while the
+   comparator's input moves by at most 0.004 mV. A corner takes 5 to 8 minutes of ngspice. Every reading
+   now takes 5.5 times as long (4312 against 791 cycles), so the reading time-outs grew by six (TERM_LIMIT
+   384 and TRIM_LIMIT 768 ticks) and the logic bench's own limit on a training by six
+   (``benches/train.py``). The logic bench passes its 19 cases (``signoff sim signoff/lane.toml logic``),
+   with a nominal training of 969 us simulated, in 87.7 s of CPU against 28 s before. The cal and model
+   benches train through the same logic in Icarus, so their training runs lengthen as well, and neither has
+   been rerun.
+
 Sink VCE with a pad pulled low
    A pad below about vcc - 1 V saturates its sink's HBT, whose base current then pulls ``vcas`` down, and
    the sink on the other pad saw 1.95 V of VCE at tt with both pads swept from 0 to vcc. A pad never sits

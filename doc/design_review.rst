@@ -330,12 +330,15 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        The calfront bench and the model's block deck drive the comparator from a 1 kohm stand-in for the
        tap, where the shift is 0.08 mV.
      - high
-     - Not fixed yet. Candidates are a low, code-independent source resistance at the tap (a buffer or a
-       lower fine string), matched buffers ahead of the comparator, or a reset phase of 8 to 10 time
-       constants with the logic's limits scaled to it.
-     - Pending ``c1-kickback``. The covering run is a calfront bench with the real ladder behind
-       cal_sense, reading the flip point at every fine code of one segment with the logic's 16-decision
-       timing, and a readout in the logic bench whose offset depends on the code.
+     - Fixed in the logic. A comparison takes 24 cycles of ``clk_word`` with ``cmp_clk`` high for two, so
+       176 ns pass between the precharge kick and the next decision, and the reading limits grew six
+       times. At the first timing neither 0.6 pF hold capacitors (11.4 mV) nor an ideal buffer at the
+       tap, which left 0.16 mV on both inputs, brought the ladder side under 0.1 mV (design notes,
+       "Kickback on the ladder side").
+     - Bench ``calkick`` (``benches/cal_kick.sp``, tx_cal with the real bandgap and ladder at the logic's
+       timing), rows ``calkick_ref_error`` and ``calkick_input_error`` at every corner: 20.4 to 22.9 mV
+       at the first timing, and at most 0.087 mV on the ladder side and 0.055 mV at the comparator's
+       input now. The logic bench checks the new timing.
    * - C2
      - The logic's fixed TERM_TARGET of 444 codes assumes 2 mA of test current, and the sinks give 1.911 to
        2.080 mA away from tt (row ``calfront_sink_error``). With the measured ratio and step, 444 codes

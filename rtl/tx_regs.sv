@@ -82,9 +82,10 @@ module tx_regs (
     localparam logic [11:0] TERM_TARGET_DEFAULT  = 12'd444;
     localparam logic [7:0]  SETTLE_DEFAULT       = 8'd32;
     localparam logic [7:0]  LADDER_DEFAULT       = 8'd4;
-    localparam logic [15:0] TERM_LIMIT_DEFAULT   = 16'd64;
+    // The reading limits are six times their first values, as a comparison grew from 4 to 24 cycles.
+    localparam logic [15:0] TERM_LIMIT_DEFAULT   = 16'd384;
     localparam logic [15:0] PRESET_LIMIT_DEFAULT = 16'd1;
-    localparam logic [15:0] TRIM_LIMIT_DEFAULT   = 16'd128;
+    localparam logic [15:0] TRIM_LIMIT_DEFAULT   = 16'd768;
 
     function automatic logic [15:0] tap_word(input int units, input int fine);
         tap_word = {3'b000, 5'(fine), 3'b000, 5'(units)};

@@ -46,6 +46,10 @@ module tx_train (
     localparam logic [4:0]  FINE_TOP    = 5'd31;
     localparam int          TICK_BITS   = 10;
 
+    // A comparison takes 24 cycles with cmp_clk high for the first two. The other 22 cycles (176 ns)
+    // let the comparator's kickback settle on the ladder side, whose time constant is near 18 ns.
+    localparam logic [4:0]  COMPARE_LAST = 5'd23;
+
     typedef enum logic [3:0] {
         IDLE,
         TERM_READ,
@@ -72,7 +76,7 @@ module tx_train (
     logic [7:0]  read_wait;
     logic [3:0]  read_bit;
     logic [10:0] read_code;
-    logic [1:0]  read_phase;
+    logic [4:0]  read_phase;
     logic [3:0]  read_count;
     logic [4:0]  read_ones;
     logic [10:0] trial;
@@ -94,7 +98,7 @@ module tx_train (
             read_wait  <= 8'd0;
             read_bit   <= 4'd10;
             read_code  <= 11'd0;
-            read_phase <= 2'd0;
+            read_phase <= 5'd0;
             read_count <= 4'd0;
             read_ones  <= 5'd0;
             cmp_clk    <= 1'b0;
@@ -114,7 +118,7 @@ module tx_train (
 
                 READ_SETTLE: begin
                     if (read_wait == 8'd0) begin
-                        read_phase <= 2'd0;
+                        read_phase <= 5'd0;
                         read_count <= 4'd0;
                         read_ones  <= 5'd0;
                         read_state <= READ_COMPARE;
@@ -123,13 +127,13 @@ module tx_train (
                     end
                 end
 
-                // cmp_out is sampled three cycles after cmp_clk rises, past the synchroniser
+                // cmp_out is sampled in the last cycle, long past the synchroniser
                 READ_COMPARE: begin
-                    read_phase <= read_phase + 2'd1;
+                    read_phase <= read_phase == COMPARE_LAST ? 5'd0 : read_phase + 5'd1;
                     case (read_phase)
-                        2'd0: cmp_clk <= 1'b1;
-                        2'd2: cmp_clk <= 1'b0;
-                        2'd3: begin
+                        5'd0: cmp_clk <= 1'b1;
+                        5'd2: cmp_clk <= 1'b0;
+                        COMPARE_LAST: begin
                             read_ones  <= ones_total;
                             read_count <= read_count + 4'd1;
                             if (read_count == 4'd15) begin
