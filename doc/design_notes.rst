@@ -1788,9 +1788,16 @@ Kickback on the ladder side
    now takes 5.5 times as long (4312 against 791 cycles), so the reading time-outs grew by six (TERM_LIMIT
    384 and TRIM_LIMIT 768 ticks) and the logic bench's own limit on a training by six
    (``benches/train.py``). The logic bench passes its 19 cases (``signoff sim signoff/lane.toml logic``),
-   with a nominal training of 969 us simulated, in 87.7 s of CPU against 28 s before. The cal and model
-   benches train through the same logic in Icarus, so their training runs lengthen as well, and neither has
-   been rerun.
+   with a nominal training of 969 us simulated, in 87.7 s of CPU against about 28 s in the Logic section's
+   run. The cal and model benches train through the same logic in Icarus, so their training runs lengthen
+   as well, and neither has been rerun.
+
+   No circuit changed, and calref and calfront at tt and cold (``signoff sim signoff/lane.toml calref
+   --corner C --out build/signoff/kick_calref_C``, the same for calfront) still meet their rows, with
+   calfront_sink_error missed at cold as listed in signoff/pending (3.81 %). They read DNL 0.167 and 0.322
+   LSB, tap settling 20.1 and 20.5 ns, and a decision in 0.47 and 0.84 ns. The ladder side also settles
+   with the 18 ns time constant after a code change, and only the first comparison of a decision falls
+   within it (32 ns of LADDER_DEFAULT, then the comparison), which no bench covers yet.
 
 Sink VCE with a pad pulled low
    A pad below about vcc - 1 V saturates its sink's HBT, whose base current then pulls ``vcas`` down, and
