@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -14,7 +15,7 @@ if ROOT not in sys.path:
 import numpy as np  # noqa: E402
 
 from benches.model import (BIAS, CML_SWING, DRIVER, SOURCE_OHMS, SUPPLY_NETS,  # noqa: E402
-                           BenchError, alter_lines, code_level, driver_ports, knob_values, load_presets,
+                           BenchError, code_level, driver_ports, knob_values, load_presets,
                            pad_collectors)
 from measure.raw import RawError, read_raw  # noqa: E402
 from model import calibration  # noqa: E402
@@ -30,16 +31,63 @@ TRAINED_IREFS_UA = (99.0, 101.0)
 TEST_CURRENT = 2e-3
 TERM_FREQUENCY = 1e3
 REFERENCE_TERM_CODE = 8
-LADDER_PINS = [f"cal_coarse{bit}" for bit in range(calibration.COARSE_BITS)] + \
-              [f"cal_fine{bit}" for bit in range(calibration.FINE_BITS)]
-ISINK = {1: ("cal_isink0",), 2: ("cal_isink1",)}
+# Termination is measured at code 0 and at each trim bit alone, and the other codes are the sum of those
+# conductances. At the codes the training picks it is measured again.
+TERM_MEASURED = (0, 1, 2, 4, 8)
+
+# The cal knob steps one sweep through the static symbols of each preset (the long one with the p divider
+# selected, the short one with the n divider), the test sinks at codes 1 and 2 from 99 to 101 uA, and the
+# ladder at every coarse code with fine code 0 and at coarse codes 62 and 63 with fine code 31. A sweep of
+# the whole driver restarts gmin stepping at its first points, so one long sweep costs less than several.
+PARKED = -1
+SYMBOLS = 4
+SINK_STATES = ((1, 99.0), (2, 99.0), (2, 100.0), (1, 100.0), (1, 101.0), (2, 101.0))
+LADDER_STATES = tuple((coarse, 0) for coarse in range(calibration.COARSE_TAPS)) + \
+    ((calibration.COARSE_TAPS - 2, calibration.FINE_TAPS - 1), (calibration.COARSE_TAPS - 1, calibration.FINE_TAPS - 1))
+
+# The trained levels of both irefs are one sweep of the symbol and a set knob, whose second value adds
+# the second iref's steps of term code, LSB main fine code and iref.
+SET_KNOBS = ("term", "lmain_fine")
 
 
 def progress(message):
     print(f"cal: {message}", flush=True)
 
 
-def deck_text(header, netlist, ports, knobs, control):
+def cal_states(presets, ports):
+    """The cal knob's states from PARKED on: kind, key and the offsets and controls it sets."""
+    long_knobs = knob_values(presets["long"], ports, REFERENCE_TERM_CODE)
+    states = [("parked", None, {})]
+    for mode, side in zip(case_file.MODES, (0, 1)):
+        values = knob_values(presets[mode], ports, REFERENCE_TERM_CODE)
+        offsets = {name: value - long_knobs[name] for name, value in values.items() if value != long_knobs[name]}
+        states += [("pads", (mode, symbol), dict(offsets, sym=symbol, cal_side=side)) for symbol in range(SYMBOLS)]
+    for code, iref in SINK_STATES:
+        states.append(("sink", (code, iref), {"cal_en": 1, f"cal_isink{code - 1}": 1, "iref_step": iref - IREFS_UA[0]}))
+    for coarse, fine in LADDER_STATES:
+        states.append(("ladder", (coarse, fine), {"coarse": coarse, "fine": fine}))
+    return states
+
+
+def state_values(states, name):
+    return [settings.get(name, 0) for _, _, settings in states]
+
+
+def rows(states, kind):
+    """Row of each state of a kind in the cal knob's sweep, which starts after PARKED."""
+    return {key: index - 1 for index, (state_kind, key, _) in enumerate(states) if state_kind == kind}
+
+
+def pwl_of_state(values):
+    """B-source expression that holds each value over its state of the cal knob, from PARKED on."""
+    points = []
+    for index, value in enumerate(values):
+        state = PARKED + index
+        points += [f"{state - 0.3:g}", f"{value:g}", f"{state + 0.3:g}", f"{value:g}"]
+    return f"pwl(v(k_cal), {', '.join(points)})"
+
+
+def deck_text(header, netlist, ports, knobs, states, control):
     """Bias, whole driver with its pads, tx_cal on the pads and the far end; no channel at DC."""
     bias_ports = spice.subckt_ports(os.path.join(ROOT, BIAS), "bias")
     cal_ports = spice.subckt_ports(os.path.join(ROOT, CAL), "tx_cal")
@@ -52,9 +100,23 @@ def deck_text(header, netlist, ports, knobs, control):
               "iiref 0 iref_source 100u", f"riref iref_source iref {SOURCE_OHMS}",
               spice.wrapped("xbias", [SUPPLY_NETS.get(p, p) for p in bias_ports] + ["bias"]), ""]
 
-    # knobs and the driver's static inputs through 50 ohm
+    # knobs, some offset by the cal or set knob, and the driver's static inputs through 50 ohm
+    step = TRAINED_IREFS_UA[1] - TRAINED_IREFS_UA[0]
+    lines += [f"vk_cal k_cal 0 dc {PARKED}", "vk_set k_set 0 dc 0",
+              f"biref_step 0 iref_source i = 1e-6 * ({pwl_of_state(state_values(states, 'iref_step'))} + "
+              f"{step:g} * u(v(k_set) - 0.5))"]
+    offset = {name for _, _, settings in states for name in settings}
     for name, value in dict(knobs, test=0, sym=0).items():
-        lines.append(f"vk_{name} k_{name} 0 dc {value}")
+        terms = [f"v(k_{name}_base)"]
+        if name in offset:
+            terms.append(pwl_of_state(state_values(states, name)))
+        if name in SET_KNOBS:
+            lines.append(f"vk_{name}_step k_{name}_step 0 dc 0")
+            terms.append(f"v(k_{name}_step) * u(v(k_set) - 0.5)")
+        if len(terms) == 1:
+            lines.append(f"vk_{name} k_{name} 0 dc {value}")
+        else:
+            lines += [f"vk_{name} k_{name}_base 0 dc {value}", f"bk_{name} k_{name} 0 v = {' + '.join(terms)}"]
     lines += ["bbit_m bit_m 0 v = u(v(k_sym) - 1.5)",
               "bbit_l bit_l 0 v = u(v(k_sym) - 0.5) - u(v(k_sym) - 1.5) + u(v(k_sym) - 2.5)"]
     for pin, (prefix, tap, side) in ports.data.items():
@@ -67,17 +129,29 @@ def deck_text(header, netlist, ports, knobs, control):
                   f"rcode_{pin} code_{pin} {pin} {SOURCE_OHMS}"]
     lines.append(spice.wrapped("xdriver", [SUPPLY_NETS.get(p, p) for p in ports.ports] + ["tx_driver"]))
 
-    # tx_cal's controls, each a source through 50 ohm, all low, and its comparator idle
+    # tx_cal's controls through 50 ohm, all but the comparator clock from the cal knob
+    for knob in ("coarse", "fine"):
+        lines.append(f"bk_{knob} k_{knob} 0 v = {pwl_of_state(state_values(states, knob))}")
     names = []
     for port in cal_ports:
-        if port in ("txp", "txn", "vbh", "vcas", "vss"):
+        if port in ("vbh", "vcas", "vss"):
             names.append(port)
+        elif port in ("txp", "txn"):
+            lines.append(f"vcal_{port} {port} cal_{port} 0")
+            names.append(f"cal_{port}")
         elif port in SUPPLY_NETS:
             names.append(SUPPLY_NETS[port])
         elif port == "cmp_out":
             names.append("cmp_out")
         else:
-            lines += [f"vc_{port} c_{port} 0 0", f"rc_{port} c_{port} {port} {SOURCE_OHMS}"]
+            if match := re.fullmatch(r"cal_(coarse|fine)(\d)", port):
+                level = f"{{vdd}} * {code_level(match.group(1), int(match.group(2)), 'binary')}"
+                lines.append(f"bc_{port} c_{port} 0 v = {level}")
+            elif port in offset:
+                lines.append(f"bc_{port} c_{port} 0 v = {{vdd}} * {pwl_of_state(state_values(states, port))}")
+            else:
+                lines.append(f"vc_{port} c_{port} 0 0")
+            lines.append(f"rc_{port} c_{port} {port} {SOURCE_OHMS}")
             names.append(port)
     lines += [spice.wrapped("xcal", names + ["tx_cal"]), "ccmp_out cmp_out 0 20f"]
 
@@ -89,57 +163,41 @@ def deck_text(header, netlist, ports, knobs, control):
     return "\n".join(lines)
 
 
-def sink_vector(side, unit):
-    return f"@q.xcal.xsink.xq{side}{unit}.qnpn13g2[ic]"
+def termination_control(codes, name):
+    """Each pad's impedance at 1 kHz at term codes, both pads carrying half the test current."""
+    control = ["alter rfar = 1e9", f"alter vk_test dc = {TEST_CURRENT / 2:g}", "alter vk_test acmag = 1",
+               "set appendwrite"]
+    for code in codes:
+        control += [f"alter vk_term dc = {code}", f"ac lin 1 {TERM_FREQUENCY:g} {TERM_FREQUENCY:g}", f"write {name}"]
+    return control + ["unset appendwrite", "alter rfar = 100", "alter vk_test dc = 0", "alter vk_test acmag = 0",
+                      f"alter vk_term dc = {REFERENCE_TERM_CODE}"]
 
 
-def measure_control(ports, presets, collectors, vdd):
-    """Everything the sample's case needs, written to cal_measured.raw, then training and the trained codes."""
-    saves = ["v(txp)", "v(txn)", "v(xcal.sense)", "v(xcal.tap)"] + collectors["p"] + collectors["n"]
-    saves += [sink_vector(side, unit) for side in "pn" for unit in range(3)]
+def measure_control(collectors, states):
+    """Everything the sample's case needs, written to raw files, then training and the trained codes. The
+    driver's knobs stay at the long preset and the reference term code but where a sweep offsets them."""
+    saves = ["v(txp)", "v(txn)", "v(xcal.sense)", "v(xcal.tap)", "i(vcal_txp)", "i(vcal_txn)"]
+    saves += collectors["p"] + collectors["n"]
     control = ["set num_threads=1"] + ["save " + " ".join(saves[i:i + 20]) for i in range(0, len(saves), 20)]
-    long_knobs = knob_values(presets["long"], ports, REFERENCE_TERM_CODE)
 
-    # termination of each pad against term_code, from a common-mode current on both pads
-    control += ["echo cal: termination", "alter rfar = 1e9", f"alter vk_test dc = {TEST_CURRENT / 2:g}",
-                "alter vk_test acmag = 1", "set appendwrite"] + alter_lines(long_knobs)
-    for code in range(case_file.TERM_CODES):
-        control += [f"alter vk_term dc = {code}", f"ac lin 1 {TERM_FREQUENCY:g} {TERM_FREQUENCY:g}", "write term.raw"]
-    control += ["unset appendwrite", "alter rfar = 100", "alter vk_test dc = 0", "alter vk_test acmag = 0",
-                f"alter vk_term dc = {REFERENCE_TERM_CODE}"]
+    # termination at code 0 and each trim bit alone
+    control += ["echo cal: termination"] + termination_control(TERM_MEASURED, "term.raw")
 
-    # static symbols of each mode's preset
-    control += ["echo cal: pad currents"]
-    previous = long_knobs
-    for mode in case_file.MODES:
-        values = knob_values(presets[mode], ports, REFERENCE_TERM_CODE)
-        control += alter_lines(values, previous) + ["dc vk_sym 0 3 1", f"write pads_{mode}.raw"]
-        previous = values
-    control += alter_lines(long_knobs, previous)
-
-    # divider ratios, sinks at each iref and ladder ends, each an operating point of the whole sample
-    control += ["echo cal: calibration blocks", "op", "write blocks_side0.raw",
-                f"alter vc_cal_side dc = {vdd}", "op", "write blocks_side1.raw", "alter vc_cal_side dc = 0",
-                f"alter vc_cal_en dc = {vdd}"]
-    for iref in IREFS_UA:
-        control.append(f"alter iiref dc = {iref:g}u")
-        for code, pins in ISINK.items():
-            control += [f"alter vc_{pin} dc = {vdd}" for pin in pins] + ["op", f"write sink{code}_iref{iref:g}.raw"]
-            control += [f"alter vc_{pin} dc = 0" for pin in pins]
-    control += [f"alter iiref dc = {IREFS_UA[0]:g}u", "alter vc_cal_en dc = 0"]
-    control += [f"alter vc_{pin} dc = {vdd}" for pin in LADDER_PINS] + ["op", "write ladder_top.raw"]
-    control += [f"alter vc_{pin} dc = 0" for pin in LADDER_PINS] + ["op", "write ladder_bottom.raw"]
+    # pad currents, divider ratios, sinks and the ladder's taps through its tap port
+    control += ["echo cal: pads, sinks and ladder", f"dc vk_cal 0 {len(states) - 2} 1", "write cal_states.raw"]
 
     # training on the sample's own case, then its codes applied here
     control += ["echo cal: training", f"shell {sys.executable} {os.path.abspath(__file__)} --train",
                 "load trained.raw"]
-    for iref in TRAINED_IREFS_UA:
-        tag = f"{iref:g}"
-        control += [f"set term_iref{tag} = \"$&term_iref{tag}\"", f"set fine_iref{tag} = \"$&fine_iref{tag}\""]
-    for iref in TRAINED_IREFS_UA:
-        tag = f"{iref:g}"
-        control += [f"alter iiref dc = {tag}u", f"alter vk_term dc = $term_iref{tag}",
-                    f"alter vk_lmain_fine dc = $fine_iref{tag}", "dc vk_sym 0 3 1", f"write levels_iref{tag}.raw"]
+    first, second = (f"term_iref{iref:g}" for iref in TRAINED_IREFS_UA)
+    for name in (first, second, f"fine_iref{TRAINED_IREFS_UA[0]:g}", "term_step", "fine_step"):
+        control.append(f"set {name} = \"$&{name}\"")
+    control += ["echo cal: trained codes"] + termination_control([f"${first}"], f"{first}.raw")
+    control += [f"if ${second} ne ${first}"] + termination_control([f"${second}"], f"{second}.raw") + ["end"]
+    control += [f"alter iiref dc = {TRAINED_IREFS_UA[0]:g}u", f"alter vk_term dc = ${first}",
+                f"alter vk_lmain_fine dc = $fine_iref{TRAINED_IREFS_UA[0]:g}", "alter vk_term_step dc = $term_step",
+                "alter vk_lmain_fine_step dc = $fine_step", f"dc vk_sym 0 {SYMBOLS - 1} 1 vk_set 0 1 1",
+                "write levels.raw"]
     return control
 
 
@@ -152,28 +210,72 @@ def last_plot(folder, name):
     return read_raw(os.path.join(folder, name))[-1]
 
 
-def point(folder, name, vector):
-    return float(np.real(last_plot(folder, name)[vector])[0])
-
-
-def build_case(folder, ports, presets, collectors, vcc, iref, noise):
-    """The sample's case at one iref, from its own runs."""
+def terminations(folder):
+    """Each pad's termination at every code, from code 0 and each trim bit alone."""
     plots = read_raw(os.path.join(folder, "term.raw"))
-    if len(plots) != case_file.TERM_CODES:
-        raise BenchError(f"termination run holds {len(plots)} codes")
-    rterm = {side: [-float(np.real(plot[f"v(tx{side})"])[0]) for plot in plots] for side in "pn"}
+    if len(plots) != len(TERM_MEASURED):
+        raise BenchError(f"termination run holds {len(plots)} codes, not {len(TERM_MEASURED)}")
+    rterm = {}
+    for side in "pn":
+        conductance = {code: -1 / float(np.real(plot[f"v(tx{side})"])[0]) for code, plot in zip(TERM_MEASURED, plots)}
+        rterm[side] = [1 / (conductance[0] + sum(conductance[bit] - conductance[0] for bit in TERM_MEASURED[1:]
+                                                 if code & bit)) for code in range(case_file.TERM_CODES)]
+    return rterm
+
+
+def state_vector(sweep, states, kind, vector):
+    """A vector of the cal knob's sweep at each state of a kind, by the state's key."""
+    values = np.real(sweep[vector])
+    return {key: float(values[row]) for key, row in rows(states, kind).items()}
+
+
+def sink_currents(sweep, states):
+    """Test sink current of each side (mA) at each of SINK_STATES, through tx_cal's pad ports. The
+    dividers' share is the current the pad gives tx_cal with the sinks off, scaled to the pad voltage."""
+    currents = {}
+    for side in "pn":
+        into = state_vector(sweep, states, "sink", f"i(vcal_tx{side})")
+        pad = state_vector(sweep, states, "sink", f"v(tx{side})")
+        idle = {name: state_vector(sweep, states, "pads", name)[("long", 0)]
+                for name in (f"i(vcal_tx{side})", f"v(tx{side})")}
+        divider = idle[f"i(vcal_tx{side})"] / idle[f"v(tx{side})"]
+        currents[side] = {key: (into[key] - divider * pad[key]) * 1e3 for key in into}
+    return currents
+
+
+def ladder_table(sweep, states):
+    """The ladder's tap at every code. Each coarse code is read at fine code 0, and the fine string's
+    share of a segment at fine code 31 is read once below the top segment, whose span it then gives.
+    Fine codes between are spaced evenly over the segment."""
+    taps = state_vector(sweep, states, "ladder", "v(xcal.tap)")
+    coarse, fine_top = calibration.COARSE_TAPS, calibration.FINE_TAPS - 1
+    nodes = np.array([taps[(code, 0)] for code in range(coarse)])
+    share = (taps[(coarse - 2, fine_top)] - nodes[-2]) / (nodes[-1] - nodes[-2])
+    spans = np.append(np.diff(nodes), (taps[(coarse - 1, fine_top)] - nodes[-1]) / share)
+    table = nodes[:, None] + spans[:, None] * share * np.arange(calibration.FINE_TAPS)[None, :] / fine_top
+    if not np.all(np.diff(table.ravel()) > 0):
+        raise BenchError("the ladder's taps do not rise with the code")
+    return table
+
+
+def build_case(folder, presets, collectors, states, vcc, iref, noise):
+    """The sample's case at one iref, from its own runs."""
+    rterm = terminations(folder)
+    sweep = last_plot(folder, "cal_states.raw")
+    if np.real(sweep["v(txp)"]).size != len(states) - 1:
+        raise BenchError(f"the cal knob's sweep holds {np.real(sweep['v(txp)']).size} states, not {len(states) - 1}")
 
     # sinks and iref scale: the driver's tails mirror the same vbh as the sinks
-    sinks = {side: [0.0] + [sum(point(folder, f"sink{code}_iref{iref:g}.raw", f"i({sink_vector(side, unit)})")
-                                for unit in range(3)) * 1e3 for code in (1, 2)] for side in "pn"}
-    nominal = sum(point(folder, f"sink2_iref{IREFS_UA[0]:g}.raw", f"i({sink_vector('p', unit)})") for unit in range(3))
-    scale = sum(point(folder, f"sink2_iref{iref:g}.raw", f"i({sink_vector('p', unit)})") for unit in range(3)) / nominal
+    measured = sink_currents(sweep, states)
+    sinks = {side: [0.0] + [measured[side][(code, iref)] for code in (1, 2)] for side in "pn"}
+    scale = measured["p"][(2, iref)] / measured["p"][(2, IREFS_UA[0])]
 
     # Pad currents at the preset, widened over the LSB main fine code by the pair's own current: a fine
     # step is 1/16 of a unit, and the preset's LSB main tap holds units x 16 + fine steps.
     currents = {}
     for mode in case_file.MODES:
-        plot = last_plot(folder, f"pads_{mode}.raw")
+        plot = {f"i({n})": np.array([state_vector(sweep, states, "pads", f"i({n})")[(mode, symbol)]
+                                     for symbol in range(SYMBOLS)]) for side in "pn" for n in collectors[side]}
         units, fine = presets[mode]["lsb"]["main"]
         table = {side: sum(np.real(plot[f"i({n})"]) for n in collectors[side]) * 1e3 * scale for side in "pn"}
         steer = {side: sum((np.real(plot[f"i({n})"]) for n in collectors[side] if "lmain" in n), np.zeros(4)) * 1e3
@@ -185,14 +287,14 @@ def build_case(folder, ports, presets, collectors, vcc, iref, noise):
             currents[mode][side] = [(table[side] + carries * (code - fine) * step).tolist()
                                     for code in range(case_file.FINE_CODES)]
 
-    bottom = point(folder, "ladder_bottom.raw", "v(xcal.tap)")
-    top = point(folder, "ladder_top.raw", "v(xcal.tap)")
-    ratio = {"p": point(folder, "blocks_side0.raw", "v(xcal.sense)") / point(folder, "blocks_side0.raw", "v(txp)"),
-             "n": point(folder, "blocks_side1.raw", "v(xcal.sense)") / point(folder, "blocks_side1.raw", "v(txn)")}
+    table = ladder_table(sweep, states)
+    ratio = {side: state_vector(sweep, states, "pads", "v(xcal.sense)")[(mode, 0)] /
+             state_vector(sweep, states, "pads", f"v(tx{side})")[(mode, 0)] for side, mode in zip("pn", case_file.MODES)}
     steps = calibration.COARSE_TAPS * calibration.FINE_TAPS - 1
     blocks = {"divider_ratio": ratio, "sink_ma": sinks,
-              "ladder": {"bottom_v": bottom, "fine_step_mv": (top - bottom) / steps * 1e3,
-                         "coarse_taps": calibration.COARSE_TAPS, "fine_taps": calibration.FINE_TAPS},
+              "ladder": {"bottom_v": table[0, 0], "fine_step_mv": (table[-1, -1] - table[0, 0]) / steps * 1e3,
+                         "coarse_taps": calibration.COARSE_TAPS, "fine_taps": calibration.FINE_TAPS,
+                         "tap_v": table.tolist()},
               "comparator": {"offset_mv": 0.0, "noise_mv_rms": noise}}
     source = f"the cal bench's transistor run of one mismatch sample at tt, iref {iref:g} uA"
     return case_file.make_case(f"sample_iref{iref:g}", source, vcc, iref, rterm, 100.0, currents, blocks)
@@ -204,9 +306,10 @@ def train(folder):
     ports = driver_ports()
     collectors = pad_collectors(os.environ["SIGNOFF_NETLIST"], ports)
     vcc = float(os.environ["SIGNOFF_VCC"])
+    states = cal_states(presets, ports)
     values = {}
     for iref in TRAINED_IREFS_UA:
-        case = build_case(folder, ports, presets, collectors, vcc, iref, NOISE_MV_RMS)
+        case = build_case(folder, presets, collectors, states, vcc, iref, NOISE_MV_RMS)
         path = os.path.join(folder, f"case_iref{iref:g}.json")
         case_file.write(path, case)
         out = os.path.join(folder, f"codes_iref{iref:g}.json")
@@ -221,6 +324,9 @@ def train(folder):
         values[f"term_iref{iref:g}"] = codes["term_code"]
         values[f"fine_iref{iref:g}"] = codes["lsb"]["main"][1]
         progress(f"iref {iref:g} uA: trained term_code {codes['term_code']}, LSB main {codes['lsb']['main']}")
+    first, second = (f"{iref:g}" for iref in TRAINED_IREFS_UA)
+    values["term_step"] = values[f"term_iref{second}"] - values[f"term_iref{first}"]
+    values["fine_step"] = values[f"fine_iref{second}"] - values[f"fine_iref{first}"]
     write_ascii_raw(os.path.join(folder, "trained.raw"), "trained", values)
 
 
@@ -241,31 +347,34 @@ def main():
     started = time.process_time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
     presets = load_presets()
     ports = driver_ports()
     collectors = pad_collectors(netlist, ports)
     spice.write_spiceinit(folder)
     knobs = knob_values(presets["long"], ports, REFERENCE_TERM_CODE)
+    states = cal_states(presets, ports)
     with open(os.path.join(folder, "measure.sp"), "w") as handle:
-        handle.write(deck_text(header, netlist, ports, knobs, measure_control(ports, presets, collectors, vdd)))
-    if os.path.exists(os.path.join(folder, "trained.raw")):
-        os.remove(os.path.join(folder, "trained.raw"))
+        handle.write(deck_text(header, netlist, ports, knobs, states, measure_control(collectors, states)))
+    for name in ["trained.raw"] + [f"term_iref{iref:g}.raw" for iref in TRAINED_IREFS_UA]:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
     progress("one ngspice run: measurements, training and the trained codes")
     spice.run(folder, "measure.sp", progress)
 
     # termination of each side at the trained code, and RLM of the trained levels, at each iref
-    plots = read_raw(os.path.join(folder, "term.raw"))
     trained = last_plot(folder, "trained.raw")
+    codes = {iref: int(round(float(np.real(trained[f"term_iref{iref:g}"])[0]))) for iref in TRAINED_IREFS_UA}
     for iref in TRAINED_IREFS_UA:
-        term = int(round(float(np.real(trained[f"term_iref{iref:g}"])[0])))
+        # the run skips the second code's operating point when both irefs trained the same code
+        source = iref if codes[iref] != codes[TRAINED_IREFS_UA[0]] else TRAINED_IREFS_UA[0]
+        plot = last_plot(folder, f"term_iref{source:g}.raw")
         for side in "pn":
-            print(f"rterm_ohm = {-float(np.real(plots[term][f'v(tx{side})'])[0]):.6g}")
-        levels = np.real(last_plot(folder, f"levels_iref{iref:g}.raw")["v(txp)"] -
-                         last_plot(folder, f"levels_iref{iref:g}.raw")["v(txn)"])
-        if levels.size != 4:
-            raise BenchError(f"levels at {iref:g} uA hold {levels.size} points")
-        print(f"rlm = {rlm(list(levels)):.6g}")
+            print(f"rterm_ohm = {-float(np.real(plot[f'v(tx{side})'])[0]):.6g}")
+    levels = np.real(last_plot(folder, "levels.raw")["v(txp)"] - last_plot(folder, "levels.raw")["v(txn)"])
+    if levels.size != SYMBOLS * len(TRAINED_IREFS_UA):
+        raise BenchError(f"the trained levels hold {levels.size} points")
+    for row in levels.reshape(len(TRAINED_IREFS_UA), SYMBOLS):
+        print(f"rlm = {rlm(list(row)):.6g}")
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (time.process_time() - started + finished.ru_utime - children.ru_utime
            + finished.ru_stime - children.ru_stime)

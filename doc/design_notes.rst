@@ -1713,13 +1713,14 @@ Comparator latch in the lane's operating point
 Cal bench
    ``benches/cal.py`` runs one ngspice process a mismatch sample, at tt. The deck holds the bias, the whole
    driver with its pads, tx_cal on the pads (comparator, dividers, sinks, reference and ladder) and the far
-   end of 100 ohm and 200 fF a side. It measures the termination of each pad at every term_code, the pad
-   currents of both presets, the divider ratio of each side, the sink currents at codes 1 and 2 at 99, 100
-   and 101 uA and the ladder's ends, and writes each to a raw file. The same run then calls the bench
-   itself through ngspice's ``shell`` command, which builds the sample's case at 99 and at 101 uA, trains
-   the logic on each (``benches/train.py``) and writes the trained codes to a raw file that ngspice loads
-   and applies: the settled levels of the long preset are read there at each iref. The bench prints
-   ``cal.rterm_ohm`` (each pad at its trained code, from the same termination run) and ``cal.rlm``.
+   end of 100 ohm and 200 fF a side. It measures the termination of each pad, the pad currents of both
+   presets, the divider ratio of each side, the sink currents at codes 1 and 2 at 99, 100 and 101 uA and
+   the ladder's taps, and writes each to a raw file ("Cal bench CPU" below gives the analyses). The same
+   run then calls the bench itself through ngspice's ``shell`` command, which builds the sample's case at
+   99 and at 101 uA, trains the logic on each (``benches/train.py``) and writes the trained codes to a raw
+   file that ngspice loads and applies: the termination at each trained code and the settled levels of
+   the long preset are read there. The bench prints ``cal.rterm_ohm`` (each pad at its trained code) and
+   ``cal.rlm``.
 
    Three figures are not the sample's own. The comparator's offset is taken as 0, because every reading
    is a difference of two readings of one pad and a transient of the comparator carries the whole driver
@@ -1774,7 +1775,174 @@ Cal bench
    A sample takes 239 to 310 s of CPU, against a budget of 2 minutes, and most of it goes to the
    operating points of the whole driver with the ladder's thousand resistors in the same matrix (16
    termination codes, 8 pad states, 2 side states, 6 sink states, 2 ladder states and the trained
-   levels). It has not been shortened.
+   levels). The notes below shorten it.
+
+Where a cal bench sample spends its time
+   A copy of the bench's deck for sample 1 at tt (schematic with the extracted drv_out, run by hand with
+   ``rusage`` after every analysis while other benches shared the machine) took 272 s of CPU, 268 s of it
+   in 15 201 Newton iterations over a matrix of 9091 equations. Its training step stopped on a termination
+   file left by an earlier run, so its level sweeps ran at the reference codes. Training takes about 5 s
+   (two Icarus runs of about 2.4 s each).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Analyses
+        - Solutions
+        - Iterations
+        - CPU (s)
+      * - Termination, an operating point and a 1 kHz AC point at each of 16 codes
+        - 16
+        - 6162
+        - 116
+      * - Pad currents, a dc sweep of the four symbols of each preset
+        - 8
+        - 1956
+        - 32
+      * - Divider ratios, an operating point at each side
+        - 2
+        - 722
+        - 11
+      * - Sink currents, an operating point at codes 1 and 2 at 99, 100 and 101 uA
+        - 6
+        - 2683
+        - 43
+      * - Ladder ends
+        - 2
+        - 720
+        - 12
+      * - Trained levels, a dc sweep of four symbols at each iref
+        - 8
+        - 2962
+        - 53
+
+   Every operating point went through dynamic gmin stepping in 360 to 500 iterations, as did the first two
+   points of every dc sweep and every point at which a symbol or a term code changed. A point of a dc sweep
+   that changes nothing took 3 iterations. The bench runs no transient. drv_out's extraction runs with
+   ``selfheat`` at 0 in tx_driver, so its HBTs have no thermal node here. A copy with the ladder replaced
+   by two resistors had 5305 equations and took 6.7 ms an iteration against 16 ms, so the ladder's devices
+   cost more than half of every iteration, although only the ladder readings need them. KLU took the same
+   time as Sparse (6.6 against 6.4 s an operating point), because the devices' evaluation, not the
+   factorisation, sets the cost of an iteration.
+
+Cal bench CPU
+   The bench now runs these analyses, which gave the same case and rows for sample 1 as the earlier bench
+   (divider ratios, sink and pad currents within 1e-7 of their values, termination 50.9873 and 50.8830 ohm
+   at 99 uA, 49.9509 and 49.8157 ohm at 101 uA, RLM 0.994381 and 0.994507):
+
+   * The termination is read at code 0 and at each trim bit alone (codes 1, 2, 4 and 8), and each other
+     code is the sum of those conductances. Against the full table of samples 1 and 2 of the earlier run
+     this is 0.0175 ohm off at code 10 and 0.11 ohm off at code 15, a tenth of a code step. The trained
+     codes are then read at their own AC operating point, once when both irefs train the same code, so
+     ``cal.rterm_ohm`` is still a reading of the trained code.
+   * Pad currents, divider ratios, sink currents and the ladder are one dc sweep of a cal knob, whose
+     B-sources set the symbol, the preset's unit counts, the side, the sinks, an iref step and the ladder
+     code at each step. One sweep pays the cold start and the second point's gmin stepping once. Each
+     divider ratio is read at symbol 0 of a preset, the long one with the p side selected and the short
+     one with the n side.
+   * The sink current is the current into tx_cal's pad port less the dividers' share, the current that
+     port takes with the sinks off scaled to the pad voltage. This replaces the sum of the sink HBTs'
+     collector currents, which named devices inside cal_sink, and agreed with it within 1e-7 mA.
+   * The trained levels of both irefs are one dc sweep of the symbol and a set knob, whose second value
+     adds the second iref's steps of term code, fine code and iref.
+
+   The same sample by hand then took 12 150 iterations: 1813 for the five termination codes, 7300 for the
+   80 steps of the cal knob, 728 for the two trained codes and 2312 for the trained levels, in 248 s of
+   CPU on a machine loaded to about 9 on 8 cores, where an operating point took 7 to 10 s against 6 s in
+   the profile. The 66 ladder readings are about 4400 of the 7300 iterations, about 67 a code.
+
+   These did not help:
+
+   * The termination as a dc sweep of term_code took gmin stepping at all 16 codes (7435 iterations
+     against 6162), because each code flips the level shifters' latches.
+   * ``gminfactor=100`` on the copy with the ladder replaced saved 12 % of the iterations of an operating
+     point (310 against 351), but on the whole bench it took 1915 iterations for the five termination
+     codes against 1813. ``itl2=100`` took 7295 iterations for the cal knob's sweep against 7300.
+   * The ladder codes in Gray order restarted gmin stepping more often than in binary order. Each code held
+     for two sweep points took the same 64 iterations a code. Ramping the code bits over four points took
+     3692 iterations for 15 codes. A transient stepping the codes every 100 ns took 143 iterations a code.
+     On the reference and ladder alone a code took 67 iterations (56 over the first 16 codes, and 48 with
+     1 Gohm node shunts in place of 1 Tohm), so the cost is the switches' and decoders' own Newton
+     steps. Looser ``abstol`` or ``vntol`` changed no iteration count.
+   * In sample 1 the sweep restarted gmin stepping at 4 of the 66 ladder readings (coarse codes 17, 25,
+     48 and 63). Running the coarse codes up and down in groups of eight, so that no step changes both
+     three-bit halves of the coarse decoder, restarted it at 10.
+
+   ``signoff sim signoff/lane.toml cal --corner tt --samples 6 -j 2 --out build/signoff/calcpu_cal_tt``
+   (schematic with the extracted drv_out) met both rows. Other benches loaded the machine to about 9 on
+   8 cores through the run, and ngspice's wall time exceeded its CPU time by up to 14 %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - txp / txn at 99 uA (ohm)
+        - txp / txn at 101 uA (ohm)
+        - RLM at 99 / 101 uA
+        - Trained term code and LSB main fine code, 99 / 101 uA
+        - CPU (s)
+      * - 1
+        - 50.99 / 50.88
+        - 49.95 / 49.82
+        - 0.9944 / 0.9945
+        - 10, 20 / 9, 20
+        - 253
+      * - 2
+        - 51.11 / 50.66
+        - 49.07 / 48.62
+        - 0.9891 / 0.9987
+        - 10, 18 / 8, 17
+        - 282
+      * - 3
+        - 50.97 / 50.80
+        - 49.95 / 49.78
+        - 0.9950 / 0.9942
+        - 10, 15 / 9, 16
+        - 222
+      * - 4
+        - 52.04 / 51.96
+        - 50.96 / 50.85
+        - 0.9745 / 0.9857
+        - 11, 16 / 10, 17
+        - 209
+      * - 5
+        - 52.02 / 51.98
+        - 50.93 / 50.89
+        - 0.9937 / 0.9939
+        - 11, 17 / 10, 17
+        - 220
+      * - 6
+        - 47.97 / 47.74
+        - 47.97 / 47.74
+        - 0.9975 / 0.9869
+        - 7, 19 / 7, 18
+        - 339
+
+   With the sample's ladder in the case, sample 2 trained one term code higher at 99 uA, and samples 3, 4
+   and 6 kept their term codes but trained other fine codes, which moved RLM by up to 0.011. Sample 6
+   restarted gmin stepping at 32 points against 18 to 20 in the others, 17 of them among its ladder
+   readings, mostly at the two coarse codes after each multiple of 8. A sample still takes 209 to 339 s of
+   CPU against the 2-minute budget. The 66 ladder readings are about 4400 iterations, about 70 s at the
+   profile's 16 ms an iteration, and the port gives one tap a Newton solve.
+
+Ladder table of the sample
+   The case's ladder was a straight line between the sample's end codes (design review C3). The cal knob's
+   sweep now reads the tap port at fine code 0 of every coarse code, and at fine code 31 of coarse codes 62
+   and 63. The case carries a table of all 2048 taps (``ladder.tap_v``), which the readout uses in place of
+   the line. In each segment the fine taps are spaced evenly from its coarse tap, and fine code 31 sits at
+   the share of the segment read at coarse code 62, which also gives the top segment's span. On the
+   reference and ladder alone (a scratch deck, so another draw), evenly spaced taps were within 5 uV of
+   the 32 read in one segment, and the share of fine code 31 was 0.966, 0.970 and 0.971 in segments 10,
+   40 and 62, so the table is within about 35 uV of the taps it does not read. The fine string's own
+   unit mismatch is not in the table. In sample 1 the taps stood up to 0.26 mV (1.3 fine steps) off the
+   straight line, and the segments scattered by 0.57 % (1 sigma) about their 6.35 mV mean. Sample 1
+   trained the same codes with the table as with the line.
+
+Comparator flip in the sample's run
+   The comparator's offset in the case is still 0 (design review C3). A flip needs a transient, and in the
+   sample's deck one decision of 3 ns took 79 time points and 189 iterations besides the transient's own
+   operating point (16.5 s of CPU with the machine loaded), so a bisection of five or six decisions would
+   add 40 to 60 s a sample. It was not added.
 
 Case from the measured blocks
    The model bench measures the calibration blocks at its corner in two small decks of their own: the

@@ -353,9 +353,13 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        ``cal.rterm_ohm``. The coarse unit's mismatch was estimated at about 0.28 % of a 222-code drop
        (1 sigma), against the 0.5 % ladder budget.
      - medium
-     - Read the sample's ladder at every code and the comparator's flip at a few fine codes in the same
-       ngspice run, and build the case from those tables. Not done yet.
-     - Pending ``c3-sample-readout``.
+     - The cal bench now reads the sample's ladder through its tap port at every coarse code and at fine
+       code 31 of the top two, in the same ngspice run, and the case carries the sample's tap at every
+       code (design notes, "Ladder table of the sample"). Sample 1's taps stood up to 0.26 mV off the
+       straight line. The comparator's flip is not read yet, because each decision needs a transient of
+       the whole sample (design notes, "Comparator flip in the sample's run"), so the offset stays 0.
+     - Pending ``c3-sample-readout`` for the comparator's flip. The ladder is covered by rows
+       ``termination_mismatch`` and ``rlm_mismatch``.
    * - C4
      - At fast, a vcc ramp of 10 ns lifted vref to 1.412 V and one of 100 ns to 1.329 V, past 1.32 V on
        the ladder's switches.

@@ -77,6 +77,9 @@ def validate(case):
                    f"pad_current_ma.{mode}.{side}")
     for key in ("bottom_v", "fine_step_mv", "coarse_taps", "fine_taps"):
         _number(case["ladder"].get(key), f"ladder.{key}")
+    if "tap_v" in case["ladder"]:
+        shape = (int(case["ladder"]["coarse_taps"]), int(case["ladder"]["fine_taps"]))
+        _table(case["ladder"]["tap_v"], shape, "ladder.tap_v")
     for key in ("offset_mv", "noise_mv_rms"):
         _number(case["comparator"].get(key), f"comparator.{key}")
     return case

@@ -105,6 +105,11 @@ def load_case(source):
         value = _field(ladder, key)
         if not isinstance(value, int) or isinstance(value, bool) or value < 2:
             raise CaseError(f"ladder.{key} must be an integer of at least 2")
+    if "tap_v" in ladder:
+        rows = _list(ladder["tap_v"], "ladder.tap_v", ladder["coarse_taps"])
+        for coarse, row in enumerate(rows):
+            for fine, value in enumerate(_list(row, f"ladder.tap_v[{coarse}]", ladder["fine_taps"])):
+                _number(value, f"ladder.tap_v[{coarse}][{fine}]", 0.0)
     comparator = _field(case, "comparator")
     if not isinstance(comparator, dict):
         raise CaseError("comparator must be an object")
@@ -178,6 +183,8 @@ class Readout:
         ladder = self.case["ladder"]
         if coarse not in range(ladder["coarse_taps"]) or fine not in range(ladder["fine_taps"]):
             raise CaseError(f"ladder code ({coarse}, {fine}) is outside the ladder")
+        if "tap_v" in ladder:
+            return ladder["tap_v"][coarse][fine]
         return ladder["bottom_v"] + (coarse * ladder["fine_taps"] + fine) * ladder["fine_step_mv"] * 1e-3
 
     def decide(self, codes, symbol, isink_code, side, coarse, fine):

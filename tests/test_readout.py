@@ -158,9 +158,20 @@ def test_sides_carry_their_own_sink_and_ratio(progress):
     below_p = ladder_code(1.05, case)
     assert readout.decide(long_codes(), 0, 0, 0, *below_p) == 1
 
+def test_ladder_table_replaces_straight_line(progress):
+    progress("checking that a measured ladder table sets the threshold in place of the straight line")
+    case = hand_case()
+    case["ladder"]["tap_v"] = [[1.0 + (coarse * 32 + fine) * 0.0002 + 0.003 for fine in range(32)]
+                               for coarse in range(64)]
+    readout = Readout(case, seed=1)
+    coarse, fine = ladder_code(0.5 * 2.125 - 0.0025, hand_case())
+    assert readout.ladder_voltage(coarse, fine) == pytest.approx(0.5 * 2.125 + 0.0005, abs=1e-9)
+    assert readout.decide(long_codes(), 0, 0, 0, coarse, fine) == 0
+    assert Readout(hand_case(), seed=1).decide(long_codes(), 0, 0, 0, coarse, fine) == 1
+
 
 @pytest.mark.parametrize("garble", ["missing", "short_table", "text", "negative", "not_json", "one_side_ratio",
-                                    "short_side_sink", "no_comparator"])
+                                    "short_side_sink", "no_comparator", "short_ladder"])
 def test_garbled_case_fails(garble, tmp_path, progress):
     progress(f"checking that a garbled case ({garble}) fails")
     case = hand_case()
@@ -178,6 +189,8 @@ def test_garbled_case_fails(garble, tmp_path, progress):
         case["sink_ma"] = {"p": [0.0, 1.0, 2.0], "n": [0.0, 1.0]}
     elif garble == "no_comparator":
         del case["comparator"]
+    elif garble == "short_ladder":
+        case["ladder"]["tap_v"] = [[1.0] * 32] * 63
     path = tmp_path / "case.json"
     path.write_text("{ not json" if garble == "not_json" else json.dumps(case))
     with pytest.raises(CaseError):
