@@ -2015,6 +2015,87 @@ Driver bench at hot on the extraction
    45-minute time-out, because dynamic gmin stepping still failed about 50 times. The bench now carries
    those options. They have not been run at the other corners or through ``.ci/run``.
 
+Driver bench operating points
+   Plain Newton iteration never converges on the whole driver, at any corner. At hot the 400 iterations
+   that itl1 allows failed on every operating point of a scratch copy of the bench, and so did a start
+   from a .nodeset of every node of a solved state. Every operating point is therefore reached by gmin
+   stepping. At tt dynamic gmin stepping completes in about 400 iterations, but at hot it stalls near a
+   diagonal gmin of 3.6 mS (36 retries between 3.6264 and 3.6266 mS), and true gmin stepping then
+   converges. The first solve at hot took 2788 iterations (17 s of CPU). At hot each sign flip of the
+   static DC sweeps (``dc vsign_msb -1 1 2 vsign_lsb -1 1 2``) started gmin stepping again, so a static
+   state cost four such solves. Smaller steps continue from the point before: a sweep of one sign in
+   steps of 0.5 added 4 points to its first solve for about 130 iterations, and the 1 mA step of the
+   termination sweep continues as well.
+
+   No ill-defined node was found in the bias. Two solves at hot along different paths (true gmin
+   stepping, and dynamic gmin stepping with at most 25 iterations a step) gave the same voltage at every
+   node within 20 uV, with vbq_collector at 1.604 V and the replica collector at 0.872 V. The transient
+   fallback that the sign-off run reached starts every node at 0 V and ended in "not a number" at
+   ``xbias.xqreplica_drop`` at fast as well as at hot, where the bench itself solves, so it fails on
+   this deck whatever the corner. ``rshunt`` and ``itl1`` keep the bench from reaching it.
+
+   The bench now sets ``noopiter``, which saves the 400 iterations that fail at every point, and a
+   static state sweeps one source, vlevel, from 0 to 3 in steps of 0.25. Its whole values give levels 0,
+   1, 3 and 2, and each step moves one sign by half. The stress figures and the levels are read at those
+   four points alone, so at hot a static state costs one gmin-stepped solve where it cost four, and the
+   whole bench 67. On a scratch copy at tt, each of the 78 printed figures agreed with the bench before
+   the change within 1.6 mV on the open emitter nodes of the taps that are off, within 0.5 uA on the
+   vcc current of the power states, and the compression came out at 0.762 % against 0.761 %. The run
+   took 12.8 minutes of wall time against 17.5 (745 against 988 CPU seconds, beside other jobs). At tt
+   the sweep of vlevel still starts gmin stepping again about twice, even in steps of 1/16 (117 solves
+   in the bench against 124 before), and the cause has not been found. A solve there costs about 440
+   iterations, so the saving at tt comes from ``noopiter``.
+
+   Limiting each gmin step to 25 iterations (``itl2=25``) let dynamic gmin stepping complete at hot in
+   342 iterations and at tt in 188, but at slow both gmin stepping methods and source stepping failed,
+   so it was not kept. Fixed gmin stepping (``gminsteps=8``) failed at hot and fell through to the
+   transient fallback.
+
+   The table gives the runs of ``signoff sim signoff/lane.toml driver --corner C`` on the drawn output
+   stage (drv_out from its extraction, the other blocks schematic), out folder
+   ``build/signoff/drvhot_driver_C``, one ngspice thread each and two runs at a time beside other jobs.
+   Every driver row was met.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wall
+        - CPU
+        - Compression
+        - Trim
+        - Best code
+        - Largest VCE
+        - Largest VBC
+        - hv tail
+        - Pre-driver tail
+        - sg13_lv
+        - rlm
+      * - hot
+        - 24.7 min
+        - 1437 s
+        - 0.529 %
+        - 38.34 to 51.93 ohm
+        - 13, 49.58 ohm
+        - 1.218 V
+        - 0.222 V
+        - 2.293 V
+        - 1.964 V
+        - 1.26 V
+        - 0.9986
+      * - tt
+        - 13.1 min
+        - 778 s
+        - 0.762 %
+        - 41.90 to 56.77 ohm
+        - 9, 49.71 ohm
+        - 1.349 V
+        - 0.208 V
+        - 2.163 V
+        - 1.783 V
+        - 1.20 V
+        - 0.9986
+
 Power-up states with the calibration blocks
    The power-up bench met both rows at slow (0 devices, 1.199 V on a ladder switch, 665 CPU s) and at
    hot (0 devices, 1.260 V, 998 CPU s), but at tt, fast and cold the operating point with vcc at 0 and
