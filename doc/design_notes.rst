@@ -2016,23 +2016,27 @@ Driver bench at hot on the extraction
    those options. They have not been run at the other corners or through ``.ci/run``.
 
 Driver bench operating points
-   Plain Newton iteration never converges on the whole driver, at any corner. At hot the 400 iterations
-   that itl1 allows failed on every operating point of a scratch copy of the bench, and so did a start
-   from a .nodeset of every node of a solved state. Every operating point is therefore reached by gmin
-   stepping. At tt dynamic gmin stepping completes in about 400 iterations, but at hot it stalls near a
+   Plain Newton iteration never converges on the whole driver. In a scratch copy of the bench's first
+   four operating points, the 400 iterations that itl1 allows failed at every point and every corner,
+   and at hot a start from a .nodeset of every node of a solved state failed as well. Every operating
+   point is therefore reached by gmin stepping. At tt dynamic gmin stepping completes in about 400 iterations, but at hot it stalls near a
    diagonal gmin of 3.6 mS (36 retries between 3.6264 and 3.6266 mS), and true gmin stepping then
-   converges. The first solve at hot took 2788 iterations (17 s of CPU). At hot each sign flip of the
-   static DC sweeps (``dc vsign_msb -1 1 2 vsign_lsb -1 1 2``) started gmin stepping again, so a static
-   state cost four such solves. Smaller steps continue from the point before: a sweep of one sign in
+   converges. The first solve at hot took 2788 iterations (17 s of CPU). The stall is the same with the
+   schematic output stage in place of the extraction (2366 iterations) and with the extraction's
+   junction areas and perimeters removed (2383 iterations), so it does not come from the layout. At
+   hot each sign flip of the static DC sweeps (``dc vsign_msb -1 1 2 vsign_lsb -1 1 2``) started gmin
+   stepping again, so a static state cost four such solves. Smaller steps continue from the point before: a sweep of one sign in
    steps of 0.5 added 4 points to its first solve for about 130 iterations, and the 1 mA step of the
    termination sweep continues as well.
 
    No ill-defined node was found in the bias. Two solves at hot along different paths (true gmin
    stepping, and dynamic gmin stepping with at most 25 iterations a step) gave the same voltage at every
    node within 20 uV, with vbq_collector at 1.604 V and the replica collector at 0.872 V. The transient
-   fallback that the sign-off run reached starts every node at 0 V and ended in "not a number" at
-   ``xbias.xqreplica_drop`` at fast as well as at hot, where the bench itself solves, so it fails on
-   this deck whatever the corner. ``rshunt`` and ``itl1`` keep the bench from reaching it.
+   fallback that the sign-off run reached starts every node at 0 V. On a scratch copy of the first
+   solve with gmin and source stepping turned off, it ended in "not a number" at
+   ``xbias.xqreplica_drop`` (time step too small) at fast, where the bench has always solved, as well
+   as at hot. The fallback therefore fails on this deck at either corner, and ``rshunt`` and ``itl1``
+   keep the bench from reaching it.
 
    The bench now sets ``noopiter``, which saves the 400 iterations that fail at every point, and a
    static state sweeps one source, vlevel, from 0 to 3 in steps of 0.25. Its whole values give levels 0,
@@ -2054,7 +2058,15 @@ Driver bench operating points
    The table gives the runs of ``signoff sim signoff/lane.toml driver --corner C`` on the drawn output
    stage (drv_out from its extraction, the other blocks schematic), out folder
    ``build/signoff/drvhot_driver_C``, one ngspice thread each and two runs at a time beside other jobs.
-   Every driver row was met.
+   Every driver row was met, and term_monotonic was 1 at every corner. The full swing came out at 812
+   (hot), 835 (tt), 752 (slow), 846 (cold) and 926 mVppd (fast).
+
+   Hot, at 24.7 minutes, stays above the 15 minutes aimed at. Its 67 gmin-stepped solves (the first
+   solve, the all-off preset, 16 termination codes, 24 static states, 8 self-heating levels, 8 power
+   states and the starts of 9 transients) cost about 2400 iterations each, where slow needs as many
+   solves at about half the CPU time in all. Cold and fast
+   start gmin stepping 212 and 227 times, because the sweep of vlevel restarts as it does at tt. The
+   bench has not been run through ``.ci/run``.
 
    .. list-table::
       :header-rows: 1
@@ -2095,6 +2107,42 @@ Driver bench operating points
         - 1.783 V
         - 1.20 V
         - 0.9986
+      * - slow
+        - 12.4 min
+        - 741 s
+        - 0.338 %
+        - 47.22 to 62.75 ohm
+        - 3, 49.69 ohm
+        - 1.299 V
+        - 0.174 V
+        - 2.116 V
+        - 1.507 V
+        - 1.14 V
+        - 0.9947
+      * - cold
+        - 15.3 min
+        - 915 s
+        - 0.826 %
+        - 45.90 to 61.83 ohm
+        - 5, 50.22 ohm
+        - 1.410 V
+        - 0.220 V
+        - 1.966 V
+        - 1.448 V
+        - 1.14 V
+        - 0.9983
+      * - fast
+        - 12.9 min
+        - 768 s
+        - 1.057 %
+        - 37.32 to 51.26 ohm
+        - 14, 50.00 ohm
+        - 1.442 V
+        - 0.316 V
+        - 2.209 V
+        - 1.710 V
+        - 1.26 V
+        - 0.9995
 
 Power-up states with the calibration blocks
    The power-up bench met both rows at slow (0 devices, 1.199 V on a ladder switch, 665 CPU s) and at
