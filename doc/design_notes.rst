@@ -2298,6 +2298,135 @@ Driver bench at hot on the extraction
    45-minute time-out, because dynamic gmin stepping still failed about 50 times. The bench now carries
    those options. They have not been run at the other corners or through ``.ci/run``.
 
+Driver bench operating points
+   Plain Newton iteration never converges on the whole driver. In a scratch copy of the bench's first
+   four operating points, the 400 iterations that itl1 allows failed at every point and every corner,
+   and at hot a start from a .nodeset of every node of a solved state failed as well. Every operating
+   point is therefore reached by gmin stepping. At tt dynamic gmin stepping completes in about 400 iterations, but at hot it stalls near a
+   diagonal gmin of 3.6 mS (36 retries between 3.6264 and 3.6266 mS), and true gmin stepping then
+   converges. The first solve at hot took 2788 iterations (17 s of CPU). The stall is the same with the
+   schematic output stage in place of the extraction (2366 iterations) and with the extraction's
+   junction areas and perimeters removed (2383 iterations), so it does not come from the layout. At
+   hot each sign flip of the static DC sweeps (``dc vsign_msb -1 1 2 vsign_lsb -1 1 2``) started gmin
+   stepping again, so a static state cost four such solves. Smaller steps continue from the point before: a sweep of one sign in
+   steps of 0.5 added 4 points to its first solve for about 130 iterations, and the 1 mA step of the
+   termination sweep continues as well.
+
+   No ill-defined node was found in the bias. Two solves at hot along different paths (true gmin
+   stepping, and dynamic gmin stepping with at most 25 iterations a step) gave the same voltage at every
+   node within 20 uV, with vbq_collector at 1.604 V and the replica collector at 0.872 V. The transient
+   fallback that the sign-off run reached starts every node at 0 V. On a scratch copy of the first
+   solve with gmin and source stepping turned off, it ended in "not a number" at
+   ``xbias.xqreplica_drop`` (time step too small) at fast, where the bench has always solved, as well
+   as at hot. The fallback therefore fails on this deck at either corner, and ``rshunt`` and ``itl1``
+   keep the bench from reaching it.
+
+   The bench now sets ``noopiter``, which saves the 400 iterations that fail at every point, and a
+   static state sweeps one source, vlevel, from 0 to 3 in steps of 0.25. Its whole values give levels 0,
+   1, 3 and 2, and each step moves one sign by half. The stress figures and the levels are read at those
+   four points alone, so at hot a static state costs one gmin-stepped solve where it cost four, and the
+   whole bench 67. On a scratch copy at tt, each of the 78 printed figures agreed with the bench before
+   the change within 1.6 mV on the open emitter nodes of the taps that are off, within 0.5 uA on the
+   vcc current of the power states, and the compression came out at 0.762 % against 0.761 %. The run
+   took 12.8 minutes of wall time against 17.5 (745 against 988 CPU seconds, beside other jobs). At tt
+   the sweep of vlevel still starts gmin stepping again about twice, even in steps of 1/16 (117 solves
+   in the bench against 124 before), and the cause has not been found. A solve there costs about 440
+   iterations, so the saving at tt comes from ``noopiter``.
+
+   Limiting each gmin step to 25 iterations (``itl2=25``) let dynamic gmin stepping complete at hot in
+   342 iterations and at tt in 188, but at slow both gmin stepping methods and source stepping failed,
+   so it was not kept. Fixed gmin stepping (``gminsteps=8``) failed at hot and fell through to the
+   transient fallback.
+
+   The table gives the runs of ``signoff sim signoff/lane.toml driver --corner C`` on the drawn output
+   stage (drv_out from its extraction, the other blocks schematic), out folder
+   ``build/signoff/drvhot_driver_C``, one ngspice thread each and two runs at a time beside other jobs.
+   Every driver row was met, and term_monotonic was 1 at every corner. The full swing came out at 812
+   (hot), 835 (tt), 752 (slow), 846 (cold) and 926 mVppd (fast).
+
+   Hot, at 24.7 minutes, stays above the 15 minutes aimed at. Its 67 gmin-stepped solves (the first
+   solve, the all-off preset, 16 termination codes, 24 static states, 8 self-heating levels, 8 power
+   states and the starts of 9 transients) cost about 2400 iterations each, where slow needs as many
+   solves at about half the CPU time in all. Cold and fast
+   start gmin stepping 212 and 227 times, because the sweep of vlevel restarts as it does at tt. The
+   bench has not been run through ``.ci/run``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Wall
+        - CPU
+        - Compression
+        - Trim
+        - Best code
+        - Largest VCE
+        - Largest VBC
+        - hv tail
+        - Pre-driver tail
+        - sg13_lv
+        - rlm
+      * - hot
+        - 24.7 min
+        - 1437 s
+        - 0.529 %
+        - 38.34 to 51.93 ohm
+        - 13, 49.58 ohm
+        - 1.218 V
+        - 0.222 V
+        - 2.293 V
+        - 1.964 V
+        - 1.26 V
+        - 0.9986
+      * - tt
+        - 13.1 min
+        - 778 s
+        - 0.762 %
+        - 41.90 to 56.77 ohm
+        - 9, 49.71 ohm
+        - 1.349 V
+        - 0.208 V
+        - 2.163 V
+        - 1.783 V
+        - 1.20 V
+        - 0.9986
+      * - slow
+        - 12.4 min
+        - 741 s
+        - 0.338 %
+        - 47.22 to 62.75 ohm
+        - 3, 49.69 ohm
+        - 1.299 V
+        - 0.174 V
+        - 2.116 V
+        - 1.507 V
+        - 1.14 V
+        - 0.9947
+      * - cold
+        - 15.3 min
+        - 915 s
+        - 0.826 %
+        - 45.90 to 61.83 ohm
+        - 5, 50.22 ohm
+        - 1.410 V
+        - 0.220 V
+        - 1.966 V
+        - 1.448 V
+        - 1.14 V
+        - 0.9983
+      * - fast
+        - 12.9 min
+        - 768 s
+        - 1.057 %
+        - 37.32 to 51.26 ohm
+        - 14, 50.00 ohm
+        - 1.442 V
+        - 0.316 V
+        - 2.209 V
+        - 1.710 V
+        - 1.26 V
+        - 0.9995
+
 Power-up states with the calibration blocks
    The power-up bench met both rows at slow (0 devices, 1.199 V on a ladder switch, 665 CPU s) and at
    hot (0 devices, 1.260 V, 998 CPU s), but at tt, fast and cold the operating point with vcc at 0 and
