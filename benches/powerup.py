@@ -43,13 +43,16 @@ STATES = {
     "up": (1, 1, 1),
     "iref_off": (1, 1, 0),
     "vdd_off": (1, 0, 1),
-    "vcc_off": (0, 1, 1),
 }
 
-# Sequences as a start state and the sources that then move one after the other, up (1) or down (-1)
+# Sequences as a start state and the sources that then move one after the other, up (1) or down (-1).
+# iref comes after vcc and goes before it. With iref up while vcc passed 1.63 V at cold, 12 pre-driver
+# HBTs conducted at 1.615 V of VCE, so the datasheet rules that order out and no state or sequence
+# here holds iref without vcc.
 SEQUENCES = {
     "vcc_first": ((0, 0, 0), [("vcc", 1), ("vdd", 1), ("iref", 1)]),
     "vdd_first": ((0, 0, 0), [("vdd", 1), ("vcc", 1), ("iref", 1)]),
+    "vdd_last": ((0, 0, 0), [("vcc", 1), ("iref", 1), ("vdd", 1)]),
     "power_down": ((1, 1, 1), [("iref", -1)]),
 }
 SOURCES = ("vcc", "vdd", "iref")
@@ -76,9 +79,10 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
     lines += [f".include {channel}", ".option warn=1 maxwarns=20", ""]
 
     # Sweep options
-    # A node that only junction leakage defines (a gate with both its drivers off) gets 1 Tohm to
-    # ground. Without it the vcc ramp with vdd and iref at 0 failed to converge at fast.
-    lines += [f".option itl2={SWEEP_ITERATIONS} rshunt=1e12", ""]
+    # A node that only junction leakage defines (a gate with both its drivers off) gets 100 Gohm to
+    # ground. Without a shunt the vcc ramp with vdd and iref at 0 failed to converge at fast, and with
+    # 1 Tohm the vdd ramp of vdd_first failed at cold once the calibration blocks were in.
+    lines += [f".option itl2={SWEEP_ITERATIONS} rshunt=1e11", ""]
 
     # Supplies and reference, each a share of its full value set by the ramp. A sequence is one DC
     # sweep of the ramp, so every point starts from the solution of the point before, also where
@@ -121,9 +125,9 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
     lines.append(_wrapped("xlane", pins + ["tx_lane"]))
     lines += ["xchannel txp txn farp farn ch_long", "rfar farp farn 100",
               "cfarp farp 0 200f", "cfarn farn 0 200f", ""]
-    # Scale each guess by the sources it needs, so that a state without vcc, vdd or iref starts from
-    # guesses near its own solution. The vcc-off state with the calibration blocks failed gmin and
-    # source stepping from the full-supply guesses at tt, fast and cold.
+    # Scale each guess by the sources it needs, so that a state without vdd or iref starts from
+    # guesses near its own solution. A state with vcc at 0 and the calibration blocks in failed gmin
+    # and source stepping from the full-supply guesses at tt, fast and cold.
     guesses = [f"v({node})={{{value}*{'*'.join(f'{source}_offset' for source in GUESS_SOURCES[node])}}}"
                if GUESS_SOURCES[node] else f"v({node})={value}" for node, value in BIAS_GUESS.items()]
     lines.append(_wrapped(".nodeset", guesses))

@@ -2442,3 +2442,28 @@ Power-up states with the calibration blocks
    stepping with the scaled guesses, and also on a copy of the deck without any guesses, so the guesses
    are not its whole cause. The state has vdd at 1.13 V, vcc at 0 and every calibration block on the
    dead supply, and the cause has not been found.
+
+Power-up order
+   Scratch copies of the cold deck narrowed the vcc-off failure down without finding one culprit. The
+   lane without tx_cal converged at the first dynamic gmin stepping, and tx_cal alone with ideal vbh and
+   vcas converged too. With the lane, dropping the sinks, or the comparator and sense, or only the
+   bandgap, or only the ladder still failed, and dropping the bandgap and the ladder together converged
+   after true gmin stepping. Source stepping fails at its first step on a singular matrix at the vcc
+   source, so it never helps here. KLU alone did not help. KLU with a 100 Gohm node shunt converged in
+   41 s.
+
+   A sweep of vcc from 2.375 V down to 0 with vdd and iref up then solved at all 33 points (140 s), so
+   the vcc-off state was taken as the end of that sweep. The sweep found a real fault on its way down.
+   As vcc passed 1.63 V the pre-driver tails held the pairs' emitters at ground while the collectors sat
+   near vcc, and 12 pre-driver HBTs conducted about 10 uA at 1.615 V of VCE (design review P1). Any order
+   that brings iref up before vcc crosses the same points. The datasheet now requires iref to follow vcc
+   up and go before it down, and the bench sweeps the three orders that allow (vcc, vdd, iref; vdd, vcc,
+   iref; vcc, iref, vdd), with the static states at full supply, iref at 0 and vdd at 0. The vcc-off
+   state is no longer a legal state and is not solved.
+
+   With the 1 Tohm shunt the vdd ramp of vdd_first failed at cold at ramp point 17 (vdd 0.61 V, vcc and
+   iref at 0), where a fresh operating point failed as the vcc-off state had. The bench's shunt is now
+   100 Gohm (10 pS a node), which moves a node held only by leakage by far less than the stress limits'
+   margins. With it ``signoff sim signoff/lane.toml powerup --corner cold`` solved every state and
+   sequence without a restart and met both rows (0 devices past their limits, 1.202 V as the largest
+   sg13_lv voltage on a ladder switch, 1001 CPU s).
