@@ -70,7 +70,7 @@ def deck_text(header, netlist, ports, knobs, control):
     # tx_cal's controls, each a source through 50 ohm, all low, and its comparator idle
     names = []
     for port in cal_ports:
-        if port in ("txp", "txn", "vbh", "vcas", "vss"):
+        if port in ("txp", "txn", "vbh", "vdh", "vcas", "vss"):
             names.append(port)
         elif port in SUPPLY_NETS:
             names.append(SUPPLY_NETS[port])

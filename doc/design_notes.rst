@@ -1624,9 +1624,9 @@ Test sink against the hv reference
    voltage of 0.38 to 0.47 V (``vbh`` less 0.39 V over its rppd drop), and an l = 0.5 um hv unit gains
    about 22 % of current a volt of drain voltage. Under the sink's HBT, whose base is ``vcas``, the
    drain sits near 0.89 V, and the first cut sank 1.10 mA for 1 mA at tt (scratch deck). An rppd
-   between emitter and drain now drops it to the reference's voltage at tt, but the emitter rises with
-   temperature (0.87 V at cold, 1.00 V at hot) while the reference's drain falls, so the error swings
-   with the corner. The row ``calfront_sink_error`` is met at tt only (0.17 %) and misses at slow
+   between emitter and drain then dropped it to the reference's voltage at tt, but the emitter rises with
+   temperature (0.87 V at cold, 1.00 V at hot) while the reference's drain falls, so the error swung
+   with the corner. The row ``calfront_sink_error`` was met at tt only (0.17 %) and missed at slow
    (4.4 %), fast (3.7 %), cold (3.8 %) and hot (4.1 %). Attempts, each at tt, cold and hot in the scratch deck:
 
    .. list-table::
@@ -1658,9 +1658,112 @@ Test sink against the hv reference
         - +2.3 %, and -9.8 % at slow, +5.7 % at fast
 
    The sinks on ``vbq`` instead (an HBT unit of the bias's replica) were 1.3 % low at tt, 7.6 % low at cold
-   and 4.7 % high at hot. No fix within the bias's present nets has been found. Holding the sink's drain
-   at the reference's drain voltage needs either that voltage or an iref copy from the bias, which is a
-   change of the bias's ports, and has not been made.
+   and 4.7 % high at hot. No fix within the bias's nets of that time was found, so the bias now brings
+   out the reference's drain voltage (next note).
+
+Drain amplifier in the test sinks
+   The bias brings out the hv reference's drain as ``vdh``, through 5 kohm of rppd that carries no DC. In
+   each sink unit an hv cascode of ten units (w = 200 um, l = 0.5 um, ng = 40) replaces the rppd between
+   the HBT's emitter and the mirror. A replica in cal_sink (one mirror unit under one cascode unit, with
+   an HBT on ``vcas`` above them) carries one unit's current, and an amplifier sets the common cascode
+   gate so that the replica's drain sits at ``vdh``. The sink cascodes run at the replica's current
+   density from the same gate, so every conducting mirror's drain sits within a few millivolts of the
+   reference's at any corner. The amplifier is an hv NMOS pair with an hv PMOS mirror load, and hv PMOS
+   followers lift both inputs by one VSG, because the drains sit near 0.45 V. Its tail, the followers'
+   feed and the replica hang on a copy of ``vbh`` that ``enable`` switches, as the code bits switch the
+   sink gates. While enabled, the amplifier and replica draw 0.42 to 0.45 mA of vcc (scratch deck).
+
+   Attempts, in a scratch deck of the bias and cal_sink with the pads at vcc - 0.1 V (sink error at code
+   2, tt / slow / fast / cold / hot):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuit
+        - Sink error (%)
+        - Outcome
+      * - followers fed from a copy of the load mirror
+        - -0.16 / -0.55 / +0.04 / -0.32 / +0.02
+        - With ``enable`` stepped in a transient the followers had no current and the loop never started.
+          The pad sank 0.3 mA at code 2 (tt).
+      * - followers fed from a PMOS diode on an hv unit of their own
+        - -0.16 / -0.55 / +0.05 / -0.32 / +0.03
+        - Started and settled at tt and cold. In the calfront bench the operating points with iref or vdd
+          off failed gmin and source stepping, and the cold run stopped at "Transient op failed".
+      * - as above, with 0.8 Mohm from the cascode gate to ground
+        - -0.29 / -0.70 / -0.09 / -0.41 / -0.21
+        - Every operating point solved, but the bleed pulled the replica's drain 4 to 7 mV low.
+      * - the bleed to the load's diode instead
+        - -0.14 / -0.57 / +0.12 / -0.35 / +0.20
+        - Solved by source stepping.
+      * - equal bleeds from the cascode gate and the load's diode to ground (kept)
+        - -0.16 / -0.57 / +0.08 / -0.33 / +0.11
+        - Solved by source stepping where gmin stepping failed. The calfront bench met every row at all
+          five corners.
+      * - as above, with a further pair of bleeds on the followers' sources
+        - -0.16 / -0.57 / +0.08 / -0.33 / +0.11
+        - Faster in the scratch deck (4.0 s against 10.9 s for two power states, 1.7 s for the rppd
+          sinks), and the calfront bench met every row at tt, slow and fast. At cold with iref off, a
+          copy of the bench's power-state loop aborted pad sweeps after gmin stepping, source stepping
+          and the transient fallback failed (on the bias's replica diode), and the cold run was stopped,
+          so this was not kept.
+
+   In the kept circuit the replica's drain sits 3.8 mV below (cold) to 9.0 mV above (hot) ``vdh``, and most
+   of the error left at slow is the sink HBT's base current (beta 240, 0.42 %). With iref at 95 and 105 uA
+   the scratch deck gave -0.58 to +0.12 % at both codes and every corner.
+
+   ``signoff sim signoff/lane.toml calfront --corner C`` (schematic) then met every calfront row at all
+   five corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - Sink error (%), at most 1
+        - 0.16
+        - 0.57
+        - 0.08
+        - 0.33
+        - 0.11
+      * - Sink at code 2 (mA)
+        - 1.9969
+        - 1.9886
+        - 2.0016
+        - 1.9933
+        - 2.0022
+      * - Pad settled after code 0 to 2 (ns)
+        - 80
+        - 91
+        - 80
+        - 74
+        - 78
+      * - Largest conducting sink VCE (V)
+        - 1.512
+        - 1.478
+        - 1.558
+        - 1.457
+        - 1.568
+      * - Largest sg13_lv terminal voltage (V)
+        - 1.20
+        - 1.14
+        - 1.26
+        - 1.14
+        - 1.26
+
+   The power-state sweeps fall back to source stepping at many points, so the bench runs longer: the tt
+   run took 6.4 minutes of wall time (one thread, with other runs sharing the machine) against 2.3
+   minutes for the rppd sinks.
+
+   ``signoff sim signoff/lane.toml model --corner slow`` (schematic blocks, extracted drv_out) read 1.9886 mA
+   at code 2 on both sides in its block deck, trained term_code 4 at 99 uA and 3 at 101 uA, and met
+   ``termination_iref99`` with 50.62 to 50.88 ohm (52.71 ohm in the last ``.ci/run``, before the change)
+   and ``termination_iref101`` with 49.75 to 50.03 ohm. Every other row it prints was met, and the bench
+   took 331 s of CPU. The model bench has not been run at the other corners since the change.
 
 Hysteresis from the latch's loads
    The first comparator drove its SR latch straight from the regenerating nodes, and the NAND input that

@@ -342,10 +342,13 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        land on 52.71 ohm at slow and 99 uA and on 47.44 ohm at hot and 101 uA, before the trim step,
        quantisation and ladder terms.
      - medium
-     - The sink mirror's drain must follow the hv reference's drain voltage, which needs that voltage or a
-       copy of iref from the bias. Not fixed yet.
-     - Row ``calfront_sink_error`` (pending) and the model bench's rows ``termination_iref99`` and
-       ``termination_iref101`` at every corner with the measured blocks.
+     - The bias brings out its hv reference's drain as ``vdh`` (a new port of bias, tx_cal and cal_sink,
+       routed inside tx_lane). In cal_sink an hv cascode between each HBT and its mirror holds the mirror's
+       drain there, and a drain amplifier sets the cascodes' gate from a replica unit whose drain it holds
+       at ``vdh``. The sinks then give 1.9886 to 2.0022 mA at code 2 (sink error 0.08 to 0.57 %), so the
+       fixed TERM_TARGET no longer carries the corner's sink error.
+     - Row ``calfront_sink_error``, met at all five corners (schematic), and the model bench's rows
+       ``termination_iref99`` and ``termination_iref101``, run at slow only since the change.
    * - C3
      - The cal bench trains each sample on its own dividers, sinks, termination and pad currents, but with
        the comparator's offset at 0, its noise at the tt figure of the calfront bench and the ladder as a
