@@ -1765,6 +1765,12 @@ Drain amplifier in the test sinks
    and ``termination_iref101`` with 49.75 to 50.03 ohm. Every other row it prints was met, and the bench
    took 331 s of CPU. The model bench has not been run at the other corners since the change.
 
+   ``signoff sim signoff/lane.toml powerup --corner hot`` with the amplifier in the lane solved its four
+   states and three sequences, counted no overstressed device and found 1.26 V as the largest sg13_lv
+   terminal voltage, in 1318 s of CPU (its four states alone took 525 s). The last ``.ci/run`` took up to
+   1000 s a corner. The power-up bench has not been run at the other corners, nor the lane, driver, cal,
+   mux4 and retimer benches.
+
 Hysteresis from the latch's loads
    The first comparator drove its SR latch straight from the regenerating nodes, and the NAND input that
    the latch's state held at a grounded source loaded one node more than the other. At tt it decided
