@@ -350,7 +350,7 @@ meas tran settled when pad_error=100u fall=last
 let const.sink_settle_ns = (settled - 100n) * 1e9
 destroy
 
-* Comparator. Two decisions a run at the logic's clock: the first is forced one way by the ladder
+* Comparator. Two decisions a run, 32 ns apart, closer than the logic's 192 ns: the first is forced one way by the ladder
 * 20 mV off, the second comes at the ladder voltage under test, and bisection finds the flip after
 * each history. The 50 ps step ceiling keeps the time step from collapsing at a clock edge, which it
 * did at fast and cold with 200 ps.

@@ -49,7 +49,7 @@ XMtail amp_tail amp_gate vss vss sg13_hv_nmos w=20u l=0.5u ng=4           $ one 
 * With iref or vdd off every device on the cascode gate is off, and without a bleed the calfront
 * bench's operating points failed gmin and source stepping and fell back to a transient. One bleed
 * alone moved the replica's drain by 4 to 7 mV, so the load diode has its twin.
-XRbleed cascode_gate vss vss rhigh w=0.5u l=300u                       $ about 0.8 Mohm, 1.7 uA at most
+XRbleed cascode_gate vss vss rhigh w=0.5u l=300u                       $ about 0.8 Mohm, 1.9 to 3.4 uA (tt to hot)
 XRbleed_load load_gate vss vss rhigh w=0.5u l=300u
 
 * amplifier and replica on while enable is high, switched as the code bits are

@@ -723,8 +723,8 @@ npn13G2 devices whose bases sit on ``vcas`` over sg13_hv mirrors on ``vbh``: one
 on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). An sg13_hv cascode
 between each HBT and its mirror holds the mirror's drain at ``vdh``, the drain voltage of the bias's own hv
 reference, so the sinks follow iref at every corner. A replica unit and an amplifier set the cascode gate.
-They draw 0.42 to 0.45 mA of vcc while ``cal_en`` is high, and about 5 uA through two bleeds while it is
-low. ``cal_en`` low turns every sink off whatever the code. The StrongARM comparator decides on each rising
+They draw 0.42 to 0.45 mA of vcc while ``cal_en`` is high, and 3.8 to 6.8 uA (tt to hot) through two bleeds while
+it is low. ``cal_en`` low turns every sink off whatever the code. The StrongARM comparator decides on each rising
 edge of ``cmp_clk``, and an SR latch holds ``cmp_out`` until the next decision. The dividers load each pad
 by about 0.1 % of 50 ohm at all times, and the model bench's termination includes them.
 
