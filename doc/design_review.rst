@@ -353,6 +353,13 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        fixed TERM_TARGET no longer carries the corner's sink error.
      - Row ``calfront_sink_error``, met at all five corners (schematic), and the model bench's rows
        ``termination_iref99`` and ``termination_iref101``, run at slow only since the change.
+
+       A review of the amplifier by scratch decks found a phase margin of 85 to 96 degrees at every
+       corner (iref 95 and 105 uA, codes 0 to 3), no ringing on an enable or code step, the sink within
+       0.0064 % of its final value 264 ns after a code step (the logic waits 256 ns), no stuck state on a
+       vcc or iref ramp, and an input offset of 5.66 mV (1 sigma, 30 mismatch samples at tt) that moves the
+       sink by about 0.15 %. The same review found that the calkick deck had kept the old bias and tx_cal
+       ports after the merge and no longer ran. The deck now passes ``vdh``.
    * - C3
      - The cal bench trains each sample on its own dividers, sinks, termination and pad currents, but with
        the comparator's offset at 0, its noise at the tt figure of the calfront bench and the ladder as a
