@@ -356,7 +356,7 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
 
        A review of the amplifier by scratch decks found a phase margin of 85 to 96 degrees at every
        corner (iref 95 and 105 uA, codes 0 to 3), no ringing on an enable or code step, the sink within
-       0.0064 % of its final value 264 ns after a code step (the logic waits 256 ns), no stuck state on a
+       0.0064 % of its final value at the first comparison, 264 ns after a code step, no stuck state on a
        vcc or iref ramp, and an input offset of 5.66 mV (1 sigma, 30 mismatch samples at tt) that moves the
        sink by about 0.15 %. The same review found that the calkick deck had kept the old bias and tx_cal
        ports after the merge and no longer ran. The deck now passes ``vdh``.
