@@ -22,19 +22,21 @@ Cpadn padn 0 190f
 Vlow low 0 0
 Vhigh high 0 {vdd}
 
-* coarse 32 (c5 only), fine code set by the loop
-Vf0 f0 0 0
-Vf1 f1 0 0
-Vf2 f2 0 0
-Vf3 f3 0 0
-Vf4 f4 0 0
+* coarse 32 (c5 only) and the fine code, set or stepped by the loop
+Vc4 c4 0 pwl(0 0 1 0)
+Vc5 c5 0 pwl(0 {vdd} 1 {vdd})
+Vf0 f0 0 pwl(0 0 1 0)
+Vf1 f1 0 pwl(0 0 1 0)
+Vf2 f2 0 pwl(0 0 1 0)
+Vf3 f3 0 pwl(0 0 1 0)
+Vf4 f4 0 pwl(0 0 1 0)
 
 * comparator clock, timed in the control section
 Vclk clk_source 0 pulse(0 {vdd} 1n {tedge} {tedge} {16n-tedge} 32n)
 Rclk clk_source clk 50
 
 * calibration path as the lane holds it
-Xcal low low low low low low low low high f0 f1 f2 f3 f4 low clk cmp_out padp padn vbh vcas vcc vdd 0 tx_cal
+Xcal low low low low low low low c4 c5 f0 f1 f2 f3 f4 low clk cmp_out padp padn vbh vcas vcc vdd 0 tx_cal
 Ccmp_out cmp_out 0 20f $ synchroniser input and wire, est.
 
 * A leak path at every node lets the decoder's floating stack nodes converge in fewer iterations.
@@ -54,6 +56,19 @@ let first_edge = 1n
 let stop = first_edge + decisions * period
 let high_flat = high_time - 83.3p
 set stop = "$&stop"
+* The logic raises cmp_clk ladder_settle_cycles + 2 cycles after it changes the code, here at
+* LADDER_DEFAULT (rtl/tx_regs.sv).
+let ladder_settle = 22
+let step_delay = (ladder_settle + 2) * 8n
+let step_time = 2n
+let step_end = step_time + 83.3p
+let step_edge = step_time + step_delay
+let step_stop = step_edge + 1n
+set step_stop = "$&step_stop"
+let code_step_error_mv = 0
+let worst_step_code = 0
+let worst_step_from = 0
+let step_mv_now = 0
 let ref_error_mv = 0
 let input_error_mv = 0
 let worst_code = 0
@@ -68,6 +83,11 @@ let ref_bottom = 0
 let ref_top = 0
 let pad_now = 0
 let vdd_up = 0
+let level0 = 0
+let level1 = 0
+let level2 = 0
+let level3 = 0
+let level4 = 0
 save xcal.reference xcal.sense clk vdd padp
 
 * divider ratio, and the pads near mid-segment (fine code 16 and a half)
@@ -86,16 +106,18 @@ alter @vclk[pulse] = [ 0 $&vdd_up $&first_edge 83.3p 83.3p $&high_flat $&period 
 foreach code 0 8 16 24 31
   setplot const
   let remainder = $code
-  foreach bit 4 3 2 1 0
+  foreach bit 0 1 2 3 4
     setplot const
-    let weight = 2^$bit
-    let level = 0
-    if remainder >= weight
-      let level = vdd_up
-      let remainder = remainder - weight
-    end
-    alter vf$bit dc = $&level
+    let level$bit = vdd_up * (remainder % 2)
+    let remainder = floor(remainder / 2)
   end
+  alter @vc4[pwl] = [ 0 0 1 0 ]
+  alter @vc5[pwl] = [ 0 $&vdd_up 1 $&vdd_up ]
+  alter @vf0[pwl] = [ 0 $&level0 1 $&level0 ]
+  alter @vf1[pwl] = [ 0 $&level1 1 $&level1 ]
+  alter @vf2[pwl] = [ 0 $&level2 1 $&level2 ]
+  alter @vf3[pwl] = [ 0 $&level3 1 $&level3 ]
+  alter @vf4[pwl] = [ 0 $&level4 1 $&level4 ]
 
   * A 1 ns step ceiling at this tolerance agreed within 0.01 mV with a 200 ps ceiling at reltol 1e-4
   * (tt, fine code 16), so the tolerance sets the step.
@@ -132,6 +154,53 @@ foreach code 0 8 16 24 31
   destroy
   setplot const
   echo calkick: fine code $code, reference $&code_ref_mv mV and comparator input $&code_input_mv mV from DC
+  let ref_dc$code = ref_dc
+end
+
+* first decision after a code change, at the same codes
+setplot const
+alter @vclk[pulse] = [ 0 $&vdd_up $&step_edge 83.3p 83.3p $&high_flat $&period ]
+foreach code 0 8 16 24 31
+  setplot const
+  let ref_dc = ref_dc$code
+  let remainder = $code
+  foreach bit 0 1 2 3 4
+    setplot const
+    let level$bit = vdd_up * (remainder % 2)
+    let remainder = floor(remainder / 2)
+  end
+
+  * Step onto the code under test from coarse 16 and from coarse 48 at fine code 0. Either step is at
+  * least the search's largest, 512 codes after its first decision.
+  alter @vf0[pwl] = [ 0 0 $&step_time 0 $&step_end $&level0 1 $&level0 ]
+  alter @vf1[pwl] = [ 0 0 $&step_time 0 $&step_end $&level1 1 $&level1 ]
+  alter @vf2[pwl] = [ 0 0 $&step_time 0 $&step_end $&level2 1 $&level2 ]
+  alter @vf3[pwl] = [ 0 0 $&step_time 0 $&step_end $&level3 1 $&level3 ]
+  alter @vf4[pwl] = [ 0 0 $&step_time 0 $&step_end $&level4 1 $&level4 ]
+  alter @vc4[pwl] = [ 0 $&vdd_up $&step_time $&vdd_up $&step_end 0 1 0 ]
+  foreach from 16 48
+    setplot const
+    if $from = 16
+      alter @vc5[pwl] = [ 0 0 $&step_time 0 $&step_end $&vdd_up 1 $&vdd_up ]
+    else
+      alter @vc5[pwl] = [ 0 $&vdd_up 1 $&vdd_up ]
+    end
+    tran 50p $step_stop 0 1n
+
+    * A point just past the edge already carries the clock's feedthrough (0.04 mV at tt), so the
+    * window ends at the edge.
+    let at_edge = (time gt const.step_edge - 1p) * (time le const.step_edge + 0.01p)
+    let ref_at = vecmax(v(xcal.reference) * at_edge)
+    let const.step_mv_now = (ref_at - const.ref_dc) * 1e3
+    if abs(const.step_mv_now) >= const.code_step_error_mv
+      let const.code_step_error_mv = abs(const.step_mv_now)
+      let const.worst_step_code = $code
+      let const.worst_step_from = $from
+    end
+    destroy
+    setplot const
+    echo calkick: fine code $code from coarse $from, reference $&step_mv_now mV from DC at the first decision
+  end
 end
 
 setplot const
@@ -140,5 +209,6 @@ let ref_error_lsb = ref_error_mv / step_mv
 let input_error_lsb = input_error_mv / step_mv
 print sense_ratio step_mv worst_code worst_decision
 print ref_error_mv input_error_mv ref_error_lsb input_error_lsb
+print ladder_settle worst_step_code worst_step_from code_step_error_mv
 .endc
 .end

@@ -527,9 +527,12 @@ Calibration reference
 cal_vref is a bandgap at vcc that needs no bias, code or vdd, and cal_ladder divides its output into the
 2048 comparator thresholds. Code k = 32 cal_coarse + cal_fine sets the tap to about 0.748 V + k x 0.2 mV, so
 the codes span 0.748 to 1.158 V at the comparator, or 1.68 to 2.61 V at the pad through the 0.4444 divider.
-The ladder's DC current does not depend on the code. After a code change, allow 32 ns (4 cycles of
-``clk_word``, LADDER_DEFAULT) before a comparison. The measured step (0.1995 to 0.2003 mV) keeps TERM_TARGET
-at 444.
+The ladder's DC current does not depend on the code. After a code change, the ladder side at the comparator
+settles with a time constant of up to 20.6 ns (cold), so allow at least 152 ns before the next comparison. The
+logic raises ``cmp_clk`` 192 ns after a code change (LADDER_DEFAULT of 22 cycles of ``clk_word``, then two
+cycles to start the comparison), which leaves the ladder side within 0.012 mV of its DC value at that
+decision (calkick bench, schematic, every corner, design review C5). The measured step (0.1995 to
+0.2003 mV) keeps TERM_TARGET at 444.
 
 .. list-table:: cal_vref ports
    :header-rows: 1
@@ -965,7 +968,7 @@ fine code one LSB at a time until its error changes sign and saturates at 0 or 3
      - SETTLE
      - RW
      - [7:0] cycles before each reading, [15:8] cycles after each ladder code
-     - 32, 4
+     - 32, 22
    * - 0x06 to 0x08
      - TERM_LIMIT, PRESET_LIMIT, TRIM_LIMIT
      - RW
@@ -1006,7 +1009,7 @@ reference).
    * - Termination
      - Holds symbol 0 and searches term_code by successive approximation on the summed drops of both pads
        (test current 0 and 2 mA), then keeps the nearer of the last two codes. 20 readings
-     - about 690 us
+     - about 720 us
      - 3.15 ms
    * - Preset
      - Loads the mode's preset, which discards any earlier trim
@@ -1015,7 +1018,7 @@ reference).
    * - Trim
      - Reads levels 0 to 3 on one pad and steps the LSB main fine code until twice the LSB steps less the
        MSB steps changes sign
-     - 138 us with no step, 2.35 ms at most seen
+     - 144 us with no step, 2.45 ms at most seen
      - 6.29 ms
 
 A time-out aborts its step, clears busy and leaves done at 0. A saturated trim sets done and its flag.

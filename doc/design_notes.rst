@@ -1799,6 +1799,121 @@ Kickback on the ladder side
    with the 18 ns time constant after a code change, and only the first comparison of a decision falls
    within it (32 ns of LADDER_DEFAULT, then the comparison), which no bench covers yet.
 
+   The calkick bench now covers it with row ``calkick_code_step_error``. The logic raises ``cmp_clk``
+   ladder_settle_cycles + 2 cycles after it changes the code, which was 48 ns at the old LADDER_DEFAULT of
+   4. After the kickback runs, the bench steps the code onto each of the same fine codes from coarse 16 and
+   from coarse 48 at fine code 0, at least the search's largest step (512 codes, after its first decision),
+   and reads the ladder side as ``cmp_clk`` rises for the first comparison against its DC value at the code
+   under test. The row takes the kickback rows' 0.1 mV. At 4 cycles it missed at tt with 7.58 mV, worst at
+   fine code 16 from coarse 16 (``signoff sim signoff/lane.toml calkick --corner tt --out
+   build/signoff/settle_calkick_before4_tt``, schematic, in a copy of the project with the bench's
+   ladder_settle at 4). Fine codes 8 and 24 read 3.76 and 3.63 mV, and fine codes 0 and 31 under 0.01 mV. A
+   first form of the bench, described below, read 7.54 mV in the same case.
+
+   A scratch copy of the bench held ``cmp_clk`` low, set the pads at mid-segment as the bench does and read
+   the ladder side at fine code 16 after both steps (schematic). The worst of the two steps was:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cycles from the code change to ``cmp_clk``
+        - tt (mV)
+        - slow (mV)
+        - cold (mV)
+      * - 6 (LADDER_DEFAULT 4)
+        - 7.58
+        - 11.8
+        - 12.1
+      * - 12
+        - 0.462
+        - 1.13
+        - 1.17
+      * - 16
+        - 0.072
+        - 0.237
+        - 0.247
+      * - 18
+        - 0.029
+        - 0.109
+        - 0.114
+      * - 20
+        - 0.012
+        - 0.050
+        - 0.052
+      * - 22
+        - 0.005
+        - 0.024
+        - 0.024
+      * - 24 (LADDER_DEFAULT 22)
+        - 0.002
+        - 0.012
+        - 0.011
+
+   The decay gives time constants of 17.2 ns at tt and 20.5 and 20.6 ns at slow and cold. Fine codes 8 and
+   24 stood at most 0.004 mV off after 24 cycles at slow and cold. An earlier scratch copy with the pads at
+   vcc found fine codes 0 and 31 within 0.04 mV after 6 cycles at tt and cold. Slow and cold need 19 cycles
+   for 0.1 mV, so LADDER_DEFAULT is now 22 and the first comparison comes 24 cycles (192 ns) after a code
+   change, with about 5 cycles (2 time constants) of margin at the worst corner. Every reading takes 4492
+   cycles against 4312. The longest trim in the logic bench took about 2.45 ms, against 6.29 ms of
+   TRIM_LIMIT, and the longest training 3.2 ms against the bench's 19.2 ms, so the time-outs and
+   ``TRAINING_CYCLES`` keep their values. The logic bench passes its 19 cases (``signoff sim
+   signoff/lane.toml logic --out build/signoff/settle_logic``), with a nominal training of 1010 us simulated
+   in 59.8 s of CPU. With ``tests/faults/trim_wraps.patch`` applied to a copy of the project, the same
+   command missed ``logic_bench`` with one case (r4_past_zero ended on a trim time-out at fine code 5). The
+   [[fault]] entry was not run through ``signoff run signoff/lane.toml --only faults``, which starts a clean
+   run of every bench on eight cores first. It was stopped during the model bench.
+
+   With the code bits driven by PWL sources in place of DC sources, the kickback figures at tt moved at fine
+   codes 8 and 24 (0.059 to 0.077 mV and 0.066 to 0.078 mV), with the step runs between the kickback runs of
+   successive codes and with the kickback runs all first, as now. Fine codes 0, 16 and 31 at tt moved by
+   0.0001 mV at most, and the worst figures at slow, fast, cold and hot read as before to the fifth digit.
+   The likely cause is the kickback readout's window of 1 ps on either side of each edge, which can take a
+   time point just past the edge, where the clock's feedthrough has already begun. A scratch copy of the
+   bench with that window in the step readout read 0.044 mV at tt (fine code 16 from coarse 16) against
+   0.002 mV at the edge itself, so the step readout's window ends at the edge. The kickback rows keep their
+   window and may read high by up to about 0.04 mV. Both still meet 0.1 mV.
+
+   With LADDER_DEFAULT at 22 every row of the bench is met at every corner (``signoff sim signoff/lane.toml
+   calkick --corner C --out build/signoff/settle_calkick_C``, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ladder side (mV)
+        - Comparator input (mV)
+        - First decision after a step (mV)
+        - Its code and step
+      * - tt
+        - 0.078
+        - 0.040
+        - 0.0024
+        - 16 from coarse 16
+      * - slow
+        - 0.087
+        - 0.055
+        - 0.0115
+        - 16 from coarse 16
+      * - fast
+        - 0.071
+        - 0.030
+        - 0.0009
+        - 16 from coarse 48
+      * - cold
+        - 0.072
+        - 0.043
+        - 0.0110
+        - 16 from coarse 16
+      * - hot
+        - 0.045
+        - 0.002
+        - 0.0028
+        - 16 from coarse 48
+
+   The first runs at tt, fast and hot judged the step row not measured, because a figure of a few microvolts
+   looked unscaled, so the bench now lists ``code_step_error_mv`` in as_printed, and tt and hot were run
+   again with the same figures. Fast was not run again. A corner takes about 12 minutes of ngspice.
+
 Sink VCE with a pad pulled low
    A pad below about vcc - 1 V saturates its sink's HBT, whose base current then pulls ``vcas`` down, and
    the sink on the other pad saw 1.95 V of VCE at tt with both pads swept from 0 to vcc. A pad never sits

@@ -370,3 +370,15 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - The datasheet requires vcc to rise in 2 us or more. A weaker start-up kick removed the overshoot but
        raised a VCE to 1.636 V at cold, so it was not kept.
      - Row ``calref_startup`` on a 2 us ramp at every corner. Faster ramps are not covered by a row.
+   * - C5
+     - After a code change the ladder side at the comparator settles through the tap's 5 to 67 kohm and
+       11.25 kohm of rhigh with a time constant of 17.2 ns (tt) to 20.6 ns (cold), and the logic raised
+       ``cmp_clk`` for the first comparison of a decision 48 ns (6 cycles, LADDER_DEFAULT 4) after the
+       change. A step from coarse 16 onto fine code 16 of coarse 32 (528 codes, more than the search's
+       largest of 512) left the ladder side 7.58 mV off at tt at that decision. Row ``calref_settle`` reads the tap without cal_sense behind it.
+     - high
+     - Fixed in the logic. LADDER_DEFAULT is 22, so the first comparison comes 24 cycles (192 ns) after a
+       code change, where slow and cold need 19. A reading takes 4.2 % longer, and the time-outs keep
+       their values (design notes, "Kickback on the ladder side").
+     - Row ``calkick_code_step_error`` (bench ``calkick``) at every corner: 7.58 mV at tt with 4 cycles,
+       at most 0.012 mV now. The logic bench checks the new default.

@@ -81,7 +81,9 @@ module tx_regs (
     // Reset values of the other registers
     localparam logic [11:0] TERM_TARGET_DEFAULT  = 12'd444;
     localparam logic [7:0]  SETTLE_DEFAULT       = 8'd32;
-    localparam logic [7:0]  LADDER_DEFAULT       = 8'd4;
+    // The ladder side at the comparator settles with a time constant near 20 ns (slow, cold) after a code
+    // change, so the first comparison of a decision comes 24 cycles after it.
+    localparam logic [7:0]  LADDER_DEFAULT       = 8'd22;
     // The reading limits are six times their first values, as a comparison grew from 4 to 24 cycles.
     localparam logic [15:0] TERM_LIMIT_DEFAULT   = 16'd384;
     localparam logic [15:0] PRESET_LIMIT_DEFAULT = 16'd1;

@@ -51,7 +51,8 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 | Power-up: devices past their limits, largest sg13_lv voltage (V) | failed | 0, 1.20 | failed | failed | 0, 1.26 | power-up bench |
 | Supply power of the transistor lane (mW) | 367 | 335 | 406 | 332 | 404 | lane bench |
 | Calibration bandgap (V) and ladder step (mV) | 1.1993, 0.1999 | 1.1981, 0.1997 | 1.1988, 0.1998 | 1.2019, 0.2003 | 1.1972, 0.1995 | schematic, calref bench |
-| Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.066 / 0.040 | 0.087 / 0.055 | 0.071 / 0.030 | 0.072 / 0.043 | 0.045 / 0.002 | schematic, calkick bench run on its own (`make calkick`), not in that run |
+| Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.078 / 0.040 | 0.087 / 0.055 | 0.071 / 0.030 | 0.072 / 0.043 | 0.045 / 0.002 | schematic, calkick bench run on its own (`make calkick`), not in that run |
+| Ladder side at the first decision after a code step (mV), against 0.1 | 0.0024 | 0.0115 | 0.0009 | 0.0110 | 0.0028 | schematic, calkick bench run on its own, LADDER_DEFAULT 22 |
 | Test sink error at 2 mA (%), against 1 | 0.17 | 4.44 | 3.73 | 3.81 | 4.06 | schematic, calfront bench |
 | ngspice CPU of the lane transient (s), against 600 | 327 | 307 | 392 | 383 | 303 | lane bench, eight jobs sharing eight cores |
 | CPU of the model bench (s), against 180 | 232 | 331 | 233 | 193 | 278 | model bench, eight jobs sharing eight cores |
@@ -59,7 +60,7 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 
 The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
 
-The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures. The comparator's kickback on the ladder side shifted a reading by 20.4 to 22.9 mV at the logic's first 32 ns comparisons (design review C1). The logic now gives each comparison 192 ns, and the calkick bench holds the shift under 0.1 mV at every corner, but the cal and model benches' readout still leaves the kickback out.
+The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures. The comparator's kickback on the ladder side shifted a reading by 20.4 to 22.9 mV at the logic's first 32 ns comparisons (design review C1). The logic now gives each comparison 192 ns, and the calkick bench holds the shift under 0.1 mV at every corner, but the cal and model benches' readout still leaves the kickback out. At the first comparison after a ladder code change, 48 ns after it, the ladder side still stood 7.58 mV from its value at tt (design review C5), so that comparison now comes 192 ns after the change (LADDER_DEFAULT 22).
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
