@@ -1861,7 +1861,7 @@ Kickback on the ladder side
    in 59.8 s of CPU. With ``tests/faults/trim_wraps.patch`` applied to a copy of the project, the same
    command missed ``logic_bench`` with one case (r4_past_zero ended on a trim time-out at fine code 5). The
    [[fault]] entry was not run through ``signoff run signoff/lane.toml --only faults``, which starts a clean
-   run of every bench on eight cores first. It was stopped during the model bench.
+   run of every bench on eight cores first. That run was stopped during its model bench.
 
    With the code bits driven by PWL sources in place of DC sources, the kickback figures at tt moved at fine
    codes 8 and 24 (0.059 to 0.077 mV and 0.066 to 0.078 mV), with the step runs between the kickback runs of
