@@ -6,7 +6,7 @@
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Iref vcc iref 100u
-Xbias iref vbn vbh vdh vbq vcas vmid vcc vdd 0 bias
+Xbias iref vbn vbh vbq vcas vmid vcc vdd 0 bias
 .nodeset v(iref)=0.83 v(vbh)=0.83 v(vbn)=0.62 v(vbq)=0.95 v(vcas)=1.9 v(vmid)=0.6
 
 * pads, forced or through 50 ohm
@@ -35,7 +35,7 @@ Rladder ladder_source ladder 1k $ ladder tap, est.
 
 * blocks
 Xsense padp padn side ladder sense reference vdd 0 cal_sense
-Xsink padp padn isink0 isink1 enable vbh vdh vcas vcc vdd 0 cal_sink
+Xsink padp padn isink0 isink1 enable vbh vcas vcc vdd 0 cal_sink
 Xcmp sense reference clk cmp_out vdd 0 strongarm
 Ccmp_out cmp_out 0 20f $ synchroniser input and wire, est.
 
@@ -290,14 +290,6 @@ foreach state 1 2 3 4
         let lv_now = max(lv_now, vecmax(abs(v(vdd) - v(xsink.gate1))))
         let lv_now = max(lv_now, vecmax(abs(v(xsink.en_b1) - v(xsink.gate1))))
         let lv_now = max(lv_now, vecmax(abs(v(xsink.gate1))))
-        let lv_now = max(lv_now, vecmax(abs(v(xsink.enable_b))))
-        let lv_now = max(lv_now, vecmax(abs(v(enable) - v(xsink.enable_b))))
-        let lv_now = max(lv_now, vecmax(abs(v(vdd) - v(xsink.enable_b))))
-        let lv_now = max(lv_now, vecmax(abs(v(xsink.amp_gate))))
-        let lv_now = max(lv_now, vecmax(abs(v(vbh) - v(xsink.amp_gate))))
-        let lv_now = max(lv_now, vecmax(abs(v(xsink.enable_b) - v(xsink.amp_gate))))
-        let lv_now = max(lv_now, vecmax(abs(v(vbh) - v(xsink.enable_b))))
-        let lv_now = max(lv_now, vecmax(abs(v(vdd) - v(xsink.amp_gate))))
         let const.lv_peak_v = max(const.lv_peak_v, lv_now)
         destroy
       end

@@ -1,10 +1,9 @@
 * bias
-.subckt bias iref vbn vbh vdh vbq vcas vmid vcc vdd vss
+.subckt bias iref vbn vbh vbq vcas vmid vcc vdd vss
 
 * hv reference
 XRhdrop iref href_drain vss rppd w=1u l=15u                       $ 0.4 V drop puts the reference near a tail's VDS
 XMhref href_drain vbh vss vss sg13_hv_nmos w=20u l=0.5u ng=4      $ the hv unit, carries iref
-XRvdh href_drain vdh vss rppd w=1u l=20u                          $ carries no DC, keeps the test sinks' wire off the reference's drain
 XRhfilter iref vbh vss rppd w=1u l=20u                            $ carries no DC, filters tail kicks with Cvbh
 XCvbh vbh vss cap_cmim w=30u l=30u                                $ about 1.3 pF against 190 hv tail gates
 

@@ -111,9 +111,6 @@ Bias
    * - ``vbh``
      - gates of the sg13_hv tails of every CML gate, the driver segments, fine DACs and pre-drivers
      - ``sg13_hv_nmos w=20u l=0.5u ng=4`` carries iref with its drain 0.4 V below its gate
-   * - ``vdh``
-     - drain voltage of the ``vbh`` unit, for the test sinks' drain amplifier, which draws no current from it
-     - ``rppd w=1u l=20u`` from that drain
    * - ``vbn``
      - gate of the sg13_lv tail of the CMOS-to-CML receivers
      - ``sg13_lv_nmos w=4u l=0.5u ng=2`` carries 100 uA, copied from iref through the hv PMOS mirror
@@ -723,13 +720,10 @@ by at most 0.055 mV at a decision, and the ladder side by at most 0.087 mV (calk
 corner, design review C1). The calibration figures below come from a readout that leaves the kickback out.
 ``cal_isink`` sinks a test current at both pads at once, from
 npn13G2 devices whose bases sit on ``vcas`` over sg13_hv mirrors on ``vbh``: one 1 mA unit on bit 0 and two
-on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). An sg13_hv cascode
-between each HBT and its mirror holds the mirror's drain at ``vdh``, the drain voltage of the bias's own hv
-reference, so the sinks follow iref at every corner. A replica unit and an amplifier set the cascode gate.
-They draw 0.42 to 0.45 mA of vcc while ``cal_en`` is high, and 3.8 to 6.8 uA (tt to hot) through two bleeds while
-it is low. ``cal_en`` low turns every sink off whatever the code. The StrongARM comparator decides on each rising
-edge of ``cmp_clk``, and an SR latch holds ``cmp_out`` until the next decision. The dividers load each pad
-by about 0.1 % of 50 ohm at all times, and the model bench's termination includes them.
+on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). ``cal_en`` low turns
+every sink off whatever the code. The StrongARM comparator decides on each rising edge of ``cmp_clk``, and
+an SR latch holds ``cmp_out`` until the next decision. The dividers load each pad by about 0.1 % of 50 ohm
+at all times, and the model bench's termination includes them.
 
 .. list-table:: tx_cal ports
    :header-rows: 1
@@ -766,10 +760,10 @@ by about 0.1 % of 50 ohm at all times, and the model bench's termination include
      - in/out
      - pad
      - The lane's pads.
-   * - ``vbh``, ``vdh``, ``vcas``
+   * - ``vbh``, ``vcas``
      - in
      - bias
-     - hv mirror gate, hv reference drain and cascode base from the bias block.
+     - hv mirror gate and cascode base from the bias block.
    * - ``vcc``, ``vdd``, ``vss``
      - supply
      - 2.5 V, 1.2 V, 0
@@ -797,29 +791,29 @@ by about 0.1 % of 50 ohm at all times, and the model bench's termination include
      - 0.080
      - 0.175
    * - Sink current at code 1 (mA), each pad
-     - 0.998
-     - 0.994
-     - 1.001
-     - 0.997
-     - 1.001
+     - 1.002
+     - 0.961
+     - 1.037
+     - 0.964
+     - 1.041
    * - Sink current at code 2 (mA), each pad
-     - 1.997
-     - 1.989
-     - 2.002
-     - 1.993
-     - 2.002
+     - 2.001
+     - 1.911
+     - 2.074
+     - 1.924
+     - 2.080
    * - Sink error against iref (%), at most 1
-     - 0.16
-     - 0.57
-     - 0.08
-     - 0.33
-     - 0.11
+     - 0.17
+     - 4.44
+     - 3.73
+     - 3.81
+     - 4.06
    * - Pad settled within 0.1 mV after code 0 to 2 (ns)
+     - 81
+     - 86
      - 80
-     - 91
-     - 80
-     - 74
-     - 78
+     - 81
+     - 83
    * - Comparator offset (mV)
      - 0.23
      - 0.15
@@ -858,13 +852,13 @@ by about 0.1 % of 50 ohm at all times, and the model bench's termination include
      - 1.26
    * - Largest conducting sink VCE (V), at most 1.6
      - 1.512
-     - 1.478
+     - 1.475
      - 1.558
-     - 1.457
-     - 1.568
+     - 1.456
+     - 1.569
 
-The sink error is met at every corner, and in a scratch deck it stays within -0.58 to +0.12 % with iref at
-95 and 105 uA (design notes, "Drain amplifier in the test sinks"). The comparator's offset and noise, the divider ratios, the sink currents and the ladder's
+The sink error misses its 1 % at every corner but tt (see the design notes, "Test sink against the hv
+reference"). The comparator's offset and noise, the divider ratios, the sink currents and the ladder's
 ends that the model bench measures at its corner go into the case that the logic trains on.
 
 Over six mismatch samples at tt, each measured and trained in one run of the cal bench

@@ -1624,9 +1624,9 @@ Test sink against the hv reference
    voltage of 0.38 to 0.47 V (``vbh`` less 0.39 V over its rppd drop), and an l = 0.5 um hv unit gains
    about 22 % of current a volt of drain voltage. Under the sink's HBT, whose base is ``vcas``, the
    drain sits near 0.89 V, and the first cut sank 1.10 mA for 1 mA at tt (scratch deck). An rppd
-   between emitter and drain then dropped it to the reference's voltage at tt, but the emitter rises with
-   temperature (0.87 V at cold, 1.00 V at hot) while the reference's drain falls, so the error swung
-   with the corner. The row ``calfront_sink_error`` was met at tt only (0.17 %) and missed at slow
+   between emitter and drain now drops it to the reference's voltage at tt, but the emitter rises with
+   temperature (0.87 V at cold, 1.00 V at hot) while the reference's drain falls, so the error swings
+   with the corner. The row ``calfront_sink_error`` is met at tt only (0.17 %) and misses at slow
    (4.4 %), fast (3.7 %), cold (3.8 %) and hot (4.1 %). Attempts, each at tt, cold and hot in the scratch deck:
 
    .. list-table::
@@ -1658,8 +1658,9 @@ Test sink against the hv reference
         - +2.3 %, and -9.8 % at slow, +5.7 % at fast
 
    The sinks on ``vbq`` instead (an HBT unit of the bias's replica) were 1.3 % low at tt, 7.6 % low at cold
-   and 4.7 % high at hot. No fix within the bias's nets of that time was found, so the bias now brings
-   out the reference's drain voltage (next note).
+   and 4.7 % high at hot. No fix within the bias's present nets has been found. Holding the sink's drain
+   at the reference's drain voltage needs either that voltage or an iref copy from the bias, which is a
+   change of the bias's ports (next note).
 
 Drain amplifier in the test sinks
    The bias brings out the hv reference's drain as ``vdh``, through 5 kohm of rppd that carries no DC. In
@@ -1770,6 +1771,13 @@ Drain amplifier in the test sinks
    terminal voltage, in 1318 s of CPU (its four states alone took 525 s). The last ``.ci/run`` took up to
    1000 s a corner. The power-up bench has not been run at the other corners, nor the lane, driver, cal,
    mux4 and retimer benches.
+
+   The amplifier is not in the lane. With it the power-up bench at fast (``signoff sim signoff/lane.toml
+   powerup --corner fast``) solved its states and the three supply orders, but the power-down sweep
+   failed its first point, at full supply, in gmin and source stepping. An operating point of the same
+   deck converged at the first dynamic gmin stepping, and copies of the sweep with a 1 Tohm shunt or with
+   the iref ramp reversed needed gmin stepping at every point, about a minute each. The sinks are back to
+   the version without ``vdh``, and row ``calfront_sink_error`` stays pending.
 
 Hysteresis from the latch's loads
    The first comparator drove its SR latch straight from the regenerating nodes, and the NAND input that

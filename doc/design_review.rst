@@ -346,20 +346,14 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        land on 52.71 ohm at slow and 99 uA and on 47.44 ohm at hot and 101 uA, before the trim step,
        quantisation and ladder terms.
      - medium
-     - The bias brings out its hv reference's drain as ``vdh`` (a new port of bias, tx_cal and cal_sink,
-       routed inside tx_lane). In cal_sink an hv cascode between each HBT and its mirror holds the mirror's
-       drain there, and a drain amplifier sets the cascodes' gate from a replica unit whose drain it holds
-       at ``vdh``. The sinks then give 1.9886 to 2.0022 mA at code 2 (sink error 0.08 to 0.57 %), so the
-       fixed TERM_TARGET no longer carries the corner's sink error.
-     - Row ``calfront_sink_error``, met at all five corners (schematic), and the model bench's rows
-       ``termination_iref99`` and ``termination_iref101``, run at slow only since the change.
-
-       A review of the amplifier by scratch decks found a phase margin of 85 to 96 degrees at every
-       corner (iref 95 and 105 uA, codes 0 to 3), no ringing on an enable or code step, the sink within
-       0.0064 % of its final value at the first comparison, 264 ns after a code step, no stuck state on a
-       vcc or iref ramp, and an input offset of 5.66 mV (1 sigma, 30 mismatch samples at tt) that moves the
-       sink by about 0.15 %. The same review found that the calkick deck had kept the old bias and tx_cal
-       ports after the merge and no longer ran. The deck now passes ``vdh``.
+     - The sink mirror's drain must follow the hv reference's drain voltage, which needs that voltage or a
+       copy of iref from the bias. A drain amplifier in cal_sink on a new bias port ``vdh`` (the hv
+       reference's drain) met the row at every corner (0.08 to 0.57 %) and passed a review by scratch
+       decks (phase margin 85 to 96 degrees, offset worth about 0.15 % of the sink), but with it the
+       power-up bench's full-supply sweep failed at fast, so it is not in the lane (design notes, "Drain
+       amplifier in the test sinks").
+     - Row ``calfront_sink_error`` (pending) and the model bench's rows ``termination_iref99`` and
+       ``termination_iref101`` at every corner with the measured blocks.
    * - C3
      - The cal bench trains each sample on its own dividers, sinks, termination and pad currents, but with
        the comparator's offset at 0, its noise at the tt figure of the calfront bench and the ladder as a

@@ -24,7 +24,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of commit c7928a5, in which all benches shared eight cores. That run took 61 minutes and ended in SIGNOFF FAIL: the driver bench ran into its time-out at hot, and the power-up bench failed its vcc-off operating point at tt, fast and cold (see the design notes, "Sign-off run with the drawn output stage and the calibration blocks"). The commits after it change the power-up bench's operating-point guesses, the driver bench's solver options, the test sinks (a drain amplifier on a new bias port, `vdh`), documents and `signoff/pending`, and `.ci/run` has not been run on them. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
+The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of commit c7928a5, in which all benches shared eight cores. That run took 61 minutes and ended in SIGNOFF FAIL: the driver bench ran into its time-out at hot, and the power-up bench failed its vcc-off operating point at tt, fast and cold (see the design notes, "Sign-off run with the drawn output stage and the calibration blocks"). The commits after it change the power-up bench's operating-point guesses, the driver bench's solver options, documents and `signoff/pending`, and `.ci/run` has not been run on them. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 | Calibration bandgap (V) and ladder step (mV) | 1.1993, 0.1999 | 1.1981, 0.1997 | 1.1988, 0.1998 | 1.2019, 0.2003 | 1.1972, 0.1995 | schematic, calref bench |
 | Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.078 / 0.040 | 0.087 / 0.055 | 0.071 / 0.030 | 0.072 / 0.043 | 0.045 / 0.002 | schematic, calkick bench run on its own (`make calkick`), not in that run |
 | Ladder side at the first decision after a code step (mV), against 0.1 | 0.0024 | 0.0115 | 0.0009 | 0.0110 | 0.0028 | schematic, calkick bench run on its own, LADDER_DEFAULT 22 |
-| Test sink error at 2 mA (%), against 1 | 0.16 | 0.57 | 0.08 | 0.33 | 0.11 | schematic, calfront bench by `signoff sim` after the sinks' drain amplifier, not in that run |
+| Test sink error at 2 mA (%), against 1 | 0.17 | 4.44 | 3.73 | 3.81 | 4.06 | schematic, calfront bench |
 | ngspice CPU of the lane transient (s), against 600 | 327 | 307 | 392 | 383 | 303 | lane bench, eight jobs sharing eight cores |
 | CPU of the model bench (s), against 180 | 232 | 331 | 233 | 193 | 278 | model bench, eight jobs sharing eight cores |
 | Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
