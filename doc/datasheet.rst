@@ -86,13 +86,13 @@ The termination trim uses sg13_hv PMOS switches behind a vdd-to-vcc level shifte
 Power-up and reference current
 ------------------------------
 
-You can apply vcc and vdd in either order. iref must come after vcc and must be removed before vcc falls,
-while vdd may come and go with iref up. With vdd absent, a thick-oxide pulldown on a hold node keeps every
-driver tail off. To power the lane down, remove iref with both supplies up. With iref up and vcc rising
+You can apply vcc and vdd in either order. iref must come after both supplies and must be removed before
+either of them falls. To power the lane down, remove iref with both supplies up. With iref up and vcc rising
 through 1.6 V, the pre-driver pairs conduct with their collectors near vcc and their emitters at ground,
-which takes them past the 1.6 V VCE limit at cold. The power-up bench (``signoff sim signoff/lane.toml
-powerup``) solves the lane at full supply, with iref at 0 and with vdd at 0, and sweeps the three legal
-orders (vcc, vdd, iref; vdd, vcc, iref; vcc, iref, vdd) and a power-down hold.
+which takes them past the 1.6 V VCE limit at cold. With vdd absent, a thick-oxide pulldown on a hold node
+keeps every driver tail off. The power-up bench (``signoff sim signoff/lane.toml powerup``) solves the lane
+at full supply, with iref at 0 and with vdd at 0 (iref up), and sweeps both supply orders with iref last
+and a power-down hold.
 
 iref must come from a precision reference within 1 % of 100 uA, because the termination is read as a drop
 over a test current that iref sets (at 95 uA the calibration alone would land 5.3 % high). Every device stays

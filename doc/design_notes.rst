@@ -2699,3 +2699,10 @@ Power-up order
    margins. With it ``signoff sim signoff/lane.toml powerup --corner cold`` solved every state and
    sequence without a restart and met both rows (0 devices past their limits, 1.202 V as the largest
    sg13_lv voltage on a ladder switch, 1001 CPU s).
+
+   In the sign-off run of ``.ci/run`` on commit 2a5ecde the third order (vcc, iref, vdd) lost its
+   solution at slow at ramp point 84 (vdd at 0.75 V with vcc and iref up), and the fresh operating point
+   at point 85 failed, so the bench failed at slow while tt, cold and hot met both rows. That order is
+   now excluded as well: the datasheet requires iref after both supplies, and the bench sweeps the two
+   supply orders with iref last. The excluded orders are listed in ``signoff/pending``
+   (``powerup-iref-order``).

@@ -164,8 +164,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        Every driver tail is an sg13_hv NMOS mirrored from vbh, switched at its gate between vbh and ground by
        sg13_lv devices on vdd. A thick-oxide pulldown on a hold node keeps the tails off while vdd is absent.
      - Rows ``powerup_overstress`` and ``powerup_lv_peak`` at every corner: the power-up bench solves
-       three power states and sweeps the three legal supply orders and a power-down hold over the whole
-       lane (row P1 gives the order).
+       three power states and sweeps both supply orders with iref last and a power-down hold over the
+       whole lane (row P1 gives the order).
 
        Rows ``retimer_hv_peak``, ``retimer_tail_headroom``, ``mux4_hv_tail``, ``mux4_tail_headroom``. Lane
        operating points with iref at 0, vdd at 0 and vcc at 0 at hot and cold (scratch decks, schematic):
@@ -391,9 +391,12 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - With vdd up and iref applied before vcc, every tail conducts while vcc rises. At cold, in a sweep of
        vcc from 2.375 V to 0 with vdd and iref up, 12 pre-driver HBTs conducted about 10 uA at 1.615 V of
        VCE as vcc passed 1.63 V, their emitters at ground and their collectors near vcc (power-up bench,
-       schematic with the extracted output stage).
+       schematic with the extracted output stage). A sweep of vcc, then iref, then vdd lost its solution at
+       slow at vdd 0.75 V, and a fresh operating point there failed, so that order was not shown safe.
      - medium
-     - iref must follow vcc up and go before it down, and the datasheet gives the order. A vcc-good gate on
-       the bias that holds vbh at ground until vcc passes about 2 V would allow any order; it is not built.
-     - Rows ``powerup_overstress`` and ``powerup_lv_peak``. The bench sweeps the three legal orders and the
-       power-down hold, and no state holds iref without vcc. The excluded order is not covered by a row.
+     - iref must come after both supplies and go before either, and the datasheet gives the order. A
+       vcc-good gate on the bias that holds vbh at ground until vcc passes about 2 V would allow iref
+       before vcc; it is not built.
+     - Rows ``powerup_overstress`` and ``powerup_lv_peak``. The bench sweeps both supply orders with iref
+       last and the power-down hold, and solves full supply, iref at 0 and vdd at 0 with iref up. The
+       excluded orders are not covered by a row (pending ``powerup-iref-order``).
