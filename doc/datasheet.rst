@@ -861,10 +861,10 @@ The sink error misses its 1 % at every corner but tt (see the design notes, "Tes
 reference"). The comparator's offset and noise, the divider ratios, the sink currents and the ladder's
 ends that the model bench measures at its corner go into the case that the logic trains on.
 
-Over six mismatch samples at tt, each measured and trained in one run of the cal bench
-(``signoff sim signoff/lane.toml cal --corner tt --samples 6``, schematic with the extracted output stage),
-the trained termination came out at 47.7 to 52.0 ohm on both pads, at iref 99 and 101 uA, and RLM at 0.986
-to 0.999.
+Over six mismatch samples at tt, each measured and trained on its own ladder table in one run of the cal
+bench (the run of ``.ci/run`` on commit 98c6af3, schematic with the extracted output stage), the trained
+termination came out at 47.7 to 52.0 ohm on both pads, at iref 99 and 101 uA, and RLM at 0.974 to 0.999.
+The comparator's offset in those trainings is 0 (design review C3).
 
 Training logic
 --------------

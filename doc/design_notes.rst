@@ -2702,7 +2702,31 @@ Power-up order
 
    In the sign-off run of ``.ci/run`` on commit 2a5ecde the third order (vcc, iref, vdd) lost its
    solution at slow at ramp point 84 (vdd at 0.75 V with vcc and iref up), and the fresh operating point
-   at point 85 failed, so the bench failed at slow while tt, cold and hot met both rows. That order is
+   at point 85 failed, so the bench failed at slow while tt, fast, cold and hot met both rows. That order is
    now excluded as well: the datasheet requires iref after both supplies, and the bench sweeps the two
    supply orders with iref last. The excluded orders are listed in ``signoff/pending``
    (``powerup-iref-order``).
+
+Sign-off runs after the comparison timing and the power-up order
+-----------------------------------------------------------------
+
+The run of ``.ci/run`` on a clean clone of commit 2a5ecde (eight cores, 58 minutes, 383 CPU minutes) held
+the 24-cycle comparisons and the 22-cycle ladder wait, the calkick bench, the cal bench's single sweep and
+ladder table, the driver bench's level sweep and the power-up bench with three supply orders. drv_out's
+configuration passed. In the lane configuration 69 of 82 specification items passed, and every failure
+but one was listed in ``signoff/pending``. The power-up bench failed at slow in the order vcc, iref, vdd
+(see "Power-up order" above).
+
+The lane's figures repeat those of the run on c7928a5 to within 0.01 mV, because the longer comparisons
+leave every trained code as it was. The driver bench met every row in 9 to 19 minutes a corner (hot the
+longest), the power-up bench took 792 to 1945 CPU s a corner (fast the longest, 32 minutes of wall time), the model bench 193 to
+303 CPU s, a cal bench sample 213 to 358 CPU s, and the calkick bench met its three rows at every corner
+(at most 0.087, 0.055 and 0.012 mV).
+
+The run of ``.ci/run`` on a clean clone of commit 98c6af3, with the power-up bench on the two supply
+orders with iref last, ended in SIGNOFF OPEN with exit 0 (58 minutes, 389 CPU minutes). 71 of 82
+specification items passed, and the eleven that failed are the rows listed in ``signoff/pending``. The
+power-up bench met both rows at every corner (0 devices past their limits, 1.199 to 1.260 V as the largest
+sg13_lv voltage, 728 to 1964 CPU s). Every other figure repeated the run on 2a5ecde except the CPU times
+(model bench 181 to 309 s, a cal bench sample 202 to 339 s, lane transient 275 to 391 s).
+

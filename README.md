@@ -24,7 +24,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of commit c7928a5, in which all benches shared eight cores. That run took 61 minutes and ended in SIGNOFF FAIL: the driver bench ran into its time-out at hot, and the power-up bench failed its vcc-off operating point at tt, fast and cold (see the design notes, "Sign-off run with the drawn output stage and the calibration blocks"). The commits after it change the power-up bench's operating-point guesses, the driver bench's solver options, documents and `signoff/pending`, and `.ci/run` has not been run on them. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
+The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of commit 98c6af3, in which all benches shared eight cores. That run took 58 minutes (389 CPU minutes) and ended in SIGNOFF OPEN (exit 0), with every row that failed listed in `signoff/pending`. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
@@ -37,9 +37,10 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 | Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 17.9 | 11.6 | 24.0 | 19.2 | 15.0 | model, model bench |
 | Termination after calibration, txp / txn (ohm) | 49.83 / 49.71 | 51.78 / 51.52 | 47.70 / 47.65 | 52.41 / 52.21 | 47.48 / 47.41 | extracted drv_out at the trained code, model bench |
 | Termination calibrated at iref 99 uA, worst side (ohm) | 50.86 | 52.71 | 48.78 | 52.41 | 48.43 | extracted drv_out, model bench |
-| Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 47.74 to 52.04 | | | | | transistors, cal bench (readout modelled, design review C3) |
+| Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 47.74 to 52.04 | | | | | transistors, cal bench, each sample trained on its own ladder table with the comparator offset at 0 (design review C3) |
 | RLM after trim (untrimmed) | 0.9887 (0.9990) | 0.9989 (0.9989) | 0.9986 (0.9986) | 0.9991 (0.9991) | 0.9912 (0.9986) | transistors at the trained codes, model bench |
-| RLM over six mismatch samples | 0.9857 to 0.9987 | | | | | transistors, cal bench |
+| RLM over six mismatch samples | 0.9745 to 0.9987 | | | | | transistors, cal bench |
+| CPU of a cal bench sample (s), against 120 | 202 to 339 | | | | | cal bench, eight jobs sharing eight cores |
 | Largest de-emphasis of the logic's walk (dB) | 8.57 | 8.58 | 8.54 | 8.56 | 8.54 | model bench |
 | Largest step of the walk (% of full swing) | 0.785 | 0.785 | 0.784 | 0.784 | 0.794 | model bench |
 | Swing with FFE off (mVppd) | 834 | 765 | 904 | 862 | 795 | extracted drv_out, model bench |
@@ -48,14 +49,14 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 | Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | lane bench |
 | Largest conducting driver VCE (V) | 1.323 | 1.282 | 1.315 | 1.411 | 1.194 | lane bench |
 | Largest conducting VBC (V), against 0.4 | 0.379 | 0.388 | 0.366 | 0.392 | 0.358 | lane bench |
-| Power-up: devices past their limits, largest sg13_lv voltage (V) | failed | 0, 1.20 | failed | failed | 0, 1.26 | power-up bench |
+| Power-up: devices past their limits, largest sg13_lv voltage (V) | 0, 1.20 | 0, 1.20 | 0, 1.26 | 0, 1.20 | 0, 1.26 | power-up bench, iref after both supplies |
 | Supply power of the transistor lane (mW) | 367 | 335 | 406 | 332 | 404 | lane bench |
 | Calibration bandgap (V) and ladder step (mV) | 1.1993, 0.1999 | 1.1981, 0.1997 | 1.1988, 0.1998 | 1.2019, 0.2003 | 1.1972, 0.1995 | schematic, calref bench |
-| Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.078 / 0.040 | 0.087 / 0.055 | 0.071 / 0.030 | 0.072 / 0.043 | 0.045 / 0.002 | schematic, calkick bench run on its own (`make calkick`), not in that run |
-| Ladder side at the first decision after a code step (mV), against 0.1 | 0.0024 | 0.0115 | 0.0009 | 0.0110 | 0.0028 | schematic, calkick bench run on its own, LADDER_DEFAULT 22 |
+| Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.078 / 0.040 | 0.087 / 0.055 | 0.071 / 0.030 | 0.072 / 0.043 | 0.045 / 0.002 | schematic, calkick bench |
+| Ladder side at the first decision after a code step (mV), against 0.1 | 0.0024 | 0.0115 | 0.0009 | 0.0110 | 0.0028 | schematic, calkick bench, LADDER_DEFAULT 22 |
 | Test sink error at 2 mA (%), against 1 | 0.17 | 4.44 | 3.73 | 3.81 | 4.06 | schematic, calfront bench |
-| ngspice CPU of the lane transient (s), against 600 | 327 | 307 | 392 | 383 | 303 | lane bench, eight jobs sharing eight cores |
-| CPU of the model bench (s), against 180 | 232 | 331 | 233 | 193 | 278 | model bench, eight jobs sharing eight cores |
+| ngspice CPU of the lane transient (s), against 600 | 293 | 275 | 391 | 374 | 296 | lane bench, eight jobs sharing eight cores |
+| CPU of the model bench (s), against 180 | 184 | 261 | 181 | 220 | 309 | model bench, eight jobs sharing eight cores |
 | Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
 
 The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
@@ -64,7 +65,7 @@ The rows that are missed, and every part of the specification that is not built 
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-The eye is the far-end differential voltage of the lane bench at tt on the trained codes, in the same run of `.ci/run` as the table (worst eye 85.6 mV, extracted drv_out), folded over the 127 compared symbols, with the three slicer thresholds dashed. It is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow, `doc/plots/bathtub_slow.png` (`make plots-bathtub`), was drawn before the output stage was drawn (schematic, worst eye 14.9 mV at SER 1e-12) and has not been redrawn, and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`). The layout of the output stage is `doc/plots/drv_out_layout.png` (`make plots-layout`).
+The eye is the far-end differential voltage of the lane bench at tt on the trained codes, in the run of `.ci/run` on commit c7928a5 (worst eye 85.6 mV, extracted drv_out), whose lane figures at tt this run repeats, folded over the 127 compared symbols, with the three slicer thresholds dashed. It is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow, `doc/plots/bathtub_slow.png` (`make plots-bathtub`), was drawn before the output stage was drawn (schematic, worst eye 14.9 mV at SER 1e-12) and has not been redrawn, and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`). The layout of the output stage is `doc/plots/drv_out_layout.png` (`make plots-layout`).
 
 ## Getting started
 
