@@ -2690,8 +2690,8 @@ Power-up order
    near vcc, and 12 pre-driver HBTs conducted about 10 uA at 1.615 V of VCE (design review P1). Any order
    that brings iref up before vcc crosses the same points. The datasheet now requires iref to follow vcc
    up and go before it down, and the bench sweeps the three orders that allow (vcc, vdd, iref; vdd, vcc,
-   iref; vcc, iref, vdd), with the static states at full supply, iref at 0 and vdd at 0. The vcc-off
-   state is no longer a legal state and is not solved.
+   iref; vcc, iref, vdd), with the static states at full supply, iref at 0 and vdd at 0 (narrowed to
+   two orders after the sign-off run below). The vcc-off state is no longer a legal state and is not solved.
 
    With the 1 Tohm shunt the vdd ramp of vdd_first failed at cold at ramp point 17 (vdd 0.61 V, vcc and
    iref at 0), where a fresh operating point failed as the vcc-off state had. The bench's shunt is now
