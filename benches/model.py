@@ -569,11 +569,12 @@ def trained_control(ports, codes, preset, walk):
         control += alter_lines(values, previous) + [f"dc vk_sym 0 3 3 vk_flip 0 {flips} 1", f"write walk_{name}.raw"]
         previous = values
 
-    # return loss at the package balls, channel lifted off
+    # return loss at the pads with the channel lifted off, then at the package balls
     control += ["echo model: return loss"] + alter_lines(trained, previous)
-    control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter rpackagep = 1m", "alter rpackagen = 1m",
-                "alter iac acmag = 0", "alter iball acmag = 1", "alter vk_sym dc = 0",
+    control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter vk_sym dc = 0",
                 "ac lin 161 50meg 8g", "write return_loss.raw",
+                "alter rpackagep = 1m", "alter rpackagen = 1m", "alter iac acmag = 0", "alter iball acmag = 1",
+                "ac lin 161 50meg 8g", "write return_loss_balls.raw",
                 "alter rlinkp = 1m", "alter rlinkn = 1m", "alter rpackagep = 1e12", "alter rpackagen = 1e12",
                 "alter iball acmag = 0", "alter iac acmag = 1"]
 
@@ -633,13 +634,26 @@ def read_walk_tails(folder, tails, length):
     return steady, transition
 
 
-def read_return_loss(folder):
-    plot = last_plot(folder, "return_loss.raw")
+def differential_impedance(folder, name, positive, negative):
+    """Frequency and the impedance between two nodes driven by 1 A of AC."""
+    plot = last_plot(folder, name)
     frequency = np.real(plot["frequency"])
-    impedance = plot["v(ballp)"] - plot["v(balln)"]
+    if frequency[-1] < RETURN_LOSS_STOP * (1 - 1e-9):
+        raise BenchError(f"{name} stops at {frequency[-1] / 1e9:.3g} GHz")
+    return frequency, plot[f"v({positive})"] - plot[f"v({negative})"]
+
+
+def return_loss_db(frequency, impedance):
+    """Worst differential return loss against 100 ohm up to the stop frequency."""
     reflection = np.abs((impedance - 100) / (impedance + 100))
     inside = frequency <= RETURN_LOSS_STOP * (1 + 1e-9)
     return float(np.min(-20 * np.log10(reflection[inside])))
+
+
+def pad_capacitance_ff(frequency, impedance):
+    """Capacitance of one pad at the stop frequency, from the odd-mode admittance of both."""
+    admittance = 2 / np.interp(RETURN_LOSS_STOP, frequency, impedance)
+    return float(np.imag(admittance) / (2 * np.pi * RETURN_LOSS_STOP) * 1e15)
 
 
 def extract_pulses(folder, corner):
@@ -905,7 +919,13 @@ def run(folder, header, netlist, corner):
 
     # swing and return loss of the schematic driver
     figures.append(("swing_mvppd", float(ends[0][0]) * 1e3))
-    figures.append(("return_loss_db", read_return_loss(trained)))
+    frequency, impedance = differential_impedance(trained, "return_loss.raw", "txp", "txn")
+    figures.append(("return_loss_db", return_loss_db(frequency, impedance)))
+    figures.append(("pad_capacitance_ff", pad_capacitance_ff(frequency, impedance)))
+    frequency, impedance = differential_impedance(trained, "return_loss_balls.raw", "ballp", "balln")
+    figures.append(("return_loss_balls_db", return_loss_db(frequency, impedance)))
+    progress(f"return loss {figures[-3][1]:.2f} dB at the pads with {figures[-2][1]:.1f} fF a pad at 8 GHz, "
+             f"{figures[-1][1]:.2f} dB at the package balls")
     for (name, code), steady in zip(swing_term_codes(codes["term_code"], len(ports.term)).items(), ends[0][2]):
         progress(f"swing {steady * 1e3:.1f} mVppd at term_code {code}")
         figures.append((f"swing_{name}_mvppd", float(steady) * 1e3))
