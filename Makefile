@@ -2,8 +2,9 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+JOBS ?= 6
 
-.PHONY: all sizing channels layout plots-layout ladder calref calkick lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
+.PHONY: all sizing channels layout plots-layout ladder calref calkick cal-corners lane powerup bringup test plots-channel plots-eye plots-training logic cases channel-check clean
 
 all: sizing channels ladder layout
 
@@ -33,6 +34,11 @@ calref: ladder
 # Comparator kickback behind the real ladder at one corner
 calkick: ladder
 	signoff sim signoff/lane.toml calkick --corner $(CORNER) --out build/signoff/calkick_$(CORNER)
+
+# Calibration over six mismatch samples at the slow and fast corners, each sample held to the rows
+# termination_mismatch and rlm_mismatch (about an hour of CPU, so not part of CI)
+cal-corners: ladder layout
+	signoff sim signoff/lane.toml cal --corner slow,fast --samples 6 -j $(JOBS) --out build/signoff/cal_corners
 
 # Whole transistor lane at one corner, PRBS7 through the long channel
 lane: channels layout
