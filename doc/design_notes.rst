@@ -2320,6 +2320,226 @@ Case from the measured blocks
    70.3 mV against a third of the outer 208.7 mV). One fine code is 0.4 % of the LSB weight, and a level
    read with 0.45 mV steps at the pad and 0.35 mV rms of comparator noise can land one code either way.
 
+Sense divider matching
+   The logic drives each pad's drop over the test current to a fixed ladder target, so an error of the
+   divider ratio goes into the calibrated termination one for one. The termination budget leaves the
+   dividers 0.5 % of ratio at three sigma of the kit's mismatch. The first dividers, nine rhigh units of
+   1 x 3.3 um a side (five over four), missed it, and one cal bench sample read its p ratio 2.25 % low.
+
+   The kit models rhigh mismatch inside r3_cmc (smm_rsh = 5 %, smm_w = smm_l = 0.01 um). The draw is made
+   when the header loads section ``res_typ_mismatch`` of ``cornerRES.lib`` with an ``.option seed``, which
+   is what signoff's header does for a mismatch sample. Every instance draws its own values as ngspice
+   reads the deck, so a scratch deck that holds 300 copies of one divider on a 1 V pad gives 300 samples of
+   the tap ratio from one operating point. Each divider below was run at tt with seeds 1, 2 and 3, 900
+   samples in all. Note that the kit's draws, ``gauss(1, 1, 1)``, have a mean of one standard deviation,
+   not zero, so each unit reads high by about its own sigma (a 1 x 3.3 um unit 2.6 % above its nominal
+   5.04 kohm). Equal units cancel that in a ratio, and unequal units do not. One unit's sigma came out near 5 % um over the square root of its area (2.97 %
+   for 1 x 3.3 um, 0.65 % for 4 x 13.2 um and 0.38 % for 6 x 26.4 um, 300 samples each), so the ratio's
+   sigma falls with the square root of the divider's area, whatever the number of units.
+
+   The pad column is the pad's capacitance at 8 GHz in a scratch AC deck of cal_sense alone at tt (pads
+   at vcc - 0.1 V, ``side`` at 0, the ladder through 1 kohm), read as the imaginary part of the pad's
+   admittance over 2 pi f on the selected p side.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Divider, units a side (w x l in um)
+        - Area a divider (um2)
+        - Sigma of ratio (%)
+        - Three sigma (%)
+        - Pad at 8 GHz (fF)
+      * - 9 of 1 x 3.3 (first cut)
+        - 30
+        - 1.060
+        - 3.18
+        - 1.01
+      * - 9 of 4 x 13.2 (16 times the area)
+        - 475
+        - 0.261
+        - 0.78
+        - not run
+      * - 18 of 7 x 12.8
+        - 1613
+        - 0.136
+        - 0.41
+        - 7.13
+      * - 27 of 7 x 8.5
+        - 1606
+        - 0.140
+        - 0.42
+        - 6.73
+      * - 36 of 7 x 6.3
+        - 1588
+        - 0.137
+        - 0.41
+        - 6.67
+      * - 3.5 x 6.27 at the pad, 17 of 7 x 12.8
+        - 1545
+        - 0.145
+        - 0.435
+        - 3.51
+      * - 3.5 x 6.27 at the pad, 17 of 8 x 14.67 (kept)
+        - 2017
+        - 0.130
+        - 0.389
+        - 3.52
+
+   Sixteen times the first area leaves 0.78 % at three sigma, and 0.5 % takes about 1200 um2 a divider.
+   The rhigh model puts each unit's area and perimeter capacitance (0.09 fF/um2 and 0.025 fF/um, with the
+   heads) at its two ends, so a string of 7 um units carries about 170 fF. At 8 GHz the string acts as an
+   RC line of which the pad sees roughly its first unit, so more and shorter units of the same width hardly
+   help (7.13, 6.73 and 6.67 fF for 18, 27 and 36 units), while the width at the pad end sets the load. A
+   first unit of half the width and the same 2.54 kohm halves the pad's load and costs 7 % of sigma, which
+   8 um units in place of 7 um win back.
+
+   Each divider is now one 3.5 x 6.27 um unit at the pad and seventeen 8 x 14.67 um units, 2.54 kohm each,
+   ten over eight, 45.7 kohm in all. The pad gains 2.5 fF at tt (3.52 against 1.01 fF) and 2.4 fF at slow
+   (3.45 against 1.01 fF), and at 8 GHz the divider also takes 245 uS of conductance against 51 uS, about
+   1.2 % of the termination's. The narrow unit's contacts do not follow the sheet resistance, so the
+   nominal ratio moves by +0.011 % at the wcs resistor corner and -0.019 % at bcs. Over the 900 samples
+   the narrow unit's larger mean draw moves the mean ratio by -0.029 %, and the worst sample stood 0.46 %
+   from 4/9. The layout must interleave the units as the subcircuit's comment says (the block is not
+   drawn), and no extracted figure exists yet.
+
+Ladder path for the new dividers
+   The ladder path of "Kickback on the sense node" copies the divider tap's resistance, 11.28 kohm for the
+   new dividers. A copy of one whole divider, its ten-unit and eight-unit strings both run from the ladder
+   tap to the filter node, matches the tap's resistance and its spread capacitance, about 210 fF. It met
+   every calfront row at tt with 0.12 mV of offset, but the ladder side then charges that capacitance
+   through the ladder tap's own 5 to 67 kohm, and ``signoff sim signoff/lane.toml calkick --corner tt``
+   (schematic) missed all three rows: 0.154 mV on the ladder side and 0.100 mV at the comparator's input
+   at fine code 16, and 0.228 mV at the first decision after a step to fine code 16 from coarse 16.
+   The path is therefore one rhigh unit of 1 x 7.52 um (11.28 kohm, about 1.2 fF), which matches the
+   resistance and leaves the capacitance unmatched. In the calfront bench, whose two decisions come 32 ns
+   apart, the offset rose from 0.02 to 0.40 mV over the corners with the first dividers to 0.72 to
+   1.32 mV, because the two inputs no longer recover alike from the first decision's kick (with the copy
+   of the whole divider it read 0.12 mV at tt). At the logic's 192 ns the calkick bench holds the
+   comparator's input within 0.043 mV. The model bench takes its offset with the same 32 ns spacing, so
+   its case would carry about 1 mV (the model bench was not run), which a difference of two readings of
+   one pad cancels.
+
+   The runs below used the kept dividers and ladder path (``signoff sim signoff/lane.toml BENCH --corner
+   C``, schematic). Every calfront row was met at every corner except ``calfront_sink_error``, which misses
+   away from tt as before (row pending, "Test sink against the hv reference").
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure (calfront)
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - Divider ratio, p and n
+        - 0.44444
+        - 0.44449
+        - 0.44436
+        - 0.44449
+        - 0.44436
+      * - Pad loading against 50 ohm (%), at most 0.2
+        - 0.109
+        - 0.105
+        - 0.131
+        - 0.079
+        - 0.175
+      * - Comparator offset, decisions 32 ns apart (mV)
+        - 0.83
+        - 0.80
+        - 0.93
+        - 1.32
+        - 0.72
+      * - Flip moved by the previous decision (mV)
+        - 0.04
+        - 0.04
+        - 0.20
+        - 0.04
+        - 0.20
+      * - Decision 0.5 mV past the flip (ns), at most 16
+        - 0.48
+        - 0.69
+        - 0.33
+        - 0.84
+        - 0.33
+      * - Sink error (%), at most 1
+        - 0.17
+        - 4.44
+        - 3.73
+        - 3.81
+        - 4.06
+      * - Largest sg13_lv terminal voltage (V), at most 1.32
+        - 1.20
+        - 1.14
+        - 1.26
+        - 1.14
+        - 1.26
+      * - Largest conducting sink VCE (V), at most 1.6
+        - 1.512
+        - 1.475
+        - 1.558
+        - 1.456
+        - 1.569
+
+   The ratio moves with the resistor corner by the narrow unit's contacts, as above. The loading and sink
+   figures are as with the first dividers. The flip moved by up to 0.20 mV at fast and hot against 0.04
+   and 0.12 mV before.
+
+   The calkick bench met its three rows at tt and cold, and was not run at slow, fast and hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Ladder side (mV)
+        - Comparator input (mV)
+        - First decision after a step (mV)
+      * - tt
+        - 0.071 (0.078 before)
+        - 0.040 (0.040)
+        - 0.0022 (0.0024)
+      * - cold
+        - 0.083 (0.072)
+        - 0.043 (0.043)
+        - 0.0100 (0.0110)
+
+   The cal bench (``signoff sim signoff/lane.toml cal --corner tt --samples 2 -j 1``, schematic with the
+   extracted drv_out) met both of its rows. signoff takes no sample count of 1, so two samples ran one
+   after the other. Because cal_sense now holds other devices, every device read after it in the deck
+   draws other values, so sample 1 is not the draw that read -2.25 % before. To compare the CPU under the
+   same load, the bench then ran again beside a scratch copy of the project with the first dividers:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - Divider ratio p / n
+        - txp / txn at 99 uA (ohm)
+        - txp / txn at 101 uA (ohm)
+        - Term code, 99 / 101 uA
+        - CPU (s), first run / second run
+        - First dividers beside the second run: ratio p / n, CPU (s)
+      * - 1
+        - 0.44377 / 0.44326
+        - 49.95 / 49.82
+        - 48.96 / 48.82
+        - 9 / 8
+        - 263 / 226
+        - 0.43446 / 0.44535, 227
+      * - 2
+        - 0.44477 / 0.44494
+        - 51.11 / 50.66
+        - 51.11 / 50.66
+        - 10 / 10
+        - 326 / 293
+        - 0.45061 / 0.44400, 281
+
+   RLM read 0.9944 and 0.9945 in sample 1 and 0.9987 in sample 2. The new samples' ratios stand within
+   0.27 % of 4/9, against -2.25 % and +1.39 % on the p side with the first dividers. A sample still takes
+   226 to 326 s of CPU, as before within the load's scatter (226 against 227 s and 293 against 281 s side
+   by side), so the 13 more resistors did not grow it measurably. The bench was not run at the other
+   corners, and no run stacks a corner with mismatch yet.
+
 Return loss and swing at the model bench
 ----------------------------------------
 
