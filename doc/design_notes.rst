@@ -2415,7 +2415,7 @@ Ladder path for the new dividers
    apart, the offset rose from 0.02 to 0.40 mV over the corners with the first dividers to 0.72 to
    1.32 mV, because the two inputs no longer recover alike from the first decision's kick (with the copy
    of the whole divider it read 0.12 mV at tt). At the logic's 192 ns the calkick bench holds the
-   comparator's input within 0.043 mV. The model bench takes its offset with the same 32 ns spacing, so
+   comparator's input within 0.055 mV. The model bench takes its offset with the same 32 ns spacing, so
    its case would carry about 1 mV (the model bench was not run), which a difference of two readings of
    one pad cancels.
 
@@ -2485,7 +2485,7 @@ Ladder path for the new dividers
    figures are as with the first dividers. The flip moved by up to 0.20 mV at fast and hot against 0.04
    and 0.12 mV before.
 
-   The calkick bench met its three rows at tt and cold, and was not run at slow, fast and hot:
+   The calkick bench met its three rows at every corner (figures with the first dividers in parentheses):
 
    .. list-table::
       :header-rows: 1
@@ -2495,13 +2495,25 @@ Ladder path for the new dividers
         - Comparator input (mV)
         - First decision after a step (mV)
       * - tt
-        - 0.071 (0.078 before)
+        - 0.071 (0.078)
         - 0.040 (0.040)
         - 0.0022 (0.0024)
+      * - slow
+        - 0.083 (0.087)
+        - 0.055 (0.055)
+        - 0.0106 (0.0115)
+      * - fast
+        - 0.077 (0.071)
+        - 0.030 (0.030)
+        - 0.0009 (0.0009)
       * - cold
         - 0.083 (0.072)
         - 0.043 (0.043)
         - 0.0100 (0.0110)
+      * - hot
+        - 0.047 (0.045)
+        - 0.002 (0.002)
+        - 0.0028 (0.0028)
 
    The cal bench (``signoff sim signoff/lane.toml cal --corner tt --samples 2 -j 1``, schematic with the
    extracted drv_out) met both of its rows. signoff takes no sample count of 1, so two samples ran one
