@@ -134,7 +134,7 @@ def deck_text(header, netlist, ports, knobs, states, control):
         lines.append(f"bk_{knob} k_{knob} 0 v = {pwl_of_state(state_values(states, knob))}")
     names = []
     for port in cal_ports:
-        if port in ("vbh", "vcas", "vss"):
+        if port in ("vbh", "vcg", "vcas", "vss"):
             names.append(port)
         elif port in ("txp", "txn"):
             lines.append(f"vcal_{port} {port} cal_{port} 0")

@@ -6,7 +6,7 @@
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Iref vcc iref 100u
-Xbias iref vbn vbh vbq vcas vmid vcc vdd 0 bias
+Xbias iref vbn vbh vbq vcas vcg vmid vcc vdd 0 bias
 .nodeset v(iref)=0.83 v(vbh)=0.83 v(vbn)=0.62 v(vbq)=0.95 v(vcas)=1.9 v(vmid)=0.6
 
 * pads, forced or through 50 ohm
@@ -35,7 +35,7 @@ Rladder ladder_source ladder 1k $ ladder tap, est.
 
 * blocks
 Xsense padp padn side ladder sense reference vdd 0 cal_sense
-Xsink padp padn isink0 isink1 enable vbh vcas vcc vdd 0 cal_sink
+Xsink padp padn isink0 isink1 enable vbh vcg vcas vcc vdd 0 cal_sink
 Xcmp sense reference clk cmp_out vdd 0 strongarm
 Ccmp_out cmp_out 0 20f $ synchroniser input and wire, est.
 

@@ -7,7 +7,7 @@
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Iref vcc iref 100u
-Xbias iref vbn vbh vbq vcas vmid vcc vdd 0 bias
+Xbias iref vbn vbh vbq vcas vcg vmid vcc vdd 0 bias
 .nodeset v(iref)=0.83 v(vbh)=0.83 v(vbn)=0.62 v(vbq)=0.95 v(vcas)=1.9 v(vmid)=0.6
 
 * pads through 50 ohm, set near the tap in the control section
@@ -36,7 +36,7 @@ Vclk clk_source 0 pulse(0 {vdd} 1n {tedge} {tedge} {16n-tedge} 32n)
 Rclk clk_source clk 50
 
 * calibration path as the lane holds it
-Xcal low low low low low low low c4 c5 f0 f1 f2 f3 f4 low clk cmp_out padp padn vbh vcas vcc vdd 0 tx_cal
+Xcal low low low low low low low c4 c5 f0 f1 f2 f3 f4 low clk cmp_out padp padn vbh vcg vcas vcc vdd 0 tx_cal
 Ccmp_out cmp_out 0 20f $ synchroniser input and wire, est.
 
 * A leak path at every node lets the decoder's floating stack nodes converge in fewer iterations.

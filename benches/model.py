@@ -263,7 +263,7 @@ def cal_front_lines():
     return ["rcal_side cal_side 0 50", "rcal_isink0 cal_isink0 0 50", "rcal_isink1 cal_isink1 0 50",
             "rcal_en cal_en 0 50", "rcal_ladder cal_ladder 0 1k",
             f"xcal_sense txp txn cal_side cal_ladder cal_sense cal_reference {SUPPLY_NETS['vdd']} vss cal_sense",
-            f"xcal_sink txp txn cal_isink0 cal_isink1 cal_en vbh vcas {SUPPLY_NETS['vcc']} {SUPPLY_NETS['vdd']} vss cal_sink",
+            f"xcal_sink txp txn cal_isink0 cal_isink1 cal_en vbh vcg vcas {SUPPLY_NETS['vcc']} {SUPPLY_NETS['vdd']} vss cal_sink",
             "ccal_sense cal_sense 0 10f", "ccal_reference cal_reference 0 10f"]
 
 
@@ -472,7 +472,7 @@ def build_cases(folder, collectors, dac, scale, presets, corner, vcc, blocks):
 
 def cal_blocks_deck(header, netlist, vdd, ladder):
     """The calibration blocks on a bias of their own, or the reference and ladder alone."""
-    nets = {"vcc": SUPPLY_NETS["vcc"], "vdd": SUPPLY_NETS["vdd"], "vss": "vss", "vbh": "vbh", "vcas": "vcas"}
+    nets = {"vcc": SUPPLY_NETS["vcc"], "vdd": SUPPLY_NETS["vdd"], "vss": "vss", "vbh": "vbh", "vcg": "vcg", "vcas": "vcas"}
     lines = [f"* model bench, calibration {'ladder' if ladder else 'blocks'} at the corner", f".include {header}",
              f".include {netlist}", f"vvcc {SUPPLY_NETS['vcc']} 0 {{vcc}}", f"vvdd {SUPPLY_NETS['vdd']} 0 {{vdd}}",
              "vvss vss 0 0", ""]

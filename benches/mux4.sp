@@ -6,7 +6,7 @@
 Vvcc vcc 0 {vcc}
 Vvdd vdd 0 {vdd}
 Iref vcc iref 100u
-Xbias iref vbn vbh vbq vcas vmid vcc vdd 0 bias
+Xbias iref vbn vbh vbq vcas vcg vmid vcc vdd 0 bias
 
 * clock phases at the lane pins
 Vck0 ck0_source 0 pulse({cklow} {ckhigh} {tclock} 41.67p 41.67p 83.33p 250p)

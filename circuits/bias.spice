@@ -1,5 +1,5 @@
 * bias
-.subckt bias iref vbn vbh vbq vcas vmid vcc vdd vss
+.subckt bias iref vbn vbh vbq vcas vcg vmid vcc vdd vss
 
 * hv reference
 XRhdrop iref href_drain vss rppd w=1u l=15u                       $ 0.4 V drop puts the reference near a tail's VDS
@@ -14,6 +14,24 @@ XMcascode pmos_gate cascode_gate mirror_drain vss sg13_hv_nmos w=60u l=0.45u ng=
 XMpdiode pmos_gate pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8        $ wide, so 0.37 V is enough headroom at cold
 XMpsink vbq_collector pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8    $ 200 uA into the sink replica
 XMpvbn vbn_feed pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4  $ 100 uA into the lv reference
+
+* test sink cascode gate
+* A replica of the hv reference at twice its size and current puts node drain_copy at href_drain, and
+* one cascode unit on top adds its VGS at the sink cascodes' density, so the sinks' mirror drains sit
+* at the reference's drain voltage at every corner without a loop.
+XMpcopy copy_feed pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4 $ iref into the replica's gate
+XRpcopy copy_feed copy_gate vss rppd w=1u l=20u                   $ about 5 kohm, brings the output's VSD near the diode's
+XRcopy copy_gate drain_copy vss rppd w=1u l=15u                   $ as XRhdrop, so drain_copy is href_drain
+XMcopy drain_copy copy_gate vss vss sg13_hv_nmos w=40u l=0.5u ng=8 $ two hv units at 2 iref, the reference's density
+XMpcg vcg pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4        $ iref into the cascode unit
+XMcg vcg vcg drain_copy vss sg13_hv_nmos w=16u l=0.5u ng=4        $ 0.8 of a cascode unit, its VGS at 0.9 V of VDS matches the sinks' at 0.5 V
+
+* bleeds
+* Without a path to ground the replica's nodes float with vcc off, and in the calfront bench every
+* operating point of that state fell back to a transient. The bleed at drain_copy takes 0.5 uA of
+* the replica's 200 uA, so it moves the gate by a fraction of a millivolt.
+XRcg vcg vss vss rhigh w=0.5u l=300u                              $ about 0.8 Mohm, holds vcg low with iref off
+XRcopy_bleed drain_copy vss vss rhigh w=0.5u l=300u               $ about 0.8 Mohm
 
 * lv reference
 XRdrop vbn_feed ref_drain vss rppd w=1u l=11u                     $ 0.3 V drop puts the reference at a tail's VDS

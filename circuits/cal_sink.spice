@@ -1,26 +1,28 @@
 * cal sink
-.subckt cal_sink padp padn isink0 isink1 enable vbh vcas vcc vdd vss
+.subckt cal_sink padp padn isink0 isink1 enable vbh vcg vcas vcc vdd vss
 
 * p side: one 1 mA unit on isink0, two on isink1
+* The cascodes on vcg hold every mirror's drain at the hv reference's drain voltage, which the bias
+* replicates for them.
 XQp0 padp vcas emitter_p0 vss npn13G2 Nx=1 selft=0                    $ 1 mA, 0.44 mA per um of emitter, VCE held by vcas
-XRp0 emitter_p0 drain_p0 vss rppd w=2u l=3.5u                         $ about 0.5 V, puts the drain near the reference's at tt
+XMcp0 emitter_p0 vcg drain_p0 vss sg13_hv_nmos w=200u l=0.5u ng=40    $ ten hv units, the density of the bias's cascode replica
 XMp0 drain_p0 gate0 vss vss sg13_hv_nmos w=200u l=0.5u ng=40           $ ten hv units of the bias reference, 1 mA
 XQp1 padp vcas emitter_p1 vss npn13G2 Nx=1 selft=0
-XRp1 emitter_p1 drain_p1 vss rppd w=2u l=3.5u
+XMcp1 emitter_p1 vcg drain_p1 vss sg13_hv_nmos w=200u l=0.5u ng=40
 XMp1 drain_p1 gate1 vss vss sg13_hv_nmos w=200u l=0.5u ng=40
 XQp2 padp vcas emitter_p2 vss npn13G2 Nx=1 selft=0
-XRp2 emitter_p2 drain_p2 vss rppd w=2u l=3.5u
+XMcp2 emitter_p2 vcg drain_p2 vss sg13_hv_nmos w=200u l=0.5u ng=40
 XMp2 drain_p2 gate1 vss vss sg13_hv_nmos w=200u l=0.5u ng=40
 
 * n side
 XQn0 padn vcas emitter_n0 vss npn13G2 Nx=1 selft=0
-XRn0 emitter_n0 drain_n0 vss rppd w=2u l=3.5u
+XMcn0 emitter_n0 vcg drain_n0 vss sg13_hv_nmos w=200u l=0.5u ng=40
 XMn0 drain_n0 gate0 vss vss sg13_hv_nmos w=200u l=0.5u ng=40
 XQn1 padn vcas emitter_n1 vss npn13G2 Nx=1 selft=0
-XRn1 emitter_n1 drain_n1 vss rppd w=2u l=3.5u
+XMcn1 emitter_n1 vcg drain_n1 vss sg13_hv_nmos w=200u l=0.5u ng=40
 XMn1 drain_n1 gate1 vss vss sg13_hv_nmos w=200u l=0.5u ng=40
 XQn2 padn vcas emitter_n2 vss npn13G2 Nx=1 selft=0
-XRn2 emitter_n2 drain_n2 vss rppd w=2u l=3.5u
+XMcn2 emitter_n2 vcg drain_n2 vss sg13_hv_nmos w=200u l=0.5u ng=40
 XMn2 drain_n2 gate1 vss vss sg13_hv_nmos w=200u l=0.5u ng=40
 
 * gate switches as in tail_seg, each code bit gated by enable

@@ -20,7 +20,7 @@
 * vdd into parameter text on an instance line of more than about 100 nets, and the driver's line is one.
 
 * bias
-xbias iref vbn vbh vbq vcas vmid supply_vcc supply_vdd vss bias
+xbias iref vbn vbh vbq vcas vcg vmid supply_vcc supply_vdd vss bias
 
 * ck2 to both retimers, each with its own receiver
 cck2 ck2 vss 30f $ wire, est. (to both retimers, about 150 um)
@@ -93,5 +93,5 @@ xdriver mprep mpren mmainp mmainn mpostp mpostn lprep lpren lmainp lmainn lpostp
 * calibration front end on the pads
 xcal cal_en cal_isink0 cal_isink1 cal_coarse0 cal_coarse1 cal_coarse2 cal_coarse3 cal_coarse4 cal_coarse5
 + cal_fine0 cal_fine1 cal_fine2 cal_fine3 cal_fine4 cal_side cmp_clk cmp_out txp txn
-+ vbh vcas supply_vcc supply_vdd vss tx_cal
++ vbh vcg vcas supply_vcc supply_vdd vss tx_cal
 .ends tx_lane

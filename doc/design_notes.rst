@@ -1626,8 +1626,8 @@ Test sink against the hv reference
    drain sits near 0.89 V, and the first cut sank 1.10 mA for 1 mA at tt (scratch deck). An rppd
    between emitter and drain now drops it to the reference's voltage at tt, but the emitter rises with
    temperature (0.87 V at cold, 1.00 V at hot) while the reference's drain falls, so the error swings
-   with the corner. The row ``calfront_sink_error`` is met at tt only (0.17 %) and misses at slow
-   (4.4 %), fast (3.7 %), cold (3.8 %) and hot (4.1 %). Attempts, each at tt, cold and hot in the scratch deck:
+   with the corner. With the rppd the row ``calfront_sink_error`` was met at tt only (0.17 %) and missed at
+   slow (4.4 %), fast (3.7 %), cold (3.8 %) and hot (4.1 %). Attempts, each at tt, cold and hot in the scratch deck:
 
    .. list-table::
       :header-rows: 1
@@ -1658,9 +1658,9 @@ Test sink against the hv reference
         - +2.3 %, and -9.8 % at slow, +5.7 % at fast
 
    The sinks on ``vbq`` instead (an HBT unit of the bias's replica) were 1.3 % low at tt, 7.6 % low at cold
-   and 4.7 % high at hot. No fix within the bias's present nets has been found. Holding the sink's drain
+   and 4.7 % high at hot. No fix within the bias's nets of that time was found. Holding the sink's drain
    at the reference's drain voltage needs either that voltage or an iref copy from the bias, which is a
-   change of the bias's ports (next note).
+   change of the bias's ports (next two notes).
 
 Drain amplifier in the test sinks
    The bias brings out the hv reference's drain as ``vdh``, through 5 kohm of rppd that carries no DC. In
@@ -1776,8 +1776,183 @@ Drain amplifier in the test sinks
    powerup --corner fast``) solved its states and the three supply orders, but the power-down sweep
    failed its first point, at full supply, in gmin and source stepping. An operating point of the same
    deck converged at the first dynamic gmin stepping, and copies of the sweep with a 1 Tohm shunt or with
-   the iref ramp reversed needed gmin stepping at every point, about a minute each. The sinks are back to
-   the version without ``vdh``, and row ``calfront_sink_error`` stays pending.
+   the iref ramp reversed needed gmin stepping at every point, about a minute each. The sinks went back to
+   the version without ``vdh``, and the bias's ``vdh`` port was removed. The cascode gate of the next note
+   replaces both.
+
+Cascode gate from a replica of the hv reference
+   An hv cascode of ten units (w = 200 um, l = 0.5 um, ng = 40) sits between each sink HBT's emitter and
+   its mirror, in place of the rppd, and every cascode gate is on the bias's ``vcg`` port. The bias makes
+   ``vcg`` without a loop. Two more outputs of its PMOS mirror each carry about iref. One feeds a copy of
+   the hv reference at twice its size (``XMcopy``, two units) through an rppd equal to ``XRhdrop``, so the
+   copy's drain (``drain_copy``) sits at the reference's drain voltage. The other feeds a diode-connected
+   cascode unit whose source is ``drain_copy``, so ``vcg`` is one cascode VGS above it at the sinks'
+   current density and body bias, and every conducting mirror's drain sits near ``href_drain``. The
+   cascode unit is 0.8 of a sink unit wide (w = 16 um, ng = 4), because as a diode it has about 0.9 V of
+   VDS while the sinks' cascodes have 0.38 to 0.61 V, and a full unit left the mirror drains up to 19 mV
+   below ``drain_copy`` (slow and cold). Of the two feeds, only the copy's current error moves the
+   drains. ``drain_copy`` sits 16 mV above ``href_drain`` at cold and 16 mV below it at hot, because the
+   PMOS mirror's output there differs from iref by a few percent.
+
+   The generator draws 2 iref from vcc whenever iref is on, whether or not a calibration runs. In a scratch
+   deck of the bias and cal_sink at tt, the vcc current rose by 201.6 uA with ``cal_en`` low and by 201.3 uA
+   with the sinks on at code 2, so the lane's power rises by 0.50 mW.
+
+   Sink error at code 2 in a scratch deck of the bias and cal_sink, pads forced to vcc - 0.1 V (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cascode unit in the bias
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - w = 20 um, a full unit (%)
+        - -0.46
+        - -0.67
+        - -0.49
+        - -0.22
+        - -0.59
+      * - w = 18 um (%)
+        - -0.28
+        - -0.43
+        - -0.34
+        - -0.08
+        - -0.30
+      * - w = 16 um (%)
+        - -0.08
+        - -0.17
+        - -0.18
+        - +0.06
+        - +0.03
+      * - w = 16 um with the bleed at ``drain_copy`` (kept) (%)
+        - -0.09
+        - -0.18
+        - -0.19
+        - +0.05
+        - +0.02
+      * - Kept, mirror drain less ``href_drain`` (mV)
+        - +1.9
+        - +8.8
+        - -4.7
+        - +8.2
+        - +3.9
+
+   With iref at 95 and 105 uA the kept circuit gave -0.21 to +0.09 % at both codes and every corner, against
+   ten and twenty times the iref applied. The HBTs' base current (beta about 240 at slow) is part of what is
+   left, and the mirror ratio stays at ten.
+
+   The first cut had a bleed on ``vcg`` alone. In the calfront bench at tt every pad sweep of the vcc-off
+   state failed gmin and source stepping on node iref and fell back to a transient operating point,
+   because ``copy_gate``, ``drain_copy`` and ``copy_feed`` then have no DC path. That state alone took 99 s
+   of CPU in a copy of the bench deck. A second 0.8 Mohm bleed at ``drain_copy`` takes 0.5 uA of the copy's
+   200 uA, and the same state then solved without a fallback in 13 s.
+
+   ``signoff sim signoff/lane.toml calfront --corner C`` (schematic) met every calfront row at all five
+   corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - Sink error (%), at most 1
+        - 0.086
+        - 0.175
+        - 0.185
+        - 0.052
+        - 0.019
+      * - Sink at code 2 (mA)
+        - 1.9983
+        - 1.9965
+        - 1.9963
+        - 2.0010
+        - 2.0004
+      * - Pad settled after code 0 to 2 (ns)
+        - 66
+        - 75
+        - 65
+        - 92
+        - 74
+      * - Largest conducting sink VCE (V), at most 1.6
+        - 1.512
+        - 1.477
+        - 1.559
+        - 1.457
+        - 1.568
+      * - Largest sg13_lv terminal voltage (V), at most 1.32
+        - 1.20
+        - 1.14
+        - 1.26
+        - 1.14
+        - 1.26
+      * - Pad loading (%), at most 0.2
+        - 0.110
+        - 0.107
+        - 0.131
+        - 0.080
+        - 0.175
+      * - Decision time (ns), at most 16
+        - 0.47
+        - 0.69
+        - 0.33
+        - 0.84
+        - 0.33
+      * - CPU (s)
+        - 307
+        - 487
+        - 411
+        - 375
+        - 337
+
+   The CPU figures were taken with other runs sharing the machine. Every operating point and pad sweep
+   solved. At fast one of the eight vcc-off points failed gmin and source stepping and solved by the
+   transient fallback, and at tt, slow, cold and hot none needed it.
+
+   ``signoff sim signoff/lane.toml powerup --corner C`` (schematic blocks) solved its three states and its
+   three sequences at every corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - Overstressed devices, at most 0
+        - 0
+        - 0
+        - 0
+        - 0
+        - 0
+      * - Largest sg13_lv terminal voltage (V), at most 1.32
+        - 1.200
+        - 1.199
+        - 1.260
+        - 1.202
+        - 1.260
+      * - CPU (s)
+        - 904
+        - 901
+        - 871
+        - 1009
+        - 1354
+
+   ``signoff sim signoff/lane.toml calkick --corner C`` (schematic) met its three rows at tt (0.081, 0.040 and
+   0.0024 mV for ``calkick.ref_error_mv``, ``calkick.input_error_mv`` and ``calkick.code_step_error_mv``,
+   621 s of CPU) and at cold (0.070, 0.043 and 0.011 mV, 546 s). ``signoff sim signoff/lane.toml model
+   --corner tt`` read 1.9983 mA at code 2 on both sides in its block deck, trained term_code 9, and met
+   ``termination`` (49.71 to 49.83 ohm), ``termination_iref99`` (50.75 to 50.86 ohm) and
+   ``termination_iref101``, in 242 s of CPU. The calkick bench has not been run at slow, fast and hot, the
+   model bench at the other corners, and the lane and cal benches not at all since the change.
 
 Hysteresis from the latch's loads
    The first comparator drove its SR latch straight from the regenerating nodes, and the NAND input that

@@ -45,7 +45,7 @@ def code_sources(prefix, bits):
 
 def netlist(nets):
     """Pad sense, test sinks and comparator on forced pads, a source in place of the ladder tap, and a
-    copy of the comparator's input pair for .noise. nets maps vcc, vdd, vss, vbh and vcas to the deck's
+    copy of the comparator's input pair for .noise. nets maps vcc, vdd, vss, vbh, vcg and vcas to the deck's
     nets. The ladder's thousand resistors slow every transient of the comparator, so the ladder is
     measured in a deck of its own."""
     vcc, vdd, vss = nets["vcc"], nets["vdd"], nets["vss"]
@@ -58,7 +58,7 @@ def netlist(nets):
               "vcal_ladder cal_ladder_source 0 pwl(0 1 1 1)",
               f"rcal_ladder cal_ladder_source cal_ladder {LADDER_OHMS} $ ladder tap, est.",
               f"xcal_sense cal_padp cal_padn cal_side cal_ladder cal_sense cal_reference {vdd} {vss} cal_sense",
-              f"xcal_sink cal_padp cal_padn cal_isink0 cal_isink1 cal_enable {nets['vbh']} {nets['vcas']} {vcc} {vdd} {vss} "
+              f"xcal_sink cal_padp cal_padn cal_isink0 cal_isink1 cal_enable {nets['vbh']} {nets['vcg']} {nets['vcas']} {vcc} {vdd} {vss} "
               "cal_sink",
               f"xcal_cmp cal_sense cal_reference cal_clk cal_cmp_out {vdd} {vss} strongarm",
               "ccal_cmp_out cal_cmp_out 0 20f $ synchroniser input and wire, est.", ""]
