@@ -1949,10 +1949,46 @@ Cascode gate from a replica of the hv reference
    ``signoff sim signoff/lane.toml calkick --corner C`` (schematic) met its three rows at tt (0.081, 0.040 and
    0.0024 mV for ``calkick.ref_error_mv``, ``calkick.input_error_mv`` and ``calkick.code_step_error_mv``,
    621 s of CPU) and at cold (0.070, 0.043 and 0.011 mV, 546 s). ``signoff sim signoff/lane.toml model
-   --corner tt`` read 1.9983 mA at code 2 on both sides in its block deck, trained term_code 9, and met
-   ``termination`` (49.71 to 49.83 ohm), ``termination_iref99`` (50.75 to 50.86 ohm) and
-   ``termination_iref101``, in 242 s of CPU. The calkick bench has not been run at slow, fast and hot, the
-   model bench at the other corners, and the lane and cal benches not at all since the change.
+   --corner C`` (schematic blocks, extracted drv_out) met ``termination``, ``termination_iref99`` and
+   ``termination_iref101`` at tt, slow and hot:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - hot
+      * - Sinks at code 2 in the block deck (mA)
+        - 1.9983
+        - 1.9965
+        - 2.0004
+      * - Trained term_code at 99, 100 and 101 uA
+        - 10, 9, 9
+        - 4, 3, 2
+        - 14, 13, 13
+      * - ``termination_iref99`` (ohm)
+        - 50.75 to 50.86
+        - 50.62 to 50.88
+        - 50.65 to 50.68
+      * - ``termination_iref101`` (ohm)
+        - 49.71 to 49.83
+        - 48.90 to 49.18
+        - 49.52 to 49.57
+      * - CPU (s)
+        - 242
+        - 430
+        - 314
+
+   The sink HBTs' collectors are as before, and the cascodes lower the pad's capacitance a little. The model
+   bench at slow read 401.4 fF a pad at 8 GHz and 6.97 dB of return loss at the pads, against 407.0 fF and
+   6.78 dB in the same bench on the commit before the change (``signoff sim signoff/lane.toml model
+   --corner slow`` in a copy of 34a7eca). Row ``return_loss`` (at least 7 dB) still misses at slow, and met
+   at tt (7.12 dB) and hot (7.02 dB).
+
+   The mux4, driver and retimer benches met every row at tt (72, 777 and 769 s of CPU). The calkick bench
+   has not been run at slow, fast and hot, the model bench at fast and cold, and the lane and cal benches
+   not at all since the change.
 
 Hysteresis from the latch's loads
    The first comparator drove its SR latch straight from the regenerating nodes, and the NAND input that

@@ -350,10 +350,14 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        copy of iref from the bias. A drain amplifier in cal_sink on a new bias port ``vdh`` (the hv
        reference's drain) met the row at every corner (0.08 to 0.57 %) and passed a review by scratch
        decks (phase margin 85 to 96 degrees, offset worth about 0.15 % of the sink), but with it the
-       power-up bench's full-supply sweep failed at fast, so it is not in the lane (design notes, "Drain
-       amplifier in the test sinks").
-     - Row ``calfront_sink_error`` (pending) and the model bench's rows ``termination_iref99`` and
-       ``termination_iref101`` at every corner with the measured blocks.
+       power-up bench's full-supply sweep failed at fast, so it was taken out (design notes, "Drain
+       amplifier in the test sinks"). The sinks now have hv cascodes on a bias port ``vcg``, which a
+       two-unit replica of the hv reference and a cascode diode make without a loop (design notes,
+       "Cascode gate from a replica of the hv reference").
+     - Row ``calfront_sink_error`` at every corner (met, 0.02 to 0.19 %), the power-up bench at every
+       corner (met), and the model bench's rows ``termination_iref99`` and ``termination_iref101`` at
+       every corner with the measured blocks (met at tt, slow and hot, and not run at fast and cold since
+       the change).
    * - C3
      - The cal bench trains each sample on its own dividers, sinks, termination and pad currents, but with
        the comparator's offset at 0, its noise at the tt figure of the calfront bench and the ladder as a
