@@ -16,9 +16,9 @@ XMpsink vbq_collector pmos_gate vcc vcc sg13_hv_pmos w=80u l=0.6u ng=8    $ 200 
 XMpvbn vbn_feed pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4  $ 100 uA into the lv reference
 
 * test sink cascode gate
-* A replica of the hv reference at twice its size and current puts node drain_copy at href_drain, and
-* one cascode unit on top adds its VGS at the sink cascodes' density, so the sinks' mirror drains sit
-* at the reference's drain voltage at every corner without a loop.
+* A replica of the hv reference at twice its size and current puts drain_copy at href_drain, and a
+* cascode diode on top adds the sink cascodes' VGS, so the sinks' mirror drains sit at the reference's
+* drain voltage at every corner without a loop.
 XMpcopy copy_feed pmos_gate vcc vcc sg13_hv_pmos w=40u l=0.6u ng=4 $ iref into the replica's gate
 XRpcopy copy_feed copy_gate vss rppd w=1u l=20u                   $ about 5 kohm, brings the output's VSD near the diode's
 XRcopy copy_gate drain_copy vss rppd w=1u l=15u                   $ as XRhdrop, so drain_copy is href_drain

@@ -1946,11 +1946,8 @@ Cascode gate from a replica of the hv reference
         - 1009
         - 1354
 
-   ``signoff sim signoff/lane.toml calkick --corner C`` (schematic) met its three rows at tt (0.081, 0.040 and
-   0.0024 mV for ``calkick.ref_error_mv``, ``calkick.input_error_mv`` and ``calkick.code_step_error_mv``,
-   621 s of CPU) and at cold (0.070, 0.043 and 0.011 mV, 546 s). ``signoff sim signoff/lane.toml model
-   --corner C`` (schematic blocks, extracted drv_out) met ``termination``, ``termination_iref99`` and
-   ``termination_iref101`` at tt, slow and hot:
+   ``signoff sim signoff/lane.toml calkick --corner C`` (schematic) met its three rows at every corner but
+   slow, where ``calkick_ref_error`` missed by 0.0004 mV:
 
    .. list-table::
       :header-rows: 1
@@ -1958,37 +1955,101 @@ Cascode gate from a replica of the hv reference
       * - Figure
         - tt
         - slow
+        - fast
+        - cold
+        - hot
+      * - Ladder side (mV), at most 0.1
+        - 0.081
+        - 0.1004
+        - 0.071
+        - 0.070
+        - 0.050
+      * - Comparator input (mV), at most 0.1
+        - 0.040
+        - 0.055
+        - 0.030
+        - 0.043
+        - 0.002
+      * - First decision after a step (mV), at most 0.1
+        - 0.0024
+        - 0.0115
+        - 0.0009
+        - 0.0110
+        - 0.0028
+      * - CPU (s)
+        - 621
+        - 645
+        - 605
+        - 546
+        - 608
+
+   At slow the worst reading is fine code 16 at its second decision. The same bench on a copy of 34a7eca,
+   the commit before the change, read 0.0871 mV there (fifth decision), with the comparator input at
+   0.05528 mV against 0.05529 mV and the step row at 0.01154 mV in both, so the circuit settles as before and
+   the figures at the other fine codes moved both ways (code 8 from 0.078 to 0.067 mV, code 24 from 0.073
+   to 0.054 mV). In a copy of the slow deck with the kickback readout's window ended at the edge, as the
+   step readout's is, fine code 16 read 0.063 mV and code 8 read 0.045 mV. The excess is the readout's point
+   just past the edge, which carries the clock's feedthrough (note "Kickback on the ladder side"),
+   and it moves with the time steps that the new bias nodes bring. The bench has not been changed, and the
+   row stands missed at slow.
+
+   ``signoff sim signoff/lane.toml model
+   --corner C`` (schematic blocks, extracted drv_out) met ``termination``, ``termination_iref99`` and
+   ``termination_iref101`` at all five corners:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - slow
+        - fast
+        - cold
         - hot
       * - Sinks at code 2 in the block deck (mA)
         - 1.9983
         - 1.9965
+        - 1.9963
+        - 2.0010
         - 2.0004
       * - Trained term_code at 99, 100 and 101 uA
         - 10, 9, 9
         - 4, 3, 2
+        - 14, 14, 14
+        - 5, 5, 4
         - 14, 13, 13
       * - ``termination_iref99`` (ohm)
         - 50.75 to 50.86
         - 50.62 to 50.88
+        - 49.95 to 49.97
+        - 50.26 to 50.47
         - 50.65 to 50.68
       * - ``termination_iref101`` (ohm)
         - 49.71 to 49.83
         - 48.90 to 49.18
+        - 49.95 to 49.97
+        - 49.33 to 49.55
         - 49.52 to 49.57
+      * - Return loss at the pads (dB)
+        - 7.12
+        - 6.97
+        - 7.19
+        - 7.11
+        - 7.02
       * - CPU (s)
         - 242
         - 430
+        - 243
+        - 276
         - 314
 
    The sink HBTs' collectors are as before, and the cascodes lower the pad's capacitance a little. The model
    bench at slow read 401.4 fF a pad at 8 GHz and 6.97 dB of return loss at the pads, against 407.0 fF and
    6.78 dB in the same bench on the commit before the change (``signoff sim signoff/lane.toml model
-   --corner slow`` in a copy of 34a7eca). Row ``return_loss`` (at least 7 dB) still misses at slow, and met
-   at tt (7.12 dB) and hot (7.02 dB).
+   --corner slow`` in a copy of 34a7eca). Row ``return_loss`` (at least 7 dB) still misses at slow and is
+   met at the other corners.
 
-   The mux4, driver and retimer benches met every row at tt (72, 777 and 769 s of CPU). The calkick bench
-   has not been run at slow, fast and hot, the model bench at fast and cold, and the lane and cal benches
-   not at all since the change.
+   The mux4, driver and retimer benches met every row at tt (72, 777 and 769 s of CPU). CALKICK_REST
 
 Hysteresis from the latch's loads
    The first comparator drove its SR latch straight from the regenerating nodes, and the NAND input that
