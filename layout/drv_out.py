@@ -7,17 +7,18 @@ import sys
 
 import gdstk
 
+import density
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "gds", "drv_out.gds")
 KIT_CELLS = os.path.join(ROOT, "build", "gds", "drv_out_kit.gds")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_PYTHON = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "python")
 
-# Buses follow the DC current density of the kit's tech LEF (sg13g2_tech.lef, DCCURRENTDENSITY
-# AVERAGE): 2 mA/um on Metal3 and Metal4, 15 mA/um on TopMetal1, 0.4 mA a cut on Via1 to Via4 and
-# 1.4 mA a TopVia1. Each collector and emitter strap is sized for its pair's whole tail, and each pad
-# bus (TopMetal1, 4.4 um, 66 mA) for every tail at once.
-MA_PER_UM = {"m3": 2.0, "m4": 2.0}
+# Buses follow the kit's average DC current density (density.RULES). Each collector and emitter strap
+# is sized for its pair's whole tail, and each pad bus (TopMetal1, 4.4 um, 66 mA) for every tail at once.
+# The trim path is sized for the worst branch currents of density.BRANCH_MA with a tenth in hand.
+MARGIN = 1.1
 
 # layers
 GATPOLY, CONT, NWELL, TGO = (5, 0), (6, 0), (31, 0), (44, 0)
@@ -135,7 +136,20 @@ def snap(value):
 
 
 def strap(current_ma, layer, least):
-    return max(least, current_ma / MA_PER_UM[layer])
+    return max(least, current_ma / density.RULES[layer])
+
+
+def rise(pair, tail_ma):
+    """Height of a pair's stack under the pad bus: its collector strap, or more for the TopVia1 that its
+    largest collector current needs."""
+    columns = int((BUS_OUTER - BUS_INNER - 0.42) / 0.84 + 1e-6)
+    rows = math.ceil(density.COLLECTOR_MA[pair] / density.RULES["topvia1"] / columns)
+    return max(strap(tail_ma, "m3", 1.5), round(0.84 * rows + 0.47, 3))
+
+
+def sized(current_ma, layer, least):
+    """Width for a current with the margin, rounded up to 0.1 um."""
+    return max(least, math.ceil(round(MARGIN * current_ma / density.RULES[layer] * 10, 6)) / 10)
 
 
 # MOS devices
@@ -157,11 +171,22 @@ def mos(drawing, name, x, y):
 def join_sources_drains(drawing, device, source_y, drain_y):
     """Even strips meet on Metal2 across the active, odd strips run down to a Metal1 bar at drain_y."""
     strips = device["strips"]
-    for strip in strips[0::2]:
-        drawing.via1((strip[0] + strip[2]) / 2, source_y)
+    for index, strip in enumerate(strips):
+        centre = (strip[0] + strip[2]) / 2
+        if index % 2:
+            # drain strips widened, since each carries two fingers
+            drawing.rect(M1, centre - 0.28, drain_y, centre + 0.28, strip[3])
+            continue
+
+        # three Via1 a source, and the inner sources widened like the drains
+        if 0 < index < len(strips) - 1:
+            drawing.rect(M1, centre - 0.2, strip[1], centre + 0.2, strip[3])
+        drawing.rect(M1, centre - 0.2, source_y - 0.68, centre + 0.2, source_y + 0.68)
+        drawing.rect(M2, centre - 0.2, source_y - 0.68, centre + 0.2, source_y + 0.68)
+        for offset in (-0.48, 0.0, 0.48):
+            y = source_y + offset
+            drawing.rect(CUTS[0], centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
     drawing.rect(M2, strips[0][0] - 0.12, source_y - 0.25, strips[-1][2] + 0.12, source_y + 0.25)
-    for strip in strips[1::2]:
-        drawing.rect(M1, strip[0], drain_y, strip[2], strip[1] + 0.01)
 
 
 def main():
@@ -180,11 +205,11 @@ def main():
 PITCH = 9.5
 GAP = 3.2
 BUS_INNER = GAP + 3.35 - 0.925
-BUS_OUTER = BUS_INNER + 4.4
+BUS_OUTER = BUS_INNER + 2.2
 ROWS = [("mdump", 2, 2.75), ("ldump", 1, 1.4), ("lpost", 2, 2.7), ("mpost", 3, 5.5),
         ("mmain", 6, 11.0), ("lmain", 3, 5.5), ("lpre", 1, 1.7), ("mpre", 2, 3.4)]
 TERM_Y = len(ROWS) * PITCH + 1.0
-SWITCH_Y = TERM_Y + 14.0
+SWITCH_Y = TERM_Y + 15.6
 GATE_Y = SWITCH_Y + 6.6
 TRIMS = [(3, 44.0), (2, 57.1), (1, 65.5), (0, 71.5)]
 BRANCHES = {3: 41.0, 2: 48.0, 1: 52.0, 0: 54.5}
@@ -193,6 +218,33 @@ LEG = 16.0
 SHIFTERS = -15.0
 HOLD_X = 11.0
 VSS_Y = -18.6
+
+# trim path: Metal1 links, Metal2 jogs and Metal1 drain bars. Branch 3 sits under its own switch and
+# rises straight to it. The jog slots, from TERM_Y, put the jog of branch 2 under switch 3's drain bar
+# and that of branch 0 under switch 2's, since each branch's link rises beside that bar.
+LINKS = {bit: sized(ma, "m1", 0.8) for bit, ma in density.BRANCH_MA.items()}
+JOGS = {bit: sized(ma, "m2", 0.8) for bit, ma in density.BRANCH_MA.items()}
+BARS = {bit: sized(ma / 2, "m1", 0.4) for bit, ma in density.BRANCH_MA.items()}
+
+
+def foot(current_ma):
+    """Width of a branch's stack to the pad strap: enough TopVia1 columns, at least TopMetal1's width."""
+    columns = math.ceil(round(MARGIN * current_ma / density.RULES["topvia1"], 6))
+    return max(1.7, round(0.84 * columns + 0.47, 3))
+
+
+FEET = {bit: foot(ma) for bit, ma in density.BRANCH_MA.items()}
+
+
+def jog_slots(order, bottom, space):
+    slots = {}
+    for bit in order:
+        slots[bit] = (bottom, round(bottom + JOGS[bit], 3))
+        bottom = slots[bit][1] + space
+    return slots
+
+
+JOG_SLOTS = jog_slots((1, 2, 0), 10.5, 0.25)
 
 
 def hbt_rows(drawing):
@@ -222,7 +274,7 @@ def hbt_rows(drawing):
             height = strap(tail_ma, "m3", 1.5)
             outer = min(collector[0], -BUS_OUTER) if side < 0 else max(collector[2], BUS_OUTER)
             drawing.rect(M3, outer, y + 1.25, side * BUS_INNER, y + 1.25 + height)
-            drawing.stack(side * BUS_OUTER, y + 1.25, side * BUS_INNER, y + 1.25 + height, "m3", "tm1")
+            drawing.stack(side * BUS_OUTER, y + 1.25, side * BUS_INNER, y + 1.25 + rise(pair, tail_ma), "m3", "tm1")
 
             # emitter up to Metal4
             drawing.rect(M3, *emitter)
@@ -250,7 +302,7 @@ def hbt_rows(drawing):
     # pad buses, up the array and across to the fixed legs
     for side, net in ((-1, "padp"), (1, "padn")):
         drawing.rect(TM1, side * BUS_OUTER, 1.25, side * BUS_INNER, TERM_Y + 2.2)
-        drawing.rect(TM1, side * BUS_INNER, TERM_Y + 0.5, side * (LEG + 0.02), TERM_Y + 2.2)
+        drawing.rect(TM1, side * BUS_INNER, TERM_Y + 0.2, side * (LEG + 0.02), TERM_Y + 2.2)
         drawing.label(net, TM1, side * (BUS_INNER + BUS_OUTER) / 2, TERM_Y)
 
 
@@ -280,23 +332,31 @@ def termination(drawing, side):
     drawing.place("rterm", min(leg), TERM_Y + 3)
     low, high = min(leg) + 0.02, max(leg) - 0.02
 
-    # pad side: Metal1 strap under every branch, and the bus up to TopMetal1
-    drawing.rect(M1, side * (inner + 0.02), TERM_Y + 0.5, side * (BRANCHES[0] + 0.5), TERM_Y + 1.1)
+    def rect(layer, u0, y0, u1, y1):
+        drawing.rect(layer, side * u0, y0, side * u1, y1)
+
+    # pad side: TopMetal1 strap from the bus past the last branch, each leg and branch stacked up to it
     drawing.rect(M1, low, TERM_Y + 0.5, high, TERM_Y + 3 - 0.13)
     drawing.stack(low, TERM_Y + 0.5, high, TERM_Y + 2.2, "m1", "tm1")
+    rect(TM1, inner + 0.02, TERM_Y + 0.5, BRANCHES[0] + 0.85, TERM_Y + 2.2)
 
-    # supply side
+    # supply side, the TopMetal1 plate kept off the pad strap and the links
     drawing.rect(M1, low, TERM_Y + 3 + 4.1 + 0.13, high, TERM_Y + 9.1)
     drawing.stack(low, TERM_Y + 7.6, high, TERM_Y + 9.1, "m1", "tm1")
-    drawing.rect(TM1, side * (inner + 0.02), TERM_Y + 7.6, side * OUTER, GATE_Y + 8.0)
+    rect(TM1, inner + 0.02, TERM_Y + 7.6, inner + 20, GATE_Y + 8.0)
+    rect(TM1, inner + 0.02, SWITCH_Y + 1.0, OUTER, GATE_Y + 8.0)
 
     well = [side * OUTER]
+    head = TERM_Y + 3 + 6.8 + 0.13
     for bit, centre in TRIMS:
         # branch packed beside the fixed leg, which keeps the pad strap short
         width = 2 ** bit
-        x = side * BRANCHES[bit] - width / 2
+        branch = BRANCHES[bit]
+        x = side * branch - width / 2
         drawing.place(f"rbranch{bit}", x, TERM_Y + 3)
-        drawing.rect(M1, x + 0.02, TERM_Y + 0.8, x + width - 0.02, TERM_Y + 3 - 0.13)
+        drawing.rect(M1, x + 0.02, TERM_Y + 0.5, x + width - 0.02, TERM_Y + 3 - 0.13)
+        foot = FEET[bit] / 2
+        drawing.stack(side * branch - foot, TERM_Y + 0.5, side * branch + foot, TERM_Y + 2.2, "m1", "tm1")
 
         # switch above its branch
         strips = drawing.shapes(f"switch{bit}", M1, 0, 0)
@@ -304,14 +364,26 @@ def termination(drawing, side):
         device = mos(drawing, f"switch{bit}", side * centre - span / 2, SWITCH_Y)
         middle = SWITCH_Y + 2.5
         join_sources_drains(drawing, device, middle, SWITCH_Y - 0.5)
-        jog = TERM_Y + 10.7 + 0.65 * (3 - bit)
-        drawing.rect(M1, side * BRANCHES[bit] - 0.4, TERM_Y + 3 + 6.8 + 0.13, side * BRANCHES[bit] + 0.4, jog + 0.2)
-        drawing.via1(side * BRANCHES[bit], jog)
-        drawing.rect(M2, side * BRANCHES[bit], jog - 0.2, side * centre, jog + 0.2)
-        drawing.via1(side * centre, jog)
-        drawing.rect(M1, side * centre - 0.4, jog - 0.2, side * centre + 0.4, SWITCH_Y - 0.5)
-        drawing.rect(M1, min(device["strips"][1][0], side * centre - 0.4), SWITCH_Y - 0.9,
-                     max(device["strips"][-2][2], side * centre + 0.4), SWITCH_Y - 0.5)
+        bar = SWITCH_Y - 0.5 - BARS[bit]
+
+        # link up to the drain bar: straight under the switch, or jogging on Metal2 in the bit's slot
+        half = LINKS[bit] / 2
+        if bit in JOG_SLOTS:
+            slot_low, slot_high = (TERM_Y + v for v in JOG_SLOTS[bit])
+            rect(M1, branch - half, head, branch + half, slot_high)
+            rect(M2, branch - half, slot_low, centre + half, slot_high)
+            rect(M1, centre - half, slot_low, centre + half, bar)
+            for end in (branch, centre):
+                drawing.cuts(CUTS[0], side * (end - half), slot_low, side * (end + half), slot_high, 0.19, 0.29, 0.06)
+            link = (centre - half, centre + half)
+        else:
+            link = (branch - width / 2 + 0.02, branch + width / 2 - 0.02)
+            rect(M1, link[0], head, link[1], bar)
+
+        # drain bar under every drain strip, reaching past the link on the outer side
+        drains = [side * (s[0] + s[2]) / 2 for s in device["strips"][1::2]]
+        rect(M1, min(min(drains) - 0.28, link[0]), bar, max(max(drains) + 0.28, link[1] + 0.6), SWITCH_Y - 0.5)
+
         first, last = device["strips"][0][0] - 0.12, device["strips"][-1][2] + 0.12
         if last - first < 1.7:
             first, last = side * centre - 0.85, side * centre + 0.85
