@@ -46,7 +46,7 @@ powerup: channels layout
 bringup: channels
 	$(PYTHON) bringup/run.py --corner $(CORNER)
 
-test: channels
+test: channels layout
 	$(PYTHON) -m pytest -q tests
 
 channel-check: channels

@@ -30,8 +30,9 @@ LEG_MA = 19.76
 TRIM_MA = sum(BRANCH_MA.values())
 PAD_MA = LEG_MA + TRIM_MA
 
-# Largest collector current of each pair (mA), from the same operating point with every segment of
-# every tap on and every fine code at 31. These run 10 to 25 % above the nominal tails of drv_out.ROWS.
+# Largest collector current of each pair's device (mA), read as its emitter current in the same state
+# with every segment of every tap on and every fine code at 31. These run 10 to 25 % above the nominal
+# tails of drv_out.ROWS.
 COLLECTOR_MA = {"mdump": 3.08, "ldump": 1.54, "lpost": 3.05, "mpost": 6.08, "mmain": 13.69, "lmain": 6.85,
                 "lpre": 1.89, "mpre": 3.78}
 
@@ -149,7 +150,8 @@ def output_stage(drawn):
         for row, (pair, emitters, tail_ma) in enumerate(plan.ROWS):
             y = row * plan.PITCH
             current = COLLECTOR_MA[pair]
-            placed = [r for r in drawn.references(f"npn{emitters}") if r.origin[0] * side > 0 and abs(r.origin[1] - y) < 1e-3]
+            placed = [r for r in drawn.references(f"npn{emitters}")
+                      if r.origin[0] * side > 0 and abs(r.origin[1] - y) < 1e-3]
             if len(placed) != 1:
                 raise DensityError(f"{pad} has {len(placed)} placements of {pair}, not one")
             collector = [m for m in strips(placed[0]) if m[1] > y + 0.9][0]
@@ -159,6 +161,12 @@ def output_stage(drawn):
             window = span(plan.BUS_INNER, y + 1.2, plan.BUS_OUTER, y + 1.3 + plan.rise(pair, tail_ma))
             for cut in STACK[2:]:
                 add(f"{pair} collector {cut}", cut, window, current)
+
+            # Metal3 past the bus, its vias taken as sharing the current evenly along the collector
+            near, far = sorted((side * collector[0], side * collector[2]))
+            edge = plan.stack_reach(pair, collector, side, plan.strap(tail_ma, "m3", 1.5)) + 0.05
+            add(f"{pair} collector strap", "m3", span(edge, y + 1.2, edge, y + 1.3 + plan.rise(pair, tail_ma)),
+                current * max(0.0, far - edge) / (far - near))
 
         for bit, centre in plan.TRIMS:
             current = BRANCH_MA[bit]
@@ -176,16 +184,19 @@ def output_stage(drawn):
             add(f"branch {bit} link", "m1", span(left, term + 10.4, right, term + 10.4), current)
             if bit in plan.JOG_SLOTS:
                 low, high = (term + v for v in plan.JOG_SLOTS[bit])
-                reach = plan.LINKS[bit] / 2 + 0.3
-                add(f"branch {bit} link vias", "via1", span(branch - reach, low - 0.1, branch + reach, high + 0.1), current)
-                add(f"branch {bit} jog", "m2", span((branch + centre) / 2, low - 0.1, (branch + centre) / 2, high + 0.1), current)
-                add(f"switch {bit} link vias", "via1", span(centre - reach, low - 0.1, centre + reach, high + 0.1), current)
-                add(f"switch {bit} link", "m1", span(centre - reach, high + 0.15, centre + reach, high + 0.15), current)
+                reach, middle = plan.LINKS[bit] / 2 + 0.3, (branch + centre) / 2
+                add(f"branch {bit} link vias", "via1", span(branch - reach, low - 0.1, branch + reach, high + 0.1),
+                    current)
+                add(f"branch {bit} jog", "m2", span(middle, low - 0.1, middle, high + 0.1), current)
+                add(f"switch {bit} link vias", "via1", span(centre - reach, low - 0.1, centre + reach, high + 0.1),
+                    current)
+                add(f"switch {bit} link", "m1", span(centre - reach, high + 0.15, centre + reach, high + 0.15),
+                    current)
                 edge = centre + plan.LINKS[bit] / 2 + 0.1
             else:
                 edge = branch + 2 ** bit / 2 + 0.1
 
-            # drain bar either side of the link, drain strips, source vias and the stack from vcc
+            # drain bar beside the link, and the drain strips just below the active
             add(f"switch {bit} drain bar", "m1", span(edge, switch - 3.5, edge, switch - 0.5), current / 2)
             reference = [r for r in drawn.references(f"switch{bit}") if r.origin[0] * side > 0]
             if len(reference) != 1:
@@ -195,10 +206,19 @@ def output_stage(drawn):
             add(f"switch {bit} drain strips", "m1", (first, switch - 0.25, last, switch - 0.25), current)
             sources, fingers = (len(metal) + 1) // 2, len(metal) - 1
             middle = switch + 2.5
-            add(f"switch {bit} source via1", "via1", (first, middle - 0.9, last, middle + 0.9),
+
+            # source strips just below their Via1 column, the fingers' current taken as even along them
+            for index, strip in enumerate(metal[::2]):
+                shared = 1 if index in (0, sources - 1) else 2
+                x, below = (strip[0] + strip[2]) / 2, middle - 1.21
+                add(f"switch {bit} source strip {index}", "m1", (x - 0.35, below, x + 0.35, below),
+                    current / fingers * shared * (below - strip[1]) / (strip[3] - strip[1]))
+
+            # source vias, each strip's column taken as carrying two fingers, and the stack from vcc
+            add(f"switch {bit} source via1", "via1", (first, middle - 1.3, last, middle + 1.3),
                 current * 2 * sources / fingers)
             for cut in STACK[1:]:
-                add(f"switch {bit} source {cut}", cut, (first, middle - 0.9, last, middle + 0.9), current)
+                add(f"switch {bit} source {cut}", cut, (first, middle - 1.3, last, middle + 1.3), current)
     return sections
 
 

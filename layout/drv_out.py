@@ -16,8 +16,9 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KLAYOUT_PYTHON = os.path.join(PDK_ROOT, "ihp-sg13g2", "libs.tech", "klayout", "python")
 
 # Buses follow the kit's average DC current density (density.RULES). Each collector and emitter strap
-# is sized for its pair's whole tail, and each pad bus (TopMetal1, 4.4 um, 66 mA) for every tail at once.
-# The trim path is sized for the worst branch currents of density.BRANCH_MA with a tenth in hand.
+# is sized for its pair's nominal tail. The pad bus (TopMetal1, 2.2 um, 33 mA) and the stacks under it
+# carry the largest pad and collector currents at the fast corner (density.PAD_MA, COLLECTOR_MA), and the
+# trim path is sized for the worst branch currents (density.BRANCH_MA) with a tenth in hand.
 MARGIN = 1.1
 
 # layers
@@ -147,6 +148,16 @@ def rise(pair, tail_ma):
     return max(strap(tail_ma, "m3", 1.5), round(0.84 * rows + 0.47, 3))
 
 
+def stack_reach(pair, collector, side, height):
+    """Outer edge of a pair's stack under the bus, taken further along the collector where the Metal3
+    strap past it would carry too much. The collector's vias are taken as sharing its current evenly."""
+    near, far = sorted((side * collector[0], side * collector[2]))
+    reach = BUS_OUTER
+    while sized(density.COLLECTOR_MA[pair] * max(0.0, far - reach) / (far - near), "m3", 0) > height:
+        reach += 0.84
+    return reach
+
+
 def sized(current_ma, layer, least):
     """Width for a current with the margin, rounded up to 0.1 um."""
     return max(least, math.ceil(round(MARGIN * current_ma / density.RULES[layer] * 10, 6)) / 10)
@@ -175,15 +186,13 @@ def join_sources_drains(drawing, device, source_y, drain_y):
         centre = (strip[0] + strip[2]) / 2
         if index % 2:
             # drain strips widened, since each carries two fingers
-            drawing.rect(M1, centre - 0.28, drain_y, centre + 0.28, strip[3])
+            drawing.rect(M1, centre - 0.26, drain_y, centre + 0.26, strip[3])
             continue
 
-        # three Via1 a source, and the inner sources widened like the drains
-        if 0 < index < len(strips) - 1:
-            drawing.rect(M1, centre - 0.2, strip[1], centre + 0.2, strip[3])
-        drawing.rect(M1, centre - 0.2, source_y - 0.68, centre + 0.2, source_y + 0.68)
-        drawing.rect(M2, centre - 0.2, source_y - 0.68, centre + 0.2, source_y + 0.68)
-        for offset in (-0.48, 0.0, 0.48):
+        # five Via1 a source, which keeps the current in its strip inside the rule
+        drawing.rect(M1, centre - 0.2, source_y - 1.16, centre + 0.2, source_y + 1.16)
+        drawing.rect(M2, centre - 0.2, source_y - 1.16, centre + 0.2, source_y + 1.16)
+        for offset in (-0.96, -0.48, 0.0, 0.48, 0.96):
             y = source_y + offset
             drawing.rect(CUTS[0], centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
     drawing.rect(M2, strips[0][0] - 0.12, source_y - 0.25, strips[-1][2] + 0.12, source_y + 0.25)
@@ -220,20 +229,21 @@ HOLD_X = 11.0
 VSS_Y = -18.6
 
 # trim path: Metal1 links, Metal2 jogs and Metal1 drain bars. Branch 3 sits under its own switch and
-# rises straight to it. The jog slots, from TERM_Y, put the jog of branch 2 under switch 3's drain bar
-# and that of branch 0 under switch 2's, since each branch's link rises beside that bar.
+# rises straight to it. The other jogs take slots above the heads (from TERM_Y), branch 1 lowest. The
+# links of branches 2 and 0 rise under the drain bars of switches 3 and 2, so SWITCH_Y keeps those bars
+# clear of the slots of branches 2 and 0.
 LINKS = {bit: sized(ma, "m1", 0.8) for bit, ma in density.BRANCH_MA.items()}
 JOGS = {bit: sized(ma, "m2", 0.8) for bit, ma in density.BRANCH_MA.items()}
 BARS = {bit: sized(ma / 2, "m1", 0.4) for bit, ma in density.BRANCH_MA.items()}
 
 
-def foot(current_ma):
+def foot_width(current_ma):
     """Width of a branch's stack to the pad strap: enough TopVia1 columns, at least TopMetal1's width."""
     columns = math.ceil(round(MARGIN * current_ma / density.RULES["topvia1"], 6))
     return max(1.7, round(0.84 * columns + 0.47, 3))
 
 
-FEET = {bit: foot(ma) for bit, ma in density.BRANCH_MA.items()}
+FEET = {bit: foot_width(ma) for bit, ma in density.BRANCH_MA.items()}
 
 
 def jog_slots(order, bottom, space):
@@ -272,20 +282,20 @@ def hbt_rows(drawing):
             drawing.cuts(CUTS[0], collector[0], y + 1.25, collector[2], top, 0.19, 0.29, 0.06)
             drawing.cuts(CUTS[1], collector[0], y + 1.25, collector[2], top, 0.19, 0.29, 0.06)
             height = strap(tail_ma, "m3", 1.5)
+            reach = stack_reach(pair, collector, side, height)
             outer = min(collector[0], -BUS_OUTER) if side < 0 else max(collector[2], BUS_OUTER)
             drawing.rect(M3, outer, y + 1.25, side * BUS_INNER, y + 1.25 + height)
-            drawing.stack(side * BUS_OUTER, y + 1.25, side * BUS_INNER, y + 1.25 + rise(pair, tail_ma), "m3", "tm1")
+            drawing.stack(side * reach, y + 1.25, side * BUS_INNER, y + 1.25 + rise(pair, tail_ma), "m3", "tm1")
 
-            # emitter up to Metal4
+            # emitter up to Metal3
             drawing.rect(M3, *emitter)
             drawing.cuts(CUTS[1], *emitter, 0.19, 0.29, 0.06)
-            drawing.cuts(CUTS[2], *emitter, 0.19, 0.29, 0.06)
 
         # emitter strap across the pair, widened downward, clear of the collector stacks above it
         left, right = emitter_bars
-        height = strap(tail_ma, "m4", right[3] - right[1])
-        drawing.rect(M4, left[0], left[3] - height, right[2], left[3])
-        drawing.label(f"{pair}_e", M4, 0, left[3] - 0.5)
+        height = strap(tail_ma, "m3", right[3] - right[1])
+        drawing.rect(M3, left[0], left[3] - height, right[2], left[3])
+        drawing.label(f"{pair}_e", M3, 0, left[3] - 0.5)
 
         if pair.endswith("dump"):
             # both bases to the hold capacitor
@@ -382,7 +392,7 @@ def termination(drawing, side):
 
         # drain bar under every drain strip, reaching past the link on the outer side
         drains = [side * (s[0] + s[2]) / 2 for s in device["strips"][1::2]]
-        rect(M1, min(min(drains) - 0.28, link[0]), bar, max(max(drains) + 0.28, link[1] + 0.6), SWITCH_Y - 0.5)
+        rect(M1, min(min(drains) - 0.26, link[0]), bar, max(max(drains) + 0.26, link[1] + 0.6), SWITCH_Y - 0.5)
 
         first, last = device["strips"][0][0] - 0.12, device["strips"][-1][2] + 0.12
         if last - first < 1.7:
