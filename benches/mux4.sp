@@ -173,8 +173,8 @@ Xmux d0p d0n d1p d1n d2p d2n d3p d3n select0 select1 select2 select3 outp outn v
 Coutp outp 0 10f $ wire, est.
 Coutn outn 0 10f $ wire, est.
 
-* next stage
-Xload outp outn load_p load_n load_mid vbh vcc 0 drv_pre
+* next stage, a main pre-driver
+Xload outp outn load_p load_n load_mid vbh vcc 0 drv_pre units=2
 Cloadp load_p 0 20f $ driver pair and wire, est.
 Cloadn load_n 0 20f $ driver pair and wire, est.
 

@@ -38,24 +38,24 @@ XRtermp vcc padp vss rppd w=20u l=4.1u               $ 57 ohm with every trim br
 XRtermn vcc padn vss rppd w=20u l=4.1u
 
 * trim branches, binary in conductance
-XRbranch0p branch0p padp vss rppd w=1u l=6.8u        $ 2.4 kohm with its switch, 2 % of 50 ohm
-XRbranch0n branch0n padn vss rppd w=1u l=6.8u
-XRbranch1p branch1p padp vss rppd w=2u l=6.8u
-XRbranch1n branch1n padn vss rppd w=2u l=6.8u
-XRbranch2p branch2p padp vss rppd w=4u l=6.8u
-XRbranch2n branch2n padn vss rppd w=4u l=6.8u
-XRbranch3p branch3p padp vss rppd w=8u l=6.8u
-XRbranch3n branch3n padn vss rppd w=8u l=6.8u
+XRbranch0p branch0p padp vss rppd w=1u l=4.6u        $ 2.4 kohm with its switch, 2 % of 50 ohm, short for the pad capacitance
+XRbranch0n branch0n padn vss rppd w=1u l=4.6u
+XRbranch1p branch1p padp vss rppd w=2u l=4.6u
+XRbranch1n branch1n padn vss rppd w=2u l=4.6u
+XRbranch2p branch2p padp vss rppd w=4u l=4.6u
+XRbranch2n branch2n padn vss rppd w=4u l=4.6u
+XRbranch3p branch3p padp vss rppd w=8u l=4.6u
+XRbranch3n branch3n padn vss rppd w=8u l=4.6u
 
 * trim switches, off when the code bit is high
-XMswitch0p branch0p gate0 vcc vcc sg13_hv_pmos w=10u l=0.4u ng=2     $ 600 ohm, a quarter of the branch
-XMswitch0n branch0n gate0 vcc vcc sg13_hv_pmos w=10u l=0.4u ng=2
-XMswitch1p branch1p gate1 vcc vcc sg13_hv_pmos w=20u l=0.4u ng=4
-XMswitch1n branch1n gate1 vcc vcc sg13_hv_pmos w=20u l=0.4u ng=4
-XMswitch2p branch2p gate2 vcc vcc sg13_hv_pmos w=40u l=0.4u ng=8
-XMswitch2n branch2n gate2 vcc vcc sg13_hv_pmos w=40u l=0.4u ng=8
-XMswitch3p branch3p gate3 vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16
-XMswitch3n branch3n gate3 vcc vcc sg13_hv_pmos w=80u l=0.4u ng=16
+XMswitch0p branch0p gate0 vcc vcc sg13_hv_pmos w=5u l=0.4u ng=2     $ 1.2 kohm, half the branch, small for the pad's capacitance
+XMswitch0n branch0n gate0 vcc vcc sg13_hv_pmos w=5u l=0.4u ng=2
+XMswitch1p branch1p gate1 vcc vcc sg13_hv_pmos w=10u l=0.4u ng=4
+XMswitch1n branch1n gate1 vcc vcc sg13_hv_pmos w=10u l=0.4u ng=4
+XMswitch2p branch2p gate2 vcc vcc sg13_hv_pmos w=20u l=0.4u ng=8
+XMswitch2n branch2n gate2 vcc vcc sg13_hv_pmos w=20u l=0.4u ng=8
+XMswitch3p branch3p gate3 vcc vcc sg13_hv_pmos w=40u l=0.4u ng=16
+XMswitch3n branch3n gate3 vcc vcc sg13_hv_pmos w=40u l=0.4u ng=16
 
 * level shifters, vdd to vcc
 XMinv0n term0_b term0 vss vss sg13_lv_nmos w=0.5u l=0.13u

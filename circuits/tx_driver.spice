@@ -18,11 +18,12 @@
 + term0 term1 term2 term3 txp txn vbn vbh vbq vcas vmid vcc vdd vss
 
 * pre-drivers
+* The main pre-drivers run at twice the current to hold down the pads' capacitance.
 Xpre_mpre mprep mpren mpre_basep mpre_basen mpre_mid vbh vcc vss drv_pre
-Xpre_mmain mmainp mmainn mmain_basep mmain_basen mmain_mid vbh vcc vss drv_pre
+Xpre_mmain mmainp mmainn mmain_basep mmain_basen mmain_mid vbh vcc vss drv_pre units=2
 Xpre_mpost mpostp mpostn mpost_basep mpost_basen mpost_mid vbh vcc vss drv_pre
 Xpre_lpre lprep lpren lpre_basep lpre_basen lpre_mid vbh vcc vss drv_pre
-Xpre_lmain lmainp lmainn lmain_basep lmain_basen lmain_mid vbh vcc vss drv_pre
+Xpre_lmain lmainp lmainn lmain_basep lmain_basen lmain_mid vbh vcc vss drv_pre units=2
 Xpre_lpost lpostp lpostn lpost_basep lpost_basen lpost_mid vbh vcc vss drv_pre
 
 * output stage, dump pairs and termination

@@ -205,12 +205,12 @@ def output_stage(drawn):
             first, last = metal[0][0] - 0.3, metal[-1][2] + 0.3
             add(f"switch {bit} drain strips", "m1", (first, switch - 0.25, last, switch - 0.25), current)
             sources, fingers = (len(metal) + 1) // 2, len(metal) - 1
-            middle = switch + 2.5
+            middle = switch + plan.SWITCH_FINGER / 2
 
             # source strips just below their Via1 column, the fingers' current taken as even along them
             for index, strip in enumerate(metal[::2]):
                 shared = 1 if index in (0, sources - 1) else 2
-                x, below = (strip[0] + strip[2]) / 2, middle - 1.21
+                x, below = (strip[0] + strip[2]) / 2, middle - plan.source_reach(strip) - 0.05
                 add(f"switch {bit} source strip {index}", "m1", (x - 0.35, below, x + 0.35, below),
                     current / fingers * shared * (below - strip[1]) / (strip[3] - strip[1]))
 

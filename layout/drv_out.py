@@ -28,12 +28,17 @@ M1, M2, M3, M4, M5, TM1 = METALS
 CUTS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0)]
 NAMES = {"m1": 0, "m2": 1, "m3": 2, "m4": 3, "m5": 4, "tm1": 5}
 
+# trim branch length and switch finger width (um), both small for the pads' capacitance
+BRANCH_L = 4.6
+SWITCH_FINGER = 2.5
+
 # kit devices, drawn by the PDK's PCells
 DEVICES = {
     **{f"npn{emitters}": ("npn13G2", {"Nx": emitters}) for emitters in (1, 2, 3, 6)},
     "rterm": ("rppd", {"w": "20u", "l": "4.1u", "b": "0"}),
-    **{f"rbranch{bit}": ("rppd", {"w": f"{2 ** bit}u", "l": "6.8u", "b": "0"}) for bit in range(4)},
-    **{f"switch{bit}": ("pmosHV", {"w": f"{10 * 2 ** bit}u", "l": "0.4u", "ng": f"{2 ** (bit + 1)}"}) for bit in range(4)},
+    **{f"rbranch{bit}": ("rppd", {"w": f"{2 ** bit}u", "l": f"{BRANCH_L}u", "b": "0"}) for bit in range(4)},
+    **{f"switch{bit}": ("pmosHV", {"w": f"{SWITCH_FINGER * 2 ** (bit + 1):g}u", "l": "0.4u", "ng": f"{2 ** (bit + 1)}"})
+       for bit in range(4)},
     "latch": ("pmosHV", {"w": "0.5u", "l": "1u", "ng": "1"}),
     "pull": ("nmosHV", {"w": "2u", "l": "0.45u", "ng": "1"}),
     "invn": ("nmos", {"w": "0.5u", "l": "0.13u", "ng": "1"}),
@@ -179,6 +184,11 @@ def mos(drawing, name, x, y):
     return {"strips": strips, "gate": (contact, top + 0.3)}
 
 
+def source_reach(strip):
+    """Half the length of a source's widened strip and Via1 column, clear of the active's ends."""
+    return min(1.16, (strip[3] - strip[1]) / 2 - 0.3)
+
+
 def join_sources_drains(drawing, device, source_y, drain_y):
     """Even strips meet on Metal2 across the active, odd strips run down to a Metal1 bar at drain_y."""
     strips = device["strips"]
@@ -189,11 +199,13 @@ def join_sources_drains(drawing, device, source_y, drain_y):
             drawing.rect(M1, centre - 0.26, drain_y, centre + 0.26, strip[3])
             continue
 
-        # five Via1 a source, which keeps the current in its strip inside the rule
-        drawing.rect(M1, centre - 0.2, source_y - 1.16, centre + 0.2, source_y + 1.16)
-        drawing.rect(M2, centre - 0.2, source_y - 1.16, centre + 0.2, source_y + 1.16)
-        for offset in (-0.96, -0.48, 0.0, 0.48, 0.96):
-            y = source_y + offset
+        # a Via1 column along most of the source, which keeps the current in its strip inside the rule
+        reach = source_reach(strip)
+        drawing.rect(M1, centre - 0.2, source_y - reach, centre + 0.2, source_y + reach)
+        drawing.rect(M2, centre - 0.2, source_y - reach, centre + 0.2, source_y + reach)
+        vias = int((reach - 0.2) // 0.48)
+        for step in range(-vias, vias + 1):
+            y = source_y + 0.48 * step
             drawing.rect(CUTS[0], centre - 0.095, y - 0.095, centre + 0.095, y + 0.095)
     drawing.rect(M2, strips[0][0] - 0.12, source_y - 0.25, strips[-1][2] + 0.12, source_y + 0.25)
 
@@ -356,8 +368,10 @@ def termination(drawing, side):
     rect(TM1, inner + 0.02, TERM_Y + 7.6, inner + 20, GATE_Y + 8.0)
     rect(TM1, inner + 0.02, SWITCH_Y + 1.0, OUTER, GATE_Y + 8.0)
 
+    # Each switch's vcc stacks start at the TopMetal1 plate's lower edge, to leave no notch below it.
+    supply_low, supply_high = SWITCH_Y + 1.0, SWITCH_Y + 2.3
     well = [side * OUTER]
-    head = TERM_Y + 3 + 6.8 + 0.13
+    head = TERM_Y + 3 + BRANCH_L + 0.13
     for bit, centre in TRIMS:
         # branch packed beside the fixed leg, which keeps the pad strap short
         width = 2 ** bit
@@ -372,7 +386,7 @@ def termination(drawing, side):
         strips = drawing.shapes(f"switch{bit}", M1, 0, 0)
         span = strips[-1][2] + strips[0][0]
         device = mos(drawing, f"switch{bit}", side * centre - span / 2, SWITCH_Y)
-        middle = SWITCH_Y + 2.5
+        middle = SWITCH_Y + SWITCH_FINGER / 2
         join_sources_drains(drawing, device, middle, SWITCH_Y - 0.5)
         bar = SWITCH_Y - 0.5 - BARS[bit]
 
@@ -397,7 +411,7 @@ def termination(drawing, side):
         first, last = device["strips"][0][0] - 0.12, device["strips"][-1][2] + 0.12
         if last - first < 1.7:
             first, last = side * centre - 0.85, side * centre + 0.85
-        drawing.stack(first, middle - 0.85, last, middle + 0.85, "m2", "tm1")
+        drawing.stack(first, supply_low, last, supply_high, "m2", "tm1")
 
         # gate up to its line
         gate_x, gate_y = device["gate"]
@@ -409,8 +423,8 @@ def termination(drawing, side):
 
         # well tie outward of each switch, within latch-up reach of its drains
         tie = side * (centre + span / 2 + 0.9) - (side < 0)
-        drawing.place("ntap", tie, SWITCH_Y + 2.0)
-        drawing.stack(tie - 0.35, SWITCH_Y + 1.65, tie + 1.35, SWITCH_Y + 3.35, "m1", "tm1")
+        drawing.place("ntap", tie, middle - 0.5)
+        drawing.stack(tie - 0.35, supply_low, tie + 1.35, supply_high, "m1", "tm1")
 
     # switch well
     for layer in (NWELL, TGO):
