@@ -2344,6 +2344,231 @@ Swing beside the calibrated code
    calibrated code, 161 CPU s) and the same 745.4 and 758.5 mVppd at slow (222 CPU s)
    (``signoff sim signoff/lane.toml model``).
 
+Where the pad's capacitance is
+   The table splits the pad's capacitance at 8 GHz among its contributors. It comes from scratch AC decks
+   built from the model bench's trained deck at tt (term_code 9, static symbol 0), taken before the trim
+   path was sized for its current density, with one contributor removed at a time. Every line uses the
+   schematic drv_out except the wiring, which is the extraction against the schematic. The architecture's
+   return loss plane budgets 360 fF a pad, of which the ESD takes 150 fF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Contributor
+        - fF a pad
+      * - pad_esd (kit diodes about 143 fF, pad model 40 fF)
+        - 183.4
+      * - Collectors of drv_out's HBTs (20 emitters a pad)
+        - 87.2
+      * - Extracted wiring
+        - 58.3
+      * - Trim switches behind their branches
+        - 28.8
+      * - rppd bodies of the fixed leg and the branches
+        - 14.9
+      * - cal_sink (three npn13G2 collectors)
+        - 8.4
+      * - cal_sense
+        - 1.0
+
+   Most of the HBT share is Miller capacitance. The conducting pair's base sits on its pre-driver's
+   167 ohm loads, and at 8 GHz the tails' capacitance holds its emitter.
+
+Main pre-drivers at twice the current
+   drv_pre now takes a parameter ``units``. The loads, the shift resistor and the tail scale with it, so
+   twice the current flows into half the resistance and the swing stays the same. The mmain and lmain
+   instances in tx_driver run at ``units=2`` (loads 4 um wide, shift resistor 8 um, tail 495.8 um with
+   148 fingers). In the scratch decks this took 17.6 fF off the pad, and doubling all six pre-drivers
+   would have taken 21.9 fF, so only the two mains were doubled. The switching pair stays at Nx=2, which
+   puts 1.5 mA on each emitter, under the npn13G2's 2.25 mA at ikf. Its base current grows to a few
+   microamperes, which the 200 uA followers carry without change. The mux4 bench now loads its mux with a
+   ``units=2`` pre-driver, the load of the two main mux4s.
+
+   A DC operating point of drv_pre alone at tt (scratch deck, schematic) gave 1.919 mA from vcc at
+   ``units=1`` and 3.419 mA at ``units=2``, with 237 and 242 mV of differential swing. The two main
+   pre-drivers add 3.0 mA to the lane's vcc supply, about 7.5 mW at 2.5 V.
+
+Smaller trim branches and switches
+   Every branch rppd is shortened from l = 6.8 um to 4.6 um and every trim switch is halved in width.
+   In the scratch decks, halving each switch's w and ng together kept the termination at every code
+   within 0.1 ohm at tt and the trim range at every corner, and cut 7.9 fF at term_code 9. Halving ng at
+   the 5 um finger failed the density check. With half the drain strips, switch 3's strips had 2.08 mA of
+   Metal1 for 3.87 mA, and each source strip below its Via1 column carried 0.25 mA against 0.16 mA. The
+   switches therefore keep their finger count with 2.5 um fingers (switch 3 is 40 um in 16 fingers). The
+   source Via1 column shortens to three cuts, and the vcc stacks of each switch and its well tie start at
+   the TopMetal1 plate's lower edge. A first cut that centred them on the shorter active left 16 notches
+   under the plate (TM1.b), and its well-tie stacks touched the gate contacts, which tied every gate to
+   vcc at LVS. The branch currents of ``layout/density.py`` are unchanged, because each branch keeps its
+   resistance, and the 302 sections of the density check are within the rule.
+
+   ``signoff run signoff/drv_out.toml`` ends in SIGNOFF PASS with its planted fault caught. The
+   termination bench of drv_out alone gives the following figures (extracted).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Termination (ohm)
+        - tt
+        - slow
+        - fast
+      * - term_code 0
+        - 41.74
+        - 47.83
+        - 36.67
+      * - term_code 9
+        - 49.62
+        - 55.79
+        - 44.22
+      * - term_code 15
+        - 56.77
+        - 62.76
+        - 51.26
+
+   Note that the switch now holds half of each branch's resistance instead of a quarter, so the
+   termination depends more on the pad voltage. In the model bench's trained deck the two pads differ by
+   0.65 ohm at tt and 1.26 ohm at slow, against 0.12 and 0.26 ohm before. The worst termination at slow
+   with 99 uA of iref rose from 52.71 to 53.50 ohm, within the 54 ohm row.
+
+Couplings of the extraction to vss and the emitter straps
+   The pad wiring in the extraction (padp) is 50.78 fF, of which 31.49 fF couples to vss and 12.91 fF to
+   the emitter straps. It did not move with the trim changes, because the branch heads and switches sit
+   behind the branch resistors. The vss share is the pad metal over the substrate. The pad bus (2.2 um),
+   the collector stacks and the TopMetal1 strap to the branches are sized for their currents at fast, so
+   none of them can shrink. Lowering every emitter strap by 0.45 um, away from its collector strap, took
+   0.65 fF off six rows but added 2.21 fF on mmain and lmain, whose straps then approach the collector
+   stacks of the row below (scratch extraction), so it was not kept. No cheap cut was found here.
+
+Runs with both changes
+   Every run below is ``signoff sim signoff/lane.toml BENCH --corner C`` on commit 241cad9 with the
+   extracted drv_out and the schematic of every other block. The model bench meets the return loss row at
+   all five corners, though only by 0.03 dB at slow. Before the two changes it read 7.145 dB
+   and 392.44 fF at tt, and 6.829 dB and 405.21 fF at slow.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model bench figure
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - model.return_loss_db (pads)
+        - 7.480
+        - 7.027
+        - 7.948
+        - 7.265
+        - 7.663
+      * - model.pad_capacitance_ff
+        - 368.58
+        - 386.81
+        - 353.60
+        - 372.38
+        - 368.81
+      * - model.return_loss_balls_db
+        - 10.840
+        - 10.248
+        - 11.630
+        - 10.334
+        - 11.499
+      * - model.swing_mvppd
+        - 840.1
+        - 771.0
+        - 905.9
+        - 861.7
+        - 797.8
+      * - Swing one trim step below / above (mVppd)
+        - 831.7 / 848.6
+        - 764.9 / 777.3
+        - 895.1 / 917.0
+        - 853.9 / 869.5
+        - 789.3 / 806.4
+      * - model.rterm_ohm, both pads
+        - 49.79 to 50.44
+        - 51.42 to 52.68
+        - 47.52 to 47.80
+        - 51.51 to 52.68
+        - 47.46 to 47.82
+      * - Termination at 99 uA (ohm)
+        - 49.79 to 50.44
+        - 52.29 to 53.50
+        - 48.69 to 48.89
+        - 51.51 to 52.68
+        - 48.48 to 48.77
+      * - Termination at 101 uA (ohm)
+        - 48.79 to 49.50
+        - 51.42 to 52.68
+        - 47.52 to 47.80
+        - 50.57 to 51.79
+        - 47.46 to 47.82
+      * - Model eye height at SER 1e-12 (mV)
+        - 18.72
+        - 14.10
+        - 24.04
+        - 18.30
+        - 16.06
+      * - CPU (s)
+        - 225
+        - 326
+        - 337
+        - 204
+        - 401
+
+   The pad's capacitance fell by 23.9 fF at tt, against 25.5 fF for the two scratch-deck figures added
+   together, and by 18.4 fF at slow. It is still 8.6 fF over the 360 fF budget at tt and 26.8 fF over it
+   at slow. Every other row the model bench prints is met, except the return_loss_stretch goal (10 dB)
+   and the energy and short_model_eye rows, which the bench does not measure yet.
+
+   The driver bench met every row at cold and hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Driver bench figure
+        - cold
+        - hot
+      * - driver.vce_max_v (at most 1.6 V)
+        - 1.429
+        - 1.241
+      * - driver.vbc_max_v (at most 0.4 V)
+        - 0.235
+        - 0.262
+      * - driver.compression_pct
+        - 0.27
+        - 0.60
+      * - Termination at code 0 / 15 (ohm)
+        - 45.96 / 61.83
+        - 38.22 / 51.93
+      * - Best code and its termination (ohm)
+        - 5, 50.26
+        - 13, 49.56
+      * - Largest pre-driver tail voltage (V)
+        - 1.448
+        - 1.964
+      * - Largest sg13_lv voltage (V)
+        - 1.14
+        - 1.26
+      * - Pre-driver current from vcc (mA)
+        - 14.36
+        - 14.68
+      * - Swing with FFE off (mVppd)
+        - 854.3
+        - 815.9
+
+   The VCE margin is 0.171 V at cold and the VBC margin 0.138 V at hot. The mux4 bench at slow, whose load
+   is now a ``units=2`` pre-driver, met every row (settling 94.2 %, swing 333.5 mV, VCE 1.147 V, VBC
+   0.376 V against 0.4 V). The power-up bench met both rows at cold (0 devices past their limits, largest
+   sg13_lv voltage 1.202 V, 728 s of CPU). At fast it gave no figures, because it had not finished after
+   signoff's 40 minutes. Its three states took 738 s, and the vcc-first sweep lost its solution at ramp
+   point 49, where the trim level shifters of drv_out flip, and finished from a fresh start there (280 and
+   443 s). The vdd-first sweep took 261 s, and the power-down sweep was still running at the time-out. Three
+   other benches ran on the same cores at that time. The power-up bench at fast is therefore still open on
+   this design, and whether the smaller trim switches caused the fresh start at ramp point 49 was not
+   checked.
+
+   The two main pre-drivers add 3.0 mA to the lane's vcc current (7.5 mW at 2.5 V). The lane bench,
+   which gives the lane's supply power, was not run.
+
 Output stage layout
 -------------------
 
