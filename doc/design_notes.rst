@@ -2848,6 +2848,231 @@ Swing beside the calibrated code
    calibrated code, 161 CPU s) and the same 745.4 and 758.5 mVppd at slow (222 CPU s)
    (``signoff sim signoff/lane.toml model``).
 
+Where the pad's capacitance is
+   The table splits the pad's capacitance at 8 GHz among its contributors. It comes from scratch AC decks
+   built from the model bench's trained deck at tt (term_code 9, static symbol 0), taken before the trim
+   path was sized for its current density, with one contributor removed at a time. Every line uses the
+   schematic drv_out except the wiring, which is the extraction against the schematic. The architecture's
+   return loss plane budgets 360 fF a pad, of which the ESD takes 150 fF.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Contributor
+        - fF a pad
+      * - pad_esd (kit diodes about 143 fF, pad model 40 fF)
+        - 183.4
+      * - Collectors of drv_out's HBTs (20 emitters a pad)
+        - 87.2
+      * - Extracted wiring
+        - 58.3
+      * - Trim switches behind their branches
+        - 28.8
+      * - rppd bodies of the fixed leg and the branches
+        - 14.9
+      * - cal_sink (three npn13G2 collectors)
+        - 8.4
+      * - cal_sense
+        - 1.0
+
+   Most of the HBT share is Miller capacitance. The conducting pair's base sits on its pre-driver's
+   167 ohm loads, and at 8 GHz the tails' capacitance holds its emitter.
+
+Main pre-drivers at twice the current
+   drv_pre now takes a parameter ``units``. The loads, the shift resistor and the tail scale with it, so
+   twice the current flows into half the resistance and the swing stays the same. The mmain and lmain
+   instances in tx_driver run at ``units=2`` (loads 4 um wide, shift resistor 8 um, tail 495.8 um with
+   148 fingers). In the scratch decks this took 17.6 fF off the pad, and doubling all six pre-drivers
+   would have taken 21.9 fF, so only the two mains were doubled. The switching pair stays at Nx=2, which
+   puts 1.5 mA on each emitter, under the npn13G2's 2.25 mA at ikf. Its base current grows to a few
+   microamperes, which the 200 uA followers carry without change. The mux4 bench now loads its mux with a
+   ``units=2`` pre-driver, the load of the two main mux4s.
+
+   A DC operating point of drv_pre alone at tt (scratch deck, schematic) gave 1.919 mA from vcc at
+   ``units=1`` and 3.419 mA at ``units=2``, with 237 and 242 mV of differential swing. The two main
+   pre-drivers add 3.0 mA to the lane's vcc supply, about 7.5 mW at 2.5 V.
+
+Smaller trim branches and switches
+   Every branch rppd is shortened from l = 6.8 um to 4.6 um and every trim switch is halved in width.
+   In the scratch decks, halving each switch's w and ng together kept the termination at every code
+   within 0.1 ohm at tt and the trim range at every corner, and cut 7.9 fF at term_code 9. Halving ng at
+   the 5 um finger failed the density check. With half the drain strips, switch 3's strips had 2.08 mA of
+   Metal1 for 3.87 mA, and each source strip below its Via1 column carried 0.25 mA against 0.16 mA. The
+   switches therefore keep their finger count with 2.5 um fingers (switch 3 is 40 um in 16 fingers). The
+   source Via1 column shortens to three cuts, and the vcc stacks of each switch and its well tie start at
+   the TopMetal1 plate's lower edge. A first cut that centred them on the shorter active left 16 notches
+   under the plate (TM1.b), and its well-tie stacks touched the gate contacts, which tied every gate to
+   vcc at LVS. The branch currents of ``layout/density.py`` are unchanged, because each branch keeps its
+   resistance, and the 302 sections of the density check are within the rule.
+
+   ``signoff run signoff/drv_out.toml`` ends in SIGNOFF PASS with its planted fault caught. The
+   termination bench of drv_out alone gives the following figures (extracted).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Termination (ohm)
+        - tt
+        - slow
+        - fast
+      * - term_code 0
+        - 41.74
+        - 47.83
+        - 36.67
+      * - term_code 9
+        - 49.62
+        - 55.79
+        - 44.22
+      * - term_code 15
+        - 56.77
+        - 62.76
+        - 51.26
+
+   Note that the switch now holds half of each branch's resistance instead of a quarter, so the
+   termination depends more on the pad voltage. In the model bench's trained deck the two pads differ by
+   0.65 ohm at tt and 1.26 ohm at slow, against 0.12 and 0.26 ohm before. The worst termination at slow
+   with 99 uA of iref rose from 52.71 to 53.50 ohm, within the 54 ohm row.
+
+Couplings of the extraction to vss and the emitter straps
+   The pad wiring in the extraction (padp) is 50.78 fF, of which 31.49 fF couples to vss and 12.91 fF to
+   the emitter straps. It did not move with the trim changes, because the branch heads and switches sit
+   behind the branch resistors. The vss share is the pad metal over the substrate. The pad bus (2.2 um),
+   the collector stacks and the TopMetal1 strap to the branches are sized for their currents at fast, so
+   none of them can shrink. Lowering every emitter strap by 0.45 um, away from its collector strap, took
+   0.65 fF off six rows but added 2.21 fF on mmain and lmain, whose straps then approach the collector
+   stacks of the row below (scratch extraction), so it was not kept. No cheap cut was found here.
+
+Runs with both changes
+   Every run below is ``signoff sim signoff/lane.toml BENCH --corner C`` on commit 241cad9 with the
+   extracted drv_out and the schematic of every other block. The model bench meets the return loss row at
+   all five corners, though only by 0.03 dB at slow. Before the two changes it read 7.145 dB
+   and 392.44 fF at tt, and 6.829 dB and 405.21 fF at slow.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Model bench figure
+        - tt
+        - slow
+        - fast
+        - cold
+        - hot
+      * - model.return_loss_db (pads)
+        - 7.480
+        - 7.027
+        - 7.948
+        - 7.265
+        - 7.663
+      * - model.pad_capacitance_ff
+        - 368.58
+        - 386.81
+        - 353.60
+        - 372.38
+        - 368.81
+      * - model.return_loss_balls_db
+        - 10.840
+        - 10.248
+        - 11.630
+        - 10.334
+        - 11.499
+      * - model.swing_mvppd
+        - 840.1
+        - 771.0
+        - 905.9
+        - 861.7
+        - 797.8
+      * - Swing one trim step below / above (mVppd)
+        - 831.7 / 848.6
+        - 764.9 / 777.3
+        - 895.1 / 917.0
+        - 853.9 / 869.5
+        - 789.3 / 806.4
+      * - model.rterm_ohm, both pads
+        - 49.79 to 50.44
+        - 51.42 to 52.68
+        - 47.52 to 47.80
+        - 51.51 to 52.68
+        - 47.46 to 47.82
+      * - Termination at 99 uA (ohm)
+        - 49.79 to 50.44
+        - 52.29 to 53.50
+        - 48.69 to 48.89
+        - 51.51 to 52.68
+        - 48.48 to 48.77
+      * - Termination at 101 uA (ohm)
+        - 48.79 to 49.50
+        - 51.42 to 52.68
+        - 47.52 to 47.80
+        - 50.57 to 51.79
+        - 47.46 to 47.82
+      * - Model eye height at SER 1e-12 (mV)
+        - 18.72
+        - 14.10
+        - 24.04
+        - 18.30
+        - 16.06
+      * - CPU (s)
+        - 225
+        - 326
+        - 337
+        - 204
+        - 401
+
+   The pad's capacitance fell by 23.9 fF at tt, against 25.5 fF for the two scratch-deck figures added
+   together, and by 18.4 fF at slow. It is still 8.6 fF over the 360 fF budget at tt and 26.8 fF over it
+   at slow. Every other row the model bench prints is met, except the return_loss_stretch goal (10 dB)
+   and the energy and short_model_eye rows, which the bench does not measure yet.
+
+   The driver bench met every row at cold and hot.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Driver bench figure
+        - cold
+        - hot
+      * - driver.vce_max_v (at most 1.6 V)
+        - 1.429
+        - 1.241
+      * - driver.vbc_max_v (at most 0.4 V)
+        - 0.235
+        - 0.262
+      * - driver.compression_pct
+        - 0.27
+        - 0.60
+      * - Termination at code 0 / 15 (ohm)
+        - 45.96 / 61.83
+        - 38.22 / 51.93
+      * - Best code and its termination (ohm)
+        - 5, 50.26
+        - 13, 49.56
+      * - Largest pre-driver tail voltage (V)
+        - 1.448
+        - 1.964
+      * - Largest sg13_lv voltage (V)
+        - 1.14
+        - 1.26
+      * - Pre-driver current from vcc (mA)
+        - 14.36
+        - 14.68
+      * - Swing with FFE off (mVppd)
+        - 854.3
+        - 815.9
+
+   The VCE margin is 0.171 V at cold and the VBC margin 0.138 V at hot. The mux4 bench at slow, whose load
+   is now a ``units=2`` pre-driver, met every row (settling 94.2 %, swing 333.5 mV, VCE 1.147 V, VBC
+   0.376 V against 0.4 V). The power-up bench met both rows at cold (0 devices past their limits, largest
+   sg13_lv voltage 1.202 V, 728 s of CPU). At fast it gave no figures, because it had not finished after
+   signoff's 40 minutes. Its three states took 738 s, and the vcc-first sweep lost its solution at ramp
+   point 49, where the trim level shifters of drv_out flip, and finished from a fresh start there (280 and
+   443 s). The vdd-first sweep took 261 s, and the power-down sweep was still running at the time-out. Three
+   other benches ran on the same cores at that time. The power-up bench at fast is therefore still open on
+   this design, and whether the smaller trim switches caused the fresh start at ramp point 49 was not
+   checked.
+
+   The two main pre-drivers add 3.0 mA to the lane's vcc current (7.5 mW at 2.5 V). The lane bench,
+   which gives the lane's supply power, was not run.
+
 Output stage layout
 -------------------
 
@@ -2905,6 +3130,242 @@ Pad-current sweep with the buses moved
    converged at every symbol on the packed layout. Both netlists match the same schematic and differ in
    their capacitors and floating-metal ties, which do not enter a DC solution, so the cause was not found.
    The sweep should be watched when the layout changes again.
+
+Current density on the trim path
+   Every conducting trim branch fed its pad through one Metal1 strap 0.6 um tall and reached its switch
+   through one Via1 cut at each end of its link (design review T4). The path is now sized by the average
+   DC current density of the kit's tech LEF (``sg13g2_tech.lef``, DCCURRENTDENSITY AVERAGE): 1 mA/um on
+   Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on TopMetal1, 0.4 mA on a Via1 to Via4 cut and 1.4 mA on a
+   TopVia1. The LEF gives no unit for its cut layers, so the cut figures are read as mA per cut. It gives no
+   temperature either, and the kit's layout rules on this machine have no current section, so the figures
+   are held as they stand at every corner, the 105 C corners included.
+
+   The worst currents come from a DC operating point of tx_driver with the extracted drv_out and its bias
+   at fast (rppd at bcs), in a scratch deck built by the model bench's own deck writer: term_code 0, which
+   turns every branch on, symbol 0 with both planes' main tails at 16 units and fine code 31 and both dump
+   tails at 8 units, and 2 mA of test current out of each pad. With the far end open, padp sits 1.013 V
+   below vcc, the largest drop of the cases tried. The same state at tt, slow and hot gave 6.35, 5.40 and
+   6.25 mA of trim current. ``layout/density.py`` holds these figures (``BRANCH_MA``, ``LEG_MA``) with their
+   source.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Current at fast (mA)
+        - Far end open
+        - Channel and far end in place
+      * - Branch 3
+        - 3.873
+        - 3.260
+      * - Branch 2
+        - 1.939
+        - 1.632
+      * - Branch 1
+        - 0.971
+        - 0.818
+      * - Branch 0
+        - 0.488
+        - 0.411
+      * - Pad strap, all four branches
+        - 7.271
+        - 6.119
+      * - Fixed leg
+        - 19.76
+        - 16.58
+      * - Pad bus, leg and branches
+        - 27.03
+        - 22.70
+
+Trim path sizes
+   Each width is the current over the rule with a tenth in hand, rounded up to 0.1 um. The pad strap moved
+   to TopMetal1 (1.7 um, just over the metal's least width of 1.64 um, good for 25.5 mA), and each branch
+   foot is stacked up to it with enough TopVia1 for its branch. The strap from the bus to the fixed leg
+   carries the whole pad current and is now 2.0 um. Branch 3 lies under its own switch, so its link rises
+   straight from the head to the drain bar at the head's full width. The other links jog on Metal2 in
+   slots above the heads, branch 1 lowest, then 2 and 0. The links of branches 2 and 0 rise under the
+   drain bars of switches 3 and 2, so the switches moved up by 1.6 um to keep those bars above the slots.
+   Each drain strip of a switch carries two fingers (0.49 mA), so it is widened to 0.52 um over the whole
+   finger, and each source strip takes its current out through a column of five Via1, which leaves at most
+   0.125 mA in the 0.16 um strip.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - Branch 3
+        - Branch 2
+        - Branch 1
+        - Branch 0
+      * - Foot stack to the pad strap, width (um)
+        - 3.83
+        - 2.15
+        - 1.7
+        - 1.7
+      * - Via1 / TopVia1 cuts in it
+        - 24 / 4
+        - 12 / 2
+        - 9 / 1
+        - 9 / 1
+      * - Metal1 link (um)
+        - 7.96
+        - 2.2
+        - 1.1
+        - 0.8
+      * - Metal2 jog (um)
+        - none
+        - 1.1
+        - 0.8
+        - 0.8
+      * - Via1 cuts at each end of the jog
+        - none
+        - 8
+        - 4
+        - 4
+      * - Metal1 drain bar (um)
+        - 2.2
+        - 1.1
+        - 0.6
+        - 0.4
+      * - Via1 cuts to the source plate
+        - 45
+        - 25
+        - 15
+        - 10
+
+   ``python3 layout/density.py`` measures 302 sections of the built GDS against these currents and the
+   rule (the pad bus and its piece to the leg, the leg's stacks, the collector vias, stacks and Metal3
+   past the bus, and the whole trim path from the pad strap to the source plates), and
+   ``tests/test_density.py`` fails when any of them is over. Metal is measured as the length of a probe
+   line that it covers, and vias as the cuts of the drawn size inside a window. All sections are within
+   the rule. signoff's DRC checks no current density.
+
+Pad capacitance with the wider trim metal
+   The table gives the wiring capacitance on padp in Magic's extraction (``build/extracted/drv_out.spice``)
+   after each change, in the order they were made. padn follows within 0.05 fF. The first cut of the trim
+   path stacked each branch foot over its full width and gave 59.37 fF. Stacks sized from the currents
+   gave the 57.83 fF in the table.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - padp (fF)
+        - Step (fF)
+      * - Before, commit 34a7eca
+        - 54.00
+        -
+      * - Trim path sized, pad strap on TopMetal1
+        - 57.83
+        - +3.83
+      * - Pad bus from 4.4 to 3.0 um
+        - 54.93
+        - -2.90
+      * - vcc TopMetal1 plate kept off the pad strap and links
+        - 54.74
+        - -0.19
+      * - Pad bus 2.2 um, stacks under it tall enough for their TopVia1
+        - 53.43
+        - -1.31
+      * - Emitter straps on Metal3, mmain's stack 0.84 um further along its collector
+        - 50.78
+        - -2.65
+
+   The pad bus may now carry 33 mA against the 27.03 mA of the worst pad. Under a 2.2 um bus a stack holds
+   two TopVia1 columns, so the stacks of mdump, lpost, mpost, lmain and mpre rise above their collector
+   straps. The emitter straps moved from Metal4 to Metal3, one level further from the TopMetal1 bus. A
+   Metal3 collector strap of 6.1 um for mmain, tried first to carry its current past the narrower bus,
+   came within 0.21 um of lmain's emitter strap on Metal3 (M3.b), so mmain's stack reaches further along
+   its collector instead.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - padp couples to (fF)
+        - Before
+        - After
+      * - vss
+        - 30.33
+        - 31.47
+      * - Emitter straps
+        - 17.96
+        - 12.91
+      * - Resistor bodies of the leg and branches
+        - 2.71
+        - 3.57
+      * - vcc
+        - 1.70
+        - 1.60
+      * - Bases, dump taps, shifters and branch nodes
+        - 1.30
+        - 1.23
+      * - Total
+        - 54.00
+        - 50.78
+
+   The branch nodes carry more metal, and a branch whose switch is off puts its node's capacitance on the
+   pad through its resistor. The wiring on the four branch nodes of padp adds up to 39.49 fF against 30.75 fF
+   before. A first cut with every source strip widened to 0.4 um and three Via1 a source gave 42.24 fF.
+   The model bench below reads the pad's capacitance with the devices and this wiring together.
+
+Model bench on the new extraction
+   The table compares ``signoff sim signoff/lane.toml model`` on the extraction of commit 34a7eca with the
+   same bench on this layout (out folders ``build/signoff/model_tt`` and ``build/signoff/model_slow``).
+   Both use the extracted drv_out and the schematic of every other block. The wiring taken off the pads is
+   given back on the branch nodes, which sit behind the branch resistors, so the pad's capacitance at
+   8 GHz hardly moves. The case run's pad-current sweep converged at every symbol at both corners.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt before
+        - tt after
+        - slow before
+        - slow after
+      * - model.return_loss_db (pads)
+        - 7.117
+        - 7.145
+        - 6.782
+        - 6.829
+      * - model.pad_capacitance_ff
+        - 392.47
+        - 392.44
+        - 407.02
+        - 405.21
+      * - model.return_loss_balls_db
+        - 10.681
+        - 10.709
+        - 10.135
+        - 10.166
+      * - model.swing_mvppd
+        - 833.6
+        - 833.6
+        - 764.8
+        - 764.8
+      * - model.rterm_ohm, both pads
+        - 49.71 to 49.83
+        - 49.71 to 49.83
+        - 51.52 to 51.78
+        - 51.52 to 51.78
+      * - model.rterm_iref99_ohm, worst side
+        - 50.86
+        - 50.86
+        - 52.71
+        - 52.71
+
+   The return loss at the pads still misses the 7 dB row at slow, and the pad's capacitance must still come
+   down by about 40 fF a side elsewhere (design review T3).
+
+Emitter straps at the fast corner
+   With every segment on and every fine code at 31, the tails at fast run 10 to 25 % above the nominal
+   figures of ``ROWS`` (mmain 13.69 mA against 11 mA, lmain 6.85 mA against 5.5 mA). The collector stacks
+   and the Metal3 past the bus are checked at these currents and are within the rule. The emitter straps
+   are sized for the nominal tails, and a pair's strap carries its whole tail when the data steers it to
+   one device, so at fast the straps of mpost, mmain, lmain and mpre carry 1.11, 1.24, 1.25 and 1.11 times
+   the rule. They need 0.3, 1.4, 0.7 and 0.2 um more height. mpost and mpre have room below their straps,
+   but the straps of mmain and lmain end 0.53 and 0.77 um above the stack of the row below, so their rows
+   would have to move. The straps are not resized here, and the density check leaves them out. This is an
+   open item.
 
 Calibration reference
 ---------------------
