@@ -71,7 +71,8 @@ def share_params(shares, moves=()):
 
 
 def deck_text(header, netlists, channel, vectors, levels, runs):
-    """Power-up deck; runs lists (name, shares, moves, first ramp point), an operating point where moves is empty."""
+    """Power-up deck; runs lists (name, shares, moves, first ramp point, last ramp point or None for the end),
+    an operating point where moves is empty."""
     pins = lane_pins()
     lines = ["* transmitter lane power-up bench", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
@@ -86,7 +87,7 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
     # Supplies and reference, each a share of its full value set by the ramp. A sequence is one DC
     # sweep of the ramp, so every point starts from the solution of the point before, also where
     # one source stops and the next starts.
-    _, shares, moves, _ = runs[0]
+    _, shares, moves, _, _ = runs[0]
     lines.append(_wrapped(".param", [f"{key}={value}" for key, value in share_params(shares, moves).items()]))
     lines.append("vramp ramp 0 0")
 
@@ -137,14 +138,15 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
     # No transient operating point after gmin and source stepping fail. On this lane it crawled for
     # 40 minutes, and its end need not be a DC solution.
     lines += ["", ".control", "set num_threads=1", "optran 1 1 1 0 10u 0"]
-    for index, (name, shares, moves, first) in enumerate(runs):
+    for index, (name, shares, moves, first, last) in enumerate(runs):
         if index:
             lines += [f"alterparam {key}={value}" for key, value in share_params(shares, moves).items()]
             lines.append("reset")
         lines += saves
         if moves:
             step = 1 / SEGMENT_STEPS
-            lines.append(f"dc vramp {first * step:.9g} {len(moves)} {step:.9g}")
+            stop = len(moves) * SEGMENT_STEPS if last is None else last
+            lines.append(f"dc vramp {first * step:.9g} {stop * step:.9g} {step if stop >= first else -step:.9g}")
         else:
             lines.append("op")
         lines += [f"write {name}.raw", "destroy all"]
@@ -195,30 +197,48 @@ def main():
 
     # One operating point per state
     progress(f"solving {len(STATES)} states")
-    run("states", [(name, shares, (), 0) for name, shares in STATES.items()])
+    run("states", [(name, shares, (), 0, None) for name, shares in STATES.items()])
     results = {name: waveform([plot_of(os.path.join(folder, f"{name}.raw"))]) for name in STATES}
 
+    def attempt(part, shares, moves, first, last):
+        """Plot of one sweep and the error it stopped on, if any."""
+        try:
+            run(part, [(part, shares, moves, first, last)])
+            failure = None
+        except BenchError as error:
+            failure = error
+        return plot_of(os.path.join(folder, f"{part}.raw")), failure
+
     # Sequences. Where a latch flips, the solution the sweep follows ends and the point after it
-    # fails. The sequence then starts again at that point from a fresh operating point, which must
-    # converge.
+    # fails. The sequence then starts again at that point from a fresh operating point.
     for name, (shares, moves) in SEQUENCES.items():
         total = len(moves) * SEGMENT_STEPS + 1
         plots, first = [], 0
         while first < total:
             part = f"{name}_{len(plots)}"
             progress(f"{name}: sweeping from ramp point {first} of {total}")
-            try:
-                run(part, [(part, shares, moves, first)])
-                failure = None
-            except BenchError as error:
-                failure = error
-            plot = plot_of(os.path.join(folder, f"{part}.raw"))
+            plot, failure = attempt(part, shares, moves, first, None)
             points = plot.points if plot else 0
             if failure is None and first + points != total:
                 raise BenchError(f"{part}.raw ends at ramp point {first + points - 1} of {total}")
             if failure is not None:
-                if points == 0 or first + points >= total or len(plots) == RESTARTS:
+                if first + points >= total or len(plots) >= RESTARTS:
                     raise BenchError(f"{name} fails at ramp point {first + points}: {failure}") from failure
+                if points == 0:
+                    # A fresh operating point right at the flip can fail where the next point's solves.
+                    # Solve the next point afresh and sweep back onto this one, so no point is left out.
+                    if first + 1 >= total:
+                        raise BenchError(f"{name} fails at ramp point {first}: {failure}") from failure
+                    back = f"{name}_{len(plots)}_back"
+                    progress(f"{name}: no fresh solution at ramp point {first}, sweeping back to it from "
+                             f"point {first + 1}")
+                    plot, back_failure = attempt(back, shares, moves, first + 1, first)
+                    if back_failure is not None or plot is None or plot.points != 2:
+                        raise BenchError(f"{name} fails at ramp point {first}, also from point {first + 1}: "
+                                         f"{back_failure or failure}") from failure
+                    plots.append(plot)
+                    first += 1
+                    continue
                 progress(f"{name}: the solution ends at ramp point {first + points - 1}, starting again")
             plots.append(plot)
             first += points
