@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by readers who had no part in it. Each finding below was worked as a
 concrete case at its worst corner, and the architecture was changed to answer it. The table keeps the failing
 case, its severity, the fix, and the bench, row or planned test that covers it. The C rows come from a review of the calibration blocks after they were built, by a reader
-who had no part in them. Rows named ``lane.*``,
+who had no part in them, and the T rows from a review of the drawn output stage, the calibration and the
+logic against their own runs. Rows named ``lane.*``,
 ``retimer.*``, ``mux4.*`` and ``driver.*`` are sign-off rows of ``signoff/lane.toml``. A test that is not
 built yet stands in ``signoff/pending`` under the key given in the last column.
 
@@ -356,8 +357,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        "Cascode gate from a replica of the hv reference").
      - Row ``calfront_sink_error`` at every corner (met, 0.02 to 0.19 %), the power-up bench at every
        corner (met), and the model bench's rows ``termination_iref99`` and ``termination_iref101`` at
-       every corner with the measured blocks (met at tt, slow and hot, and not run at fast and cold since
-       the change).
+       every corner with the measured blocks (met at every corner, 48.78 to 51.10 ohm, in ``signoff sim``
+       runs of the model bench after the pad changes).
    * - C3
      - The cal bench trains each sample on its own dividers, sinks, termination and pad currents, but with
        the comparator's offset at 0, its noise at the tt figure of the calfront bench and the ladder as a
@@ -404,3 +405,92 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - Rows ``powerup_overstress`` and ``powerup_lv_peak``. The bench sweeps both supply orders with iref
        last and the power-down hold, and solves full supply, iref at 0 and vdd at 0 with iref up. The
        excluded orders are not covered by a row (pending ``powerup-iref-order``).
+   * - T1
+     - The logic drives the pad drop over the test current to a fixed 444 ladder codes, so the test
+       current's error and the sense dividers' ratio error go into the calibrated resistance one for one.
+       The sink mirror's drain sat 118 to 150 mV from the hv reference's (4.44 % low at slow, 4.06 % high
+       at hot), and one mismatch sample's p divider read -2.25 % (rhigh units of 1 x 3.3 um). Stacked, slow
+       at 99 uA with a +2.3 % draw gives 54.0 ohm and fast at 101 uA with a -5.7 % draw about 45 ohm.
+     - high
+     - The sinks have hv cascodes on a bias port ``vcg``, made by a replica of the hv reference, so every
+       mirror drain sits at the reference's drain voltage (design notes, "Cascode gate from a replica of
+       the hv reference"). The dividers are 18 rhigh units a side, 8 x 14.67 um with a 3.5 x 6.27 um unit
+       at the pad, 0.39 % of ratio at three sigma in a 900-sample Monte Carlo at tt (design notes, "Sense
+       divider matching").
+     - Row ``calfront_sink_error`` at every corner (0.02 to 0.19 %), the model bench's ``termination``,
+       ``termination_iref99`` and ``termination_iref101`` at every corner, ``termination_mismatch`` over
+       six samples at tt, and ``make cal-corners``, which holds six samples at slow and six at fast to
+       the same rows (recorded in the design notes, "Cal bench at the slow and fast corners").
+   * - T2
+     - Pad p is read at symbol 0, where it carries the full main current and the test current, and at cold
+       its first reading lands 11.6 mV above the ladder's bottom at the comparator. rppd 4 to 6 % high, a
+       -12 mV comparator offset, or iref +1 % with a -2 % divider puts it under range, and the logic
+       retries an under-range reading until its time-out.
+     - high
+     - Read each pad at the symbol that leaves the small current on it, and count an under-range reading
+       as a decision of the search. Not built yet.
+     - Pending ``t2-reading-range``.
+   * - T3
+     - The model bench read return loss at the package balls, where the bond wire tunes out part of the
+       pad's capacitance. At the pads it read 6.71 dB at slow and 6.80 dB at cold with about 400 fF a pad.
+     - high
+     - The row is read at the pads with the package on the channel's side, and the ball figure is a project
+       row. The main pre-drivers run at twice the current into half the load, which cuts the Miller share
+       of the driver's collectors, and the trim switches are half as wide with shorter branches (design
+       notes, "Where the pad's capacitance is").
+     - Row ``return_loss`` at every corner (7.25 dB at slow, at least 7.45 dB elsewhere), project rows
+       ``return_loss_balls`` and ``pad_capacitance``. The pad stays above its 360 fF budget (pending
+       ``lane:spec:pad_capacitance``).
+   * - T4
+     - Each trim branch fed the pad through one Metal1 strap 0.6 um tall and linked to its switch through
+       one Via1 cut at each end, at 2.3 to 2.9 mA/um against the kit's 1 mA/um and up to 1.23 mA a cut
+       against 0.4 mA.
+     - high
+     - The trim path is sized for every branch on at the largest static drop at fast (7.27 mA on the pad
+       strap, 3.87 mA in branch 3), with a TopMetal1 pad strap, a via stack at each branch and wider links,
+       jogs and drain bars (design notes, "Current density on the trim path").
+     - ``tests/test_density.py``, which reads the built GDS and checks 302 sections of the pad buses and
+       the trim path against the kit's average rule, with cases of known answer and a missing and a
+       garbled GDS. The emitter straps at fast are not covered (pending ``drv-emitter-straps``).
+   * - T5
+     - The model and lane benches print the training's flags but use its codes regardless, so a training
+       that timed out signs off on reset codes.
+     - medium
+     - A training that ends not done, not valid or flagged must fail every bench that uses its codes. Not
+       built yet.
+     - Pending ``t5-training-flags``.
+   * - T6
+     - Before the first preset load the driver codes follow the live preset registers, so a mode write
+       during the termination step moves each pad's current by about 1 mA between a side's two readings.
+     - medium
+     - Copy the preset into the applied codes at the training request. Not built yet.
+     - Pending ``t6-frozen-codes``.
+   * - T7
+     - The logic bench runs only a comparator stuck at 0 in the termination step. preset_timeout can not
+       fire, a preset limit of 0 toggles every cycle, and equal level readings end the trim done with no
+       flag.
+     - medium
+     - The missing cases, a minimum level step before the trim may finish, and a preset time-out that
+       clears the pending change. Not built yet.
+     - Pending ``t7-logic-cases``.
+   * - T8
+     - The gearbox's clk_word-to-clk_ser path holds only if both clocks come from one source, and the
+       static code outputs are combinational decodes that glitch on each trim or walk step.
+     - low
+     - Declare clk_ser as generated from clk_word's source in the flow, and register the code outputs. Not
+       built yet.
+     - Pending ``t8-registered-codes`` and the flow's hold slack at fast (pending ``flow``).
+   * - T9
+     - Four statements of the documents differ from the code or the run (the eye plot's title, the
+       termination search, the average pad current, the MSB and LSB row order), and C2 and C3 claimed
+       coverage by rows that ran at tt only or without mismatch.
+     - low
+     - Correct each from the code and the run. The C2 row now names its runs at every corner.
+     - Pending ``t9-documents``.
+   * - T10
+     - At tt the trim moves the LSB main fine code from 16 (RLM 0.9990) to 15 (0.9887), because one fine
+       step moves RLM by about 1 % and the readout resolves about 2 %.
+     - low
+     - Later work, not a repair: read the levels with more resolution so the trim lands within 0.3 % of
+       RLM.
+     - Rows ``rlm`` and ``rlm_untrimmed`` at every corner and ``rlm_mismatch`` over the samples.
