@@ -71,6 +71,15 @@ BIAS_GUESS = {"iref": 0.83, "xlane.vbh": 0.83, "xlane.vbn": 0.62, "xlane.vbq": 0
               "xlane.xcal.xcmp.q": 0, "xlane.xcal.xcmp.qb": 1.2}
 
 
+# Bias nodes of the lane and their names in a deck of the bias block alone. The first solve starts
+# from that block's own operating point at the corner: with the tt guesses above, the lane's operating
+# point failed gmin stepping, source stepping and the transient fallback at hot.
+BIAS_NODES = {"iref": "iref", "xlane.vbh": "vbh", "xlane.vbn": "vbn", "xlane.vbq": "vbq", "xlane.vcas": "vcas",
+              "xlane.vcg": "vcg", "xlane.vmid": "vmid", "xlane.xbias.pmos_gate": "xbias.pmos_gate",
+              "xlane.xbias.vbq_collector": "xbias.vbq_collector", "xlane.xbias.copy_gate": "xbias.copy_gate",
+              "xlane.xbias.drain_copy": "xbias.drain_copy", "xlane.xbias.copy_feed": "xbias.copy_feed"}
+
+
 class BenchError(Exception):
     pass
 
@@ -407,11 +416,30 @@ def driver_heating(devices, op_plot):
     return heating
 
 
+def bias_guess(folder, header, netlist):
+    """Guesses for the lane's bias nodes from an operating point of the bias block alone."""
+    lines = ["* bias block alone at the corner", f".include {header}", f".include {netlist}",
+             "vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "iiref 0 iref_source 100u",
+             f"riref iref_source iref {SOURCE_OHMS}", "xbias iref vbn vbh vbq vcas vcg vmid vcc vdd 0 bias",
+             ".control", "set num_threads=1", "op", "write bias.raw", "quit", ".endc", ".end", ""]
+    with open(os.path.join(folder, "bias.sp"), "w") as handle:
+        handle.write("\n".join(lines))
+    run_ngspice(folder, "bias.sp", "bias.log")
+    plot = read_raw(os.path.join(folder, "bias.raw"))[-1]
+    guesses = dict(BIAS_GUESS)
+    for node, local in BIAS_NODES.items():
+        if f"v({local})" not in plot.names:
+            raise BenchError(f"bias.raw holds no v({local})")
+        guesses[node] = float(np.real(plot[f"v({local})"])[0])
+    return guesses
+
+
 def first_solve(folder, header, netlists, channel, devices, levels):
     """Operating point that seeds the transient's nodes and sets the driver temperatures."""
     currents = [device.current_vector for device in devices if device.model == HBT]
+    guesses = bias_guess(folder, header, netlists[0])
     with open(os.path.join(folder, "op.sp"), "w") as handle:
-        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, currents, levels, analysis="op"))
+        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, currents, levels, guesses, analysis="op"))
     cpu = run_ngspice(folder, "op.sp", "op.log")
     plot = read_raw(os.path.join(folder, "op.raw"))[-1]
     # Transistor terminals only: KLU cannot add the diagonal a nodeset needs, and a net that
