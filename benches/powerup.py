@@ -30,6 +30,9 @@ SEGMENT_STEPS = 32
 SWEEP_ITERATIONS = 200
 # Fresh starts a sequence may take where a latch flips
 RESTARTS = 4
+# Sub-steps of a sweep back onto a ramp point that no fresh start solves. At fast, ramp point 50 of
+# vcc_first failed from point 49 and from point 51 in whole steps, and solved from either in eighths.
+BRIDGE_STEPS = 8
 
 # Codes the pins hold while the logic sits in reset: full main current, mid termination
 RESET_CODES = {
@@ -145,8 +148,11 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
         lines += saves
         if moves:
             step = 1 / SEGMENT_STEPS
-            stop = len(moves) * SEGMENT_STEPS if last is None else last
-            lines.append(f"dc vramp {first * step:.9g} {stop * step:.9g} {step if stop >= first else -step:.9g}")
+            if last is None:
+                lines.append(f"dc vramp {first * step:.9g} {len(moves)} {step:.9g}")
+            else:
+                bridge = (step if last >= first else -step) / BRIDGE_STEPS
+                lines.append(f"dc vramp {first * step:.9g} {last * step:.9g} {bridge:.9g}")
         else:
             lines.append("op")
         lines += [f"write {name}.raw", "destroy all"]
@@ -226,14 +232,15 @@ def main():
                     raise BenchError(f"{name} fails at ramp point {first + points}: {failure}") from failure
                 if points == 0:
                     # A fresh operating point right at the flip can fail where the next point's solves.
-                    # Solve the next point afresh and sweep back onto this one, so no point is left out.
+                    # Solve the next point afresh and sweep back onto this one in small steps, so no
+                    # point is left out.
                     if first + 1 >= total:
                         raise BenchError(f"{name} fails at ramp point {first}: {failure}") from failure
                     back = f"{name}_{len(plots)}_back"
                     progress(f"{name}: no fresh solution at ramp point {first}, sweeping back to it from "
                              f"point {first + 1}")
                     plot, back_failure = attempt(back, shares, moves, first + 1, first)
-                    if back_failure is not None or plot is None or plot.points != 2:
+                    if back_failure is not None or plot is None or plot.points != BRIDGE_STEPS + 1:
                         raise BenchError(f"{name} fails at ramp point {first}, also from point {first + 1}: "
                                          f"{back_failure or failure}") from failure
                     plots.append(plot)
