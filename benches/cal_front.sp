@@ -146,7 +146,8 @@ echo calfront: power states, codes and sides
 setplot const
 alter Rpadp = 50
 alter Rpadn = 50
-* states: 1 up, 2 iref off, 3 vdd off, 4 vcc off
+* states: 1 up, 2 iref off, 3 vdd off, 4 vcc off. iref goes before either supply falls, so it is off
+* with vcc.
 foreach state 1 2 3 4
   setplot const
   let vcc_now = vcc_up
@@ -160,6 +161,7 @@ foreach state 1 2 3 4
   end
   if $state = 4
     let vcc_now = 0
+    let iref_now = 0
   end
   let pad_step = max(vcc_now / 6, 1m)
   alter Vvcc dc = $&vcc_now
