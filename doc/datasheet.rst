@@ -119,8 +119,13 @@ Bias
        beta-helped sink replica
      - ``npn13G2 Nx=1`` over ``rppd w=1u l=3u``
    * - ``vcas``
-     - cascode bases of the CMOS-to-CML receivers
+     - cascode bases of the CMOS-to-CML receivers and the test sinks
      - a vcc divider plus one VBE
+   * - ``vcg``
+     - gates of the test sinks' sg13_hv cascodes, which hold every sink mirror's drain at the hv
+       reference's drain voltage
+     - a two-unit copy of the hv reference at twice iref with one cascode diode above it, fed from the hv
+       PMOS mirror (about 0.2 mA of vcc)
    * - ``vmid``
      - decision reference, vdd/2
      -
@@ -250,6 +255,13 @@ dump units), one dump unit and the long preset at term_code 0, the calibrated co
      - 66.8
      - 73.7
 
+The mmain and lmain pre-drivers now run at twice the current into half the load (``drv_pre`` with
+``units=2``), which takes about 18 fF of Miller capacitance off each pad and adds 3.0 mA of vcc. The trim
+switches are half as wide behind shorter branches. In the driver bench of the run of ``.ci/run`` on commit
+93eb7e7 (extracted drv_out), every driver row was met at every corner. That run gave 13.7 to 15.7 mA into the
+six pre-drivers, 68.8 to 89.3 mW of driver supply power, a largest conducting VCE of 1.456 V (fast) and a
+largest VBC of 0.375 V (fast). The table above predates both changes.
+
 I_full follows the hv reference, whose drain sits near 0.45 V while the driver tails sit at 0.73 to 1.32 V, so
 it runs 7.7 % low at slow and 11 % high at fast. The swing at slow still keeps 102 mV above 650 mVppd on the
 schematic.
@@ -280,7 +292,7 @@ mmain, lmain, lpre and mpre, which puts the MSB pairs in rows 0, 3, 4 and 7 and 
 and 6 on a common centroid. The dump capacitors and the vss rail with its substrate ties lie below the array.
 Above each pad bus sit the fixed termination leg, the four trim branches packed beside it and their switches
 over them. The four level shifters and the hold transistor lie between the two fixed legs, with the four
-switch gate lines above them and the hold rhigh across the top. The cell is 151.0 x 124.2 um (18754 um2).
+switch gate lines above them and the hold rhigh across the top. The cell is 151.0 x 125.8 um (18996 um2).
 
 .. image:: plots/drv_out_layout.png
 
@@ -302,7 +314,7 @@ Every port is labelled on metal in the top cell.
      - Metal1
      - Base contact of each HBT
    * - ``mpre_e`` to ``ldump_e``
-     - Metal4
+     - Metal3
      - Emitter strap of each pair, on the centre line
    * - ``mdump_b``, ``ldump_b``
      - Metal1
@@ -321,9 +333,17 @@ Buses
 ~~~~~
 
 Each strap and via array is sized with the average DC current density of the kit's technology LEF
-(``sg13g2_tech.lef``, DCCURRENTDENSITY AVERAGE) for the whole tail of its pair, although a pair's tail moves
-between its two collectors. A pad bus carries 66 mA, more than every tail at once (34 mA), and the TopVia1 row
-that joins it to its fixed leg carries 32 mA, about twice the 17 mA that a pad carries on average.
+(``sg13g2_tech.lef``, DCCURRENTDENSITY AVERAGE): 1 mA/um on Metal1, 2 mA/um on Metal2 to Metal5, 15 mA/um on
+TopMetal1, 0.4 mA a cut on Via1 to Via4 and 1.4 mA a TopVia1. The LEF gives no unit for cut layers, so the
+figure is read as mA a cut, and it gives no temperature, so the same figures are held at every corner, 105 C
+included. The layout rules document on this machine has no current section. Each width is the current over
+the rule plus 10 %. A pair's collector and emitter straps carry the whole nominal tail of the pair. The pad
+side and the trim path carry the worst static state at fast (rppd at bcs): term_code 0, every branch on, both
+main tails at 16 units with fine code 31, both dump tails at 8 units and 2 mA of test current on each pad,
+with the far end open. In that state a pad carries 27.0 mA, its fixed leg 19.8 mA and its branches 3.87,
+1.94, 0.97 and 0.49 mA (7.27 mA on the shared pad strap), from a DC operating point of tx_driver with the
+extracted drv_out. ``tests/test_density.py`` reads the built GDS and checks 302 sections of the pad buses,
+the collector stacks and the trim path against the rule at these currents (``layout/density.py``).
 
 .. list-table::
    :header-rows: 1
@@ -334,14 +354,26 @@ that joins it to its fixed leg carries 32 mA, about twice the 17 mA that a pad c
      - Rule
    * - Pad bus, over the inner end of each collector
      - TopMetal1
-     - 4.4 um (66 mA, every tail is 34 mA)
+     - 2.2 um (33 mA against the worst 27.0 mA)
      - 15 mA/um
+   * - Pad strap of the trim branches
+     - TopMetal1
+     - 1.7 um (25.5 mA against 7.27 mA), with a via stack down to each branch head
+     - 15 mA/um
+   * - Link from a branch to its switch, branch 3 / 2 / 1 / 0
+     - Metal1, with Metal2 jogs for branches 2 to 0
+     - 7.96 / 2.2 / 1.1 / 0.8 um, jogs 1.1 / 0.8 / 0.8 um, 8 / 4 / 4 Via1 cuts at each jog end
+     - 1 mA/um, 2 mA/um
+   * - Drain bar of a trim switch, switch 3 / 2 / 1 / 0
+     - Metal1
+     - 2.2 / 1.1 / 0.6 / 0.4 um
+     - 1 mA/um
    * - Collector strap of a pair's device
      - Metal3
      - tail / (2 mA/um), at least 1.5 um (5.5 um for mmain)
      - 2 mA/um
    * - Emitter strap of a pair
-     - Metal4
+     - Metal3
      - tail / (2 mA/um), at least the 1.55 um emitter contact (5.5 um for mmain)
      - 2 mA/um
    * - Vias of the straps and stacks
@@ -352,14 +384,16 @@ that joins it to its fixed leg carries 32 mA, about twice the 17 mA that a pad c
 Extraction
 ~~~~~~~~~~
 
-In the last run of ``signoff run signoff/drv_out.toml``, DRC (the kit's KLayout deck) took 12.4 s, LVS 1.4 s
-and the extraction of capacitance 1.2 s, and the whole run with its rows and fault 17 s. The extraction holds
-415 fF of wiring, 54.0 fF of it on each pad (30.3 fF to vss, the rest mostly to the emitter straps under the pad
-bus), which replaces the 25 fF estimate of tx_driver's collector bus and termination. The schematic's
+The extraction holds 424 fF of wiring, 50.8 fF of it on each pad (31.5 fF to vss and 12.9 fF to the emitter
+straps under the pad bus), which replaces the 25 fF estimate of tx_driver's collector bus and termination. The schematic's
 estimates for the wires from the pre-drivers to the bases and dump taps, and for the emitter wires along the
 tail row, stay in tx_driver, because drv_out's ports sit on the HBTs' own contacts. Magic writes each
 npn13G2 with its emitter count alone, so ``layout/heat.py`` gives the extracted HBTs back the selft and dtemp
 of their schematic instances, and that netlist is drv_out's ``extracted`` view.
+
+At fast with every segment and fine code on, the emitter straps of mpre, mpost, mmain and lmain carry 1.11 to
+1.25 times the rule, because the tails run above their nominal currents there. They are not resized yet and
+the density check leaves them out (``signoff/pending``, ``drv-emitter-straps``).
 
 The termination bench (``benches/drv_out.sp``) drives the extracted drv_out alone with every HBT off, and
 reads each pad's resistance to vcc from a 1 mA step at every trim code. The table gives the worse pad.
@@ -373,9 +407,9 @@ reads each pad's resistance to vcc from a 1 mA step at every trim code. The tabl
      - fast
      - Row
    * - Termination at trim code 0 (ohm)
-     - 41.90
-     - 47.23
-     - 37.32
+     - 41.74
+     - 47.83
+     - 36.67
      - at most 49.5
    * - Termination at trim code 15 (ohm)
      - 56.77
@@ -392,8 +426,8 @@ At slow, the lane, model and driver benches on the extraction give the figures b
 (the lane bench with ``--schematic`` on the same tree, and the model bench in the run of ``.ci/run`` on
 commit 0616cc0). The training found the same codes on both (term_code 3, LSB main fine code 16). Every row
 that the three benches print is met at slow on the extraction. In these runs the return loss was read at the
-pads. It is now read at the package balls, and the specification's swing and return-loss rows take the
-extracted driver (see the results in the README).
+pads with the schematic's pad estimates. The specification's swing and return-loss rows take the extracted
+driver (see "Return loss at the pads" below and the results in the README).
 
 .. list-table::
    :header-rows: 1
@@ -441,6 +475,49 @@ return loss of 7.28 and 7.16 dB (7.92 and 7.80 dB on the schematic in the run on
 of 835.1 and 812.2 mVppd, as on the schematic. The power-up bench on the extraction counts no device past
 its limits at slow and cold, with 1.14 V on the sg13_lv terminals (``layout_powerup_slow`` and
 ``layout_powerup_cold``).
+
+Return loss at the pads
+-----------------------
+
+Return loss is read at the pads, looking into the extracted drv_out, pad_esd and the calibration blocks at the
+trained codes, with the package on the channel's side and the channel lifted off. The model bench drives the
+two pads with a differential AC current, reads the worst point against 100 ohm up to 8 GHz, and prints each
+pad's capacitance at 8 GHz from the odd-mode admittance. It also reads the return loss at the package balls,
+with the package between the balls and the pads, as the project's own figure. Each pad has a budget of 360 fF,
+of which the ESD diodes take about 143 fF and the pad model 40 fF. Most of the rest is the driver's collectors,
+whose base sits on the pre-driver's load, and the pad's wiring, so the mmain and lmain pre-drivers run at
+twice the current into half the load, and the trim switches sit behind their branches at half the width.
+
+.. list-table:: Model bench, extracted drv_out, the run of ``.ci/run`` on commit 93eb7e7
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Return loss at the pads (dB), at least 7
+     - 7.47
+     - 7.25
+     - 7.69
+     - 7.45
+     - 7.45
+   * - Return loss at the package balls (dB)
+     - 10.91
+     - 10.90
+     - 11.05
+     - 10.85
+     - 11.02
+   * - Pad capacitance at 8 GHz (fF), budget 360
+     - 371.0
+     - 385.8
+     - 360.2
+     - 371.1
+     - 374.7
+
+The pads stay above their capacitance budget at every corner (``signoff/pending``), while the return loss row
+is met at every corner.
 
 Block figures
 -------------
@@ -710,17 +787,20 @@ ramp to vref at 1.17 V.
 Calibration front end
 ---------------------
 
-``tx_cal`` sits on the pads. Each pad is divided by a matched rhigh divider (five 5 kohm units over four, a
-ratio of 4/9), and ``cal_side`` picks one tap for the comparator (0 picks ``txp``). The ladder tap reaches the
-comparator's other input through 2.25 units of rhigh and a closed switch, which matches the divider's
-own source resistance. The ladder tap adds 5 to 67 kohm of its own, depending on the fine code, so the
+``tx_cal`` sits on the pads. Each pad is divided by a matched rhigh divider (ten 2.54 kohm units over eight,
+a ratio of 4/9, 45.7 kohm in all), and ``cal_side`` picks one tap for the comparator (0 picks ``txp``). The
+units are 8 x 14.67 um, except a 3.5 x 6.27 um unit at the pad, which halves the divider's load on the pad at
+8 GHz (about 3.5 fF). The ratio is within 0.39 % at three sigma of the PDK's mismatch (a 900-sample Monte Carlo
+at tt). The layout must place the 36 units in one array with the p and n units alternating, so that a
+gradient moves both strings alike. The ladder tap reaches the comparator's other input through one
+11.28 kohm rhigh unit and a closed switch, which matches the divider's own source resistance. The ladder tap adds 5 to 67 kohm of its own, depending on the fine code, so the
 comparator's kickback on the ladder side decays with a time constant near 18 ns. Keep ``cmp_clk`` low for
 at least 176 ns before each rising edge, as the logic does. The kickback then moves the comparator's input
 by at most 0.055 mV at a decision, and the ladder side by at most 0.087 mV (calkick bench, schematic, every
 corner, design review C1). The calibration figures below come from a readout that leaves the kickback out.
 ``cal_isink`` sinks a test current at both pads at once, from
-npn13G2 devices whose bases sit on ``vcas`` over sg13_hv mirrors on ``vbh``: one 1 mA unit on bit 0 and two
-on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). ``cal_en`` low turns
+npn13G2 devices whose bases sit on ``vcas`` over sg13_hv cascodes on ``vcg`` and sg13_hv mirrors on ``vbh``:
+one 1 mA unit on bit 0 and two on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). ``cal_en`` low turns
 every sink off whatever the code. The StrongARM comparator decides on each rising edge of ``cmp_clk``, and
 an SR latch holds ``cmp_out`` until the next decision. The dividers load each pad by about 0.1 % of 50 ohm
 at all times, and the model bench's termination includes them.
@@ -760,16 +840,16 @@ at all times, and the model bench's termination includes them.
      - in/out
      - pad
      - The lane's pads.
-   * - ``vbh``, ``vcas``
+   * - ``vbh``, ``vcg``, ``vcas``
      - in
      - bias
-     - hv mirror gate and cascode base from the bias block.
+     - hv mirror gate, sink cascode gate and cascode base from the bias block.
    * - ``vcc``, ``vdd``, ``vss``
      - supply
      - 2.5 V, 1.2 V, 0
      - The ladder's reference runs from vcc, the dividers and comparator from vdd.
 
-.. list-table:: Calibration front end, schematic, ``signoff sim signoff/lane.toml calfront`` at each corner
+.. list-table:: Calibration front end, schematic, ``signoff sim signoff/lane.toml calfront`` at each corner (the run of ``.ci/run`` on commit 93eb7e7, tt from a run of its own on commit 7a18c67)
    :header-rows: 1
 
    * - Figure
@@ -780,54 +860,54 @@ at all times, and the model bench's termination includes them.
      - hot
    * - Divider ratio, p and n (equal to 5 digits)
      - 0.44444
-     - 0.44444
-     - 0.44444
-     - 0.44444
-     - 0.44444
+     - 0.44449
+     - 0.44436
+     - 0.44449
+     - 0.44436
    * - Pad loading against 50 ohm (%), at most 0.2
-     - 0.110
-     - 0.107
+     - 0.109
+     - 0.105
      - 0.131
-     - 0.080
+     - 0.079
      - 0.175
    * - Sink current at code 1 (mA), each pad
-     - 1.002
-     - 0.961
-     - 1.037
-     - 0.964
-     - 1.041
+     - 0.999
+     - 0.998
+     - 0.998
+     - 1.001
+     - 1.000
    * - Sink current at code 2 (mA), each pad
+     - 1.998
+     - 1.997
+     - 1.996
      - 2.001
-     - 1.911
-     - 2.074
-     - 1.924
-     - 2.080
+     - 2.000
    * - Sink error against iref (%), at most 1
-     - 0.17
-     - 4.44
-     - 3.73
-     - 3.81
-     - 4.06
+     - 0.086
+     - 0.175
+     - 0.185
+     - 0.052
+     - 0.019
    * - Pad settled within 0.1 mV after code 0 to 2 (ns)
-     - 81
-     - 86
-     - 80
-     - 81
-     - 83
+     - 79
+     - 75
+     - 68
+     - 90
+     - 74
    * - Comparator offset (mV)
-     - 0.23
-     - 0.15
-     - 0.31
-     - 0.02
-     - 0.40
+     - 0.83
+     - 0.80
+     - 0.93
+     - 1.32
+     - 0.72
    * - Flip moved by the previous decision (mV)
-     - 0.08
      - 0.04
      - 0.04
+     - 0.20
      - 0.04
-     - 0.12
+     - 0.20
    * - Decision 0.5 mV past the flip (ns), at most 16
-     - 0.47
+     - 0.48
      - 0.69
      - 0.33
      - 0.84
@@ -852,19 +932,25 @@ at all times, and the model bench's termination includes them.
      - 1.26
    * - Largest conducting sink VCE (V), at most 1.6
      - 1.512
-     - 1.475
-     - 1.558
-     - 1.456
-     - 1.569
+     - 1.477
+     - 1.559
+     - 1.457
+     - 1.568
 
-The sink error misses its 1 % at every corner but tt (see the design notes, "Test sink against the hv
-reference"). The comparator's offset and noise, the divider ratios, the sink currents and the ladder's
-ends that the model bench measures at its corner go into the case that the logic trains on.
+The comparator's offset and noise, the divider ratios, the sink currents and the ladder's ends that the model
+bench measures at its corner go into the case that the logic trains on. The divider's ratio moves a little
+with the corner, because its pad-end unit is narrower than the rest. The offset grew from 0.02 to 0.40 mV with
+the first dividers to 0.72 to 1.32 mV, because the ladder path matches the new tap's resistance but not its
+capacitance, and this bench spaces its decisions 32 ns apart. Every reading is a difference of two readings
+of one pad, so the offset cancels.
 
 Over six mismatch samples at tt, each measured and trained on its own ladder table in one run of the cal
-bench (the run of ``.ci/run`` on commit 98c6af3, schematic with the extracted output stage), the trained
-termination came out at 47.7 to 52.0 ohm on both pads, at iref 99 and 101 uA, and RLM at 0.974 to 0.999.
-The comparator's offset in those trainings is 0 (design review C3).
+bench (the run of ``.ci/run`` on commit 93eb7e7, schematic with the extracted output stage), the trained
+termination came out at 46.06 to 49.68 ohm on both pads, at iref 99 and 101 uA, and RLM at 0.991 to 0.999.
+Six samples at slow gave 48.26 to 50.52 ohm and five at fast 46.46 to 50.18 ohm (``make cal-corners``, see the
+design notes, "Cal bench at the slow and fast corners"). Most of the spread is the bandgap's mismatch, which
+moved the ladder step by up to 8.7 % (``signoff/pending``, ``vref-mismatch``). The comparator's offset in those
+trainings is 0 (design review C3).
 
 Training logic
 --------------

@@ -1150,6 +1150,18 @@ Lane runs
    1.56 V to 1.33 V (tt) and 1.26 V (slow) with the new driver. KLU's own operating point remains slow at
    tt and slow (128 to 237 s) even from the first solve's nodes.
 
+Lane operating point at hot with the sinks' cascode gate
+   The run of ``.ci/run`` on commit 93eb7e7 failed the lane bench at hot: its first operating point failed
+   dynamic and true gmin stepping, source stepping and the transient fallback, with the trouble reported
+   at the bias's replica diode (xbias.xqreplica_drop). The nodesets of the bias nodes were fixed tt values
+   (iref 0.83 V against 0.74 V at hot), and the new nodes of the cascode gate had none. A copy of the deck
+   with nodesets at the bias's own hot values, new nodes included, converged by dynamic gmin stepping,
+   where one with only the new nodes added had not converged after 7 minutes. The lane bench now solves
+   the bias block alone at the corner (well under a second) and takes every bias node's guess from it.
+   ``signoff sim signoff/lane.toml lane --corner hot`` (extracted drv_out) then met every lane row: no bit
+   errors in 254, eye 83.13 mV and 0.3984 UI, model error 9.54 %, largest conducting VCE 1.149 V, largest
+   VBC 0.358 V and 321 s of transient CPU, and its first operating point took 113 s of CPU.
+
 Lane after the saturation and power-up repairs
    With the single-level clk_pulse, the retimer's diode-shifted ck2 and seven-unit latches, and the bias
    and pre-driver changes of the power-up work, every row of the lane bench is met at all five corners
@@ -1320,6 +1332,18 @@ Power-up sweeps that do not converge
 
    With the transient operating point turned off, a point that no method solves now fails the bench in
    minutes. Every corner now finishes well inside the 40 minutes, in 6 (tt) to 13 (hot) CPU minutes.
+
+Fresh start past a latch's flip
+   With the main pre-drivers at twice the current, the smaller trim switches and the sinks' cascode gate
+   in the lane, the power-up bench at fast (``signoff sim signoff/lane.toml powerup --corner fast``) lost
+   the vcc-first sweep at ramp point 49 (vdd near 0.69 V), where the trim level shifters of drv_out flip,
+   and the fresh operating point at point 50 then failed gmin and source stepping, which failed the
+   bench. A fresh operating point at point 51 converged by dynamic gmin stepping in a scratch copy of
+   the deck, while point 50 failed both with the pre-drivers at their old current and with 200 source
+   steps and 40 gmin steps. Where a fresh start fails at a point, the bench now solves the next point
+   afresh and sweeps back onto the failed one in a run of its own, then sweeps on from the next point,
+   so every ramp point keeps a solution and its stress check. The bench also has 60 minutes in place of
+   40, because the two extra operating points take about 8 minutes of CPU at fast.
 
 Cascode reference with iref low
    With iref at 0 the PMOS mirror that fed the vcas diode stopped, vcas fell from 1.85 to 1.46 V at tt,
@@ -1661,6 +1685,16 @@ Test sink against the hv reference
    and 4.7 % high at hot. No fix within the bias's nets of that time was found. Holding the sink's drain
    at the reference's drain voltage needs either that voltage or an iref copy from the bias, which is a
    change of the bias's ports (next two notes).
+
+vcc-off state of the calfront bench
+   The run of ``.ci/run`` on commit 93eb7e7 failed the calfront bench at tt: in its vcc-off state, which
+   kept vdd and iref up, four of the eight pad sweeps lost their operating point (gmin stepping, source
+   stepping and the transient fallback all failed, with the solver pointing at the floating iref node),
+   and the sink VCE sweeps after them failed too. The supply order that the datasheet requires takes iref
+   off before either supply falls, and the power-up bench dropped the same state earlier ("Power-up
+   order"). The bench's vcc-off state now has iref off as well. ``signoff sim signoff/lane.toml calfront
+   --corner tt`` on commit 7a18c67 then met every row with no failed analysis (sink error 0.086 %,
+   largest conducting sink VCE 1.512 V).
 
 Drain amplifier in the test sinks
    The bias brings out the hv reference's drain as ``vdh``, through 5 kohm of rppd that carries no DC. In
@@ -2823,6 +2857,135 @@ Ladder path for the new dividers
    226 to 326 s of CPU, as before within the load's scatter (226 against 227 s and 293 against 281 s side
    by side), so the 13 more resistors did not grow it measurably. The bench was not run at the other
    corners, and no run stacks a corner with mismatch yet.
+
+Cal bench after the sink and divider repairs
+   ``signoff sim signoff/lane.toml cal --corner tt`` (six samples, schematic with the extracted drv_out, on
+   the merge of the sink cascodes, the new dividers and the pad changes) met both rows, but the trained
+   terminations sat lower than in the last ``.ci/run`` (46.06 to 49.68 ohm against 47.74 to 52.04 ohm),
+   and sample 4 kept only 0.06 ohm to the 46 ohm limit. The added devices change the order of the
+   mismatch draws, so each sample is a new draw. The sinks and dividers are not the cause: every sample's
+   sinks read 1.939 to 2.039 mA at code 2 and its ratios stood within 0.23 % of 4/9. The ladder is. The
+   fine step that each sample measured through its tap port was 0.1996, 0.1967, 0.1982, 0.1862, 0.1970
+   and 0.1963 mV against 0.1999 mV without mismatch, and sample 4's bandgap stood 6.9 % low. The logic
+   drives the drop to a fixed count of ladder codes, so a low step trains a low termination one for one
+   (sample 4 trained term_code 6 and 5 where the others trained 7 or 8). In every sample the n pad also
+   reads 0.5 to 1 ohm below the p pad, which follows from the trim switches now holding half of each
+   branch (see "Smaller trim branches and switches").
+
+   The PDK's npn13G2 mismatch is one draw of emitter area a device, ``agauss(1, 0.1, 1)`` in
+   ``sg13g2_hbt_mod_mismatch.lib``, 10 % at one sigma whatever Nx is. In cal_vref's core the ratio of the
+   eight-emitter and the unit device then moves the PTAT voltage by about 3.6 mV at one sigma against
+   54 mV, which is about 2 % of vref, against the 1 % that the termination budget gives the ladder step and
+   vref. More devices in parallel would average the draws (for example 32 unit devices against 4 for about
+   0.7 % at one sigma), and a vref trim would remove it. Neither is built (``signoff/pending``, ``vref-mismatch``).
+
+Cal bench at the slow and fast corners
+   ``make cal-corners`` runs ``signoff sim signoff/lane.toml cal --corner slow,fast --samples 6`` (schematic
+   with the extracted drv_out), which stacks each corner with six mismatch samples and holds every sample to
+   rows ``termination_mismatch`` (46 to 54 ohm) and ``rlm_mismatch`` (at least 0.95). It ran with six jobs
+   while a ``.ci/run`` shared the eight cores, and every sample it finished met both rows:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, sample
+        - txp / txn at 99 uA (ohm)
+        - txp / txn at 101 uA (ohm)
+        - RLM at 99 / 101 uA
+        - term_code at 99 / 101 uA
+        - Ladder fine step (mV)
+        - CPU (s)
+      * - slow 1
+        - 50.52 / 49.05
+        - 49.77 / 48.28
+        - 0.9997 / 0.9882
+        - 1 / 0
+        - 0.1991
+        - 678.7
+      * - slow 2
+        - 49.75 / 48.31
+        - 49.75 / 48.31
+        - 0.9965 / 0.9957
+        - 0 / 0
+        - 0.1956
+        - 562.1
+      * - slow 3
+        - 50.47 / 49.25
+        - 49.72 / 48.48
+        - 0.9847 / 0.9951
+        - 1 / 0
+        - 0.1972
+        - 546.2
+      * - slow 4
+        - 49.79 / 48.26
+        - 49.79 / 48.26
+        - 0.9938 / 0.9937
+        - 0 / 0
+        - 0.1823
+        - 522.8
+      * - slow 5
+        - 49.74 / 48.28
+        - 49.74 / 48.28
+        - 0.9915 / 0.9991
+        - 0 / 0
+        - 0.1960
+        - 496.2
+      * - slow 6
+        - 49.86 / 48.27
+        - 49.86 / 48.27
+        - 0.9886 / 0.9890
+        - 0 / 0
+        - 0.1950
+        - 615.1
+      * - fast 1
+        - 50.18 / 49.93
+        - 49.05 / 48.72
+        - 0.9910 / 0.9910
+        - 14 / 13
+        - 0.1996
+        - 526.1
+      * - fast 2
+        - not finished
+        -
+        -
+        -
+        -
+        -
+      * - fast 3
+        - 49.01 / 49.00
+        - 47.91 / 47.83
+        - 0.9966 / 0.9853
+        - 13 / 12
+        - 0.1986
+        - 629.3
+      * - fast 4
+        - 49.11 / 48.73
+        - 48.01 / 47.57
+        - 0.9989 / 0.9988
+        - 13 / 12
+        - 0.1883
+        - 541.9
+      * - fast 5
+        - 49.03 / 48.74
+        - 47.94 / 47.56
+        - 0.9974 / 0.9975
+        - 13 / 12
+        - 0.1974
+        - 547.6
+      * - fast 6
+        - 48.01 / 47.56
+        - 46.96 / 46.46
+        - 0.9899 / 0.9899
+        - 12 / 11
+        - 0.1970
+        - 611.9
+
+   Fast sample 2 had not finished after signoff's 15 minutes, in the sweep of the pad, sink and ladder
+   states, where its points went through gmin stepping one by one with the machine loaded, so the target
+   failed on it. At slow every sample trained term_code 0 or 1, the bottom of the trim, where the termination
+   of drv_out alone is 47.8 ohm, so a sample that reads its drop low there can go no lower. Slow sample 4,
+   with its ladder step 8.7 % low, trained code 0 at both currents. The samples at fast trained codes 11
+   to 14, two to four codes from the top of the trim (51.3 ohm at code 15).
 
 Return loss and swing at the model bench
 ----------------------------------------

@@ -24,39 +24,41 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. The figures below come from one run of `.ci/run` on a clean clone of commit 98c6af3, in which all benches shared eight cores. That run took 58 minutes (389 CPU minutes) and ended in SIGNOFF OPEN (exit 0), with every row that failed listed in `signoff/pending`. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
+The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. Unless a row says otherwise, the figures below come from one run of `.ci/run` on a clean clone of commit 93eb7e7, in which all benches shared eight cores. That run took 74 minutes and ended in SIGNOFF FAIL on three benches: the lane bench at hot and the calibration front-end bench at tt lost their operating points, and the power-up bench at fast lost its vcc-first sweep at one ramp point. The three benches were repaired in commits f48c41d, 7a18c67 and 3ed0f84, and their rows marked "signoff sim" come from a run of that bench alone at that corner on the repaired tree. Those repairs change how the benches solve, not the circuits. The full `.ci/run` has not been run on the repaired tree. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel, trained codes | 0 | 0 | 0 | 0 | 0 | extracted drv_out, schematic elsewhere, lane bench |
+| PRBS7 bit errors, long channel, trained codes | 0 | 0 | 0 | 0 | 0 | extracted drv_out, schematic elsewhere, lane bench (hot: signoff sim) |
 | Bits compared | 254 | 254 | 254 | 254 | 254 | lane bench |
-| Far-end eye height, worst of three (mV) | 85.6 | 73.3 | 96.4 | 86.0 | 81.3 | extracted drv_out, lane bench |
-| Far-end eye width, worst of three (UI) | 0.398 | 0.375 | 0.406 | 0.398 | 0.391 | extracted drv_out, lane bench |
-| Model eye over the same 127 symbols (mV) | 79.1 | 67.4 | 90.1 | 81.3 | 74.2 | model from transistor pulse responses, lane bench |
-| Model against the lane, worst eye height (%) | 7.6 | 8.0 | 6.6 | 5.4 | 8.7 | model and transistors, lane bench |
-| Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 17.9 | 11.6 | 24.0 | 19.2 | 15.0 | model, model bench |
-| Termination after calibration, txp / txn (ohm) | 49.83 / 49.71 | 51.78 / 51.52 | 47.70 / 47.65 | 52.41 / 52.21 | 47.48 / 47.41 | extracted drv_out at the trained code, model bench |
-| Termination calibrated at iref 99 uA, worst side (ohm) | 50.86 | 52.71 | 48.78 | 52.41 | 48.43 | extracted drv_out, model bench |
-| Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 47.74 to 52.04 | | | | | transistors, cal bench, each sample trained on its own ladder table with the comparator offset at 0 (design review C3) |
-| RLM after trim (untrimmed) | 0.9887 (0.9990) | 0.9989 (0.9989) | 0.9986 (0.9986) | 0.9991 (0.9991) | 0.9912 (0.9986) | transistors at the trained codes, model bench |
-| RLM over six mismatch samples | 0.9745 to 0.9987 | | | | | transistors, cal bench |
-| CPU of a cal bench sample (s), against 120 | 202 to 339 | | | | | cal bench, eight jobs sharing eight cores |
-| Largest de-emphasis of the logic's walk (dB) | 8.57 | 8.58 | 8.54 | 8.56 | 8.54 | model bench |
-| Largest step of the walk (% of full swing) | 0.785 | 0.785 | 0.784 | 0.784 | 0.794 | model bench |
-| Swing with FFE off (mVppd) | 834 | 765 | 904 | 862 | 795 | extracted drv_out, model bench |
-| Swing one trim step below / above the calibrated code (mVppd) | | 758 / 772 | | | | extracted drv_out, model bench |
-| Differential return loss to 8 GHz at the package balls (dB) | 10.68 | 10.13 | 11.33 | 10.04 | 11.28 | extracted drv_out, pad and package, model bench |
+| Far-end eye height, worst of three (mV) | 86.6 | 74.4 | 96.5 | 87.3 | 83.1 | extracted drv_out, lane bench |
+| Far-end eye width, worst of three (UI) | 0.406 | 0.391 | 0.406 | 0.422 | 0.398 | extracted drv_out, lane bench |
+| Model eye over the same 127 symbols (mV) | 79.2 | 69.0 | 89.4 | 80.1 | 75.2 | model from transistor pulse responses, lane bench |
+| Model against the lane, worst eye height (%) | 8.5 | 7.3 | 7.4 | 8.2 | 9.5 | model and transistors, lane bench |
+| Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 17.5 | 13.8 | 20.8 | 18.0 | 13.3 | model, model bench |
+| Termination after calibration, txp / txn (ohm) | 50.44 / 49.79 | 50.34 / 48.99 | 50.02 / 49.90 | 50.91 / 49.66 | 49.76 / 49.56 | extracted drv_out at the trained code, model bench |
+| Termination calibrated at iref 99 uA, worst side (ohm) | 50.44 | 51.10 | 50.02 | 50.91 | 50.79 | extracted drv_out, model bench |
+| Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 46.06 to 49.68 | 48.26 to 50.52 | 46.46 to 50.18 (five samples) | | | transistors, cal bench, each sample trained on its own ladder table with the comparator offset at 0 (design review C3); slow and fast from `make cal-corners` |
+| RLM after trim (untrimmed) | 0.9984 (0.9984) | 0.9988 (0.9988) | 0.9913 (0.9984) | 0.9984 (0.9984) | 0.9980 (0.9980) | transistors at the trained codes, model bench |
+| RLM over six mismatch samples | 0.9910 to 0.9986 | 0.9847 to 0.9997 | 0.9853 to 0.9989 (five samples) | | | transistors, cal bench, `make cal-corners` |
+| CPU of a cal bench sample (s), against 120 | 301 to 399 | | | | | cal bench, eight jobs sharing eight cores |
+| Largest de-emphasis of the logic's walk (dB) | 8.53 | 8.54 | 8.51 | 8.53 | 8.53 | model bench |
+| Largest step of the walk (% of full swing) | 0.783 | 0.784 | 0.782 | 0.783 | 0.807 | model bench |
+| Swing with FFE off (mVppd) | 839 | 753 | 928 | 846 | 815 | extracted drv_out, model bench |
+| Swing one trim step below / above the calibrated code (mVppd) | | 747 / 759 | | | | extracted drv_out, model bench |
+| Differential return loss to 8 GHz at the pads (dB), against 7 | 7.47 | 7.25 | 7.69 | 7.45 | 7.45 | extracted drv_out, pad_esd and calibration blocks, package on the channel's side, model bench |
+| Pad capacitance at 8 GHz (fF), budget 360 | 371.0 | 385.8 | 360.2 | 371.1 | 374.7 | extracted drv_out, pad_esd and calibration blocks, model bench |
+| Differential return loss to 8 GHz at the package balls (dB) | 10.91 | 10.90 | 11.05 | 10.85 | 11.02 | extracted drv_out, pad and package, model bench |
 | Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | lane bench |
-| Largest conducting driver VCE (V) | 1.323 | 1.282 | 1.315 | 1.411 | 1.194 | lane bench |
+| Largest conducting driver VCE (V) | 1.252 | 1.262 | 1.194 | 1.347 | 1.149 | lane bench |
 | Largest conducting VBC (V), against 0.4 | 0.379 | 0.388 | 0.366 | 0.392 | 0.358 | lane bench |
-| Power-up: devices past their limits, largest sg13_lv voltage (V) | 0, 1.20 | 0, 1.20 | 0, 1.26 | 0, 1.20 | 0, 1.26 | power-up bench, iref after both supplies |
-| Supply power of the transistor lane (mW) | 367 | 335 | 406 | 332 | 404 | lane bench |
+| Power-up: devices past their limits, largest sg13_lv voltage (V) | 0, 1.20 | 0, 1.20 | see below | 0, 1.20 | 0, 1.26 | power-up bench, iref after both supplies |
+| Supply power of the transistor lane (mW) | 375 | 343 | 415 | 339 | 413 | lane bench |
 | Calibration bandgap (V) and ladder step (mV) | 1.1993, 0.1999 | 1.1981, 0.1997 | 1.1988, 0.1998 | 1.2019, 0.2003 | 1.1972, 0.1995 | schematic, calref bench |
-| Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.078 / 0.040 | 0.087 / 0.055 | 0.071 / 0.030 | 0.072 / 0.043 | 0.045 / 0.002 | schematic, calkick bench |
-| Ladder side at the first decision after a code step (mV), against 0.1 | 0.0024 | 0.0115 | 0.0009 | 0.0110 | 0.0028 | schematic, calkick bench, LADDER_DEFAULT 22 |
-| Test sink error at 2 mA (%), against 1 | 0.17 | 4.44 | 3.73 | 3.81 | 4.06 | schematic, calfront bench |
-| ngspice CPU of the lane transient (s), against 600 | 293 | 275 | 391 | 374 | 296 | lane bench, eight jobs sharing eight cores |
-| CPU of the model bench (s), against 180 | 184 | 261 | 181 | 220 | 309 | model bench, eight jobs sharing eight cores |
+| Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.071 / 0.040 | 0.092 / 0.055 | 0.080 / 0.031 | 0.085 / 0.043 | 0.048 / 0.002 | schematic, calkick bench |
+| Ladder side at the first decision after a code step (mV), against 0.1 | 0.0022 | 0.0106 | 0.0009 | 0.0100 | 0.0028 | schematic, calkick bench, LADDER_DEFAULT 22 |
+| Test sink error at 2 mA (%), against 1 | 0.086 | 0.175 | 0.185 | 0.052 | 0.019 | schematic, calfront bench (tt: signoff sim) |
+| ngspice CPU of the lane transient (s), against 600 | 375 | 400 | 481 | 501 | 321 | lane bench, eight jobs sharing eight cores (hot: signoff sim beside other runs) |
+| CPU of the model bench (s), against 180 | 294 | 424 | 327 | 281 | 327 | model bench, eight jobs sharing eight cores |
 | Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
 
 The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 19 of its cases. Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
@@ -79,7 +81,7 @@ Run the tests:
 
     make test
 
-Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold powerup` for the power states and supply orders, `make logic` for the logic bench, `make plots-eye` for `doc/plots/eye_tt.png` from the last lane run, `make plots-bathtub` for `doc/plots/bathtub_slow.png`, `make plots-training` for `doc/plots/training_trace.png`, `make plots-channel` for `doc/plots/channel_loss.png`, `make cases` for the logic bench's cases in `tests/cases/`, `make sizing` for the gm/ID tables in `build/sizing/`, and `make bringup` for the behavioural bring-up deck.
+Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold powerup` for the power states and supply orders, `make logic` for the logic bench, `make cal-corners` for the cal bench's six mismatch samples at slow and at fast (about an hour of CPU), `make plots-eye` for `doc/plots/eye_tt.png` from the last lane run, `make plots-bathtub` for `doc/plots/bathtub_slow.png`, `make plots-training` for `doc/plots/training_trace.png`, `make plots-channel` for `doc/plots/channel_loss.png`, `make cases` for the logic bench's cases in `tests/cases/`, `make sizing` for the gm/ID tables in `build/sizing/`, and `make bringup` for the behavioural bring-up deck.
 
 ## Layout of the repository
 
