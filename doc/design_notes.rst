@@ -1342,8 +1342,12 @@ Fresh start past a latch's flip
    the deck, while point 50 failed both with the pre-drivers at their old current and with 200 source
    steps and 40 gmin steps. Where a fresh start fails at a point, the bench now solves the next point
    afresh and sweeps back onto the failed one in a run of its own, then sweeps on from the next point,
-   so every ramp point keeps a solution and its stress check. The bench also has 60 minutes in place of
-   40, because the two extra operating points take about 8 minutes of CPU at fast.
+   so every ramp point keeps a solution and its stress check. In the run of ``.ci/run`` on commit 93eb7e7
+   the sweep back from point 51 in one whole step failed at point 50 as well. In scratch copies of that
+   deck, point 50 solved from point 51 and from point 49 in eighths of a step, so the sweep back now takes
+   eighths. ``signoff sim signoff/lane.toml powerup --corner fast`` on commit 3ed0f84 then solved every
+   state and sequence, with no device past its limits and 1.260 V at most on an sg13_lv terminal, in
+   1693 s of CPU. The bench has 60 minutes in place of 40 for the extra operating points at fast.
 
 Cascode reference with iref low
    With iref at 0 the PMOS mirror that fed the vcas diode stopped, vcas fell from 1.85 to 1.46 V at tt,

@@ -51,7 +51,7 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 | Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | lane bench |
 | Largest conducting driver VCE (V) | 1.252 | 1.262 | 1.194 | 1.347 | 1.149 | lane bench |
 | Largest conducting VBC (V), against 0.4 | 0.379 | 0.388 | 0.366 | 0.392 | 0.358 | lane bench |
-| Power-up: devices past their limits, largest sg13_lv voltage (V) | 0, 1.20 | 0, 1.20 | see below | 0, 1.20 | 0, 1.26 | power-up bench, iref after both supplies |
+| Power-up: devices past their limits, largest sg13_lv voltage (V) | 0, 1.20 | 0, 1.20 | 0, 1.26 | 0, 1.20 | 0, 1.26 | power-up bench, iref after both supplies (fast: signoff sim, 1693 CPU s) |
 | Supply power of the transistor lane (mW) | 375 | 343 | 415 | 339 | 413 | lane bench |
 | Calibration bandgap (V) and ladder step (mV) | 1.1993, 0.1999 | 1.1981, 0.1997 | 1.1988, 0.1998 | 1.2019, 0.2003 | 1.1972, 0.1995 | schematic, calref bench |
 | Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.071 / 0.040 | 0.092 / 0.055 | 0.080 / 0.031 | 0.085 / 0.043 | 0.048 / 0.002 | schematic, calkick bench |
