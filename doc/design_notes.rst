@@ -1158,9 +1158,10 @@ Lane operating point at hot with the sinks' cascode gate
    with nodesets at the bias's own hot values, new nodes included, converged by dynamic gmin stepping,
    where one with only the new nodes added had not converged after 7 minutes. The lane bench now solves
    the bias block alone at the corner (well under a second) and takes every bias node's guess from it.
-   ``signoff sim signoff/lane.toml lane --corner hot`` (extracted drv_out) then met every lane row: no bit
+   ``signoff sim signoff/lane.toml lane --corner hot`` on commit f48c41d (extracted drv_out) met every lane row: no bit
    errors in 254, eye 83.13 mV and 0.3984 UI, model error 9.54 %, largest conducting VCE 1.149 V, largest
-   VBC 0.358 V and 321 s of transient CPU, and its first operating point took 113 s of CPU.
+   VBC 0.358 V and 321 s of transient CPU, and its first operating point took 113 s of CPU. The
+   same bench at tt, slow, fast and cold on the same commit repeated the lane figures of the run on 93eb7e7.
 
 Lane after the saturation and power-up repairs
    With the single-level clk_pulse, the retimer's diode-shifted ck2 and seven-unit latches, and the bias
