@@ -947,7 +947,7 @@ of one pad, so the offset cancels.
 Over six mismatch samples at tt, each measured and trained on its own ladder table in one run of the cal
 bench (the run of ``.ci/run`` on commit 93eb7e7, schematic with the extracted output stage), the trained
 termination came out at 46.06 to 49.68 ohm on both pads, at iref 99 and 101 uA, and RLM at 0.991 to 0.999.
-Six samples at slow gave 48.26 to 50.52 ohm and five at fast 46.46 to 50.18 ohm (``make cal-corners``, see the
+Six samples at slow gave 48.26 to 50.52 ohm and six at fast 46.46 to 50.18 ohm (``make cal-corners``, see the
 design notes, "Cal bench at the slow and fast corners"). Most of the spread is the bandgap's mismatch, which
 moved the ladder step by up to 8.7 % (``signoff/pending``, ``vref-mismatch``). The comparator's offset in those
 trainings is 0 (design review C3).

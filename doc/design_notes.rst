@@ -2950,12 +2950,12 @@ Cal bench at the slow and fast corners
         - 0.1996
         - 526.1
       * - fast 2
-        - not finished
-        -
-        -
-        -
-        -
-        -
+        - 50.15 / 50.00
+        - 49.01 / 48.78
+        - 0.9930 / 0.9928
+        - 14 / 13
+        - 0.1973
+        - 584.4
       * - fast 3
         - 49.01 / 49.00
         - 47.91 / 47.83
@@ -2987,7 +2987,9 @@ Cal bench at the slow and fast corners
 
    Fast sample 2 had not finished after signoff's 15 minutes, in the sweep of the pad, sink and ladder
    states, where its points went through gmin stepping one by one with the machine loaded, so the target
-   failed on it. At slow every sample trained term_code 0 or 1, the bottom of the trim, where the termination
+   failed on it. Its row above comes from ``signoff sim signoff/lane.toml cal --corner fast --samples 2 -j 2``
+   on commit 698255f with the machine otherwise idle, which repeated sample 1 to the last digit and met both
+   rows with sample 2 in 584 s of CPU. At slow every sample trained term_code 0 or 1, the bottom of the trim, where the termination
    of drv_out alone is 47.8 ohm, so a sample that reads its drop low there can go no lower. Slow sample 4,
    with its ladder step 8.7 % low, trained code 0 at both currents. The samples at fast trained codes 11
    to 14, two to four codes from the top of the trim (51.3 ohm at code 15).

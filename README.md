@@ -37,9 +37,9 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 | Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 17.5 | 13.8 | 20.8 | 18.0 | 13.3 | model, model bench |
 | Termination after calibration, txp / txn (ohm) | 50.44 / 49.79 | 50.34 / 48.99 | 50.02 / 49.90 | 50.91 / 49.66 | 49.76 / 49.56 | extracted drv_out at the trained code, model bench |
 | Termination calibrated at iref 99 uA, worst side (ohm) | 50.44 | 51.10 | 50.02 | 50.91 | 50.79 | extracted drv_out, model bench |
-| Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 46.06 to 49.68 | 48.26 to 50.52 | 46.46 to 50.18 (five samples) | | | transistors, cal bench, each sample trained on its own ladder table with the comparator offset at 0 (design review C3); slow and fast from `make cal-corners` |
+| Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 46.06 to 49.68 | 48.26 to 50.52 | 46.46 to 50.18 | | | transistors, cal bench, each sample trained on its own ladder table with the comparator offset at 0 (design review C3); slow and fast from `make cal-corners` |
 | RLM after trim (untrimmed) | 0.9984 (0.9984) | 0.9988 (0.9988) | 0.9913 (0.9984) | 0.9984 (0.9984) | 0.9980 (0.9980) | transistors at the trained codes, model bench |
-| RLM over six mismatch samples | 0.9910 to 0.9986 | 0.9847 to 0.9997 | 0.9853 to 0.9989 (five samples) | | | transistors, cal bench, `make cal-corners` |
+| RLM over six mismatch samples | 0.9910 to 0.9986 | 0.9847 to 0.9997 | 0.9853 to 0.9989 | | | transistors, cal bench, `make cal-corners` |
 | CPU of a cal bench sample (s), against 120 | 301 to 399 | | | | | cal bench, eight jobs sharing eight cores |
 | Largest de-emphasis of the logic's walk (dB) | 8.53 | 8.54 | 8.51 | 8.53 | 8.53 | model bench |
 | Largest step of the walk (% of full swing) | 0.783 | 0.784 | 0.782 | 0.783 | 0.807 | model bench |
