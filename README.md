@@ -24,7 +24,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. Unless a row says otherwise, the figures below come from one run of `.ci/run` on a clean clone of commit 93eb7e7, in which all benches shared eight cores. That run took 74 minutes and ended in SIGNOFF FAIL on three benches: the lane bench at hot and the calibration front-end bench at tt lost their operating points, and the power-up bench at fast lost its vcc-first sweep at one ramp point. The three benches were repaired in commits f48c41d, 7a18c67 and 3ed0f84, and their rows marked "signoff sim" come from a run of that bench alone at that corner on the repaired tree. Those repairs change how the benches solve, not the circuits. The full `.ci/run` has not been run on the repaired tree. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
+The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. Unless a row says otherwise, the figures below come from one run of `.ci/run` on a clean clone of commit 93eb7e7, in which all benches shared eight cores. That run took 74 minutes and ended in SIGNOFF FAIL on three benches: the lane bench at hot and the calibration front-end bench at tt lost their operating points, and the power-up bench at fast lost its vcc-first sweep at one ramp point. The three benches were repaired in commits f48c41d, 7a18c67 and 3ed0f84, and their rows marked "signoff sim" come from a run of that bench alone at that corner on the repaired tree. The lane and power-up repairs change how those benches solve, not the circuits. The calfront repair takes iref off in its vcc-off state, as the required supply order does, so that state is no longer the illegal one with iref up. The full `.ci/run` has not been run on the repaired tree. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
