@@ -35,7 +35,12 @@ SOURCE_STATIC = 0
 SOURCE_WORD = 1
 SOURCE_PRBS7 = 2
 STATUS_BITS = ("busy", "done", "term_timeout", "preset_timeout", "trim_timeout", "trim_low", "trim_high",
-               "walk_active", "walk_end", "applied_mode", "term_valid", "loaded")
+               "walk_active", "walk_end", "applied_mode", "term_valid", "loaded", "trim_flat")
+# Status bits 13 and 14 hold the running step
+PHASE_SHIFT = 13
+PHASES = ("idle", "termination", "preset", "trim")
+# Flags of a training that did not end well, each of which fails a bench that would use its codes
+FAULT_FLAGS = ("term_timeout", "preset_timeout", "trim_timeout", "trim_low", "trim_high", "trim_flat")
 MODE_BITS = {"long": 0, "short": 1}
 
 CLOCK_WORD_NS = 8
@@ -75,6 +80,24 @@ def progress(message):
 
 def status_flags(word):
     return {name: (word >> bit) & 1 for bit, name in enumerate(STATUS_BITS)}
+
+
+def status_phase(word):
+    return PHASES[(word >> PHASE_SHIFT) & 3]
+
+
+def training_faults(flags):
+    """What is wrong with a training's end, from its status flags: empty when its codes may be used."""
+    missing = [name for name in ("done", "term_valid") + FAULT_FLAGS if name not in flags]
+    if missing:
+        return [f"no {name} flag in the result" for name in missing]
+    faults = []
+    if not flags["done"]:
+        faults.append("not done")
+    if not flags["term_valid"]:
+        faults.append("no valid termination (term_valid 0)")
+    faults += [f"{name} set" for name in FAULT_FLAGS if flags[name]]
+    return faults
 
 
 class Lane:
