@@ -198,28 +198,38 @@ module tx_logic (
     );
 
     // Driver pins, thermometer units and binary fine codes
+    logic [2:0]  mpre_next, lpre_next;
+    logic [15:0] mmain_next, lmain_next;
+    logic [5:0]  mpost_next, lpost_next;
+    logic [7:0]  mdump_next, ldump_next;
+
     for (genvar i = 0; i < 16; i++) begin : thermometer
-        assign mmain_t[i] = codes[14:10] > 5'(i);
-        assign lmain_t[i] = codes[48:44] > 5'(i);
+        assign mmain_next[i] = codes[14:10] > 5'(i);
+        assign lmain_next[i] = codes[48:44] > 5'(i);
         if (i < 3) begin : pre
-            assign mpre_t[i] = codes[4:0] > 5'(i);
-            assign lpre_t[i] = codes[38:34] > 5'(i);
+            assign mpre_next[i] = codes[4:0] > 5'(i);
+            assign lpre_next[i] = codes[38:34] > 5'(i);
         end
         if (i < 6) begin : post
-            assign mpost_t[i] = codes[24:20] > 5'(i);
-            assign lpost_t[i] = codes[58:54] > 5'(i);
+            assign mpost_next[i] = codes[24:20] > 5'(i);
+            assign lpost_next[i] = codes[58:54] > 5'(i);
         end
         if (i < 8) begin : dump
-            assign mdump_t[i] = codes[33:30] > 4'(i);
-            assign ldump_t[i] = codes[67:64] > 4'(i);
+            assign mdump_next[i] = codes[33:30] > 4'(i);
+            assign ldump_next[i] = codes[67:64] > 4'(i);
         end
     end
 
-    assign mpre_f  = codes[9:5];
-    assign mmain_f = codes[19:15];
-    assign mpost_f = codes[29:25];
-    assign lpre_f  = codes[43:39];
-    assign lmain_f = codes[53:49];
-    assign lpost_f = codes[63:59];
+    // Pins from flip-flops, so a trim or walk step cannot glitch them
+    always_ff @(posedge clk_word or negedge reset_word_n) begin
+        if (!reset_word_n)
+            {mpre_t, mmain_t, mpost_t, mdump_t, mpre_f, mmain_f, mpost_f,
+             lpre_t, lmain_t, lpost_t, ldump_t, lpre_f, lmain_f, lpost_f} <= '0;
+        else
+            {mpre_t, mmain_t, mpost_t, mdump_t, mpre_f, mmain_f, mpost_f,
+             lpre_t, lmain_t, lpost_t, ldump_t, lpre_f, lmain_f, lpost_f}
+                <= {mpre_next, mmain_next, mpost_next, mdump_next, codes[9:5], codes[19:15], codes[29:25],
+                    lpre_next, lmain_next, lpost_next, ldump_next, codes[43:39], codes[53:49], codes[63:59]};
+    end
 
 endmodule

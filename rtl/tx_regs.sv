@@ -85,8 +85,9 @@ module tx_regs (
     // change, so the first comparison of a decision comes 24 cycles after it.
     localparam logic [7:0]  LADDER_DEFAULT       = 8'd22;
     // The reading limits are six times their first values, as a comparison grew from 4 to 24 cycles.
+    // The preset limit is in cycles, the others in ticks of 1024 cycles.
     localparam logic [15:0] TERM_LIMIT_DEFAULT   = 16'd384;
-    localparam logic [15:0] PRESET_LIMIT_DEFAULT = 16'd1;
+    localparam logic [15:0] PRESET_LIMIT_DEFAULT = 16'd1024;
     localparam logic [15:0] TRIM_LIMIT_DEFAULT   = 16'd768;
 
     function automatic logic [15:0] tap_word(input int units, input int fine);

@@ -18,8 +18,13 @@ I_FULL_MA = 16.5
 MSB_UNIT_MA = I_FULL_MA * 2 / 3 / 16
 LSB_UNIT_MA = I_FULL_MA / 3 / 16
 RTERM_NOMINAL = 50.0
+RTERM_MIN = 46.0
+RTERM_MAX = 54.0
 TRIM_LOW = 0.84
 TRIM_STEP = 0.02
+TEST_SINK = 2
+# Symbol of each termination reading, txp with the small current at 3 and txn at 0
+TERM_SYMBOLS = {0: 3, 1: 0}
 
 # Planned calibration figures until the calibration blocks exist
 DIVIDER_RATIO = 0.4444
@@ -37,15 +42,15 @@ def plane_currents(plane, unit_ma, bit):
     return pad_p, pad_n
 
 
-def pad_table(codes, lsb_gain):
+def pad_table(codes, lsb_gain, driver_gain):
     table = {"p": [], "n": []}
     for fine in range(32):
         trial = json.loads(json.dumps(codes))
         trial["lsb"]["main"][1] = fine
         rows = {"p": [], "n": []}
         for symbol in range(4):
-            msb_p, msb_n = plane_currents(trial["msb"], MSB_UNIT_MA, symbol >> 1)
-            lsb_p, lsb_n = plane_currents(trial["lsb"], LSB_UNIT_MA * lsb_gain, symbol & 1)
+            msb_p, msb_n = plane_currents(trial["msb"], MSB_UNIT_MA * driver_gain, symbol >> 1)
+            lsb_p, lsb_n = plane_currents(trial["lsb"], LSB_UNIT_MA * lsb_gain * driver_gain, symbol & 1)
             rows["p"].append(round(msb_p + lsb_p, 6))
             rows["n"].append(round(msb_n + lsb_n, 6))
         table["p"].append(rows["p"])
@@ -53,21 +58,22 @@ def pad_table(codes, lsb_gain):
     return table
 
 
-def make_case(name, source, rppd=1.0, lsb_gain=1.0, bottom_v=LADDER["bottom_v"]):
+def make_case(name, source, rppd=1.0, lsb_gain=1.0, bottom_v=LADDER["bottom_v"], vcc=2.5,
+              offset_mv=COMPARATOR["offset_mv"], driver_gain=1.0):
     rterm = [round(RTERM_NOMINAL * rppd * (TRIM_LOW + TRIM_STEP * code), 4) for code in range(16)]
     preset = presets()
     return {
         "name": name,
         "source": source,
-        "vcc_v": 2.5,
+        "vcc_v": vcc,
         "iref_ua": 100.0,
         "sink_ma": [0.0, 1.0, 2.0],
         "rterm_ohm": {"p": rterm, "n": list(rterm)},
         "far_end_ohm": 100.0,
-        "pad_current_ma": {mode: pad_table(preset[mode], lsb_gain) for mode in MODES},
+        "pad_current_ma": {mode: pad_table(preset[mode], lsb_gain, driver_gain) for mode in MODES},
         "divider_ratio": DIVIDER_RATIO,
         "ladder": dict(LADDER, bottom_v=bottom_v),
-        "comparator": dict(COMPARATOR),
+        "comparator": dict(COMPARATOR, offset_mv=offset_mv),
     }
 
 
@@ -79,22 +85,31 @@ def ladder_span(case):
 
 
 def sensed_range(case):
-    """Lowest and highest comparator input over every code the training can apply."""
+    """Lowest and highest comparator input of the termination readings at every code, and of the level
+    readings at the codes within 46 to 54 ohm."""
     readout, _, _ = ladder_span(case)
     preset = presets(with_term_code=True)
     offset = case["comparator"]["offset_mv"] * 1e-3
-    values = []
+    ratio = case["divider_ratio"]
+    rterm = case["rterm_ohm"]
+    trained = [term for term in range(16)
+               if all(RTERM_MIN <= rterm[side][term] <= RTERM_MAX for side in ("p", "n"))]
+    term_values, level_values = [], []
     for mode in MODES:
         for fine in range(32):
             codes = json.loads(json.dumps(preset[mode]))
             codes["lsb"]["main"][1] = fine
             for term in range(16):
                 codes["term_code"] = term
-                for symbol in range(4):
-                    for isink in (0, 2):
-                        values.extend(readout.pad_voltages(codes, symbol, isink))
-    ratio = case["divider_ratio"]
-    return min(values) * ratio + offset, max(values) * ratio + offset
+                if fine == preset[mode]["lsb"]["main"][1]:
+                    for side, symbol in TERM_SYMBOLS.items():
+                        for isink in (0, TEST_SINK):
+                            term_values.append(readout.pad_voltages(codes, symbol, isink)[side])
+                if term in trained:
+                    for symbol in range(4):
+                        level_values.extend(readout.pad_voltages(codes, symbol, 0))
+    sensed = [value * ratio + offset for value in term_values + level_values]
+    return min(sensed), max(sensed)
 
 
 SPECS = [
@@ -110,6 +125,12 @@ SPECS = [
     ("lsb_strong_past_end", "LSB plane 25 % strong, past the trim range", {"lsb_gain": 1.25}),
     ("lsb_weak_past_end", "LSB plane 15 % weak, past the trim range", {"lsb_gain": 0.85}),
     ("ladder_out_of_range", "ladder bottom at 1.5 V, above every pad", {"bottom_v": 1.5}),
+    ("vcc_low_rppd_high", "vcc 2.375 V, rppd 16 % high", {"vcc": 2.375, "rppd": 1.16}),
+    ("vcc_low_rppd_high_offset_up", "vcc 2.375 V, rppd 16 % high, comparator offset +15 mV",
+     {"vcc": 2.375, "rppd": 1.16, "offset_mv": 15.0}),
+    ("vcc_low_rppd_high_offset_down", "vcc 2.375 V, rppd 16 % high, comparator offset -15 mV",
+     {"vcc": 2.375, "rppd": 1.16, "offset_mv": -15.0}),
+    ("dead_driver", "driver tails off, every level equal", {"driver_gain": 0.0}),
 ]
 
 
