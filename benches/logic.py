@@ -16,8 +16,9 @@ for folder in (str(ROOT), str(BENCHES)):
 
 import numpy as np  # noqa: E402
 
-from train import (CONTROL, MODE_BITS, PIN_LAYOUT, SOURCE_PRBS7, SOURCE_WORD, BenchError, Lane,  # noqa: E402
-                   simulate)
+from train import (CONTROL, MODE_BITS, PIN_LAYOUT, PRESET_LIMIT, SETTLE, SOURCE_PRBS7, SOURCE_WORD,  # noqa: E402
+                   STATUS, TERM_LIMIT, TRIM_LIMIT, BenchError, Lane, simulate, status_flags, status_phase,
+                   training_faults)
 
 CASES = ROOT / "tests" / "cases"
 RLM_MIN = 0.95
@@ -49,8 +50,26 @@ TRAINING = [
     ("r4_past_zero", "lsb_strong_past_end", ["long", "short"], "trim_low"),
     ("r4_past_full", "lsb_weak_past_end", ["long", "short"], "trim_high"),
     ("ladder_timeout", "ladder_out_of_range", ["long"], "term_timeout"),
+    ("t2_vcc_low_rppd_high", "vcc_low_rppd_high", ["long", "short"], "trimmed"),
+    ("t2_offset_up", "vcc_low_rppd_high_offset_up", ["long"], "trimmed"),
+    ("t2_offset_down", "vcc_low_rppd_high_offset_down", ["long"], "trimmed"),
+    ("dead_driver", "dead_driver", ["long"], "trim_flat"),
 ]
-OTHER = ["gearbox_order", "prbs7_order", "walk_long", "walk_short"]
+OTHER = ["gearbox_order", "prbs7_order", "walk_long", "walk_short", "mode_write_in_termination",
+         "comparator_stuck_high", "trim_timeout", "preset_timeout", "reset_in_termination", "reset_in_preset",
+         "reset_in_trim"]
+
+# Limits the time-out cases write, small so that each case stays short
+STUCK_TERM_LIMIT = 64
+SHORT_TRIM_LIMIT = 2
+SHORT_PRESET_LIMIT = 8
+LONG_SETTLE = 255
+LADDER_SETTLE = 22
+MODE_WRITE_CYCLES = 25_000
+PHASE_POLL_CYCLES = 64
+PHASE_POLLS = 4000
+RESET_HOLD_CYCLES = 4
+IDLE_CHECK_CYCLES = 2048
 
 
 def progress(message):
@@ -66,6 +85,15 @@ def first_trim_fine(trace, start):
 
 
 # Checks of one training result
+def termination_misses(readout, codes):
+    misses = []
+    for side in ("p", "n"):
+        rterm = readout.case["rterm_ohm"][side][codes["term_code"]]
+        if not RTERM_MIN <= rterm <= RTERM_MAX:
+            misses.append(f"rterm {side} {rterm:.2f} ohm at term_code {codes['term_code']}")
+    return misses
+
+
 def check_training(readout, preset, codes, flags, expected, first_fine):
     from model.readout import level_mismatch_ratio, settled_levels
     misses = []
@@ -78,7 +106,15 @@ def check_training(readout, preset, codes, flags, expected, first_fine):
             misses.append("training reported success")
         return misses, None
 
-    for name in ("term_timeout", "preset_timeout", "trim_timeout"):
+    if expected in ("trim_flat", "trim_timeout", "preset_timeout"):
+        if not flags[expected]:
+            misses.append(f"no {expected} flag")
+        if flags["done"] or not flags["term_valid"]:
+            misses.append(f"done {flags['done']} and term_valid {flags['term_valid']}, expected 0 and 1")
+        misses += termination_misses(readout, codes)
+        return misses, None
+
+    for name in ("term_timeout", "preset_timeout", "trim_timeout", "trim_flat"):
         if flags[name]:
             misses.append(f"{name} flagged")
     if not flags["done"]:
@@ -94,10 +130,7 @@ def check_training(readout, preset, codes, flags, expected, first_fine):
     if first_fine != preset["lsb"]["main"][1]:
         misses.append(f"trim started at fine {first_fine}, not the preset's {preset['lsb']['main'][1]}")
 
-    for side in ("p", "n"):
-        rterm = readout.case["rterm_ohm"][side][codes["term_code"]]
-        if not RTERM_MIN <= rterm <= RTERM_MAX:
-            misses.append(f"rterm {side} {rterm:.2f} ohm at term_code {codes['term_code']}")
+    misses += termination_misses(readout, codes)
 
     saturated = {"trim_low": flags["trim_low"], "trim_high": flags["trim_high"]}
     rlm = level_mismatch_ratio(settled_levels(readout, codes))
@@ -276,7 +309,121 @@ async def walk_case(dut, mode, seed):
     return misses
 
 
-# Reset with every input unknown
+# Training around faults and register writes
+class StuckComparator:
+    """A readout whose comparator gives one value at every decision."""
+
+    def __init__(self, readout, value):
+        self.readout = readout
+        self.case = readout.case
+        self.value = value
+
+    def mode_of(self, codes):
+        return self.readout.mode_of(codes)
+
+    def decide(self, codes, symbol, isink, side, coarse, fine):
+        self.readout.pad_voltages(codes, symbol, isink)
+        return self.value
+
+
+def flag_names(flags):
+    return ", ".join(name for name, value in flags.items() if value) or "none"
+
+
+async def mode_write_case(dut, seed):
+    from model.presets import presets
+    from model.readout import Readout
+    readout = Readout(CASES / "nominal.json", seed)
+    readings = []
+    lane = Lane(dut, readout, readings=readings)
+    await lane.start()
+    misses = []
+    try:
+        await lane.request("long")
+        await lane.cycles(MODE_WRITE_CYCLES)
+        phase = status_phase(await lane.read(STATUS))
+        if phase != "termination":
+            misses.append(f"the mode was written in the {phase} step, not during termination")
+        written = lane.time_ns()
+        await lane.control("short")
+        flags = await lane.wait_idle()
+        codes = lane.codes()
+    finally:
+        lane.stop()
+    term_end = max(time for time, _, _, isink, _, _ in readings if isink)
+    after = {mode for time, mode, _, _, _, _ in readings if written < time <= term_end}
+    if after != {"long"}:
+        misses.append(f"termination readings after the mode write saw the {', '.join(sorted(after))} preset")
+    misses += [f"training {fault}" for fault in training_faults(flags)]
+    if not flags["applied_mode"]:
+        misses.append("the short mode written during termination was not applied after it")
+    misses += termination_misses(readout, codes)
+    preset = presets()["short"]
+    if codes["msb"] != preset["msb"] or codes["lsb"]["main"][0] != preset["lsb"]["main"][0]:
+        misses.append("the codes at the end are not the short preset")
+    progress(f"  mode write at {written / 1000:.0f} us: term_code {codes['term_code']}, "
+             f"fine {codes['lsb']['main'][1]}, flags {flag_names(flags)}")
+    return misses
+
+
+async def stuck_comparator_case(dut, seed):
+    from model.readout import Readout
+    readout = StuckComparator(Readout(CASES / "nominal.json", seed), 1)
+    lane = Lane(dut, readout)
+    await lane.start()
+    try:
+        await lane.write(TERM_LIMIT, STUCK_TERM_LIMIT)
+        codes, flags = await lane.train("long")
+    finally:
+        lane.stop()
+    misses = []
+    if not flags["term_timeout"] or flags["term_valid"] or flags["done"]:
+        misses.append(f"comparator stuck at 1 ended with flags {flag_names(flags)}")
+    progress(f"  comparator stuck at 1: flags {flag_names(flags)}")
+    return misses
+
+
+async def limit_case(dut, seed, address, limit, expected):
+    from model.presets import presets
+    from model.readout import Readout
+    readout = Readout(CASES / "nominal.json", seed)
+    lane = Lane(dut, readout)
+    await lane.start()
+    try:
+        await lane.write(address, limit)
+        codes, flags = await lane.train("long")
+        misses, _ = check_training(readout, presets()["long"], codes, flags, expected, None)
+        if lane.pins()["cal_en"]:
+            misses.append("cal_en left high after the time-out")
+        if expected == "preset_timeout":
+            misses += await preset_after_timeout(lane)
+    finally:
+        lane.stop()
+    progress(f"  limit {limit} at {address:#04x}: flags {flag_names(flags)}")
+    return misses
+
+
+async def preset_after_timeout(lane):
+    """After a preset time-out the sequencer stays idle, and a limit of 0 lets a mode change finish."""
+    misses = []
+    await lane.cycles(IDLE_CHECK_CYCLES)
+    for _ in range(2):
+        word = await lane.read(STATUS)
+        if status_flags(word)["busy"] or status_phase(word) != "idle":
+            misses.append(f"sequencer not idle after the preset time-out (status {word:#06x})")
+            break
+        await lane.cycles(3)
+    await lane.write(PRESET_LIMIT, 0)
+    await lane.control("short")
+    flags = await lane.wait_idle()
+    lane.clear_decisions()
+    misses += [f"mode change with no preset limit: {fault}" for fault in training_faults(flags)]
+    if not flags["applied_mode"]:
+        misses.append("mode change with no preset limit did not apply the short preset")
+    return misses
+
+
+# Reset with every input unknown before it, and the bus known from reset on
 async def reset_case(dut):
     from cocotb.triggers import Timer
     for name in ("reset_n", "word", "reg_write", "reg_read", "reg_address", "reg_write_data", "cmp_out"):
@@ -284,15 +431,83 @@ async def reset_case(dut):
         handle.value = "x" * len(handle)
     await Timer(40, unit="ns")
     dut.reset_n.value = 0
+    idle_bus(dut)
     dut.clock_run.value = 1
     await Timer(80, unit="ns")
     dut.reset_n.value = 1
     await Timer(200, unit="ns")
-    text = str(dut.pins.value) + str(dut.reg_read_data.value)
-    unknown = sum(1 for bit in text if bit not in "01")
+    unknown = unknown_outputs(dut)
     names = [name for name, width in PIN_LAYOUT]
-    progress(f"  reset: {len(text)} output bits ({', '.join(names)}, reg_read_data), {unknown} unknown")
+    progress(f"  reset: {len(str(dut.pins.value)) + 16} output bits ({', '.join(names)}, reg_read_data), "
+             f"{unknown} unknown")
     return unknown
+
+
+def idle_bus(dut):
+    dut.reg_write.value = 0
+    dut.reg_read.value = 0
+    dut.reg_address.value = 0
+    dut.reg_write_data.value = 0
+    dut.cmp_out.value = 0
+
+
+def unknown_outputs(dut):
+    text = str(dut.pins.value) + str(dut.reg_read_data.value)
+    return sum(1 for bit in text if bit not in "01")
+
+
+async def reset_in_step_case(dut, phase, seed):
+    """Reset in the middle of one training step, then check the reset state and train again."""
+    from model.presets import presets
+    from model.readout import Readout
+    readout = Readout(CASES / "nominal.json", seed)
+    lane = Lane(dut, readout)
+    await lane.start()
+    misses = []
+    try:
+        if phase == "preset":
+            await lane.write(SETTLE, LADDER_SETTLE << 8 | LONG_SETTLE)
+        await lane.request("long")
+        for _ in range(PHASE_POLLS):
+            if status_phase(await lane.read(STATUS)) == phase:
+                break
+            await lane.cycles(PHASE_POLL_CYCLES if phase != "termination" else 1)
+        else:
+            raise BenchError(f"the {phase} step was not seen")
+        if phase != "preset":
+            await lane.cycles(PHASE_POLL_CYCLES)
+        lane.dut.reset_n.value = 0
+        idle_bus(lane.dut)
+        await lane.cycles(RESET_HOLD_CYCLES)
+        lane.dut.reset_n.value = 1
+        await lane.cycles(RESET_HOLD_CYCLES)
+        lane.clear_decisions()
+        unknown = unknown_outputs(lane.dut)
+        if unknown:
+            misses.append(f"{unknown} output bits unknown after the reset")
+            return misses, unknown
+        word = await lane.read(STATUS)
+        if word:
+            misses.append(f"status {word:#06x} after the reset, not 0")
+        pins = lane.pins()
+        if pins["cal_en"] or pins["cmp_clk"] or pins["term_code"] != 8:
+            misses.append(f"cal_en {pins['cal_en']}, cmp_clk {pins['cmp_clk']}, term_code {pins['term_code']} "
+                          "after the reset")
+        codes = lane.codes(pins)
+        if codes["msb"] != presets()["long"]["msb"] or codes["lsb"] != presets()["long"]["lsb"]:
+            misses.append("the driver pins after the reset are not the long preset")
+        progress(f"  reset in the {phase} step: status {word:#06x}, {unknown} output bits unknown")
+
+        # A training after the deepest reset shows that nothing of the old step is left
+        if phase == "trim":
+            codes, flags = await lane.train("long")
+            found, _ = check_training(readout, presets()["long"], codes, flags, "trimmed",
+                                      presets()["long"]["lsb"]["main"][1])
+            misses += [f"training after the reset: {miss}" for miss in found]
+            progress(f"  training after it ended with flags {flag_names(flags)}")
+    finally:
+        lane.stop()
+    return misses, unknown
 
 
 # Simulation entry
@@ -326,10 +541,28 @@ try:
         for name, runner in (("gearbox_order", lambda: gearbox_case(dut)),
                              ("prbs7_order", lambda: prbs_case(dut)),
                              ("walk_long", lambda: walk_case(dut, "long", SEED + 100)),
-                             ("walk_short", lambda: walk_case(dut, "short", SEED + 101))):
+                             ("walk_short", lambda: walk_case(dut, "short", SEED + 101)),
+                             ("mode_write_in_termination", lambda: mode_write_case(dut, SEED + 102)),
+                             ("comparator_stuck_high", lambda: stuck_comparator_case(dut, SEED + 103)),
+                             ("trim_timeout", lambda: limit_case(dut, SEED + 104, TRIM_LIMIT, SHORT_TRIM_LIMIT,
+                                                                 "trim_timeout")),
+                             ("preset_timeout", lambda: limit_case(dut, SEED + 105, PRESET_LIMIT,
+                                                                   SHORT_PRESET_LIMIT, "preset_timeout"))):
             progress(f"case {name}")
             try:
                 misses = await runner()
+            except Exception as error:
+                misses = [f"bench error: {error}"]
+                traceback.print_exc()
+            record(name, misses)
+
+        # Resets in the middle of each step
+        for index, phase in enumerate(("termination", "preset", "trim")):
+            name = f"reset_in_{phase}"
+            progress(f"case {name}")
+            try:
+                misses, unknown = await reset_in_step_case(dut, phase, SEED + 110 + index)
+                results["reset_unknown_outputs"] += unknown
             except Exception as error:
                 misses = [f"bench error: {error}"]
                 traceback.print_exc()

@@ -25,7 +25,10 @@ CONTROL = 0x00
 COMMAND = 0x01
 STATUS = 0x02
 TERM_CODE = 0x03
+SETTLE = 0x05
 TERM_LIMIT = 0x06
+PRESET_LIMIT = 0x07
+TRIM_LIMIT = 0x08
 WALK_POSITION = 0x09
 TRAIN = 1 << 0
 WALK_START = 1 << 1
@@ -103,10 +106,11 @@ def training_faults(flags):
 class Lane:
     """tx_logic with its pads, ladder and comparator from a readout."""
 
-    def __init__(self, dut, readout, trace=None):
+    def __init__(self, dut, readout, trace=None, readings=None):
         self.dut = dut
         self.readout = readout
         self.trace = trace
+        self.readings = readings
         self.last_row = None
         self.decisions = 0
         self.errors = []
@@ -182,6 +186,9 @@ class Lane:
                 self.errors.append(str(error))
                 decisions = [0] * MAJORITY
             self.decisions += 1
+            if self.readings is not None and not self.errors:
+                mode, _ = self.readout.mode_of(codes)
+                self.readings.append((self.time_ns(), mode, codes["term_code"], isink, side, symbol))
             if self.trace is not None and not self.errors:
                 row = (codes["term_code"], isink, side, coarse * 32 + fine, codes["lsb"]["main"][1], symbol)
                 if row != self.last_row:
@@ -254,6 +261,11 @@ class Lane:
 
     async def control(self, mode, source=SOURCE_STATIC, side=0):
         await self.write(CONTROL, MODE_BITS[mode] | source << 1 | side << 3)
+
+    async def request(self, mode, side=0):
+        """Start a full training and return at once."""
+        await self.control(mode, side=side)
+        await self.write(COMMAND, TRAIN)
 
     async def wait_idle(self, limit=TRAINING_CYCLES):
         """Poll until the sequencer is idle, within a count of cycles."""

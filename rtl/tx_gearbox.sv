@@ -38,7 +38,9 @@ module tx_gearbox (
     end
 
     // The clk_ser edge that sees word_phase change is the first of a word, because both clocks come
-    // from one divider chain with their rising edges aligned.
+    // from one divider chain with their rising edges aligned. The hold registers are read on the same
+    // edge that loads them, so timing must declare clk_ser as generated from clk_word's source. Declared
+    // as an asynchronous pair, the path drops out of timing and a word can be sent half old.
     assign first_half = word_phase != phase_seen;
 
     // Symbols 0 to 63 first, line i sent i-th

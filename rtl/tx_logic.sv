@@ -221,15 +221,22 @@ module tx_logic (
     end
 
     // Pins from flip-flops, so a trim or walk step cannot glitch them
+    localparam int PIN_BITS = 2 * (3 + 16 + 6 + 8 + 15);
+
+    logic [PIN_BITS-1:0] pins_next;
+    logic [PIN_BITS-1:0] pins_held;
+
+    assign pins_next = {mpre_next, mmain_next, mpost_next, mdump_next, codes[9:5], codes[19:15], codes[29:25],
+                        lpre_next, lmain_next, lpost_next, ldump_next, codes[43:39], codes[53:49], codes[63:59]};
+
     always_ff @(posedge clk_word or negedge reset_word_n) begin
         if (!reset_word_n)
-            {mpre_t, mmain_t, mpost_t, mdump_t, mpre_f, mmain_f, mpost_f,
-             lpre_t, lmain_t, lpost_t, ldump_t, lpre_f, lmain_f, lpost_f} <= '0;
+            pins_held <= '0;
         else
-            {mpre_t, mmain_t, mpost_t, mdump_t, mpre_f, mmain_f, mpost_f,
-             lpre_t, lmain_t, lpost_t, ldump_t, lpre_f, lmain_f, lpost_f}
-                <= {mpre_next, mmain_next, mpost_next, mdump_next, codes[9:5], codes[19:15], codes[29:25],
-                    lpre_next, lmain_next, lpost_next, ldump_next, codes[43:39], codes[53:49], codes[63:59]};
+            pins_held <= pins_next;
     end
+
+    assign {mpre_t, mmain_t, mpost_t, mdump_t, mpre_f, mmain_f, mpost_f,
+            lpre_t, lmain_t, lpost_t, ldump_t, lpre_f, lmain_f, lpost_f} = pins_held;
 
 endmodule
