@@ -9,8 +9,12 @@ import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
+# benches/ goes after the root, so that "model" is the package and not benches/model.py
+if BENCHES not in sys.path:
+    sys.path.append(BENCHES)
 
 import numpy as np  # noqa: E402
 
@@ -22,6 +26,7 @@ from model import calibration  # noqa: E402
 from model import case as case_file  # noqa: E402
 from model import spice  # noqa: E402
 from model.levels import LevelError, rlm  # noqa: E402
+from train import training_faults  # noqa: E402
 
 CAL = "circuits/tx_cal.spice"
 TRAIN = "benches/train.py"
@@ -34,6 +39,9 @@ REFERENCE_TERM_CODE = 8
 # Termination is measured at code 0 and at each trim bit alone, and the other codes are the sum of those
 # conductances. At the codes the training picks it is measured again.
 TERM_MEASURED = (0, 1, 2, 4, 8)
+# The training runs inside the sample's ngspice run, whose log shows only the missing result, so the
+# training leaves its failure in this file for the bench to report.
+TRAINING_FAILURE = "training_failure.txt"
 
 # The cal knob steps one sweep through the static symbols of each preset (the long one with the p divider
 # selected, the short one with the n divider), the test sinks at codes 1 and 2 from 99 to 101 uA, and the
@@ -300,6 +308,23 @@ def build_case(folder, presets, collectors, states, vcc, iref, noise):
     return case_file.make_case(f"sample_iref{iref:g}", source, vcc, iref, rterm, 100.0, currents, blocks)
 
 
+def train_case(folder, case_path, tag):
+    """Codes of one training on a case, failing on any flag that forbids their use."""
+    out = os.path.join(folder, f"codes_{tag}.json")
+    with open(os.path.join(folder, f"train_{tag}.log"), "w") as log:
+        result = subprocess.run([sys.executable, os.path.join(ROOT, TRAIN), "--case", case_path, "--mode", "long",
+                                 "--seed", str(TRAIN_SEED), "--out", out], cwd=ROOT, stdout=log,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"training on case {tag} failed (exit {result.returncode}), see train_{tag}.log")
+    with open(out) as handle:
+        codes = json.load(handle)
+    faults = training_faults(codes.get("flags", {}))
+    if faults:
+        raise BenchError(f"training on case {tag} ended with {', '.join(faults)}, see train_{tag}.log")
+    return codes
+
+
 def train(folder):
     """Called from inside the sample's ngspice run: build its cases, train on each, write trained.raw."""
     presets = load_presets()
@@ -312,15 +337,7 @@ def train(folder):
         case = build_case(folder, presets, collectors, states, vcc, iref, NOISE_MV_RMS)
         path = os.path.join(folder, f"case_iref{iref:g}.json")
         case_file.write(path, case)
-        out = os.path.join(folder, f"codes_iref{iref:g}.json")
-        with open(os.path.join(folder, f"train_iref{iref:g}.log"), "w") as log:
-            result = subprocess.run([sys.executable, os.path.join(ROOT, TRAIN), "--case", path, "--mode", "long",
-                                     "--seed", str(TRAIN_SEED), "--out", out], cwd=ROOT, stdout=log,
-                                    stderr=subprocess.STDOUT)
-        if result.returncode != 0:
-            raise BenchError(f"training on the sample's case at {iref:g} uA failed")
-        with open(out) as handle:
-            codes = json.load(handle)
+        codes = train_case(folder, path, f"iref{iref:g}")
         values[f"term_iref{iref:g}"] = codes["term_code"]
         values[f"fine_iref{iref:g}"] = codes["lsb"]["main"][1]
         progress(f"iref {iref:g} uA: trained term_code {codes['term_code']}, LSB main {codes['lsb']['main']}")
@@ -328,6 +345,14 @@ def train(folder):
     values["term_step"] = values[f"term_iref{second}"] - values[f"term_iref{first}"]
     values["fine_step"] = values[f"fine_iref{second}"] - values[f"fine_iref{first}"]
     write_ascii_raw(os.path.join(folder, "trained.raw"), "trained", values)
+
+
+def training_failure(folder):
+    path = os.path.join(folder, TRAINING_FAILURE)
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        return handle.read().strip()
 
 
 def write_ascii_raw(path, name, values):
@@ -342,7 +367,12 @@ def write_ascii_raw(path, name, values):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     if "--train" in sys.argv:
-        train(folder)
+        try:
+            train(folder)
+        except Exception as error:
+            with open(os.path.join(folder, TRAINING_FAILURE), "w") as handle:
+                handle.write(f"{error}\n")
+            raise
         return
     started = time.process_time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -355,11 +385,17 @@ def main():
     states = cal_states(presets, ports)
     with open(os.path.join(folder, "measure.sp"), "w") as handle:
         handle.write(deck_text(header, netlist, ports, knobs, states, measure_control(collectors, states)))
-    for name in ["trained.raw"] + [f"term_iref{iref:g}.raw" for iref in TRAINED_IREFS_UA]:
+    for name in ["trained.raw", TRAINING_FAILURE] + [f"term_iref{iref:g}.raw" for iref in TRAINED_IREFS_UA]:
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
     progress("one ngspice run: measurements, training and the trained codes")
-    spice.run(folder, "measure.sp", progress)
+    try:
+        spice.run(folder, "measure.sp", progress)
+    except spice.SpiceError as error:
+        failure = training_failure(folder)
+        if failure:
+            raise BenchError(f"training inside the run failed: {failure}") from error
+        raise
 
     # termination of each side at the trained code, and RLM of the trained levels, at each iref
     trained = last_plot(folder, "trained.raw")

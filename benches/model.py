@@ -1,5 +1,7 @@
 """Model bench"""
 
+import copy
+import csv
 import json
 import os
 import re
@@ -10,8 +12,12 @@ import time
 from dataclasses import dataclass, field
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BENCHES = os.path.join(ROOT, "benches")
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
+# benches/ goes after the root, so that "model" is the package and not this file
+if BENCHES not in sys.path:
+    sys.path.append(BENCHES)
 
 import numpy as np  # noqa: E402
 
@@ -24,6 +30,8 @@ from model import spice  # noqa: E402
 from model.levels import LevelError, deemphasis_db, rlm, walk_steps_pct  # noqa: E402
 from model.pulses import (PulseError, PulseSet, peak_distortion_eye, read_pulses, sequence_eye,  # noqa: E402
                           write_pulses)
+from model.readout import SIDES, Readout  # noqa: E402
+from train import FAULT_FLAGS, training_faults  # noqa: E402
 
 UI = 62.5e-12
 SAMPLES_PER_UI = 64
@@ -507,7 +515,8 @@ def measure_cal_blocks(folder, header, netlist):
 
 # Training
 
-def train(folder, case_path, tag, walk=False):
+def train(folder, case_path, tag, walk=False, trace=None):
+    """Codes, status flags and walk of one training, failing on any flag that forbids the codes."""
     script = os.path.join(ROOT, TRAIN)
     if not os.path.isfile(script):
         raise BenchError(f"missing {script}")
@@ -517,6 +526,8 @@ def train(folder, case_path, tag, walk=False):
     walk_path = os.path.join(folder, f"walk_{tag}.json")
     if walk:
         command += ["--walk", walk_path]
+    if trace:
+        command += ["--trace", trace]
     with open(os.path.join(folder, f"train_{tag}.log"), "w") as log:
         result = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -527,6 +538,9 @@ def train(folder, case_path, tag, walk=False):
         if key not in codes:
             raise BenchError(f"trained codes {out} lack {key}")
     flags = trained.get("flags", trained.get("status", {}))
+    faults = training_faults(flags)
+    if faults:
+        raise BenchError(f"training on case {tag} ended with {', '.join(faults)}, see train_{tag}.log")
     walk_codes = None
     if walk:
         walk_codes = load_json(walk_path)
@@ -535,6 +549,49 @@ def train(folder, case_path, tag, walk=False):
         if not isinstance(walk_codes, list) or len(walk_codes) < 2:
             raise BenchError(f"walk {walk_path} holds no list of codes")
     return codes, flags, walk_codes
+
+
+def termination_readings(trace_path):
+    """Distinct (term_code, cal_isink, cal_side, symbol) of the termination step in a training trace.
+    The step ends with a reading under the test current, so its rows run to the last one with the sinks on."""
+    try:
+        with open(trace_path, newline="") as handle:
+            rows = [{key: int(float(value)) for key, value in row.items()} for row in csv.DictReader(handle)]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"cannot read the training trace {trace_path}: {error}") from error
+    sunk = [index for index, row in enumerate(rows) if row.get("cal_isink")]
+    if not sunk:
+        raise BenchError(f"the training trace {trace_path} holds no reading under the test current")
+    readings = []
+    for row in rows[:sunk[-1] + 1]:
+        reading = tuple(row[key] for key in ("term_code", "cal_isink", "cal_side", "symbol"))
+        if reading not in readings:
+            readings.append(reading)
+    return readings
+
+
+def term_read_margin(case_path, trace_path, codes):
+    """Smallest distance in mV of a termination reading at the comparator to either end of the ladder,
+    negative for a reading outside it, and the reading that set it."""
+    readout = Readout(case_path, TRAIN_SEED)
+    mode, _ = readout.mode_of(codes)
+    ladder = readout.case["ladder"]
+    ends = {"bottom": readout.ladder_voltage(0, 0),
+            "top": readout.ladder_voltage(ladder["coarse_taps"] - 1, ladder["fine_taps"] - 1)}
+    offset = readout.case["comparator"]["offset_mv"] * 1e-3
+
+    # During the termination step the LSB main fine code is the preset's
+    held = copy.deepcopy(codes)
+    held["lsb"]["main"] = [held["lsb"]["main"][0], readout.presets[mode]["lsb"]["main"][1]]
+    worst = None
+    for term_code, isink, side, symbol in termination_readings(trace_path):
+        held["term_code"] = term_code
+        sensed = readout.ratios[SIDES[side]] * readout.pad_voltages(held, symbol, isink)[side] + offset
+        for end, distance in (("bottom", sensed - ends["bottom"]), ("top", ends["top"] - sensed)):
+            if worst is None or distance < worst["margin_v"]:
+                worst = {"margin_v": distance, "end": end, "term_code": term_code, "cal_isink": isink,
+                         "cal_side": side, "symbol": symbol, "sensed_v": sensed}
+    return worst["margin_v"] * 1e3, worst
 
 
 def load_json(path):
@@ -859,10 +916,21 @@ def run(folder, header, netlist, corner):
 
     # training on each case
     progress("training, long mode")
-    codes, flags, walk = train(folder, case_paths[IREFS_UA[0]], "iref100", walk=True)
+    trace = os.path.join(folder, "trace_iref100.csv")
+    codes, flags, walk = train(folder, case_paths[IREFS_UA[0]], "iref100", walk=True, trace=trace)
     raised = ", ".join(name for name, value in flags.items() if value) or "none"
     progress(f"trained term_code {codes['term_code']}, LSB main {codes['lsb']['main']}, flags {raised}, "
              f"walk of {len(walk)} codes")
+    for name in ("done", "term_valid") + FAULT_FLAGS:
+        figures.append((f"train_{name}", int(flags[name])))
+
+    # termination readings against the ends of the ladder
+    margin, worst = term_read_margin(case_paths[IREFS_UA[0]], trace, codes)
+    progress(f"termination readings keep {margin:.1f} mV from the ladder's ends, least at term_code "
+             f"{worst['term_code']}, cal_isink {worst['cal_isink']}, side {SIDES[worst['cal_side']]}, "
+             f"symbol {worst['symbol']}, {worst['sensed_v'] * 1e3:.1f} mV at the comparator against the "
+             f"{worst['end']}")
+    figures.append(("term_read_margin_mv", margin))
     iref_codes = {}
     for iref in IREFS_UA[1:]:
         iref_codes[iref], _, _ = train(folder, case_paths[iref], f"iref{iref:g}")
