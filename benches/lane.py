@@ -314,10 +314,26 @@ def compared_window(time_axis, voltage, levels):
     return first
 
 
+def netlist_source(netlist):
+    """Schematic, or schematic with the cells that the netlist's headers name as extracted."""
+    extracted = []
+    try:
+        with open(netlist) as handle:
+            for line in handle:
+                if match := re.match(r"\*\s*(\S+), extracted\b", line):
+                    extracted.append(match.group(1))
+    except OSError as error:
+        raise BenchError(f"cannot read {netlist}: {error}") from error
+    if not extracted:
+        return "schematic"
+    return f"schematic with {', '.join(extracted)} extracted"
+
+
 def write_far_end(folder, time_axis, voltage, result, corner):
     path = os.path.join(folder, "far_end.csv")
     with open(path, "w") as handle:
         handle.write(f"# corner {corner}\n# unit_interval_ps {UI * 1e12}\n")
+        handle.write(f"# source {netlist_source(os.environ['SIGNOFF_NETLIST'])}\n")
         handle.write(f"# latency_ps {result.latency_ps:.3f}\n# first_symbol {result.first_symbol}\n")
         handle.write(f"# thresholds_mv {' '.join(f'{t:.3f}' for t in result.thresholds_mv)}\n")
         handle.write("time_ps,far_end_mv\n")

@@ -6,6 +6,7 @@ import os
 import sys
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,8 +18,8 @@ for folder in (str(ROOT), str(BENCHES)):
 import numpy as np  # noqa: E402
 
 from train import (CONTROL, MODE_BITS, PIN_LAYOUT, PRESET_LIMIT, SETTLE, SOURCE_PRBS7, SOURCE_WORD,  # noqa: E402
-                   STATUS, TERM_LIMIT, TRIM_LIMIT, BenchError, Lane, simulate, status_flags, status_phase,
-                   training_faults)
+                   STATUS, TERM_LIMIT, TRIM_LIMIT, BenchError, Lane, build, run_test, status_flags,
+                   status_phase, training_faults)
 
 CASES = ROOT / "tests" / "cases"
 RLM_MIN = 0.95
@@ -511,58 +512,87 @@ async def reset_in_step_case(dut, phase, seed):
 
 
 # Simulation entry
+# Cases in the order they run, each with its simulated time in ms from a run of the bench, by which
+# they are shared among the processes. The power-up reset runs first, before any clock.
+def case_list(dut):
+    cases = [("reset", 0.0, lambda: reset_case(dut))]
+    for index, (name, case_name, modes, expected) in enumerate(TRAINING):
+        cases.append((name, TRAINING_MS[name], lambda index=index: training_run(dut, index)))
+    cases += [("gearbox_order", 0.1, lambda: gearbox_case(dut)),
+              ("prbs7_order", 0.1, lambda: prbs_case(dut)),
+              ("walk_long", 1.9, lambda: walk_case(dut, "long", SEED + 100)),
+              ("walk_short", 1.6, lambda: walk_case(dut, "short", SEED + 101)),
+              ("mode_write_in_termination", 1.4, lambda: mode_write_case(dut, SEED + 102)),
+              ("comparator_stuck_high", 0.5, lambda: stuck_comparator_case(dut, SEED + 103)),
+              ("trim_timeout", 0.7, lambda: limit_case(dut, SEED + 104, TRIM_LIMIT, SHORT_TRIM_LIMIT,
+                                                       "trim_timeout")),
+              ("preset_timeout", 1.0, lambda: limit_case(dut, SEED + 105, PRESET_LIMIT, SHORT_PRESET_LIMIT,
+                                                         "preset_timeout"))]
+    for index, phase in enumerate(("termination", "preset", "trim")):
+        cases.append((f"reset_in_{phase}", RESET_MS[phase],
+                      lambda index=index, phase=phase: reset_in_step_case(dut, phase, SEED + 110 + index)))
+    return cases
+
+
+TRAINING_MS = {"nominal_long": 1.0, "nominal_short": 1.0, "dr9_long_short_long": 3.7, "rppd_low": 1.3,
+               "rppd_high": 1.2, "rppd_42_ohm": 0.9, "rppd_58_ohm": 1.0, "lsb_weak": 2.7, "lsb_strong_pad_n": 2.5,
+               "r4_near_zero": 6.3, "r4_near_full": 6.6, "r4_past_zero": 5.6, "r4_past_full": 5.3,
+               "ladder_timeout": 3.1, "t2_vcc_low_rppd_high": 1.3, "t2_offset_up": 1.0, "t2_offset_down": 1.0,
+               "dead_driver": 0.9}
+RESET_MS = {"termination": 0.1, "preset": 0.8, "trim": 1.9}
+PROCESSES = 4
+
+
+def groups(names_and_costs, count):
+    """Group of each case, the longest first onto the least loaded process; the first case stays in group 0."""
+    load = [0.0] * count
+    group = {}
+    first, *rest = names_and_costs
+    group[first[0]] = 0
+    for name, cost in sorted(rest, key=lambda item: -item[1]):
+        target = load.index(min(load))
+        group[name] = target
+        load[target] += cost
+    return group
+
+
+async def training_run(dut, index):
+    name, case_name, modes, expected = TRAINING[index]
+    misses, _ = await training_case(dut, name, case_name, modes, expected, SEED + index)
+    return misses
+
+
+# Simulation entry
 try:
     import cocotb
 
     @cocotb.test()
     async def logic_bench(dut):
         results_path = Path(os.environ["LOGIC_RESULTS"])
-        results = {"cases": []}
+        group = int(os.environ["LOGIC_GROUP"])
+        results = {"cases": [], "reset_unknown_outputs": 0}
 
         def record(name, misses):
             results["cases"].append({"name": name, "misses": misses})
             results_path.write_text(json.dumps(results, indent=1) + "\n")
 
-        results["reset_unknown_outputs"] = await reset_case(dut)
-        results["timeout_flagged"] = 0
-        record("reset", [])
-
-        for index, (name, case_name, modes, expected) in enumerate(TRAINING):
-            progress(f"case {name} on {case_name}, modes {', '.join(modes)}")
+        cases = case_list(dut)
+        assignment = groups([(name, cost) for name, cost, _ in cases], PROCESSES)
+        if group != 0:
+            dut.clock_run.value = 1
+        for name, _, runner in cases:
+            if assignment[name] != group:
+                continue
+            progress(f"case {name}")
             try:
-                misses, lane = await training_case(dut, name, case_name, modes, expected, SEED + index)
+                outcome = await runner()
+                if name == "reset" or name.startswith("reset_in_"):
+                    misses, unknown = ([], outcome) if name == "reset" else outcome
+                    results["reset_unknown_outputs"] += unknown
+                else:
+                    misses = outcome
                 if name == "ladder_timeout":
                     results["timeout_flagged"] = int(not misses)
-            except Exception as error:
-                misses = [f"bench error: {error}"]
-                traceback.print_exc()
-            record(name, misses)
-
-        for name, runner in (("gearbox_order", lambda: gearbox_case(dut)),
-                             ("prbs7_order", lambda: prbs_case(dut)),
-                             ("walk_long", lambda: walk_case(dut, "long", SEED + 100)),
-                             ("walk_short", lambda: walk_case(dut, "short", SEED + 101)),
-                             ("mode_write_in_termination", lambda: mode_write_case(dut, SEED + 102)),
-                             ("comparator_stuck_high", lambda: stuck_comparator_case(dut, SEED + 103)),
-                             ("trim_timeout", lambda: limit_case(dut, SEED + 104, TRIM_LIMIT, SHORT_TRIM_LIMIT,
-                                                                 "trim_timeout")),
-                             ("preset_timeout", lambda: limit_case(dut, SEED + 105, PRESET_LIMIT,
-                                                                   SHORT_PRESET_LIMIT, "preset_timeout"))):
-            progress(f"case {name}")
-            try:
-                misses = await runner()
-            except Exception as error:
-                misses = [f"bench error: {error}"]
-                traceback.print_exc()
-            record(name, misses)
-
-        # Resets in the middle of each step
-        for index, phase in enumerate(("termination", "preset", "trim")):
-            name = f"reset_in_{phase}"
-            progress(f"case {name}")
-            try:
-                misses, unknown = await reset_in_step_case(dut, phase, SEED + 110 + index)
-                results["reset_unknown_outputs"] += unknown
             except Exception as error:
                 misses = [f"bench error: {error}"]
                 traceback.print_exc()
@@ -571,27 +601,52 @@ except ImportError:
     cocotb = None
 
 
+def run_group(runner, folder, group):
+    results_path = folder / f"logic_results_{group}.json"
+    if results_path.exists():
+        results_path.unlink()
+    try:
+        run_test(runner, "logic", {"seed": SEED}, folder / "sim", folder / f"group{group}",
+                 {"LOGIC_RESULTS": str(results_path), "LOGIC_GROUP": str(group)})
+    except Exception as error:
+        return None, f"simulation of group {group} failed: {error}"
+    try:
+        return json.loads(results_path.read_text()), None
+    except (OSError, ValueError) as error:
+        return None, f"no results from group {group}: {error}"
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
-    results_path = folder / "logic_results.json"
-    if results_path.exists():
-        results_path.unlink()
     started = time.process_time()
     progress(f"building tx_logic with the testbench in {folder}")
     try:
-        simulate("logic", {"seed": SEED, "results": str(results_path)}, folder / "sim")
+        runner = build(folder / "sim")
     except Exception as error:
-        print(f"logic: simulation failed: {error}", file=sys.stderr)
+        print(f"logic: build failed: {error}", file=sys.stderr)
         return 1
-    try:
-        results = json.loads(results_path.read_text())
-    except (OSError, ValueError) as error:
-        print(f"logic: no results from the simulation: {error}", file=sys.stderr)
+
+    # Cases shared among processes, each Icarus run with its own folder
+    progress(f"running the cases in {PROCESSES} Icarus processes")
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        outcomes = list(pool.map(lambda group: run_group(runner, folder, group), range(PROCESSES)))
+    errors = [error for _, error in outcomes if error]
+    if errors:
+        for error in errors:
+            print(f"logic: {error}", file=sys.stderr)
+        return 1
+    found, unknown, flagged = {}, 0, []
+    for results, _ in outcomes:
+        found.update({case["name"]: case["misses"] for case in results["cases"]})
+        unknown += results["reset_unknown_outputs"]
+        if "timeout_flagged" in results:
+            flagged.append(results["timeout_flagged"])
+    if len(flagged) != 1:
+        print("logic: the ladder time-out case left no figure", file=sys.stderr)
         return 1
 
     expected = ["reset"] + [name for name, *_ in TRAINING] + OTHER
-    found = {case["name"]: case["misses"] for case in results["cases"]}
     failures = 0
     for name in expected:
         if name not in found:
@@ -602,14 +657,11 @@ def main():
             failures += 1
         else:
             progress(f"pass {name}")
-    if "reset_unknown_outputs" not in results:
-        print("logic: the reset case left no figure", file=sys.stderr)
-        return 1
     children = os.times()
     progress(f"CPU {time.process_time() - started + children.children_user + children.children_system:.1f} s")
     print(f"failures = {failures}")
-    print(f"timeout_flagged = {results['timeout_flagged']}")
-    print(f"reset_unknown_outputs = {results['reset_unknown_outputs']}")
+    print(f"timeout_flagged = {flagged[0]}")
+    print(f"reset_unknown_outputs = {unknown}")
     return 0
 
 

@@ -2,6 +2,7 @@
 """Training of the logic around the readout"""
 
 import argparse
+import copy
 import json
 import os
 import shutil
@@ -363,23 +364,36 @@ def check_outputs(settings):
         raise BenchError(f"{settings['trace']} holds no trace")
 
 
-def simulate(test_module, settings, folder, testcase=None):
-    """Build the RTL with the testbench and run one cocotb module on Icarus."""
-    from cocotb_tools.runner import get_results, get_runner
+def build(folder):
+    """Build the RTL with the testbench for Icarus, and return the runner that holds the build."""
+    from cocotb_tools.runner import get_runner
     folder = Path(folder)
     runner = get_runner("icarus")
-    runner.build(sources=[str(path) for path in RTL + [TESTBENCH]], hdl_toplevel=TOPLEVEL,
-                 build_dir=str(folder), timescale=("1ns", "1ps"), always=True,
-                 log_file=str(folder / "build.log"))
-    environment = {"TRAIN_SETTINGS": json.dumps(settings), "COCOTB_LOG_LEVEL": "WARNING"}
-    if "results" in settings:
-        environment["LOGIC_RESULTS"] = settings["results"]
-    results = runner.test(test_module=test_module, hdl_toplevel=TOPLEVEL, build_dir=str(folder),
-                          test_dir=str(folder), extra_env=environment, testcase=testcase,
-                          seed=settings.get("seed", 1))
+    runner.build(sources=[str(path) for path in RTL + [TESTBENCH]], hdl_toplevel=TOPLEVEL, build_dir=str(folder),
+                 timescale=("1ns", "1ps"), always=True, log_file=str(folder / "build.log"))
+    return runner
+
+
+def run_test(runner, test_module, settings, build_folder, test_folder=None, environment=None, testcase=None):
+    """Run one cocotb module on a built testbench, in a folder of its own."""
+    from cocotb_tools.runner import get_results
+    test_folder = Path(test_folder or build_folder)
+    test_folder.mkdir(parents=True, exist_ok=True)
+    extra = {"TRAIN_SETTINGS": json.dumps(settings), "COCOTB_LOG_LEVEL": "WARNING"}
+    extra.update(environment or {})
+    # A copy for each run, as a run sets its folders on the runner
+    results = copy.copy(runner).test(test_module=test_module, hdl_toplevel=TOPLEVEL, build_dir=str(build_folder),
+                                     test_dir=str(test_folder), extra_env=extra, testcase=testcase,
+                                     seed=settings.get("seed", 1))
     tests, failed = get_results(Path(results))
     if tests == 0 or failed:
         raise BenchError(f"{failed} of {tests} cocotb tests failed")
+
+
+def simulate(test_module, settings, folder, testcase=None):
+    """Build the RTL with the testbench and run one cocotb module on Icarus."""
+    runner = build(folder)
+    run_test(runner, test_module, settings, folder, testcase=testcase)
 
 
 def main():

@@ -70,7 +70,10 @@ def main():
     axes.axvline(0, color="grey", linewidth=0.8)
     axes.set_xlabel("time from sampling instant (UI)")
     axes.set_ylabel("far-end differential voltage (mV)")
-    axes.set_title(f"Lane far-end eye, corner {facts.get('corner', arguments.corner)}, schematic, lane bench", fontsize=10)
+    if "source" not in facts:
+        raise SystemExit(f"plot_eye: {path} does not say which netlists the run simulated")
+    axes.set_title(f"Lane far-end eye, corner {facts.get('corner', arguments.corner)}, {facts['source']}, lane bench",
+                   fontsize=10)
     axes.set_xlim(-1, 1)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
