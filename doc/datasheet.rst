@@ -288,8 +288,9 @@ Floorplan
 
 The HBT pairs stand in eight rows on the centre line, the device on padp to the left and the device on padn
 to the right, so the two pad sides mirror each other. From the bottom the rows are mdump, ldump, lpost, mpost,
-mmain, lmain, lpre and mpre, which puts the MSB pairs in rows 0, 3, 4 and 7 and the LSB pairs in rows 1, 2, 5
-and 6 on a common centroid. The dump capacitors and the vss rail with its substrate ties lie below the array.
+mmain, lmain, lpre and mpre, so each MSB tap sits in the row next to its LSB tap (dump in rows 0 and 1, post
+in 2 and 3, main in 4 and 5, pre in 6 and 7). This is an ordering, not a common centroid, because each pair
+lies whole in its own row. The dump capacitors and the vss rail with its substrate ties lie below the array.
 Above each pad bus sit the fixed termination leg, the four trim branches packed beside it and their switches
 over them. The four level shifters and the hold transistor lie between the two fixed legs, with the four
 switch gate lines above them and the hold rhigh across the top. The cell is 151.0 x 125.8 um (18996 um2).
@@ -342,7 +343,9 @@ side and the trim path carry the worst static state at fast (rppd at bcs): term_
 main tails at 16 units with fine code 31, both dump tails at 8 units and 2 mA of test current on each pad,
 with the far end open. In that state a pad carries 27.0 mA, its fixed leg 19.8 mA and its branches 3.87,
 1.94, 0.97 and 0.49 mA (7.27 mA on the shared pad strap), from a DC operating point of tx_driver with the
-extracted drv_out. ``tests/test_density.py`` reads the built GDS and checks 302 sections of the pad buses,
+extracted drv_out. In operation a pad carries far less: over the four symbols at the long preset it sinks
+8.43 mA on average in the model bench's case at cold (``signoff sim`` on commit 45c326e) and 8.25 mA in the
+linear nominal case of the logic bench. ``tests/test_density.py`` reads the built GDS and checks 302 sections of the pad buses,
 the collector stacks and the trim path against the rule at these currents (``layout/density.py``).
 
 .. list-table::
@@ -956,12 +959,18 @@ Training logic
 --------------
 
 ``tx_logic`` (``rtl/``) serialises the 128-symbol word, generates PRBS7 and trains the lane. To train, write
-CONTROL, then bit 0 of COMMAND, and poll STATUS until busy clears. Training runs termination calibration, then
-loads the mode's preset, then trims the LSB main fine code with the preset applied. A change of the mode bit
-reloads that mode's preset and trims again, keeping the termination code. Each reading is the ladder code at
-which ``cmp_out`` flips, found by 6 coarse and 5 fine decisions, each the majority of 16 comparisons. Levels and
-drops are differences of two readings of the same pad, so the comparator's offset cancels. The trim steps the
-fine code one LSB at a time until its error changes sign and saturates at 0 or 31 with a flag, never wrapping.
+CONTROL, then bit 0 of COMMAND, and poll STATUS until busy clears. The request copies the mode's preset into
+the applied codes, and they hold until the training ends, so register writes during a training do not move
+the pads. Training runs termination calibration, then lets the preset settle, then trims the LSB main fine code
+with the preset applied. A change of the mode bit loads that mode's preset and trims again, keeping the
+termination code. A mode written during a training is served when the training ends, with busy held high.
+Each reading is the ladder code at which ``cmp_out`` flips, found by 6 coarse and 5 fine decisions, each the
+majority of 16 comparisons. Levels and drops are differences of two readings of the same pad, so the
+comparator's offset cancels. The trim steps the fine code one LSB at a time until its error changes sign and
+saturates at 0 or 31 with a flag, never wrapping.
+
+A training may be used only when STATUS shows done and term_valid with no time-out, saturation or trim_flat
+flag. The model, lane and cal benches fail on any other ending and name the flag.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -1000,16 +1009,16 @@ fine code one LSB at a time until its error changes sign and saturates at 0 or 3
      - Gray planes. Line 8m + j is input m of tree branch j, sent m-th
    * - ``mpre_t``, ``mmain_t``, ``mpost_t``, ``mdump_t``, ``*_f[4:0]``, the same for ``l``
      - out
-     - static
-     - Codes in the encoding of the lane's pins
+     - ``clk_word``, static
+     - Codes in the encoding of the lane's pins, from flip-flops, reset value 0 until the first clock
    * - ``term_code[3:0]``
      - out
-     - static
-     - Termination trim, reset value 8
+     - ``clk_word``, static
+     - Termination trim from a flip-flop, reset value 8
    * - ``cal_en``, ``cal_isink[1:0]``, ``cal_side``, ``cal_coarse[5:0]``, ``cal_fine[4:0]``
      - out
      - ``clk_word``
-     - Calibration controls (``cal_isink`` 2 is 2 mA, ``cal_side`` 0 is txp)
+     - Calibration controls from flip-flops (``cal_isink`` 2 is 2 mA, ``cal_side`` 0 is txp)
    * - ``cmp_clk``
      - out
      - ``clk_word``
@@ -1041,7 +1050,8 @@ fine code one LSB at a time until its error changes sign and saturates at 0 or 3
      - STATUS
      - R
      - [0] busy, [1] done, [2] term_timeout, [3] preset_timeout, [4] trim_timeout, [5] trim_low, [6] trim_high,
-       [7] walk_active, [8] walk_end, [9] applied mode, [10] term_valid, [11] loaded
+       [7] walk_active, [8] walk_end, [9] applied mode, [10] term_valid, [11] loaded, [12] trim_flat,
+       [14:13] running step (0 idle, 1 termination, 2 preset, 3 trim)
      - 0
    * - 0x03
      - TERM_CODE
@@ -1061,8 +1071,9 @@ fine code one LSB at a time until its error changes sign and saturates at 0 or 3
    * - 0x06 to 0x08
      - TERM_LIMIT, PRESET_LIMIT, TRIM_LIMIT
      - RW
-     - Time-outs in ticks of 1024 ``clk_word`` cycles (8.19 us)
-     - 384, 1, 768
+     - Time-outs of the steps. TERM_LIMIT and TRIM_LIMIT count ticks of 1024 ``clk_word`` cycles (8.19 us),
+       PRESET_LIMIT counts cycles. A limit of 0 means no limit
+     - 384, 1024, 768
    * - 0x09
      - WALK_POSITION
      - R
@@ -1096,12 +1107,14 @@ reference).
      - Time
      - Time-out at reset
    * - Termination
-     - Holds symbol 0 and searches term_code by successive approximation on the summed drops of both pads
-       (test current 0 and 2 mA), then keeps the nearer of the last two codes. 20 readings
+     - Searches term_code by successive approximation on the summed drops of both pads (test current 0
+       and 2 mA), reading txp at symbol 3 and txn at symbol 0, where each carries the small current, then
+       tries the neighbour of the result and keeps the best code tried. 20 readings
      - about 720 us
      - 3.15 ms
    * - Preset
-     - Loads the mode's preset, which discards any earlier trim
+     - Lets the preset settle. On a mode change it first loads the mode's preset, which discards any
+       earlier trim
      - 0.3 us
      - 8.19 us
    * - Trim
@@ -1111,4 +1124,16 @@ reference).
      - 6.29 ms
 
 A time-out aborts its step, clears busy and leaves done at 0. A saturated trim sets done and its flag.
+A termination reading at either end of the ladder is not retried. A reading under the ladder counts as a code
+that is too high and one over it as a code that is too low, which moves the next code toward the ladder's
+middle, and a code with such a reading is never kept. A search that reads no code inside the ladder starts
+again until TERM_LIMIT ends it in term_timeout, so an open or shorted sense path ends flagged. The trim
+retries a reading at either end until TRIM_LIMIT. Before the trim may end, the two MSB steps of the four
+levels must sum to 32 ladder codes or more (6.4 mV at the comparator, against 659 codes in long mode and 499
+in short mode in the model bench's case at cold). Closer levels set trim_flat and end the training not done, because a dead driver
+or plane reads four equal levels. A preset time-out drops a mode change written during that step.
+
+The gearbox loads its hold registers on a ``clk_word`` edge and reads them on the ``clk_ser`` edge that
+comes with it, so timing must declare ``clk_ser`` as a clock generated from ``clk_word``'s source. Declared as
+asynchronous clocks, that path drops out of timing and a word can be sent half old.
 

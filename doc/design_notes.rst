@@ -208,6 +208,50 @@ Decisions left by a time-out
    pin that moved while they were pending, which hid the real miss. The bench now
    drops queued decisions when a training ends.
 
+Termination readings at the ladder's bottom
+   The termination step read both pads at symbol 0, where pad p carries the full main current and the test
+   current. At cold its first reading sat 11.6 mV above the ladder's bottom at the comparator, and the
+   logic retried a reading at either end of the ladder until its time-out, so a few percent of rppd, offset
+   or divider error would have ended the training in term_timeout with term_code 8. Each pad is now read at
+   the symbol that leaves the small current on it (txp at 3, txn at 0). A reading at either end is a
+   decision of the search, toward the ladder's middle, and a code with such a reading is never kept. A
+   search that reads no code inside the ladder starts again until its limit, so the out-of-range case still
+   ends in term_timeout (row ``logic_timeout``). The smallest distance of a visited reading to either end,
+   row ``term_read_margin``, is 104.8 mV at cold and 166.5 mV at tt (``signoff sim`` runs of the model
+   bench on commits 45c326e and adaf8c0).
+
+Codes of a training that ended badly
+   The model and lane benches printed the training's flags and used its codes regardless, so a training
+   that timed out in the termination step signed off on reset codes. The model, lane and cal benches now
+   fail on a training that is not done, has no valid termination, or raised a time-out, saturation or
+   trim_flat flag, and name the flag. The cal bench's training runs inside the sample's ngspice run, whose
+   log shows only a missing result, so the training writes its failure to a file that the bench reports.
+
+Codes that moved during the termination step
+   Before the first preset load the applied codes followed the live preset registers, so a mode write
+   during the 720 us termination step moved each pad's current by about 1 mA between a side's two
+   readings. The training request now copies the preset, and the codes hold until the training ends. A mode
+   written during a training is served after it, with busy held high so that a poll does not see the gap.
+
+Flat levels and the preset limit
+   Four equal level readings (a dead driver) gave a trim error of 0, and the trim ended done with no flag.
+   The trim now needs the two MSB steps to sum to 32 ladder codes or more, against 659 in long mode and 499
+   in short mode at cold, and sets trim_flat otherwise. The preset step lasts at most 257 cycles, while its
+   limit counted ticks of 1024 cycles, so preset_timeout could never fire, and a limit of 0 moved the
+   sequencer between idle and the preset load on every cycle. PRESET_LIMIT now counts cycles (reset value
+   1024), a limit of 0 means no limit on every step, and a preset time-out drops the mode change written
+   during it.
+
+Registered code pins and the bench's run time
+   The first version of the registered driver pins assigned each thermometer bit in a loop inside the
+   clocked process. Icarus ran that loop on every edge, and the logic bench took 152 s of CPU in place of
+   about 90 s. The decode is again a set of continuous assignments, and one flip-flop word holds all 96
+   pins, which costs 63.2 thousand instructions a cycle against 59.7 thousand before (callgrind on a
+   scratch testbench of 20000 cycles). With the new cases the bench simulates about 62 ms, and one Icarus
+   process took 185 to 194 s of CPU beside other runs. The cases are now shared among four Icarus
+   processes by their simulated time, so the bench takes 53 s of wall time and 193 s of CPU at tt beside a
+   model bench run.
+
 Model
 -----
 

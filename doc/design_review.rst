@@ -371,8 +371,10 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        code (design notes, "Ladder table of the sample"). Sample 1's taps stood up to 0.26 mV off the
        straight line. The comparator's flip is not read yet, because each decision needs a transient of
        the whole sample (design notes, "Comparator flip in the sample's run"), so the offset stays 0.
-     - Pending ``c3-sample-readout`` for the comparator's flip. The ladder is covered by rows
-       ``termination_mismatch`` and ``rlm_mismatch``.
+     - Pending ``c3-sample-readout`` for the comparator's flip. The sample's ladder reaches rows
+       ``termination_mismatch`` and ``rlm_mismatch``, which run six samples at tt only, and the recorded
+       ``make cal-corners`` runs six at slow and six at fast outside CI. Every one of these trains with the
+       comparator's offset at 0.
    * - C4
      - At fast, a vcc ramp of 10 ns lifted vref to 1.412 V and one of 100 ns to 1.329 V, past 1.32 V on
        the ladder's switches.
@@ -427,9 +429,15 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        -12 mV comparator offset, or iref +1 % with a -2 % divider puts it under range, and the logic
        retries an under-range reading until its time-out.
      - high
-     - Read each pad at the symbol that leaves the small current on it, and count an under-range reading
-       as a decision of the search. Not built yet.
-     - Pending ``t2-reading-range``.
+     - The logic reads txp at symbol 3 and txn at symbol 0, where each carries the small current. A reading
+       at either end of the ladder is a decision of the search (under the ladder the code is too high, over
+       it too low) and such a code is never kept. A search that reads no code inside the ladder starts
+       again until the time-out, so an out-of-range ladder still ends in term_timeout.
+     - Project row ``term_read_margin`` (at least 30 mV, the smallest distance of a visited termination
+       reading to either end of the ladder) at every corner: 104.8 mV at cold and 166.5 mV at tt in
+       ``signoff sim`` runs of the model bench. Logic bench cases ``t2_vcc_low_rppd_high``,
+       ``t2_offset_up`` and ``t2_offset_down`` (vcc 2.375 V, rppd 16 % high, comparator offset 5, +15 and
+       -15 mV), each held to 46 to 54 ohm.
    * - T3
      - The model bench read return loss at the package balls, where the bond wire tunes out part of the
        pad's capacitance. At the pads it read 6.71 dB at slow and 6.80 dB at cold with about 400 fF a pad.
@@ -456,37 +464,52 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - The model and lane benches print the training's flags but use its codes regardless, so a training
        that timed out signs off on reset codes.
      - medium
-     - A training that ends not done, not valid or flagged must fail every bench that uses its codes. Not
-       built yet.
-     - Pending ``t5-training-flags``.
+     - A training that ends not done, without a valid termination, or with a time-out, saturation or
+       trim_flat flag fails the model, lane and cal benches, which name the flag. The model bench prints
+       each flag of its training as a figure (``model.train_*``).
+     - ``tests/test_training_flags.py`` runs the model bench's and the cal bench's training step on the
+       out-of-range case and expects each to fail naming term_timeout, and the lane bench to pass the
+       model's failure on.
    * - T6
      - Before the first preset load the driver codes follow the live preset registers, so a mode write
        during the termination step moves each pad's current by about 1 mA between a side's two readings.
      - medium
-     - Copy the preset into the applied codes at the training request. Not built yet.
-     - Pending ``t6-frozen-codes``.
+     - The training request copies the preset into the applied codes, which hold until the training ends.
+       A mode written during it is served after it, with busy held high.
+     - Logic bench case ``mode_write_in_termination``: the mode is written 200 us into the termination
+       step, every later termination reading sees the long preset, and the training ends done with the
+       short preset applied and a termination within 46 to 54 ohm.
    * - T7
      - The logic bench runs only a comparator stuck at 0 in the termination step. preset_timeout can not
        fire, a preset limit of 0 toggles every cycle, and equal level readings end the trim done with no
        flag.
      - medium
-     - The missing cases, a minimum level step before the trim may finish, and a preset time-out that
-       clears the pending change. Not built yet.
-     - Pending ``t7-logic-cases``.
+     - The trim may end only when the two MSB steps sum to 32 ladder codes or more, or else it sets
+       trim_flat and ends not done. PRESET_LIMIT counts cycles, so it can be set below the step's settling
+       time. A limit of 0 means no limit, and a preset time-out drops the mode change written during it.
+     - Logic bench cases ``comparator_stuck_high``, ``trim_timeout``, ``preset_timeout`` (which also
+       checks that the sequencer then stays idle and that a limit of 0 lets a mode change finish),
+       ``dead_driver``, and ``reset_in_termination``, ``reset_in_preset`` and ``reset_in_trim``, which
+       reset inside each step with the bus inputs held at known values and check every output and STATUS.
+       The power-up reset case drives the bus inputs to known values from reset on.
    * - T8
      - The gearbox's clk_word-to-clk_ser path holds only if both clocks come from one source, and the
        static code outputs are combinational decodes that glitch on each trim or walk step.
      - low
-     - Declare clk_ser as generated from clk_word's source in the flow, and register the code outputs. Not
-       built yet.
-     - Pending ``t8-registered-codes`` and the flow's hold slack at fast (pending ``flow``).
+     - The driver code pins and the ladder code come from flip-flops. The gearbox's comment and the
+       datasheet state that ``clk_ser`` must be declared as generated from ``clk_word``'s source.
+     - The logic bench on the registered outputs (every case). The crossing is covered by the flow's hold
+       slack at fast, which is not built yet (pending ``flow``).
    * - T9
      - Four statements of the documents differ from the code or the run (the eye plot's title, the
        termination search, the average pad current, the MSB and LSB row order), and C2 and C3 claimed
        coverage by rows that ran at tt only or without mismatch.
      - low
-     - Correct each from the code and the run. The C2 row now names its runs at every corner.
-     - Pending ``t9-documents``.
+     - Correct each from the code and the run. The eye plot takes its title from the netlists that the lane
+       run simulated. The datasheet says that the search keeps the best code tried, gives 8.43 mA as a pad's
+       average current over the symbols at cold, and calls the row order an ordering. The C2 row names its
+       runs at every corner, and the C3 row says that its rows run at tt only and with no offset.
+     - The documents themselves, and the eye plot redrawn from a lane run at tt.
    * - T10
      - At tt the trim moves the LSB main fine code from 16 (RLM 0.9990) to 15 (0.9887), because one fine
        step moves RLM by about 1 % and the readout resolves about 2 %.

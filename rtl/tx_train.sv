@@ -50,8 +50,8 @@ module tx_train (
     localparam logic [1:0]  SYMBOL_P    = 2'd3;
     localparam logic [1:0]  SYMBOL_N    = 2'd0;
 
-    // A live driver gives two MSB steps near 150 ladder codes in long mode and 75 in short mode. Four
-    // levels closer than this are a dead driver or plane, which the trim must not call done.
+    // The two MSB steps of a live driver sum to about 500 ladder codes or more. Four levels closer than
+    // this are a dead driver or MSB plane, which the trim must not call done.
     localparam logic [15:0] LEVEL_STEP_MIN = 16'd32;
 
     // A comparison takes 24 cycles with cmp_clk high for the first two. The other 22 cycles (176 ns)

@@ -12,15 +12,15 @@ sys.path.insert(0, str(ROOT))
 if str(ROOT / "benches") not in sys.path:
     sys.path.append(str(ROOT / "benches"))
 
-from logic import (check_training, find_run, first_trim_fine, serial_levels,  # noqa: E402
-                   walk_misses)
+from logic import (TRAINING, TRAINING_MS, check_training, find_run, first_trim_fine, groups,  # noqa: E402
+                   serial_levels, walk_misses)
 from model.presets import presets  # noqa: E402
 from model.readout import Readout  # noqa: E402
-from train import BenchError, thermometer_units  # noqa: E402
+from train import BenchError, thermometer_units, training_faults  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 DONE = {"busy": 0, "done": 1, "term_timeout": 0, "preset_timeout": 0, "trim_timeout": 0, "trim_low": 0,
-        "trim_high": 0, "walk_active": 0, "walk_end": 0, "applied_mode": 0, "term_valid": 1, "loaded": 1}
+        "trim_high": 0, "walk_active": 0, "walk_end": 0, "applied_mode": 0, "term_valid": 1, "loaded": 1, "trim_flat": 0}
 
 
 def lines(levels):
@@ -128,3 +128,31 @@ def test_training_checks(progress):
     timed_out = dict(DONE, done=0, term_valid=0, term_timeout=1)
     assert check_training(readout, preset, preset, timed_out, "term_timeout", None)[0] == []
     assert check_training(readout, preset, preset, DONE, "term_timeout", None)[0]
+
+    flat = dict(DONE, done=0, trim_flat=1)
+    assert check_training(readout, preset, preset, flat, "trim_flat", None)[0] == []
+    assert check_training(readout, preset, preset, DONE, "trim_flat", None)[0]
+    assert check_training(readout, preset, preset, flat, "trimmed", 16)[0]
+    assert check_training(readout, preset, low_term, flat, "trim_flat", None)[0]
+
+
+def test_training_faults(progress):
+    progress("checking which endings of a training forbid its codes")
+    assert training_faults(DONE) == []
+    assert training_faults(dict(DONE, done=0)) == ["not done"]
+    assert training_faults(dict(DONE, term_valid=0)) == ["no valid termination (term_valid 0)"]
+    for name in ("term_timeout", "preset_timeout", "trim_timeout", "trim_low", "trim_high", "trim_flat"):
+        assert training_faults(dict(DONE, **{name: 1})) == [f"{name} set"]
+    partial = dict(DONE)
+    del partial["trim_flat"]
+    assert training_faults(partial) == ["no trim_flat flag in the result"]
+
+
+def test_case_groups(progress):
+    progress("checking that the cases are shared among the processes with the first one in group 0")
+    names = [("reset", 0.0), ("a", 5.0), ("b", 4.0), ("c", 3.0), ("d", 1.0), ("e", 1.0)]
+    group = groups(names, 2)
+    assert group["reset"] == 0 and set(group) == {name for name, _ in names}
+    load = [sum(cost for name, cost in names if group[name] == g) for g in range(2)]
+    assert abs(load[0] - load[1]) <= 1.0
+    assert set(TRAINING_MS) == {name for name, *_ in TRAINING}
