@@ -250,7 +250,8 @@ Registered code pins and the bench's run time
    scratch testbench of 20000 cycles). With the new cases the bench simulates about 62 ms, and one Icarus
    process took 185 to 194 s of CPU beside other runs. The cases are now shared among four Icarus
    processes by their simulated time, so the bench takes 53 s of wall time and 193 s of CPU at tt beside a
-   model bench run.
+   model bench run, and 44 s and 161 s beside a lane run (``signoff sim`` on commit 557fafa). The CPU stays
+   over the bench's two-minute budget, and ``signoff/pending`` lists it (``logic-bench-cpu``).
 
 Model
 -----
