@@ -11,9 +11,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
+# The root comes first and benches/ last, so that "model" is the package and not benches/model.py, also
+# where PYTHONPATH or the script's own folder put benches/ ahead of the root
 for folder in (str(ROOT), str(BENCHES)):
-    if folder not in sys.path:
-        sys.path.insert(0, folder)
+    while folder in sys.path:
+        sys.path.remove(folder)
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(BENCHES))
 
 import numpy as np  # noqa: E402
 

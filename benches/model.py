@@ -13,11 +13,13 @@ from dataclasses import dataclass, field
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
-if ROOT not in sys.path:
-    sys.path.insert(0, ROOT)
-# benches/ goes after the root, so that "model" is the package and not this file
-if BENCHES not in sys.path:
-    sys.path.append(BENCHES)
+# The root comes first and benches/ last, so that "model" is the package and not this file, also
+# where PYTHONPATH or the script's own folder put benches/ ahead of the root
+for folder in (ROOT, BENCHES):
+    while folder in sys.path:
+        sys.path.remove(folder)
+sys.path.insert(0, ROOT)
+sys.path.append(BENCHES)
 
 import numpy as np  # noqa: E402
 
