@@ -3910,3 +3910,29 @@ power-up bench met both rows at every corner (0 devices past their limits, 1.199
 sg13_lv voltage, 728 to 1964 CPU s). Every other figure repeated the run on 2a5ecde except the CPU times
 (model bench 181 to 309 s, a cal bench sample 202 to 339 s, lane transient 275 to 391 s).
 
+
+Sign-off run after the training repairs
+---------------------------------------
+
+The run of ``.ci/run`` on a clean clone of commit 88da5e6 (eight cores, 107 minutes) ended in SIGNOFF FAIL on
+two items. Every other failure was one listed in ``signoff/pending``. The trained codes, and with them every
+figure of the model and lane benches, repeat the run on 93eb7e7 to the last printed digit, because reading
+each pad at its small-current symbol leaves every search on the same codes. Row ``term_read_margin`` read
+166.5, 114.7, 119.6, 104.8 and 108.6 mV at tt, slow, fast, cold and hot.
+
+Lane transient CPU on a slower host
+   Row ``lane_cpu`` read 533, 492, 663, 648 and 502 s at tt, slow, fast, cold and hot, against 375, 400, 481,
+   501 and 321 s on 93eb7e7 for the same circuits and codes. The model bench took 25 to 36 % more CPU than on
+   93eb7e7 as well, on ngspice decks that did not change, so the host, not the lane, moved the figure. No circuit or bench of the lane
+   transient changed in this work, and the row is not listed as pending, because on the host of the earlier
+   runs it holds with 99 s to spare. A lane transient that keeps its 600 s on a host a third slower needs
+   fewer time points or iterations, which has not been tried.
+
+Logic bench in signoff's copy of the project
+   The planted fault ``trim_wraps`` was not counted as caught. Signoff runs a fault in a copy with the copy's
+   root on PYTHONPATH, so the script's own folder, benches/, stood ahead of the root, and every case that
+   imported the model package got benches/model.py instead. The earlier bench caught the fault only because
+   every case failed, and the new one exits on the missing time-out figure, which is no value rather than a
+   failed row. Every bench that imports the model package now puts the root first and benches/ last. With
+   the copy's PYTHONPATH the logic bench fails only ``r4_past_zero`` with the fault applied and passes every
+   case without it.
