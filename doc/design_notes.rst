@@ -3915,18 +3915,19 @@ Sign-off run after the training repairs
 ---------------------------------------
 
 The run of ``.ci/run`` on a clean clone of commit 88da5e6 (eight cores, 107 minutes) ended in SIGNOFF FAIL on
-two items. Every other failure was one listed in ``signoff/pending``. The trained codes, and with them every
+two items. Every other failure was one listed in ``signoff/pending``. The run on a clean clone of commit 78802dc
+(99 minutes) ended in SIGNOFF OPEN with exit 0, with the fault caught and every lane row met. The trained codes, and with them every
 figure of the model and lane benches, repeat the run on 93eb7e7 to the last printed digit, because reading
 each pad at its small-current symbol leaves every search on the same codes. Row ``term_read_margin`` read
 166.5, 114.7, 119.6, 104.8 and 108.6 mV at tt, slow, fast, cold and hot.
 
-Lane transient CPU on a slower host
-   Row ``lane_cpu`` read 533, 492, 663, 648 and 502 s at tt, slow, fast, cold and hot, against 375, 400, 481,
-   501 and 321 s on 93eb7e7 for the same circuits and codes. The model bench took 25 to 36 % more CPU than on
-   93eb7e7 as well, on ngspice decks that did not change, so the host, not the lane, moved the figure. No circuit or bench of the lane
-   transient changed in this work, and the row is not listed as pending, because on the host of the earlier
-   runs it holds with 99 s to spare. A lane transient that keeps its 600 s on a host a third slower needs
-   fewer time points or iterations, which has not been tried.
+Lane transient CPU under load
+   Row ``lane_cpu`` read 533, 492, 663, 648 and 502 s at tt, slow, fast, cold and hot in the run on 88da5e6,
+   and 478, 486, 575, 553 and 465 s in the run on 78802dc, on the same circuits and codes (375, 400, 481, 501
+   and 321 s on 93eb7e7, on another host). The model bench's CPU moved by as much between the runs on
+   unchanged decks, so the load beside the run, not the lane, moved the figure. The row is met in the run on
+   78802dc with 25 s to spare at fast. A lane transient that keeps its 600 s under any load needs fewer time
+   points or iterations, which has not been tried.
 
 Logic bench in signoff's copy of the project
    The planted fault ``trim_wraps`` was not counted as caught. Signoff runs a fault in a copy with the copy's

@@ -24,7 +24,7 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. Unless a row says otherwise, the figures below come from one run of `.ci/run` on a clean clone of commit 88da5e6, in which all benches shared eight cores of a host that ran every bench about a third slower than the host of the earlier runs. That run took 107 minutes and ended in SIGNOFF FAIL on two items. The lane transient took 647.8 and 663.3 CPU s at cold and fast against the 600 s of row `lane_cpu`, on circuits and codes whose figures repeat the earlier run on 93eb7e7 to the last digit, where the same transient took 321 to 501 s. The planted fault `trim_wraps` was not counted as caught, because in signoff's copy of the project benches/ stood ahead of the root on the import path and every case of the logic bench failed to import the model package. Commit 78802dc puts the root first in every bench, and the logic bench then catches the fault on case `r4_past_zero` alone in a copy with the same import path. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
+The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. Unless a row says otherwise, the figures below come from one run of `.ci/run` on a clean clone of commit 78802dc, in which all benches shared eight cores. That run took 99 minutes and ended in SIGNOFF OPEN with exit 0: everything that failed is listed in `signoff/pending`. The run before it, on 88da5e6, ended in SIGNOFF FAIL on two items. The lane transient took 647.8 and 663.3 CPU s at cold and fast against the 600 s of row `lane_cpu`, on the same circuits and codes, so the figure moves by about a fifth with the load the run puts beside it. The planted fault `trim_wraps` was not counted as caught, because in signoff's copy of the project benches/ stood ahead of the root on the import path and every case of the logic bench failed to import the model package. Commit 78802dc puts the root first in every bench. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
 
 | Figure | tt | slow | fast | cold | hot | Source, run |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 | Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 46.06 to 49.68 | 48.26 to 50.52 | 46.46 to 50.18 | | | transistors, cal bench, each sample trained on its own ladder table with the comparator offset at 0 (design review C3); slow and fast from `make cal-corners` |
 | RLM after trim (untrimmed) | 0.9984 (0.9984) | 0.9988 (0.9988) | 0.9913 (0.9984) | 0.9984 (0.9984) | 0.9980 (0.9980) | transistors at the trained codes, model bench |
 | RLM over six mismatch samples | 0.9910 to 0.9986 | 0.9847 to 0.9997 | 0.9853 to 0.9989 | | | transistors, cal bench, `make cal-corners` |
-| CPU of a cal bench sample (s), against 120 | 457 to 525 | | | | | cal bench, eight jobs sharing eight cores |
+| CPU of a cal bench sample (s), against 120 | 361 to 501 | | | | | cal bench, eight jobs sharing eight cores |
 | Largest de-emphasis of the logic's walk (dB) | 8.53 | 8.54 | 8.51 | 8.53 | 8.53 | model bench |
 | Largest step of the walk (% of full swing) | 0.783 | 0.784 | 0.782 | 0.783 | 0.807 | model bench |
 | Swing with FFE off (mVppd) | 839 | 753 | 928 | 846 | 815 | extracted drv_out, model bench |
@@ -52,23 +52,23 @@ The output stage (drv_out) is drawn with the kit's devices and signed off on its
 | Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | lane bench |
 | Largest conducting driver VCE (V) | 1.252 | 1.262 | 1.194 | 1.347 | 1.149 | lane bench |
 | Largest conducting VBC (V), against 0.4 | 0.379 | 0.388 | 0.366 | 0.392 | 0.358 | lane bench |
-| Power-up: devices past their limits, largest sg13_lv voltage (V) | 0, 1.20 | 0, 1.20 | 0, 1.26 | 0, 1.20 | 0, 1.26 | power-up bench, iref after both supplies, 1081 to 2860 CPU s a corner |
+| Power-up: devices past their limits, largest sg13_lv voltage (V) | 0, 1.20 | 0, 1.20 | 0, 1.26 | 0, 1.20 | 0, 1.26 | power-up bench, iref after both supplies, 1159 to 3171 CPU s a corner |
 | Supply power of the transistor lane (mW) | 375 | 343 | 415 | 339 | 413 | lane bench |
 | Calibration bandgap (V) and ladder step (mV) | 1.1993, 0.1999 | 1.1981, 0.1997 | 1.1988, 0.1998 | 1.2019, 0.2003 | 1.1972, 0.1995 | schematic, calref bench |
 | Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.071 / 0.040 | 0.092 / 0.055 | 0.080 / 0.031 | 0.085 / 0.043 | 0.048 / 0.002 | schematic, calkick bench |
 | Ladder side at the first decision after a code step (mV), against 0.1 | 0.0022 | 0.0106 | 0.0009 | 0.0100 | 0.0028 | schematic, calkick bench, LADDER_DEFAULT 22 |
 | Test sink error at 2 mA (%), against 1 | 0.086 | 0.175 | 0.185 | 0.052 | 0.019 | schematic, calfront bench |
-| ngspice CPU of the lane transient (s), against 600 | 533 | 492 | 663 | 648 | 502 | lane bench, eight jobs sharing eight cores |
-| CPU of the model bench (s), against 180 | 383 | 556 | 416 | 353 | 444 | model bench, eight jobs sharing eight cores |
+| ngspice CPU of the lane transient (s), against 600 | 478 | 486 | 575 | 553 | 465 | lane bench, eight jobs sharing eight cores |
+| CPU of the model bench (s), against 180 | 332 | 464 | 322 | 294 | 356 | model bench, eight jobs sharing eight cores |
 | Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
 
-The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 31 of its cases, which include the edge of the ladder (vcc 2.375 V, rppd 16 % high, comparator offset of 5, +15 and -15 mV), a dead driver, a comparator stuck at 1, a mode write during termination, each time-out and a reset inside each step. It shares them among four Icarus processes and took 181 s of CPU in that run, over its two-minute budget (`logic-bench-cpu` in `signoff/pending`). Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
+The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 31 of its cases, which include the edge of the ladder (vcc 2.375 V, rppd 16 % high, comparator offset of 5, +15 and -15 mV), a dead driver, a comparator stuck at 1, a mode write during termination, each time-out and a reset inside each step. It shares them among four Icarus processes and took 194 s of CPU in that run, over its two-minute budget (`logic-bench-cpu` in `signoff/pending`). Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
 
 The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures. The comparator's kickback on the ladder side shifted a reading by 20.4 to 22.9 mV at the logic's first 32 ns comparisons (design review C1). The logic now gives each comparison 192 ns, and the calkick bench holds the shift under 0.1 mV at every corner, but the cal and model benches' readout still leaves the kickback out. At the first comparison after a ladder code change, 48 ns after it, the ladder side still stood 7.58 mV from its value at tt (design review C5), so that comparison now comes 192 ns after the change (LADDER_DEFAULT 22).
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 
-The eye is the far-end differential voltage of the lane bench at tt on the trained codes, in a `signoff sim` run on commit 7894320 (worst eye 86.57 mV, extracted drv_out, as in the run on 88da5e6), folded over the 127 compared symbols, with the three slicer thresholds dashed. It is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow, `doc/plots/bathtub_slow.png` (`make plots-bathtub`), was drawn before the output stage was drawn (schematic, worst eye 14.9 mV at SER 1e-12) and has not been redrawn, and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`). The layout of the output stage is `doc/plots/drv_out_layout.png` (`make plots-layout`).
+The eye is the far-end differential voltage of the lane bench at tt on the trained codes, in a `signoff sim` run on commit 7894320 (worst eye 86.57 mV, extracted drv_out, as in the run on 78802dc), folded over the 127 compared symbols, with the three slicer thresholds dashed. It is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow, `doc/plots/bathtub_slow.png` (`make plots-bathtub`), was drawn before the output stage was drawn (schematic, worst eye 14.9 mV at SER 1e-12) and has not been redrawn, and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`). The layout of the output stage is `doc/plots/drv_out_layout.png` (`make plots-layout`).
 
 ## Getting started
 
