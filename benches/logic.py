@@ -515,7 +515,6 @@ async def reset_in_step_case(dut, phase, seed):
     return misses, unknown
 
 
-# Simulation entry
 # Cases in the order they run, each with its simulated time in ms from a run of the bench, by which
 # they are shared among the processes. The power-up reset runs first, before any clock.
 def case_list(dut):
@@ -599,6 +598,8 @@ try:
                     results["timeout_flagged"] = int(not misses)
             except Exception as error:
                 misses = [f"bench error: {error}"]
+                if name == "reset" or name.startswith("reset_in_"):
+                    results["reset_not_run"] = name
                 traceback.print_exc()
             record(name, misses)
 except ImportError:
@@ -648,6 +649,11 @@ def main():
             flagged.append(results["timeout_flagged"])
     if len(flagged) != 1:
         print("logic: the ladder time-out case left no figure", file=sys.stderr)
+        return 1
+    # A reset case that did not run leaves its unknown outputs uncounted, so no reset figure is printed
+    not_run = [results["reset_not_run"] for results, _ in outcomes if "reset_not_run" in results]
+    if not_run:
+        print(f"logic: reset case {', '.join(not_run)} did not run, so the reset figure is missing", file=sys.stderr)
         return 1
 
     expected = ["reset"] + [name for name, *_ in TRAINING] + OTHER
