@@ -33,6 +33,7 @@ from model.levels import LevelError, deemphasis_db, rlm, walk_steps_pct  # noqa:
 from model.pulses import (PulseError, PulseSet, peak_distortion_eye, read_pulses, sequence_eye,  # noqa: E402
                           write_pulses)
 from model.readout import SIDES, Readout  # noqa: E402
+import energy  # noqa: E402
 from train import FAULT_FLAGS, training_faults  # noqa: E402
 
 UI = 62.5e-12
@@ -750,30 +751,19 @@ def lane_body():
     return ports, [line for line in body if line and not line.startswith("*")]
 
 
-def power_deck(header, netlist, ports, codes):
-    """The lane's blocks at one static state, each on supplies of its own."""
-    lane_ports, body = lane_body()
+def power_preamble(header, netlist):
+    """Title, netlists and options of a static deck of the lane's blocks."""
     lines = ["* model bench, supply current by block", f".include {header}", f".include {netlist}"]
     lines += [f".include {os.path.join(ROOT, path)}" for path in LANE_PARENTS]
     # Every node gets 1 Tohm to ground: the ladder's switched-off segments leave nodes that only its off
     # switches define, and the solver found no pivot for them.
     lines += [NO_PLAIN_NEWTON, ".option rshunt=1e12", "vvss vss 0 0", ""]
-    blocks = []
-    for line in body:
-        tokens = line.split()
-        if tokens[0][0] in "xX":
-            block = tokens[0].lower()
-            blocks.append(block)
-            tokens = [f"{LANE_SUPPLIES[token.lower()]}_{block}" if token.lower() in LANE_SUPPLIES else token
-                      for token in tokens]
-            lines.append(spice.wrapped(tokens[0], tokens[1:]))
-        else:
-            lines.append(line)
-    for block in blocks:
-        lines += [f"vpower_vcc_{block} vcc_{block} 0 {{vcc}}", f"vpower_vdd_{block} vdd_{block} 0 {{vdd}}"]
-    lines.append("")
+    return lines
 
-    # static inputs through 50 ohm
+
+def power_inputs(lane_ports, ports, codes):
+    """tx_lane's inputs at one static state through 50 ohm, the far end and the bias guesses."""
+    lines = []
     levels = knob_values(codes, ports)
     for port in lane_ports:
         if port in LANE_SUPPLIES or port == "vss":
@@ -804,10 +794,36 @@ def power_deck(header, netlist, ports, codes):
     lines += ["rfar txp txn 100", ""]
     known = [f"v({net})={value}" for net, value in POWER_GUESS.items()]
     lines += [".nodeset " + " ".join(known), ""]
+    return lines
+
+
+def power_control(saves, raw):
+    """Control block that solves the static state and keeps the supply currents."""
+    lines = [".control"] + ["save " + " ".join(saves[i:i + 20]) for i in range(0, len(saves), 20)]
+    return lines + ["op", f"write {raw}", "quit", ".endc", ".end", ""]
+
+
+def power_deck(header, netlist, ports, codes):
+    """The lane's blocks at one static state, each on supplies of its own."""
+    lane_ports, body = lane_body()
+    lines = power_preamble(header, netlist)
+    blocks = []
+    for line in body:
+        tokens = line.split()
+        if tokens[0][0] in "xX":
+            block = tokens[0].lower()
+            blocks.append(block)
+            tokens = [f"{LANE_SUPPLIES[token.lower()]}_{block}" if token.lower() in LANE_SUPPLIES else token
+                      for token in tokens]
+            lines.append(spice.wrapped(tokens[0], tokens[1:]))
+        else:
+            lines.append(line)
+    for block in blocks:
+        lines += [f"vpower_vcc_{block} vcc_{block} 0 {{vcc}}", f"vpower_vdd_{block} vdd_{block} 0 {{vdd}}"]
+    lines.append("")
+    lines += power_inputs(lane_ports, ports, codes)
     saves = [f"i(vpower_{supply}_{block})" for block in blocks for supply in SUPPLY_NETS]
-    lines += [".control"] + ["save " + " ".join(saves[i:i + 20]) for i in range(0, len(saves), 20)]
-    lines += ["op", "write power.raw", "quit", ".endc", ".end", ""]
-    return "\n".join(lines), blocks
+    return "\n".join(lines + power_control(saves, "power.raw")), blocks
 
 
 def block_power(folder, blocks, supplies):
@@ -831,6 +847,28 @@ def lane_block_power(folder, header, netlist, codes, report=progress):
     if not np.isfinite(supplies["vdd"]):
         raise BenchError("SIGNOFF_VDD is not set")
     return block_power(folder, blocks, supplies)
+
+
+def lane_energy(folder, header, netlist, codes, tree, report=progress):
+    """Energy table of every leaf cell of the lane at one static state of the codes, with the tree's power."""
+    os.makedirs(folder, exist_ok=True)
+    spice.write_spiceinit(folder)
+    lane_ports, body = lane_body()
+    cells = energy.read_subckts([netlist] + [os.path.join(ROOT, path) for path in LANE_PARENTS])
+    parents, lines, sources = energy.lane_deck(cells, body, LANE_SUPPLIES)
+    deck = power_preamble(header, netlist) + [parents] + lines + [""]
+    deck += power_inputs(lane_ports, driver_ports(), codes)
+    deck += power_control([f"i(vpower_{node})" for node in sources], "energy.raw")
+    with open(os.path.join(folder, "energy.sp"), "w") as handle:
+        handle.write("\n".join(deck))
+    cpu = spice.run(folder, "energy.sp", report)
+    supplies = {"vcc": corner_supplies(), "vdd": float(os.environ.get("SIGNOFF_VDD", "nan"))}
+    if not np.isfinite(supplies["vdd"]):
+        raise BenchError("SIGNOFF_VDD is not set")
+    power = energy.group_power(last_plot(folder, "energy.raw"), sources, supplies)
+    rows, total = energy.energy_table(power, tree)
+    energy.write_table(folder, rows, total)
+    return rows, total, cpu
 
 
 # Bench
