@@ -3937,3 +3937,61 @@ Logic bench in signoff's copy of the project
    failed row. Every bench that imports the model package now puts the root first and benches/ last. With
    the copy's PYTHONPATH the logic bench fails only ``r4_past_zero`` with the fault applied and passes every
    case without it.
+
+
+Planted circuit faults
+----------------------
+
+Two faults in the circuits stand beside ``trim_wraps`` in ``signoff/lane.toml``. Signoff applies each
+patch to a copy of the project, runs the row that the entry names at every corner, and counts the fault
+as caught when that row fails in the copy and passes without the patch.
+
+``post_segment_half`` (``tests/faults/post_segment_half.patch``)
+   The MSB post tail segment ``Xseg_mpost2`` of tx_driver loses its ``units=2``, so it sinks one LSB
+   unit. The long preset holds four MSB post units, and the trim makes up for the missing unit (LSB main
+   fine code 24 or 25 in place of 16), so row ``rlm`` is still met. The de-emphasis walk moves one fine
+   code a step from main to post in both planes. Where it turns the third MSB post segment on, the post
+   current falls in place of rising, and that step is caught by row ``deemphasis_step``. Row
+   ``deemphasis_range`` is missed as well (7.74 dB at tt).
+
+``mux4_tail_narrow`` (``tests/faults/mux4_tail_narrow.patch``)
+   The mux4 tail is drawn at w=48u in place of w=480u with its 96 fingers kept. The output swing falls
+   below 50 mV, which row ``mux4_swing`` catches at every corner, and row ``mux4_settle`` is missed too.
+
+The figures below come from ``signoff sim signoff/lane.toml BENCH --corner CORNER -j 1`` in this worktree
+and in a copy with the patch applied. The model bench simulates the schematics with the extracted
+drv_out, and the mux4 bench the schematics alone. CPU is the bench's own ``cpu_s`` for the model bench
+and the user time of ``signoff sim`` for the mux4 bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault, row
+     - Corner
+     - Without the patch
+     - With the patch
+     - CPU with the patch (s)
+   * - ``post_segment_half``, ``deemphasis_step`` (at most 1 %)
+     - tt
+     - 0.783 %
+     - 1.296 %
+     - 388
+   * - ``post_segment_half``, ``deemphasis_step`` (at most 1 %)
+     - hot
+     - 0.807 %
+     - 1.311 %
+     - 473
+   * - ``mux4_tail_narrow``, ``mux4_swing`` (at least 250 mV)
+     - tt
+     - 309.7 mV
+     - 46.1 mV
+     - 81
+   * - ``mux4_tail_narrow``, ``mux4_swing`` (at least 250 mV)
+     - fast
+     - 288.5 mV
+     - 43.9 mV
+     - 105
+
+With the patch the mux4 swing also read 49.4, 50.2 and 42.9 mV at slow, cold and hot (87 to 88 s of CPU
+each). Because each fault reruns its row at all five corners, ``post_segment_half`` adds about 35 CPU
+minutes to a sign-off run and ``mux4_tail_narrow`` about 8.
