@@ -3943,16 +3943,16 @@ Planted circuit faults
 ----------------------
 
 Two faults in the circuits stand beside ``trim_wraps`` in ``signoff/lane.toml``. Signoff applies each
-patch to a copy of the project, runs the row that the entry names at every corner, and counts the fault
-as caught when that row fails in the copy and passes without the patch.
+patch to a copy of the project, runs the row that the entry names at every corner of that row, and counts
+the fault as caught when the row fails in the copy and passes without the patch.
 
-``post_segment_half`` (``tests/faults/post_segment_half.patch``)
-   The MSB post tail segment ``Xseg_mpost2`` of tx_driver loses its ``units=2``, so it sinks one LSB
-   unit. The long preset holds four MSB post units, and the trim makes up for the missing unit (LSB main
-   fine code 24 or 25 in place of 16), so row ``rlm`` is still met. The de-emphasis walk moves one fine
-   code a step from main to post in both planes. Where it turns the third MSB post segment on, the post
-   current falls in place of rising, and that step is caught by row ``deemphasis_step``. Row
-   ``deemphasis_range`` is missed as well (7.74 dB at tt).
+``tail_width_swapped`` (``tests/faults/tail_width_swapped.patch``)
+   The source of tail_seg is drawn at w=35.6u a unit in place of w=53.6u, with its 16 fingers a unit kept.
+   At slow every tail segment then sinks 0.71 of its current (LSB main at fine code 0 falls from 3.518 to
+   2.507 mA in the bench's DAC sweep), while the fine DACs keep their 0.62 mA span. Training still ends
+   done with no trim or time-out flag. It moves LSB main fine from 16 to 11 to restore the level ratio, so
+   ``rlm`` is met at 0.994. The swing falls to 543.1 mVppd, which row ``swing`` catches at slow, its only
+   corner.
 
 ``mux4_tail_narrow`` (``tests/faults/mux4_tail_narrow.patch``)
    The mux4 tail is drawn at w=48u in place of w=480u with its 96 fingers kept. The output swing falls
@@ -3971,16 +3971,11 @@ and the user time of ``signoff sim`` for the mux4 bench.
      - Without the patch
      - With the patch
      - CPU with the patch (s)
-   * - ``post_segment_half``, ``deemphasis_step`` (at most 1 %)
-     - tt
-     - 0.783 %
-     - 1.296 %
-     - 388
-   * - ``post_segment_half``, ``deemphasis_step`` (at most 1 %)
-     - hot
-     - 0.807 %
-     - 1.311 %
-     - 473
+   * - ``tail_width_swapped``, ``swing`` (at least 650 mVppd)
+     - slow
+     - 752.9 mVppd
+     - 543.1 mVppd
+     - 569
    * - ``mux4_tail_narrow``, ``mux4_swing`` (at least 250 mV)
      - tt
      - 309.7 mV
@@ -3992,6 +3987,37 @@ and the user time of ``signoff sim`` for the mux4 bench.
      - 43.9 mV
      - 105
 
-With the patch the mux4 swing also read 49.4, 50.2 and 42.9 mV at slow, cold and hot (87 to 88 s of CPU
-each). Because each fault reruns its row at all five corners, ``post_segment_half`` adds about 35 CPU
-minutes to a sign-off run and ``mux4_tail_narrow`` about 8.
+With the mux4 patch the swing also read 49.4, 50.2 and 42.9 mV at slow, cold and hot (87 to 88 s of CPU
+each). The tail slip moves other model figures at slow as well, though signoff judges only ``swing`` for
+this fault.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, slow)
+     - Without the patch
+     - With the patch
+   * - ``swing_term_low_mvppd``, ``swing_term_high_mvppd``
+     - 747.0, 758.9
+     - 538.8, 547.5
+   * - ``deemphasis_step_pct``
+     - 0.784
+     - 1.467
+   * - ``eye_height_1e12_mv``
+     - 13.76
+     - 7.30
+   * - ``rlm_untrimmed``
+     - 0.999
+     - 0.935
+   * - ``term_code`` (trained)
+     - 1
+     - 2
+   * - ``return_loss_db``
+     - 7.25
+     - 7.39
+
+A first driver fault, ``post_segment_half``, was tried and dropped. It took ``units=2`` off the MSB post
+tail segment ``Xseg_mpost2``, and row ``deemphasis_step`` caught it (1.296 % at tt and 1.311 % at hot,
+against 0.783 and 0.807 % without it). That row is judged at all five corners, so the fault cost five
+model runs, about 35 CPU minutes a sign-off run (388 and 473 s at tt and hot). ``tail_width_swapped``
+needs one model run at slow, about 10 CPU minutes, and ``mux4_tail_narrow`` adds about 8.
