@@ -30,7 +30,7 @@ ISI_SYMBOLS = 10
 COMPARED = 127
 FIRST_SOLVE_SYMBOLS = 5
 TIME_STEP = 1e-12
-MAX_STEP = 3.5e-12
+MAX_STEP = 4.5e-12
 
 # Pin timing, all as 50 % crossings in seconds
 CK4_0_RISE = 100e-12

@@ -3939,6 +3939,96 @@ Logic bench in signoff's copy of the project
    case without it.
 
 
+A coarser ceiling for the lane transient
+----------------------------------------
+
+The run of ``.ci/run`` on commit 30de8b0 ended in SIGNOFF FAIL on row ``lane_cpu`` alone: the lane
+transient took 501.8 to 675.7 CPU s, 675.7 s at cold, against 600 s. Its log at cold shows where the time
+goes. The transient took 3586 time points, each at the 3.5 ps ceiling, and 19811 iterations. The matrix load
+(device evaluation) took 471 of the 563 s, and the 18339 equations factor and solve in 62 s. A profile of
+the first 1.5 ns put 36 % of the samples in the PSP model and 37 % in ngspice itself, which holds the HBT
+model. The lane holds about 1260 sg13_lv and 450 sg13_hv devices, 726 of them in the calibration ladder,
+and 614 npn13G2. The same deck's first 1.5 ns took 76 s in one run and, with more jobs beside it,
+194 s in another, so the figure follows the load as much as the circuit.
+
+Loosening the Newton tolerances did not help. Over the first 1.5 ns at cold, 2290 iterations at the
+present settings fell to 2251 with vntol 10 uV and abstol 0.1 nA, and to 2237 with reltol 2e-3. Gear
+integration took 2359, and rshunt of 1 Gohm in place of 1 Tohm took 2286. About 5.5 iterations a time
+point is a property of the circuit at these steps, so only fewer time points cut the figure.
+
+The table compares ceilings on the lane deck at cold from that run, with the same codes, against a 1 ps
+run of the same deck. Eyes are the three far-end eyes of the compared symbols. Other runs shared the
+machine, so iterations are the measure of cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ceiling
+     - Worst eye
+     - Eyes 1, 2, 3
+     - Driver VCE
+     - VBC
+     - Time points
+     - Iterations
+   * - 1 ps (reference)
+     - 87.98 mV
+     - 88.56, 87.98, 90.17 mV
+     - 1.362 V
+     - 0.3907 V
+     - 12508
+     - 47755
+   * - 3.5 ps (before)
+     - 87.29 mV
+     - 87.77, 87.29, 89.12 mV
+     - 1.347 V
+     - 0.3922 V
+     - 3586
+     - 19811
+   * - 4 ps
+     - 86.73 mV
+     - 87.52, 86.73, 89.40 mV
+     - 1.350 V
+     - 0.3910 V
+     - 3142
+     - 17735
+   * - 4.5 ps
+     - 86.66 mV
+     - 87.33, 86.66, 88.58 mV
+     - 1.326 V
+     - 0.3920 V
+     - 2800
+     - 16257
+   * - 5 ps
+     - 86.00 mV
+     - 87.56, 86.00, 88.71 mV
+     - 1.345 V
+     - 0.3897 V
+     - 2538
+     - 15070
+   * - 6 ps, trtol 2
+     - 87.16 mV
+     - 87.49, 87.16, 87.99 mV
+     - 1.357 V
+     - 0.3937 V
+     - 2703 (767 rejected)
+     - 18463
+   * - 8 ps, trtol 1
+     -
+     -
+     -
+     -
+     - 3694 (1400 rejected)
+     - 24984
+
+The lane now runs at a 4.5 ps ceiling. Its worst eye is 1.32 mV under the 1 ps run, inside the 2 mV that
+the comparison allows, and it takes 18 % fewer iterations than at 3.5 ps. At 5 ps the worst eye came out
+1.98 mV under the reference, at the edge of the 2 mV, for 24 %. The largest conducting driver VCE at
+4.5 ps reads 36 mV under the 1 ps run, against 15 mV at 3.5 ps, which the 1.6 V limit of row
+``lane_driver_vce`` leaves far apart from 1.362 V. The largest VBC reads 1.3 mV above the reference, so row
+``lane_vbc`` stays on the safe side. Letting the truncation error set the step (a 6 ps ceiling with trtol 2,
+or 8 ps with trtol 1) rejected many steps and saved less. At the load of the failed run, 18 % fewer
+iterations would have put the slowest corner near 554 s.
+
 Planted circuit faults
 ----------------------
 

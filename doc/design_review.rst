@@ -258,8 +258,8 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        on the codes that the logic finds at its corner through the model bench.
      - Row ``lane_cpu`` at every corner (transient CPU, with the operating point printed apart), the 1 ps
        comparison in the design notes, and row ``model_agreement``. The lane's stimulus has no breakpoints
-       and its ceiling is 3.5 ps, checked against a new 1 ps run (design notes, "Stimulus without
-       breakpoints"). In the sign-off run of ``.ci/run`` on commit 0616cc0 the lane ran on its trained
+       and its ceiling is 4.5 ps, checked against a 1 ps run of the present circuits at cold (design notes,
+       "Stimulus without breakpoints" and "A coarser ceiling for the lane transient"). In the sign-off run of ``.ci/run`` on commit 0616cc0 the lane ran on its trained
        codes with no bit error at every corner, the model agreed within 5.9 to 10.2 %, and the transient
        took 186 to 232 CPU s with eight jobs sharing eight cores, so every lane row is met and ``make
        lane`` exits 0 at tt.
