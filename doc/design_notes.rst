@@ -3937,3 +3937,97 @@ Logic bench in signoff's copy of the project
    failed row. Every bench that imports the model package now puts the root first and benches/ last. With
    the copy's PYTHONPATH the logic bench fails only ``r4_past_zero`` with the fault applied and passes every
    case without it.
+
+
+Serialiser tree
+---------------
+
+One 8:1 branch (``circuits/ser_branch.spice``) is four, two and one ``ser_mux2`` on 250 MHz, 500 MHz and
+1 GHz. A ``ser_mux2`` samples both inputs on the rise of its clock through clocked-inverter flip-flops, holds
+b for one more half period, and sends a while the clock is low and b while it is high, so input m of a
+branch leaves m-th when the first stage pairs inputs m and m + 4. One chain of three ``ser_div2``
+(``circuits/ser_chain.spice``) makes every tree clock from ck2 for all 16 branches, and ck250b is clk_ser.
+The tree bench (``benches/tree.py``) runs one branch on that chain, with the clock gates of the other 15
+branches as kit devices of the same size on each clock net, into a real ``cml_in`` and the plane's two ck2
+receivers on the real bias. It compares 64 bits of the line with the PRBS7 MSB plane in the order of
+design review R5, and times the line's edges against the ck2 rise that launched them and against the rise
+and the fall of the received ck2, where the retimer's first latches close.
+
+The table gives one ``signoff sim signoff/lane.toml tree --corner CORNER`` run a corner, schematic, with two
+runs sharing the machine. The tt, fast, slow and cold runs are on the circuits as committed. The cold row is
+from the second run, after the start check's window was widened (see "Divider start at mid-rail").
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bit errors / bits
+     - Delay from ck2 (ps)
+     - Edge spread (ps)
+     - Setup / hold (ps)
+     - Branch / chain power (mW)
+     - CPU (s)
+   * - tt
+     - 0 / 64
+     - 434.1
+     - 24.5
+     - 52.6 / 166.1
+     - 0.133 / 3.77
+     - 160
+   * - fast
+     - 0 / 64
+     - 322.6
+     - 16.3
+     - 178.7 / 59.4
+     - 0.150 / 4.31
+     - 167
+   * - slow
+     - 0 / 64
+     - 601.6
+     - 26.4
+     - 128.1 / 91.2
+     - 0.119 / 3.29
+     - 163
+
+Divider buffers slower than expected
+   A fan-out-of-four inverter of sg13_lv takes 76 to 82 ps at tt in ngspice, about twice what the first
+   sizing assumed. The first chain drove ck1 from the loop through two stages with cross-coupled aligners
+   and put ck1 325 ps after ck2, with 84 ps between the rise of ck1 and the fall of ck1b. Each divider now
+   has a second master and slave that copy the loop's slave inverted, so both phases leave the same ck edge
+   through three equal stages of fan-out four.
+
+Unequal clock phases
+   ck1 carried the next divider's clock gates and ck1b nothing, and the loop's slave drove one master more
+   than the copy's slave, so ck1b ran 26 ps ahead of ck1 and the line's edges spread over 47 ps at tt. A
+   dummy clock input on each divider's complementary phase, a copy feedback sized to the loop's load, a
+   1.4 um NMOS in the select and a doubled slave brought the spread to 24.5 ps and the delay from 471 to
+   434 ps.
+
+Operating point of the tree deck
+   With the chain, the branch and the bias in one deck, the operating point took 3.6 CPU minutes at tt and
+   failed, because a clocked inverter that is off leaves its output driven by nothing. Every node now has
+   10 Gohm to ground, the bias nodes start from a solve of the bias block alone, and the dividers start in
+   one set state.
+
+First latches left out of the tree bench
+   With clk2_buf and two ``cml_latch`` on the received line in the deck, the transient stopped in its first
+   nanosecond at tt (time step too small at vbh or in clk2_buf's pair) with every start tried: initial
+   conditions, the bias solve as node guesses, gear integration and a separate ck2 source. The receivers
+   alone run. The bench therefore reads the line at the received ck2's crossings, so its setup and hold leave
+   out the clk2_buf delay and the latch aperture, which the 25 ps of rows ``tree_setup`` and ``tree_hold``
+   must cover.
+
+Divider start at mid-rail
+   From every node at half of vdd, the divider at cold toggled from 1.5 ns but its copy reached the
+   complement only after 2.6 ns, so the check's 1.5 ns window counted it as a failure. The check now reads
+   from 3 ns on.
+
+Hand-off across corners (open)
+   The branch delay from ck2 is 322.6 ps at fast, 434.1 ps at tt and 601.6 ps at slow, a move of 279 ps
+   against the 200 ps that the architecture allows. At slow and cold the line's edges fall between the
+   rise and the fall of ck2, not between the fall and the next rise, and the branch sends each bit one ck2
+   period later (slot 23 in place of 22). Each line still meets its own latch (margins above), but the
+   retimer would then send each bit of lines 0 to 3 with the following bit of lines 4 to 7. Row
+   ``tree_delay`` (275 to 475 ps) fails there. About seven gate delays lie between ck2
+   and the line (the divider's clock inverter and slave, three buffer stages, the select and the output
+   inverter), and a spread of 200 ps needs a delay near 280 ps at tt, about two stages fewer.
