@@ -26,7 +26,7 @@ CMOS_RAMP = 50e-12 / 0.6
 # edge of ck250 lands near FIRST_SAMPLE at every corner, and each input word is put on the lines half a
 # ck250 period before its sampling edge.
 CK2_FIRST = 200e-12
-FIRST_SAMPLE = 6.2e-9
+FIRST_SAMPLE = 4.8e-9
 WORDS = 11
 FIRST_COMPARED = 16
 COMPARED = 64
@@ -37,6 +37,11 @@ START_NODES = ("master", "slave", "feedback", "copy_master", "copy_slave")
 START_STATES = [(m, s, f, 1 - s, 1 - m) for m in (0, 1) for s in (0, 1) for f in (0, 1)] + [(0.5,) * 5]
 START_SETTLE = 3e-9
 START_STOP = 6e-9
+
+# Divider states at the start of the tree run, as shares of vdd on START_NODES. ck2 starts low and ck1
+# and ck500 high, so each latch that is open starts at the value it is driven to, and every corner starts
+# in the same phase. With the slaves alone set, the hot corner started in another phase.
+DIVIDER_STATES = {1: (0, 0, 1, 1, 1), 2: (1, 0, 1, 0, 1), 3: (1, 0, 1, 0, 1)}
 
 TIME_STEP = 2e-12
 MAX_STEP = 10e-12
@@ -167,8 +172,10 @@ def deck_text(header, netlist, words, stop, bias):
     # The dividers start in one set state, and the bias from its own solve. Every node gets 10 Gohm to
     # ground: without it an operating point of the deck took 3.6 CPU minutes at tt and failed, because
     # the clocked inverters leave nodes that no device drives.
-    lines.append(wrapped(".ic", [f"v(xchain.xdiv{stage}.slave)=0 v(xchain.xdiv{stage}.copy_slave)={{vdd}}"
-                                 for stage in (1, 2, 3)]))
+    states = []
+    for stage, levels in DIVIDER_STATES.items():
+        states += [f"v(xchain.xdiv{stage}.{node})={{{level}*vdd}}" for node, level in zip(START_NODES, levels)]
+    lines.append(wrapped(".ic", states))
     lines.append(wrapped(".nodeset", [f"v({node})={value:.6g}" for node, value in sorted(bias.items())]))
     lines.append(".option rshunt=1e10")
     lines += ["", ".control", "set num_threads=1", "save " + " ".join(PROBES),
@@ -179,6 +186,7 @@ def deck_text(header, netlist, words, stop, bias):
 
 def simulate(folder, header, netlist, words):
     """Write and run the tree deck; return its plot and CPU seconds."""
+    header, netlist = os.path.abspath(header), os.path.abspath(netlist)
     for path in [header, netlist] + [os.path.join(ROOT, path) for path in PARENTS]:
         if not os.path.isfile(path):
             raise BenchError(f"missing {path}")

@@ -2,7 +2,7 @@
 .subckt ser_div2 ck ck_balance q qb vdd vss params: drive=1
 
 * local ck complement
-xckb_p ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u   ; 10 um of clock gates in about 30 ps, so the slave pulls up nearly as soon as it pulls down
+xckb_p ckb ck vdd vdd sg13_lv_pmos w=4u l=0.13u   ; 10 um of clock gates, so the slave pulls up nearly as soon as it pulls down
 xckb_n ckb ck vss vss sg13_lv_nmos w=2u l=0.13u
 
 * toggle loop, master open while ck is low and slave while it is high

@@ -11,7 +11,7 @@ xbin_n b_inverted b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xa1_pd a1_pmid a vdd vdd sg13_lv_pmos w=1u l=0.13u    ; twice the NMOS width, the stack switches near vdd/2
 xa1_pc a1 ck a1_pmid vdd sg13_lv_pmos w=1u l=0.13u
 xa1_nc a1 ckb a1_nmid vss sg13_lv_nmos w=0.5u l=0.13u
-xa1_nd a1_nmid a vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum load on the stage before, 250 ps to settle
+xa1_nd a1_nmid a vss vss sg13_lv_nmos w=0.5u l=0.13u    ; minimum load on the stage before
 xa2_pd a2_pmid a1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xa2_pc a2 ckb a2_pmid vdd sg13_lv_pmos w=1u l=0.13u
 xa2_nc a2 ck a2_nmid vss sg13_lv_nmos w=0.5u l=0.13u
@@ -42,6 +42,6 @@ xsb_nc selected ck sb_nmid vss sg13_lv_nmos w=1.4u l=0.13u
 xsb_nd sb_nmid b3 vss vss sg13_lv_nmos w=1.4u l=0.13u
 
 * output
-xout_p out selected vdd vdd sg13_lv_pmos w=4u l=0.13u   ; cml_in input and 100 um of line, about 40 fF, in 25 ps at tt
+xout_p out selected vdd vdd sg13_lv_pmos w=4u l=0.13u   ; cml_in input and 100 um of line, about 40 fF
 xout_n out selected vss vss sg13_lv_nmos w=2u l=0.13u
 .ends ser_mux2

@@ -3953,9 +3953,10 @@ receivers on the real bias. It compares 64 bits of the line with the PRBS7 MSB p
 design review R5, and times the line's edges against the ck2 rise that launched them and against the rise
 and the fall of the received ck2, where the retimer's first latches close.
 
-The table gives one ``signoff sim signoff/lane.toml tree --corner CORNER`` run a corner, schematic, with two
-runs sharing the machine. The tt, fast, slow and cold runs are on the circuits as committed. The cold row is
-from the second run, after the start check's window was widened (see "Divider start at mid-rail").
+The table gives one ``signoff sim signoff/lane.toml tree --corner CORNER`` run a corner on the committed
+circuits and bench, schematic, with two runs sharing the machine. Setup and hold are the least of both
+captures, the spread is the range of the line's edge delays, and the CPU is that of ngspice for the start
+check and the tree run. Sixteen branches and the chain draw about 5.9 mW at tt.
 
 .. list-table::
    :header-rows: 1
@@ -3969,25 +3970,39 @@ from the second run, after the start check's window was widened (see "Divider st
      - CPU (s)
    * - tt
      - 0 / 64
-     - 434.1
-     - 24.5
-     - 52.6 / 166.1
+     - 434.0
+     - 24.6
+     - 52.6 / 166.0
      - 0.133 / 3.77
-     - 160
-   * - fast
-     - 0 / 64
-     - 322.6
-     - 16.3
-     - 178.7 / 59.4
-     - 0.150 / 4.31
-     - 167
+     - 144
    * - slow
      - 0 / 64
      - 601.6
-     - 26.4
-     - 128.1 / 91.2
+     - 26.3
+     - 128.7 / 91.0
      - 0.119 / 3.29
-     - 163
+     - 133
+   * - fast
+     - 0 / 64
+     - 322.6
+     - 16.4
+     - 178.7 / 59.3
+     - 0.150 / 4.31
+     - 142
+   * - cold
+     - 0 / 64
+     - 591.3
+     - 22.8
+     - 144.8 / 88.0
+     - 0.116 / 3.29
+     - 157
+   * - hot
+     - 0 / 64
+     - 339.7
+     - 23.4
+     - 157.0 / 73.9
+     - 0.157 / 4.33
+     - 148
 
 Divider buffers slower than expected
    A fan-out-of-four inverter of sg13_lv takes 76 to 82 ps at tt in ngspice, about twice what the first
@@ -4000,7 +4015,7 @@ Unequal clock phases
    ck1 carried the next divider's clock gates and ck1b nothing, and the loop's slave drove one master more
    than the copy's slave, so ck1b ran 26 ps ahead of ck1 and the line's edges spread over 47 ps at tt. A
    dummy clock input on each divider's complementary phase, a copy feedback sized to the loop's load, a
-   1.4 um NMOS in the select and a doubled slave brought the spread to 24.5 ps and the delay from 471 to
+   1.4 um NMOS in the select and a doubled slave brought the spread to 24.6 ps and the delay from 471 to
    434 ps.
 
 Operating point of the tree deck
@@ -4017,17 +4032,28 @@ First latches left out of the tree bench
    out the clk2_buf delay and the latch aperture, which the 25 ps of rows ``tree_setup`` and ``tree_hold``
    must cover.
 
+Divider phase at the start of the run
+   With only the slaves set at the start, the operating point left the other loop nodes where it found
+   them, and the hot corner started its chain in another phase, so an input edge fell 292 ps from a ck250
+   sampling edge and the bench stopped. Every loop node of the three dividers is now set, each open latch
+   at the value it is driven to.
+
 Divider start at mid-rail
    From every node at half of vdd, the divider at cold toggled from 1.5 ns but its copy reached the
    complement only after 2.6 ns, so the check's 1.5 ns window counted it as a failure. The check now reads
    from 3 ns on.
 
 Hand-off across corners (open)
-   The branch delay from ck2 is 322.6 ps at fast, 434.1 ps at tt and 601.6 ps at slow, a move of 279 ps
+   The branch delay from ck2 is 322.6 ps at fast, 434.0 ps at tt and 601.6 ps at slow, a move of 279 ps
    against the 200 ps that the architecture allows. At slow and cold the line's edges fall between the
    rise and the fall of ck2, not between the fall and the next rise, and the branch sends each bit one ck2
-   period later (slot 23 in place of 22). Each line still meets its own latch (margins above), but the
+   period later (slot 21 in place of 20). Each line still meets its own latch (margins above), but the
    retimer would then send each bit of lines 0 to 3 with the following bit of lines 4 to 7. Row
-   ``tree_delay`` (275 to 475 ps) fails there. About seven gate delays lie between ck2
-   and the line (the divider's clock inverter and slave, three buffer stages, the select and the output
-   inverter), and a spread of 200 ps needs a delay near 280 ps at tt, about two stages fewer.
+   ``tree_delay`` (275 to 475 ps) fails there. The delay at slow is 1.86 times the delay at fast, so the
+   window, whose ends differ by a factor of 1.73, cannot hold it at both corners for any sizing. Launched
+   from the fall of ck2 instead, which adds a fixed 250 ps, the window would need the gates' own delay under
+   about 120 ps at fast, two or three stages of this path, which has seven (the divider's clock inverter and
+   slave, three buffer stages, the select and the output inverter). A scratch chain with one buffer stage
+   put ck1 about 110 ps earlier at tt and was not taken further for that reason. Closing the hand-off needs
+   a change of the architecture, for example first latches clocked through a CMOS copy of the tree's launch
+   path, so that both sides move together, or a line order chosen once at start-up for the corner's window.
