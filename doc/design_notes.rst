@@ -4029,6 +4029,126 @@ the comparison allows, and it takes 18 % fewer iterations than at 3.5 ps. At 5 p
 or 8 ps with trtol 1) rejected many steps and saved less. At the load of the failed run, 18 % fewer
 iterations would have put the slowest corner near 554 s.
 
+Serialiser tree
+---------------
+
+One 8:1 branch (``circuits/ser_branch.spice``) is four, two and one ``ser_mux2`` on 250 MHz, 500 MHz and
+1 GHz. A ``ser_mux2`` samples both inputs on the rise of its clock through clocked-inverter flip-flops, holds
+b for one more half period, and sends a while the clock is low and b while it is high, so input m of a
+branch leaves m-th when the first stage pairs inputs m and m + 4. One chain of three ``ser_div2``
+(``circuits/ser_chain.spice``) makes every tree clock from ck2 for all 16 branches, and ck250b is clk_ser.
+The tree bench (``benches/tree.py``) runs one branch on that chain, with the clock gates of the other 15
+branches as kit devices of the same size on each clock net, into a real ``cml_in`` and the plane's two ck2
+receivers on the real bias. It compares 64 bits of the line with the PRBS7 MSB plane in the order of
+design review R5, and times the line's edges against the ck2 rise that launched them and against the rise
+and the fall of the received ck2, where the retimer's first latches close.
+
+The table gives one ``signoff sim signoff/lane.toml tree --corner CORNER`` run a corner on the committed
+circuits and bench, schematic, with two runs sharing the machine. Setup and hold are the least of both
+captures, the spread is the range of the line's edge delays, and the CPU is that of ngspice for the start
+check and the tree run. Sixteen branches and the chain draw about 5.9 mW at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bit errors / bits
+     - Delay from ck2 (ps)
+     - Edge spread (ps)
+     - Setup / hold (ps)
+     - Branch / chain power (mW)
+     - CPU (s)
+   * - tt
+     - 0 / 64
+     - 434.0
+     - 24.6
+     - 52.6 / 166.0
+     - 0.133 / 3.77
+     - 144
+   * - slow
+     - 0 / 64
+     - 601.6
+     - 26.3
+     - 128.7 / 91.0
+     - 0.119 / 3.29
+     - 133
+   * - fast
+     - 0 / 64
+     - 322.6
+     - 16.4
+     - 178.7 / 59.3
+     - 0.150 / 4.31
+     - 142
+   * - cold
+     - 0 / 64
+     - 591.3
+     - 22.8
+     - 144.8 / 88.0
+     - 0.116 / 3.29
+     - 157
+   * - hot
+     - 0 / 64
+     - 339.7
+     - 23.4
+     - 157.0 / 73.9
+     - 0.157 / 4.33
+     - 148
+
+Divider buffers slower than expected
+   A fan-out-of-four inverter of sg13_lv takes 76 to 82 ps at tt in ngspice, about twice what the first
+   sizing assumed. The first chain drove ck1 from the loop through two stages with cross-coupled aligners
+   and put ck1 325 ps after ck2, with 84 ps between the rise of ck1 and the fall of ck1b. Each divider now
+   has a second master and slave that copy the loop's slave inverted, so both phases leave the same ck edge
+   through three equal stages of fan-out four.
+
+Unequal clock phases
+   ck1 carried the next divider's clock gates and ck1b nothing, and the loop's slave drove one master more
+   than the copy's slave, so ck1b ran 26 ps ahead of ck1 and the line's edges spread over 47 ps at tt. A
+   dummy clock input on each divider's complementary phase, a copy feedback sized to the loop's load, a
+   1.4 um NMOS in the select and a doubled slave brought the spread to 24.6 ps and the delay from 471 to
+   434 ps.
+
+Operating point of the tree deck
+   With the chain, the branch and the bias in one deck, the operating point took 3.6 CPU minutes at tt and
+   failed, because a clocked inverter that is off leaves its output driven by nothing. Every node now has
+   10 Gohm to ground, the bias nodes start from a solve of the bias block alone, and the dividers start in
+   one set state.
+
+First latches left out of the tree bench
+   With clk2_buf and two ``cml_latch`` on the received line in the deck, the transient stopped in its first
+   nanosecond at tt (time step too small at vbh or in clk2_buf's pair) with every start tried: initial
+   conditions, the bias solve as node guesses, gear integration and a separate ck2 source. The receivers
+   alone run. The bench therefore reads the line at the received ck2's crossings, so its setup and hold leave
+   out the clk2_buf delay and the latch aperture, which the 25 ps of rows ``tree_setup`` and ``tree_hold``
+   must cover.
+
+Divider phase at the start of the run
+   With only the slaves set at the start, the operating point left the other loop nodes where it found
+   them, and the hot corner started its chain in another phase, so an input edge fell 292 ps from a ck250
+   sampling edge and the bench stopped. Every loop node of the three dividers is now set, each open latch
+   at the value it is driven to.
+
+Divider start at mid-rail
+   From every node at half of vdd, the divider at cold toggled from 1.5 ns but its copy reached the
+   complement only after 2.6 ns, so the check's 1.5 ns window counted it as a failure. The check now reads
+   from 3 ns on.
+
+Hand-off across corners (open)
+   The branch delay from ck2 is 322.6 ps at fast, 434.0 ps at tt and 601.6 ps at slow, a move of 279 ps
+   against the 200 ps that the architecture allows. At slow and cold the line's edges fall between the
+   rise and the fall of ck2, not between the fall and the next rise, and the branch sends each bit one ck2
+   period later (slot 21 in place of 20). Each line still meets its own latch (margins above), but the
+   retimer would then send each bit of lines 0 to 3 with the following bit of lines 4 to 7. Row
+   ``tree_delay`` (275 to 475 ps) fails there. The delay at slow is 1.86 times the delay at fast, so the
+   window, whose ends differ by a factor of 1.73, cannot hold it at both corners for any sizing. Launched
+   from the fall of ck2 instead, which adds a fixed 250 ps, the window would need the gates' own delay under
+   about 120 ps at fast, two or three stages of this path, which has seven (the divider's clock inverter and
+   slave, three buffer stages, the select and the output inverter). A scratch chain with one buffer stage
+   put ck1 about 110 ps earlier at tt and was not taken further for that reason. Closing the hand-off needs
+   a change of the architecture, for example first latches clocked through a CMOS copy of the tree's launch
+   path, so that both sides move together, or a line order chosen once at start-up for the corner's window.
+
+
 Planted circuit faults
 ----------------------
 
