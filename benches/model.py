@@ -81,6 +81,7 @@ RETURN_LOSS_STOP = 8e9
 NO_PLAIN_NEWTON = ".option noopiter"
 OUTPUT_STAGE = "drv_out"
 NOT_TAILS = ("drv_pre", "drv_out", "pad_esd")
+ENERGY_CORNER = "tt"
 
 
 class BenchError(Exception):
@@ -1057,11 +1058,45 @@ def run(folder, header, netlist, corner):
     return ModelResult(corner, codes, superposed.eye_height_mv, distortion.height * 1e3, figures, cpu)
 
 
+def tree_power(folder, header, netlist):
+    """Power in W of the 16 branches and the divider chain, from the tree's own run at the corner."""
+    import tree
+    os.makedirs(folder, exist_ok=True)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    try:
+        plot, _ = tree.simulate(folder, header, netlist, tree.WORDS)
+        figures = tree.measure(plot, vdd)
+    except (tree.BenchError, tree.TimingError) as error:
+        raise BenchError(f"tree run failed: {error}") from error
+    if figures["bit_errors"]:
+        raise BenchError(f"tree run for the energy table had {figures['bit_errors']} bit errors")
+    return {energy.TREE_GROUPS[0]: 16 * figures["power_mw"] * 1e-3,
+            energy.TREE_GROUPS[1]: figures["chain_power_mw"] * 1e-3}
+
+
+def energy_figures(folder, header, netlist, codes):
+    """Energy per bit summed block by block, with the table written beside the run."""
+    progress("energy: the tree's own run at the corner")
+    tree_groups = tree_power(os.path.join(folder, "tree"), header, netlist)
+    progress("energy: every leaf cell of the lane on supplies of its own")
+    try:
+        rows, total, _ = lane_energy(os.path.join(folder, "energy"), header, netlist, codes, tree_groups)
+    except energy.EnergyError as error:
+        raise BenchError(f"energy table: {error}") from error
+    for name, milliwatts, share in rows:
+        progress(f"energy: {name} {milliwatts:.2f} mW ({share:.1f} %)")
+    return [("energy_power_mw", total * 1e3), ("energy_pj_per_bit", energy.pj_per_bit(total))]
+
+
 def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = os.environ["SIGNOFF_DIR"]
-    result = run(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], corner)
-    for name, value in result.figures:
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    result = run(folder, header, netlist, corner)
+    figures = list(result.figures)
+    if corner == ENERGY_CORNER:
+        figures += energy_figures(folder, header, netlist, result.codes)
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
 
 
