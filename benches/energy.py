@@ -1,5 +1,6 @@
 """Energy per bit by block"""
 
+import csv
 import os
 
 import numpy as np
@@ -157,9 +158,10 @@ def pj_per_bit(total):
 
 def write_table(folder, rows, total):
     path = os.path.join(folder, "energy.csv")
-    with open(path, "w") as handle:
-        handle.write("group,power_mw,share_pct\n")
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["group", "power_mw", "share_pct"])
         for name, milliwatts, share in rows:
-            handle.write(f"{name},{milliwatts:.3f},{share:.2f}\n")
-        handle.write(f"total,{total * 1e3:.3f},100.00\n")
+            writer.writerow([name, f"{milliwatts:.3f}", f"{share:.2f}"])
+        writer.writerow(["total", f"{total * 1e3:.3f}", "100.00"])
     return path
