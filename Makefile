@@ -81,5 +81,13 @@ plots-bathtub: channels layout
 	-signoff sim signoff/lane.toml model --corner slow --out build/signoff/model_slow
 	$(PYTHON) scripts/plot_bathtub.py --corner slow
 
+# Reflection bench at one corner, and doc/plots/tdr.png from that run
+.PHONY: tdr plots-tdr
+tdr: channels layout
+	signoff sim signoff/lane.toml tdr --corner $(CORNER) --out build/signoff/tdr_$(CORNER)
+
+plots-tdr:
+	$(PYTHON) scripts/plot_tdr.py --corner $(CORNER) --csv build/signoff/tdr_$(CORNER)/spec/tdr/$(CORNER)/reflections.csv
+
 clean:
 	rm -rf build

@@ -483,7 +483,7 @@ def lane_codes(folder, header, netlist, corner, codes_file):
     model_folder = os.path.join(folder, "model")
     os.makedirs(model_folder, exist_ok=True)
     try:
-        result = run_model(model_folder, header, netlist, corner)
+        result = run_model(model_folder, header, netlist, corner, short=False)
     except ModelError as error:
         raise BenchError(f"model bench failed: {error}") from error
     return result.codes, float(result.model_eye_mv)

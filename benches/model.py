@@ -517,13 +517,13 @@ def measure_cal_blocks(folder, header, netlist):
 
 # Training
 
-def train(folder, case_path, tag, walk=False, trace=None):
+def train(folder, case_path, tag, walk=False, trace=None, mode="long"):
     """Codes, status flags and walk of one training, failing on any flag that forbids the codes."""
     script = os.path.join(ROOT, TRAIN)
     if not os.path.isfile(script):
         raise BenchError(f"missing {script}")
     out = os.path.join(folder, f"codes_{tag}.json")
-    command = [sys.executable, script, "--case", case_path, "--mode", "long", "--seed", str(TRAIN_SEED),
+    command = [sys.executable, script, "--case", case_path, "--mode", mode, "--seed", str(TRAIN_SEED),
                "--out", out]
     walk_path = os.path.join(folder, f"walk_{tag}.json")
     if walk:
@@ -736,6 +736,34 @@ def extract_pulses(folder, corner):
     return path
 
 
+# Short mode
+
+def short_mode(folder, header, netlist, corner, codes):
+    """Figures of the short mode from the reflection deck's plane steps at its trained codes, and the
+    ngspice CPU they took. The far end's own step is left out, because the model needs only the driver's."""
+    import tdr
+    try:
+        plot, cpu = tdr.run_steps(folder, header, netlist, codes, far=False, report=progress)
+        found = tdr.reflections(plot, far=False)
+        pulses = tdr.plane_pulses(plot, {"corner": corner, "source": "plane steps of the reflection deck, short channel"})
+    except (tdr.BenchError, tdr.model_bench.BenchError, tdr.ReflectionError) as error:
+        raise BenchError(f"reflection deck: {error}") from error
+    write_pulses(os.path.join(folder, "pulses.csv"), pulses, pulses.facts)
+    superposed = sequence_eye(pulses, symbol_levels(prbs7_symbols(127)))
+    distortion = peak_distortion_eye(pulses)
+    swing = pulses.settled(3) - pulses.settled(0)
+    peak, when = found.driver.peak()
+    progress(f"short channel: {swing * 1e3:.1f} mVppd at the far end, flight {found.flight * 1e12:.1f} ps, "
+             f"reflection at the pads {peak:.2f} % of the step at {when * 1e12:.1f} ps")
+    progress(f"short mode: superposed PRBS7 eyes {' '.join(f'{h:.1f}' for h in superposed.heights_mv)} mV, "
+             f"{superposed.bit_errors} bit errors, peak-distortion eyes "
+             f"{' '.join(f'{h * 1e3:.1f}' for h in distortion.heights)} mV, an estimate at {distortion.assumptions()}")
+    figures = [("short_term_code", codes["term_code"]), ("short_far_swing_mvppd", swing * 1e3),
+               ("short_prbs_eye_height_mv", superposed.eye_height_mv),
+               ("short_eye_height_1e12_mv", distortion.height * 1e3)]
+    return figures, cpu
+
+
 # Supply power by block
 
 def lane_body():
@@ -854,8 +882,9 @@ def load_presets():
     return table
 
 
-def run(folder, header, netlist, corner):
-    """Block runs at the corner, training on their case, and the trained codes measured on transistors."""
+def run(folder, header, netlist, corner, short=True):
+    """Block runs at the corner, training on their case, and the trained codes measured on transistors,
+    in long mode and, unless short is False, in short mode."""
     started = time.process_time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     for path in (header, netlist, os.path.join(ROOT, CHANNEL), os.path.join(ROOT, DRIVER)):
@@ -1010,6 +1039,17 @@ def run(folder, header, netlist, corner):
              f"{distortion.assumptions()}")
     figures.append(("prbs_eye_height_mv", superposed.eye_height_mv))
     figures.append(("eye_height_1e12_mv", distortion.height * 1e3))
+
+    # short mode: the logic's training, then the reflection deck's plane steps at its codes
+    if short:
+        progress("training, short mode")
+        short_codes, _, _ = train(folder, case_paths[IREFS_UA[0]], "short_iref100", mode="short")
+        progress(f"short mode: term_code {short_codes['term_code']}, MSB main {short_codes['msb']['main']}, post "
+                 f"{short_codes['msb']['post']}, dump {short_codes['msb']['dump']}, LSB main "
+                 f"{short_codes['lsb']['main']}, dump {short_codes['lsb']['dump']}")
+        short_figures, cpu = short_mode(os.path.join(folder, "short"), header, netlist, corner, short_codes)
+        ngspice_cpu += cpu
+        figures += short_figures
 
     finished = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (time.process_time() - started + finished.ru_utime - children.ru_utime

@@ -61,7 +61,7 @@ def test_model_training_fails_on_term_timeout(model_failure, progress):
 
 
 def test_lane_names_the_flag(model_failure, monkeypatch, tmp_path, progress):
-    def failing_run(*arguments):
+    def failing_run(*arguments, **options):
         raise model_failure
 
     monkeypatch.setattr(model_bench, "run", failing_run)
