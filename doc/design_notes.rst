@@ -3937,3 +3937,144 @@ Logic bench in signoff's copy of the project
    failed row. Every bench that imports the model package now puts the root first and benches/ last. With
    the copy's PYTHONPATH the logic bench fails only ``r4_past_zero`` with the fault applied and passes every
    case without it.
+
+
+Reflection bench and the short-channel mode
+-------------------------------------------
+
+The reflection bench (``benches/tdr.py``, bench ``tdr``) holds the extracted drv_out in the whole driver with
+its bias, pad_esd and the calibration blocks' loads on the pads, the short channel and its far end (100 ohm
+differential, 200 fF a side). A zero-volt source at each end of the channel senses the current into it, so
+the bench splits the differential voltage v and current i at each port into the wave leaving the port,
+(v + 100 i) / 2, and the wave returning to it, (v - 100 i) / 2. The returning wave, less its value before
+the step, is printed as a share of the leaving wave's settled step against the time after the leaving
+wave's 50 % crossing. In one transient the MSB plane steps from symbol 0 to 2 (read at the pads), the LSB
+plane steps from 2 to 3, and a 400 mV differential step with a 25 ps 20-80 % edge inside the far end's
+100 ohm steps the far end (read at the far end), 48 UI apart. The traces go to ``reflections.csv`` in the
+run folder, and ``make CORNER=slow tdr plots-tdr`` draws ``doc/plots/tdr.png``.
+
+The driver runs the short preset at the trim code whose worse side lies nearest 50 ohm. The bench finds it
+by bisection on the mean of both pads, each probe one operating point and a 1 kHz AC run with 1 mA sunk
+from each pad, as the model bench reads the termination. The logic's own code comes from the model bench,
+which runs the same deck at the codes its short-mode training found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (``signoff sim signoff/lane.toml tdr``, extracted drv_out)
+     - tt
+     - slow
+   * - term_code, termination p / n (ohm)
+     - 9, 50.13 / 50.01
+     - 2, 50.46 / 50.21
+   * - Flight from the pads to the far end (ps)
+     - 385.3
+     - 385.1
+   * - Driver step, largest reflection at the pads (%), its time (ps)
+     - -59.09, 65.8
+     - -54.41, 65.2
+   * - Far step, largest reflection at the far end (%), its time (ps)
+     - -21.94, 16.8
+     - -21.95, 16.8
+   * - Far step, near end's echo (%), its time (ps)
+     - -18.02, 704.3
+     - -18.03, 704.3
+   * - Far-end swing of the short preset (mVppd)
+     - 311.8
+     - 284.4
+   * - CPU of the bench (s)
+     - 99.6
+     - 104.9
+
+The largest reflection of the driver step is the package's far side: its 120 fF ball and the 389 fF board
+via behind the 0.35 nH bond wire and 25 ps of 38 ohm line. The channel model sets that via at both ends of
+the short channel from its 4 dB loss target, so the same capacitance is the far step's first dip at 17 ps.
+The near end's echo is read from twice the flight less 2 UI on, and takes in the package, the pads and the
+driver.
+
+Termination sweep of the reflection bench
+   The first cut read the termination from one DC sweep of term_code (in quarter codes, with the trim bits
+   moving linearly between whole codes) at two test currents. Most points still fell back to gmin
+   stepping, and the sweep took 147 s of CPU at tt, over the bench's 3-minute budget with the transient
+   added. The bisection takes four or five probes of about 10 s each.
+
+Short mode in the model bench
+   The model bench trains the logic in short mode on the iref 100 uA case, so the logic chooses the short
+   preset and its dump units and trims the LSB main code as it would in the lane. The bench then runs the
+   reflection deck at those codes without the far step (two plane steps, 7 ns). Each plane's step at the
+   far end, less the same step one UI later, is that plane's response to a one-UI symbol, so the short mode's
+   pulse responses come from the same transistor run that carries the channel's reflections. The whole
+   symbol response of a plane stands in its main column of ``short/pulses.csv``. The eye by superposition
+   and the peak-distortion eye at SER 1e-12 (1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ) are computed as in
+   long mode. The lane bench asks the model bench for its long-mode codes only, so it does not pay for this
+   run. The model bench's time-out is now 25 minutes: its run at slow was stopped at 15 minutes, just after
+   the short-mode training, while eight other jobs shared the machine.
+
+Conducting VCE in the short preset at cold
+   A scratch copy of the driver bench's deck with the short preset in place of its half-swing preset (MSB
+   main 7, post 1, dump 8, LSB main 6 and fine 16, post 1, dump 8) ran once at cold through ``signoff sim``
+   (extracted drv_out). Over the static states of the full-swing, short, one-dump-unit and long presets at
+   term_code 0, the calibrated code and 15, the largest conducting VCE was 1.297, 1.321 and 1.346 V at iref
+   95, 100 and 105 uA. The short preset's walk through every transition gave 1.422 V, against 1.429 V for
+   the whole driver bench at cold in "Runs with both changes" and the 1.6 V limit. ngspice then aborted
+   (``free(): invalid next size``) in the self-heated transient of the same walk, 20 CPU minutes into the
+   run, so the bench's summary row was not printed. Heating lowers VBE, which lifts the emitters under the
+   same bases and lowers VCE. Because the units on in a plane are always 16, the high pad
+   sits at vcc - 25 ohm x I_full + 12.5 ohm x I_on and never above its full-swing level.
+
+Short-channel eye at slow
+   The model bench at slow (``signoff sim signoff/lane.toml model --corner slow``, extracted drv_out) trained
+   the short mode to term_code 1 with the RTL's short preset and LSB main fine code 16, and gave a
+   peak-distortion eye of -6.76 mV at SER 1e-12 against the specification's 10 mV (row ``short_model_eye``),
+   with 35.7 mV by superposition over the 127 PRBS7 symbols and no bit error. The far-end swing is
+   282.1 mVppd. The short-mode training and deck added 60 s to the bench's 576 s of CPU.
+
+   Each plane's symbol response carries an echo 10 to 12 UI after its cursor, the round trip between the
+   far via and far end and the near end's package and pads, whose cursors add up to about a fifth of the
+   main cursor. The peak-distortion eye counts every echo cursor at its worst, and 1 mV rms of noise at
+   Q 7.03 takes another 14 mV, so half of the current leaves no opening. The attempts below ran the reflection deck's plane steps at
+   slow (term_code 1) from scratch scripts around ``benches/tdr.py``. A split is given as units of the MSB
+   plane, and the LSB plane has the same split with its main fine code at 16 wherever the split allows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Main / post / dump units
+        - Far-end swing (mVppd)
+        - Eye at SER 1e-12 (mV)
+        - Eye by superposition (mV)
+      * - 7 / 1 / 8, the RTL's short preset (model bench)
+        - 282.1
+        - -6.76
+        - 35.7
+      * - 6.5 / 1.5 / 8
+        - 235.3
+        - -1.47
+        - 44.9
+      * - 9.75 / 2.25 / 4
+        - 350.2
+        - 6.91
+        - 70.6
+      * - 11.5 / 2.5 / 2
+        - 418.4
+        - 9.46
+        - 80.5
+      * - 11 / 3 / 2
+        - 372.3
+        - 9.89
+        - 84.5
+      * - 12 / 3 / 1
+        - 417.7
+        - 10.23
+        - 89.9
+      * - 13 / 3 / 0, full swing
+        - 462.9
+        - 12.75
+        - 94.3
+
+   A scan at 8 units on, over post weights of 0 to 5 units in quarter units and pre weights of 0 to 1 unit,
+   superposed from a unit response taken out of the short preset's plane steps, found no split above
+   -0.9 mV, and 6.5 / 1.5 was its best. The row is met only from 15 units on (10.23 mV, 0.23 mV of margin),
+   which leaves one dump unit a plane. The short preset in ``rtl/tx_regs.sv`` is unchanged, so the row
+   stays missed. A preset at 15 or 16 units would also need the logic bench's cases rebuilt
+   (``make cases``) and the model bench run at every corner.
