@@ -741,11 +741,13 @@ def extract_pulses(folder, corner):
 def short_mode(folder, header, netlist, corner, codes):
     """Figures of the short mode from the reflection deck's plane steps at its trained codes, and the
     ngspice CPU they took. The far end's own step is left out, because the model needs only the driver's."""
+    # Imported here, because the reflection bench imports this module
     import tdr
     try:
         plot, cpu = tdr.run_steps(folder, header, netlist, codes, far=False, report=progress)
         found = tdr.reflections(plot, far=False)
-        pulses = tdr.plane_pulses(plot, {"corner": corner, "source": "plane steps of the reflection deck, short channel"})
+        facts = {"corner": corner, "source": "plane steps of the reflection deck, short channel"}
+        pulses = tdr.plane_pulses(plot, facts)
     except (tdr.BenchError, tdr.model_bench.BenchError, tdr.ReflectionError) as error:
         raise BenchError(f"reflection deck: {error}") from error
     write_pulses(os.path.join(folder, "pulses.csv"), pulses, pulses.facts)

@@ -3964,33 +3964,70 @@ which runs the same deck at the codes its short-mode training found.
    * - Figure (``signoff sim signoff/lane.toml tdr``, extracted drv_out)
      - tt
      - slow
-   * - term_code, termination p / n (ohm)
-     - 9, 50.13 / 50.01
-     - 2, 50.46 / 50.21
+     - fast
+     - cold
+     - hot
+   * - term_code
+     - 9
+     - 2
+     - 14
+     - 4
+     - 13
+   * - Termination p / n (ohm)
+     - 50.13 / 50.01
+     - 50.46 / 50.21
+     - 49.96 / 49.94
+     - 50.28 / 50.05
+     - 49.67 / 49.63
    * - Flight from the pads to the far end (ps)
      - 385.3
      - 385.1
-   * - Driver step, largest reflection at the pads (%), its time (ps)
-     - -59.09, 65.8
-     - -54.41, 65.2
-   * - Far step, largest reflection at the far end (%), its time (ps)
-     - -21.94, 16.8
-     - -21.95, 16.8
-   * - Far step, near end's echo (%), its time (ps)
-     - -18.02, 704.3
-     - -18.03, 704.3
+     - 385.9
+     - 384.8
+     - 385.7
+   * - Driver step, largest reflection at the pads (%)
+     - -59.09
+     - -54.41
+     - -61.93
+     - -60.29
+     - -56.12
+   * - Its time after the launch (ps)
+     - 65.8
+     - 65.2
+     - 66.2
+     - 65.2
+     - 65.1
+   * - Far step, largest reflection at the far end (%), at 16.8 ps
+     - -21.94
+     - -21.95
+     - -21.94
+     - -21.95
+     - -21.95
+   * - Far step, near end's echo (%), at 704.3 ps
+     - -18.02
+     - -18.04
+     - -18.01
+     - -18.02
+     - -18.03
    * - Far-end swing of the short preset (mVppd)
      - 311.8
      - 284.4
+     - 343.7
+     - 314.9
+     - 303.9
    * - CPU of the bench (s)
      - 99.6
      - 104.9
+     - 98.1
+     - 95.3
+     - 103.9
 
 The largest reflection of the driver step is the package's far side: its 120 fF ball and the 389 fF board
 via behind the 0.35 nH bond wire and 25 ps of 38 ohm line. The channel model sets that via at both ends of
 the short channel from its 4 dB loss target, so the same capacitance is the far step's first dip at 17 ps.
 The near end's echo is read from twice the flight less 2 UI on, and takes in the package, the pads and the
-driver.
+driver. Its peak is the near package's ball and via, about 65 ps ahead of the pads, so it hardly moves over
+the corners, and the pads' part follows at -14 to -12 % (740 to 780 ps at slow and fast).
 
 Termination sweep of the reflection bench
    The first cut read the termination from one DC sweep of term_code (in quarter codes, with the trim bits

@@ -46,7 +46,8 @@ def test_echo_time_and_size(progress):
 
 
 def test_peak_is_the_largest_size_in_either_order():
-    for echoes, expected in (([(300e-12, 0.10), (900e-12, -0.25)], -15.0), ([(300e-12, -0.25), (900e-12, 0.10)], -25.0)):
+    cases = (([(300e-12, 0.10), (900e-12, -0.25)], -15.0), ([(300e-12, -0.25), (900e-12, 0.10)], -25.0))
+    for echoes, expected in cases:
         time, voltage, current = port(echoes)
         value, _ = step_reflection(time, voltage, current, START, STOP).peak()
         assert value == pytest.approx(expected, abs=1e-6)
