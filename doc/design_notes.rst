@@ -3953,10 +3953,11 @@ plane steps from 2 to 3, and a 400 mV differential step with a 25 ps 20-80 % edg
 100 ohm steps the far end (read at the far end), 48 UI apart. The traces go to ``reflections.csv`` in the
 run folder, and ``make CORNER=slow tdr plots-tdr`` draws ``doc/plots/tdr.png``.
 
-The driver runs the short preset at the trim code whose worse side lies nearest 50 ohm. The bench finds it
+The bench runs the driver in the short preset at the trim code whose worse side lies nearest 50 ohm. The bench finds it
 by bisection on the mean of both pads, each probe one operating point and a 1 kHz AC run with 1 mA sunk
 from each pad, as the model bench reads the termination. The logic's own code comes from the model bench,
-which runs the same deck at the codes its short-mode training found.
+which runs the same deck at the codes its short-mode training found (term_code 1 at slow, where the
+bench's own search gives 2).
 
 .. list-table::
    :header-rows: 1
@@ -4056,8 +4057,8 @@ Conducting VCE in the short preset at cold
    the whole driver bench at cold in "Runs with both changes" and the 1.6 V limit. ngspice then aborted
    (``free(): invalid next size``) in the self-heated transient of the same walk, 20 CPU minutes into the
    run, so the bench's summary row was not printed. Heating lowers VBE, which lifts the emitters under the
-   same bases and lowers VCE. Because the units on in a plane are always 16, the high pad
-   sits at vcc - 25 ohm x I_full + 12.5 ohm x I_on and never above its full-swing level.
+   same bases and lowers VCE. Because the units on in a plane are always 16, the high pad sits at
+   vcc - 25 ohm x I_full + 12.5 ohm x I_on and never above its full-swing level.
 
 Short-channel eye at slow
    The model bench at slow (``signoff sim signoff/lane.toml model --corner slow``, extracted drv_out) trained
@@ -4069,9 +4070,10 @@ Short-channel eye at slow
    Each plane's symbol response carries an echo 10 to 12 UI after its cursor, the round trip between the
    far via and far end and the near end's package and pads, whose cursors add up to about a fifth of the
    main cursor. The peak-distortion eye counts every echo cursor at its worst, and 1 mV rms of noise at
-   Q 7.03 takes another 14 mV, so half of the current leaves no opening. The attempts below ran the reflection deck's plane steps at
-   slow (term_code 1) from scratch scripts around ``benches/tdr.py``. A split is given as units of the MSB
-   plane, and the LSB plane has the same split with its main fine code at 16 wherever the split allows.
+   Q 7.03 takes another 14 mV, so half of the current leaves no opening. The attempts below ran the
+   reflection deck's plane steps at slow (term_code 1) from scratch scripts around ``benches/tdr.py``. A
+   split is given as units of the MSB plane, and the LSB plane has the same split with its main fine code
+   at 16 wherever the split allows.
 
    .. list-table::
       :header-rows: 1
