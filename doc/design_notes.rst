@@ -4065,7 +4065,9 @@ Short-channel eye at slow
    the short mode to term_code 1 with the RTL's short preset and LSB main fine code 16, and gave a
    peak-distortion eye of -6.76 mV at SER 1e-12 against the specification's 10 mV (row ``short_model_eye``),
    with 35.7 mV by superposition over the 127 PRBS7 symbols and no bit error. The far-end swing is
-   282.1 mVppd. The short-mode training and deck added 60 s to the bench's 576 s of CPU.
+   282.1 mVppd. At tt the same bench gave -8.81 mV (36.4 mV by superposition, 311.8 mVppd, term_code 9).
+   The short-mode deck took 54 s of CPU at slow and 52 s at tt, and the short training about 6 s, out of
+   the bench's 576 s at slow and 405 s at tt.
 
    Each plane's symbol response carries an echo 10 to 12 UI after its cursor, the round trip between the
    far via and far end and the near end's package and pads, whose cursors add up to about a fifth of the
