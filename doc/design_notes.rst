@@ -4104,6 +4104,10 @@ Short-channel eye at slow
         - 372.3
         - 9.89
         - 84.5
+      * - 10.5 / 3.5 / 2
+        - 326.2
+        - 7.59
+        - 71.5
       * - 12 / 3 / 1
         - 417.7
         - 10.23
