@@ -4050,15 +4050,16 @@ Short mode in the model bench
 
 Conducting VCE in the short preset at cold
    A scratch copy of the driver bench's deck with the short preset in place of its half-swing preset (MSB
-   main 7, post 1, dump 8, LSB main 6 and fine 16, post 1, dump 8) ran once at cold through ``signoff sim``
+   main 7, post 1, dump 8, LSB main 6 and fine 16, post 1, dump 8) ran at cold through ``signoff sim``
    (extracted drv_out). Over the static states of the full-swing, short, one-dump-unit and long presets at
    term_code 0, the calibrated code and 15, the largest conducting VCE was 1.297, 1.321 and 1.346 V at iref
-   95, 100 and 105 uA. The short preset's walk through every transition gave 1.422 V, against 1.429 V for
-   the whole driver bench at cold in "Runs with both changes" and the 1.6 V limit. ngspice then aborted
-   (``free(): invalid next size``) in the self-heated transient of the same walk, 20 CPU minutes into the
-   run, so the bench's summary row was not printed. Heating lowers VBE, which lifts the emitters under the
-   same bases and lowers VCE. Because the units on in a plane are always 16, the high pad sits at
-   vcc - 25 ohm x I_full + 12.5 ohm x I_on and never above its full-swing level.
+   95, 100 and 105 uA. The short preset's walk through every transition gave 1.422 V, and the largest
+   conducting VCE over the whole bench was 1.429 V, as for the driver bench with its own presets at cold
+   in "Runs with both changes", against the 1.6 V limit. The largest conducting VBC was 0.235 V. The first
+   run of the copy aborted in ngspice (``free(): invalid next size``) after the self-heated transient of
+   the short preset's walk, 20 CPU minutes in, and the same deck run again finished in 22 minutes of wall
+   time beside other jobs. Because the units on in a plane are always 16, the high pad
+   sits at vcc - 25 ohm x I_full + 12.5 ohm x I_on and never above its full-swing level.
 
 Short-channel eye at slow
    The model bench at slow (``signoff sim signoff/lane.toml model --corner slow``, extracted drv_out) trained
