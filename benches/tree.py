@@ -53,12 +53,14 @@ MUX_CLOCK_GATES = {
 }
 # Nets of each tree stage, with its ser_mux2 count in a branch
 STAGES = {"ck250": 4, "ck500": 2, "ck1": 1}
+# Gates of one ser_retime on ck2, as (device, width in um, count)
+RETIME_CLOCK_GATES = [("sg13_lv_pmos", 2, 1), ("sg13_lv_pmos", 4, 1), ("sg13_lv_nmos", 1, 2)]
 OTHER_BRANCHES = 15
 
 BIAS_GUESS = {"vbh": 0.83, "vbn": 0.6, "vbq": 0.98, "vcas": 1.9}
 
-PROBES = ["v(ck2)", "v(ck1)", "v(ck250)", "v(line)", "v(receivedp)", "v(receivedn)", "v(received_ck2p)",
-          "v(received_ck2n)", "i(vbranch)", "i(vchain)"]
+PROBES = ["v(ck2)", "v(ck1)", "v(ck250)", "v(xbranch.serial)", "v(line)", "v(receivedp)", "v(receivedn)",
+          "v(received_ck2p)", "v(received_ck2n)", "i(vbranch)", "i(vchain)"]
 
 
 class BenchError(Exception):
@@ -99,6 +101,11 @@ def clock_loads():
                 name = f"xload_{stage}{suffix}_{kind}{str(width).replace('.', '_')}"
                 lines.append(f"{name} {rail} {stage}{suffix} {rail} {rail} {device} w={width}u l=0.13u "
                              f"m={count * muxes * OTHER_BRANCHES}")
+    for device, width, count in RETIME_CLOCK_GATES:
+        kind = "p" if "pmos" in device else "n"
+        rail = "load_vdd" if kind == "p" else "vss"
+        lines.append(f"xload_ck2_{kind}{str(width).replace('.', '_')} {rail} ck2 {rail} {rail} {device} "
+                     f"w={width}u l=0.13u m={count * OTHER_BRANCHES}")
     return lines
 
 
@@ -139,7 +146,8 @@ def deck_text(header, netlist, words, stop, bias):
     start = CK2_FIRST - CMOS_RAMP / 2
     lines += [f"vck2 ck2_source 0 pulse(0 {{vdd}} {start * 1e12:.2f}p {CMOS_RAMP * 1e12:.2f}p "
               f"{CMOS_RAMP * 1e12:.2f}p {(BIT / 2 - CMOS_RAMP) * 1e12:.2f}p {BIT * 1e12:.0f}p)",
-              f"rck2 ck2_source ck2 {SOURCE_OHMS}", "cwck2 ck2 vss 30f   ; wire, est.", ""]
+              f"rck2 ck2_source ck2 {SOURCE_OHMS}", "cwck2 ck2 vss 30f   ; wire, est.",
+              "cwck2spine ck2 vss 80f   ; wire, est. (to the 16 retiming flip-flops, about 400 um)", ""]
 
     # Chain, with the clock gates of the other branches
     lines.append("xchain ck2 ck1 ck1b ck500 ck500b ck250 ck250b chain_vdd vss ser_chain")
@@ -151,7 +159,7 @@ def deck_text(header, netlist, words, stop, bias):
         lines.append(input_source(f"vin{m}", f"in{m}_source", [word[m] for word in inputs]))
         lines.append(f"rin{m} in{m}_source in{m} {SOURCE_OHMS}")
     lines.append(wrapped("xbranch", [f"in{m}" for m in range(8)]
-                         + ["ck250 ck250b ck500 ck500b ck1 ck1b line branch_vdd vss ser_branch"]))
+                         + ["ck250 ck250b ck500 ck500b ck1 ck1b ck2 line branch_vdd vss ser_branch"]))
     lines += ["cwline line vss 20f   ; wire, est. (about 100 um to the retimer)", ""]
 
     # Retimer input: bias, the line's receiver and the plane's ck2 receivers
@@ -251,23 +259,35 @@ def wave(plot, name):
 
 
 def branch_timing(plot, vdd, start):
-    """Delays of the line edges from ck2, after start."""
+    """Delays of the line edges from the ck2 rise before the ck2 fall that launches them, after start."""
     time_axis, line = wave(plot, "v(line)")
     edges = crossings(time_axis, line, vdd / 2)
     edges = edges[edges > start]
     if edges.size < 8:
         raise BenchError(f"the line changed only {edges.size} times after {start * 1e9:.1f} ns")
-    ck1_edges = crossings(*wave(plot, "v(ck1)"), vdd / 2)
+    ck2_falls = crossings(*wave(plot, "v(ck2)"), vdd / 2, -1)
     ck2_rises = crossings(*wave(plot, "v(ck2)"), vdd / 2, 1)
-    return edges, launch_delays(edges, ck1_edges, ck2_rises)
+    return edges, launch_delays(edges, ck2_falls, ck2_rises)
 
 
 def branch_delay(folder, header, netlist, vdd):
-    """Mean delay of the branch's line from the ck2 rise that launches it, in seconds, from a short run at the
-    corner of header. The netlist must hold ser_mux2, ser_div2, bias and cml_in."""
+    """Mean delay of the branch's line from the ck2 rise before the ck2 fall that launches it, in seconds, from
+    a short run at the corner of header. The netlist must hold ser_mux2, ser_div2, ser_retime, bias and cml_in."""
     plot, _ = simulate(folder, header, netlist, DELAY_WORDS)
     _, delays = branch_timing(plot, vdd, FIRST_SAMPLE)
     return float(np.mean(delays))
+
+
+def retime_margins(plot, vdd, start):
+    """Least time from an edge of the last ser_mux2 to the ck2 fall after it, and from a ck2 fall to the
+    edge after it, after start."""
+    time_axis, serial = wave(plot, "v(xbranch.serial)")
+    edges = crossings(time_axis, serial, vdd / 2)
+    edges = edges[edges > start]
+    falls = crossings(*wave(plot, "v(ck2)"), vdd / 2, -1)
+    falls = falls[(falls > edges[0]) & (falls < edges[-1])]
+    setup, hold = capture_margins(edges, falls)
+    return float(np.min(setup)), float(np.min(hold))
 
 
 def check_input_timing(plot, vdd):
@@ -308,6 +328,11 @@ def measure(plot, vdd):
     window = (centres[compared[0] - offset] - BIT / 2, centres[compared[-1] - offset] + BIT / 2)
     progress(f"line bit n leaves in slot {-offset} + n after the first ck2 rise, {line_errors} line errors")
 
+    # Last stage against the retiming flip-flop's ck2 fall
+    retime_setup, retime_hold = retime_margins(plot, vdd, FIRST_SAMPLE)
+    progress(f"last ser_mux2 edges at least {retime_setup * 1e12:.1f} ps before and {retime_hold * 1e12:.1f} ps "
+             f"after a ck2 fall")
+
     # Captures where the first latches close, on the rise and the fall of the received ck2
     time_axis, received = wave(plot, "v(receivedp)")
     received = received - wave(plot, "v(receivedn)")[1]
@@ -344,6 +369,8 @@ def measure(plot, vdd):
         "bits_compared": COMPARED,
         "delay_ps": float(np.mean(delays[inside])) * 1e12,
         "delay_spread_ps": float(np.ptp(delays[inside])) * 1e12,
+        "retime_setup_ps": retime_setup * 1e12,
+        "retime_hold_ps": retime_hold * 1e12,
         "setup_ps": min(setups) * 1e12,
         "hold_ps": min(holds) * 1e12,
         "power_mw": supply_power(plot, "vbranch", vdd, *window) * 1e3,
@@ -371,7 +398,8 @@ def main():
 
     for name in ("bit_errors", "bits_compared"):
         print(f"{name} = {figures[name]}")
-    for name in ("delay_ps", "delay_spread_ps", "setup_ps", "hold_ps", "power_mw", "chain_power_mw"):
+    for name in ("delay_ps", "delay_spread_ps", "retime_setup_ps", "retime_hold_ps", "setup_ps", "hold_ps", "power_mw",
+                 "chain_power_mw"):
         print(f"{name} = {figures[name]:.3f}")
     print(f"divider_start_failures = {states - good}")
     print(f"cpu_s = {cpu + start_cpu:.1f}")

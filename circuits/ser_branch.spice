@@ -1,5 +1,5 @@
 * ser branch
-.subckt ser_branch in0 in1 in2 in3 in4 in5 in6 in7 ck250 ck250b ck500 ck500b ck1 ck1b out vdd vss
+.subckt ser_branch in0 in1 in2 in3 in4 in5 in6 in7 ck250 ck250b ck500 ck500b ck1 ck1b ck2 out vdd vss
 
 * 8:4 on ck250
 * Input m leaves m-th: the last stage alternates between the two halves of the tree, and each half
@@ -20,5 +20,10 @@ cweven even vss 5f   ; wire, est.
 cwodd odd vss 5f   ; wire, est.
 
 * 2:1 on ck1
-xlast even odd ck1 ck1b out vdd vss ser_mux2
+xlast even odd ck1 ck1b serial vdd vss ser_mux2
+cwserial serial vss 2f   ; wire, est.
+
+* retime on ck2
+* The line leaves on the ck2 fall, so its delay from ck2 no longer carries the divider chain's delay.
+xretime serial ck2 out vdd vss ser_retime
 .ends ser_branch

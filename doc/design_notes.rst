@@ -4033,20 +4033,26 @@ Serialiser tree
 ---------------
 
 One 8:1 branch (``circuits/ser_branch.spice``) is four, two and one ``ser_mux2`` on 250 MHz, 500 MHz and
-1 GHz. A ``ser_mux2`` samples both inputs on the rise of its clock through clocked-inverter flip-flops, holds
-b for one more half period, and sends a while the clock is low and b while it is high, so input m of a
-branch leaves m-th when the first stage pairs inputs m and m + 4. One chain of three ``ser_div2``
-(``circuits/ser_chain.spice``) makes every tree clock from ck2 for all 16 branches, and ck250b is clk_ser.
-The tree bench (``benches/tree.py``) runs one branch on that chain, with the clock gates of the other 15
-branches as kit devices of the same size on each clock net, into a real ``cml_in`` and the plane's two ck2
-receivers on the real bias. It compares 64 bits of the line with the PRBS7 MSB plane in the order of
+1 GHz, followed by one ``ser_retime`` flip-flop on ck2. A ``ser_mux2`` samples both inputs on the rise of
+its clock through clocked-inverter flip-flops, holds b for one more half period, and sends a while the clock
+is low and b while it is high, so input m of a branch leaves m-th when the first stage pairs inputs m and
+m + 4. The ``ser_retime`` master is a transmission gate open while ck2 is high, and its slave a clocked
+inverter, so the line leaves one clock-to-output delay after each ck2 fall whatever the divider chain's
+delay. One chain of three ``ser_div2`` (``circuits/ser_chain.spice``) makes every tree clock from ck2 for
+all 16 branches, and ck250b is clk_ser. The tree bench (``benches/tree.py``) runs one branch on that chain,
+with the clock gates of the other 15 branches as kit devices of the same size on each clock net (ck2
+included, with 80 fF of spine wiring), into a real ``cml_in`` and the plane's two ck2 receivers on the real
+bias. It compares 64 bits of the line with the PRBS7 MSB plane in the order of
 design review R5, and times the line's edges against the ck2 rise that launched them and against the rise
 and the fall of the received ck2, where the retimer's first latches close.
 
 The table gives one ``signoff sim signoff/lane.toml tree --corner CORNER`` run a corner on the committed
 circuits and bench, schematic, with two runs sharing the machine. Setup and hold are the least of both
 captures, the spread is the range of the line's edge delays, and the CPU is that of ngspice for the start
-check and the tree run. Sixteen branches and the chain draw about 5.9 mW at tt.
+check and the tree run. The last-stage column gives the least time from an edge of the last ``ser_mux2`` to
+the ck2 fall after it, and from a ck2 fall to the edge after it, at the ck2 node. Sixteen branches and the
+chain draw about 6.9 mW at tt. The ck2 clock inputs of the other 15 flip-flops are charged by the bench's
+ck2 source and are counted in neither power column.
 
 .. list-table::
    :header-rows: 1
@@ -4055,44 +4061,50 @@ check and the tree run. Sixteen branches and the chain draw about 5.9 mW at tt.
      - Bit errors / bits
      - Delay from ck2 (ps)
      - Edge spread (ps)
+     - Last stage to ck2 fall, before / after (ps)
      - Setup / hold (ps)
      - Branch / chain power (mW)
      - CPU (s)
    * - tt
      - 0 / 64
-     - 434.0
-     - 24.6
-     - 52.6 / 166.0
-     - 0.133 / 3.77
-     - 144
+     - 371.5
+     - 9.8
+     - 333.6 / 147.8
+     - 133.2 / 107.8
+     - 0.197 / 3.77
+     - 167
    * - slow
      - 0 / 64
-     - 601.6
-     - 26.3
-     - 128.7 / 91.0
-     - 0.119 / 3.29
-     - 133
+     - 411.0
+     - 16.7
+     - 167.9 / 303.1
+     - 86.0 / 148.5
+     - 0.177 / 3.28
+     - 150
    * - fast
      - 0 / 64
-     - 322.6
-     - 16.4
-     - 178.7 / 59.3
-     - 0.150 / 4.31
-     - 142
+     - 342.3
+     - 11.1
+     - 439.9 / 45.3
+     - 162.5 / 77.7
+     - 0.224 / 4.32
+     - 158
    * - cold
      - 0 / 64
-     - 591.3
-     - 22.8
-     - 144.8 / 88.0
-     - 0.116 / 3.29
-     - 157
+     - 408.7
+     - 11.6
+     - 168.9 / 292.5
+     - 92.0 / 147.4
+     - 0.175 / 3.29
+     - 167
    * - hot
      - 0 / 64
-     - 339.7
-     - 23.4
-     - 157.0 / 73.9
-     - 0.157 / 4.33
-     - 148
+     - 344.1
+     - 13.2
+     - 423.2 / 56.3
+     - 159.5 / 79.0
+     - 0.234 / 4.34
+     - 179
 
 Divider buffers slower than expected
    A fan-out-of-four inverter of sg13_lv takes 76 to 82 ps at tt in ngspice, about twice what the first
@@ -4133,20 +4145,27 @@ Divider start at mid-rail
    complement only after 2.6 ns, so the check's 1.5 ns window counted it as a failure. The check now reads
    from 3 ns on.
 
-Hand-off across corners (open)
-   The branch delay from ck2 is 322.6 ps at fast, 434.0 ps at tt and 601.6 ps at slow, a move of 279 ps
-   against the 200 ps that the architecture allows. At slow and cold the line's edges fall between the
-   rise and the fall of ck2, not between the fall and the next rise, and the branch sends each bit one ck2
-   period later (slot 21 in place of 20). Each line still meets its own latch (margins above), but the
-   retimer would then send each bit of lines 0 to 3 with the following bit of lines 4 to 7. Row
-   ``tree_delay`` (275 to 475 ps) fails there. The delay at slow is 1.86 times the delay at fast, so the
-   window, whose ends differ by a factor of 1.73, cannot hold it at both corners for any sizing. Launched
-   from the fall of ck2 instead, which adds a fixed 250 ps, the window would need the gates' own delay under
-   about 120 ps at fast, two or three stages of this path, which has seven (the divider's clock inverter and
-   slave, three buffer stages, the select and the output inverter). A scratch chain with one buffer stage
-   put ck1 about 110 ps earlier at tt and was not taken further for that reason. Closing the hand-off needs
-   a change of the architecture, for example first latches clocked through a CMOS copy of the tree's launch
-   path, so that both sides move together, or a line order chosen once at start-up for the corner's window.
+Hand-off across corners
+   The first branch sent its line straight from the last ``ser_mux2`` on ck1, so the delay from ck2 carried
+   the divider's clock inverter and slave, three buffer stages, the select and the output inverter. It was
+   322.6 ps at fast, 339.7 ps at hot, 434.0 ps at tt, 591.3 ps at cold and 601.6 ps at slow, a move of
+   279 ps against the 200 ps that the architecture allows. At slow and cold the edges fell between the rise
+   and the fall of ck2 and the branch sent each bit one ck2 period later, so row ``tree_delay`` (275 to
+   475 ps) failed there. The line is now retimed by ``ser_retime`` on the ck2 fall, so its delay is the
+   fixed half period plus three stages (the flip-flop's ckb inverter, slave and output). The delay runs from
+   342.3 ps at fast to 411.0 ps at slow, a move of 69 ps, and every corner sends line bit n in slot 21 + n.
+   The last ``ser_mux2`` still moves with the chain, but it changes between ck2 falls at every corner
+   (table above). The least margin is at fast, where it changes 45.3 ps after the ck2 fall that samples it.
+
+Retiming flip-flop sampling early
+   The first ``ser_retime`` had a clocked-inverter master behind an input inverter. In the tree bench at
+   slow it gave 16 bit errors, with 8.4 ps of setup and 2.8 ps of hold at the retimer. In a scratch deck of
+   the cell alone (ck2 through 50 ohm and 250 fF, 45 fF on the output, data moved in 25 ps steps) it gave
+   wrong bits for data changes from 75 to 175 ps after the ck2 rise at slow, so it sampled about 125 ps
+   before the ck2 fall, and the last ``ser_mux2`` changed 50 to 70 ps after the rise in that run. Doubling the
+   master's widths did not move that window. A transmission gate as master keeps the polarity of d without
+   the input inverter, and the same deck then gives wrong bits only for changes from about 175 to 250 ps
+   after the rise at slow and 200 to 250 ps at fast.
 
 
 Planted circuit faults
