@@ -4157,7 +4157,7 @@ Hand-off across corners
    The last ``ser_mux2`` still moves with the chain, but it changes between ck2 falls at every corner
    (table above). The least margin is at fast, where it changes 45.3 ps after the ck2 fall that samples it.
    The scratch deck of the next note shows at fast that a data change up to 50 ps after the ck2 fall still
-   delays the line's edge, by 11 ps at 50 ps and by 43 ps at 5 ps, and that bits are lost for changes from
+   delays the line's edge, by 11 ps at 50 ps and by 45 ps at 5 ps, and that bits are lost for changes from
    45 ps before the fall to 10 ps before it.
 
 Retiming flip-flop sampling early
