@@ -35,7 +35,6 @@ MAX_STEP = 4.5e-12
 # Pin timing, all as 50 % crossings in seconds
 CK4_0_RISE = 100e-12
 CK2_AFTER_CK4_0 = -50e-12
-DATA_AFTER_CK2 = 375e-12
 
 # Source edges, 20-80 % times stretched to full linear ramps
 CML_RAMP = 25e-12 / 0.6
@@ -200,12 +199,14 @@ def lane_pins():
     return [SUPPLY_NETS.get(pin, pin) for pin in match.group(1).split()]
 
 
-def deck_text(header, netlists, channel, stop, vectors, codes, nodeset=None, heating=None, analysis="tran"):
-    """Lane deck; codes maps each code pin to on or off, heating each driver HBT to its rise in K."""
+def deck_text(header, netlists, channel, stop, vectors, codes, line_delay, nodeset=None, heating=None,
+              analysis="tran"):
+    """Lane deck; codes maps each code pin to on or off, heating each driver HBT to its rise in K, and the
+    data lines change line_delay after each ck2 rise."""
     symbols = sent_symbols()
     msb, lsb = gray_planes(symbols)
     ck2_rise = CK4_0_RISE + CK2_AFTER_CK4_0
-    data_edge = ck2_rise + DATA_AFTER_CK2
+    data_edge = ck2_rise + line_delay
     pins = lane_pins()
     lines = ["* transmitter lane bench", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
@@ -450,12 +451,13 @@ def bias_guess(folder, header, netlist):
     return guesses
 
 
-def first_solve(folder, header, netlists, channel, devices, levels):
+def first_solve(folder, header, netlists, channel, devices, levels, line_delay):
     """Operating point that seeds the transient's nodes and sets the driver temperatures."""
     currents = [device.current_vector for device in devices if device.model == HBT]
     guesses = bias_guess(folder, header, netlists[0])
     with open(os.path.join(folder, "op.sp"), "w") as handle:
-        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, currents, levels, guesses, analysis="op"))
+        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, currents, levels, line_delay, guesses,
+                               analysis="op"))
     cpu = run_ngspice(folder, "op.sp", "op.log")
     plot = read_raw(os.path.join(folder, "op.raw"))[-1]
     # Transistor terminals only: KLU cannot add the diagonal a nodeset needs, and a net that
@@ -504,6 +506,21 @@ def block_power(folder, header, netlist, codes):
     return sum(power.values())
 
 
+def tree_line_delay(folder, header, netlist):
+    """Delay in s from a ck2 rise to the change of a tree branch's line, from the tree's own run."""
+    try:
+        from benches import tree
+    except ImportError as error:
+        raise BenchError(f"tree bench not importable: {error}") from error
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    tree_folder = os.path.join(folder, "tree")
+    os.makedirs(tree_folder, exist_ok=True)
+    try:
+        return tree.branch_delay(tree_folder, header, netlist, vdd)
+    except (tree.BenchError, tree.TimingError, RawError, SpiceError) as error:
+        raise BenchError(f"tree run failed: {error}") from error
+
+
 def main():
     parser = argparse.ArgumentParser(description="Whole transistor lane, PRBS7 through the long channel")
     parser.add_argument("--codes", help="codes JSON to run on in place of the model bench's (no model comparison)")
@@ -527,6 +544,11 @@ def main():
     if corner == POWER_CORNER:
         blocks = block_power(folder, header, netlist, codes)
 
+    # Line edges where one tree branch puts them at this corner
+    progress("timing one tree branch from ck2")
+    line_delay = tree_line_delay(folder, header, netlist)
+    progress(f"data lines change {line_delay * 1e12:.1f} ps after each ck2 rise")
+
     progress(f"flattening the lane for corner {corner}")
     pins = lane_pins()
     levels = pin_levels(pins, codes)
@@ -538,7 +560,7 @@ def main():
 
     # First solve
     progress("solving the operating point")
-    op_cpu, heating, nodes = first_solve(folder, header, netlists, channel, devices, levels)
+    op_cpu, heating, nodes = first_solve(folder, header, netlists, channel, devices, levels, line_delay)
     hottest = max(heating, key=heating.get)
     progress(f"driver devices start {min(heating.values()):.1f} to {heating[hottest]:.1f} K above ambient "
              f"(hottest {hottest}), set by dtemp")
@@ -546,7 +568,7 @@ def main():
     # PRBS run
     progress(f"running ngspice on {SYMBOLS} symbols")
     with open(os.path.join(folder, "lane.sp"), "w") as handle:
-        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, vectors, levels, nodes, heating))
+        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, vectors, levels, line_delay, nodes, heating))
     cpu = run_ngspice(folder)
     seconds = analysis_seconds(folder)
     progress(f"{seconds['points']:.0f} time points, {seconds['rejected']:.0f} rejected, "
@@ -567,6 +589,7 @@ def main():
     print(f"bits_compared = {result.bits_compared}")
     print(f"latency_ps = {result.latency_ps:.2f}")
     print(f"first_symbol = {result.first_symbol}")
+    print(f"line_delay_ps = {line_delay * 1e12:.1f}")
     print(f"eye_height_mv = {result.eye_height_mv:.2f}")
     print(f"eye_width_ui = {result.eye_width_ui:.4f}")
     print(f"overstress_devices = {report.count}")

@@ -137,8 +137,10 @@ start-up circuit is needed.
 Timing at the pins
 ------------------
 
-The lane bench places ``ck4_0`` rising 50 ps after ``ck2`` rising, and changes the data lines 125 ps before each
-``ck2`` rising edge, at every corner. An rppd in each retimer clock line delays the retimer's ck4 domain by
+The lane bench places ``ck4_0`` rising 50 ps after ``ck2`` rising. It changes the data lines where one tree
+branch changes its line at the same corner, timed from a short run of the tree inside the lane bench
+(342 to 411 ps after each ``ck2`` rising edge over the corners). The retimer bench checks its capture window
+around 375 ps after the ``ck2`` rise, with at least 95 ps to either edge. An rppd in each retimer clock line delays the retimer's ck4 domain by
 about 25 ps, so every retimer line changes inside its slot s + 2. The retimer bench prints the capture window
 of every line and the margin from the lane's offset to each of its edges.
 
@@ -1137,3 +1139,137 @@ The gearbox loads its hold registers on a ``clk_word`` edge and reads them on th
 comes with it, so timing must declare ``clk_ser`` as a clock generated from ``clk_word``'s source. Declared as
 asynchronous clocks, that path drops out of timing and a word can be sent half old.
 
+
+Serialiser tree
+---------------
+
+Each plane's 64 logic lines reach its eight 2 Gb/s lines through eight ``ser_branch`` blocks, each four,
+two and one ``ser_mux2`` on 250 MHz, 500 MHz and 1 GHz and a ``ser_retime`` flip-flop on the ck2 fall.
+Input m of branch j carries msb[8m+j] (likewise lsb) and is sent m-th. One chain of three ``ser_div2``
+(``ser_chain``) divides ck2 for all 16 branches and gives clk_ser (ck250b), so no branch can start in
+another phase. A ``ser_div2`` divides from any state of its loop and from mid-rail. Because the flip-flop
+launches every line from ck2 itself, the line's delay is half a ck2 period plus three gate stages and does
+not carry the divider chain. clk_word (125 MHz) is not built yet.
+
+The tree bench (``signoff sim signoff/lane.toml tree``) runs one branch as transistors on the shared chain,
+loaded with the clock gates of the other 15 branches and estimated wiring, from eight 250 Mb/s inputs
+through 50 ohm into a real ``cml_in``. The figures below come from one such run a corner on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Bit errors over 64 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Line delay from ck2 rising (ps), row ``tree_delay`` 275 to 475
+     - 371.5
+     - 411.0
+     - 342.3
+     - 408.7
+     - 344.1
+   * - Setup / hold at the received ck2 (ps), rows ``tree_setup`` and ``tree_hold`` at least 25
+     - 133.2 / 107.8
+     - 86.0 / 148.5
+     - 162.5 / 77.7
+     - 92.0 / 147.4
+     - 159.5 / 79.0
+   * - Last mux to the ck2 fall, before / after (ps)
+     - 333.6 / 147.8
+     - 167.9 / 303.1
+     - 439.9 / 45.3
+     - 168.9 / 292.5
+     - 423.2 / 56.3
+   * - Branch / chain power (mW)
+     - 0.197 / 3.77
+     - 0.177 / 3.28
+     - 0.224 / 4.32
+     - 0.175 / 3.29
+     - 0.234 / 4.34
+
+The flip-flop's hold is smallest at fast, where the last mux changes 45 ps after the ck2 fall that samples
+it. The ck2 drive of the 16 flip-flops' clock inputs comes from the bench's ck2 source and is in neither
+power column.
+
+Energy
+------
+
+The energy per bit is the lane's static supply power at the trained codes, summed leaf cell by leaf cell
+with each cell on supplies of its own, plus 16 tree branches and the divider chain from the tree's own run,
+divided by 32 Gb/s. CML currents do not depend on the data, so a static state gives their mean. The model
+bench prints the sum as ``model.energy_pj_per_bit`` at tt (row ``energy``) and writes the table to
+``energy/energy.csv`` in its run folder. The figures below come from ``signoff sim signoff/lane.toml model
+--corner tt`` on the schematic with the extracted drv_out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Power (mW)
+     - Share (%)
+   * - Retimers and cml_in
+     - 114.41
+     - 30.6
+   * - Clock buffers (clk_buf, clk2_buf)
+     - 74.38
+     - 19.9
+   * - Slot pulses
+     - 57.74
+     - 15.5
+   * - Driver tails, dump and termination
+     - 42.12
+     - 11.3
+   * - mux4
+     - 38.65
+     - 10.3
+   * - Pre-drivers
+     - 36.34
+     - 9.7
+   * - Bias
+     - 3.18
+     - 0.9
+   * - Calibration blocks, idle
+     - 0.79
+     - 0.2
+   * - Tree branches, 16
+     - 2.12
+     - 0.6
+   * - Tree divider chain
+     - 3.77
+     - 1.0
+   * - Total
+     - 373.50
+     - 100
+   * - Energy per bit
+     - 11.67 pJ/bit
+     -
+
+The lane bench measures 375.4 mW drawn from both supplies at tt over the compared symbols (run of ``.ci/run``
+on commit 78802dc), without the tree.
+
+Short-channel mode
+------------------
+
+In short mode the logic loads the short preset, which steers 8 of the 16 units of each plane into the dump
+pair, and trains the termination and trim as in long mode. The reflection bench (``signoff sim
+signoff/lane.toml tdr``) steps each plane of the calibrated extracted driver into pad_esd and the short
+channel, and steps the far end into the channel, and prints the reflection at each end against time. The
+model bench takes the short mode's pulse responses from the same deck at the codes its short-mode training
+found, so they carry the channel's reflections, and prints ``model.short_eye_height_1e12_mv``.
+
+.. image:: plots/tdr.png
+
+At slow the short preset gives a peak-distortion eye of -6.76 mV at SER 1e-12 (1 mV rms noise, 0.5 ps rms RJ,
+0.05 UI DJ), 35.7 mV by superposition over the 127 PRBS7 symbols and 282.1 mVppd at the far end, against
+the 10 mV of row ``short_model_eye``. The echo 10 to 12 UI after each cursor, from the package and via at
+both ends of the short channel, closes the eye at half swing. Splits of the plane's current reach 10 mV only
+from 15 of 16 units on. The row is listed in ``signoff/pending``. The largest conducting driver VCE at cold
+in the short preset is 1.429 V, as in long mode.

@@ -128,7 +128,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - high
      - One divider chain shared by every branch and by clk_ser; the tree bench loads it with the clock
        inputs and wiring of the other 15 branches.
-     - Not built yet: tree bench (pending ``ser_div2`` and ``r2-shared-divider``).
+     - Tree bench (``benches/tree.py``) at every corner: one branch on the shared ``ser_chain`` loaded with
+       the clock gates of the other 15 branches, rows ``tree_prbs``, ``tree_bits`` and
+       ``tree_divider_start`` (every start state of ``ser_div2`` divides).
    * - R3
      - No bench put the extracted driver into the eye, swing and return-loss rows, so 120 fF of wiring
        would pass as 9.0 dB return loss instead of 6.6 dB.
@@ -152,8 +154,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - Input m of branch j takes msb[8m+j] (likewise lsb) and is sent m-th; the logic bench and the tree
        bench use this one map.
      - Logic bench cases ``gearbox_order`` (six random words) and ``prbs7_order`` (three periods against
-       the PRBS7 reference), which rebuild the serial order through that map. The tree bench is not
-       built yet (pending ``r5-line-order`` for its part).
+       the PRBS7 reference), which rebuild the serial order through that map. The tree bench compares its
+       branch's line with the PRBS7 plane in that order (rows ``tree_prbs`` and ``tree_bits``), and
+       ``tests/test_serial.py`` fails on a rotated or swapped order.
    * - L1
      - With iref at 0, or with vdd late, about 230 sg13_lv devices pass 1.32 V, because the tails that hang
        from emitters and follower outputs rise towards vcc.
@@ -319,8 +322,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        first current. Block currents at tt are recorded in the design notes.
      - Lane bench figure ``block_power_mw`` at tt (372.8 mW from the schematic: bias 2.4, each retimer
        87.9, FFE 123.7, driver 70.8, made by the model bench before the run moved), beside the lane bench's
-       ``power_mw``. The tree and the calibration blocks are not built yet, so the specification's energy
-       row stays open.
+       ``power_mw``. The model bench now sums every leaf cell on supplies of its own with the 16 tree
+       branches and the divider chain from the tree's own run, and prints ``model.energy_pj_per_bit`` at
+       tt (row ``energy``, 11.67 pJ/bit in a ``signoff sim`` run before the tree's retiming flip-flop).
 
        Block power sum against the lane's supply power at tt, both in the lane bench.
    * - C1
@@ -517,3 +521,22 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - Later work, not a repair: read the levels with more resolution so the trim lands within 0.3 % of
        RLM.
      - Rows ``rlm`` and ``rlm_untrimmed`` at every corner and ``rlm_mismatch`` over the samples.
+   * - S1
+     - The branch's line left its last ``ser_mux2`` on the divided 1 GHz clock, so its delay from ck2
+       carried the divider chain and moved 279 ps over the corners (322.6 ps at fast, 601.6 ps at slow)
+       against the 200 ps that the retimer's window leaves. At slow and cold each bit left one ck2 period
+       later, outside the window.
+     - high
+     - Each branch ends in a ``ser_retime`` flip-flop on the ck2 fall, so the delay is half a period plus
+       three gate stages (342.3 ps at fast to 411.0 ps at slow). The lane bench times one branch at its
+       corner and changes its data lines at that delay.
+     - Tree bench at every corner, rows ``tree_delay`` (275 to 475 ps), ``tree_prbs``, ``tree_setup`` and
+       ``tree_hold``. Lane bench figure ``lane.line_delay_ps``.
+   * - S2
+     - In short mode at half swing the echo from the package and via at both ends of the short channel,
+       10 to 12 UI after each cursor, closes the peak-distortion eye at slow (-6.76 mV against 10 mV).
+     - high
+     - None yet. Splits of the plane's current reach 10 mV only from 15 of 16 units on (design notes,
+       "Reflection bench and the short-channel mode").
+     - Reflection bench (``benches/tdr.py``) at every corner and row ``short_model_eye`` of the model bench,
+       listed in ``signoff/pending``.
