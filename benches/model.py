@@ -82,6 +82,8 @@ NO_PLAIN_NEWTON = ".option noopiter"
 OUTPUT_STAGE = "drv_out"
 NOT_TAILS = ("drv_pre", "drv_out", "pad_esd")
 ENERGY_CORNER = "tt"
+# The short-channel eye is judged at slow only, so the short mode runs there
+SHORT_CORNERS = ("slow",)
 
 
 class BenchError(Exception):
@@ -1134,7 +1136,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    result = run(folder, header, netlist, corner)
+    result = run(folder, header, netlist, corner, short=corner in SHORT_CORNERS)
     figures = list(result.figures)
     if corner == ENERGY_CORNER:
         figures += energy_figures(folder, header, netlist, result.codes)
