@@ -81,5 +81,16 @@ plots-bathtub: channels layout
 	-signoff sim signoff/lane.toml model --corner slow --out build/signoff/model_slow
 	$(PYTHON) scripts/plot_bathtub.py --corner slow
 
+# Logic through the stock OpenROAD flow, work in build/flow
+NUM_CORES ?= $(shell nproc)
+
+.PHONY: flow plots-flow
+
+flow:
+	NUM_CORES=$(NUM_CORES) $(PYTHON) flow/run.py
+
+plots-flow:
+	$(PYTHON) scripts/plot_flow.py
+
 clean:
 	rm -rf build
