@@ -3937,3 +3937,49 @@ Logic bench in signoff's copy of the project
    failed row. Every bench that imports the model package now puts the root first and benches/ last. With
    the copy's PYTHONPATH the logic bench fails only ``r4_past_zero`` with the fault applied and passes every
    case without it.
+
+
+Logic flow
+----------
+
+The logic (top tx_logic) goes through the kit's stock OpenROAD-flow-scripts on ihp-sg13g2 by
+``python3 flow/run.py`` (``make flow``, which passes NUM_CORES). The script runs each stage with its work under
+``build/flow`` and prints the figures of rows ``flow_*`` from the flow's own reports: routing violations from the
+detailed router's metrics, each corner's worst setup and hold path from ``6_corner_slack.rpt``, the derate from
+the final SDC, and area, cell count and power from the final report. Synthesis reads the SystemVerilog with the
+slang front end built into yosys (SYNTH_HDL_FRONTEND = slang).
+
+clk_word (8 ns) is a clock on its port, and clk_ser is generated from it with ``-multiply_by 2``, so the
+gearbox's crossing from the hold registers is timed on aligned edges. The timer warns that no path joins the
+two ports (STA-1062), because the divider chain lies outside the block, and each clock then starts at its own
+port. reset_n and cmp_out are false paths from their ports, which reach only the first stage of their
+synchronisers. Ports are budgeted 2 ns (1 ns for msb and lsb) against the registers' mean clock arrival. The
+flow therefore reads the SDC again once the tree is built and repairs timing there (SKIP_CTS_REPAIR_TIMING,
+POST_CTS_TCL). Both Liberty corners are loaded in every step with a 5 % derate early and late, and repair keeps
+50 ps of setup and hold margin. The flow's metrics give only the worst slack over both corners, so a hook
+after the final report writes each corner's worst paths apart, from the same session after extraction.
+
+The figures below come from one run of every stage at NUM_CORES=2 with the configuration of commit 8c4de62,
+timed on the layout that OpenRCX extracted after detailed routing.
+
+=============================  ==========  ==========
+Figure                         slow        fast
+=============================  ==========  ==========
+Worst setup slack (ns)         0.59        2.54
+Worst hold slack (ns)          0.20        0.06
+Power (mW)                     20.1        30.9
+=============================  ==========  ==========
+
+Routing ended with 0 violations after 17 iterations. The block holds 7,893 cells (1,045 flip-flops) in
+129,918 um2 on a core of 318,467 um2. Power is the flow's estimate at its default activity. The worst setup path
+at slow runs inside the training sequencer, and the worst hold paths at both corners are the reset
+synchronisers' second stages.
+
+Routing time at 35 % utilisation
+   The run above took about 50 minutes of wall time and 4,270 CPU s with two threads on a loaded host, of
+   which detailed routing took 3,454 CPU s. Its first three iterations took 13 to 15 CPU minutes each, with
+   2,853, 1,367 and 1,144 violations, mostly Metal2 shorts and spacing, although global routing used only 30 %
+   of Metal2 and 24 % of Metal3. The flow has therefore not been shown to fit 15 minutes on eight cores. With
+   a utilisation of 55 % and a place density of 0.65, global routing fell from 418,780 to 397,951 um, but the
+   first detailed-routing iteration had not ended after 7 minutes 20 s, and the bench's 20-minute time-out
+   stopped the run. The configuration stays at 35 %, and the bench is given 60 minutes.
