@@ -116,7 +116,7 @@ def main():
     parser.add_argument("--figures-only", action="store_true", help="read the reports of the last run")
     arguments = parser.parse_args()
 
-    # Run every stage afresh
+    # Run the stages, which make skips where up to date
     if not arguments.figures_only:
         home = flow_home()
         cores = os.environ.get("NUM_CORES") or str(os.cpu_count())
