@@ -3959,8 +3959,9 @@ POST_CTS_TCL). Both Liberty corners are loaded in every step with a 5 % derate e
 50 ps of setup and hold margin. The flow's metrics give only the worst slack over both corners, so a hook
 after the final report writes each corner's worst paths apart, from the same session after extraction.
 
-The figures below come from one run of every stage at NUM_CORES=2 with the configuration of commit 8c4de62,
-timed on the layout that OpenRCX extracted after detailed routing.
+The figures below come from ``signoff sim signoff/lane.toml flow --corner tt --out build/signoff/flow`` with
+NUM_CORES=2 on the configuration of commit 8c4de62, which met every ``flow_*`` row. They are timed on the layout
+that OpenRCX extracted after detailed routing. An earlier run of the same configuration gave the same figures.
 
 =============================  ==========  ==========
 Figure                         slow        fast
@@ -3976,8 +3977,8 @@ at slow runs inside the training sequencer, and the worst hold paths at both cor
 synchronisers' second stages.
 
 Routing time at 35 % utilisation
-   The run above took about 50 minutes of wall time and 4,270 CPU s with two threads on a loaded host, of
-   which detailed routing took 3,454 CPU s. Its first three iterations took 13 to 15 CPU minutes each, with
+   The run above took 2,333 s of wall time and 4,142 CPU s with two threads on a shared host, and the earlier
+   run's detailed routing alone took 3,454 CPU s. Its first three iterations took 13 to 15 CPU minutes each, with
    2,853, 1,367 and 1,144 violations, mostly Metal2 shorts and spacing, although global routing used only 30 %
    of Metal2 and 24 % of Metal3. The flow has therefore not been shown to fit 15 minutes on eight cores. With
    a utilisation of 55 % and a place density of 0.65, global routing fell from 418,780 to 397,951 um, but the
