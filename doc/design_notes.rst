@@ -3971,14 +3971,14 @@ Worst hold slack (ns)          0.20        0.06
 Power (mW)                     20.1        30.9
 =============================  ==========  ==========
 
-Routing ended with 0 violations after 17 iterations. The block holds 7,893 cells (1,045 flip-flops) in
+Detailed routing reached 0 violations in its 17th iteration. The block holds 7,893 cells (1,045 flip-flops) in
 129,918 um2 on a core of 318,467 um2. Power is the flow's estimate at its default activity. The worst setup path
 at slow runs inside the training sequencer, and the worst hold paths at both corners are the reset
 synchronisers' second stages.
 
 Routing time at 35 % utilisation
-   The run above took 2,333 s of wall time and 4,142 CPU s with two threads on a shared host, and the earlier
-   run's detailed routing alone took 3,454 CPU s. Its first three iterations took 13 to 15 CPU minutes each, with
+   The run above took 2,333 s of wall time and 4,142 CPU s with two threads on a shared host, of which detailed
+   routing took 3,202 CPU s. Its first three iterations took 13 to 15 CPU minutes each in the earlier run, with
    2,853, 1,367 and 1,144 violations, mostly Metal2 shorts and spacing, although global routing used only 30 %
    of Metal2 and 24 % of Metal3. The flow has therefore not been shown to fit 15 minutes on eight cores. With
    a utilisation of 55 % and a place density of 0.65, global routing fell from 418,780 to 397,951 um, but the
