@@ -89,5 +89,16 @@ tdr: channels layout
 plots-tdr:
 	$(PYTHON) scripts/plot_tdr.py --corner $(CORNER) --csv build/signoff/tdr_$(CORNER)/spec/tdr/$(CORNER)/reflections.csv
 
+# Logic through the stock OpenROAD flow, work in build/flow
+NUM_CORES ?= $(shell nproc)
+
+.PHONY: flow plots-flow
+
+flow:
+	NUM_CORES=$(NUM_CORES) $(PYTHON) flow/run.py
+
+plots-flow:
+	$(PYTHON) scripts/plot_flow.py
+
 clean:
 	rm -rf build
