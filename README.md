@@ -1,11 +1,13 @@
 # budgettransmit
 
-budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 process. Its fast path is npn13G2 CML at 2.5 V, and its serialiser and control are sg13_lv CMOS at 1.2 V. The output stage sums six segmented HBT pairs into a 3-tap FFE (pre, main, post), with MSB at twice the LSB weight, and a common-mode dump pair per plane keeps 16 units on in every mode. It drives the pads through an rppd termination with a 4-bit trim behind 150 fF of ESD per side. SystemVerilog logic calibrates the termination and trims the level ratio around a Python peak-distortion model whose parameters come from transistor runs at the same corner, and the transistor lane then runs on the codes the logic found. Every block is a hand-written ngspice subcircuit under `circuits/`.
+budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 process. Its fast path is npn13G2 CML at 2.5 V, and its serialiser and control are sg13_lv CMOS at 1.2 V. The output stage sums six segmented HBT pairs into a 3-tap FFE (pre, main, post), with MSB at twice the LSB weight, and a common-mode dump pair per plane keeps 16 units on in every mode. It drives the pads through an rppd termination with a 4-bit trim behind 150 fF of ESD per side. SystemVerilog logic calibrates the termination and trims the level ratio around a Python peak-distortion model whose parameters come from transistor runs at the same corner, and the transistor lane then runs on the codes the logic found. A CMOS latch-mux tree serialises each plane's 64 lines to eight 2 Gb/s lines on one shared divider chain. Every block is a hand-written ngspice subcircuit under `circuits/`.
 
 ```
  word[255:0] @125 MHz
       |
  [tx_logic: gearbox, Gray map, PRBS7, training, registers] <-- cmp_out (model readout of the measured calibration blocks)
+      | 2 x 64 lines @250 Mb/s                  clk_ser <------+
+ [ser_branch x16: ser_mux2 4+2+1, ser_retime on ck2] <-- [ser_chain: ser_div2 x3] <-- ck2
       | d_msb[7:0], d_lsb[7:0] @2 Gb/s (CMOS)     ck2 (CMOS)       ck4_0/90/180/270 (CML)     iref
       |        codes: presets, dump, trim, term_code                                              |
  [cml_in x16] ------------------------- [cml_in] -> [clk2_buf per plane]                       [bias: vbh, vbn, vbq, vcas]
