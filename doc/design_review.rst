@@ -137,7 +137,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - high
      - An analog configuration for drv_out, and model and lane benches that include its extracted
        netlist and fail when it is missing or older than the layout.
-     - Not built yet: layout of drv_out (pending ``drv_out-layout`` and ``r3-extracted-driver``).
+     - ``signoff run signoff/drv_out.toml`` (DRC, LVS and extraction of the drawn output stage, its
+       termination rows). Every bench that holds drv_out simulates its extraction with the HBTs' thermal
+       parameters put back.
    * - R4
      - With a preset whose LSB main fine code is 0, the level trim cannot lower the LSB weight and
        saturates, leaving RLM near 0.93.
@@ -502,8 +504,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - low
      - The driver code pins and the ladder code come from flip-flops. The gearbox's comment and the
        datasheet state that ``clk_ser`` must be declared as generated from ``clk_word``'s source.
-     - The logic bench on the registered outputs (every case). The crossing is covered by the flow's hold
-       slack at fast, which is not built yet (pending ``flow``).
+     - The logic bench on the registered outputs (every case). ``make flow`` times the crossing with
+       clk_ser generated from clk_word (0.88 ns of setup slack at slow, and every flow row met), but CI does
+       not run the flow yet (pending ``flow``).
    * - T9
      - Four statements of the documents differ from the code or the run (the eye plot's title, the
        termination search, the average pad current, the MSB and LSB row order), and C2 and C3 claimed
