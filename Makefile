@@ -83,3 +83,26 @@ plots-bathtub: channels layout
 
 clean:
 	rm -rf build
+
+# Shortest bench of each block at the crossed corners of sweeps/crossed.toml, outside CI, one folder a
+# corner, and the driver at slow_cold_high alone because its bench takes 9 to 19 minutes a corner.
+# signoff sim exits non-zero on a missed row, so every run goes on and build/crossed/summary.md gathers
+# the tables of rows met and missed.
+CROSSED_CORNERS ?= fast_hot_low slow_cold_high fast_devices_slow_rc slow_devices_fast_rc
+CROSSED_BENCHES ?= retimer mux4 calref calfront calkick model
+CROSSED_JOBS ?= 2
+
+.PHONY: crossed
+crossed: ladder layout
+	mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+		signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $$corner -j $(CROSSED_JOBS) \
+			--out build/crossed/$$corner > build/crossed/$$corner.log 2>&1; \
+		echo "$$corner: signoff sim exit $$?"; \
+	done
+	-signoff sim sweeps/crossed.toml driver --corner slow_cold_high --out build/crossed/driver_slow_cold_high \
+		> build/crossed/driver_slow_cold_high.log 2>&1
+	for folder in $(CROSSED_CORNERS) driver_slow_cold_high; do \
+		printf '\n## %s\n\n' $$folder; \
+		grep -v 'not measured' build/crossed/$$folder/spec/table.md; \
+	done > build/crossed/summary.md
