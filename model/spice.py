@@ -73,11 +73,12 @@ def run(folder, deck, report=print):
     report(f"{deck}: ngspice took {time.time() - started:.0f} s wall, {cpu:.0f} s CPU")
     with open(log_path) as log:
         text = log.read()
-    # Gmin and source stepping print singular-matrix warnings on the way to an operating point,
-    # so only errors, aborts and a collapsed time step count as failures.
+    # Gmin and source stepping print singular-matrix and missing-pivot warnings on the way to an
+    # operating point, so only errors, aborts and a collapsed time step count as failures.
     failures = [line for line in text.splitlines()
                 if re.search(r"^\s*error\b|aborted|timestep too small|no such vector|"
-                             r"could not find|unknown parameter|not found", line, re.IGNORECASE)]
+                             r"could not find|unknown parameter|not found", line, re.IGNORECASE)
+                and not re.search(r"Warning: spfactor\.c, \d+, Pivot for step", line)]
     if result.returncode != 0 or failures:
         raise SpiceError(f"{deck} failed (exit {result.returncode}): {' | '.join(failures[:5])}")
     return cpu
