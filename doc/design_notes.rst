@@ -3994,13 +3994,14 @@ is run at slow_cold_high alone, because it takes 9 to 19 minutes a corner and it
 highest at -20 C (1.410 V at cold and 1.442 V at fast, see "Driver bench operating points"). The lane
 and power-up benches are not run at the crossed corners, because they take 50 and 60 minutes a corner.
 
-Every row a crossed corner can judge was read at it, from the schematic for the retimer, mux4 and
-calibration benches, and with drv_out from its extraction for the driver and model benches. Each figure
-comes from ``signoff sim sweeps/crossed.toml BENCH --corner CORNER``, one bench and corner a run and two
-runs at a time, out folder ``build/crossed/CORNER_BENCH``. The calref, calfront, calkick and mux4 figures
-at fast_hot_low come from one run of the four with ``-j 2`` (out folder
-``build/crossed/probe_fast_hot_low``). The machine carried a load of 9 to 14 on its eight cores
-throughout, so the wall times are long.
+Each run judged every row of its bench at the crossed corner, rows limited to one locked corner included,
+from the schematic for the retimer, mux4 and calibration benches, and with drv_out from its extraction for
+the driver and model benches. Each figure comes from ``signoff sim sweeps/crossed.toml BENCH --corner
+CORNER``, one bench and corner a run and two runs at a time, out folder ``build/crossed/CORNER_BENCH``.
+The calref, calfront, calkick and mux4 figures at fast_hot_low come from one run of the four with ``-j 2``
+(out folder ``build/crossed/probe_fast_hot_low``). The machine carried a load of 9 to 14 on its eight
+cores throughout, so the wall times are long, and the calkick run at fast_devices_slow_rc was held for
+about five minutes while scratch decks ran.
 
 .. csv-table::
    :header: "Bench", "Corner", "Rows met", "Rows missed", "Wall"
