@@ -4009,6 +4009,7 @@ about five minutes while scratch decks ran.
    "retimer", "fast_hot_low", "7", "retimer_window, retimer_offset_early, retimer_offset_late", "31 min"
    "retimer", "slow_cold_high", "9", "retimer_lv_peak", "29 min"
    "retimer", "fast_devices_slow_rc", "10", "none", "18 min"
+   "retimer", "slow_devices_fast_rc", "10", "none", "14 min"
    "mux4", "fast_hot_low", "8", "none", "18 min for four"
    "mux4", "slow_cold_high", "8", "none", "2 min"
    "mux4", "fast_devices_slow_rc", "8", "none", "2 min"
@@ -4034,18 +4035,18 @@ run, for lack of time.
 
 Retimer
    .. csv-table::
-      :header: "Row", "Limit", "fast_hot_low", "slow_cold_high", "fast_devices_slow_rc"
+      :header: "Row", "Limit", "fast_hot_low", "slow_cold_high", "fast_devices_slow_rc", "slow_devices_fast_rc"
 
-      "retimer_window", "min 80 ps", "20 (missed)", "240", "245"
-      "retimer_ck2_edge", "max 62.5 ps", "41.87", "47.14", "40.53"
-      "retimer_lv_peak", "max 1.32 V", "1.177", "1.332 (missed)", "1.279"
-      "retimer_hv_peak", "max 3.6 V", "1.639", "1.765", "1.697"
-      "retimer_tail_headroom", "min 0.2 V", "0.5192", "0.4872", "0.4522"
-      "retimer_vbc", "max 0.4 V", "0.301", "0.3597", "0.3696"
-      "retimer_vce", "max 1.6 V", "1.399", "1.577", "1.491"
-      "retimer_offset_early", "min 40 ps", "20 (missed)", "130", "140"
-      "retimer_offset_late", "min 40 ps", "0 (missed)", "110", "105"
-      "retimer_line_slot", "min 10 ps", "22.48", "27.6", "24.09"
+      "retimer_window", "min 80 ps", "20 (missed)", "240", "245", "240"
+      "retimer_ck2_edge", "max 62.5 ps", "41.87", "47.14", "40.53", "46.98"
+      "retimer_lv_peak", "max 1.32 V", "1.177", "1.332 (missed)", "1.279", "1.274"
+      "retimer_hv_peak", "max 3.6 V", "1.639", "1.765", "1.697", "1.674"
+      "retimer_tail_headroom", "min 0.2 V", "0.5192", "0.4872", "0.4522", "0.489"
+      "retimer_vbc", "max 0.4 V", "0.301", "0.3597", "0.3696", "0.2916"
+      "retimer_vce", "max 1.6 V", "1.399", "1.577", "1.491", "1.494"
+      "retimer_offset_early", "min 40 ps", "20 (missed)", "130", "140", "130"
+      "retimer_offset_late", "min 40 ps", "0 (missed)", "110", "105", "110"
+      "retimer_line_slot", "min 10 ps", "22.48", "27.6", "24.09", "25.59"
 
 Mux4
    .. csv-table::
