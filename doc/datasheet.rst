@@ -1153,7 +1153,8 @@ not carry the divider chain. clk_word (125 MHz) is not built yet.
 
 The tree bench (``signoff sim signoff/lane.toml tree``) runs one branch as transistors on the shared chain,
 loaded with the clock gates of the other 15 branches and estimated wiring, from eight 250 Mb/s inputs
-through 50 ohm into a real ``cml_in``. The figures below come from one such run a corner on the schematic.
+through 50 ohm into a real ``cml_in``. The figures below come from the tree bench in the run of ``.ci/run``
+on commit 2657e33, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1206,8 +1207,8 @@ The energy per bit is the lane's static supply power at the trained codes, summe
 with each cell on supplies of its own, plus 16 tree branches and the divider chain from the tree's own run,
 divided by 32 Gb/s. CML currents do not depend on the data, so a static state gives their mean. The model
 bench prints the sum as ``model.energy_pj_per_bit`` at tt (row ``energy``) and writes the table to
-``energy/energy.csv`` in its run folder. The figures below come from ``signoff sim signoff/lane.toml model
---corner tt`` on the schematic with the extracted drv_out.
+``energy/energy.csv`` in its run folder. The figures below come from the model bench at tt in the run of
+``.ci/run`` on commit 2657e33, on the schematic with the extracted drv_out.
 
 .. list-table::
    :header-rows: 1
@@ -1223,7 +1224,7 @@ bench prints the sum as ``model.energy_pj_per_bit`` at tt (row ``energy``) and w
      - 19.9
    * - Slot pulses
      - 57.74
-     - 15.5
+     - 15.4
    * - Driver tails, dump and termination
      - 42.12
      - 11.3
@@ -1240,20 +1241,20 @@ bench prints the sum as ``model.energy_pj_per_bit`` at tt (row ``energy``) and w
      - 0.79
      - 0.2
    * - Tree branches, 16
-     - 2.12
-     - 0.6
+     - 3.16
+     - 0.8
    * - Tree divider chain
      - 3.77
      - 1.0
    * - Total
-     - 373.50
+     - 374.54
      - 100
    * - Energy per bit
-     - 11.67 pJ/bit
+     - 11.70 pJ/bit
      -
 
-The lane bench measures 375.4 mW drawn from both supplies at tt over the compared symbols (run of ``.ci/run``
-on commit 78802dc), without the tree.
+In the same run the lane bench measured 375.3 mW drawn from both supplies at tt over the compared symbols,
+without the tree.
 
 Short-channel mode
 ------------------
@@ -1273,3 +1274,60 @@ the 10 mV of row ``short_model_eye``. The echo 10 to 12 UI after each cursor, fr
 both ends of the short channel, closes the eye at half swing. Splits of the plane's current reach 10 mV only
 from 15 of 16 units on. The row is listed in ``signoff/pending``. The largest conducting driver VCE at cold
 in the short preset is 1.429 V, as in long mode.
+
+Routed logic
+------------
+
+The logic (top ``tx_logic``) goes through the kit's stock OpenROAD flow with ``make flow`` (``flow/run.py``,
+work under ``build/flow``). Its constraints time ``clk_word`` at 125 MHz and ``clk_ser`` at 250 MHz as a
+clock generated from it, take ``cmp_out`` and ``reset_n`` as asynchronous inputs into their synchronisers,
+and load the kit's slow and fast Liberty corners with a 5 % derate early and late. The figures below come
+from one ``make flow`` run with NUM_CORES=2 (39 minutes of wall time), timed on the layout that OpenRCX
+extracted after routing. CI does not run the flow yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack (ns)
+     - 0.59
+     - 2.54
+   * - Worst hold slack (ns)
+     - 0.20
+     - 0.06
+   * - Power at the flow's default activity (mW)
+     - 20.1
+     - 30.9
+
+Routing ends with no violation. The block holds 7,893 cells, 1,045 of them flip-flops, in 129,918 um2 of
+cells on a core of 318,467 um2.
+
+.. image:: plots/tx_logic_routed.png
+
+Results by row
+--------------
+
+.. include:: results.rst
+
+Plots
+-----
+
+The loss of the project's channel models, drawn by ``make plots-channel``:
+
+.. image:: plots/channel_loss.png
+
+The far-end eyes of the lane bench at tt and slow, on the trained codes with drv_out extracted, from the run of ``.ci/run`` on commit 2657e33 (worst eye 86.30 and 73.66 mV), folded over the 127 compared symbols with the three slicer thresholds dashed and drawn by ``scripts/plot_eye.py``:
+
+.. image:: plots/eye_tt.png
+
+.. image:: plots/eye_slow.png
+
+The model's bathtub at slow from the pulse responses of the model bench in the same run (13.76 mV at SER 1e-12, an estimate with 1 mV rms noise, 0.5 ps rms RJ and 0.05 UI DJ), drawn by ``scripts/plot_bathtub.py``:
+
+.. image:: plots/bathtub_slow.png
+
+One training run of the logic on the nominal case, drawn by ``make plots-training``:
+
+.. image:: plots/training_trace.png

@@ -4171,6 +4171,24 @@ Retiming flip-flop sampling early
    after the rise at slow and 200 to 250 ps at fast.
 
 
+Sign-off run with the tree, the energy and the faults
+-----------------------------------------------------
+
+The run of ``.ci/run`` on a clean clone of commit 2657e33 (eight cores, 83 minutes, 75 of them for the
+lane's rows) ended with exit 0. drv_out ended in SIGNOFF PASS. The lane ended in SIGNOFF OPEN with 81 of
+its 89 items passed, and the eight failures are the rows listed in ``signoff/pending``:
+``short_model_eye``, the six flow rows and ``pad_capacitance``. The faults ``trim_wraps``,
+``tail_width_swapped`` and ``mux4_tail_narrow`` were each caught (425 s after the rows), and 164 tests
+passed. The power-up rows now stand first among the project's rows, so the power-up bench started 22 minutes
+into the run in place of 41, and its slowest corner (fast, 2559 CPU s) no longer ran alone at the end.
+
+Row ``lane_cpu`` read 407.2, 348.9, 537.8, 523.9 and 371.4 s at tt, slow, fast, cold and hot at the 4.5 ps
+ceiling, against 478 to 676 s at 3.5 ps in the two runs before. The lane changed its data lines at the tree's
+own delay at each corner (371.8, 411.7, 342.5, 409.2 and 344.1 ps) with no bit error. Its worst eyes were
+86.30, 73.66, 95.80, 86.54 and 81.94 mV, and the model agreed within 6.38 to 8.25 %. The tree bench passed
+64 bits at every corner with the line 342.3 to 411.0 ps after ck2. The energy at tt summed to 374.5 mW, or
+11.70 pJ/bit. The reflection bench was not run, because no row uses it.
+
 Planted circuit faults
 ----------------------
 

@@ -22,10 +22,12 @@ SOURCES = {
     "driver": "transistors, drv_out extracted",
     "powerup": "transistors, drv_out extracted",
     "logic": "RTL in Icarus around the model",
-    "flow": "OpenROAD flow reports",
+    "flow": "OpenROAD flow reports (make flow)",
     "tdr": "transistors, drv_out extracted",
-    "drv_out": "extracted layout",
+    "tree": "transistors (schematic)",
 }
+# Configurations whose every row has one source
+CONFIG_SOURCES = {"drv_out": "extracted layout"}
 SCHEMATIC = "transistors (schematic)"
 
 
@@ -116,8 +118,8 @@ def status_text(row, item):
 
 
 def source_text(config, row):
-    if config in SOURCES:
-        return SOURCES[config]
+    if config in CONFIG_SOURCES:
+        return CONFIG_SOURCES[config]
     return SOURCES.get(row["figure"].split(".")[0], SCHEMATIC)
 
 
@@ -156,7 +158,7 @@ def rst_table(tables, run):
 
 
 def markdown_table(tables, run):
-    lines = [README_START, "", f"Every row of the specification, from {run}.", "",
+    lines = [README_START, "", f"Every row of the specification and of the project, from {run}.", "",
              "| Row | Limit | tt | slow | fast | cold | hot | Status | Source |",
              "|---|---|---|---|---|---|---|---|---|"]
     for table, _ in tables.values():

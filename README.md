@@ -26,57 +26,126 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
 
 ## Results
 
-The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction. Every other block is a schematic with estimated wire loads. Unless a row says otherwise, the figures below come from one run of `.ci/run` on a clean clone of commit 78802dc, in which all benches shared eight cores. That run took 99 minutes and ended in SIGNOFF OPEN with exit 0: everything that failed is listed in `signoff/pending`. The run before it, on 88da5e6, ended in SIGNOFF FAIL on two items. The lane transient took 647.8 and 663.3 CPU s at cold and fast against the 600 s of row `lane_cpu`, on the same circuits and codes, so the figure moves by about a fifth with the load the run puts beside it. The planted fault `trim_wraps` was not counted as caught, because in signoff's copy of the project benches/ stood ahead of the root on the import path and every case of the logic bench failed to import the model package. Commit 78802dc puts the root first in every bench. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the bench drives every input through 50 ohm. The calibration reads the pads through the model's readout of the comparator, ladder, dividers and sinks that the model bench measures on transistors at the same corner.
+The output stage (drv_out) is drawn with the kit's devices and signed off on its own (`signoff run signoff/drv_out.toml`: zero DRC errors, an LVS match, capacitance-only extraction, its termination rows met). Every bench that holds it simulates its extraction, and every other block is a schematic with estimated wire loads. The channel and the far end (100 ohm differential, 200 fF per side) are bench parts outside the IP, and the benches drive every input through 50 ohm. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of commit 2657e33, in which all benches shared eight cores. That run took 83 minutes and ended with exit 0. drv_out ended in SIGNOFF PASS. The lane ended in SIGNOFF OPEN, with 81 of its 89 items passed and every failure listed in `signoff/pending`. The three planted faults of the lane and the layout fault of drv_out were each caught, and 164 tests passed.
 
-| Figure | tt | slow | fast | cold | hot | Source, run |
-|---|---|---|---|---|---|---|
-| PRBS7 bit errors, long channel, trained codes | 0 | 0 | 0 | 0 | 0 | extracted drv_out, schematic elsewhere, lane bench |
-| Bits compared | 254 | 254 | 254 | 254 | 254 | lane bench |
-| Far-end eye height, worst of three (mV) | 86.6 | 74.4 | 96.5 | 87.3 | 83.1 | extracted drv_out, lane bench |
-| Far-end eye width, worst of three (UI) | 0.406 | 0.391 | 0.406 | 0.422 | 0.398 | extracted drv_out, lane bench |
-| Model eye over the same 127 symbols (mV) | 79.2 | 69.0 | 89.4 | 80.1 | 75.2 | model from transistor pulse responses, lane bench |
-| Model against the lane, worst eye height (%) | 8.5 | 7.3 | 7.4 | 8.2 | 9.5 | model and transistors, lane bench |
-| Model eye height at SER 1e-12 (mV), an estimate with 1 mV rms noise, 0.5 ps rms RJ, 0.05 UI DJ | 17.5 | 13.8 | 20.8 | 18.0 | 13.3 | model, model bench |
-| Smallest distance of a termination reading to the ladder's ends at the comparator (mV), against 30 | 166.5 | 114.7 | 119.6 | 104.8 | 108.6 | model readout of the measured calibration blocks over the codes the search visits, model bench |
-| Termination after calibration, txp / txn (ohm) | 50.44 / 49.79 | 50.34 / 48.99 | 50.02 / 49.90 | 50.91 / 49.66 | 49.76 / 49.56 | extracted drv_out at the trained code, model bench |
-| Termination calibrated at iref 99 uA, worst side (ohm) | 50.44 | 51.10 | 50.02 | 50.91 | 50.79 | extracted drv_out, model bench |
-| Termination over six mismatch samples, iref 99 and 101 uA (ohm) | 46.06 to 49.68 | 48.26 to 50.52 | 46.46 to 50.18 | | | transistors, cal bench, each sample trained on its own ladder table with the comparator offset at 0 (design review C3); slow and fast from `make cal-corners` |
-| RLM after trim (untrimmed) | 0.9984 (0.9984) | 0.9988 (0.9988) | 0.9913 (0.9984) | 0.9984 (0.9984) | 0.9980 (0.9980) | transistors at the trained codes, model bench |
-| RLM over six mismatch samples | 0.9910 to 0.9986 | 0.9847 to 0.9997 | 0.9853 to 0.9989 | | | transistors, cal bench, `make cal-corners` |
-| CPU of a cal bench sample (s), against 120 | 361 to 501 | | | | | cal bench, eight jobs sharing eight cores |
-| Largest de-emphasis of the logic's walk (dB) | 8.53 | 8.54 | 8.51 | 8.53 | 8.53 | model bench |
-| Largest step of the walk (% of full swing) | 0.783 | 0.784 | 0.782 | 0.783 | 0.807 | model bench |
-| Swing with FFE off (mVppd) | 839 | 753 | 928 | 846 | 815 | extracted drv_out, model bench |
-| Swing one trim step below / above the calibrated code (mVppd) | | 747 / 759 | | | | extracted drv_out, model bench |
-| Differential return loss to 8 GHz at the pads (dB), against 7 | 7.47 | 7.25 | 7.69 | 7.45 | 7.45 | extracted drv_out, pad_esd and calibration blocks, package on the channel's side, model bench |
-| Pad capacitance at 8 GHz (fF), budget 360 | 371.0 | 385.8 | 360.2 | 371.1 | 374.7 | extracted drv_out, pad_esd and calibration blocks, model bench |
-| Differential return loss to 8 GHz at the package balls (dB) | 10.91 | 10.90 | 11.05 | 10.85 | 11.02 | extracted drv_out, pad and package, model bench |
-| Devices past their voltage limits, PRBS run | 0 | 0 | 0 | 0 | 0 | lane bench |
-| Largest conducting driver VCE (V) | 1.252 | 1.262 | 1.194 | 1.347 | 1.149 | lane bench |
-| Largest conducting VBC (V), against 0.4 | 0.379 | 0.388 | 0.366 | 0.392 | 0.358 | lane bench |
-| Power-up: devices past their limits, largest sg13_lv voltage (V) | 0, 1.20 | 0, 1.20 | 0, 1.26 | 0, 1.20 | 0, 1.26 | power-up bench, iref after both supplies, 1159 to 3171 CPU s a corner |
-| Supply power of the transistor lane (mW) | 375 | 343 | 415 | 339 | 413 | lane bench |
-| Calibration bandgap (V) and ladder step (mV) | 1.1993, 0.1999 | 1.1981, 0.1997 | 1.1988, 0.1998 | 1.2019, 0.2003 | 1.1972, 0.1995 | schematic, calref bench |
-| Kickback at a decision, ladder side / comparator input (mV), against 0.1 | 0.071 / 0.040 | 0.092 / 0.055 | 0.080 / 0.031 | 0.085 / 0.043 | 0.048 / 0.002 | schematic, calkick bench |
-| Ladder side at the first decision after a code step (mV), against 0.1 | 0.0022 | 0.0106 | 0.0009 | 0.0100 | 0.0028 | schematic, calkick bench, LADDER_DEFAULT 22 |
-| Test sink error at 2 mA (%), against 1 | 0.086 | 0.175 | 0.185 | 0.052 | 0.019 | schematic, calfront bench |
-| ngspice CPU of the lane transient (s), against 600 | 478 | 486 | 575 | 553 | 465 | lane bench, eight jobs sharing eight cores |
-| CPU of the model bench (s), against 180 | 332 | 464 | 322 | 294 | 356 | model bench, eight jobs sharing eight cores |
-| Channel loss at 8 GHz, long / short (dB) | 10.00 / 4.00 | | | | | `make channel-check`, channel models |
+The table holds every row of the specification and of the project's own, with the worst figure at each corner (samples for the mismatch rows). "open" marks a row listed in `signoff/pending`, and a stretch row gates nothing. Sources: "transistors" is a schematic run of ngspice, "drv_out extracted" means the drawn output stage was simulated from its extraction, and "model" is the peak-distortion model built from transistor pulse responses at the same corner.
 
-The logic bench (`make logic`, Icarus with cocotb around the readout of project-written cases) passes all 31 of its cases, which include the edge of the ladder (vcc 2.375 V, rppd 16 % high, comparator offset of 5, +15 and -15 mV), a dead driver, a comparator stuck at 1, a mode write during termination, each time-out and a reset inside each step. It shares them among four Icarus processes and took 194 s of CPU in that run, over its two-minute budget (`logic-bench-cpu` in `signoff/pending`). Each lane run simulates 200 symbols and compares 127 PAM4 symbols (254 bits) from symbol 23 on. A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
+<!-- results table: generated by scripts/results_table.py, do not edit by hand -->
 
-The rows that are missed, and every part of the specification that is not built yet, stand in `signoff/pending` with their best figures. The comparator's kickback on the ladder side shifted a reading by 20.4 to 22.9 mV at the logic's first 32 ns comparisons (design review C1). The logic now gives each comparison 192 ns, and the calkick bench holds the shift under 0.1 mV at every corner, but the cal and model benches' readout still leaves the kickback out. At the first comparison after a ladder code change, 48 ns after it, the ladder side still stood 7.58 mV from its value at tt (design review C5), so that comparison now comes 192 ns after the change (LADDER_DEFAULT 22).
+Every row of the specification and of the project, from the run of .ci/run on a clean clone of commit 2657e33.
 
-![Far-end eye at tt](doc/plots/eye_tt.png)
+| Row | Limit | tt | slow | fast | cold | hot | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| prbs_tt | ≤ 0 bits | 0 |  |  |  |  | met | transistors, drv_out extracted |
+| prbs | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | transistors, drv_out extracted |
+| bits | ≥ 254 bits | 254 | 254 | 254 | 254 | 254 | met | transistors, drv_out extracted |
+| eye_height | ≥ 25 mV |  | 73.66 |  |  |  | met | transistors, drv_out extracted |
+| eye_width | ≥ 0.2 UI |  | 0.3906 |  |  |  | met | transistors, drv_out extracted |
+| model_agreement | ≤ 20 % | 8.25 | 6.38 | 6.72 | 7.41 | 8.22 | met | transistors, drv_out extracted |
+| overstress | ≤ 0 devices | 0 | 0 | 0 | 0 | 0 | met | transistors, drv_out extracted |
+| rlm | ≥ 0.95 | 0.9984 | 0.9988 | 0.9913 | 0.9984 | 0.998 | met | model from transistor runs, drv_out extracted |
+| rlm_untrimmed | printed | 0.9984 | 0.9988 | 0.9984 | 0.9984 | 0.998 | not judged | model from transistor runs, drv_out extracted |
+| rlm_stretch | ≥ 0.97 | 0.9984 | 0.9988 | 0.9913 | 0.9984 | 0.998 | not judged | model from transistor runs, drv_out extracted |
+| termination | ≥ 46, ≤ 54 ohm | 49.79 to 50.44 | 48.99 to 50.34 | 49.9 to 50.02 | 49.66 to 50.91 | 49.56 to 49.76 | met | model from transistor runs, drv_out extracted |
+| return_loss | ≥ 7 dB | 7.467 | 7.249 | 7.69 | 7.448 | 7.451 | met | model from transistor runs, drv_out extracted |
+| return_loss_stretch | ≥ 10 dB | 7.467 | 7.249 | 7.69 | 7.448 | 7.451 | not judged | model from transistor runs, drv_out extracted |
+| swing | ≥ 650 mVppd |  | 752.9 |  |  |  | met | model from transistor runs, drv_out extracted |
+| deemphasis_range | ≥ 8 dB | 8.533 | 8.545 | 8.51 | 8.534 | 8.533 | met | model from transistor runs, drv_out extracted |
+| deemphasis_zero | ≤ 0.1 dB | 2.438e-08 | 1.456e-06 | 1.331e-09 | 6.535e-09 | 2.01e-05 | met | model from transistor runs, drv_out extracted |
+| deemphasis_step | ≤ 1 % | 0.7834 | 0.7838 | 0.782 | 0.7835 | 0.8071 | met | model from transistor runs, drv_out extracted |
+| energy | ≤ 15 pJ/bit | 11.7 |  |  |  |  | met | model from transistor runs, drv_out extracted |
+| model_eye | ≥ 10 mV |  | 13.76 |  |  |  | met | model from transistor runs, drv_out extracted |
+| short_model_eye | ≥ 10 mV |  | -6.757 |  |  |  | open | model from transistor runs, drv_out extracted |
+| termination_mismatch | ≥ 46, ≤ 54 ohm | samples 46.06 to 49.68 |  |  |  |  | met | transistors, drv_out extracted, mismatch samples |
+| rlm_mismatch | ≥ 0.95 | samples 0.991 to 0.9986 |  |  |  |  | met | transistors, drv_out extracted, mismatch samples |
+| tree_prbs | ≤ 0 bits | 0 | 0 | 0 | 0 | 0 | met | transistors (schematic) |
+| tree_bits | ≥ 64 bits | 64 | 64 | 64 | 64 | 64 | met | transistors (schematic) |
+| logic_bench | ≤ 0 cases | 0 |  |  |  |  | met | RTL in Icarus around the model |
+| logic_timeout | ≥ 1 | 1 |  |  |  |  | met | RTL in Icarus around the model |
+| logic_reset | ≤ 0 outputs | 0 |  |  |  |  | met | RTL in Icarus around the model |
+| flow_violations | ≤ 0 |  |  |  |  |  | open | OpenROAD flow reports (make flow) |
+| flow_setup_slow | ≥ 0 ns |  |  |  |  |  | open | OpenROAD flow reports (make flow) |
+| flow_hold_slow | ≥ 0 ns |  |  |  |  |  | open | OpenROAD flow reports (make flow) |
+| flow_setup_fast | ≥ 0 ns |  |  |  |  |  | open | OpenROAD flow reports (make flow) |
+| flow_hold_fast | ≥ 0 ns |  |  |  |  |  | open | OpenROAD flow reports (make flow) |
+| flow_derate | ≥ 5 % |  |  |  |  |  | open | OpenROAD flow reports (make flow) |
+| powerup_overstress | ≤ 0 devices | 0 | 0 | 0 | 0 | 0 | met | transistors, drv_out extracted |
+| powerup_lv_peak | ≤ 1.32 V | 1.2 | 1.199 | 1.26 | 1.202 | 1.26 | met | transistors, drv_out extracted |
+| lane_driver_vce | ≤ 1.6 V | 1.256 | 1.26 | 1.197 | 1.335 | 1.147 | met | transistors, drv_out extracted |
+| lane_vbc | ≤ 0.4 V | 0.3797 | 0.386 | 0.3678 | 0.392 | 0.3584 | met | transistors, drv_out extracted |
+| lane_cpu | ≤ 600 s | 407.2 | 348.9 | 537.8 | 523.9 | 371.4 | met | transistors, drv_out extracted |
+| driver_compression | ≤ 2 % | 0.7887 | 0.3673 | 0.1856 | 0.2694 | 0.6013 | met | transistors, drv_out extracted |
+| driver_trim_low | ≤ 49.5 ohm | 41.74 | 47.84 | 36.67 | 45.96 | 38.22 | met | transistors, drv_out extracted |
+| driver_trim_high | ≥ 50.5 ohm | 56.77 | 62.75 | 51.26 | 61.83 | 51.93 | met | transistors, drv_out extracted |
+| driver_term_monotonic | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met | transistors, drv_out extracted |
+| driver_vce | ≤ 1.6 V | 1.373 | 1.277 | 1.456 | 1.429 | 1.241 | met | transistors, drv_out extracted |
+| driver_vbc | ≤ 0.4 V | 0.2551 | 0.1917 | 0.375 | 0.2349 | 0.2623 | met | transistors, drv_out extracted |
+| driver_tail_hv | ≤ 3.6 V | 2.163 | 2.116 | 2.209 | 1.966 | 2.293 | met | transistors, drv_out extracted |
+| driver_pre_tail_hv | ≤ 3.6 V | 1.783 | 1.507 | 1.71 | 1.448 | 1.964 | met | transistors, drv_out extracted |
+| driver_lv | ≤ 1.32 V | 1.2 | 1.14 | 1.26 | 1.14 | 1.26 | met | transistors, drv_out extracted |
+| driver_rlm_untrimmed | printed | 0.9992 | 0.9972 | 0.9998 | 0.9988 | 0.9993 | not judged | transistors, drv_out extracted |
+| driver_term_best | ≥ 46, ≤ 54 ohm | 49.62 | 50.23 | 49.93 | 50.26 | 49.56 | met | transistors, drv_out extracted |
+| retimer_window | ≥ 80 ps | 240 | 240 | 240 | 240 | 240 | met | transistors (schematic) |
+| retimer_ck2_edge | ≤ 62.5 ps | 43.45 | 56.79 | 34.82 | 49.04 | 40.55 | met | transistors (schematic) |
+| retimer_lv_peak | ≤ 1.32 V | 1.253 | 1.207 | 1.298 | 1.231 | 1.295 | met | transistors (schematic) |
+| retimer_hv_peak | ≤ 3.6 V | 1.687 | 1.62 | 1.778 | 1.514 | 1.889 | met | transistors (schematic) |
+| retimer_tail_headroom | ≥ 0.2 V | 0.4774 | 0.4547 | 0.5475 | 0.2698 | 0.7461 | met | transistors (schematic) |
+| retimer_vbc | ≤ 0.4 V | 0.3325 | 0.3421 | 0.3177 | 0.3413 | 0.3121 | met | transistors (schematic) |
+| retimer_vce | ≤ 1.6 V | 1.494 | 1.441 | 1.549 | 1.437 | 1.532 | met | transistors (schematic) |
+| retimer_offset_early | ≥ 40 ps | 135 | 125 | 140 | 120 | 145 | met | transistors (schematic) |
+| retimer_offset_late | ≥ 40 ps | 105 | 115 | 100 | 120 | 95 | met | transistors (schematic) |
+| retimer_line_slot | ≥ 10 ps | 25.07 | 27.8 | 21.03 | 27.69 | 22.49 | met | transistors (schematic) |
+| calkick_ref_error | ≤ 0.1 mV | 0.07116 | 0.09166 | 0.08027 | 0.08526 | 0.04793 | met | transistors (schematic) |
+| calkick_input_error | ≤ 0.1 mV | 0.04007 | 0.05461 | 0.03058 | 0.0426 | 0.001983 | met | transistors (schematic) |
+| calkick_code_step_error | ≤ 0.1 mV | 0.002167 | 0.01063 | 0.0009073 | 0.009988 | 0.002815 | met | transistors (schematic) |
+| calfront_loading | ≤ 0.2 % | 0.1094 | 0.1052 | 0.1307 | 0.07879 | 0.1746 | met | transistors (schematic) |
+| calfront_sink_error | ≤ 1 % | 0.08584 | 0.1754 | 0.1848 | 0.0519 | 0.01895 | met | transistors (schematic) |
+| calfront_decision | ≤ 16 ns | 0.4756 | 0.6931 | 0.3262 | 0.8379 | 0.329 | met | transistors (schematic) |
+| calfront_lv_peak | ≤ 1.32 V | 1.2 | 1.14 | 1.264 | 1.14 | 1.26 | met | transistors (schematic) |
+| calfront_vce | ≤ 1.6 V | 1.512 | 1.477 | 1.559 | 1.457 | 1.568 | met | transistors (schematic) |
+| calref_vref | ≥ 1.176, ≤ 1.224 V | 1.199 | 1.198 | 1.199 | 1.202 | 1.197 | met | transistors (schematic) |
+| calref_startup | ≥ 1 | 1 | 1 | 1 | 1 | 1 | met | transistors (schematic) |
+| calref_step | ≥ 0.19, ≤ 0.21 mV | 0.1999 | 0.1997 | 0.1998 | 0.2003 | 0.1995 | met | transistors (schematic) |
+| calref_dnl | ≤ 0.5 LSB | 0.167 | 0.1963 | 0.109 | 0.3221 | 0.0914 | met | transistors (schematic) |
+| calref_settle | ≤ 32 ns | 20.06 | 19.37 | 17.04 | 20.45 | 19.77 | met | transistors (schematic) |
+| calref_lv_peak | ≤ 1.32 V | 1.202 | 1.201 | 1.26 | 1.204 | 1.26 | met | transistors (schematic) |
+| calref_vce | ≤ 1.6 V | 1.311 | 1.187 | 1.462 | 1.285 | 1.44 | met | transistors (schematic) |
+| mux4_settle | ≥ 90 % | 96.87 | 94.16 | 97.72 | 96.35 | 96.57 | met | transistors (schematic) |
+| mux4_pulse_edge | ≤ 62.5 ps | 33.09 | 44.82 | 26.47 | 34.01 | 35.47 | met | transistors (schematic) |
+| mux4_pulse_overlap | ≤ 31 ps | 12.28 | 13.37 | 10.66 | 13.9 | 10.46 | met | transistors (schematic) |
+| mux4_swing | ≥ 250 mV | 309.7 | 333.5 | 288.5 | 320.7 | 293.9 | met | transistors (schematic) |
+| mux4_vce | ≤ 1.6 V | 1.187 | 1.147 | 1.203 | 1.247 | 1.092 | met | transistors (schematic) |
+| mux4_hv_tail | ≤ 3.6 V | 0.8962 | 0.7721 | 1.035 | 0.6925 | 1.137 | met | transistors (schematic) |
+| mux4_tail_headroom | ≥ 0.2 V | 0.7173 | 0.633 | 0.79 | 0.4992 | 0.9928 | met | transistors (schematic) |
+| mux4_vbc | ≤ 0.4 V | 0.3541 | 0.3756 | 0.3358 | 0.361 | 0.3413 | met | transistors (schematic) |
+| termination_iref99 | ≥ 46, ≤ 54 ohm | 49.79 to 50.44 | 49.78 to 51.1 | 49.9 to 50.02 | 49.66 to 50.91 | 50.67 to 50.79 | met | model from transistor runs, drv_out extracted |
+| termination_iref101 | ≥ 46, ≤ 54 ohm | 48.79 to 49.5 | 48.99 to 50.34 | 49.9 to 50.02 | 48.78 to 50.06 | 49.56 to 49.76 | met | model from transistor runs, drv_out extracted |
+| return_loss_balls | ≥ 7 dB | 10.91 | 10.9 | 11.05 | 10.84 | 11.02 | met | model from transistor runs, drv_out extracted |
+| pad_capacitance | ≤ 360 fF | 371 | 385.8 | 360.2 | 371.1 | 374.7 | open | model from transistor runs, drv_out extracted |
+| term_read_margin | ≥ 30 mV | 166.5 | 114.7 | 119.6 | 104.8 | 108.6 | met | model from transistor runs, drv_out extracted |
+| swing_term_low | ≥ 650 mVppd |  | 747 |  |  |  | met | model from transistor runs, drv_out extracted |
+| swing_term_high | ≥ 650 mVppd |  | 758.9 |  |  |  | met | model from transistor runs, drv_out extracted |
+| tree_setup | ≥ 25 ps | 133.2 | 85.98 | 162.5 | 91.98 | 159.5 | met | transistors (schematic) |
+| tree_hold | ≥ 25 ps | 107.8 | 148.5 | 77.65 | 147.4 | 79 | met | transistors (schematic) |
+| tree_delay | ≥ 275, ≤ 475 ps | 371.5 | 411 | 342.3 | 408.7 | 344.1 | met | transistors (schematic) |
+| tree_divider_start | ≤ 0 states | 0 | 0 | 0 | 0 | 0 | met | transistors (schematic) |
+| trim_low | ≤ 49.5 ohm | 41.74 | 47.83 | 36.67 |  |  | met | extracted layout |
+| trim_high | ≥ 50.5 ohm | 56.77 | 62.76 | 51.26 |  |  | met | extracted layout |
+| trim_monotonic | ≥ 1 | 1 | 1 | 1 |  |  | met | extracted layout |
 
-The eye is the far-end differential voltage of the lane bench at tt on the trained codes, in a `signoff sim` run on commit 7894320 (worst eye 86.57 mV, extracted drv_out, as in the run on 78802dc), folded over the 127 compared symbols, with the three slicer thresholds dashed. It is drawn by `scripts/plot_eye.py` (`make plots-eye` after `make lane`). The model's bathtub at slow, `doc/plots/bathtub_slow.png` (`make plots-bathtub`), was drawn before the output stage was drawn (schematic, worst eye 14.9 mV at SER 1e-12) and has not been redrawn, and one training run of the logic is traced in `doc/plots/training_trace.png` (`make plots-training`). The layout of the output stage is `doc/plots/drv_out_layout.png` (`make plots-layout`).
+<!-- end of results table -->
+
+The same run gives the following figures beside the rows. The energy at tt sums to 374.5 mW, or 11.70 pJ/bit, of which the 16 tree branches take 3.16 mW and the divider chain 3.77 mW. The lane transient drew 375.3 mW at tt without the tree. The tree's line changes 342.3 to 411.0 ps after ck2 over the corners, and the lane bench changed its data lines at the delay it timed itself at each corner (342.5 to 411.7 ps). The lane transient took 348.9 to 537.8 CPU s against the 600 s of row `lane_cpu`. The model bench took 302 to 527 CPU s against its 180 s budget, a cal sample 379 to 437 s, the power-up bench 936 to 2559 s and the tree bench 124 to 152 s a corner. Each lane run compares 127 PAM4 symbols (254 bits). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors. The reflection bench (`make CORNER=slow tdr`) has no row of its own, so signoff does not run it, and the model bench runs its deck at slow for the short-channel eye. The logic's flow meets every flow row in `make flow` but is not run by CI (`signoff/pending`).
+
+![Far-end eye at slow](doc/plots/eye_slow.png)
+
+The plots are drawn from runs named in the datasheet: the far-end eyes at tt and slow (`doc/plots/eye_tt.png`, `doc/plots/eye_slow.png`), the model's bathtub at slow, the channel loss, a training trace of the logic, the drv_out layout, the routed logic (`doc/plots/tx_logic_routed.png`, `make flow plots-flow`) and the reflections of the short channel (`doc/plots/tdr.png`).
 
 ## Getting started
 
 You need ngspice 45, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt` (cocotb among them), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run signoff/lane.toml` means the lane is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Run the model bench and then the whole transistor lane on the codes the logic found, at tt, printing the bits compared, the bit errors, the eye and the model's agreement (about 8 CPU minutes). It exits 0 when every row of the lane bench is met at that corner:
+Run the model bench and then the whole transistor lane on the codes the logic found, at tt, printing the bits compared, the bit errors, the eye and the model's agreement (about 15 CPU minutes alone). It exits 0 when every row of the lane bench is met at that corner:
 
     make lane
 
@@ -84,23 +153,25 @@ Run the tests:
 
     make test
 
-Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold powerup` for the power states and supply orders, `make logic` for the logic bench, `make cal-corners` for the cal bench's six mismatch samples at slow and at fast (about an hour of CPU), `make plots-eye` for `doc/plots/eye_tt.png` from the last lane run, `make plots-bathtub` for `doc/plots/bathtub_slow.png`, `make plots-training` for `doc/plots/training_trace.png`, `make plots-channel` for `doc/plots/channel_loss.png`, `make cases` for the logic bench's cases in `tests/cases/`, `make sizing` for the gm/ID tables in `build/sizing/`, and `make bringup` for the behavioural bring-up deck.
+Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold powerup` for the power states and supply orders, `make logic` for the logic bench, `make cal-corners` for the cal bench's six mismatch samples at slow and at fast (about an hour of CPU), `make plots-eye` for `doc/plots/eye_tt.png` from the last lane run, `make plots-bathtub` for `doc/plots/bathtub_slow.png`, `make plots-training` for `doc/plots/training_trace.png`, `make plots-channel` for `doc/plots/channel_loss.png`, `make cases` for the logic bench's cases in `tests/cases/`, `make sizing` for the gm/ID tables in `build/sizing/`, `make bringup` for the behavioural bring-up deck, `make CORNER=slow tdr plots-tdr` for the reflection bench and its plot, `make flow plots-flow` for the logic in the stock OpenROAD flow (about 70 CPU minutes, outside CI), and `make crossed` for the short benches at the crossed corners of `sweeps/crossed.toml` (several hours, outside CI). `signoff sim signoff/lane.toml tree --corner tt` runs the tree bench alone.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | Leaf blocks (one subcircuit a file) and the parents `tx_retimer`, `tx_ffe`, `tx_driver`, `tx_cal`, `tx_lane` |
+| `circuits/` | Leaf blocks (one subcircuit a file) and the parents `ser_branch`, `ser_chain`, `tx_retimer`, `tx_ffe`, `tx_driver`, `tx_cal`, `tx_lane` |
 | `rtl/` | Synthesisable SystemVerilog: `tx_gearbox`, `tx_prbs7`, `tx_train`, `tx_regs`, `tx_logic` |
 | `model/` | Case files, measurement decks of the calibration blocks, readout of the pads through the comparator and ladder, presets read from the RTL, pulse responses, eyes and levels |
-| `benches/` | The lane, model, power-up and logic benches, the training run, and the retimer, mux4, driver and calibration front-end decks |
-| `measure/` | PRBS7 and Gray map, raw-file reader, slicer and eye, overstress and saturation counts |
-| `scripts/` | gm/ID tables, channel models and their check, cases, plots |
-| `tests/` | pytest tests, the logic bench's cases (`tests/cases/`) and its planted fault (`tests/faults/`) |
+| `benches/` | The lane, model, power-up, tree, reflection and logic benches, the energy table, the training run, and the retimer, mux4, driver and calibration decks |
+| `measure/` | PRBS7 and Gray map, raw-file reader, slicer and eye, overstress and saturation counts, serial line timing, reflections |
+| `scripts/` | gm/ID tables, channel models and their check, cases, plots, and the results table generated from a sign-off run |
+| `tests/` | pytest tests, the logic bench's cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `bringup/` | Behavioural stand-ins and the bring-up script, never used by sign-off |
 | `signoff/` | Sign-off configuration, the specification's limits and the pending list |
+| `sweeps/` | Configurations outside CI: the crossed corners |
+| `flow/` | The logic's OpenROAD flow: script, configuration, constraints and hooks |
 | `doc/` | Datasheet, design review, design notes and plots |
 
 ## Sign-off
 
-`.ci/run` installs what the project uses, builds with `make all`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs `make test`. The lane, model, power-up, retimer, mux4, driver and calibration front-end benches run at all five corners (tt, slow, fast, cold and hot), and the logic bench once. What is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
+`.ci/run` installs what the project uses, builds with `make all`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs `make test`. The lane, model, power-up, tree, reflection, retimer, mux4, driver and calibration benches run at all five corners (tt, slow, fast, cold and hot), the cal bench at six mismatch samples, and the logic bench once. Four planted faults must each fail their row in a patched copy: `trim_wraps` (logic, `logic_bench`), `tail_width_swapped` (tail_seg, `swing`), `mux4_tail_narrow` (mux4, `mux4_swing`) and `trim_branch_open` (drv_out layout, LVS). The OpenROAD flow of the logic is not run by CI (see `signoff/pending`). What is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
