@@ -4029,6 +4029,13 @@ the comparison allows, and it takes 18 % fewer iterations than at 3.5 ps. At 5 p
 or 8 ps with trtol 1) rejected many steps and saved less. At the load of the failed run, 18 % fewer
 iterations would have put the slowest corner near 554 s.
 
+The same comparison at fast, on the lane deck of the run of ``.ci/run`` on commit 2657e33 (codes and line
+delay of that run), held the choice. The 1 ps run gave a worst eye of 97.50 mV (98.35, 97.49, 100.29 mV),
+a driver VCE of 1.198 V and a VBC of 0.3664 V in 51054 iterations. The run's own 4.5 ps transient gave
+95.80 mV, 1.69 mV under it, in 16905 iterations, with a VBC of 0.3678 V. At 5 ps the worst eye came out
+95.14 mV, 2.36 mV under the reference and outside the 2 mV, and the run took 16368 iterations, only 3 %
+fewer than at 4.5 ps, because each time point took more of them.
+
 Serialiser tree
 ---------------
 
