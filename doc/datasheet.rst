@@ -139,7 +139,7 @@ Timing at the pins
 
 The lane bench places ``ck4_0`` rising 50 ps after ``ck2`` rising. It changes the data lines where one tree
 branch changes its line at the same corner, timed from a short run of the tree inside the lane bench
-(342 to 411 ps after each ``ck2`` rising edge over the corners). The retimer bench checks its capture window
+(342.5 to 411.7 ps after each ``ck2`` rising edge over the corners in the run of ``.ci/run`` on commit 2657e33). The retimer bench checks its capture window
 around 375 ps after the ``ck2`` rise, with at least 95 ps to either edge. An rppd in each retimer clock line delays the retimer's ck4 domain by
 about 25 ps, so every retimer line changes inside its slot s + 2. The retimer bench prints the capture window
 of every line and the margin from the lane's offset to each of its edges.
@@ -1266,14 +1266,20 @@ channel, and steps the far end into the channel, and prints the reflection at ea
 model bench takes the short mode's pulse responses from the same deck at the codes its short-mode training
 found, so they carry the channel's reflections, and prints ``model.short_eye_height_1e12_mv``.
 
+The plot shows the reflections at slow from ``make CORNER=slow tdr plots-tdr`` (``signoff sim``, extracted drv_out), a run
+made before commit 2657e33 on the same driver and channel.
+
 .. image:: plots/tdr.png
 
-At slow the short preset gives a peak-distortion eye of -6.76 mV at SER 1e-12 (1 mV rms noise, 0.5 ps rms RJ,
+In the model bench at slow of the run of ``.ci/run`` on commit 2657e33 (model from transistor plane steps,
+extracted drv_out), the short preset gives a peak-distortion eye of -6.76 mV at SER 1e-12 (1 mV rms noise, 0.5 ps rms RJ,
 0.05 UI DJ), 35.7 mV by superposition over the 127 PRBS7 symbols and 282.1 mVppd at the far end, against
 the 10 mV of row ``short_model_eye``. The echo 10 to 12 UI after each cursor, from the package and via at
 both ends of the short channel, closes the eye at half swing. Splits of the plane's current reach 10 mV only
-from 15 of 16 units on. The row is listed in ``signoff/pending``. The largest conducting driver VCE at cold
-in the short preset is 1.429 V, as in long mode.
+from 15 of 16 units on (scratch runs of the reflection deck at slow, design notes, "Reflection bench and the
+short-channel mode"). The row is listed in ``signoff/pending``. The largest conducting driver VCE at cold in
+the short preset is 1.429 V, as in long mode, from one scratch copy of the driver bench's deck run by
+``signoff sim`` (extracted drv_out). CI's driver bench does not run the short preset.
 
 Routed logic
 ------------
