@@ -4763,3 +4763,117 @@ Keeping a crossed case
    for one crossing alone goes into ``sweeps/crossed.toml`` with ``corners`` naming it. A configuration
    in ``signoff/`` cannot name a corner that it does not have, and adding a crossed corner there would
    run every bench at it in CI.
+
+Short preset at 15 units
+------------------------
+
+The short preset in ``rtl/tx_regs.sv`` puts 15 of the 16 units of each plane into the signal and one into the
+dump. It is the lowest split of the attempts in "Reflection bench and the short-channel mode" whose eye meets
+10 mV at slow (14 units, 11 / 3 / 2, gave 9.89 mV there). Because the units on in a plane always add up to 16,
+the larger swing draws no more supply current than the half swing it replaces.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Plane
+     - Pre (units, fine)
+     - Main (units, fine)
+     - Post (units, fine)
+     - Dump (units)
+   * - MSB
+     - 0, 0
+     - 12, 0
+     - 3, 0
+     - 1
+   * - LSB
+     - 0, 0
+     - 11, 16
+     - 3, 0
+     - 1
+
+As in the long preset, the LSB main tap carries one of its units as fine code 16, so the training trims it
+about the middle of its range. The logic bench's cases hold the short mode's pad currents, so you rebuild them
+with ``make cases`` after any change of the preset. With the new cases the logic bench (``signoff sim
+signoff/lane.toml logic``) met rows logic_bench, logic_timeout and logic_reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, extracted drv_out)
+     - slow
+     - tt
+   * - Eye at SER 1e-12, row ``short_model_eye`` (mV)
+     - 10.23
+     - 14.90
+   * - Eye by superposition over 127 PRBS7 symbols (mV)
+     - 89.9
+     - 97.4
+   * - Far-end swing (mVppd)
+     - 417.7
+     - 463.9
+   * - term_code of the short training
+     - 1
+     - 9
+
+The slow column comes from ``signoff sim signoff/lane.toml model --corner slow``, which met the row with
+0.23 mV of margin and took 566 s of CPU. The bench runs the short mode at slow only, so the tt column comes
+from a scratch run of the same bench with the short mode switched on at tt, on the header and netlists of
+``signoff sim signoff/lane.toml model --corner tt``. Both trainings kept LSB main fine code 16, and neither
+eye by superposition had a bit error. Every other row of the model bench read the same figures at slow and tt
+as in the sign-off run on 2657e33, so pad_capacitance stays missed (385.8 fF at slow, 371.0 fF at tt).
+
+The reflection bench runs the short preset too, and replaces the driver-step figures of the table in
+"Reflection bench and the short-channel mode" with the ones below (``signoff sim signoff/lane.toml tdr
+--corner C``, extracted drv_out). The far step's largest reflection and the near end's echo moved by less
+than 0.1 % of the step. ``doc/plots/tdr.png`` is redrawn from the slow run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (reflection bench, extracted drv_out)
+     - tt
+     - slow
+     - fast
+     - cold
+     - hot
+   * - term_code
+     - 9
+     - 2
+     - 14
+     - 4
+     - 13
+   * - Termination p / n (ohm)
+     - 50.18 / 50.00
+     - 50.55 / 50.18
+     - 49.97 / 49.94
+     - 50.38 / 50.03
+     - 49.68 / 49.62
+   * - Flight from the pads to the far end (ps)
+     - 383.3
+     - 383.4
+     - 383.5
+     - 383.1
+     - 383.5
+   * - Driver step, largest reflection at the pads (%)
+     - -65.97
+     - -60.85
+     - -69.36
+     - -66.89
+     - -63.29
+   * - Its time after the launch (ps)
+     - 66.7
+     - 66.2
+     - 67.0
+     - 66.0
+     - 67.1
+   * - Far-end swing of the short preset (mVppd)
+     - 463.9
+     - 421.0
+     - 512.1
+     - 468.0
+     - 451.3
+
+The largest conducting VCE of the short preset at cold (1.429 V) comes from the scratch copy of the driver
+bench with the half-swing preset. The high pad of the new preset sits one unit's 12.5 ohm drop below its
+full-swing level, which the driver bench already covers, but the short preset itself has not been run
+through the driver bench.

@@ -62,21 +62,22 @@ module tx_regs (
     localparam int LONG_LSB_POST_FINE   = 0;
     localparam int LONG_LSB_DUMP_UNITS  = 0;
 
-    // Short-channel preset, half swing with 8 dump units a plane
+    // Short-channel preset, 15 of 16 units a plane with one in the dump
+    // Below 15 units the echo from both ends of the short channel closes the eye at slow.
     localparam int SHORT_MSB_PRE_UNITS  = 0;
     localparam int SHORT_MSB_PRE_FINE   = 0;
-    localparam int SHORT_MSB_MAIN_UNITS = 7;
+    localparam int SHORT_MSB_MAIN_UNITS = 12;
     localparam int SHORT_MSB_MAIN_FINE  = 0;
-    localparam int SHORT_MSB_POST_UNITS = 1;
+    localparam int SHORT_MSB_POST_UNITS = 3;
     localparam int SHORT_MSB_POST_FINE  = 0;
-    localparam int SHORT_MSB_DUMP_UNITS = 8;
+    localparam int SHORT_MSB_DUMP_UNITS = 1;
     localparam int SHORT_LSB_PRE_UNITS  = 0;
     localparam int SHORT_LSB_PRE_FINE   = 0;
-    localparam int SHORT_LSB_MAIN_UNITS = 6;
+    localparam int SHORT_LSB_MAIN_UNITS = 11;
     localparam int SHORT_LSB_MAIN_FINE  = 16;
-    localparam int SHORT_LSB_POST_UNITS = 1;
+    localparam int SHORT_LSB_POST_UNITS = 3;
     localparam int SHORT_LSB_POST_FINE  = 0;
-    localparam int SHORT_LSB_DUMP_UNITS = 8;
+    localparam int SHORT_LSB_DUMP_UNITS = 1;
 
     // Reset values of the other registers
     localparam logic [11:0] TERM_TARGET_DEFAULT  = 12'd444;

@@ -218,7 +218,8 @@ def test_presets_from_rtl(progress):
     preset = presets(with_term_code=True)
     assert preset["long"]["msb"] == {"pre": [0, 0], "main": [12, 0], "post": [4, 0], "dump": 0}
     assert preset["long"]["lsb"]["main"] == [11, 16]
-    assert preset["short"]["msb"]["dump"] == 8
+    assert preset["short"]["msb"] == {"pre": [0, 0], "main": [12, 0], "post": [3, 0], "dump": 1}
+    assert preset["short"]["lsb"]["main"] == [11, 16]
     assert preset["long"]["term_code"] == 8
     for mode in preset.values():
         assert plane_current(mode["msb"]) == 16
