@@ -63,7 +63,7 @@ module tx_regs (
     localparam int LONG_LSB_DUMP_UNITS  = 0;
 
     // Short-channel preset, 15 of 16 units a plane with one in the dump
-    // Below 15 units the echo from both ends of the short channel closes the eye at slow.
+    // Below 15 units the echo from both ends of the short channel takes the eye at slow under 10 mV.
     localparam int SHORT_MSB_PRE_UNITS  = 0;
     localparam int SHORT_MSB_PRE_FINE   = 0;
     localparam int SHORT_MSB_MAIN_UNITS = 12;
