@@ -11,8 +11,8 @@ import numpy as np  # noqa: E402
 
 from measure.prbs import gray_planes, prbs7_symbols  # noqa: E402
 from measure.raw import RawError, read_raw, read_transient  # noqa: E402
-from measure.serial import (TimingError, align, capture_margins, crossings, launch_delays,  # noqa: E402
-                            sample_bits)
+from measure.serial import (TimingError, align, capture_margins, crossings, divided_clock,  # noqa: E402
+                            launch_delays, sample_bits)
 from model.spice import SpiceError, run as run_spice, wrapped, write_spiceinit  # noqa: E402
 
 PARENTS = ["circuits/ser_branch.spice", "circuits/ser_chain.spice"]
@@ -38,10 +38,12 @@ START_STATES = [(m, s, f, 1 - s, 1 - m) for m in (0, 1) for s in (0, 1) for f in
 START_SETTLE = 3e-9
 START_STOP = 6e-9
 
-# Divider states at the start of the tree run, as shares of vdd on START_NODES. ck2 starts low and ck1
-# and ck500 high, so each latch that is open starts at the value it is driven to, and every corner starts
-# in the same phase. With the slaves alone set, the hot corner started in another phase.
-DIVIDER_STATES = {1: (0, 0, 1, 1, 1), 2: (1, 0, 1, 0, 1), 3: (1, 0, 1, 0, 1)}
+# Divider states at the start of the tree run, as shares of vdd on START_NODES. ck2 starts low, ck1 and
+# ck500 high, and the gated clock of clk_word's divider low, so each latch that is open starts at the value
+# it is driven to, and every corner starts in the same phase. With the slaves alone set, the hot corner
+# started in another phase.
+DIVIDER_STATES = {1: (0, 0, 1, 1, 1), 2: (1, 0, 1, 0, 1), 3: (1, 0, 1, 0, 1), 4: (0, 0, 1, 1, 1)}
+GATE_STATES = {"held": 0, "held_b": 1}
 
 TIME_STEP = 2e-12
 MAX_STEP = 10e-12
@@ -59,8 +61,8 @@ OTHER_BRANCHES = 15
 
 BIAS_GUESS = {"vbh": 0.83, "vbn": 0.6, "vbq": 0.98, "vcas": 1.9}
 
-PROBES = ["v(ck2)", "v(ck1)", "v(ck250)", "v(xbranch.serial)", "v(line)", "v(receivedp)", "v(receivedn)",
-          "v(received_ck2p)", "v(received_ck2n)", "i(vbranch)", "i(vchain)"]
+PROBES = ["v(ck2)", "v(ck1)", "v(ck250)", "v(ck250b)", "v(clk_word)", "v(xbranch.serial)", "v(line)", "v(receivedp)",
+          "v(receivedn)", "v(received_ck2p)", "v(received_ck2n)", "i(vbranch)", "i(vchain)"]
 
 
 class BenchError(Exception):
@@ -150,7 +152,7 @@ def deck_text(header, netlist, words, stop, bias):
               "cwck2spine ck2 vss 80f   ; wire, est. (to the 16 retiming flip-flops, about 400 um)", ""]
 
     # Chain, with the clock gates of the other branches
-    lines.append("xchain ck2 ck1 ck1b ck500 ck500b ck250 ck250b chain_vdd vss ser_chain")
+    lines.append("xchain ck2 ck1 ck1b ck500 ck500b ck250 ck250b clk_word chain_vdd vss ser_chain")
     lines += clock_loads()
     lines.append("")
 
@@ -183,9 +185,12 @@ def deck_text(header, netlist, words, stop, bias):
     states = []
     for stage, levels in DIVIDER_STATES.items():
         states += [f"v(xchain.xdiv{stage}.{node})={{{level}*vdd}}" for node, level in zip(START_NODES, levels)]
+    states += [f"v(xchain.xgate.{node})={{{level}*vdd}}" for node, level in GATE_STATES.items()]
     lines.append(wrapped(".ic", states))
     lines.append(wrapped(".nodeset", [f"v({node})={value:.6g}" for node, value in sorted(bias.items())]))
-    lines.append(".option rshunt=1e10")
+    # Source stepping alone takes the operating point in about 700 iterations, against 3,000 (27 CPU s at
+    # hot) when ngspice first tries gmin stepping.
+    lines.append(".option rshunt=1e10 gminsteps=0")
     lines += ["", ".control", "set num_threads=1", "save " + " ".join(PROBES),
               f"tran {TIME_STEP * 1e12:g}p {stop * 1e12:.0f}p 0 {MAX_STEP * 1e12:g}p", "write tree.raw",
               "rusage all", "quit", ".endc", ".end", ""]
@@ -301,6 +306,14 @@ def check_input_timing(plot, vdd):
     return float(first[0]) if first.size else float("nan"), float(distance)
 
 
+def word_clock(plot, vdd, start):
+    """Periods of clk_word and the lag of each of its rises behind the clk_ser (ck250b) rise it falls on,
+    after start."""
+    ser_rises = crossings(*wave(plot, "v(ck250b)"), vdd / 2, 1)
+    word_rises = crossings(*wave(plot, "v(clk_word)"), vdd / 2, 1)
+    return divided_clock(ser_rises[ser_rises > start], word_rises[word_rises > start], 2)
+
+
 def supply_power(plot, source, vdd, start, stop):
     """Mean power from one vdd source between start and stop."""
     time_axis, current = wave(plot, f"i({source})")
@@ -363,6 +376,11 @@ def measure(plot, vdd):
     line_at = sample_bits(time_axis, line, vdd / 2, centres[compared - offset])
     errors |= line_at != expected[compared]
 
+    # clk_word against clk_ser
+    periods, lags = word_clock(plot, vdd, FIRST_SAMPLE)
+    progress(f"clk_word: {periods.size} periods of {np.min(periods) * 1e9:.4f} to {np.max(periods) * 1e9:.4f} ns, "
+             f"rises {np.min(lags) * 1e12:.1f} to {np.max(lags) * 1e12:.1f} ps after clk_ser")
+
     inside = (edges > window[0]) & (edges < window[1])
     return {
         "bit_errors": int(np.count_nonzero(errors)),
@@ -375,6 +393,8 @@ def measure(plot, vdd):
         "hold_ps": min(holds) * 1e12,
         "power_mw": supply_power(plot, "vbranch", vdd, *window) * 1e3,
         "chain_power_mw": supply_power(plot, "vchain", vdd, *window) * 1e3,
+        "word_period_ns": float(np.mean(periods)) * 1e9,
+        "word_lag_ps": float(np.mean(lags)) * 1e12,
     }
 
 
@@ -399,7 +419,7 @@ def main():
     for name in ("bit_errors", "bits_compared"):
         print(f"{name} = {figures[name]}")
     for name in ("delay_ps", "delay_spread_ps", "retime_setup_ps", "retime_hold_ps", "setup_ps", "hold_ps", "power_mw",
-                 "chain_power_mw"):
+                 "chain_power_mw", "word_period_ns", "word_lag_ps"):
         print(f"{name} = {figures[name]:.3f}")
     print(f"divider_start_failures = {states - good}")
     print(f"cpu_s = {cpu + start_cpu:.1f}")

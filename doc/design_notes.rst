@@ -4763,3 +4763,114 @@ Keeping a crossed case
    for one crossing alone goes into ``sweeps/crossed.toml`` with ``corners`` naming it. A configuration
    in ``signoff/`` cannot name a corner that it does not have, and adding a crossed corner there would
    run every bench at it in CI.
+
+Word clock divider
+------------------
+
+clk_word (125 MHz) comes from a fourth ``ser_div2`` at the end of ``ser_chain``, behind a clock gate
+(``circuits/ser_gate.spice``). The gate holds ck250 in a latch that is open while ck500 is low, and passes a
+ck500 rise only when that latch holds a 1. That is the ck500 rise that raises ck250b (clk_ser), so the third
+and fourth dividers switch from the same ck500 edge. clk_word toggles on every clk_ser rise, a little after
+it, and so rises on every second one. The gate's NAND and output inverter are narrow to set that lag. The latch is written again
+every ck500 period and holds no loop, so clk_word keeps its place on the clk_ser rises from any start, and
+the fourth divider starts from any state of its loop like the other three. The latch has no keeper, because
+it holds for only 1 ns.
+
+The chain's new port and its loads are listed below. The fourth divider uses drive 2, about 170 fF on
+clk_word, and its ``ck_balance`` is tied to ground because the gated clock has no complement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Load
+     - Basis
+   * - clk_word
+     - 100 fF
+     - Wire to the logic's clock root, about 500 um, estimated
+   * - clk_word
+     - 70 fF
+     - The logic's clock root, estimated as four sg13g2_buf_16 inputs of 17 fF (kit Liberty, typical)
+   * - clk_wordb
+     - 20 fF
+     - Wire inside the chain, estimated
+
+The tree bench times clk_word against ck250b at 50 % of vdd from 4.8 ns on. ``divided_clock`` in
+``measure/serial.py`` fails unless each clk_word rise lies on every second clk_ser rise, and gives the
+periods and the lag of each clk_word rise behind the nearest clk_ser rise. Rows ``tree_word_period``
+(7.99 to 8.01 ns) and ``tree_word_lag`` (0 to 250 ps) take their means. Within one run the periods spread
+by at most 2.5 ps and the lags by at most 1.6 ps.
+
+The table gives one ``signoff sim signoff/lane.toml tree --corner CORNER --out build/signoff/tree_CORNER``
+run a corner in this worktree, schematic, with two runs sharing the machine. The CPU is that of ngspice for
+the start check and the tree run. Repeated runs at one corner moved by up to 21 s with the machine's load
+(cold took 162 s in an earlier run). The chain power includes the gate and the fourth divider, which add
+0.10 to 0.13 mW against the table of the tree section. Every other figure of the tree bench is unchanged
+from that table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clk_word period (ns)
+     - Lag behind clk_ser (ps)
+     - Bit errors / bits
+     - Delay from ck2 (ps)
+     - Chain power (mW)
+     - CPU (s)
+   * - tt
+     - 8.000
+     - 65.0
+     - 0 / 64
+     - 371.5
+     - 3.88
+     - 136
+   * - slow
+     - 8.000
+     - 75.7
+     - 0 / 64
+     - 411.0
+     - 3.38
+     - 129
+   * - fast
+     - 8.000
+     - 48.0
+     - 0 / 64
+     - 342.3
+     - 4.44
+     - 138
+   * - cold
+     - 8.000
+     - 61.3
+     - 0 / 64
+     - 408.7
+     - 3.39
+     - 141
+   * - hot
+     - 8.000
+     - 52.3
+     - 0 / 64
+     - 344.1
+     - 4.47
+     - 126
+
+The logic's constraints start clk_word and clk_ser at their ports at time 0, so the lag is not in them. It
+takes at most 76 ps from the setup of the gearbox's crossing, inside the 200 ps setup uncertainty, and adds
+as much to its hold.
+
+The gate and the fourth divider add 46 devices. With the first, larger gate (24 devices) the tree run at
+hot took 186 CPU s, against 161 s for the bench as it was, run side by side, so the 3-minute budget was
+missed. The operating point now uses source stepping alone (``gminsteps=0``), which converges in about 700
+iterations, while the gmin stepping that ngspice tried first took about 3,000 (27 CPU s at hot). Every
+figure of the bench came out the same as with gmin stepping at tt, slow, fast and hot. The lane and model
+benches run the same deck, so their tree runs get faster too.
+
+clk_word clocked by clk_ser
+   The fourth divider was first clocked by ck250b itself. clk_word then toggled on the clk_ser rise, but a
+   ``ser_div2`` takes four gate stages from its clock to its output, so clk_word rose 433.3 ps after clk_ser
+   at slow, 304.9 ps at tt and 220.0 ps at fast (tree bench runs), and row ``tree_word_lag`` failed at slow
+   and tt. In a scratch deck of the chain alone at slow (ck2 through 50 ohm, with the bench's clock gates of
+   the other branches), drive 1 and 4 gave 456 and 455 ps against 432 ps at drive 2, so no sizing of that
+   divider comes near 250 ps. Gating ck500 lets both dividers start from one
+   edge. With 1 um in the NAND and a 2 um output inverter, the same scratch deck gave a lag of only 4.7 ps
+   at slow and 13.0 ps at fast, and the present widths give 82 and 51 ps there.

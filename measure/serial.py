@@ -93,3 +93,25 @@ def capture_margins(data_edges, captures):
     setup = captures[inside] - data_edges[after[inside] - 1]
     hold = data_edges[after[inside]] - captures[inside]
     return setup, hold
+
+
+def divided_clock(fast_rises, slow_rises, factor):
+    """Periods of a clock divided by factor from a faster one, and the lag of each of its rises behind the
+    nearest rise of the faster clock. Fails unless every rise falls on every factor-th faster rise."""
+    fast_rises = np.sort(np.asarray(fast_rises, dtype=float))
+    slow_rises = np.sort(np.asarray(slow_rises, dtype=float))
+    if fast_rises.size < 2 or slow_rises.size < 2:
+        raise TimingError("too few clock rises to time")
+    fast_period = float(np.median(np.diff(fast_rises)))
+    inside = (slow_rises > fast_rises[0] - fast_period / 2) & (slow_rises < fast_rises[-1] + fast_period / 2)
+    slow_rises = slow_rises[inside]
+    if slow_rises.size < 2:
+        raise TimingError("too few divided rises inside the faster clock's run")
+
+    # Nearest faster rise of each divided rise
+    nearest = np.argmin(np.abs(slow_rises[:, None] - fast_rises[None, :]), axis=1)
+    lags = slow_rises - fast_rises[nearest]
+    steps = np.diff(nearest)
+    if np.any(steps != factor):
+        raise TimingError(f"divided rises lie {sorted(set(steps.tolist()))} faster periods apart, not {factor}")
+    return np.diff(slow_rises), lags

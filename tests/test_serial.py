@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.prbs import gray_planes, prbs7_bits, prbs7_symbols
-from measure.serial import (TimingError, align, capture_margins, crossings, launch_delays,
+from measure.serial import (TimingError, align, capture_margins, crossings, divided_clock, launch_delays,
                             sample_bits)
 
 BIT = 500e-12
@@ -119,3 +119,27 @@ def test_garbled_inputs_fail():
         launch_delays([], [1e-9], [0.5e-9])
     with pytest.raises(TimingError):
         capture_margins([1e-9], [2e-9])
+
+
+def test_divided_clock_against_its_source():
+    print("checking a word clock that rises 120 ps after every second serial clock rise")
+    serial = 200e-12 + np.arange(12) * 4e-9
+    word = serial[1::2] + 120e-12
+    periods, lags = divided_clock(serial, word, 2)
+    assert np.allclose(periods, 8e-9) and np.allclose(lags, 120e-12)
+
+    # Toggling on the serial clock's fall puts the rise about 1.9 ns before the next serial rise
+    _, lags = divided_clock(serial, serial[1::2] + 2e-9 + 120e-12, 2)
+    assert np.allclose(lags, -1.88e-9)
+
+    # A word clock at the serial rate, or at a quarter of it, is refused
+    with pytest.raises(TimingError):
+        divided_clock(serial, serial + 120e-12, 2)
+    with pytest.raises(TimingError):
+        divided_clock(serial, serial[::4] + 120e-12, 2)
+
+    # Missing rises cannot be timed
+    with pytest.raises(TimingError):
+        divided_clock(serial, [], 2)
+    with pytest.raises(TimingError):
+        divided_clock([], word, 2)
