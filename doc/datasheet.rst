@@ -163,9 +163,9 @@ registers.
    * - long channel
      - 0 / 12 / 4 / 0
      - 0 / 11 + fine 16 / 4 / 0
-   * - short channel, half swing
-     - 0 / 7 / 1 / 8
-     - 0 / 6 + fine 16 / 1 / 8
+   * - short channel, 15 of 16 units
+     - 0 / 12 / 3 / 1
+     - 0 / 11 + fine 16 / 3 / 1
    * - FFE off (first code of the de-emphasis walk)
      - 0 / 16 / 0 / 0
      - 0 / 15 + fine 16 / 0 / 0
@@ -984,7 +984,7 @@ flag. The model, lane and cal benches fail on any other ending and name the flag
    * - ``clk_word``
      - in
      -
-     - 125 MHz word clock
+     - 125 MHz word clock from the serialiser's divider chain
    * - ``clk_ser``
      - in
      -
@@ -1147,9 +1147,12 @@ Each plane's 64 logic lines reach its eight 2 Gb/s lines through eight ``ser_bra
 two and one ``ser_mux2`` on 250 MHz, 500 MHz and 1 GHz and a ``ser_retime`` flip-flop on the ck2 fall.
 Input m of branch j carries msb[8m+j] (likewise lsb) and is sent m-th. One chain of three ``ser_div2``
 (``ser_chain``) divides ck2 for all 16 branches and gives clk_ser (ck250b), so no branch can start in
-another phase. A ``ser_div2`` divides from any state of its loop and from mid-rail. Because the flip-flop
-launches every line from ck2 itself, the line's delay is half a ck2 period plus three gate stages and does
-not carry the divider chain. clk_word (125 MHz) is not built yet.
+another phase. A fourth ``ser_div2`` makes clk_word (125 MHz) in the same chain. It is clocked through a
+``ser_gate``, which passes only the ck500 rises that also raise clk_ser, so clk_word rises on every second
+clk_ser rise, 48 to 76 ps after it over the corners (rows ``tree_word_period`` and ``tree_word_lag``). A
+``ser_div2`` divides from any state of its loop and from mid-rail. Because the flip-flop launches every line
+from ck2 itself, the line's delay is half a ck2 period plus three gate stages and does not carry the divider
+chain.
 
 The tree bench (``signoff sim signoff/lane.toml tree``) runs one branch as transistors on the shared chain,
 loaded with the clock gates of the other 15 branches and estimated wiring, from eight 250 Mb/s inputs
@@ -1259,27 +1262,31 @@ without the tree.
 Short-channel mode
 ------------------
 
-In short mode the logic loads the short preset, which steers 8 of the 16 units of each plane into the dump
+In short mode the logic loads the short preset, which steers one of the 16 units of each plane into the dump
 pair, and trains the termination and trim as in long mode. The reflection bench (``signoff sim
 signoff/lane.toml tdr``) steps each plane of the calibrated extracted driver into pad_esd and the short
-channel, and steps the far end into the channel, and prints the reflection at each end against time. The
-model bench takes the short mode's pulse responses from the same deck at the codes its short-mode training
-found, so they carry the channel's reflections, and prints ``model.short_eye_height_1e12_mv``.
+channel, and steps the far end into the channel, and prints the reflection at each end against time and
+the termination of each pad in the short preset (rows ``tdr_rterm_p`` and ``tdr_rterm_n``). The model bench
+takes the short mode's pulse responses from the same deck at the codes its short-mode training found, so
+they carry the channel's reflections, and prints ``model.short_eye_height_1e12_mv``.
 
-The plot shows the reflections at slow from ``make CORNER=slow tdr plots-tdr`` (``signoff sim``, extracted drv_out), a run
-made before commit 2657e33 on the same driver and channel.
+The swing is the lowest that meets the eye at slow. Each plane's symbol response carries an echo 10 to 12
+UI after its cursor, from the package and via at both ends of the short channel, which no tap of the FFE
+reaches, so the eye's margin scales with the current in the planes. With 8 of 16 units in the dump the eye
+at SER 1e-12 was -6.76 mV, and with 2 it was 9.89 mV (design notes, "Reflection bench and the
+short-channel mode" and "Short preset at 15 units").
+
+The plot shows the reflections at slow from ``make CORNER=slow tdr plots-tdr`` (``signoff sim``, extracted
+drv_out) with the short preset.
 
 .. image:: plots/tdr.png
 
-In the model bench at slow of the run of ``.ci/run`` on commit 2657e33 (model from transistor plane steps,
-extracted drv_out), the short preset gives a peak-distortion eye of -6.76 mV at SER 1e-12 (1 mV rms noise, 0.5 ps rms RJ,
-0.05 UI DJ), 35.7 mV by superposition over the 127 PRBS7 symbols and 282.1 mVppd at the far end, against
-the 10 mV of row ``short_model_eye``. The echo 10 to 12 UI after each cursor, from the package and via at
-both ends of the short channel, closes the eye at half swing. Splits of the plane's current reach 10 mV only
-from 15 of 16 units on (scratch runs of the reflection deck at slow, design notes, "Reflection bench and the
-short-channel mode"). The row is listed in ``signoff/pending``. The largest conducting driver VCE at cold in
-the short preset is 1.429 V, as in long mode, from one scratch copy of the driver bench's deck run by
-``signoff sim`` (extracted drv_out). CI's driver bench does not run the short preset.
+In the model bench at slow (``signoff sim signoff/lane.toml model --corner slow``, model from transistor
+plane steps, extracted drv_out), the short preset gives a peak-distortion eye of 10.23 mV at SER 1e-12 (1 mV
+rms noise, 0.5 ps rms RJ, 0.05 UI DJ) against the 10 mV of row ``short_model_eye``, 89.9 mV by
+superposition over the 127 PRBS7 symbols and 417.7 mVppd at the far end. The driver bench holds the short
+preset in its static states and its transition walk (row ``driver_vce_short``), and its largest conducting
+VCE was 1.429 V at cold and 1.455 V at fast (``signoff sim signoff/lane.toml driver``, extracted drv_out).
 
 Routed logic
 ------------

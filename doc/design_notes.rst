@@ -4873,10 +4873,36 @@ than 0.1 % of the step. ``doc/plots/tdr.png`` is redrawn from the slow run.
      - 468.0
      - 451.3
 
-The largest conducting VCE of the short preset at cold (1.429 V) comes from the scratch copy of the driver
-bench with the half-swing preset. The high pad of the new preset sits one unit's 12.5 ohm drop below its
-full-swing level, which the driver bench already covers, but the short preset itself has not been run
-through the driver bench.
+The driver bench now holds the short preset as its seventh preset, in the static states at term_code 0,
+the calibrated code and 15 with iref at 100 uA (0 and 15 at 95 and 105 uA), and in the walk through every
+transition, and prints its largest conducting VCE as ``driver.vce_max_short_v`` (row ``driver_vce_short``,
+at most 1.6 V). Both runs below are ``signoff sim signoff/lane.toml driver --corner C`` (extracted
+drv_out), run side by side while two other jobs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (driver bench)
+     - cold
+     - fast
+   * - Short preset, largest conducting VCE (V)
+     - 1.429
+     - 1.455
+   * - Every preset, largest conducting VCE (V)
+     - 1.429
+     - 1.456
+   * - Largest VBC (V)
+     - 0.235
+     - 0.375
+   * - Wall time of the bench (s)
+     - 1350
+     - 1290
+
+The short preset's largest VCE comes from its transition walk and stays within 1 mV of the largest over
+every preset, because its high pad sits one unit's 12.5 ohm drop below the full-swing level. Every other
+row of the bench read the figures of the sign-off run on 2657e33 at both corners. The added preset costs
+one more 1.2 ns walk and eight more DC sweeps a corner, so the bench's time-out is raised from 45 to
+60 minutes, as its hot corner took 32 minutes of wall time in that run.
 
 Word clock divider
 ------------------

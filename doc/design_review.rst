@@ -126,11 +126,13 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - Sixteen tree branches, each with its own divider that may start in either state, can send symbols
        from different groups.
      - high
-     - One divider chain shared by every branch and by clk_ser; the tree bench loads it with the clock
-       inputs and wiring of the other 15 branches.
+     - One divider chain shared by every branch, by clk_ser and by clk_word, whose divider is clocked
+       through a gate on the clk_ser rise; the tree bench loads it with the clock inputs and wiring of the
+       other 15 branches and with the logic's clock input.
      - Tree bench (``benches/tree.py``) at every corner: one branch on the shared ``ser_chain`` loaded with
        the clock gates of the other 15 branches, rows ``tree_prbs``, ``tree_bits`` and
-       ``tree_divider_start`` (every start state of ``ser_div2`` divides).
+       ``tree_divider_start`` (every start state of ``ser_div2`` divides), ``tree_word_period`` and
+       ``tree_word_lag``.
    * - R3
      - No bench put the extracted driver into the eye, swing and return-loss rows, so 120 fF of wiring
        would pass as 9.0 dB return loss instead of 6.6 dB.
@@ -539,7 +541,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - In short mode at half swing the echo from the package and via at both ends of the short channel,
        10 to 12 UI after each cursor, closes the peak-distortion eye at slow (-6.76 mV against 10 mV).
      - high
-     - None yet. Splits of the plane's current reach 10 mV only from 15 of 16 units on (design notes,
-       "Reflection bench and the short-channel mode").
-     - Reflection bench (``benches/tdr.py``) at every corner and row ``short_model_eye`` of the model bench,
-       listed in ``signoff/pending``.
+     - The short preset keeps 15 of 16 units a plane in the signal (MSB main 12, post 3, dump 1), the
+       lowest split that meets the eye at slow (10.23 mV; 14 units gave 9.89 mV). The driver bench holds
+       the preset in its static states and transition walk.
+     - Reflection bench (``benches/tdr.py``) at every corner with rows ``tdr_rterm_p`` and ``tdr_rterm_n``,
+       row ``short_model_eye`` of the model bench at slow, and row ``driver_vce_short`` of the driver bench
+       at every corner.
