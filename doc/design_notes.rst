@@ -4763,3 +4763,112 @@ Keeping a crossed case
    for one crossing alone goes into ``sweeps/crossed.toml`` with ``corners`` naming it. A configuration
    in ``signoff/`` cannot name a corner that it does not have, and adding a crossed corner there would
    run every bench at it in CI.
+
+Flow run time
+-------------
+
+The logic flow (``python3 flow/run.py``, ``make flow``) now takes 685 s of wall time and 1,466 CPU s with
+three threads, and 836 s and 1,495 CPU s with two, where it took 2,333 s and 4,142 CPU s with two. Detailed
+routing reaches 0 violations in its fifth iteration instead of its seventeenth. You choose the thread count with
+``--cores N``, which defaults to NUM_CORES and else to 2, and the script prints the wall and CPU time of
+each stage as it goes. The per-step times are in the ``Elapsed time`` line at the end of each log under
+``build/flow/logs/ihp-sg13g2/tx_logic/base``. The figures below replace those of the Logic flow section.
+
+Cause of the slow routing
+   The cells' pins are small Metal1 shapes, reached only by a Via1 up to Metal2, and the flow's even layer
+   adjustment of 0.3 let global routing put nearly every net on Metal2 and Metal3 (2 % of Metal4 and 1 %
+   of Metal5 were used). Over every cluster of cells the detailed router then ran vertical Metal2 wires
+   across neighbouring pins' Via1 pads, which gave the 970 Metal2 shorts and 825 Metal2 spacing
+   violations of the first iteration. Pin access was slow as well, because abutting cells are analysed
+   together. It took 310 CPU s in detailed routing and again 264 CPU s in global routing. The track grid
+   was not the cause. With the flow's tracks (0.48 um in x and 0.42 um in y from the origin), 245 of the
+   library's 283 signal pins can hold a Via1 on a track crossing, against 82 on average with the platform's
+   own tracks and 68 or 110 with a half-pitch offset in x or y. Nor was the power grid, which has no
+   Metal2 straps (Metal1 rails, TopMetal1 and TopMetal2 stripes). Only 53 of the 2,342 first-iteration
+   violations of the padded attempt below touched VDD or VSS.
+
+Fix
+   ``flow/fastroute.tcl`` reduces Metal2 by 0.8, Metal3 by 0.6 and Metal4 and Metal5 by 0.3 for global
+   routing, so long vertical wires go to Metal4 and Metal2 is left mostly for pin access.
+   ``flow/config.mk`` pads every cell by two sites on each side in global placement and by one site in
+   detailed placement (CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT). Global
+   routing wire grew from 418,780 to 483,645 um, and the clock, constraints, derates, margins, utilisation
+   and place density are unchanged.
+
+Attempts
+   Each attempt below ran pin access, global routing without timing repair and the first detailed-routing
+   iteration in one OpenROAD session from the same clock-tree database, on one thread. The table gives
+   the violations and CPU time of that iteration and the CPU time of the detailed router's own pin access.
+   The starting point ran with three threads from the flow's own global routing result. Attempts with
+   padding started from a database placed again with that padding. The layer figures are the adjustments
+   of Metal2, Metal3, and Metal4 and Metal5.
+
+   ========================================  ==========  =============  ==============
+   Change                                    Violations  Iteration CPU  Pin access CPU
+   ========================================  ==========  =============  ==============
+   None (starting point, three threads)      2,853       808 s          310 s
+   Layers 0.6, 0.4 and 0.2                   1,891       468 s          274 s
+   PLACE_DENSITY 0.40                        2,780       589 s          241 s
+   Padding of 2 and 1 sites                  2,342       477 s          52 s
+   Padding, layers 0.6, 0.4 and 0.2          1,682       330 s          37 s
+   Padding, layers 0.8, 0.6 and 0.3 (final)  1,277       260 s          45 s
+   ========================================  ==========  =============  ==============
+
+   The platform's own tracks (Metal2 at 0.42 um in x, Metal1 and Metal3 at 0.48 um in y) were also tried on
+   the last configuration, laid over the same placement. Because the Metal2 pitch then differs from the
+   0.48 um site, one cell at different sites gives different pin access patterns. Pin access saw 1,428
+   unique instances instead of 85 and took 905 CPU s before global routing. The attempt was stopped there,
+   before detailed routing.
+
+Full runs
+   The final configuration ran through ``python3 flow/run.py --cores 3`` from an empty ``build/flow``. The
+   starting point ran through the same make targets with three threads up to global routing, and its first
+   detailed-routing iteration is in the table above. Its whole run, with two threads in the Logic flow
+   section, took 2,333 s and 4,142 CPU s, of which detailed routing took 3,202 CPU s.
+
+   ==================  ======================  ======================
+   Stage               Starting point          Final
+   ==================  ======================  ======================
+   synth               37 s, 37 CPU s          38 s, 39 CPU s
+   floorplan           27 s, 29 CPU s          24 s, 26 CPU s
+   place               112 s, 160 CPU s        87 s, 128 CPU s
+   cts                 40 s, 53 CPU s          30 s, 51 CPU s
+   global routing      191 s, 471 CPU s        214 s, 518 CPU s
+   detailed routing    not run to the end      224 s, 622 CPU s
+   fill and finish     not run                 59 s, 71 CPU s
+   whole flow                                  685 s, 1,466 CPU s
+   ==================  ======================  ======================
+
+   Detailed routing went through 1,217, 123, 57, 4 and 0 violations. Global routing is now the largest
+   stage after it. Its timing repair took 162 s, against 52 s before. On the padded placement its estimate
+   of the worst endpoint (train.applied_fine[0]) stays at -0.18 ns, against +0.01 ns before, so the repair
+   runs until it gives up. After extraction the same sequencer paths have 0.54 ns at slow. The repair keeps
+   its 50 ps margins and is left as it is.
+
+Thread count
+   The same configuration with two threads (the make targets of ``flow/run.py`` with NUM_CORES=2 in a
+   separate work folder) took 836 s and 1,495 CPU s and gave the same figures, violations and cell count.
+   Global routing took 251 s and detailed routing 310 s there. Fitting a fixed and a parallel part to each
+   stage's wall time at two and three threads gives about 500 s of wall time at eight, of which 200 s are
+   synthesis, floorplan, placement, the clock tree and the final report, which hardly use more threads. CPU
+   time should stay near 1,500 s, so a CI job gains little wall time beyond four threads. These runs
+   shared the host with simulation jobs, so the times can vary by some tens of seconds.
+
+Final figures
+   The figures come from the same run (``python3 flow/run.py --cores 3`` on this branch's configuration) and
+   are timed on the layout that OpenRCX extracted after detailed routing. Every ``flow_*`` row is met.
+
+   =============================  ==========  ==========
+   Figure                         slow        fast
+   =============================  ==========  ==========
+   Worst setup slack (ns)         0.54        2.53
+   Worst hold slack (ns)          0.16        0.03
+   Power (mW)                     20.6        31.7
+   =============================  ==========  ==========
+
+   Detailed routing ended with 0 violations, and the final SDC keeps the 5 % derate early and late. The
+   block holds 8,071 cells in 132,589 um2 on the same core of 318,467 um2, against 7,893 cells and
+   129,918 um2 before. The worst setup path at slow
+   still runs inside the training sequencer. The worst hold path at both corners is now the input
+   reg_write_data[5] into regs.term_target[5], with 0.03 ns at fast, where the reset synchronisers'
+   second stages keep 0.20 and 0.06 ns.

@@ -32,16 +32,22 @@ def flow_home():
     return Path(home)
 
 
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def run_stage(home, stage, cores):
     log = WORK / f"{stage}.log"
     command = ["make", "-f", str(home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
                f"NUM_CORES={cores}", stage]
     environment = dict(os.environ, TMPDIR="/tmp")
     start = time.monotonic()
+    cpu_start = child_cpu()
     with open(log, "w") as output:
         status = subprocess.run(command, cwd=WORK, stdout=output, stderr=subprocess.STDOUT, env=environment).returncode
-    print(f"flow: {stage} finished in {time.monotonic() - start:.0f} s (exit {status}, log {log.relative_to(ROOT)})",
-          flush=True)
+    print(f"flow: {stage} finished in {time.monotonic() - start:.0f} s wall, {child_cpu() - cpu_start:.0f} s CPU "
+          f"(exit {status}, log {log.relative_to(ROOT)})", flush=True)
     if status:
         tail = log.read_text(errors="replace").splitlines()[-20:]
         print("\n".join(tail), flush=True)
@@ -114,21 +120,21 @@ def figures():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--figures-only", action="store_true", help="read the reports of the last run")
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("NUM_CORES") or 2),
+                        help="threads for each stage (default: NUM_CORES, else 2)")
     arguments = parser.parse_args()
 
     # Run the stages, which make skips where up to date
     if not arguments.figures_only:
         home = flow_home()
-        cores = os.environ.get("NUM_CORES") or str(os.cpu_count())
+        cores = str(arguments.cores)
         WORK.mkdir(parents=True, exist_ok=True)
         print(f"flow: tx_logic on ihp-sg13g2 with {cores} cores, work in {WORK.relative_to(ROOT)}", flush=True)
         start = time.monotonic()
         for stage in STAGES:
             print(f"flow: running {stage}", flush=True)
             run_stage(home, stage, cores)
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        print(f"flow: all stages done in {time.monotonic() - start:.0f} s wall, "
-              f"{usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
+        print(f"flow: all stages done in {time.monotonic() - start:.0f} s wall, {child_cpu():.0f} s CPU", flush=True)
 
     # Figures from the flow's own reports
     try:
