@@ -1292,11 +1292,13 @@ Routed logic
 ------------
 
 The logic (top ``tx_logic``) goes through the kit's stock OpenROAD flow with ``make flow`` (``flow/run.py``,
-work under ``build/flow``). Its constraints time ``clk_word`` at 125 MHz and ``clk_ser`` at 250 MHz as a
-clock generated from it, take ``cmp_out`` and ``reset_n`` as asynchronous inputs into their synchronisers,
-and load the kit's slow and fast Liberty corners with a 5 % derate early and late. The figures below come
-from one ``make flow`` run with NUM_CORES=2 (39 minutes of wall time), timed on the layout that OpenRCX
-extracted after routing. CI does not run the flow yet.
+work under ``build/flow``), and the sign-off run holds it as bench ``flow`` with two threads. Its constraints
+time ``clk_word`` at 125 MHz and ``clk_ser`` at 250 MHz as a clock generated from it, take ``cmp_out`` and
+``reset_n`` as asynchronous inputs into their synchronisers, and load the kit's slow and fast Liberty corners
+with a 5 % derate early and late. Every cell is padded by two sites in global placement and one in detailed
+placement, and global routing keeps most of Metal2 and Metal3 for pin access. The figures below come from
+``signoff sim signoff/lane.toml flow`` (two threads, 997 s of wall time and 1,742 CPU s beside other jobs),
+timed on the layout that OpenRCX extracted after routing.
 
 .. list-table::
    :header-rows: 1
@@ -1305,17 +1307,17 @@ extracted after routing. CI does not run the flow yet.
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 0.59
-     - 2.54
+     - 0.51
+     - 2.52
    * - Worst hold slack (ns)
-     - 0.20
+     - 0.22
      - 0.06
    * - Power at the flow's default activity (mW)
-     - 20.1
-     - 30.9
+     - 20.4
+     - 31.4
 
-Routing ends with no violation. The block holds 7,893 cells, 1,045 of them flip-flops, in 129,918 um2 of
-cells on a core of 318,467 um2.
+Routing ends with no violation. The block holds 7,995 cells in 131,849 um2 of cells on a core of
+315,256 um2.
 
 .. image:: plots/tx_logic_routed.png
 

@@ -4512,10 +4512,10 @@ Routing time at 35 % utilisation
    stopped the run. The configuration stays at 35 %, and the bench is given 60 minutes.
 
 Flow outside CI
-   ``.ci/run`` does not run the flow, and ``signoff/lane.toml`` has no flow bench. Its detailed routing alone
-   took 3,202 CPU s in the run above, and the whole flow about 69 CPU minutes, while the sign-off run already
-   takes over 90 minutes on eight cores. The six ``flow_*`` rows therefore stay listed in
-   ``signoff/pending`` with the figures of the ``make flow`` run, all of them met there.
+   At first ``.ci/run`` did not run the flow, and ``signoff/lane.toml`` had no flow bench. Its detailed
+   routing alone took 3,202 CPU s in the run above, and the whole flow about 69 CPU minutes, while the
+   sign-off run already took over 90 minutes on eight cores. The six ``flow_*`` rows stayed listed in
+   ``signoff/pending`` until the routing was made cheaper (see "Flow run time").
 
 Crossed corners
 ---------------
@@ -5106,7 +5106,7 @@ Thread count
    shared the host with simulation jobs, so the times can vary by some tens of seconds.
 
 Final figures
-   The figures come from the same run (``python3 flow/run.py --cores 3`` on this branch's configuration) and
+   The figures come from the same run (``python3 flow/run.py --cores 3`` on this configuration) and
    are timed on the layout that OpenRCX extracted after detailed routing. Every ``flow_*`` row is met.
 
    =============================  ==========  ==========
@@ -5123,3 +5123,17 @@ Final figures
    still runs inside the training sequencer. The worst hold path at both corners is now the input
    reg_write_data[5] into regs.term_target[5], with 0.03 ns at fast, where the reset synchronisers'
    second stages keep 0.20 and 0.06 ns.
+
+Flow in the sign-off run
+------------------------
+
+With the padding and layer adjustments of "Flow run time", ``signoff/lane.toml`` holds the flow as bench
+``flow`` (``python3 flow/run.py --cores 2``, 45-minute time-out), so every sign-off run routes the logic
+and judges the six ``flow_*`` rows. Two threads keep the bench near one job's share of the machine. It
+starts in the sign-off run after the logic bench, when the lane transients have ended.
+
+``signoff sim signoff/lane.toml flow`` on the logic with the short preset at 15 units took 997 s of wall
+time and 1,742 CPU s with two threads, while another flow run with three threads shared the machine.
+Routing took 708 s and 1,361 CPU s of it. Every flow row was met: 0 violations, setup slack 0.51 and
+2.52 ns and hold slack 0.22 and 0.06 ns at slow and fast, and the 5 % derate. The block holds 7,995
+cells in 131,849 um2 on a core of 315,256 um2, and the flow estimates 20.4 and 31.4 mW at slow and fast.

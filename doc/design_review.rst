@@ -506,9 +506,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
      - low
      - The driver code pins and the ladder code come from flip-flops. The gearbox's comment and the
        datasheet state that ``clk_ser`` must be declared as generated from ``clk_word``'s source.
-     - The logic bench on the registered outputs (every case). ``make flow`` times the crossing with
-       clk_ser generated from clk_word (0.88 ns of setup slack at slow, and every flow row met), but CI does
-       not run the flow yet (pending ``flow``).
+     - The logic bench on the registered outputs (every case). The flow bench of the sign-off run times
+       the crossing with clk_ser generated from clk_word, rows ``flow_setup_slow`` to ``flow_hold_fast``,
+       and the tree bench times clk_word's rise 48 to 76 ps behind clk_ser's (row ``tree_word_lag``).
    * - T9
      - Four statements of the documents differ from the code or the run (the eye plot's title, the
        termination search, the average pad current, the MSB and LSB row order), and C2 and C3 claimed

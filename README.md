@@ -6,8 +6,8 @@ budgettransmit is a 16 GBd PAM4 (32 Gb/s) transmitter lane for the IHP SG13G2 pr
  word[255:0] @125 MHz
       |
  [tx_logic: gearbox, Gray map, PRBS7, training, registers] <-- cmp_out (model readout of the measured calibration blocks)
-      | 2 x 64 lines @250 Mb/s                  clk_ser <------+
- [ser_branch x16: ser_mux2 4+2+1, ser_retime on ck2] <-- [ser_chain: ser_div2 x3] <-- ck2
+      | 2 x 64 lines @250 Mb/s        clk_word, clk_ser <------+
+ [ser_branch x16: ser_mux2 4+2+1, ser_retime on ck2] <-- [ser_chain: ser_div2 x4, ser_gate] <-- ck2
       | d_msb[7:0], d_lsb[7:0] @2 Gb/s (CMOS)     ck2 (CMOS)       ck4_0/90/180/270 (CML)     iref
       |        codes: presets, dump, trim, term_code                                              |
  [cml_in x16] ------------------------- [cml_in] -> [clk2_buf per plane]                       [bias: vbh, vbn, vbq, vcas]
@@ -135,7 +135,7 @@ Every row of the specification and of the project, from the run of .ci/run on a 
 
 <!-- end of results table -->
 
-The same run gives the following figures beside the rows. The energy at tt sums to 374.5 mW, or 11.70 pJ/bit, of which the 16 tree branches take 3.16 mW and the divider chain 3.77 mW. The lane transient drew 375.3 mW at tt without the tree. The tree's line changes 342.3 to 411.0 ps after ck2 over the corners, and the lane bench changed its data lines at the delay it timed itself at each corner (342.5 to 411.7 ps). The lane transient took 348.9 to 537.8 CPU s against the 600 s of row `lane_cpu`. The model bench took 302 to 527 CPU s against its 180 s budget, a cal sample 379 to 437 s, the power-up bench 936 to 2559 s and the tree bench 124 to 152 s a corner. Each lane run compares 127 PAM4 symbols (254 bits). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors. The reflection bench (`make CORNER=slow tdr`) has no row of its own, so signoff does not run it, and the model bench runs its deck at slow for the short-channel eye. The logic's flow meets every flow row in `make flow` but is not run by CI (`signoff/pending`).
+The same run gives the following figures beside the rows. The energy at tt sums to 374.5 mW, or 11.70 pJ/bit, of which the 16 tree branches take 3.16 mW and the divider chain 3.77 mW. The lane transient drew 375.3 mW at tt without the tree. The tree's line changes 342.3 to 411.0 ps after ck2 over the corners, and the lane bench changed its data lines at the delay it timed itself at each corner (342.5 to 411.7 ps). The lane transient took 348.9 to 537.8 CPU s against the 600 s of row `lane_cpu`. The model bench took 302 to 527 CPU s against its 180 s budget, a cal sample 379 to 437 s, the power-up bench 936 to 2559 s and the tree bench 124 to 152 s a corner. Each lane run compares 127 PAM4 symbols (254 bits). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors.
 
 ![Far-end eye at slow](doc/plots/eye_slow.png)
 
@@ -153,7 +153,7 @@ Run the tests:
 
     make test
 
-Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold powerup` for the power states and supply orders, `make logic` for the logic bench, `make cal-corners` for the cal bench's six mismatch samples at slow and at fast (about an hour of CPU), `make plots-eye` for `doc/plots/eye_tt.png` from the last lane run, `make plots-bathtub` for `doc/plots/bathtub_slow.png`, `make plots-training` for `doc/plots/training_trace.png`, `make plots-channel` for `doc/plots/channel_loss.png`, `make cases` for the logic bench's cases in `tests/cases/`, `make sizing` for the gm/ID tables in `build/sizing/`, `make bringup` for the behavioural bring-up deck, `make CORNER=slow tdr plots-tdr` for the reflection bench and its plot, `make flow plots-flow` for the logic in the stock OpenROAD flow (about 70 CPU minutes, outside CI), and `make crossed` for the short benches at the crossed corners of `sweeps/crossed.toml` (several hours, outside CI). `signoff sim signoff/lane.toml tree --corner tt` runs the tree bench alone.
+Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold powerup` for the power states and supply orders, `make logic` for the logic bench, `make cal-corners` for the cal bench's six mismatch samples at slow and at fast (about an hour of CPU), `make plots-eye` for `doc/plots/eye_tt.png` from the last lane run, `make plots-bathtub` for `doc/plots/bathtub_slow.png`, `make plots-training` for `doc/plots/training_trace.png`, `make plots-channel` for `doc/plots/channel_loss.png`, `make cases` for the logic bench's cases in `tests/cases/`, `make sizing` for the gm/ID tables in `build/sizing/`, `make bringup` for the behavioural bring-up deck, `make CORNER=slow tdr plots-tdr` for the reflection bench and its plot, `make flow plots-flow` for the logic in the stock OpenROAD flow and its plot (about 30 CPU minutes; the sign-off run holds the flow as bench `flow`), and `make crossed` for the short benches at the crossed corners of `sweeps/crossed.toml` (several hours, outside CI). `signoff sim signoff/lane.toml tree --corner tt` runs the tree bench alone.
 
 ## Layout of the repository
 
