@@ -5137,3 +5137,10 @@ time and 1,742 CPU s with two threads, while another flow run with three threads
 Routing took 708 s and 1,361 CPU s of it. Every flow row was met: 0 violations, setup slack 0.51 and
 2.52 ns and hold slack 0.22 and 0.06 ns at slow and fast, and the 5 % derate. The block holds 7,995
 cells in 131,849 um2 on a core of 315,256 um2, and the flow estimates 20.4 and 31.4 mW at slow and fast.
+
+One site of padding in global placement in place of two was also run with three threads on the logic
+before the short preset changed: 736 s and 1,686 CPU s, and a second run 629 s and 1,371 CPU s,
+with 0 violations, setup slack 0.51 and 2.55 ns, hold slack 0.22 and 0.06 ns, and 7,891 cells. One Metal3
+spacing violation stayed through 16 iterations there, and routing reached 0 only in the 20th, against the
+fifth with two sites. Two runs of the same configuration differed by about 20 % in CPU time, as much as the
+two paddings differ, so the bench keeps two sites, the configuration that the run above met every row with.
