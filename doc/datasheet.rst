@@ -139,7 +139,7 @@ Timing at the pins
 
 The lane bench places ``ck4_0`` rising 50 ps after ``ck2`` rising. It changes the data lines where one tree
 branch changes its line at the same corner, timed from a short run of the tree inside the lane bench
-(342.5 to 411.7 ps after each ``ck2`` rising edge over the corners in the run of ``.ci/run`` on commit 2657e33). The retimer bench checks its capture window
+(342.5 to 411.7 ps after each ``ck2`` rising edge over the corners in the run of ``.ci/run`` on commit 463e8e8). The retimer bench checks its capture window
 around 375 ps after the ``ck2`` rise, with at least 95 ps to either edge. An rppd in each retimer clock line delays the retimer's ck4 domain by
 about 25 ps, so every retimer line changes inside its slot s + 2. The retimer bench prints the capture window
 of every line and the margin from the lane's offset to each of its edges.
@@ -1157,7 +1157,7 @@ chain.
 The tree bench (``signoff sim signoff/lane.toml tree``) runs one branch as transistors on the shared chain,
 loaded with the clock gates of the other 15 branches and estimated wiring, from eight 250 Mb/s inputs
 through 50 ohm into a real ``cml_in``. The figures below come from the tree bench in the run of ``.ci/run``
-on commit 2657e33, on the schematic.
+on commit 463e8e8, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1193,11 +1193,23 @@ on commit 2657e33, on the schematic.
      - 168.9 / 292.5
      - 423.2 / 56.3
    * - Branch / chain power (mW)
-     - 0.197 / 3.77
-     - 0.177 / 3.28
-     - 0.224 / 4.32
-     - 0.175 / 3.29
-     - 0.234 / 4.34
+     - 0.197 / 3.88
+     - 0.177 / 3.38
+     - 0.224 / 4.44
+     - 0.175 / 3.39
+     - 0.234 / 4.47
+   * - clk_word period (ns), row ``tree_word_period``
+     - 8.000
+     - 8.000
+     - 8.000
+     - 8.000
+     - 8.000
+   * - clk_word rise after clk_ser rise (ps), row ``tree_word_lag`` 0 to 250
+     - 65.0
+     - 75.7
+     - 48.0
+     - 61.3
+     - 52.3
 
 The flip-flop's hold is smallest at fast, where the last mux changes 45 ps after the ck2 fall that samples
 it. The ck2 drive of the 16 flip-flops' clock inputs comes from the bench's ck2 source and is in neither
@@ -1211,7 +1223,7 @@ with each cell on supplies of its own, plus 16 tree branches and the divider cha
 divided by 32 Gb/s. CML currents do not depend on the data, so a static state gives their mean. The model
 bench prints the sum as ``model.energy_pj_per_bit`` at tt (row ``energy``) and writes the table to
 ``energy/energy.csv`` in its run folder. The figures below come from the model bench at tt in the run of
-``.ci/run`` on commit 2657e33, on the schematic with the extracted drv_out.
+``.ci/run`` on commit 463e8e8, on the schematic with the extracted drv_out.
 
 .. list-table::
    :header-rows: 1
@@ -1221,16 +1233,16 @@ bench prints the sum as ``model.energy_pj_per_bit`` at tt (row ``energy``) and w
      - Share (%)
    * - Retimers and cml_in
      - 114.41
-     - 30.6
+     - 30.5
    * - Clock buffers (clk_buf, clk2_buf)
      - 74.38
      - 19.9
    * - Slot pulses
-     - 57.74
+     - 57.73
      - 15.4
    * - Driver tails, dump and termination
      - 42.12
-     - 11.3
+     - 11.2
    * - mux4
      - 38.65
      - 10.3
@@ -1239,21 +1251,21 @@ bench prints the sum as ``model.energy_pj_per_bit`` at tt (row ``energy``) and w
      - 9.7
    * - Bias
      - 3.18
-     - 0.9
+     - 0.8
    * - Calibration blocks, idle
      - 0.79
      - 0.2
    * - Tree branches, 16
      - 3.16
      - 0.8
-   * - Tree divider chain
-     - 3.77
+   * - Tree divider chain, with the clk_word divider
+     - 3.88
      - 1.0
    * - Total
-     - 374.54
+     - 374.65
      - 100
    * - Energy per bit
-     - 11.70 pJ/bit
+     - 11.71 pJ/bit
      -
 
 In the same run the lane bench measured 375.3 mW drawn from both supplies at tt over the compared symbols,
@@ -1281,12 +1293,13 @@ drv_out) with the short preset.
 
 .. image:: plots/tdr.png
 
-In the model bench at slow (``signoff sim signoff/lane.toml model --corner slow``, model from transistor
-plane steps, extracted drv_out), the short preset gives a peak-distortion eye of 10.23 mV at SER 1e-12 (1 mV
+In the model bench at slow in the run of ``.ci/run`` on commit 463e8e8 (model from transistor plane steps,
+extracted drv_out), the short preset gives a peak-distortion eye of 10.23 mV at SER 1e-12 (1 mV
 rms noise, 0.5 ps rms RJ, 0.05 UI DJ) against the 10 mV of row ``short_model_eye``, 89.9 mV by
 superposition over the 127 PRBS7 symbols and 417.7 mVppd at the far end. The driver bench holds the short
-preset in its static states and its transition walk (row ``driver_vce_short``), and its largest conducting
-VCE was 1.429 V at cold and 1.455 V at fast (``signoff sim signoff/lane.toml driver``, extracted drv_out).
+preset in its static states and its transition walk (row ``driver_vce_short``), and in the same run its
+largest conducting VCE was 1.373, 1.213, 1.455, 1.429 and 1.241 V at tt, slow, fast, cold and hot
+(extracted drv_out).
 
 Routed logic
 ------------
@@ -1297,8 +1310,9 @@ time ``clk_word`` at 125 MHz and ``clk_ser`` at 250 MHz as a clock generated fro
 ``reset_n`` as asynchronous inputs into their synchronisers, and load the kit's slow and fast Liberty corners
 with a 5 % derate early and late. Every cell is padded by two sites in global placement and one in detailed
 placement, and global routing keeps most of Metal2 and Metal3 for pin access. The figures below come from
-``signoff sim signoff/lane.toml flow`` (two threads, 997 s of wall time and 1,742 CPU s beside other jobs),
-timed on the layout that OpenRCX extracted after routing.
+the flow bench in the run of ``.ci/run`` on commit 463e8e8 (two threads, 1,191 s of wall time and 1,727 CPU
+s beside the other benches), timed on the layout that OpenRCX extracted after routing. A run by ``signoff sim``
+beforehand gave the same figures.
 
 .. list-table::
    :header-rows: 1

@@ -4902,7 +4902,7 @@ The short preset's largest VCE comes from its transition walk and stays within 1
 every preset, because its high pad sits one unit's 12.5 ohm drop below the full-swing level. Every other
 row of the bench read the figures of the sign-off run on 2657e33 at both corners. The added preset costs
 one more 1.2 ns walk and eight more DC sweeps a corner, so the bench's time-out is raised from 45 to
-60 minutes, as its hot corner took 32 minutes of wall time in that run.
+60 minutes, as its hot corner took 32 minutes of wall time in that run (and to 90 minutes after the run below).
 
 Word clock divider
 ------------------
@@ -5144,3 +5144,22 @@ with 0 violations, setup slack 0.51 and 2.55 ns, hold slack 0.22 and 0.06 ns, an
 spacing violation stayed through 16 iterations there, and routing reached 0 only in the 20th, against the
 fifth with two sites. Two runs of the same configuration differed by about 20 % in CPU time, as much as the
 two paddings differ, so the bench keeps two sites, the configuration that the run above met every row with.
+
+Sign-off run with the flow, the word clock and the short preset
+---------------------------------------------------------------
+
+``.ci/run`` on a clean clone of commit 463e8e8 (empty HOME, eight cores) took 108 minutes and exited 0. drv_out
+ended in SIGNOFF PASS with its layout fault caught. The lane ended in SIGNOFF OPEN with 94 of its 95 items
+passed, the one failure being ``pad_capacitance`` (385.8 fF at slow), and its three faults were caught in
+775 s. 165 tests passed. The spec rows took 93 minutes of it, against 75 minutes in the run on 2657e33.
+
+Every flow row was met with the figures of the ``signoff sim`` run above, in 1,191 s of wall time and
+1,727 CPU s on two threads. The flow started 26 minutes into the run, after the lane transients. Those
+took 299.6 to 441.2 CPU s (row ``lane_cpu``), against 348.9 to 537.8 s in the run on 2657e33, so the lane
+transient ran on a less loaded machine and the flow did not reach it. The reflection bench met its rows
+at every corner in 119.7 to 132.5 CPU s. short_model_eye read 10.23 mV at slow, as in the ``signoff sim``
+run of the model bench.
+
+The driver bench took 16 to 48 minutes of wall time a corner, 48 minutes at hot, which came close to its
+60-minute time-out while nine jobs shared the machine. Its time-out is now 90 minutes. That change was made
+after this run and changes no figure.
