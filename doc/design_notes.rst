@@ -5130,7 +5130,7 @@ Flow in the sign-off run
 With the padding and layer adjustments of "Flow run time", ``signoff/lane.toml`` holds the flow as bench
 ``flow`` (``python3 flow/run.py --cores 2``, 45-minute time-out), so every sign-off run routes the logic
 and judges the six ``flow_*`` rows. Two threads keep the bench near one job's share of the machine. It
-starts in the sign-off run after the logic bench, when the lane transients have ended.
+starts in the sign-off run after the logic bench, as the last lane transient ends.
 
 ``signoff sim signoff/lane.toml flow`` on the logic with the short preset at 15 units took 997 s of wall
 time and 1,742 CPU s with two threads, while another flow run with three threads shared the machine.
@@ -5154,9 +5154,9 @@ passed, the one failure being ``pad_capacitance`` (385.8 fF at slow), and its th
 775 s. 165 tests passed. The spec rows took 93 minutes of it, against 75 minutes in the run on 2657e33.
 
 Every flow row was met with the figures of the ``signoff sim`` run above, in 1,191 s of wall time and
-1,727 CPU s on two threads. The flow started 26 minutes into the run, after the lane transients. Those
-took 299.6 to 441.2 CPU s (row ``lane_cpu``), against 348.9 to 537.8 s in the run on 2657e33, so the lane
-transient ran on a less loaded machine and the flow did not reach it. The reflection bench met its rows
+1,727 CPU s on two threads. The flow started 21 minutes into the run, 40 s before the last lane bench (slow)
+ended. The lane transients took 299.6 to 441.2 CPU s (row ``lane_cpu``), against 348.9 to 537.8 s in the run on 2657e33, so the flow
+barely overlapped them. The reflection bench met its rows
 at every corner in 119.7 to 132.5 CPU s. short_model_eye read 10.23 mV at slow, as in the ``signoff sim``
 run of the model bench.
 
