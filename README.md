@@ -180,4 +180,4 @@ Other targets: `make CORNER=slow lane` for another corner, `make CORNER=cold pow
 
 ## Sign-off
 
-`.ci/run` installs what the project uses, builds with `make all`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs `make test`. The lane, model, power-up, tree, reflection, retimer, mux4, driver and calibration benches run at all five corners (tt, slow, fast, cold and hot), the cal bench at six mismatch samples, and the logic bench once. Four planted faults must each fail their row in a patched copy: `trim_wraps` (logic, `logic_bench`), `tail_width_swapped` (tail_seg, `swing`), `mux4_tail_narrow` (mux4, `mux4_swing`) and `trim_branch_open` (drv_out layout, LVS). The OpenROAD flow of the logic is not run by CI (see `signoff/pending`). What is not met yet, and every part of the specification that is not built yet, stands in `signoff/pending` with its reason.
+`.ci/run` installs what the project uses, builds with `make all`, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and runs `make test`. The lane, model, power-up, tree, reflection, retimer, mux4, driver and calibration benches run at all five corners (tt, slow, fast, cold and hot), the cal bench at six mismatch samples, and the logic bench and the OpenROAD flow of the logic (two threads) once. Four planted faults must each fail their row in a patched copy: `trim_wraps` (logic, `logic_bench`), `tail_width_swapped` (tail_seg, `swing`), `mux4_tail_narrow` (mux4, `mux4_swing`) and `trim_branch_open` (drv_out layout, LVS). What is not met yet stands in `signoff/pending` with its reason. The whole run took 108 minutes on eight cores, against the 30-minute aim.
