@@ -4461,9 +4461,8 @@ Short-channel eye at slow
    A scan at 8 units on, over post weights of 0 to 5 units in quarter units and pre weights of 0 to 1 unit,
    superposed from a unit response taken out of the short preset's plane steps, found no split above
    -0.9 mV, and 6.5 / 1.5 was its best. The row is met only from 15 units on (10.23 mV, 0.23 mV of margin),
-   which leaves one dump unit a plane. The short preset in ``rtl/tx_regs.sv`` is unchanged, so the row
-   stays missed. A preset at 15 or 16 units would also need the logic bench's cases rebuilt
-   (``make cases``) and the model bench run at every corner.
+   which leaves one dump unit a plane. The short preset was then left at half swing and the row missed.
+   "Short preset at 15 units" below moves the preset to 12 / 3 / 1, with the logic bench's cases rebuilt.
 
 Logic flow
 ----------
