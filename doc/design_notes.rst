@@ -5162,3 +5162,11 @@ run of the model bench.
 The driver bench took 16 to 48 minutes of wall time a corner, 48 minutes at hot, which came close to its
 60-minute time-out while nine jobs shared the machine. Its time-out is now 90 minutes. That change was made
 after this run and changes no figure.
+
+First latches in the tree deck again
+   A scratch copy of the tree deck of the run on 463e8e8 at tt, with clk2_buf on the received ck2 and two
+   ``cml_latch`` on the received line as in the retimer (one on each ck2 phase), failed its operating point
+   with source stepping alone (``gminsteps=0``, time step too small at ``xbias.xqreplica_drop``). With gmin
+   stepping allowed the same deck ran to its end at tt in 201 s of ngspice time (6,864 time points), against
+   the 3-minute budget of the tree bench. The bench does not hold these latches yet, and their outputs were
+   not checked against the sent bits.
