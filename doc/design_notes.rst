@@ -4903,6 +4903,11 @@ row of the bench read the figures of the sign-off run on 2657e33 at both corners
 one more 1.2 ns walk and eight more DC sweeps a corner, so the bench's time-out is raised from 45 to
 60 minutes, as its hot corner took 32 minutes of wall time in that run (and to 90 minutes after the run below).
 
+The short preset's static states and walk run with self-heating off, as those of the full-swing and half-swing
+presets do. Self-heating on is simulated only for the long preset's static symbols, whose main pairs carry
+12 units as the short preset's do. The short preset is not run through the power-up bench, which holds
+the long preset's codes.
+
 Word clock divider
 ------------------
 
