@@ -4906,7 +4906,7 @@ one more 1.2 ns walk and eight more DC sweeps a corner, so the bench's time-out 
 The short preset's static states and walk run with self-heating off, as those of the full-swing and half-swing
 presets do. Self-heating on is simulated only for the long preset's static symbols, whose main pairs carry
 12 units as the short preset's do. The short preset is not run through the power-up bench, which holds
-the long preset's codes.
+the codes of the logic in reset (16 main units a plane, term_code 8).
 
 Word clock divider
 ------------------
