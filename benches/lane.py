@@ -54,6 +54,15 @@ PARENTS = ["circuits/tx_retimer.spice", "circuits/tx_ffe.spice", "circuits/tx_dr
 CHANNEL = "build/channels/ch_long.spice"
 DRIVER_OUTPUT_CELL = "drv_out"
 
+# The calibration ladder sits still while the lane sends data (codes and cal_en low), and its 947
+# devices were a third of the transient's load time. The transient holds its tap at the first solve's
+# voltage through 1 kohm, and the ladder's devices are checked for overstress in the first solve.
+HELD_PARENT = "circuits/tx_cal.spice"
+HELD_INSTANCE = "Xladder"
+HELD_CELL = "cal_ladder"
+HELD_TAP = "xlane.xcal.tap"
+HOLD_OHMS = 1000
+
 # npn13G2 thermal resistance at Nx = 4, scaled by (4/Nx)^0.9 as in the kit's model card
 RTH_NX4 = 3260.0
 
@@ -277,6 +286,29 @@ def deck_text(header, netlists, channel, stop, vectors, codes, line_delay, nodes
     return "\n".join(lines)
 
 
+def held_calibration(folder, tap_volts, parent=None):
+    """Copy of tx_cal whose ladder is a source at the first solve's tap voltage."""
+    with open(parent or os.path.join(ROOT, HELD_PARENT)) as handle:
+        lines = handle.read().split("\n")
+    start = [i for i, line in enumerate(lines) if line.split()[:1] == [HELD_INSTANCE]]
+    if len(start) != 1:
+        raise BenchError(f"{HELD_PARENT} holds {len(start)} {HELD_INSTANCE} lines, not one")
+    end = start[0] + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    words = " ".join([lines[start[0]]] + [line[1:] for line in lines[start[0] + 1:end]]).split()
+    if words[-1] != HELD_CELL:
+        raise BenchError(f"{HELD_INSTANCE} in {HELD_PARENT} is a {words[-1]}, not a {HELD_CELL}")
+    tap, ground = words[-4], words[-2]
+    hold = [f"* {HELD_CELL} held at its first-solve tap voltage for the PRBS run",
+            f"v{HELD_INSTANCE.lower()}_hold {tap}_hold {ground} {tap_volts:.6f}",
+            f"r{HELD_INSTANCE.lower()}_hold {tap}_hold {tap} {HOLD_OHMS}"]
+    path = os.path.join(folder, "tx_cal_held.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines[:start[0]] + hold + lines[end:]))
+    return path
+
+
 def run_ngspice(folder, deck="lane.sp", log_name="ngspice.log"):
     env = dict(os.environ, PDK="ihp-sg13g2")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -470,7 +502,16 @@ def first_solve(folder, header, netlists, channel, devices, levels, line_delay):
     renamed = [name for name in plot.names if "{" in name]
     if renamed:
         raise BenchError(f"nets renamed by numparam and left floating: {' '.join(renamed)}")
-    return cpu, driver_heating(devices, plot), nodes
+
+    # Held ladder: its tap voltage and its devices' stress
+    if f"v({HELD_TAP})" not in plot.names:
+        raise BenchError(f"op.raw holds no v({HELD_TAP})")
+    tap_volts = float(np.real(plot[f"v({HELD_TAP})"])[-1])
+    held = [device for device in devices if HELD_CELL in device.cells]
+    if not held:
+        raise BenchError(f"no devices inside {HELD_CELL}")
+    held_report = check(held, {name: plot[name] for name in plot.names})
+    return cpu, driver_heating(devices, plot), nodes, tap_volts, held, held_report
 
 
 def lane_codes(folder, header, netlist, corner, codes_file):
@@ -554,21 +595,30 @@ def main():
     levels = pin_levels(pins, codes)
     devices = devices_of(netlists, pins)
     drivers = [d.path for d in devices if d.model == HBT and DRIVER_OUTPUT_CELL in d.cells]
-    vectors = PROBES + saved_vectors(devices)
-    progress(f"{len(devices)} kit devices, {len(vectors)} saved vectors")
+    progress(f"{len(devices)} kit devices")
     write_spiceinit(folder)
 
     # First solve
     progress("solving the operating point")
-    op_cpu, heating, nodes = first_solve(folder, header, netlists, channel, devices, levels, line_delay)
+    op_cpu, heating, nodes, tap_volts, held, held_report = first_solve(folder, header, netlists, channel, devices,
+                                                                         levels, line_delay)
     hottest = max(heating, key=heating.get)
     progress(f"driver devices start {min(heating.values()):.1f} to {heating[hottest]:.1f} K above ambient "
              f"(hottest {hottest}), set by dtemp")
+    progress(f"{len(held)} {HELD_CELL} devices checked in the first solve, {held_report.count} overstressed; "
+             f"tap held at {tap_volts:.4f} V for the PRBS run")
 
-    # PRBS run
-    progress(f"running ngspice on {SYMBOLS} symbols")
+    # PRBS run, without the held ladder
+    moving = [device for device in devices if HELD_CELL not in device.cells]
+    moving_nets = {net for device in moving for net in device.nets.values()}
+    moving_nodes = {node: value for node, value in nodes.items() if node in moving_nets}
+    held_parent = os.path.join(ROOT, HELD_PARENT)
+    run_netlists = [held_calibration(folder, tap_volts) if path == held_parent else path for path in netlists]
+    vectors = PROBES + saved_vectors(moving)
+    progress(f"running ngspice on {SYMBOLS} symbols, {len(moving)} kit devices, {len(vectors)} saved vectors")
     with open(os.path.join(folder, "lane.sp"), "w") as handle:
-        handle.write(deck_text(header, netlists, channel, SYMBOLS * UI, vectors, levels, line_delay, nodes, heating))
+        handle.write(deck_text(header, run_netlists, channel, SYMBOLS * UI, vectors, levels, line_delay,
+                               moving_nodes, heating))
     cpu = run_ngspice(folder)
     seconds = analysis_seconds(folder)
     progress(f"{seconds['points']:.0f} time points, {seconds['rejected']:.0f} rejected, "
@@ -576,8 +626,8 @@ def main():
              f"in the transient's own operating point")
 
     supplies = (float(os.environ["SIGNOFF_VCC"]), float(os.environ["SIGNOFF_VDD"]))
-    result, report, power = analyse(folder, devices, corner, supplies)
-    worst = sorted(report.overstressed)[:10]
+    result, report, power = analyse(folder, moving, corner, supplies)
+    worst = sorted(report.overstressed + held_report.overstressed)[:10]
     if worst:
         progress(f"overstressed devices include {' '.join(worst)}")
     vbc, vbc_device = largest_vbc(report)
@@ -592,11 +642,11 @@ def main():
     print(f"line_delay_ps = {line_delay * 1e12:.1f}")
     print(f"eye_height_mv = {result.eye_height_mv:.2f}")
     print(f"eye_width_ui = {result.eye_width_ui:.4f}")
-    print(f"overstress_devices = {report.count}")
+    print(f"overstress_devices = {report.count + held_report.count}")
     print(f"driver_vce_max_v = {largest_vce(report, drivers):.4f}")
     print(f"vbc_max_v = {vbc:.4f}")
     print(f"driver_rise_max_k = {heating[hottest]:.2f}")
-    print(f"power_mw = {power * 1e3:.2f}")
+    print(f"power_mw = {power * 1e3:.2f}")  # without the held ladder's string current
     if corner == POWER_CORNER:
         print(f"block_power_mw = {blocks * 1e3:.2f}")
     print(f"op_cpu_s = {op_cpu + seconds['total'] - seconds['transient']:.1f}")

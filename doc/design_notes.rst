@@ -5175,3 +5175,30 @@ First latches in the tree deck again
    stepping allowed the same deck ran to its end at tt in 201 s of ngspice time (6,864 time points), against
    the 3-minute budget of the tree bench. The bench does not hold these latches yet, and their outputs were
    not checked against the sent bits.
+
+Sign-off run on the CI machine and the lane's held ladder
+---------------------------------------------------------
+
+The project's CI run on commit 20f38ec failed after 7,082 s. Row ``lane_cpu`` read 445.5 to 638.7 s and
+missed its 600 s at cold and one more corner, and the whole run came within 2 minutes of the 120-minute
+limit. The same commit's circuits had taken 299.6 to 441.2 s here, so the CI machine's transient took
+about 1.45 times as long.
+
+The lane transient spends 80 % of its time loading devices, and its time step is held by the 4.5 ps
+ceiling almost everywhere (2,800 points in 12.5 ns), so the cost follows the device count. Of the 2,323 kit
+devices in the lane, 947 (726 of them sg13_lv MOS, 221 rppd) are the calibration ladder. While the lane
+sends data, cal_en and every ladder code are low and the tap does not move, so the PRBS run now holds the
+tap at the first solve's voltage by a source through 1 kohm in a copy of tx_cal, and checks the ladder's
+devices for overstress in the first solve, which still holds the whole lane.
+
+A 3 ns copy of the lane deck at fast, run both ways while other jobs shared the machine, gave the same 682
+time points and 3,973 against 3,976 iterations. Load time fell from 105.3 to 69.1 s, and the far-end and
+pad voltages differed by less than 1 uV. Two more options were tried on the same copy and dropped:
+``bypass=1`` took 4,197 iterations and 101.5 s of load time, and ``method=gear`` 3,888 iterations and
+79.5 s against 75.0 s with the trapezoidal rule.
+
+``signoff sim signoff/lane.toml lane --corner cold`` (schematic) then gave every printed figure of the CI
+run on 463e8e8 at cold: no bit error in 254 bits, eye 86.54 mV and 0.4141 UI, driver VCE 1.3351 V, VBC
+0.392 V and model error 7.41 %, with 16,257 iterations against 16,258. ``power_mw`` read 339.02 against
+339.42 mW, the ladder's string current, which the PRBS run no longer carries. The transient took 318.8 s
+against 419.9 s, both runs with about nine jobs on eight cores.
