@@ -24,7 +24,7 @@ sys.path.append(BENCHES)
 import numpy as np  # noqa: E402
 
 from measure.prbs import prbs7_symbols, symbol_levels  # noqa: E402
-from measure.raw import RawError, read_raw  # noqa: E402
+from measure.raw import Plot, RawError, read_raw  # noqa: E402
 from measure.stress import HBT, Netlist, StressError, _positional, flatten  # noqa: E402
 from model import calibration  # noqa: E402
 from model import case as case_file  # noqa: E402
@@ -192,6 +192,40 @@ def pulse_source(name, node, launch):
     edges = [launch - CML_RAMP / 2, launch + CML_RAMP / 2, launch + UI - CML_RAMP / 2, launch + UI + CML_RAMP / 2]
     points = " ".join(f"{t * 1e12:.3f}p {v}" for t, v in zip(edges, (0, 1, 1, 0)))
     return f"{name} {node} 0 dc 0 pwl(0 0 {points})"
+
+
+# Each static state of the whole driver is an operating point of its own. A dc sweep spends 100 Newton
+# iterations on each new state before it falls back to the same gmin stepping from scratch, and they
+# did not converge when a symbol, a preset, a trim step or a walk entry changed.
+def state_control(base, states, name):
+    """An operating point at each static state, appended to one raw file, and the base knobs after."""
+    control = ["set appendwrite"]
+    previous = base
+    for state in states:
+        control += alter_lines(state, previous) + ["op", f"write {name}"]
+        previous = state
+    return control + ["unset appendwrite"] + alter_lines(base, previous)
+
+
+def state_plots(folder, name, groups):
+    """The operating points of a raw file gathered into one plot a group, in their order."""
+    plots = read_raw(os.path.join(folder, name))
+    if len(plots) != sum(count for _, count in groups):
+        raise BenchError(f"{name} holds {len(plots)} states, not {sum(count for _, count in groups)}")
+    gathered, start = {}, 0
+    for label, count in groups:
+        chunk = plots[start:start + count]
+        data = {vector: np.concatenate([plot.data[vector] for plot in chunk]) for vector in chunk[0].data}
+        gathered[label] = Plot(chunk[0].title, label, chunk[0].flags, chunk[0].names, data)
+        start += count
+    return gathered
+
+
+def clear_appended(folder, names):
+    """Remove the raw files that a run appends to, left by an earlier run in the same folder."""
+    for name in names:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
 
 
 def deck_text(header, netlist, ports, knobs, with_pulses, control):
@@ -396,10 +430,18 @@ def case_control(ports, presets, collectors, tails):
 
     # static symbols of each mode's preset
     control += ["echo model: pad currents"]
-    for mode in case_file.MODES:
-        control += alter_lines(knob_values(presets[mode], ports, REFERENCE_TERM_CODE))
-        control += ["dc vk_sym 0 3 1", f"write pads_{mode}.raw"]
+    control += state_control(dict(long_knobs, sym=0), case_states(ports, presets), "pads.raw")
     return control
+
+
+def case_states(ports, presets):
+    """Static symbols of each mode's preset."""
+    return [dict(knob_values(presets[mode], ports, REFERENCE_TERM_CODE), sym=symbol)
+            for mode in case_file.MODES for symbol in range(4)]
+
+
+def pad_plots(folder):
+    return state_plots(folder, "pads.raw", [(mode, 4) for mode in case_file.MODES])
 
 
 def dac_control(tails):
@@ -426,8 +468,9 @@ def read_pad_currents(folder, scale, collectors, dac, presets):
     """Pad currents of each mode at its preset, scaled to an iref by the tails, and widened over the
     LSB main fine code by the DAC run at that iref."""
     currents, far_end = {}, []
+    plots = pad_plots(folder)
     for mode in case_file.MODES:
-        plot = last_plot(folder, f"pads_{mode}.raw")
+        plot = plots[mode]
         fine = presets[mode]["lsb"]["main"][1]
         table, steer = {}, {}
         for side in "pn":
@@ -612,28 +655,35 @@ def load_json(path):
 
 # Run 2: measurements at the trained codes
 
-def trained_control(ports, codes, preset, walk):
+def trained_states(ports, codes, preset, walk):
+    """Static states of the trained run and their groups: settled levels trimmed and untrimmed, and
+    both ends of the de-emphasis walk. The walk's first code, post off, is also the swing's FFE off,
+    and its flip knob also steps the trim code either side of the calibrated one (DR10)."""
     trained = knob_values(codes, ports)
     untrimmed = dict(trained, lmain_fine=knob_values(preset, ports)["lmain_fine"])
+    levels = [("levels_trimmed", trained)]
+    if untrimmed != trained:
+        levels.append(("levels_untrimmed", untrimmed))
+    states, counts = [], []
+    for label, values in levels:
+        states += [dict(values, sym=symbol) for symbol in range(4)]
+        counts.append((label, 4))
+    for label, entry, flips in (("walk_first", walk[0], 3), ("walk_last", walk[-1], 1)):
+        values = knob_values(entry, ports, trained["term"])
+        states += [dict(values, sym=symbol, flip=flip) for flip in range(flips + 1) for symbol in (0, 3)]
+        counts.append((label, 2 * (flips + 1)))
+    return states, counts
+
+
+def trained_control(base, states):
     control = ["save v(txp) v(txn) v(farp) v(farn) v(ballp) v(balln)"]
 
-    # settled levels, trimmed and untrimmed
-    control += ["echo model: settled levels"] + alter_lines(trained)
-    control += ["dc vk_sym 0 3 1", "write levels_trimmed.raw"]
-    if untrimmed != trained:
-        control += alter_lines(untrimmed, trained) + ["dc vk_sym 0 3 1", "write levels_untrimmed.raw"]
-
-    # both ends of the de-emphasis walk; its first code, post off, is also the swing's FFE off
-    control += ["echo model: ends of the de-emphasis walk"]
-    previous = untrimmed
-    # The first entry's sweep also steps the trim code either side of the calibrated one (DR10).
-    for name, entry, flips in (("first", walk[0], 3), ("last", walk[-1], 1)):
-        values = knob_values(entry, ports, trained["term"])
-        control += alter_lines(values, previous) + [f"dc vk_sym 0 3 3 vk_flip 0 {flips} 1", f"write walk_{name}.raw"]
-        previous = values
+    # settled levels and both ends of the de-emphasis walk
+    control += ["echo model: settled levels and ends of the de-emphasis walk"]
+    control += state_control(dict(base, sym=0, flip=0), states, "states.raw")
 
     # return loss at the pads with the channel lifted off, then at the package balls
-    control += ["echo model: return loss"] + alter_lines(trained, previous)
+    control += ["echo model: return loss"]
     control += ["alter rlinkp = 1e12", "alter rlinkn = 1e12", "alter vk_sym dc = 0",
                 "ac lin 161 50meg 8g", "write return_loss.raw",
                 "alter rpackagep = 1m", "alter rpackagen = 1m", "alter iac acmag = 0", "alter iball acmag = 1",
@@ -664,18 +714,17 @@ def walk_control(tails, length):
             f"dc vk_step 0 {length - 1} 1", "write walk_tails.raw"]
 
 
-def read_levels(folder, name, count):
-    plot = last_plot(folder, name)
+def read_levels(plot, name, count):
     levels = np.real(plot["v(txp)"] - plot["v(txn)"])
     if levels.size != count:
         raise BenchError(f"{name} holds {levels.size} points, not {count}")
     return levels
 
 
-def read_walk_end(folder, name, count=4):
+def read_walk_end(plot, name, count=4):
     """Steady and transition peak-to-peak swing at one walk entry, and the steady swing one trim step
     down and up where the sweep holds them."""
-    levels = read_levels(folder, name, count)
+    levels = read_levels(plot, name, count)
     # points: 0 and 3 steady, 0 after 3 and 3 after 0, then 0 and 3 a step down and a step up
     return levels[1] - levels[0], levels[3] - levels[2], levels[5::2] - levels[4::2]
 
@@ -948,12 +997,13 @@ def run(folder, header, netlist, corner, short=True):
     progress(f"corner {corner}: termination and pad currents on the whole driver")
     knobs = knob_values(presets["long"], ports, REFERENCE_TERM_CODE)
     control = case_control(ports, presets, collectors, tails)
+    clear_appended(blocks, ("term.raw", "pads.raw"))
     with open(os.path.join(blocks, "case.sp"), "w") as handle:
         handle.write(deck_text(header, netlist, ports, knobs, False, control))
     ngspice_cpu += spice.run(blocks, "case.sp", progress)
 
     # LSB main fine DAC on the tails alone, emitters where the driver holds them
-    pads = last_plot(blocks, "pads_long.raw")
+    pads = pad_plots(blocks)["long"]
     emitters = read_emitters(pads, tails)
     with open(os.path.join(blocks, "dac.sp"), "w") as handle:
         handle.write(tails_deck(header, netlist, ports, tails, knobs, emitters, dac_control(tails)))
@@ -1016,9 +1066,10 @@ def run(folder, header, netlist, corner, short=True):
     spice.write_spiceinit(trained)
     progress("whole driver at the trained codes")
     knobs = knob_values(codes, ports)
-    control = trained_control(ports, codes, presets["long"], walk)
+    states, groups = trained_states(ports, codes, presets["long"], walk)
+    clear_appended(trained, ("states.raw",))
     with open(os.path.join(trained, "trained.sp"), "w") as handle:
-        handle.write(deck_text(header, netlist, ports, knobs, True, control))
+        handle.write(deck_text(header, netlist, ports, knobs, True, trained_control(knobs, states)))
     ngspice_cpu += spice.run(trained, "trained.sp", progress)
 
     # every step of the walk on the tails
@@ -1029,9 +1080,10 @@ def run(folder, header, netlist, corner, short=True):
     ngspice_cpu += spice.run(trained, "walk.sp", progress)
 
     # level ratio
-    levels = read_levels(trained, "levels_trimmed.raw", 4)
+    plots = state_plots(trained, "states.raw", groups)
+    levels = read_levels(plots["levels_trimmed"], "levels_trimmed", 4)
     trimmed = codes["lsb"]["main"][1] != presets["long"]["lsb"]["main"][1]
-    untrimmed = read_levels(trained, "levels_untrimmed.raw", 4) if trimmed else levels
+    untrimmed = read_levels(plots["levels_untrimmed"], "levels_untrimmed", 4) if trimmed else levels
     progress(f"levels {' '.join(f'{v * 1e3:.1f}' for v in levels)} mV trimmed, "
              f"{' '.join(f'{v * 1e3:.1f}' for v in untrimmed)} mV untrimmed")
     model_levels = case_file.settled_levels(nominal, "long", codes["lsb"]["main"][1], codes["term_code"])
@@ -1048,7 +1100,7 @@ def run(folder, header, netlist, corner, short=True):
                             case_file.termination(cases[iref], side, iref_codes[iref]["term_code"])))
 
     # de-emphasis: both ends on the whole driver, every step on the tails
-    ends = [read_walk_end(trained, "walk_first.raw", 8), read_walk_end(trained, "walk_last.raw")]
+    ends = [read_walk_end(plots["walk_first"], "walk_first", 8), read_walk_end(plots["walk_last"], "walk_last")]
     emphasis = [abs(deemphasis_db(transition, steady)) for steady, transition, _ in ends]
     steady, transition = read_walk_tails(trained, tails, len(walk))
     steps = walk_steps_pct(steady, transition[0])

@@ -5175,3 +5175,97 @@ First latches in the tree deck again
    stepping allowed the same deck ran to its end at tt in 201 s of ngspice time (6,864 time points), against
    the 3-minute budget of the tree bench. The bench does not hold these latches yet, and their outputs were
    not checked against the sent bits.
+
+Model bench run time
+--------------------
+
+Every static state of the whole driver in the model bench is an operating point reached by dynamic gmin
+stepping from zero, 220 to 300 Newton iterations (3 to 4 s of CPU at fast), because a plain Newton start never
+converges ("Operating points straight to gmin stepping"). A profile of the trained-code deck of the
+sign-off run on commit 463e8e8 at fast, run by hand with ``rusage`` after every analysis, took 13,813
+iterations: 7,648 in its four dc sweeps of 20 states, 644 in the two return-loss operating points and 5,521
+in the pulse run (5,199 of them in 2,358 time points at the 5 ps ceiling).
+
+Each static state is now an operating point of its own
+   A dc sweep first tries 100 Newton iterations at every new point (ngspice raises ``itl2`` to at least
+   100) and then falls back to the same gmin stepping from zero, so a state that the sweep cannot reach
+   from the one before costs 100 iterations more than an ``op`` does. In the sign-off logs every
+   point of the case deck's pad sweeps and of the trained deck's level and walk sweeps fell back, except
+   one or two points at some corners. The first three points of a sweep fall back even when nothing
+   changes: a sweep of a source connected to nothing but a resistor took 963 iterations for 6 points and
+   975 for 12, with three fallbacks each time. The case deck now takes an ``op`` at each of its 8 pad
+   states and the trained deck at each of its 16 or 20 states, appended to one raw file (``pads.raw``,
+   ``states.raw``) that the bench reads back in the old groups. The termination, the return loss and the
+   pulse run are unchanged.
+
+   The operating points are the sweeps' own fallbacks, so the figures do not move. At fast the cases
+   agreed with the sign-off run's within 8e-10 of each value, and the 20 trained states within 0.5 nV at
+   every pad and far-end node. Every figure the bench prints came out the same at all five corners,
+   with the same trained codes at 99, 100 and 101 uA, except ``deemphasis_min_db``, which is rounding
+   noise of 1e-11 to 2e-5 dB against its 0.1 dB limit and moved by at most 5.5e-9 dB. The tolerance
+   held for this change is the same six printed digits for every figure and code, and any value below
+   1e-4 dB for ``deemphasis_min_db``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - case.sp CPU (s), before / after
+        - trained.sp CPU (s), before / after
+        - cal_blocks.sp CPU (s), before / after
+        - Bench CPU (s), before / after
+      * - tt
+        - 100 / 80
+        - 162 / 128
+        - 39 / 29
+        - 362 / 286
+      * - slow
+        - 184 / 150
+        - 197 / 160
+        - 39 / 34
+        - 532 / 438
+      * - fast
+        - 81 / 62
+        - 195 / 144
+        - 37 / 28
+        - 373 / 282
+      * - cold
+        - 86 / 69
+        - 138 / 106
+        - 33 / 28
+        - 304 / 244
+      * - hot
+        - 129 / 108
+        - 158 / 125
+        - 27 / 26
+        - 352 / 293
+
+   "Before" is the sign-off run of ``.ci/run`` on commit 463e8e8 with eight jobs on eight cores, and
+   "after" is ``signoff sim signoff/lane.toml model --corner C --out build/signoff/modcpu_model_C`` at each
+   corner (schematic, with the same netlists as that run), one corner at a time beside other jobs. The
+   calibration blocks' deck did not change, and it ran 4 to 26 % faster in these runs, so part of the
+   difference is the load. Iterations do not follow the load: the decks of the fast runs, run again by
+   hand with ``rusage``, took 6,139 and 5,349 iterations for the case deck before and after, and 13,813 and
+   12,206 for the trained deck, 12 % fewer in all. The cut is about 100 iterations a state, and it falls
+   short of the third that the run time needs. What is left is one gmin stepping a state (16 termination
+   codes and 8 pad states, 20 trained states, 2 return-loss points and the pulse run's start) and the
+   pulse run itself.
+
+These did not help
+   Each was run by hand on copies of the sign-off decks at fast, or at slow for the pulse run.
+
+   * One dc sweep of a state knob through all 20 trained states, each knob a B-source on it: every state
+     after the first still fell back, because a new symbol, walk entry or trim step did not converge from
+     the state before. In the case deck all 8 pad states fell back in the same way.
+   * Ramping the symbol in steps of 0.1 took 2,250 iterations for the four levels against 1,688, with
+     fallbacks where the LSB pairs switch. A trim bit ramped in steps of 0.05 fell back where its level
+     shifter's latch flips, so the termination stays one operating point a code.
+   * ``maxord=1`` during a sweep leaves three state vectors to rotate in place of four, which removed the
+     third fallback at a sweep's start (646 iterations against 963 for the six points above). The states
+     fall back anyway, so nothing is left for it to save.
+   * ``gminfactor=100`` saved 5 % of an operating point's iterations, but moved the pads of the same state
+     by up to 1.1 mV, which is Newton's own tolerance at reltol 1e-3, and the next state took 1,378
+     iterations.
+   * A 10 ps ceiling in the pulse run took 3,352 iterations at slow (5,521 at 5 ps at fast), and moved the
+     peak-distortion eye at slow from 13.76 to 5.35 mV and the superposed eye from 68.96 to 64.07 mV, so
+     the 5 ps ceiling stays.
