@@ -1,5 +1,6 @@
 """Power-up bench"""
 
+import math
 import os
 import resource
 import sys
@@ -23,15 +24,15 @@ GUESS_SOURCES = {"iref": ("iref",), "xlane.vbh": ("iref",), "xlane.vbn": ("iref"
                  "xlane.vcas": ("vcc",), "xlane.vmid": ("vdd",), "xlane.xbias.pmos_gate": ("vcc",),
                  "xlane.xbias.vbq_collector": ("vcc",), "xlane.xcal.xcmp.q": (), "xlane.xcal.xcmp.qb": ("vdd",)}
 
-# Ramp points a source takes from off to full. A power of two keeps the step exact, so every sweep
-# ends on its last level.
+# Ramp points a source takes from off to full. A power of two keeps every ramp level an exact binary
+# fraction.
 SEGMENT_STEPS = 32
 # Newton iterations a sweep point may take from the point before it
 SWEEP_ITERATIONS = 200
-# Fresh starts a sequence may take where a latch flips
+# Sweeps a sequence may take after its first
 RESTARTS = 4
-# Sub-steps of a sweep back onto a ramp point that no fresh start solves. At fast, ramp point 50 of
-# vcc_first failed from point 49 and from point 51 in whole steps, and solved from either in eighths.
+# Sub-steps of a ramp step that a sweep could not cross whole. At fast, ramp point 50 of vcc_first
+# failed from point 49 and from point 51 in whole steps, and solved from either in eighths.
 BRIDGE_STEPS = 8
 
 # Codes the pins hold while the logic sits in reset: full main current, mid termination
@@ -48,6 +49,10 @@ STATES = {
     "vdd_off": (1, 0, 1),
 }
 
+# Static states taken from a ramp point of a sequence instead of an operating point of their own.
+# The power-down starts in the state with all up and ends in the state with iref at 0.
+SWEPT_STATES = {"up": ("power_down", 0), "iref_off": ("power_down", SEGMENT_STEPS)}
+
 # Sequences as a start state and the sources that then move one after the other, up (1) or down (-1).
 # iref comes after both supplies and goes before either. With iref up while vcc passed 1.63 V at cold,
 # 12 pre-driver HBTs conducted at 1.615 V of VCE, and with iref up while vdd rose at slow the sweep lost
@@ -59,23 +64,50 @@ SEQUENCES = {
 }
 SOURCES = ("vcc", "vdd", "iref")
 
+# Sweeps as the sequences each runs one after the other. The power-down goes on from the end of
+# vdd_first, the state a lane powers down from, so it needs no fresh solve of its own.
+SWEEPS = {"vcc_first": ["vcc_first"], "vdd_first": ["vdd_first", "power_down"]}
+
 
 def progress(message):
     print(f"powerup: {message}", flush=True)
 
 
-def share_params(shares, moves=()):
-    """Offset, slope and start of each source's share, which is offset + slope * clamp(ramp - start)."""
-    params = {source: (share, 0, 0) for source, share in zip(SOURCES, shares)}
-    for segment, (source, direction) in enumerate(moves):
-        params[source] = (0, 1, segment) if direction > 0 else (1, -1, segment)
-    return {f"{source}_{name}": value for source, values in params.items()
-            for name, value in zip(("offset", "slope", "start"), values)}
+def sweep_of(names):
+    """Start shares and moves of sequences swept one after the other."""
+    shares, moves = SEQUENCES[names[0]][0], []
+    for name in names:
+        moves += SEQUENCES[name][1]
+    return shares, moves
 
 
-def deck_text(header, netlists, channel, vectors, levels, runs):
-    """Power-up deck; runs lists (name, shares, moves, first ramp point, last ramp point or None for the end),
-    an operating point where moves is empty."""
+def share_terms(shares, moves=()):
+    """Each source's share as its start value and the (segment, direction) of every ramp segment that
+    moves it. A share is start + sum of direction * clamp(position - segment, 0, 1)."""
+    return {source: (share, [(segment, direction) for segment, (mover, direction) in enumerate(moves)
+                             if mover == source])
+            for source, share in zip(SOURCES, shares)}
+
+
+def share_at(terms, position):
+    start, steps = terms
+    return start + sum(direction * min(max(position - segment, 0), 1) for segment, direction in steps)
+
+
+def ramp_points(first, last, refined=()):
+    """Ramp points of one sweep from first to last, with each refined step split into BRIDGE_STEPS."""
+    direction = 1 if last >= first else -1
+    points = [first]
+    for point in range(first + direction, last + direction, direction):
+        if point in refined:
+            points += [point - direction + direction * step / BRIDGE_STEPS for step in range(1, BRIDGE_STEPS)]
+        points.append(point)
+    return points
+
+
+def deck_text(header, netlists, channel, vectors, levels, name, shares, moves=(), points=None):
+    """Power-up deck of one run: an operating point where points is None, else a DC sweep through the
+    ramp points."""
     pins = lane_pins()
     lines = ["* transmitter lane power-up bench", f".include {header}"]
     lines += [f".include {path}" for path in netlists]
@@ -87,15 +119,22 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
     # 1 Tohm the vdd ramp of vdd_first failed at cold once the calibration blocks were in.
     lines += [f".option itl2={SWEEP_ITERATIONS} rshunt=1e11", ""]
 
-    # Supplies and reference, each a share of its full value set by the ramp. A sequence is one DC
-    # sweep of the ramp, so every point starts from the solution of the point before, also where
-    # one source stops and the next starts.
-    _, shares, moves, _, _ = runs[0]
-    lines.append(_wrapped(".param", [f"{key}={value}" for key, value in share_params(shares, moves).items()]))
+    # Supplies and reference, each a share of its full value set by the ramp position. A sweep is one
+    # DC sweep of vramp, which counts its points, and the position follows them through a table, so
+    # every point starts from the solution of the point before, also where one source stops and the
+    # next starts or where a step is split.
+    terms = share_terms(shares, moves)
+    lines.append(".param " + " ".join(f"{source}_offset={terms[source][0]}" for source in SOURCES))
     lines.append("vramp ramp 0 0")
+    table = [f"{index}, {point / SEGMENT_STEPS:.9g}" for index, point in enumerate(points or [0, 0])]
+    lines.append(_wrapped("bposition position 0 v = pwl(v(ramp),",
+                          [pair + "," for pair in table[:-1]] + [table[-1] + ")"]))
 
     def share(source):
-        return f"({source}_offset + {source}_slope * min(max(v(ramp) - {source}_start, 0), 1))"
+        start, steps = terms[source]
+        ramps = [f"{'+' if direction > 0 else '-'} min(max(v(position) - {segment}, 0), 1)"
+                 for segment, direction in steps]
+        return "(" + " ".join([str(start)] + ramps) + ")"
 
     lines += [f"bvcc vcc_source 0 v = {{vcc}} * {share('vcc')}",
               f"vvcc vcc_source {SUPPLY_NETS['vcc']} 0",
@@ -135,27 +174,12 @@ def deck_text(header, netlists, channel, vectors, levels, runs):
                if GUESS_SOURCES[node] else f"v({node})={value}" for node, value in BIAS_GUESS.items()]
     lines.append(_wrapped(".nodeset", guesses))
 
-    # reset drops the save list, so it follows every reset
-    saves = ["save " + " ".join(vectors[start:start + 40]) for start in range(0, len(vectors), 40)]
-
     # No transient operating point after gmin and source stepping fail. On this lane it crawled for
     # 40 minutes, and its end need not be a DC solution.
     lines += ["", ".control", "set num_threads=1", "optran 1 1 1 0 10u 0"]
-    for index, (name, shares, moves, first, last) in enumerate(runs):
-        if index:
-            lines += [f"alterparam {key}={value}" for key, value in share_params(shares, moves).items()]
-            lines.append("reset")
-        lines += saves
-        if moves:
-            step = 1 / SEGMENT_STEPS
-            if last is None:
-                lines.append(f"dc vramp {first * step:.9g} {len(moves)} {step:.9g}")
-            else:
-                bridge = (step if last >= first else -step) / BRIDGE_STEPS
-                lines.append(f"dc vramp {first * step:.9g} {last * step:.9g} {bridge:.9g}")
-        else:
-            lines.append("op")
-        lines += [f"write {name}.raw", "destroy all"]
+    lines += ["save " + " ".join(vectors[start:start + 40]) for start in range(0, len(vectors), 40)]
+    lines.append("op" if points is None else f"dc vramp 0 {len(points) - 1} 1")
+    lines += [f"write {name}.raw", "destroy all"]
     lines += ["rusage all", "quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -168,12 +192,69 @@ def plot_of(path):
     return plots[-1] if plots and plots[-1].points else None
 
 
-def waveform(plots):
-    """Stress waveform from one or more plots in order, a point of each taken as a time step."""
-    names = plots[0].names
-    vectors = {name: np.concatenate([np.atleast_1d(np.real(plot[name])) for plot in plots]) for name in names}
-    vectors["time"] = np.arange(sum(plot.points for plot in plots), dtype=float)
+def joined(plots):
+    """Vectors of one or more plots in order."""
+    return {name: np.concatenate([np.atleast_1d(np.real(plot[name])) for plot in plots]) for name in plots[0].names}
+
+
+def waveform(vectors, keep=None):
+    """Stress waveform from joined vectors, each point taken as a time step, or from the points keep
+    selects."""
+    if keep is not None:
+        vectors = {name: value[keep] for name, value in vectors.items()}
+    vectors = dict(vectors)
+    vectors["time"] = np.arange(len(next(iter(vectors.values()))), dtype=float)
     return Waveform(vectors)
+
+
+def sweep_plots(sweep, names, attempt):
+    """Plots that together solve every ramp point of a sweep. attempt(part, shares, moves, points) runs one
+    sweep and returns its plot, or None, and the error it stopped on, or None.
+
+    Where a sweep cannot cross a ramp step, it is swept again from its start with that step split. A step
+    that fails although split ends the solution there, and the sweep starts again at that point from a
+    fresh operating point."""
+    shares, moves = sweep_of(names)
+    last = len(moves) * SEGMENT_STEPS
+    plots, first, refined, runs = [], 0, set(), 0
+    while True:
+        part = f"{sweep}_{runs}"
+        points = ramp_points(first, last, refined)
+        split = f", steps to {' '.join(map(str, sorted(refined)))} split" if refined else ""
+        progress(f"{sweep}: sweeping from ramp point {first} of {last + 1}{split}")
+        plot, failure = attempt(part, shares, moves, points)
+        done = plot.points if plot else 0
+        runs += 1
+        if failure is None:
+            if done != len(points):
+                raise BenchError(f"{part}.raw ends at point {done - 1} of {len(points)}")
+            return plots + [plot]
+        if done >= len(points) or runs > RESTARTS:
+            raise BenchError(f"{sweep} fails at ramp point {points[min(done, len(points) - 1)]:g}: "
+                             f"{failure}") from failure
+        stop = math.ceil(points[done])
+        if done and stop > first and points[done - 1] >= stop - 1 and stop not in refined:
+            progress(f"{sweep}: no solution at ramp point {stop} from the point before, splitting that step")
+            refined.add(stop)
+            continue
+        if done and stop > first:
+            progress(f"{sweep}: the solution ends before ramp point {points[done]:g}, starting again")
+            plots.append(plot)
+            first = stop
+            continue
+
+        # A fresh operating point right at the flip can fail where the next point's solves. Solve the
+        # next point afresh and sweep back onto this one in small steps, so no point is left out.
+        if first >= last:
+            raise BenchError(f"{sweep} fails at ramp point {first}: {failure}") from failure
+        progress(f"{sweep}: no fresh solution at ramp point {first}, sweeping back to it from point {first + 1}")
+        points = ramp_points(first + 1, first, {first})
+        plot, back_failure = attempt(f"{part}_back", shares, moves, points)
+        if back_failure is not None or plot is None or plot.points != len(points):
+            raise BenchError(f"{sweep} fails at ramp point {first}, also from point {first + 1}: "
+                             f"{back_failure or failure}") from failure
+        plots.append(plot)
+        first += 1
 
 
 def main():
@@ -190,66 +271,48 @@ def main():
     progress(f"flattening the lane for corner {corner}")
     pins = lane_pins()
     devices = devices_of(netlists, pins)
-    vectors = ["i(vvcc)", "i(vvdd)", "v(ramp)"] + saved_vectors(devices)
+    vectors = ["i(vvcc)", "i(vvdd)", "v(position)"] + saved_vectors(devices)
     levels = pin_levels(pins, RESET_CODES)
     progress(f"{len(devices)} kit devices, {len(vectors)} saved vectors")
     write_spiceinit(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    def run(stem, runs):
-        with open(os.path.join(folder, f"{stem}.sp"), "w") as handle:
-            handle.write(deck_text(header, netlists, channel, vectors, levels, runs))
-        run_ngspice(folder, f"{stem}.sp", f"{stem}.log")
+    def run(name, shares, moves=(), points=None):
+        with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+            handle.write(deck_text(header, netlists, channel, vectors, levels, name, shares, moves, points))
+        run_ngspice(folder, f"{name}.sp", f"{name}.log")
 
-    # One operating point per state
-    progress(f"solving {len(STATES)} states")
-    run("states", [(name, shares, (), 0, None) for name, shares in STATES.items()])
-    results = {name: waveform([plot_of(os.path.join(folder, f"{name}.raw"))]) for name in STATES}
-
-    def attempt(part, shares, moves, first, last):
+    def attempt(name, shares, moves, points):
         """Plot of one sweep and the error it stopped on, if any."""
         try:
-            run(part, [(part, shares, moves, first, last)])
+            run(name, shares, moves, points)
             failure = None
         except BenchError as error:
             failure = error
-        return plot_of(os.path.join(folder, f"{part}.raw")), failure
+        return plot_of(os.path.join(folder, f"{name}.raw")), failure
 
-    # Sequences. Where a latch flips, the solution the sweep follows ends and the point after it
-    # fails. The sequence then starts again at that point from a fresh operating point.
-    for name, (shares, moves) in SEQUENCES.items():
-        total = len(moves) * SEGMENT_STEPS + 1
-        plots, first = [], 0
-        while first < total:
-            part = f"{name}_{len(plots)}"
-            progress(f"{name}: sweeping from ramp point {first} of {total}")
-            plot, failure = attempt(part, shares, moves, first, None)
-            points = plot.points if plot else 0
-            if failure is None and first + points != total:
-                raise BenchError(f"{part}.raw ends at ramp point {first + points - 1} of {total}")
-            if failure is not None:
-                if first + points >= total or len(plots) >= RESTARTS:
-                    raise BenchError(f"{name} fails at ramp point {first + points}: {failure}") from failure
-                if points == 0:
-                    # A fresh operating point right at the flip can fail where the next point's solves.
-                    # Solve the next point afresh and sweep back onto this one in small steps, so no
-                    # point is left out.
-                    if first + 1 >= total:
-                        raise BenchError(f"{name} fails at ramp point {first}: {failure}") from failure
-                    back = f"{name}_{len(plots)}_back"
-                    progress(f"{name}: no fresh solution at ramp point {first}, sweeping back to it from "
-                             f"point {first + 1}")
-                    plot, back_failure = attempt(back, shares, moves, first + 1, first)
-                    if back_failure is not None or plot is None or plot.points != BRIDGE_STEPS + 1:
-                        raise BenchError(f"{name} fails at ramp point {first}, also from point {first + 1}: "
-                                         f"{back_failure or failure}") from failure
-                    plots.append(plot)
-                    first += 1
-                    continue
-                progress(f"{name}: the solution ends at ramp point {first + points - 1}, starting again")
-            plots.append(plot)
-            first += points
-        results[name] = waveform(plots)
+    # One operating point per state that no sequence passes through
+    results = {}
+    for name, shares in STATES.items():
+        if name not in SWEPT_STATES:
+            progress(f"solving state {name}")
+            run(name, shares)
+            results[name] = waveform(joined([plot_of(os.path.join(folder, f"{name}.raw"))]))
+
+    # Sweeps, each split into its sequences, and the swept states taken by ramp position
+    for sweep, names in SWEEPS.items():
+        swept = joined(sweep_plots(sweep, names, attempt))
+        position = swept["v(position)"] * SEGMENT_STEPS
+        begin = 0
+        for name in names:
+            end = begin + len(SEQUENCES[name][1]) * SEGMENT_STEPS
+            results[name] = waveform(swept, (position > begin - 1e-6) & (position < end + 1e-6))
+            for state, (sequence, point) in SWEPT_STATES.items():
+                if sequence == name:
+                    results[state] = waveform(swept, abs(position - begin - point) < 1e-6)
+            begin = end
+
+    results = {name: results[name] for name in list(STATES) + list(SEQUENCES)}
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
