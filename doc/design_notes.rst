@@ -5175,3 +5175,150 @@ First latches in the tree deck again
    stepping allowed the same deck ran to its end at tt in 201 s of ngspice time (6,864 time points), against
    the 3-minute budget of the tree bench. The bench does not hold these latches yet, and their outputs were
    not checked against the sent bits.
+
+Power-up bench run time
+-----------------------
+
+The power-up bench spends its time in operating points that start from zero. A point of a DC sweep
+that follows from the point before it takes about three Newton iterations (0.2 to 0.3 s at fast, 18,299
+equations), while every solve that falls back to gmin stepping from zero takes 35 to 360 s at fast. The
+bench therefore runs as few fresh solves as it can, and the figures below count them.
+
+Where the time went
+   The table splits the reference run of bench powerup at fast (``.ci/run`` on commit 463e8e8, schematic,
+   2582 CPU s). The first two rows come from scratch copies of its decks at fast, one ngspice thread each,
+   the others from its own logs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - What took the time
+        - CPU
+      * - Operating point of state up
+        - Dynamic gmin stepping failed after 284 s, true gmin stepping then converged
+        - 356 s
+      * - power_down
+        - Points 0, 1 and 2 each solved afresh by gmin stepping (128, 125 and 114 s), the other 30
+          points 6 s together
+        - 387 s
+      * - Operating points of iref_off and vdd_off
+        - Two fresh solves, the rest of the states run
+        - 306 s
+      * - vcc_first
+        - Point 50 failed every fallback inside the sweep (304 s in all), a fresh start at point 50
+          failed them again (243 s), then the bridge back from point 51 (126 s) and the sweep on from
+          point 51 (311 s)
+        - 984 s
+      * - vdd_first
+        - Point 0 and five points solved afresh inside the sweep
+        - 423 s
+
+   The two points after a fresh solve with the supplies up failed Newton from the point before and
+   started gmin stepping from zero again. A sweep that starts with everything off did not, so a sweep
+   from zero is the cheap way to reach a state with the supplies up. A fresh start at a point that has
+   just failed inside a sweep repeats the same fallbacks from zero, and at fast it failed again.
+
+What the bench now runs
+   The bench runs three decks a corner, each with one analysis and no reset:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - What is solved
+      * - vdd_off
+        - Operating point with vdd at 0 and the other two up
+      * - vcc_first_0
+        - vcc_first as one DC sweep of 97 ramp points
+      * - vdd_first_0
+        - vdd_first and then power_down as one DC sweep of 129 ramp points
+
+   The power-down now goes on from the end of vdd_first, the state that a lane powers down from, so it
+   needs no fresh solve. The state up is read at the point where vdd_first ends and power_down starts,
+   and the state iref_off at the last point of power_down. Before, each had an operating point of its
+   own as well. Every state and sequence of "Power-up bench" is still judged, and the device
+   stress is checked at every point as before.
+
+   vramp now counts the points of a sweep, and a pwl table of vramp gives the ramp position, so a sweep
+   can split a step. Where a sweep cannot cross a step, the bench sweeps again from ramp point 0 with that
+   step in eighths. Only a split step that still fails ends the solution, and the sweep then starts again
+   at that point from a fresh operating point (with the bridge back from the next point, as before). No
+   corner needed either in the runs below.
+
+   Four other changes were tried and dropped. With ``itl2=50`` the operating point of state up at fast
+   failed dynamic and true gmin stepping and went on to source stepping. A DC sweep of one point in
+   place of ``op`` took 255 s for iref_off at fast, and vdd_off's dynamic gmin stepping failed after
+   223 s, against 91 s as an ``op``. Splitting the first four steps of the iref ramp (ramp points 65 to
+   68 of vcc_first at fast) into eighths did not save the gmin stepping where the bias starts. Splitting
+   step 50 of vcc_first at fast, which the whole step now crosses, made Newton and dynamic gmin stepping
+   fail at one of its sub-steps.
+
+Run time and figures
+   Each new figure comes from ``signoff sim signoff/lane.toml powerup --corner C --out
+   build/signoff/pup_C`` on the schematic, two corners at a time beside other jobs (``pupfinal_C`` at fast
+   and hot, a repeat that gave the same node voltages as a first run of 598 and 632 CPU s). The reference
+   is the run of ``.ci/run`` on commit 463e8e8 (eight jobs on eight cores). CPU is the bench's own
+   ``powerup.cpu_s``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - CPU before
+        - CPU after
+        - Wall before
+        - Wall after
+        - Devices overstressed
+        - Largest sg13_lv voltage, before and after
+      * - tt
+        - 1093 s
+        - 373 s
+        - 1184 s
+        - 377 s
+        - 0 and 0
+        - 1.2000 V and 1.2000 V
+      * - slow
+        - 900 s
+        - 567 s
+        - 978 s
+        - 577 s
+        - 0 and 0
+        - 1.1986 V and 1.1986 V
+      * - fast
+        - 2582 s
+        - 616 s
+        - 2759 s
+        - 618 s
+        - 0 and 0
+        - 1.2600 V and 1.2600 V
+      * - cold
+        - 843 s
+        - 494 s
+        - 922 s
+        - 505 s
+        - 0 and 0
+        - 1.2019 V and 1.2019 V
+      * - hot
+        - 1479 s
+        - 633 s
+        - 1568 s
+        - 635 s
+        - 0 and 0
+        - 1.2600 V and 1.2600 V
+
+   The five corners took 2683 CPU s against 6897 s, 39 % of the reference. The largest sg13_lv voltage
+   is vdd at every corner, so both rows keep their margin (60 mV at fast and hot) exactly, against a
+   tolerance of 1 % of it (0.6 mV). The largest sg13_lv voltage of vdd_off agreed at every corner as well.
+
+   Compared point by point with the reference, every node voltage of vcc_first, vdd_first and vdd_off
+   agreed within 1 mV at every corner, except vcc_first at fast from ramp point 51 to 64, where the
+   reference had started afresh at point 51 and the calibration comparator (xlane.xcal.xcmp, which
+   has no clock in this bench) sat in its other state. The end of power_down agreed with the former
+   operating point of iref_off within 0.22 mV outside that comparator. The start of power_down differs
+   from the former fresh solve of state up at fast, cold and hot by 0.22, 0.23 and 0.39 V at txn, and
+   the first 4 to 20 points of the power-down follow that difference. The reference's state up sat on
+   another solution than the end of either power-up sequence, which it also differed from by the same
+   amount, and the two solutions meet again further down the iref ramp. At tt the reference's power-down
+   fell onto that solution at point 2, which it solved afresh, and followed it to point 21. The
+   comparator's state differs in power_down at tt and fast. No stress figure changed.
