@@ -53,6 +53,10 @@ STATES = {
 # The power-down starts in the state with all up and ends in the state with iref at 0.
 SWEPT_STATES = {"up": ("power_down", 0), "iref_off": ("power_down", SEGMENT_STEPS)}
 
+# Swept states also solved on their own. A fresh solve of all up landed on a second solution at fast,
+# cold and hot (txn 0.22 to 0.39 V higher) that no sweep reaches, so it is still checked.
+SOLVED_ALONE = ("up",)
+
 # Sequences as a start state and the sources that then move one after the other, up (1) or down (-1).
 # iref comes after both supplies and goes before either. With iref up while vcc passed 1.63 V at cold,
 # 12 pre-driver HBTs conducted at 1.615 V of VCE, and with iref up while vdd rose at slow the sweep lost
@@ -291,13 +295,14 @@ def main():
             failure = error
         return plot_of(os.path.join(folder, f"{name}.raw")), failure
 
-    # One operating point per state that no sequence passes through
+    # One operating point per state that no sequence passes through, and the states solved alone
     results = {}
     for name, shares in STATES.items():
-        if name not in SWEPT_STATES:
-            progress(f"solving state {name}")
-            run(name, shares)
-            results[name] = waveform(joined([plot_of(os.path.join(folder, f"{name}.raw"))]))
+        if name not in SWEPT_STATES or name in SOLVED_ALONE:
+            solved = name if name not in SWEPT_STATES else f"{name}_alone"
+            progress(f"solving state {solved}")
+            run(solved, shares)
+            results[solved] = waveform(joined([plot_of(os.path.join(folder, f"{solved}.raw"))]))
 
     # Sweeps, each split into its sequences, and the swept states taken by ramp position
     for sweep, names in SWEEPS.items():
@@ -312,7 +317,8 @@ def main():
                     results[state] = waveform(swept, abs(position - begin - point) < 1e-6)
             begin = end
 
-    results = {name: results[name] for name in list(STATES) + list(SEQUENCES)}
+    alone = [f"{name}_alone" for name in SOLVED_ALONE]
+    results = {name: results[name] for name in list(STATES) + alone + list(SEQUENCES)}
 
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

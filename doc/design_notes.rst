@@ -5322,3 +5322,10 @@ Run time and figures
    amount, and the two solutions meet again further down the iref ramp. At tt the reference's power-down
    fell onto that solution at point 2, which it solved afresh, and followed it to point 21. The
    comparator's state differs in power_down at tt and fast. No stress figure changed.
+
+   The all-up state is also solved on its own again (run ``up_alone``), so the solution that the fresh
+   solve reaches stays checked. ``signoff sim signoff/lane.toml powerup --corner fast`` with that run took
+   779 CPU s beside other jobs, 94 s of it in ``up_alone``, with no device overstressed and 1.2600 V as the
+   largest sg13_lv voltage. There txp and txn both sit at 2.229 V, the balanced solution of the CML chain
+   with its inputs held, where the end of vdd_first holds 2.439 and 2.008 V, with the same supply current
+   (170.4 against 170.9 mA) and the same bias voltages to 1 uV.
