@@ -5175,3 +5175,214 @@ First latches in the tree deck again
    stepping allowed the same deck ran to its end at tt in 201 s of ngspice time (6,864 time points), against
    the 3-minute budget of the tree bench. The bench does not hold these latches yet, and their outputs were
    not checked against the sent bits.
+
+Retimer bench run time
+----------------------
+
+The retimer bench took 1057 to 1645 s a corner in the run of ``.ci/run`` on commit 463e8e8, about 6500 s for
+the five corners and the longest at hot. A scratch copy of the bench at hot, with ``rusage`` after each
+analysis, showed where the time went. Each corner ran 16 or 17
+transients: one timing run of 1.3 ns, 12 or 13 probes of 4.3 ns and three ten-word runs of 6.3 ns, about
+76 ns in all. A probe took 2762 time points (none rejected) and 8672 Newton iterations on 4212
+equations in 58 s. Of these, 11 s went to its operating point (1756 iterations), because plain Newton
+and dynamic gmin stepping failed there before true gmin stepping converged. Matrix loads took two
+thirds of the time and the Sparse factorisation a fifth.
+
+The bench judges the same states as before, and steps the same offsets, with these changes:
+
+- The ten-word run at the lane's offset comes first at each reference current. At 100 uA it also gives
+  the capture timing that places the first probes, which a separate 1.3 ns run used to take from the
+  same state. Every figure other than the windows is read from it as before.
+- A probe pauses after each of the first four samples of line 3 and ends once every line has failed,
+  because more symbols cannot turn a failed line into a pass. A probe that ends early prints the
+  errors counted so far. Probes stop at 4.2 ns, just after their last sample at 4.194 ns.
+- Every run after the first at a corner starts from the first run's bias (vbh, vbn, vbq and vcas as
+  nodesets). At hot the operating point then converges by dynamic gmin stepping in 1125 iterations in
+  place of 1524.
+- The deck solves on KLU. On the probe below it took the same 2762 time points and 8709 iterations as
+  Sparse, gave the same 48 sample levels to six digits, and took 18 % less CPU.
+- The stimulus is made of B-sources of time with the old waveforms, so the clock and data corners no
+  longer set breakpoints. A pause now sets a breakpoint of its own, which is why only four are kept.
+- The time-step ceiling is 2.5 ps in place of 2 ps.
+
+The ceiling and the stimulus were checked on the most marginal probe of the run on 463e8e8 (hot, 95 uA,
+150 ps), which fails with one error a line. The table compares its 48 sample levels with those of the
+old settings. All runs are scratch copies at hot beside other jobs, so their CPU figures scatter by a
+few percent, and the time points and levels are the better measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver, stimulus, ceiling
+     - Errors on l0 to l3
+     - Largest level change
+     - Time points
+     - Transient CPU
+   * - Sparse, pwl and pulse, 2 ps (before)
+     - 1 1 1 1
+     - (reference)
+     - 2762
+     - 50.0 s
+   * - KLU, pwl and pulse, 2 ps
+     - 1 1 1 1
+     - 0
+     - 2762
+     - 42.0 s
+   * - KLU, pwl and pulse, 2.5 ps
+     - 1 1 1 1
+     - 0.09 mV
+     - 2250
+     - 32.4 s
+   * - KLU, pwl and pulse, 3 ps
+     - 2 1 2 2
+     - 349 mV
+     - 1952
+     - 29.0 s
+   * - KLU, B-sources, 2.5 ps
+     - 1 1 1 1
+     - 0.30 mV
+     - 1728
+     - 28.0 s
+
+A 3 ps ceiling flips a symbol of this probe, so the bench stays at 2.5 ps. The capture timing that
+places the first probes, before it is rounded to 5 ps, moved by at most 0.009 of a step between the
+old settings and KLU at 2.5 ps at the five corners, and no guess crossed a step.
+
+The table gives ``signoff sim signoff/lane.toml retimer --corner C`` at each corner (schematic), run one
+at a time while other jobs kept the machine's load at 7 to 8 on eight cores, about as in the sign-off
+run. Before is the wall time of the bench in the run on 463e8e8, where its single ngspice thread ran
+beside seven other jobs. Without the B-sources and the ceiling of 2.5 ps, with the other changes, the bench
+took 623 s at tt and 631 s at hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - Now (CPU)
+     - Change
+   * - tt
+     - 1057 s
+     - 416 s
+     - -61 %
+   * - slow
+     - 1082 s
+     - 519 s
+     - -52 %
+   * - fast
+     - 1345 s
+     - 555 s
+     - -59 %
+   * - cold
+     - 1358 s
+     - 587 s
+     - -57 %
+   * - hot
+     - 1645 s
+     - 481 s
+     - -71 %
+   * - all five
+     - 6487 s
+     - 2559 s
+     - -61 %
+
+At every corner each reference current stepped the offsets of the run on 463e8e8, each line passed or
+failed there as before, and every window figure is the same. Time figures agree within 0.35 ps, about
+a seventh of the ceiling, which is how closely a crossing between time points 2 or 2.5 ps apart is
+placed. Voltage figures agree within 2 mV, the change of a peak read from time points 2 or 2.5 ps
+apart. Neither exceeds 2 % of the margin of any retimer row. Every retimer row is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - cold
+     - hot
+     - Largest change
+   * - Pass window (ps)
+     - 240
+     - 240
+     - 240
+     - 240
+     - 240
+     - 0
+   * - Window low at 100 uA (ps)
+     - -85
+     - -75
+     - -90
+     - -70
+     - -95
+     - 0
+   * - Window high at 100 uA (ps)
+     - 160
+     - 165
+     - 150
+     - 170
+     - 150
+     - 0
+   * - Slot margin (ps)
+     - 25.044
+     - 27.819
+     - 21.007
+     - 27.681
+     - 22.453
+     - 0.03 ps
+   * - ck2 edge (ps)
+     - 43.45
+     - 56.85
+     - 35.09
+     - 49.20
+     - 40.69
+     - 0.27 ps
+   * - Data setup (ps)
+     - 150.59
+     - 157.20
+     - 146.33
+     - 153.87
+     - 148.85
+     - 0.09 ps
+   * - Data hold (ps)
+     - 104.64
+     - 99.21
+     - 107.47
+     - 103.05
+     - 104.84
+     - 0.30 ps
+   * - sg13_lv peak (V)
+     - 1.2530
+     - 1.2074
+     - 1.2979
+     - 1.2310
+     - 1.2949
+     - 0.13 mV
+   * - sg13_hv peak (V)
+     - 1.6875
+     - 1.6197
+     - 1.7783
+     - 1.5145
+     - 1.8887
+     - 0.10 mV
+   * - Tail headroom (V)
+     - 0.4766
+     - 0.4547
+     - 0.5485
+     - 0.2703
+     - 0.7467
+     - 1.04 mV
+   * - VBC (V)
+     - 0.3335
+     - 0.3422
+     - 0.3170
+     - 0.3408
+     - 0.3119
+     - 0.92 mV
+   * - VCE (V)
+     - 1.4928
+     - 1.4415
+     - 1.5498
+     - 1.4382
+     - 1.5326
+     - 1.34 mV
