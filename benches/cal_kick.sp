@@ -46,12 +46,17 @@ Ccmp_out cmp_out 0 20f $ synchroniser input and wire, est.
 set num_threads=1
 * The header's reltol of 1e-3 lets the tap wander by 0.3 mV, above the half step judged here.
 option reltol=1e-5
+* Newton alone never reaches the operating points here, so they go straight to gmin stepping, in steps
+* of 100. Each of the 16 then takes half the time, at the same solution to 0.1 uV.
+option noopiter gminfactor=100
 
-* The logic's comparison, cmp_clk high for two cycles of clk_word and a decision every 24
+* The logic's comparison, cmp_clk high for two cycles of clk_word and a decision every 24. The first
+* decision starts from DC, and from the second on the ladder side at the edge repeats to within 1 uV,
+* so three decisions stand for the logic's 16.
 setplot const
 let high_time = 16n
 let period = 192n
-let decisions = 8
+let decisions = 3
 let first_edge = 1n
 let stop = first_edge + decisions * period
 let high_flat = high_time - 83.3p
@@ -119,9 +124,9 @@ foreach code 0 8 16 24 31
   alter @vf3[pwl] = [ 0 $&level3 1 $&level3 ]
   alter @vf4[pwl] = [ 0 $&level4 1 $&level4 ]
 
-  * A 1 ns step ceiling at this tolerance agreed within 0.01 mV with a 200 ps ceiling at reltol 1e-4
-  * (tt, fine code 16), so the tolerance sets the step.
-  tran 50p $stop 0 1n
+  * A 2 ns step ceiling read within 0.1 uV of a 250 ps ceiling (slow, fine code 16), where 4 ns read
+  * 0.7 uV low.
+  tran 50p $stop 0 2n
   let const.ref_dc = v(xcal.reference)[0]
   let const.sense_dc = v(xcal.sense)[0]
   if $code = 0
@@ -134,9 +139,10 @@ foreach code 0 8 16 24 31
   let const.code_input_mv = 0
   let const.index = 0
   while const.index < const.decisions
-    * The clock's corner is a breakpoint, so a time point sits on the edge.
+    * The clock's corner is a breakpoint, so a time point sits on the edge. The window ends there
+    * because a point a fraction of a picosecond later already carries the clock's feedthrough.
     let edge = const.first_edge + const.index * const.period
-    let at_edge = abs(time - edge) lt 1p
+    let at_edge = (time gt edge - 1p) * (time le edge + 0.01p)
     let ref_at = vecmax(v(xcal.reference) * at_edge)
     let sense_at = vecmax(v(xcal.sense) * at_edge)
     let ref_mv = (ref_at - const.ref_dc) * 1e3
