@@ -357,13 +357,17 @@ let clock_mid = clock_edge + 41.65p
 let second_edge = clock_edge + 32n
 let second_mid = second_edge + 41.65p
 let second_read = second_edge + 25n
-let decision_time = second_edge + 24n
+* The search reads each decision 8 ns after the edge, ten times the slowest decision 0.5 mV past the
+* flip (0.84 ns at cold). The run past the flip keeps the full 25 ns for the decision row.
+let search_read = second_edge + 9n
+let decision_time = second_edge + 8n
 let clock_fall = clock_edge + 16n
 let fallen = clock_fall + 83.3p
 let change = clock_edge + 3n
 let changed = change + 1n
 set second_edge = "$&second_edge"
 set second_read = "$&second_read"
+set search_read = "$&search_read"
 set decision_time = "$&decision_time"
 alter @vclk[pwl] = [ 0 0 $&clock_edge 0 $&clock_mid $&vdd_up $&clock_fall $&vdd_up $&fallen 0 $&second_edge 0 $&second_mid $&vdd_up 1 $&vdd_up ]
 let flips = vector(2)
@@ -402,7 +406,7 @@ foreach common 1 2 3
       setplot const
       let ladder_mid = (ladder_low + ladder_high) / 2
       alter @vladder[pwl] = [ 0 $&ladder_first $&change $&ladder_first $&changed $&ladder_mid 1 $&ladder_mid ]
-      tran 0.05n $second_read
+      tran 0.05n $search_read
       meas tran decision find v(cmp_out) at=$decision_time
       if decision > const.half_vdd
         let const.ladder_low = const.ladder_mid

@@ -5175,3 +5175,152 @@ First latches in the tree deck again
    stepping allowed the same deck ran to its end at tt in 201 s of ngspice time (6,864 time points), against
    the 3-minute budget of the tree bench. The bench does not hold these latches yet, and their outputs were
    not checked against the sent bits.
+
+Kickback bench run time
+-----------------------
+
+A scratch copy of the calkick deck of the run on 463e8e8 (tt, ngspice alone on one core, ``rusage`` after
+each analysis) took 773 CPU s. Each of the five kickback runs (eight comparisons, 1,537 ns) took about
+105 s for 2,850 time points, of which the 1 ns step ceiling set about half. Each of the ten step runs took
+about 20 s. Every run's operating point took 8.5 s of that, because Newton fails alone and dynamic gmin
+stepping then needs about 550 iterations.
+
+The bench now differs in four ways, and the step runs keep their 1 ns ceiling and the logic's timing:
+
+- The kickback runs hold three comparisons in place of eight. The first starts from DC and reads zero.
+  From the second on, the ladder side at the edge repeats: at slow, fine code 16, comparisons 2 to 8 read
+  0.0622 to 0.0626 mV with the old settings, and comparisons 2 and 3 read 0.06240 and 0.06239 mV with a
+  250 ps ceiling.
+- Their step ceiling is 2 ns. In a three-comparison run at slow, fine code 16, the ladder side and the
+  comparator input read 0.06240 and 0.05435 mV with a 250 ps ceiling, 0.06234 and 0.05433 mV with 2 ns,
+  and 0.06195 and 0.05364 mV with 4 ns.
+- The kickback readout's window ends at the edge, as the step readout's does. The old window reached
+  1 ps past the edge and took any time point that fell there, with the clock's feedthrough in it (note
+  "Kickback on the ladder side", where the window was kept). At tt, fine code 16, the old bench had points
+  at the third edge and 0.15 and 0.46 ps after it, reading 0.0464, 0.0486 and 0.0569 mV, and printed
+  0.0569 mV. Such points come and go with any change of time step, so the old figures could not be kept by
+  any faster setting. At slow they read up to 0.029 mV above the edge.
+- The operating points go straight to gmin stepping in steps of 100 (``option noopiter gminfactor=100``).
+  Each takes 5 s in place of 9, and the tap's operating point agrees to 0.1 uV.
+
+The kickback rows are compared with a scratch copy of the old bench at slow with only its window ended
+at the edge (1 ns ceiling, eight comparisons). At every fine code the new bench reads within 0.0003 mV of
+it on both rows (0.06240 against 0.06256 mV and 0.05442 against 0.05469 mV at fine code 16). At hot the
+same copy read 0.0015 to 0.0018 mV at fine code 16 from the second comparison on (0.00177 mV now), where
+the old window had read up to 0.040 mV, so the old figure of 0.048 mV at hot was the feedthrough. The
+tolerance taken is 0.001 mV, 1 % of the rows' limit, which is above the 0.0004 to 0.0008 mV that the old
+settings scatter between comparisons that should read alike. The step row is within 0.00001 mV of the
+run on 463e8e8 at every corner.
+
+``signoff sim signoff/lane.toml calkick --corner C --out build/signoff/calkick_C`` (schematic), beside the
+run on 463e8e8 (old window, wall time on eight shared cores). The CPU time now was taken while other
+simulations shared the machine, and the old deck took 773 CPU s at tt alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ladder side (mV), before and now
+     - Comparator input (mV), before and now
+     - First decision after a step (mV), before and now
+     - Time (s), wall before, CPU now
+   * - tt
+     - 0.0712, 0.0465
+     - 0.0401, 0.0398
+     - 0.00217, 0.00217
+     - 1,118, 301
+   * - slow
+     - 0.0917, 0.0624
+     - 0.0546, 0.0544
+     - 0.01063, 0.01063
+     - 1,041, 300
+   * - fast
+     - 0.0803, 0.0354
+     - 0.0306, 0.0306
+     - 0.00091, 0.00091
+     - 974, 286
+   * - cold
+     - 0.0853, 0.0502
+     - 0.0426, 0.0421
+     - 0.00999, 0.00999
+     - 961, 339
+   * - hot
+     - 0.0479, 0.0018
+     - 0.0020, 0.0019
+     - 0.00282, 0.00281
+     - 946, 344
+
+Front-end bench run time
+------------------------
+
+A scratch copy of the calfront deck of the run on 463e8e8 (tt, alone on one core, ``rusage`` at each
+section) took 339 s of ngspice time. The comparator's 78 runs took 228 s of it, at about 1,200 time points
+each, because the 50 ps ceiling sets the step through all of their 58 ns. The 32 sweeps of the power states
+took 105 s, with 121,000 Newton iterations and 133 rounds of gmin stepping, and the rest took 6 s.
+
+The search runs, 72 of the 78, now end 9 ns after the second edge and read the decision at 8 ns, in place
+of 25 and 24 ns. They keep their 50 ps ceiling and their first 41 ns, so a decision can change only if
+it takes longer than 8 ns, ten times the slowest decision 0.5 mV past the flip (0.84 ns at cold). The six runs
+0.5 mV past the flip keep their 25 ns for row ``calfront_decision``.
+
+Two other changes were tried and not kept. A 100 ps ceiling in the comparator runs halved their time
+points, but at fast with the pads at vcc - 0.1 V the search took another path from its seventh step on,
+as the flip moved by more than 0.3 mV. Larger gmin steps (``option noopiter gminfactor=100``) made the
+power-state sweeps slower at tt (159 s against 105 s), because dynamic gmin stepping then failed and fell
+back to true gmin stepping with vdd off, and ``noopiter`` alone took 127 s.
+
+``signoff sim signoff/lane.toml calfront --corner C --out build/signoff/calfront_C`` (schematic) read every
+search decision as the run on 463e8e8 did, and printed every figure to all its digits as that run did, at
+all five corners. Its rows read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Loading (%)
+     - Sink error (%)
+     - Decision (ns)
+     - lv peak (V)
+     - VCE (V)
+     - Time (s), wall before, CPU now
+   * - tt
+     - 0.1094
+     - 0.0858
+     - 0.476
+     - 1.200
+     - 1.512
+     - 552, 320
+   * - slow
+     - 0.1052
+     - 0.1754
+     - 0.693
+     - 1.140
+     - 1.477
+     - 710, 453
+   * - fast
+     - 0.1307
+     - 0.1848
+     - 0.326
+     - 1.264
+     - 1.559
+     - 638, 424
+   * - hot
+     - 0.1746
+     - 0.0189
+     - 0.329
+     - 1.260
+     - 1.568
+     - 614, 379
+   * - cold
+     - 0.0788
+     - 0.0519
+     - 0.838
+     - 1.140
+     - 1.457
+     - 584, 404
+
+The search runs now hold 878 time points in place of 1,198, which should take about 60 s, near 18 %,
+from the bench at tt. The old deck took 337 CPU s at tt in the scratch copy and the new one 320 s, under
+different loads from other runs on the machine, so the measured figures scatter as much as the saving.
+The power-state sweeps and the comparator's 50 ps ceiling hold most of what is left. The 16-step search at
+vcc - 0.1 V resolves 0.6 uV, far below the 0.3 mV by which the simulated flip moves with the time step.
