@@ -5175,3 +5175,75 @@ First latches in the tree deck again
    stepping allowed the same deck ran to its end at tt in 201 s of ngspice time (6,864 time points), against
    the 3-minute budget of the tree bench. The bench does not hold these latches yet, and their outputs were
    not checked against the sent bits.
+
+Driver bench run time at hot and cold
+-------------------------------------
+
+The driver bench judges its static states with level sweeps and operating points and its transitions with
+ten transients, and almost all of its time goes to fresh operating points. The deck sends every operating
+point straight to gmin stepping (``noopiter``). A DC sweep starts each point from the last one and falls
+back to a fresh operating point only where that fails.
+
+A scratch copy of the hot deck of the run on 463e8e8, with ``rusage`` after each analysis, showed why hot
+and cold took two to three times tt:
+
+- At hot (ff, 1.26 V, 105 C) every fresh operating point took 2,400 Newton iterations and 23.5 s.
+  Dynamic gmin stepping from 1e-3 S stalled near 3.6e-3 S and fell back to true gmin stepping. The run
+  held 75 of them, and every sweep went on from its first point, so a two-point termination sweep took
+  25 s.
+- At cold (ss, 1.14 V, -20 C) an operating point took about 310 iterations, but the sweeps fell back at
+  about half their points, 270 times in the run. A level sweep fell back at 6 of its 13 points, and a sweep
+  over three identical states or a 1 uA test step fell back at every point. The corners at 105 C never
+  fell back, tt did 139 times and fast 288.
+
+So hot was slow for the cost of one operating point and cold for their number. The bench now changes two
+numerical settings and drops repeated analyses, and every state, preset, term code, iref end and power
+state of the judgement stays:
+
+- Gmin stepping starts at 3.3e-4 S with steps of up to 30 (``gminfactor=30``). An operating point at hot
+  takes about 730 iterations, and at cold 180 to 270.
+- The level sweeps step a quarter of a sign (0.125 in vlevel) in place of half. A level sweep at cold then
+  falls back at 3 of its 25 points, and 1,430 iterations replace 2,530.
+- The self-heating comparison takes its case without self-heating from the static state at the calibrated
+  code, which is the same state, so four operating points go.
+- The supplies are read from the operating point with every code off, in place of a solve of their own.
+
+The table gives ``signoff sim signoff/lane.toml driver --corner C`` on the extracted output stage (the
+rest schematic, as in the sign-off run), one corner a job while other benches shared the machine, beside
+the wall time of the sign-off run on 463e8e8 with eight jobs. Fresh operating points are the gmin-stepping
+runs in each log.
+
+======  ===================  ============  ===============  ======================
+Corner  Wall on 463e8e8 (s)  Wall now (s)  ngspice CPU (s)  Fresh operating points
+======  ===================  ============  ===============  ======================
+tt      1,086                947           944              139 to 134
+slow    981                  684           681              75 to 70
+fast    1,645                904           900              288 to 178
+cold    1,802                966           962              270 to 166
+hot     2,896                825           821              75 to 70
+all     8,400                4,326         4,308            847 to 618
+======  ===================  ============  ===============  ======================
+
+Every figure that the bench prints stayed within 1e-3 of its value in the run on 463e8e8 (the deck's
+relative tolerance), and every row passed at every corner as before. The exceptions are small differences
+and leakages. compression_pct moved by at most 0.001 percentage points, under 0.1 % of its margin to the
+2 % limit, off_supply_vcc_ma (12 to 32 uA of leakage with a supply off) by up to 1.2 %, and
+ifull_error_pct by up to 0.002 points. The closest row, driver_vbc at fast, read 0.3750394 V against
+0.375035 V. The transients start from an operating point found along another gmin path, so their figures
+move within the convergence tolerance of that point.
+
+The five corners took 4,326 s of wall time in all against 8,400 s, 48 % less, and hot went from the
+longest run to the shortest but one. tt gained least. It has few fallbacks to save, and the quarter-sign steps double its sweep points. A
+step chosen by temperature would help it, and so would a second look at why the sweeps at -20 C and 27 C
+cannot go on from a solved point at all.
+
+Chained static states
+   Walking each preset's seven static states (three codes at 100 uA, two at 95 and 105 uA) in one sweep,
+   with behavioural sources setting the level, the term code and iref from one swept voltage, cut the
+   fallbacks at cold for full swing from about 45 to 10, and the termination codes in one sweep took one
+   operating point at hot in place of 16. The states between slots were the problem. With the code bits
+   ramped through mid-rail, a fallback there failed gmin, true gmin and source stepping at cold and went
+   on to a transient operating point that had not ended after two minutes. With the bits switched in one
+   step, the same happened at tt, in the static chain and in the termination chain, although the same
+   states solved from a plain sweep, and at hot the static chains fell back 46 times. The bench keeps its
+   separate sweeps. The scratch decks are not kept.
