@@ -5233,9 +5233,9 @@ ifull_error_pct by up to 0.002 points. The closest row, driver_vbc at fast, read
 move within the convergence tolerance of that point.
 
 The five corners took 4,326 s of wall time in all against 8,400 s, 48 % less, and hot went from the
-longest run to the shortest but one. tt gained least. It has few fallbacks to save, and the quarter-sign steps double its sweep points. A
-step chosen by temperature would help it, and so would a second look at why the sweeps at -20 C and 27 C
-cannot go on from a solved point at all.
+longest run to the shortest but one. tt gained least. It has few fallbacks to save, and the quarter-sign
+steps double its sweep points. A step chosen by temperature would help it, and so would a second look at
+why the sweeps at -20 C and 27 C cannot go on from a solved point at all.
 
 Chained static states
    Walking each preset's seven static states (three codes at 100 uA, two at 95 and 105 uA) in one sweep,
