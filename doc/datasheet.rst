@@ -801,8 +801,8 @@ gradient moves both strings alike. The ladder tap reaches the comparator's other
 11.28 kohm rhigh unit and a closed switch, which matches the divider's own source resistance. The ladder tap adds 5 to 67 kohm of its own, depending on the fine code, so the
 comparator's kickback on the ladder side decays with a time constant near 18 ns. Keep ``cmp_clk`` low for
 at least 176 ns before each rising edge, as the logic does. The kickback then moves the comparator's input
-by at most 0.055 mV at a decision, and the ladder side by at most 0.087 mV (calkick bench, schematic, every
-corner, design review C1). The calibration figures below come from a readout that leaves the kickback out.
+by at most 0.054 mV at a decision, and the ladder side by at most 0.062 mV at the clock's edge (calkick
+bench, schematic, every corner of the run of ``.ci/run`` on commit 3217301, design review C1). The calibration figures below come from a readout that leaves the kickback out.
 ``cal_isink`` sinks a test current at both pads at once, from
 npn13G2 devices whose bases sit on ``vcas`` over sg13_hv cascodes on ``vcg`` and sg13_hv mirrors on ``vbh``:
 one 1 mA unit on bit 0 and two on bit 1, so codes 0, 1 and 2 sink 0, 1 and 2 mA (code 3 sinks 3 mA and is not used). ``cal_en`` low turns

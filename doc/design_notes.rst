@@ -5871,3 +5871,53 @@ Chained static states
    step, the same happened at tt, in the static chain and in the termination chain, although the same
    states solved from a plain sweep, and at hot the static chains fell back 46 times. The bench keeps its
    separate sweeps. The scratch decks are not kept.
+
+Sign-off run after the run-time cuts
+------------------------------------
+
+``.ci/run`` on a clean clone of commit 3217301 (empty HOME, eight cores) took 63 minutes and exited 0,
+against 108 minutes for 463e8e8. drv_out ended in SIGNOFF PASS. The lane ended in SIGNOFF OPEN with 94 of
+its 95 items passed, the one failure being ``pad_capacitance`` (385.8 fF at slow, as before), and its
+three faults were caught in 417 s. 175 tests passed. The spec rows took 55 minutes.
+
+The table gives the wall time that each bench took over its corners or samples in the two runs. Both
+runs had eight jobs on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - 463e8e8
+     - 3217301
+     - Longest corner, 3217301
+   * - driver
+     - 8,410 s
+     - 4,738 s
+     - 1,044 s (cold)
+   * - power-up
+     - 7,411 s
+     - 3,766 s
+     - 924 s (hot)
+   * - retimer
+     - 6,487 s
+     - 2,802 s
+     - 639 s (cold)
+   * - calkick
+     - 5,040 s
+     - 1,905 s
+     - 393 s (tt)
+   * - lane
+     - 5,605 s
+     - 3,895 s
+     - 909 s (slow)
+   * - calfront
+     - 3,098 s
+     - 2,156 s
+     - 513 s (slow)
+
+Every row that passed on 463e8e8 passed again. The lane transient took 193.3 to 298.3 CPU s (row
+``lane_cpu``), against 299.6 to 441.2 s. The trained codes and the lane's eyes, bit counts and stress
+figures were those of the run on 463e8e8 at every corner. The retimer's window figures and offsets were
+the same, and its time and voltage figures moved by at most 0.35 ps and 2 mV, as in "Retimer bench run
+time". ``calkick_ref_error`` now reads 0.0018 to 0.0624 mV against 0.0479 to 0.0917 mV, because the
+readout ends at the clock's edge ("Kickback bench run time").

@@ -269,7 +269,10 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        "Stimulus without breakpoints" and "A coarser ceiling for the lane transient"). In the sign-off run of ``.ci/run`` on commit 0616cc0 the lane ran on its trained
        codes with no bit error at every corner, the model agreed within 5.9 to 10.2 %, and the transient
        took 186 to 232 CPU s with eight jobs sharing eight cores, so every lane row is met and ``make
-       lane`` exits 0 at tt.
+       lane`` exits 0 at tt. The CI machine's run on commit 20f38ec read 445.5 to 638.7 s and missed the
+       600 s at two corners. The PRBS run now holds the calibration ladder's tap by a source and checks the
+       ladder's devices in the first solve (design notes, "Sign-off run on the CI machine and the lane's
+       held ladder"), and the run of ``.ci/run`` on commit 3217301 read 193.3 to 298.3 s.
    * - A1
      - iref 5 % low makes the test current 1.90 mA, so a 100 mV drop reads 52.6 ohm and the calibration
        lands about 5 % high.
@@ -347,8 +350,9 @@ built yet stands in ``signoff/pending`` under the key given in the last column.
        "Kickback on the ladder side").
      - Bench ``calkick`` (``benches/cal_kick.sp``, tx_cal with the real bandgap and ladder at the logic's
        timing), rows ``calkick_ref_error`` and ``calkick_input_error`` at every corner: 20.4 to 22.9 mV
-       at the first timing, and at most 0.087 mV on the ladder side and 0.055 mV at the comparator's
-       input now. The logic bench checks the new timing.
+       at the first timing, and at most 0.062 mV on the ladder side and 0.054 mV at the comparator's
+       input now, both read at the clock's edge (run of ``.ci/run`` on commit 3217301). The logic bench
+       checks the new timing.
    * - C2
      - The logic's fixed TERM_TARGET of 444 codes assumes 2 mA of test current, and the sinks give 1.911 to
        2.080 mA away from tt (row ``calfront_sink_error``). With the measured ratio and step, 444 codes
