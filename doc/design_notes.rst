@@ -5921,3 +5921,41 @@ figures were those of the run on 463e8e8 at every corner. The retimer's window f
 the same, and its time and voltage figures moved by at most 0.35 ps and 2 mV, as in "Retimer bench run
 time". ``calkick_ref_error`` now reads 0.0018 to 0.0624 mV against 0.0479 to 0.0917 mV, because the
 readout ends at the clock's edge ("Kickback bench run time").
+
+Attempts at the pad's capacitance
+---------------------------------
+
+Row ``pad_capacitance`` (at most 360 fF a pad at 8 GHz) is missed at every corner, with 360.2 fF at fast
+and 385.8 fF at slow in the run of ``.ci/run`` on commit 3217301 (model bench, extracted drv_out). The
+return loss row at the pads is met at every corner. The attempts, each recorded in its own section above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Figure it gave
+     - Section
+   * - Main pre-drivers at twice the current, which lowers the Miller share of the main pairs' collectors
+     - 17.6 fF less a pad in the scratch decks
+     - "Main pre-drivers at twice the current"
+   * - Trim branches shortened and trim switches halved
+     - 7.9 fF less at term_code 9 in the scratch decks
+     - "Smaller trim branches and switches"
+   * - Both changes together in the model bench
+     - 23.9 fF less at tt and 18.4 fF less at slow, still 8.6 and 26.8 fF over
+     - "Runs with both changes"
+   * - Pad buses moved over the collectors and the trim branches packed beside the fixed leg
+     - wiring from 65.3 to 54.0 fF a pad in the extraction
+     - "Return loss on the extracted driver"
+   * - Emitter straps lowered away from their collector straps
+     - 0.65 fF less on six rows and 2.21 fF more on two, not kept
+     - "Couplings of the extraction to vss and the emitter straps"
+
+The split of "Where the pad's capacitance is" shows why the rest is out of reach without a change of
+plan. The kit's ESD diodes and the pad model take 183.4 fF, half the budget. The collectors of the 20
+driver emitters a pad take 87.2 fF, most of it Miller capacitance set by the swing and tail current that
+the swing row needs. The wiring is sized for the current density at fast and cannot narrow. Of what is
+left, the trim switches and rppd bodies take about 44 fF, and halving them again would move the
+termination further with the pad voltage, which the termination rows hold. A split of the pad's
+capacitance (a T-coil or an inductive peaking section between the ESD and the driver) is the remaining
+way to the budget, and it is not built.
