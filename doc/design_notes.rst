@@ -5922,6 +5922,11 @@ the same, and its time and voltage figures moved by at most 0.35 ps and 2 mV, as
 time". ``calkick_ref_error`` now reads 0.0018 to 0.0624 mV against 0.0479 to 0.0917 mV, because the
 readout ends at the clock's edge ("Kickback bench run time").
 
+``signoff run signoff/lane.toml --release`` on a clean clone of commit e92e54e, which differs from 3217301
+only in documents, took 3,675 s and ended in SIGNOFF FAIL (exit 1), as a release run must while a row is
+open. 94 of the 95 spec items passed, the one failure again being ``pad_capacitance`` (385.8 fF at slow),
+and the three faults were caught. The lane transient took 226.0 to 293.2 CPU s in that run.
+
 Attempts at the pad's capacitance
 ---------------------------------
 
