@@ -141,7 +141,7 @@ Every row of the specification and of the project, from the run of .ci/run on a 
 
 <!-- end of results table -->
 
-The same run gives the following figures beside the rows. The energy at tt sums to 374.6 mW, or 11.71 pJ/bit, of which the 16 tree branches take 3.16 mW and the divider chain, with the clk_word divider, 3.88 mW. The lane transient drew 375.3 mW at tt without the tree. The tree's line changes 342.3 to 411.0 ps after ck2 over the corners, and the lane bench changed its data lines at the delay it timed itself at each corner (342.5 to 411.7 ps). clk_word rises 48.0 to 75.7 ps after clk_ser. The lane transient took 299.6 to 441.2 CPU s against the 600 s of row `lane_cpu`. The model bench took 304 to 532 CPU s against its 180 s budget, a cal sample 313 to 404 s, the power-up bench 843 to 2582 s, the tree bench 134 to 162 s and the reflection bench 120 to 133 s a corner, and the logic's flow 1,727 CPU s and 1,191 s of wall time with two threads. Each lane run compares 127 PAM4 symbols (254 bits). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors. In short mode the model's eye at SER 1e-12 is 10.23 mV at slow, an estimate with 1 mV rms noise, 0.5 ps rms RJ and 0.05 UI DJ.
+The same run gives the following figures beside the rows. The energy at tt sums to 374.6 mW, or 11.71 pJ/bit, of which the 16 tree branches take 3.16 mW and the divider chain, with the clk_word divider, 3.88 mW. The lane transient drew 374.9 mW at tt without the tree and without the calibration ladder, whose tap the PRBS run holds at its first-solve voltage (the ladder is still simulated as transistors in the first solve and checked for overstress there). The tree's line changes 342.3 to 411.0 ps after ck2 over the corners, and the lane bench changed its data lines at the delay it timed itself at each corner (342.5 to 411.7 ps). clk_word rises 48.0 to 75.7 ps after clk_ser. The lane transient took 193.3 to 298.3 CPU s against the 600 s of row `lane_cpu`. The model bench took 241 to 414 CPU s against its 180 s budget, a cal sample 312 to 418 s, the power-up bench 542 to 847 s, the tree bench 137 to 162 s and the reflection bench 64 to 78 s a corner, and the logic's flow 1,721 CPU s and 1,192 s of wall time with two threads. Each lane run compares 127 PAM4 symbols (254 bits). A run this short proves no low error rate, and ngspice's devices are silent in transient, so no rate is claimed from the transistors. In short mode the model's eye at SER 1e-12 is 10.23 mV at slow, an estimate with 1 mV rms noise, 0.5 ps rms RJ and 0.05 UI DJ.
 
 ![Far-end eye at slow](doc/plots/eye_slow.png)
 
