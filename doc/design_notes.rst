@@ -5445,7 +5445,8 @@ These did not help
    779 CPU s beside other jobs, 94 s of it in ``up_alone``, with no device overstressed and 1.2600 V as the
    largest sg13_lv voltage. There txp and txn both sit at 2.229 V, the balanced solution of the CML chain
    with its inputs held, where the end of vdd_first holds 2.439 and 2.008 V, with the same supply current
-   (170.4 against 170.9 mA) and the same bias voltages to 1 uV.
+   (170.4 against 170.9 mA) and the same bias voltages to 1 uV. The power-down is swept only from the end of vdd_first, not
+   from this solution.
 
 Retimer bench run time
 ----------------------
