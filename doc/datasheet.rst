@@ -292,7 +292,9 @@ The HBT pairs stand in eight rows on the centre line, the device on padp to the 
 to the right, so the two pad sides mirror each other. From the bottom the rows are mdump, ldump, lpost, mpost,
 mmain, lmain, lpre and mpre, so each MSB tap sits in the row next to its LSB tap (dump in rows 0 and 1, post
 in 2 and 3, main in 4 and 5, pre in 6 and 7). This is an ordering, not a common centroid, because each pair
-lies whole in its own row. The dump capacitors and the vss rail with its substrate ties lie below the array.
+lies whole in its own row. The dump capacitors and the vss rail with its substrate ties lie below the array;
+the two MIMs stand 1.84 um apart, so that their Metal5 bottom plates, 11.2 um wide side by side over 10.6 um,
+keep the 0.6 um space of wide Metal5 lines (rule M5.f) with 0.04 um in hand.
 Above each pad bus sit the fixed termination leg, the four trim branches packed beside it and their switches
 over them. The four level shifters and the hold transistor lie between the two fixed legs, with the four
 switch gate lines above them and the hold rhigh across the top. The cell is 151.0 x 125.8 um (18996 um2).

@@ -331,8 +331,10 @@ def hbt_rows(drawing):
 def dump_capacitors(drawing):
     """Hold capacitors below the array, their bottom plates on vss."""
     top = -5.0
-    drawing.place("cdump", -0.82 - 10.04, top - 10.04)
-    drawing.place("cdump", 0.86, top - 10.04)
+    # The Metal5 bottom plates reach 0.6 um past each MIM and stand side by side, 11.2 um wide over
+    # 10.6 um, so the MIMs 1.84 um apart keep the 0.6 um space of wide Metal5 lines (M5.f), 0.04 um in hand.
+    drawing.place("cdump", -0.92 - 10.0, top - 10.04)
+    drawing.place("cdump", 0.92, top - 10.04)
     drawing.rect(M5, -11.4, VSS_Y, 11.4, top - 10.04)
     drawing.stack(-11.4, VSS_Y, 11.4, VSS_Y + 2.0, "m1", "m5")
 
